@@ -1,0 +1,294 @@
+"""Closed loop at 5 GHz, N = 16: the blocks at this corner, then the whole PLL on transistors."""
+
+import argparse
+import re
+import sys
+import resource
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from nasrel import measure, spice  # noqa: E402
+from nasrel.waveform import read_table  # noqa: E402
+import oscillator  # noqa: E402
+
+TARGET = 5.0e9
+RATIO = 16
+NSEL = (RATIO - 8) // 2
+ICODE = 5
+PCODE = 10
+PHASE_ERROR = 150e-12   # reference leads the divider by this much at the first comparison
+CYCLES = 48             # reference cycles of the closed-loop run
+LOCK_CYCLES = 16
+SPUR_CYCLES = 32
+MAX_STEP = "2p"
+LANE_LOAD = "12f"
+
+
+# BLOCKS AT THIS CORNER
+
+def lock_point(corner):
+    """The band and vint that put the oscillator on the target, from the bias-to-buffer core.
+
+    Every band is run at the window centre first, and only the two bands nearest the target are swept.
+    """
+    low, high = oscillator.window(corner.vdd)
+    vref = corner.vdd / 2 - 0.025
+    centres = oscillator.sweep(corner, range(oscillator.BANDS), [vref])
+    nearest = sorted(centres, key=lambda p: abs(p.frequency - TARGET))[:2]
+    ends = oscillator.sweep(corner, [p.band for p in nearest], [low, high])
+    points = centres + ends
+    oscillator.write_points(points, corner.folder / "tuning.csv")
+    choices = []
+    for band in {p.band for p in nearest}:
+        ordered = sorted((p for p in points if p.band == band), key=lambda p: p.vint)
+        frequencies = [p.frequency for p in ordered]
+        if not frequencies[0] <= TARGET <= frequencies[-1]:
+            continue
+        fit = np.polyfit([p.vint for p in ordered], frequencies, 2)
+        roots = [r.real for r in np.roots(fit - np.array([0, 0, TARGET])) if abs(r.imag) < 1e-12]
+        roots = [r for r in roots if low <= r <= high]
+        if roots:
+            choices.append((abs(roots[0] - vref), band, roots[0]))
+    if not choices:
+        raise spice.SimulationError(f"no band reaches {TARGET / 1e9} GHz inside the vint window")
+    _, band, vint = min(choices)
+    return band, vint
+
+
+# BIAS STATE
+
+BIAS_PORTS = ["vdd", "vss", "enable", "settle", "ref", "vbn", "vbp", "vbpump", "vref", "vrefp"]
+SETTLE_CYCLES = 32
+
+
+def subckt_nets(netlist, name):
+    """Every net named inside a subcircuit of the netlist, ports first."""
+    text = Path(netlist).read_text()
+    match = re.search(rf"^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise spice.SimulationError(f"{netlist} has no subcircuit {name}")
+    nets = []
+    for line in match.group(2).splitlines():
+        fields = line.split("$")[0].split()
+        if not fields or fields[0][0] in "*.+":
+            continue
+        count = {"n": 4, "r": 2, "c": 2}.get(fields[0][0].lower(), 0)
+        nets += [net.lower() for net in fields[1:1 + count]]
+    return list(dict.fromkeys(net for net in nets if net not in ("0", "vdd", "vss")))
+
+
+def bias_state(corner):
+    """The bias after its 32-cycle settle with the reference running, as initial conditions for the loop.
+
+    The switched-capacitor pump reference has no DC path, so an operating point alone leaves it far from its
+    running state. The bias is run on its own through the start-up wait, and the loop starts from where it ended.
+    """
+    period = 1 / corner.fref
+    stop = 0.8e-9 + (SETTLE_CYCLES + 4) * period + 0.75 * period
+    release = 0.8e-9 + SETTLE_CYCLES * period
+    inner = [net for net in subckt_nets(corner.netlist, "bias") if net not in BIAS_PORTS]
+    outputs = ["vbn", "vbp", "vbpump", "vref", "vrefp"]
+    deck = f"""* bias settle {corner.name}
+.include {corner.header}
+.include {corner.netlist}
+Vdd vdd 0 {{vdd}}
+Vctl vctl 0 {{vdd}}
+Ven enable 0 {{vdd}}
+Vsettle settle 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 20e-12:.6e} 0)
+Vrefsrc refsrc 0 pulse(0 {{vdd}} 0.8n 15p 15p {period / 2 - 15e-12:.6e} {period:.6e})
+Nrefp1 refmid refsrc vctl vctl pmos_rvt l=20n nfin=4
+Nrefn1 refmid refsrc 0 0 nmos_rvt l=20n nfin=4
+Nrefp2 ref refmid vctl vctl pmos_rvt l=20n nfin=8
+Nrefn2 ref refmid 0 0 nmos_rvt l=20n nfin=8
+Xbias vdd 0 enable settle ref vbn vbp vbpump vref vrefp bias
+.option method=trap
+.control
+tran 1p {stop:.6e} 0 1p
+""" + "\n".join(f"print v({net})[length(time)-1]" for net in outputs) + "\n" + \
+        "\n".join(f"print v(xbias.{net})[length(time)-1]" for net in inner) + """
+echo bias run done
+.endc
+.end
+"""
+    log = spice.run(deck, "bias", corner.folder / "bias", 1800, ["bias run done"])
+    values = {}
+    for match in re.finditer(r"^v\((\S+)\)\[length\(time\)-1\]\s*=\s*(\S+)", log, re.MULTILINE | re.IGNORECASE):
+        values[match.group(1).lower()] = float(match.group(2))
+    missing = [net for net in outputs + [f"xbias.{net}" for net in inner] if net not in values]
+    if missing:
+        raise spice.SimulationError(f"bias run printed no value for {', '.join(missing)}")
+    return {("xpll." + net): value for net, value in values.items()}
+
+
+# OPERATING POINT
+
+def operating_point(corner, band, vint):
+    """Every node of the PLL at DC, with preset set and the counter's output held low.
+
+    A DC solution of the whole loop does not converge: the dynamic nodes of the TSPC counter and the Cp plates
+    that only a switch reaches have no DC path. With preset closing the Cp resets and the counter swapped for a
+    held output, the rest solves. The loop run then pins every node to these values (and the counter's own nodes
+    low) for its first operating point, and the counter settles in its first few input cycles.
+    """
+    folder = corner.folder / "operating_point"
+    folder.mkdir(parents=True, exist_ok=True)
+    top = (ROOT / "cells" / "nasrel_pll.sp").read_text()
+    held = re.sub(r"^Xcounter .*$", "Vheld div vss 0", top, flags=re.MULTILINE)
+    if held == top:
+        raise spice.SimulationError("nasrel_pll.sp has no Xcounter line to hold")
+    (folder / "held_top.sp").write_text(held)
+    deck = loop_deck(corner, band, vint, {}, None, 0, None, preset=corner.vdd, top=folder / "held_top.sp")
+    log = spice.run(deck, "op", folder, 1800, ["op run done"])
+    values = {}
+    for match in re.finditer(r"^(\S+)\s+=\s+([-+0-9.eE]+)\s*$", log, re.MULTILINE):
+        name = match.group(1).lower()
+        if name.startswith("xpll.") and "#" not in name and not name.startswith("xpll.xcounter"):
+            values[name] = float(match.group(2))
+    if len(values) < 50:
+        raise spice.SimulationError(f"the operating point gave only {len(values)} node voltages")
+    return values
+
+
+# TRANSISTOR LOOP
+
+def loop_deck(corner, band, vint, initial, first_edge, stop, record, preset=0.0, top=None):
+    vdd = corner.vdd
+    level = lambda value, bit: vdd if (value >> bit) & 1 else 0.0  # noqa: E731
+    pins = {"settle": 0.0, "preset": preset}
+    pins.update({f"band{b}": level(band, b) for b in range(3)})
+    pins.update({f"nsel{b}": level(NSEL, b) for b in range(3)})
+    pins.update({f"icode{b}": level(ICODE, b) for b in range(4)})
+    pins.update({f"pcode{b}": level(PCODE, b) for b in range(4)})
+    period = 1 / corner.fref
+    if first_edge is None:
+        reference = "Vrefsrc refsrc 0 0"
+    else:
+        reference = (f"Vrefsrc refsrc 0 pulse(0 {{vdd}} {first_edge:.6e} 15p 15p "
+                     f"{period / 2 - 15e-12:.6e} {period:.6e})")
+    phases = " ".join(f"ph{k}" for k in range(8))
+    order = ["settle", "preset"] + [f"band{b}" for b in range(3)] + [f"nsel{b}" for b in range(3)] + \
+        [f"icode{b}" for b in range(4)] + [f"pcode{b}" for b in range(4)]
+    lines = [
+        f"* closed loop {corner.name} band {band}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {top or ROOT / 'cells' / 'nasrel_pll.sp'}",
+        "",
+        "* SUPPLIES AND REGISTER PINS",
+        "Vdd vdd 0 {vdd}",
+        "Vctl vctl 0 {vdd}",
+        "Ven enable 0 {vdd}",
+    ]
+    lines += [f"V{name} {name} 0 {pins[name]}" for name in order]
+    lines += [
+        "",
+        "* REFERENCE THROUGH A REAL DRIVER",
+        reference,
+        "Nrefp1 refmid refsrc vctl vctl pmos_rvt l=20n nfin=4",
+        "Nrefn1 refmid refsrc 0 0 nmos_rvt l=20n nfin=4",
+        "Nrefp2 ref refmid vctl vctl pmos_rvt l=20n nfin=8",
+        "Nrefn2 ref refmid 0 0 nmos_rvt l=20n nfin=8",
+        "Cw_ref ref 0 {cwire}",
+        "Cw_refmid refmid 0 {cwire}",
+        "",
+        "* PLL AND LANE LOADS",
+        f"Xpll vdd 0 ref enable settle preset band0 band1 band2 nsel0 nsel1 nsel2 "
+        f"icode0 icode1 icode2 icode3 pcode0 pcode1 pcode2 pcode3 {phases} div nasrel_pll",
+    ]
+    lines += [f"Clane{k} ph{k} 0 {LANE_LOAD}" for k in range(8)]
+    lines += [f"Cw_ph{k} ph{k} 0 {{cwire}}" for k in range(8)]
+    lines += [
+        "Cw_div div 0 {cwire}",
+        f".ic v(xpll.vint)={vint:.5f}",
+    ]
+    lines += [f".ic v({net})={value:.6g}" for net, value in initial.items() if net != "xpll.vint"]
+    if record is None:
+        analysis = ["op", "print all", "echo op run done"]
+    else:
+        analysis = [
+            f"tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"wrdata {record} " + " ".join(["v(ref)", "v(div)", "v(ph0)", "v(xpll.vint)", "v(xpll.vprop)",
+                                             "i(Vdd)"]),
+            "echo loop run done",
+        ]
+    lines += ["", ".option method=trap", ".control"] + analysis + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def first_divider_edge(corner, band, vint, initial):
+    """Where the divider's first rising edge falls with the reference held low."""
+    folder = corner.folder / "loop_start"
+    stop = 6e-9
+    spice.run(loop_deck(corner, band, vint, initial, None, stop, "start.txt"), "start", folder, 1800,
+              ["loop run done"])
+    table = read_table(folder / "start.txt", ["v(div)"])
+    edges = measure.crossings(table["time"], table["v(div)"], corner.vdd / 2, "rise")
+    edges = edges[edges > 0.3e-9]
+    if len(edges) == 0:
+        raise spice.SimulationError("the divider gave no rising edge in the start-up run")
+    return edges[0]
+
+
+def transistor_loop(corner, band, vint):
+    initial = operating_point(corner, band, vint)
+    initial.update(bias_state(corner))
+    initial.update({f"xpll.ring{k}": 0.0 if k < 4 else corner.vdd for k in range(8)})
+    counter = [net for net in subckt_nets(corner.netlist, "counter")
+               if net not in ("in", "nsel0", "nsel1", "nsel2", "out")]
+    initial.update({f"xpll.xcounter.{net}": 0.0 for net in counter})
+    divider_edge = first_divider_edge(corner, band, vint, initial)
+    first_edge = divider_edge - PHASE_ERROR
+    stop = first_edge + CYCLES / corner.fref
+    folder = corner.folder / "loop"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    spice.run(loop_deck(corner, band, vint, initial, first_edge, stop, "loop.txt"), "loop", folder, 3 * 3600,
+              ["loop run done"])
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    table = read_table(folder / "loop.txt", ["v(ref)", "v(div)", "v(ph0)", "v(xpll.vint)", "v(xpll.vprop)",
+                                             "i(vdd)"])
+    time = table["time"]
+    half = corner.vdd / 2
+    reference = measure.crossings(time, table["v(ref)"], half, "rise")
+    divider = measure.crossings(time, table["v(div)"], half, "rise")
+    output = measure.crossings(time, table["v(ph0)"], half, "rise")
+    tail = reference[-LOCK_CYCLES - 1:]
+    return {
+        "initial_phase_error_ps": (divider[divider > reference[0]][0] - reference[0]) * 1e12,
+        "phase_error_ps": measure.phase_error_ps(reference, divider, LOCK_CYCLES),
+        "frequency_error_ppm": abs(measure.frequency_error_ppm(output, reference, RATIO, corner.fref,
+                                                               LOCK_CYCLES)),
+        "spur_dbc": measure.spur_dbc(output, corner.fref, SPUR_CYCLES),
+        "power_mw": measure.mean_power_mw(time, table["i(vdd)"], corner.vdd, tail[0], tail[-1]),
+        "vint_final_v": float(np.interp(tail[-1], time, table["v(xpll.vint)"])),
+        "loop_cpu_s": cpu,
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("stage", choices=["loop"])
+    parser.parse_args()
+    corner = spice.Corner.from_environment()
+
+    band, vint = lock_point(corner)
+    print(f"lock_band = {band}")
+    print(f"lock_vint_v = {vint:.5f}")
+
+    figures = transistor_loop(corner, band, vint)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasurementError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,100 @@
+.subckt pfd vdd vss ref div up upb dn dnb
+
+* CLOCK DELAY
+Npc1 refx ref vdd vdd pmos_rvt l=20n nfin=1
+Nnc1 refx ref vss vss nmos_rvt l=20n nfin=1
+Npc2 refd refx vdd vdd pmos_rvt l=20n nfin=1
+Nnc2 refd refx vss vss nmos_rvt l=20n nfin=1
+Npc3 divx div vdd vdd pmos_rvt l=20n nfin=1
+Nnc3 divx div vss vss nmos_rvt l=20n nfin=1
+Npc4 divd divx vdd vdd pmos_rvt l=20n nfin=1
+Nnc4 divd divx vss vss nmos_rvt l=20n nfin=1
+Cw_refx refx 0 {cwire}
+Cw_refd refd 0 {cwire}
+Cw_divx divx 0 {cwire}
+Cw_divd divd 0 {cwire}
+
+* REF FLIP-FLOP
+Npu1 mu ref vdd vdd pmos_rvt l=20n nfin=2
+Npu2 yu rst mu vdd pmos_rvt l=20n nfin=2
+Nnu1 yu rst vss vss nmos_rvt l=20n nfin=2
+Npu3 qbu yu vdd vdd pmos_rvt l=20n nfin=2
+Nnu2 qbu ref ku vss nmos_rvt l=20n nfin=3
+Nnu3 ku yu vss vss nmos_rvt l=20n nfin=3
+Npu4 qu qbu vdd vdd pmos_rvt l=20n nfin=2
+Nnu4 qu qbu vss vss nmos_rvt l=20n nfin=2
+* Weak keepers hold yu and qbu through the long clock phases, because rvt leakage at 125 C moves a floating node by 0.1 V in well under 1 ns.
+Npu5 yu qbu vdd vdd pmos_rvt l=40n nfin=1 $ keeper, loses to nu1
+Nnu5 yu qbu kyu vss nmos_rvt l=40n nfin=1 $ keeper, clocked late so it never fights precharge or evaluation
+Nnu6 kyu refd vss vss nmos_rvt l=40n nfin=1
+Npu6 qbu qu vdd vdd pmos_rvt l=40n nfin=1 $ keeper, loses to nu2 and nu3
+Nnu7 qbu qu vss vss nmos_rvt l=40n nfin=1 $ keeper, loses to pu3
+Cw_mu mu 0 {cwire}
+Cw_yu yu 0 {cwire}
+Cw_qbu qbu 0 {cwire}
+Cw_ku ku 0 {cwire}
+Cw_kyu kyu 0 {cwire}
+Cw_qu qu 0 {cwire}
+
+* DIV FLIP-FLOP
+Npd1 md div vdd vdd pmos_rvt l=20n nfin=2
+Npd2 yd rst md vdd pmos_rvt l=20n nfin=2
+Nnd1 yd rst vss vss nmos_rvt l=20n nfin=2
+Npd3 qbd yd vdd vdd pmos_rvt l=20n nfin=2
+Nnd2 qbd div kd vss nmos_rvt l=20n nfin=3
+Nnd3 kd yd vss vss nmos_rvt l=20n nfin=3
+Npd4 qd qbd vdd vdd pmos_rvt l=20n nfin=2
+Nnd4 qd qbd vss vss nmos_rvt l=20n nfin=2
+Npd5 yd qbd vdd vdd pmos_rvt l=40n nfin=1
+Nnd5 yd qbd kyd vss nmos_rvt l=40n nfin=1
+Nnd6 kyd divd vss vss nmos_rvt l=40n nfin=1
+Npd6 qbd qd vdd vdd pmos_rvt l=40n nfin=1
+Nnd7 qbd qd vss vss nmos_rvt l=40n nfin=1
+Cw_md md 0 {cwire}
+Cw_yd yd 0 {cwire}
+Cw_qbd qbd 0 {cwire}
+Cw_kd kd 0 {cwire}
+Cw_kyd kyd 0 {cwire}
+Cw_qd qd 0 {cwire}
+
+* RESET AND DELAY
+Npr1 rstb qu vdd vdd pmos_rvt l=20n nfin=2
+Npr2 rstb qd vdd vdd pmos_rvt l=20n nfin=2
+Nnr1 rstb qu nr vss nmos_rvt l=20n nfin=2
+Nnr2 nr qd vss vss nmos_rvt l=20n nfin=2
+Npr3 r1 rstb vdd vdd pmos_rvt l=20n nfin=1
+Nnr3 r1 rstb vss vss nmos_rvt l=20n nfin=1
+Npr4 r2 r1 vdd vdd pmos_rvt l=20n nfin=1
+Nnr4 r2 r1 vss vss nmos_rvt l=20n nfin=1
+Npr5 rst r2 vdd vdd pmos_rvt l=20n nfin=3
+Nnr5 rst r2 vss vss nmos_rvt l=20n nfin=3
+Cw_rstb rstb 0 {cwire}
+Cw_nr nr 0 {cwire}
+Cw_r1 r1 0 {cwire}
+Cw_r2 r2 0 {cwire}
+Cw_rst rst 0 {cwire}
+
+* UP OUTPUTS
+Npo1 ua qu vdd vdd pmos_rvt l=20n nfin=2
+Nno1 ua qu vss vss nmos_rvt l=20n nfin=2
+Npo2 up ua vdd vdd pmos_rvt l=20n nfin=6
+Nno2 up ua vss vss nmos_rvt l=20n nfin=6
+Npo3 ub qbu vdd vdd pmos_rvt l=20n nfin=1 $ slower than ua by about the qbu to qu delay
+Nno3 ub qbu vss vss nmos_rvt l=20n nfin=1
+Npo4 upb ub vdd vdd pmos_rvt l=20n nfin=6
+Nno4 upb ub vss vss nmos_rvt l=20n nfin=6
+Cw_ua ua 0 {cwire}
+Cw_ub ub 0 {cwire}
+
+* DN OUTPUTS
+Npo7 da qd vdd vdd pmos_rvt l=20n nfin=2
+Nno7 da qd vss vss nmos_rvt l=20n nfin=2
+Npo8 dn da vdd vdd pmos_rvt l=20n nfin=6
+Nno8 dn da vss vss nmos_rvt l=20n nfin=6
+Npo9 db qbd vdd vdd pmos_rvt l=20n nfin=1
+Nno9 db qbd vss vss nmos_rvt l=20n nfin=1
+Npo10 dnb db vdd vdd pmos_rvt l=20n nfin=6
+Nno10 dnb db vss vss nmos_rvt l=20n nfin=6
+Cw_da da 0 {cwire}
+Cw_db db 0 {cwire}
+.ends

@@ -1,0 +1,143 @@
+.subckt pump_integral vdd vss up upb dn dnb vbpump icode0 icode1 icode2 icode3 preset vref vint
+
+* CASCODE BIAS
+* The slvt cascodes on rvt diodes leave about 0.12 V across every mirror device, which keeps the cascodes saturated over the whole vint window.
+Npb1 vcn vbpump vdd vdd pmos_rvt l=40n nfin=4 $ 4 uA copy of the pump unit
+Nnb1 vcn vcn vss vss nmos_rvt l=40n nfin=16 $ low density pulls vcn down for sink headroom
+Nnb2 vcp vcn vss vss nmos_rvt l=40n nfin=16
+Npb2 vcp vcp vdd vdd pmos_rvt l=40n nfin=6
+Cw_vcn vcn 0 {cwire}
+Cw_vcp vcp 0 {cwire}
+
+* SOURCE REFERENCE
+* The source mirrors take their gate from a local cascoded diode rather than vbpump, because at 0.12 V across them they would carry 12 % less than the bias diode.
+Nnb3 vbl vcn vss vss nmos_rvt l=40n nfin=16
+Npl1 pl1 vbl vdd vdd pmos_rvt l=40n nfin=8 $ 0.5 uA a fin, deeper weak inversion saturates earlier
+Npl2 vbl vcp pl1 vdd pmos_slvt l=40n nfin=8
+Cw_vbl vbl 0 {cwire}
+Cw_pl1 pl1 0 {cwire}
+
+* SINK REFERENCE
+Npr1 pr1 vbl vdd vdd pmos_rvt l=40n nfin=8
+Npr2 vbd vcp pr1 vdd pmos_slvt l=40n nfin=8
+Nnr2 vbd vcn nr1 vss nmos_slvt l=40n nfin=8
+Nnr1 nr1 vbd vss vss nmos_rvt l=40n nfin=8
+Cw_pr1 pr1 0 {cwire}
+Cw_vbd vbd 0 {cwire}
+Cw_nr1 nr1 0 {cwire}
+
+* CODE INVERTERS
+Npi0 icb0 icode0 vdd vdd pmos_rvt l=20n nfin=1
+Nni0 icb0 icode0 vss vss nmos_rvt l=20n nfin=1
+Npi1 icb1 icode1 vdd vdd pmos_rvt l=20n nfin=1
+Nni1 icb1 icode1 vss vss nmos_rvt l=20n nfin=1
+Npi2 icb2 icode2 vdd vdd pmos_rvt l=20n nfin=1
+Nni2 icb2 icode2 vss vss nmos_rvt l=20n nfin=1
+Npi3 icb3 icode3 vdd vdd pmos_rvt l=20n nfin=1
+Nni3 icb3 icode3 vss vss nmos_rvt l=20n nfin=1
+Cw_icb0 icb0 0 {cwire}
+Cw_icb1 icb1 0 {cwire}
+Cw_icb2 icb2 0 {cwire}
+Cw_icb3 icb3 0 {cwire}
+
+* MIRROR GATE SWITCHES
+* A disabled bit has its mirror gate tied to the rail. Turning off the slvt cascode instead would leave up to 0.5 uA of leakage at 125 C.
+Ngp0 gp0 icb0 vbl vdd pmos_rvt l=20n nfin=1
+Ngn0 gp0 icode0 vbl vss nmos_rvt l=20n nfin=1
+Ngo0 gp0 icode0 vdd vdd pmos_rvt l=20n nfin=1
+Nhp0 gn0 icb0 vbd vdd pmos_rvt l=20n nfin=1
+Nhn0 gn0 icode0 vbd vss nmos_rvt l=20n nfin=1
+Nho0 gn0 icb0 vss vss nmos_rvt l=20n nfin=1
+Ngp1 gp1 icb1 vbl vdd pmos_rvt l=20n nfin=1
+Ngn1 gp1 icode1 vbl vss nmos_rvt l=20n nfin=1
+Ngo1 gp1 icode1 vdd vdd pmos_rvt l=20n nfin=1
+Nhp1 gn1 icb1 vbd vdd pmos_rvt l=20n nfin=1
+Nhn1 gn1 icode1 vbd vss nmos_rvt l=20n nfin=1
+Nho1 gn1 icb1 vss vss nmos_rvt l=20n nfin=1
+Ngp2 gp2 icb2 vbl vdd pmos_rvt l=20n nfin=1
+Ngn2 gp2 icode2 vbl vss nmos_rvt l=20n nfin=1
+Ngo2 gp2 icode2 vdd vdd pmos_rvt l=20n nfin=1
+Nhp2 gn2 icb2 vbd vdd pmos_rvt l=20n nfin=1
+Nhn2 gn2 icode2 vbd vss nmos_rvt l=20n nfin=1
+Nho2 gn2 icb2 vss vss nmos_rvt l=20n nfin=1
+Ngp3 gp3 icb3 vbl vdd pmos_rvt l=20n nfin=1
+Ngn3 gp3 icode3 vbl vss nmos_rvt l=20n nfin=1
+Ngo3 gp3 icode3 vdd vdd pmos_rvt l=20n nfin=1
+Nhp3 gn3 icb3 vbd vdd pmos_rvt l=20n nfin=1
+Nhn3 gn3 icode3 vbd vss nmos_rvt l=20n nfin=1
+Nho3 gn3 icb3 vss vss nmos_rvt l=20n nfin=1
+Cw_gp0 gp0 0 {cwire}
+Cw_gn0 gn0 0 {cwire}
+Cw_gp1 gp1 0 {cwire}
+Cw_gn1 gn1 0 {cwire}
+Cw_gp2 gp2 0 {cwire}
+Cw_gn2 gn2 0 {cwire}
+Cw_gp3 gp3 0 {cwire}
+Cw_gn3 gn3 0 {cwire}
+
+* SOURCE MIRRORS
+Nps0 sp0 gp0 vdd vdd pmos_rvt l=40n nfin=2 $ 1 uA LSB
+Npc0 xu vcp sp0 vdd pmos_slvt l=40n nfin=2
+Nps1 sp1 gp1 vdd vdd pmos_rvt l=40n nfin=4
+Npc1 xu vcp sp1 vdd pmos_slvt l=40n nfin=4
+Nps2 sp2 gp2 vdd vdd pmos_rvt l=40n nfin=8
+Npc2 xu vcp sp2 vdd pmos_slvt l=40n nfin=8
+Nps3 sp3 gp3 vdd vdd pmos_rvt l=40n nfin=16
+Npc3 xu vcp sp3 vdd pmos_slvt l=40n nfin=16
+Cw_sp0 sp0 0 {cwire}
+Cw_sp1 sp1 0 {cwire}
+Cw_sp2 sp2 0 {cwire}
+Cw_sp3 sp3 0 {cwire}
+Cw_xu xu 0 {cwire}
+
+* SINK MIRRORS
+Nns0 sn0 gn0 vss vss nmos_rvt l=40n nfin=2
+Nnc0 xd vcn sn0 vss nmos_slvt l=40n nfin=2
+Nns1 sn1 gn1 vss vss nmos_rvt l=40n nfin=4
+Nnc1 xd vcn sn1 vss nmos_slvt l=40n nfin=4
+Nns2 sn2 gn2 vss vss nmos_rvt l=40n nfin=8
+Nnc2 xd vcn sn2 vss nmos_slvt l=40n nfin=8
+Nns3 sn3 gn3 vss vss nmos_rvt l=40n nfin=16
+Nnc3 xd vcn sn3 vss nmos_slvt l=40n nfin=16
+Cw_sn0 sn0 0 {cwire}
+Cw_sn1 sn1 0 {cwire}
+Cw_sn2 sn2 0 {cwire}
+Cw_sn3 sn3 0 {cwire}
+Cw_xd xd 0 {cwire}
+
+* STEERING
+* An idle pump runs its current into dmp, which follows vint, so xu and xd do not move when a pump switches. A 2 fF node stepping by 0.1 V would add 0.2 fC, worth 40 ps of phase at 5 uA.
+Nsu1 vint upb xu vdd pmos_slvt l=20n nfin=4 $ small, so a skew between up and upb kicks little charge through the gates
+Nsu2 dmp up xu vdd pmos_slvt l=20n nfin=4
+Nsd1 vint dn xd vss nmos_slvt l=20n nfin=4
+Nsd2 dmp dnb xd vss nmos_slvt l=20n nfin=4
+Cd dmp vss {100f*cscale} $ holds dmp within a few mV while one pump is steered away
+Cw_dmp dmp 0 {cwire}
+
+* DUMP FOLLOWER
+* Two unity-gain followers with NMOS and PMOS inputs share dmp, so that together they cover the whole vint window.
+Nfn0 fn0 vcn vss vss nmos_rvt l=40n nfin=8 $ 2 uA tail
+Nfn1 fn1 vint fn0 vss nmos_slvt l=40n nfin=4
+Nfn2 dmp dmp fn0 vss nmos_slvt l=40n nfin=4
+Nfn3 fn1 fn1 vdd vdd pmos_rvt l=40n nfin=4
+Nfn4 dmp fn1 vdd vdd pmos_rvt l=40n nfin=4
+Nfp0 fp0 vbl vdd vdd pmos_rvt l=40n nfin=4 $ 2 uA tail
+Nfp1 fp1 vint fp0 vdd pmos_slvt l=40n nfin=4
+Nfp2 dmp dmp fp0 vdd pmos_slvt l=40n nfin=4
+Nfp3 fp1 fp1 vss vss nmos_rvt l=40n nfin=4
+Nfp4 dmp fp1 vss vss nmos_rvt l=40n nfin=4
+Cw_fn0 fn0 0 {cwire}
+Cw_fn1 fn1 0 {cwire}
+Cw_fp0 fp0 0 {cwire}
+Cw_fp1 fp1 0 {cwire}
+
+* INTEGRATING CAPACITOR
+Ci vint vss {4p*cscale}
+
+* PRESET
+Nppi presetb preset vdd vdd pmos_rvt l=20n nfin=1
+Nnpi presetb preset vss vss nmos_rvt l=20n nfin=1
+Npp vint presetb vref vdd pmos_slvt l=20n nfin=4 $ about 10 ns on 4.8 pF at the slow corner
+Nnp vint preset vref vss nmos_slvt l=20n nfin=4
+Cw_presetb presetb 0 {cwire}
+.ends

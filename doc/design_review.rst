@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reviewers who had only the requirements and the plan. The first
+review gave eleven findings (R1 to R11), all fixed in the plan before the first cells were drawn. The second review
+gave three cases (S1 to S3), taken into the design as stated below. Each row names the run or the pending row that
+covers it. Where the part is not built yet, the rule is kept in the datasheet and the case stays in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 30 18
+
+   * - id
+     - failing case
+     - severity
+     - fix as built
+     - covered by
+   * - R1
+     - A ring fed through one current-fed supply node swings only to that node, so at the bottom of band 0 the taps
+       sit at the threshold of the vdd-powered phase buffers and N = 8 neither divides nor locks.
+     - breaks range_low and lock at N = 8
+     - Every ring inverter in ``ico`` has its own NMOS and PMOS starving devices, mirrored from the diode at
+       ``ictl``, so the taps swing close to both rails.
+     - ico bench: project row ``tap_swing`` (taps at least 80% of vdd at the bottom of band 0 and the top of band 7,
+       both temperature ends of every corner), and the printed ``buffer_swing_pct``
+   * - R2
+     - The band search keeps the highest band whose count is below 64, never counts band 0, and a failed acquisition
+       never ends.
+     - breaks cold_start, logic_bench
+     - Logic not built yet. The datasheet keeps the rule: preset at the window centre, count the chosen band and its
+       upper neighbour, keep the nearer, fail only on counted bands, time out acquisition.
+     - pending: ``logic`` and ``nasrel:spec:logic_bench``
+   * - R3
+     - A 32 plus or minus 1 count window accepts a steady 3% frequency error, so a railed loop reads locked.
+     - breaks logic_bench
+     - Logic not built yet. The rule (signed running difference, lock within plus or minus 1, loss beyond plus or
+       minus 2) is in the datasheet.
+     - pending: ``logic``
+   * - R4
+     - Resetting Cp into the transconductor's reference dumps charge into it every cycle and raises peaking.
+     - breaks peaking, model_agreement
+     - In ``sample_reset`` each Cp sits between the pump node and ``vrefp`` and is reset by a switch across it, so a
+       reset moves no charge into any reference.
+     - loop run (``lock_tt``); ``model_agreement`` pending with the model
+   * - R5
+     - A filter in the transconductor's output mirror puts a pole in the loop, and a band DAC switched behind a slow
+       filter settles too slowly for the band search.
+     - breaks peaking, cold_start
+     - Only bias gates are filtered in ``bias``; ``band_dac`` switches each branch at its drain.
+     - ico bench (gm and Kico); the pole's value goes to the model, pending
+   * - R6
+     - A constant-gm bias moves the bands with 1/R and temperature, so the range misses at fast-hot and slow-cold.
+     - breaks range_low, range_high
+     - ``bias`` feeds the band DAC from a PTAT plus CTAT current through one resistor.
+     - ico bench at both temperature ends of every corner: ``range_low``, ``range_high``, ``band_overlap``
+   * - R7
+     - With gm following 1/R and the capacitors following cscale, the loop gain moves 2.25 times over corners.
+     - breaks bandwidth_high, peaking
+     - The pump unit current in ``bias`` comes from a switched capacitor clocked by ref, so Ip/Cp and Ii/Ci hold
+       over the capacitor spread.
+     - pending: the model bench (``peaking``, ``bandwidth_low``, ``bandwidth_high``)
+   * - R8
+     - A bias filter with a 100 kHz corner takes microseconds to settle, longer than the cold-start budget.
+     - breaks cold_start
+     - Each bias filter resistor has a fast-settle switch closed by ``settle``.
+     - pending: ``cold_start`` with the model
+   * - R9
+     - Starving and band DAC noise (close to 2qI) alone uses most of the jitter budget at a low ring current.
+     - erodes jitter, loses the stretch row
+     - The ring is built of 192 to 216-fin devices at 40 nm, so each node carries a large charge.
+     - pending: ``jitter`` with the model
+   * - R10
+     - At 0.665 V the window 0.25 V to vdd minus 0.2 V leaves the up pump too little headroom, and an rvt pair
+       cannot reach a mid-rail reference.
+     - breaks band_overlap or peaking
+     - The window is 0.20 V to vdd minus 0.25 V with vref at its centre, and the transconductor uses slvt inputs.
+     - ico bench: project row ``gm_linearity`` (gmi within 30% of its value at vref over the window)
+   * - R11
+     - The spacing sigma has the buffer term twice, so the margin to 5 ps is about 0.5 ps, not 1 ps.
+     - erodes phase_spacing
+     - Buffer first stage of 12 fins and ring inverters of 192 fins.
+     - pending: ``spacing``
+   * - S1
+     - Pump charge pushed through Cp into a shared vref with a source resistance of a few hundred ohms works against
+       the proportional correction (they cancel near 2.3 kOhm).
+     - breaks peaking, lock
+     - ``bias`` gives two separate references. ``vrefp`` takes the Cp bottom plates and the gmp input's reference,
+       and ``vref`` takes the gmi input's reference and the preset. The gmp input sees only the charge on Cp.
+     - loop run (``lock_tt``); ``model_agreement`` pending
+   * - S2
+     - A cycle slip during acquisition stays in a running difference that is never cleared, so lock is never
+       declared and search_fail is set on a locked loop.
+     - breaks cold_start, logic_bench
+     - Logic not built yet. The rule is in the datasheet: until lock is declared, the difference is zeroed and the
+       window restarts whenever it leaves plus or minus 1. The window is 256 cycles and the time-out 512 cycles.
+     - pending: ``logic``
+   * - S3
+     - Two unrelated losses of lock, days apart, stop the PLL for good because the loss count is never cleared.
+     - breaks relock in the field
+     - Logic not built yet. The rule is in the datasheet: the failed-attempt and loss counts clear after lock has
+       held 4096 cycles, and the logic bench gets a case with three well-separated losses that must all recover.
+     - pending: ``logic``

@@ -1,0 +1,140 @@
+"""ngspice runs for the command benches."""
+
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# Words that ngspice prints when a run went wrong but still exits 0
+FAILURE_PATTERNS = [
+    r"\baborted\b",
+    r"timestep too small",
+    r"\berror\b",
+    r"singular matrix",
+    r"no such vector",
+    r"simulation interrupted",
+    r"could not find",
+    r"unknown subckt",
+]
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    rscale: float
+    cscale: float
+    cwire: float
+    fref: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+    @classmethod
+    def from_environment(cls):
+        """The corner that signoff hands a command bench."""
+        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
+                   if not os.environ.get(key)]
+        if missing:
+            raise SimulationError(f"not started by signoff: {', '.join(missing)} unset")
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        for path in (header, netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path} does not exist")
+        text = header.read_text()
+        return cls(
+            name=os.environ["SIGNOFF_CORNER"],
+            vdd=_header_value(text, "vdd"),
+            temp=_header_temp(text),
+            rscale=_header_value(text, "rscale"),
+            cscale=_header_value(text, "cscale"),
+            cwire=_header_value(text, "cwire"),
+            fref=_header_value(text, "fref"),
+            header=header,
+            netlist=netlist,
+            folder=Path(os.environ["SIGNOFF_DIR"]),
+        )
+
+
+def _header_value(text, name):
+    match = re.search(rf"^\.param\s+{name}\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE)
+    if not match:
+        raise SimulationError(f"the corner header sets no {name}")
+    return float(match.group(1))
+
+
+def _header_temp(text):
+    match = re.search(r"^\.temp\s+([-+0-9.eE]+)", text, re.MULTILINE)
+    if not match:
+        raise SimulationError("the corner header sets no .temp")
+    return float(match.group(1))
+
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+osdi {pdk}/asap7/models/osdi/bsimcmg.osdi
+"""
+
+
+def prepare(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    osdi = Path(pdk) / "asap7/models/osdi/bsimcmg.osdi"
+    if not osdi.is_file():
+        raise SimulationError(f"{osdi} does not exist")
+    (folder / ".spiceinit").write_text(SPICEINIT.format(pdk=pdk))
+    return folder
+
+
+def run(deck, name, folder, timeout=3600, expect=()):
+    """Run one deck in folder and return its log; expect lists words the log must hold."""
+    folder = prepare(folder)
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    path.write_text(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as exc:
+        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from exc
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log}")
+    for pattern in FAILURE_PATTERNS:
+        match = re.search(pattern, text, re.IGNORECASE)
+        if match:
+            line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.end())]
+            raise SimulationError(f"{name}: {line.strip()} (see {log})")
+    for word in expect:
+        if word not in text:
+            raise SimulationError(f"{name}: '{word}' missing from {log}")
+    return text
+
+
+def run_all(jobs, workers=2):
+    """Run (deck, name, folder) jobs, at most `workers` ngspice processes at a time."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run, *job) for job in jobs]
+        return [future.result() for future in futures]
+
+
+def measures(text):
+    """The `name = value` lines of a log, last value of each name."""
+    values = {}
+    for match in re.finditer(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$", text,
+                             re.MULTILINE):
+        values[match.group(1).lower()] = float(match.group(2))
+    return values

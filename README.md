@@ -1,0 +1,49 @@
+# Nasrel
+
+Nasrel is an eight-phase receive clock PLL shared by four SerDes lanes, on the ASAP7 predictive FinFET kit at
+0.7 V ±5% from -40 to 125 °C. It multiplies a 312.5 MHz reference by N = 8, 10, 12, 14 or 16 and delivers eight
+phases, 45° apart, of a 2.5 to 5.0 GHz clock. The proportional path is a sample-reset filter with two capacitors,
+swapped on every falling edge of the reference, so the oscillator sees a staircase control with no ripple pole. The
+integral path is a plain charge pump on one capacitor. A transconductor sums both paths with a band DAC into the
+control current of a four-stage pseudo-differential ring oscillator (ICO) starved at both rails.
+
+```
+          ┌─────┐ up,dn ┌───────────────────┐ vint  ┌────────────────┐ ictl ┌─────┐ ring0..7 ┌─────────────────┐
+ ref ────►│ pfd ├──────►│ pump_integral (Ci)├──────►│ transconductor ├─────►│ ico ├─────────►│ phase_buffer ×8 ├──► ph0..ph7
+ div ────►│     │       │ pump_proportional ├──┐    └────────────────┘  ▲   └─────┘          └────────┬────────┘   12 fF each
+    ▲     └─────┘       └───────────────────┘  │ pump        ▲ vprop    │                              │ ph0
+    │                   sample_reset (Cp ×2) ◄─┘─────────────┘ band_dac ┘ band[2:0]                    ▼
+    └──────────────────────── counter (÷4 to ÷8) ◄──────────────────────────── divide2 (÷2) ◄──────────────
+ bias: band and gm currents, switched-capacitor pump current, vref (gmi, preset) and vrefp (Cp, gmp)
+```
+
+RESULTS_TABLE
+
+## Running it
+
+Two commands set everything up on a fresh machine (a Python virtual environment in `build/venv`) and run:
+
+| command | what it does |
+|---|---|
+| `make loop` | the whole transistor loop at the typical corner, printing its figures |
+| `make test` | the measurement tests, the pending list, and `signoff run signoff/nasrel.toml` at every corner |
+
+`make sim BENCH=ico CORNER=slow` runs one bench at one corner while designing, and `make plots` redraws the
+plots in `doc/` from the last `make loop`.
+
+The project needs `signoff`, the sign-off command of this design flow, and ngspice 45 with the ASAP7 kit under
+`$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed is on the pending list, `signoff/pending`, which holds every unmet row with its best
+figure and every part of the specification not built yet.
+
+## Layout of the project
+
+| folder | contents |
+|---|---|
+| `cells/` | one hand-written SPICE subcircuit per block, and the top level `nasrel_pll.sp` that only wires them |
+| `benches/` | the command benches (`ico.py`, `loop.py`), their shared oscillator sweep, and block benches |
+| `benches/behavioural/` | behavioural models of every block, used to close the loop before the transistor cells were swapped in |
+| `nasrel/` | ngspice runner and the measurement code (edges, phase and frequency error, spur, power) |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | datasheet, design review table, design failures and plots |
+| `tests/` | pytest tests of the measurement code |
