@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from nasrel import spice  # noqa: E402
 import oscillator  # noqa: E402
 
-VINT_POINTS = 3
+VINT_POINTS = 2  # the window ends; frequency rises with vint, so they bound every band
 
 
 def main():

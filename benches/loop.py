@@ -24,9 +24,10 @@ PCODE = 10
 PHASE_ERROR = 150e-12   # reference leads the divider by this much at the first comparison
 CYCLES = 48             # reference cycles of the closed-loop run
 LOCK_CYCLES = 16
-SPUR_CYCLES = 32
-MAX_STEP = "2p"
+SPUR_CYCLES = 16
+MAX_STEP = "1p"
 LANE_LOAD = "12f"
+RECORDED = ["v(ref)", "v(div)", "v(ph0)", "v(xpll.vint)", "v(xpll.vprop)", "v(xpll.vref)", "v(xpll.vrefp)", "i(Vdd)"]
 
 
 # BLOCKS AT THIS CORNER
@@ -214,8 +215,7 @@ def loop_deck(corner, band, vint, initial, first_edge, stop, record, preset=0.0,
             f"tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}",
             "set wr_singlescale",
             "set wr_vecnames",
-            f"wrdata {record} " + " ".join(["v(ref)", "v(div)", "v(ph0)", "v(xpll.vint)", "v(xpll.vprop)",
-                                             "i(Vdd)"]),
+            f"wrdata {record} " + " ".join(RECORDED),
             "echo loop run done",
         ]
     lines += ["", ".option method=trap", ".control"] + analysis + [".endc", ".end"]
@@ -251,21 +251,23 @@ def transistor_loop(corner, band, vint):
     spice.run(loop_deck(corner, band, vint, initial, first_edge, stop, "loop.txt"), "loop", folder, 3 * 3600,
               ["loop run done"])
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    table = read_table(folder / "loop.txt", ["v(ref)", "v(div)", "v(ph0)", "v(xpll.vint)", "v(xpll.vprop)",
-                                             "i(vdd)"])
+    table = read_table(folder / "loop.txt", RECORDED)
     time = table["time"]
     half = corner.vdd / 2
     reference = measure.crossings(time, table["v(ref)"], half, "rise")
     divider = measure.crossings(time, table["v(div)"], half, "rise")
     output = measure.crossings(time, table["v(ph0)"], half, "rise")
     tail = reference[-LOCK_CYCLES - 1:]
+    window = (time >= tail[0]) & (time <= tail[-1])
     return {
         "initial_phase_error_ps": (divider[divider > reference[0]][0] - reference[0]) * 1e12,
         "phase_error_ps": measure.phase_error_ps(reference, divider, LOCK_CYCLES),
         "frequency_error_ppm": abs(measure.frequency_error_ppm(output, reference, RATIO, corner.fref,
                                                                LOCK_CYCLES)),
         "spur_dbc": measure.spur_dbc(output, corner.fref, SPUR_CYCLES),
-        "power_mw": measure.mean_power_mw(time, table["i(vdd)"], corner.vdd, tail[0], tail[-1]),
+        "power_mw": measure.mean_power_mw(time, table["i(Vdd)"], corner.vdd, tail[0], tail[-1]),
+        "vref_ripple_mv": 1e3 * np.ptp(table["v(xpll.vref)"][window]),
+        "vrefp_ripple_mv": 1e3 * np.ptp(table["v(xpll.vrefp)"][window]),
         "vint_final_v": float(np.interp(tail[-1], time, table["v(xpll.vint)"])),
         "loop_cpu_s": cpu,
     }

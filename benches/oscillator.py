@@ -129,7 +129,7 @@ def _mean(time, value, mask):
     return np.trapezoid(value[mask], time[mask]) / (time[mask][-1] - time[mask][0])
 
 
-def sweep(corner, bands, vints, workers=2, stop=6e-9, step="1p"):
+def sweep(corner, bands, vints, workers=2, stop=5e-9, step="1p"):
     jobs = []
     for band in bands:
         for index, vint in enumerate(vints):

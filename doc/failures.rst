@@ -2,3 +2,51 @@ Design failures
 ===============
 
 Each entry is a failure met while building Nasrel, with its cause and the fix that was kept.
+
+Ring hold switches fought the starved inverters
+   The first ICO held its taps with switches while the starving devices were still on, and no DC solution was
+   found. The enable now cuts the NMOS starver gates from ictl and grounds them, and pulls the PMOS starver gates to
+   vdd, so the hold switches set the start state without contention.
+
+Phase buffer delay spread too large
+   A 12/24-fin phase buffer gave a delay sigma of 0.44 ps at the slow corner, against 0.45 ps in the spacing
+   budget with no margin. The buffer is now 16/32 fins (0.37 ps, one-device-at-a-time estimate).
+
+Band DAC output moved with ictl
+   A plain l=40n mirror with a drain switch changed its current by 27% as ictl went from 0.2 V to 0.5 V at the slow
+   corner. The drain switches now act as a cascode regulated by a two-stage amplifier, and the mirror gate comes
+   from a local replica.
+
+Band DAC base too high with the transconductor's standing current
+   The transconductor adds about 0.3 mA at vint = vref, so a 0.50 mA base put the bottom of band 0 near 2.9 GHz at
+   tt. The base branch was cut to 44 fins (0.22 mA), which puts band 0 at 1.87 GHz with vint at 0.20 V.
+
+Behavioural tap and divider outputs into transistor gates
+   When the behavioural loop got its first transistor cells, the ideal B-source outputs of the behavioural ICO and
+   divider drove transistor gates directly and ngspice stopped with "timestep too small". The behavioural outputs
+   now have 200 Ohm of source resistance. The mixed loop still failed to converge at the step where the transistor
+   PFD met the behavioural pumps and switches, so the block-by-block swap stopped after the phase buffers and the
+   transistor loop was closed with every cell at once (``benches/behavioural/swap.py`` keeps the sequence).
+
+Divider dummy loads left the matrix singular
+   Gate-only dummies with drain, source and body on one rail left BSIM-CMG's internal nodes singular. The dummy is
+   now the same four devices wired as an inverter into a private node.
+
+Operating point with the bias disabled
+   With enable low at time zero, the bias was off and the operating point gave NaN on every node. The benches hold
+   enable high and the ring starts from its operating point, which the ICO supports at every corner.
+
+Operating point of the whole loop
+   The DC solution of the whole PLL did not converge, because the TSPC counter's dynamic nodes and the Cp plates
+   behind open switches have no DC path. The loop bench now solves the operating point with preset set and the
+   counter's output held, then pins every node to it (the counter's own nodes low) for the transient's operating
+   point. A first try with ``uic`` gave wrong voltages on capacitors tied to vdd and was dropped.
+
+Switched-capacitor pump reference at the operating point
+   The pump reference is a switched capacitor, so with the reference clock stopped it has no DC path and the
+   operating point leaves it far from its running value. The loop bench runs the bias through its 32-cycle settle
+   with ref running and starts the loop from where it ended.
+
+Time step of 2 ps
+   With a maximum step of 2 ps the bias deck stopped with "timestep too small" at a reference edge, with or without a
+   series resistor at the reference source. Every transient now uses a 1 ps maximum step.

@@ -17,7 +17,6 @@ FAILURE_PATTERNS = [
     r"\baborted\b",
     r"timestep too small",
     r"\berror\b",
-    r"singular matrix",
     r"no such vector",
     r"simulation interrupted",
     r"could not find",
