@@ -208,6 +208,7 @@ def loop_deck(corner, band, vint, initial, first_edge, stop, record, preset=0.0,
         f".ic v(xpll.vint)={vint:.5f}",
     ]
     lines += [f".ic v({net})={value:.6g}" for net, value in initial.items() if net != "xpll.vint"]
+    lines += oscillator.start_guess("xpll.")
     if record is None:
         analysis = ["op", "print all", "echo op run done"]
     else:

@@ -11,6 +11,10 @@ from nasrel.waveform import read_table
 
 TOP = Path(__file__).resolve().parents[1] / "cells" / "nasrel_pll.sp"
 TAPS = 8
+
+# At -40 C the DC solution of the whole core fails at some points even from a good start. A 1 GOhm shunt on every
+# node (under 1 nA) lets it converge and moves no figure that the bench prints.
+SHUNT = ".option rshunt=1e9"
 BANDS = 8
 SETTLE_FRACTION = 0.4  # share of the run left for start-up before edges count
 
@@ -22,12 +26,26 @@ def window(vdd):
     return low, high
 
 
+def start_guess(prefix=""):
+    """Nodesets for the DC solution: the ring in its hold state and the ICO input near mid-range.
+
+    Without them the operating point fails at -40 C, where the ring's symmetric point is hardest to find.
+    """
+    lines = [f".nodeset v({prefix}ictl)=0.3"]
+    lines += [f".nodeset v({prefix}ring{k})=" + ("0" if k < TAPS // 2 else "{vdd}") for k in range(TAPS)]
+    return lines
+
+
 def bits(value, width, vdd):
     return [vdd if (value >> bit) & 1 else 0.0 for bit in range(width)]
 
 
 def core_deck(corner, band, vint, stop, step):
-    """Bias, band DAC, transconductor, ICO and the eight loaded phase buffers."""
+    """Bias, band DAC, transconductor, ICO and the eight loaded phase buffers.
+
+    The ICO's enable rises 50 ps after the bias is on, so the ring leaves its hold state at once. Started from its
+    DC solution instead, the ring can sit at an equilibrium (fast, -40 C) and never oscillate.
+    """
     vdd = corner.vdd
     band_levels = bits(band, 3, vdd)
     taps = " ".join(f"ring{k}" for k in range(TAPS))
@@ -41,6 +59,7 @@ def core_deck(corner, band, vint, stop, step):
         "Vdd vdd 0 {vdd}",
         "Vctl vctl 0 {vdd}",
         "Ven enable 0 {vdd}",
+        "Vstart start 0 pwl(0 0 50p 0 65p {vdd})",
         "Vsettle settle 0 0",
         f"Vvint vint 0 {vint}",
     ]
@@ -61,7 +80,7 @@ def core_deck(corner, band, vint, stop, step):
         "Xgm vdd 0 vint vref vrefp vrefp vbn ictl_gm transconductor",
         "Vsense_dac ictl_dac ictl 0",
         "Vsense_gm ictl_gm ictl 0",
-        f"Xico vdd 0 ictl enable {taps} ico",
+        f"Xico vdd 0 ictl start {taps} ico",
     ]
     for k in range(TAPS):
         lines += [
@@ -79,9 +98,11 @@ def core_deck(corner, band, vint, stop, step):
         lines.append(f"Cw_{net} {net} 0 {{cwire}}")
     vectors = " ".join(["v(ictl)", "i(Vsense_dac)", "i(Vsense_gm)", "i(Vdd)"]
                        + [f"v(ring{k})" for k in range(TAPS)] + [f"v(ph{k})" for k in range(TAPS)])
+    lines += start_guess()
     lines += [
         "",
         ".option method=trap",
+        SHUNT,
         ".control",
         f"tran {step} {stop} 0 {step}",
         "set wr_singlescale",
@@ -161,6 +182,8 @@ Xdac vdd 0 vbp 0 0 0 ictl band_dac
 Xgm vdd 0 vint vref vprop vrefp vbn ictl_gm transconductor
 Vsense_gm ictl_gm ictl 0
 Xico vdd 0 ictl enable {taps} ico
+{chr(10).join(start_guess())}
+{SHUNT}
 .control
 dc Vvint {low - 0.01:.4f} {high + 0.01:.4f} 0.0025
 set wr_singlescale
@@ -179,8 +202,8 @@ echo gm run done
 def gm_curves(corner):
     folder = corner.folder / "gm"
     spice.run(gm_deck(corner), "gm", folder, 1800, ["gm run done"])
-    vint = read_table(folder / "gm_vint.txt", ["v(vint)", "i(vsense_gm)", "v(vref)"])
-    vprop = read_table(folder / "gm_vprop.txt", ["v(dvp)", "i(vsense_gm)"])
+    vint = read_table(folder / "gm_vint.txt", ["v(vint)", "i(vsense_gm)", "v(vref)"], scale="v-sweep")
+    vprop = read_table(folder / "gm_vprop.txt", ["v(dvp)", "i(vsense_gm)"], scale="v-sweep")
     vref = float(np.median(vint["v(vref)"]))
     return (vint["v(vint)"], vint["i(vsense_gm)"]), (vprop["v(dvp)"], vprop["i(vsense_gm)"]), vref
 

@@ -1,6 +1,7 @@
 .subckt pfd vdd vss ref div up upb dn dnb
 
 * CLOCK DELAY
+* Minimum inverters, two stages of delay for the clocked keepers
 Npc1 refx ref vdd vdd pmos_rvt l=20n nfin=1
 Nnc1 refx ref vss vss nmos_rvt l=20n nfin=1
 Npc2 refd refx vdd vdd pmos_rvt l=20n nfin=1
@@ -15,20 +16,20 @@ Cw_divx divx 0 {cwire}
 Cw_divd divd 0 {cwire}
 
 * REF FLIP-FLOP
-Npu1 mu ref vdd vdd pmos_rvt l=20n nfin=2
-Npu2 yu rst mu vdd pmos_rvt l=20n nfin=2
-Nnu1 yu rst vss vss nmos_rvt l=20n nfin=2
+Npu1 mu ref vdd vdd pmos_rvt l=20n nfin=2 $ precharge, two fins restore yu well inside a clock phase
+Npu2 yu rst mu vdd pmos_rvt l=20n nfin=2 $ reset cuts the precharge
+Nnu1 yu rst vss vss nmos_rvt l=20n nfin=2 $ must beat keeper pu5
 Npu3 qbu yu vdd vdd pmos_rvt l=20n nfin=2
-Nnu2 qbu ref ku vss nmos_rvt l=20n nfin=3
+Nnu2 qbu ref ku vss nmos_rvt l=20n nfin=3 $ stacked pull-down sized to match pu3
 Nnu3 ku yu vss vss nmos_rvt l=20n nfin=3
-Npu4 qu qbu vdd vdd pmos_rvt l=20n nfin=2
+Npu4 qu qbu vdd vdd pmos_rvt l=20n nfin=2 $ drives the reset gate and ua
 Nnu4 qu qbu vss vss nmos_rvt l=20n nfin=2
 * Weak keepers hold yu and qbu through the long clock phases, because rvt leakage at 125 C moves a floating node by 0.1 V in well under 1 ns.
-Npu5 yu qbu vdd vdd pmos_rvt l=40n nfin=1 $ keeper, loses to nu1
-Nnu5 yu qbu kyu vss nmos_rvt l=40n nfin=1 $ keeper, clocked late so it never fights precharge or evaluation
+Npu5 yu qbu vdd vdd pmos_rvt l=40n nfin=1 $ long and single-fin so every driver wins
+Nnu5 yu qbu kyu vss nmos_rvt l=40n nfin=1 $ clocked late so it never fights precharge or evaluation
 Nnu6 kyu refd vss vss nmos_rvt l=40n nfin=1
-Npu6 qbu qu vdd vdd pmos_rvt l=40n nfin=1 $ keeper, loses to nu2 and nu3
-Nnu7 qbu qu vss vss nmos_rvt l=40n nfin=1 $ keeper, loses to pu3
+Npu6 qbu qu vdd vdd pmos_rvt l=40n nfin=1
+Nnu7 qbu qu vss vss nmos_rvt l=40n nfin=1
 Cw_mu mu 0 {cwire}
 Cw_yu yu 0 {cwire}
 Cw_qbu qbu 0 {cwire}
@@ -37,6 +38,7 @@ Cw_kyu kyu 0 {cwire}
 Cw_qu qu 0 {cwire}
 
 * DIV FLIP-FLOP
+* Same sizes as the ref flip-flop
 Npd1 md div vdd vdd pmos_rvt l=20n nfin=2
 Npd2 yd rst md vdd pmos_rvt l=20n nfin=2
 Nnd1 yd rst vss vss nmos_rvt l=20n nfin=2
@@ -58,6 +60,7 @@ Cw_kyd kyd 0 {cwire}
 Cw_qd qd 0 {cwire}
 
 * RESET AND DELAY
+* The NAND and two minimum inverters set the shortest up and dn pulse near 60 ps at tt.
 Npr1 rstb qu vdd vdd pmos_rvt l=20n nfin=2
 Npr2 rstb qd vdd vdd pmos_rvt l=20n nfin=2
 Nnr1 rstb qu nr vss nmos_rvt l=20n nfin=2
@@ -66,7 +69,7 @@ Npr3 r1 rstb vdd vdd pmos_rvt l=20n nfin=1
 Nnr3 r1 rstb vss vss nmos_rvt l=20n nfin=1
 Npr4 r2 r1 vdd vdd pmos_rvt l=20n nfin=1
 Nnr4 r2 r1 vss vss nmos_rvt l=20n nfin=1
-Npr5 rst r2 vdd vdd pmos_rvt l=20n nfin=3
+Npr5 rst r2 vdd vdd pmos_rvt l=20n nfin=3 $ drives eight reset gates
 Nnr5 rst r2 vss vss nmos_rvt l=20n nfin=3
 Cw_rstb rstb 0 {cwire}
 Cw_nr nr 0 {cwire}
@@ -77,9 +80,10 @@ Cw_rst rst 0 {cwire}
 * UP OUTPUTS
 Npo1 ua qu vdd vdd pmos_rvt l=20n nfin=2
 Nno1 ua qu vss vss nmos_rvt l=20n nfin=2
-Npo2 up ua vdd vdd pmos_rvt l=20n nfin=6
+Npo2 up ua vdd vdd pmos_rvt l=20n nfin=6 $ drives the steering gates of both pumps
 Nno2 up ua vss vss nmos_rvt l=20n nfin=6
-Npo3 ub qbu vdd vdd pmos_rvt l=20n nfin=1 $ slower than ua by about the qbu to qu delay
+* upb is taken from qbu through a one-fin inverter, which is slower than ua by about the qbu to qu delay, so up and upb cross within a few ps.
+Npo3 ub qbu vdd vdd pmos_rvt l=20n nfin=1
 Nno3 ub qbu vss vss nmos_rvt l=20n nfin=1
 Npo4 upb ub vdd vdd pmos_rvt l=20n nfin=6
 Nno4 upb ub vss vss nmos_rvt l=20n nfin=6
@@ -87,14 +91,15 @@ Cw_ua ua 0 {cwire}
 Cw_ub ub 0 {cwire}
 
 * DN OUTPUTS
-Npo7 da qd vdd vdd pmos_rvt l=20n nfin=2
-Nno7 da qd vss vss nmos_rvt l=20n nfin=2
-Npo8 dn da vdd vdd pmos_rvt l=20n nfin=6
-Nno8 dn da vss vss nmos_rvt l=20n nfin=6
-Npo9 db qbd vdd vdd pmos_rvt l=20n nfin=1
-Nno9 db qbd vss vss nmos_rvt l=20n nfin=1
-Npo10 dnb db vdd vdd pmos_rvt l=20n nfin=6
-Nno10 dnb db vss vss nmos_rvt l=20n nfin=6
+* Same sizes as the up outputs
+Npo5 da qd vdd vdd pmos_rvt l=20n nfin=2
+Nno5 da qd vss vss nmos_rvt l=20n nfin=2
+Npo6 dn da vdd vdd pmos_rvt l=20n nfin=6
+Nno6 dn da vss vss nmos_rvt l=20n nfin=6
+Npo7 db qbd vdd vdd pmos_rvt l=20n nfin=1
+Nno7 db qbd vss vss nmos_rvt l=20n nfin=1
+Npo8 dnb db vdd vdd pmos_rvt l=20n nfin=6
+Nno8 dnb db vss vss nmos_rvt l=20n nfin=6
 Cw_da da 0 {cwire}
 Cw_db db 0 {cwire}
 .ends

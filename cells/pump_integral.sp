@@ -1,24 +1,25 @@
 .subckt pump_integral vdd vss up upb dn dnb vbpump icode0 icode1 icode2 icode3 preset vref vint
 
 * CASCODE BIAS
-* The slvt cascodes on rvt diodes leave about 0.12 V across every mirror device, which keeps the cascodes saturated over the whole vint window.
+* The slvt cascodes sit on rvt diodes, which leaves about 0.12 V across every mirror device and keeps the cascodes saturated over nearly all of the output window.
 Npb1 vcn vbpump vdd vdd pmos_rvt l=40n nfin=4 $ 4 uA copy of the pump unit
-Nnb1 vcn vcn vss vss nmos_rvt l=40n nfin=16 $ low density pulls vcn down for sink headroom
-Nnb2 vcp vcn vss vss nmos_rvt l=40n nfin=16
-Npb2 vcp vcp vdd vdd pmos_rvt l=40n nfin=6
+Nnb1 vcn vcn vss vss nmos_rvt l=40n nfin=16 $ low density lowers vcn for sink headroom
+Nnb2 vcp vcn vss vss nmos_rvt l=40n nfin=16 $ matches nb1
+Npb2 vcp vcp vdd vdd pmos_rvt l=40n nfin=6 $ sets the source mirror drop
 Cw_vcn vcn 0 {cwire}
 Cw_vcp vcp 0 {cwire}
 
 * SOURCE REFERENCE
 * The source mirrors take their gate from a local cascoded diode rather than vbpump, because at 0.12 V across them they would carry 12 % less than the bias diode.
-Nnb3 vbl vcn vss vss nmos_rvt l=40n nfin=16
-Npl1 pl1 vbl vdd vdd pmos_rvt l=40n nfin=8 $ 0.5 uA a fin, deeper weak inversion saturates earlier
+Nnb3 vbl vcn vss vss nmos_rvt l=40n nfin=16 $ matches nb1
+Npl1 pl1 vbl vdd vdd pmos_rvt l=40n nfin=8 $ 0.5 uA a fin like the outputs, deep weak inversion saturates earlier
 Npl2 vbl vcp pl1 vdd pmos_slvt l=40n nfin=8
 Cw_vbl vbl 0 {cwire}
 Cw_pl1 pl1 0 {cwire}
 
 * SINK REFERENCE
-Npr1 pr1 vbl vdd vdd pmos_rvt l=40n nfin=8
+* A cascoded copy of the source current feeds a cascoded NMOS diode, so the sink mirrors copy the source current at the same drain voltages.
+Npr1 pr1 vbl vdd vdd pmos_rvt l=40n nfin=8 $ same density as the outputs
 Npr2 vbd vcp pr1 vdd pmos_slvt l=40n nfin=8
 Nnr2 vbd vcn nr1 vss nmos_slvt l=40n nfin=8
 Nnr1 nr1 vbd vss vss nmos_rvt l=40n nfin=8
@@ -27,6 +28,7 @@ Cw_vbd vbd 0 {cwire}
 Cw_nr1 nr1 0 {cwire}
 
 * CODE INVERTERS
+* Minimum size, the code bits are static
 Npi0 icb0 icode0 vdd vdd pmos_rvt l=20n nfin=1
 Nni0 icb0 icode0 vss vss nmos_rvt l=20n nfin=1
 Npi1 icb1 icode1 vdd vdd pmos_rvt l=20n nfin=1
@@ -42,6 +44,7 @@ Cw_icb3 icb3 0 {cwire}
 
 * MIRROR GATE SWITCHES
 * A disabled bit has its mirror gate tied to the rail. Turning off the slvt cascode instead would leave up to 0.5 uA of leakage at 125 C.
+* Minimum size, they carry no current
 Ngp0 gp0 icb0 vbl vdd pmos_rvt l=20n nfin=1
 Ngn0 gp0 icode0 vbl vss nmos_rvt l=20n nfin=1
 Ngo0 gp0 icode0 vdd vdd pmos_rvt l=20n nfin=1
@@ -76,8 +79,8 @@ Cw_gp3 gp3 0 {cwire}
 Cw_gn3 gn3 0 {cwire}
 
 * SOURCE MIRRORS
-Nps0 sp0 gp0 vdd vdd pmos_rvt l=40n nfin=2 $ 1 uA LSB
-Npc0 xu vcp sp0 vdd pmos_slvt l=40n nfin=2
+Nps0 sp0 gp0 vdd vdd pmos_rvt l=40n nfin=2 $ 1 uA LSB at 0.5 uA a fin, binary above
+Npc0 xu vcp sp0 vdd pmos_slvt l=40n nfin=2 $ cascodes at the mirror density
 Nps1 sp1 gp1 vdd vdd pmos_rvt l=40n nfin=4
 Npc1 xu vcp sp1 vdd pmos_slvt l=40n nfin=4
 Nps2 sp2 gp2 vdd vdd pmos_rvt l=40n nfin=8
@@ -91,6 +94,7 @@ Cw_sp3 sp3 0 {cwire}
 Cw_xu xu 0 {cwire}
 
 * SINK MIRRORS
+* Same fins as the source mirrors
 Nns0 sn0 gn0 vss vss nmos_rvt l=40n nfin=2
 Nnc0 xd vcn sn0 vss nmos_slvt l=40n nfin=2
 Nns1 sn1 gn1 vss vss nmos_rvt l=40n nfin=4
@@ -106,8 +110,8 @@ Cw_sn3 sn3 0 {cwire}
 Cw_xd xd 0 {cwire}
 
 * STEERING
-* An idle pump runs its current into dmp, which follows vint, so xu and xd do not move when a pump switches. A 2 fF node stepping by 0.1 V would add 0.2 fC, worth 40 ps of phase at 5 uA.
-Nsu1 vint upb xu vdd pmos_slvt l=20n nfin=4 $ small, so a skew between up and upb kicks little charge through the gates
+* An idle pump runs its current into dmp, which follows vint, so xu and xd do not move when a pump switches. A 2 fF node stepping by 0.1 V would add 0.2 fC, which is worth 40 ps of phase at 5 uA.
+Nsu1 vint upb xu vdd pmos_slvt l=20n nfin=4 $ kept small, 12 fins turned 2 ps of up to upb skew into 13 ps of phase offset
 Nsu2 dmp up xu vdd pmos_slvt l=20n nfin=4
 Nsd1 vint dn xd vss nmos_slvt l=20n nfin=4
 Nsd2 dmp dnb xd vss nmos_slvt l=20n nfin=4
@@ -117,9 +121,9 @@ Cw_dmp dmp 0 {cwire}
 * DUMP FOLLOWER
 * Two unity-gain followers with NMOS and PMOS inputs share dmp, so that together they cover the whole vint window.
 Nfn0 fn0 vcn vss vss nmos_rvt l=40n nfin=8 $ 2 uA tail
-Nfn1 fn1 vint fn0 vss nmos_slvt l=40n nfin=4
+Nfn1 fn1 vint fn0 vss nmos_slvt l=40n nfin=4 $ slvt inputs for the low common mode
 Nfn2 dmp dmp fn0 vss nmos_slvt l=40n nfin=4
-Nfn3 fn1 fn1 vdd vdd pmos_rvt l=40n nfin=4
+Nfn3 fn1 fn1 vdd vdd pmos_rvt l=40n nfin=4 $ long loads keep the offset near 1 mV
 Nfn4 dmp fn1 vdd vdd pmos_rvt l=40n nfin=4
 Nfp0 fp0 vbl vdd vdd pmos_rvt l=40n nfin=4 $ 2 uA tail
 Nfp1 fp1 vint fp0 vdd pmos_slvt l=40n nfin=4
@@ -135,9 +139,9 @@ Cw_fp1 fp1 0 {cwire}
 Ci vint vss {4p*cscale}
 
 * PRESET
-Nppi presetb preset vdd vdd pmos_rvt l=20n nfin=1
+Nppi presetb preset vdd vdd pmos_rvt l=20n nfin=1 $ static
 Nnpi presetb preset vss vss nmos_rvt l=20n nfin=1
-Npp vint presetb vref vdd pmos_slvt l=20n nfin=4 $ about 10 ns on 4.8 pF at the slow corner
+Npp vint presetb vref vdd pmos_slvt l=20n nfin=4 $ settles to 1 mV in 45 ns on 4.8 pF at the slow corner
 Nnp vint preset vref vss nmos_slvt l=20n nfin=4
 Cw_presetb presetb 0 {cwire}
 .ends

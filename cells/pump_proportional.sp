@@ -1,24 +1,25 @@
 .subckt pump_proportional vdd vss up upb dn dnb vbpump pcode0 pcode1 pcode2 pcode3 pump
 
 * CASCODE BIAS
-* The slvt cascodes on rvt diodes leave about 0.12 V across every mirror device, which keeps the cascodes saturated over the whole pump window.
+* The slvt cascodes sit on rvt diodes, which leaves about 0.12 V across every mirror device and keeps the cascodes saturated over nearly all of the output window.
 Npb1 vcn vbpump vdd vdd pmos_rvt l=40n nfin=4 $ 4 uA copy of the pump unit
-Nnb1 vcn vcn vss vss nmos_rvt l=40n nfin=16
-Nnb2 vcp vcn vss vss nmos_rvt l=40n nfin=16
-Npb2 vcp vcp vdd vdd pmos_rvt l=40n nfin=6
+Nnb1 vcn vcn vss vss nmos_rvt l=40n nfin=16 $ low density lowers vcn for sink headroom
+Nnb2 vcp vcn vss vss nmos_rvt l=40n nfin=16 $ matches nb1
+Npb2 vcp vcp vdd vdd pmos_rvt l=40n nfin=6 $ sets the source mirror drop
 Cw_vcn vcn 0 {cwire}
 Cw_vcp vcp 0 {cwire}
 
 * SOURCE REFERENCE
 * The source mirrors take their gate from a local cascoded diode rather than vbpump, because at 0.12 V across them they would carry 12 % less than the bias diode.
-Nnb3 vbl vcn vss vss nmos_rvt l=40n nfin=16
-Npl1 pl1 vbl vdd vdd pmos_rvt l=40n nfin=8 $ 0.5 uA a fin, deeper weak inversion saturates earlier
+Nnb3 vbl vcn vss vss nmos_rvt l=40n nfin=16 $ matches nb1
+Npl1 pl1 vbl vdd vdd pmos_rvt l=40n nfin=8 $ 0.5 uA a fin like the outputs, deep weak inversion saturates earlier
 Npl2 vbl vcp pl1 vdd pmos_slvt l=40n nfin=8
 Cw_vbl vbl 0 {cwire}
 Cw_pl1 pl1 0 {cwire}
 
 * SINK REFERENCE
-Npr1 pr1 vbl vdd vdd pmos_rvt l=40n nfin=8
+* A cascoded copy of the source current feeds a cascoded NMOS diode, so the sink mirrors copy the source current at the same drain voltages.
+Npr1 pr1 vbl vdd vdd pmos_rvt l=40n nfin=8 $ same density as the outputs
 Npr2 vbd vcp pr1 vdd pmos_slvt l=40n nfin=8
 Nnr2 vbd vcn nr1 vss nmos_slvt l=40n nfin=8
 Nnr1 nr1 vbd vss vss nmos_rvt l=40n nfin=8
@@ -27,6 +28,7 @@ Cw_vbd vbd 0 {cwire}
 Cw_nr1 nr1 0 {cwire}
 
 * CODE INVERTERS
+* Minimum size, the code bits are static
 Npi0 pcb0 pcode0 vdd vdd pmos_rvt l=20n nfin=1
 Nni0 pcb0 pcode0 vss vss nmos_rvt l=20n nfin=1
 Npi1 pcb1 pcode1 vdd vdd pmos_rvt l=20n nfin=1
@@ -41,7 +43,8 @@ Cw_pcb2 pcb2 0 {cwire}
 Cw_pcb3 pcb3 0 {cwire}
 
 * MIRROR GATE SWITCHES
-* A disabled bit has its mirror gate tied to the rail. Turning off the slvt cascode instead would leave up to 0.5 uA of leakage at 125 C.
+* A disabled bit has its mirror gate tied to the rail. Turning off the slvt cascode instead would leave microamps of leakage at 125 C.
+* Minimum size, they carry no current
 Ngp0 gp0 pcb0 vbl vdd pmos_rvt l=20n nfin=1
 Ngn0 gp0 pcode0 vbl vss nmos_rvt l=20n nfin=1
 Ngo0 gp0 pcode0 vdd vdd pmos_rvt l=20n nfin=1
@@ -76,8 +79,8 @@ Cw_gp3 gp3 0 {cwire}
 Cw_gn3 gn3 0 {cwire}
 
 * SOURCE MIRRORS
-Nps0 sp0 gp0 vdd vdd pmos_rvt l=40n nfin=10 $ 5 uA LSB
-Npc0 xu vcp sp0 vdd pmos_slvt l=40n nfin=10
+Nps0 sp0 gp0 vdd vdd pmos_rvt l=40n nfin=10 $ 5 uA LSB at 0.5 uA a fin, binary above
+Npc0 xu vcp sp0 vdd pmos_slvt l=40n nfin=10 $ cascodes at the mirror density
 Nps1 sp1 gp1 vdd vdd pmos_rvt l=40n nfin=20
 Npc1 xu vcp sp1 vdd pmos_slvt l=40n nfin=20
 Nps2 sp2 gp2 vdd vdd pmos_rvt l=40n nfin=40
@@ -91,6 +94,7 @@ Cw_sp3 sp3 0 {cwire}
 Cw_xu xu 0 {cwire}
 
 * SINK MIRRORS
+* Same fins as the source mirrors
 Nns0 sn0 gn0 vss vss nmos_rvt l=40n nfin=10
 Nnc0 xd vcn sn0 vss nmos_slvt l=40n nfin=10
 Nns1 sn1 gn1 vss vss nmos_rvt l=40n nfin=20
@@ -106,13 +110,13 @@ Cw_sn3 sn3 0 {cwire}
 Cw_xd xd 0 {cwire}
 
 * STEERING
-* While a pump is idle its current runs into a diode near mid-window, so xu and xd barely move when it switches.
-Nsu1 pump upb xu vdd pmos_slvt l=20n nfin=32 $ about 20 mV drop at 50 uA
+* An idle pump runs its current into a diode that sits near vrefp at 50 uA, so xu and xd move little when a pump switches. What they still move adds a fixed charge per cycle, which only offsets vprop.
+Nsu1 pump upb xu vdd pmos_slvt l=20n nfin=32 $ about 20 mV drop at 50 uA, so the cascode keeps its headroom
 Nsu2 du up xu vdd pmos_slvt l=20n nfin=32
-Nsd1 pump dn xd vss nmos_slvt l=20n nfin=20
+Nsd1 pump dn xd vss nmos_slvt l=20n nfin=20 $ same drop as nsu1
 Nsd2 dd dnb xd vss nmos_slvt l=20n nfin=20
 Nud du du vss vss nmos_rvt l=20n nfin=48 $ sits near vrefp at the nominal 50 uA
-Ndd dd dd vdd vdd pmos_rvt l=20n nfin=48
+Ndd dd dd vdd vdd pmos_rvt l=20n nfin=48 $ sits near vrefp at 50 uA
 Cw_du du 0 {cwire}
 Cw_dd dd 0 {cwire}
 .ends

@@ -1,6 +1,7 @@
 .subckt sample_reset vdd vss ref vrefp pump preset vprop
 
 * CLOCK
+* Two fins for the six clocked gates, minimum inverters for the keeper clock
 Npk clk ref vdd vdd pmos_rvt l=20n nfin=2
 Nnk clk ref vss vss nmos_rvt l=20n nfin=2
 Npkd1 kd1 clk vdd vdd pmos_rvt l=20n nfin=1
@@ -9,7 +10,8 @@ Npkd kd kd1 vdd vdd pmos_rvt l=20n nfin=1
 Nnkd kd kd1 vss vss nmos_rvt l=20n nfin=1
 
 * TOGGLE
-* The flip-flop is clocked by the inverted ref, so it toggles on the falling edge of ref.
+* The flip-flop is clocked by the inverted ref, so it toggles on the falling edge of ref. Any start state is valid for a divide-by-2.
+* Two-fin stages, sized like the detector flip-flops
 Np1 a1 qb vdd vdd pmos_rvt l=20n nfin=2
 Np2 x clk a1 vdd pmos_rvt l=20n nfin=2
 Nn1 x qb vss vss nmos_rvt l=20n nfin=2
@@ -21,7 +23,7 @@ Nn4 qb clk b3 vss nmos_rvt l=20n nfin=2
 Nn5 b3 y vss vss nmos_rvt l=20n nfin=2
 Npq q qb vdd vdd pmos_rvt l=20n nfin=2
 Nnq q qb vss vss nmos_rvt l=20n nfin=2
-* Keepers hold x, y and qb through the 1.6 ns clock phases against leakage at 125 C.
+* Keepers hold x, y and qb through the 1.6 ns clock phases against leakage at 125 C. They are long single fins so every driver wins.
 * The clocked keepers use the delayed clock kd so they never fight an evaluation.
 Nkx1 x y kx vss nmos_rvt l=40n nfin=1
 Nkx2 kx kd vss vss nmos_rvt l=40n nfin=1
@@ -32,6 +34,7 @@ Nkq1 qb q vdd vdd pmos_rvt l=40n nfin=1
 Nkq2 qb q vss vss nmos_rvt l=40n nfin=1
 
 * PHASE DELAYS
+* Minimum inverters give q four and five stages late for the break-before-make gaps
 Npe1 e1 q vdd vdd pmos_rvt l=20n nfin=1
 Nne1 e1 q vss vss nmos_rvt l=20n nfin=1
 Npe2 e2 e1 vdd vdd pmos_rvt l=20n nfin=1
@@ -73,43 +76,44 @@ Npd14 d14 d13 vdd vdd pmos_rvt l=40n nfin=1
 Nnd14 d14 d13 vss vss nmos_rvt l=40n nfin=1
 
 * PHASE DECODE
+* Each capacitor has a sample, a hold and a reset signal, decoded from q and its delayed copies. Preset forces both resets. Gates are minimum size and drivers scale with their switches.
 Npsaa sab q vdd vdd pmos_rvt l=20n nfin=1
 Npsab sab d14 vdd vdd pmos_rvt l=20n nfin=1
-Nnsaa sab q sab_n vss nmos_rvt l=20n nfin=1
-Nnsab sab_n d14 vss vss nmos_rvt l=20n nfin=1
+Nnsaa sab q sab_mid vss nmos_rvt l=20n nfin=1
+Nnsab sab_mid d14 vss vss nmos_rvt l=20n nfin=1
 Npsa sa sab vdd vdd pmos_rvt l=20n nfin=2
 Nnsa sa sab vss vss nmos_rvt l=20n nfin=2
 Nphba hbb q vdd vdd pmos_rvt l=20n nfin=1
 Nphbb hbb e4 vdd vdd pmos_rvt l=20n nfin=1
-Nnhba hbb q hbb_n vss nmos_rvt l=20n nfin=1
-Nnhbb hbb_n e4 vss vss nmos_rvt l=20n nfin=1
+Nnhba hbb q hbb_mid vss nmos_rvt l=20n nfin=1
+Nnhbb hbb_mid e4 vss vss nmos_rvt l=20n nfin=1
 Nphb hb hbb vdd vdd pmos_rvt l=20n nfin=1
 Nnhb hb hbb vss vss nmos_rvt l=20n nfin=1
-Nprba rbb_p e5 vdd vdd pmos_rvt l=20n nfin=1
-Nprbb rbb_p d14 vdd vdd pmos_rvt l=20n nfin=1
-Nprbc rbb preset rbb_p vdd pmos_rvt l=20n nfin=1
-Nnrba rbb e5 rbb_n vss nmos_rvt l=20n nfin=1
-Nnrbb rbb_n d14 vss vss nmos_rvt l=20n nfin=1
+Nprba rbb_top e5 vdd vdd pmos_rvt l=20n nfin=1
+Nprbb rbb_top d14 vdd vdd pmos_rvt l=20n nfin=1
+Nprbc rbb preset rbb_top vdd pmos_rvt l=20n nfin=1
+Nnrba rbb e5 rbb_mid vss nmos_rvt l=20n nfin=1
+Nnrbb rbb_mid d14 vss vss nmos_rvt l=20n nfin=1
 Nnrbc rbb preset vss vss nmos_rvt l=20n nfin=1
 Nprb rb rbb vdd vdd pmos_rvt l=20n nfin=4
 Nnrb rb rbb vss vss nmos_rvt l=20n nfin=4
 Npsba sbb e1 vdd vdd pmos_rvt l=20n nfin=1
 Npsbb sbb d13 vdd vdd pmos_rvt l=20n nfin=1
-Nnsba sbb e1 sbb_n vss nmos_rvt l=20n nfin=1
-Nnsbb sbb_n d13 vss vss nmos_rvt l=20n nfin=1
+Nnsba sbb e1 sbb_mid vss nmos_rvt l=20n nfin=1
+Nnsbb sbb_mid d13 vss vss nmos_rvt l=20n nfin=1
 Npsb sb sbb vdd vdd pmos_rvt l=20n nfin=2
 Nnsb sb sbb vss vss nmos_rvt l=20n nfin=2
 Nphaa hab e1 vdd vdd pmos_rvt l=20n nfin=1
 Nphab hab e5 vdd vdd pmos_rvt l=20n nfin=1
-Nnhaa hab e1 hab_n vss nmos_rvt l=20n nfin=1
-Nnhab hab_n e5 vss vss nmos_rvt l=20n nfin=1
+Nnhaa hab e1 hab_mid vss nmos_rvt l=20n nfin=1
+Nnhab hab_mid e5 vss vss nmos_rvt l=20n nfin=1
 Npha ha hab vdd vdd pmos_rvt l=20n nfin=1
 Nnha ha hab vss vss nmos_rvt l=20n nfin=1
-Npraa rab_p e4 vdd vdd pmos_rvt l=20n nfin=1
-Nprab rab_p d13 vdd vdd pmos_rvt l=20n nfin=1
-Nprac rab preset rab_p vdd pmos_rvt l=20n nfin=1
-Nnraa rab e4 rab_n vss nmos_rvt l=20n nfin=1
-Nnrab rab_n d13 vss vss nmos_rvt l=20n nfin=1
+Npraa rab_top e4 vdd vdd pmos_rvt l=20n nfin=1
+Nprab rab_top d13 vdd vdd pmos_rvt l=20n nfin=1
+Nprac rab preset rab_top vdd pmos_rvt l=20n nfin=1
+Nnraa rab e4 rab_mid vss nmos_rvt l=20n nfin=1
+Nnrab rab_mid d13 vss vss nmos_rvt l=20n nfin=1
 Nnrac rab preset vss vss nmos_rvt l=20n nfin=1
 Npra ra rab vdd vdd pmos_rvt l=20n nfin=4
 Nnra ra rab vss vss nmos_rvt l=20n nfin=4
@@ -119,6 +123,7 @@ Cpa ta vrefp {250f*cscale}
 Cpb tb vrefp {250f*cscale}
 
 * SWITCHES
+* Slvt transmission gates, because the plates swing around vrefp near mid-supply
 Nnwsa ta sa pump vss nmos_slvt l=20n nfin=12 $ 0.5 kohm, 25 mV at the 50 uA pump current
 Npwsa ta sab pump vdd pmos_slvt l=20n nfin=12
 Nnwsb tb sb pump vss nmos_slvt l=20n nfin=12
@@ -163,14 +168,14 @@ Cw_d11 d11 0 {cwire}
 Cw_d12 d12 0 {cwire}
 Cw_d13 d13 0 {cwire}
 Cw_d14 d14 0 {cwire}
-Cw_sab_n sab_n 0 {cwire}
-Cw_hbb_n hbb_n 0 {cwire}
-Cw_rbb_p rbb_p 0 {cwire}
-Cw_rbb_n rbb_n 0 {cwire}
-Cw_sbb_n sbb_n 0 {cwire}
-Cw_hab_n hab_n 0 {cwire}
-Cw_rab_p rab_p 0 {cwire}
-Cw_rab_n rab_n 0 {cwire}
+Cw_sab_mid sab_mid 0 {cwire}
+Cw_hbb_mid hbb_mid 0 {cwire}
+Cw_rbb_top rbb_top 0 {cwire}
+Cw_rbb_mid rbb_mid 0 {cwire}
+Cw_sbb_mid sbb_mid 0 {cwire}
+Cw_hab_mid hab_mid 0 {cwire}
+Cw_rab_top rab_top 0 {cwire}
+Cw_rab_mid rab_mid 0 {cwire}
 Cw_sab sab 0 {cwire}
 Cw_sa sa 0 {cwire}
 Cw_hbb hbb 0 {cwire}

@@ -50,3 +50,19 @@ Switched-capacitor pump reference at the operating point
 Time step of 2 ps
    With a maximum step of 2 ps the bias deck stopped with "timestep too small" at a reference edge, with or without a
    series resistor at the reference source. Every transient now uses a 1 ps maximum step.
+
+Operating point of the oscillator core at -40 C
+   The ico bench's DC solution failed at some band and vint points at slow and fast, -40 C, even with the ring and
+   ictl nodeset. A 1 GOhm shunt on every node (``rshunt``, under 1 nA at 0.7 V) lets it converge at every point.
+
+PFD dynamic nodes at 125 C
+   Leakage at 125 C moved a floating TSPC node by about 0.1 V in under a nanosecond. The PFD's dynamic nodes now
+   have weak keepers clocked by a delayed ref or div, so they never fight an evaluation.
+
+Integral pump steering switches
+   With 12-fin steering switches, 2 ps of skew between up and upb moved 66 aC a cycle, about 13 ps of static phase
+   offset. The switches are now 4 fins, and the idle current goes to a dump node held at vint by two followers.
+
+Pump mirrors driven from vbpump directly
+   The pump output mirrors driven straight from the bias diode ran 12% low, because their drains sat far from the
+   diode's. Each pump now makes its gate from a local cascoded diode fed from vbpump.

@@ -26,24 +26,29 @@ def newest(pattern):
 
 
 def tuning():
+    """Every tt tuning table of the last ico run (both temperature ends), one line a band."""
+    tables = sorted(RUNS.glob("*ico*/spec/ico/tt*/tuning.csv"))
+    if not tables:
+        raise SystemExit("no tt tuning table under build/signoff: run make sim BENCH=ico CORNER=tt first")
     figure, axes = plt.subplots(figsize=(6, 4))
-    for path, style in ((newest("*ico*/**/tt*-40*/tuning.csv"), "--"), (newest("*ico*/**/tt*125*/tuning.csv"), "-")):
+    for path, style in zip(tables, ["-", "--", ":"]):
         rows = list(csv.DictReader(path.open()))
+        temperature = path.parent.name.split("temp_")[-1]
         for band in range(8):
             points = sorted((float(r["vint_v"]), float(r["frequency_ghz"])) for r in rows if int(r["band"]) == band)
             axes.plot(*zip(*points), style, marker="o", markersize=3, color=f"C{band}",
-                      label=f"band {band}" if style == "-" else None)
+                      label=f"band {band}, {temperature} °C")
     axes.axhspan(2.5, 5.0, color="0.9", zorder=0)
     axes.set_xlabel("vint (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("ICO tuning at tt, 125 °C (solid) and -40 °C (dashed), transistors")
-    axes.legend(fontsize=7, ncol=2)
+    axes.set_title("ICO tuning at tt, transistors (ico bench)")
+    axes.legend(fontsize=6, ncol=2)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "tuning_tt.png", dpi=90)
 
 
 def lock():
-    path = newest("*loop*/**/tt*/loop/loop.txt")
+    path = newest("*/spec/loop/tt/loop/loop.txt")
     table = read_table(path, ["v(ref)", "v(div)", "v(xpll.vint)", "v(xpll.vprop)"])
     half = table["v(ref)"].max() / 2
     reference = measure.crossings(table["time"], table["v(ref)"], half, "rise")

@@ -14,13 +14,14 @@ def _key(name):
     return "".join(name.split()).lower()
 
 
-def read_table(path, names):
+def read_table(path, names, scale="time"):
     """Read an ngspice wrdata table written with wr_vecnames set.
 
     Names match case-insensitively and without spaces, because ngspice keeps
     the spelling used in the wrdata command (V(DIV) stays V(DIV)). Without
     wr_singlescale every vector has its own time column, and the first one is
-    used.
+    used. A DC sweep's table starts with its sweep (scale="v-sweep"), and that
+    column is returned under "time" too.
     """
     path = Path(path)
     try:
@@ -32,8 +33,8 @@ def read_table(path, names):
     if not lines or not lines[0].strip():
         raise MeasurementError(f"{path}: empty file")
     header = lines[0].split()
-    if header[0].lower() != "time":
-        raise MeasurementError(f"{path}: first column is {header[0]!r}, not time (set wr_vecnames)")
+    if header[0].lower() != scale:
+        raise MeasurementError(f"{path}: first column is {header[0]!r}, not {scale} (set wr_vecnames)")
 
     columns = {}
     for index, name in enumerate(header):
@@ -47,7 +48,7 @@ def read_table(path, names):
     time = data[:, 0]
     if np.any(np.diff(time) <= 0):
         row = int(np.argmax(np.diff(time) <= 0)) + 1
-        raise MeasurementError(f"{path}: time does not increase at data row {row + 1}")
+        raise MeasurementError(f"{path}: {scale} does not increase at data row {row + 1}")
 
     table = {"time": time.copy()}
     for name in names:

@@ -17,7 +17,20 @@ control current of a four-stage pseudo-differential ring oscillator (ICO) starve
  bias: band and gm currents, switched-capacitor pump current, vref (gmi, preset) and vrefp (Cp, gmp)
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from the transistor schematics in ngspice (no layout is extracted on this kit), from the
+bench and corner named beside it. The sign-off command prints the whole table at every corner, and the rows that are
+not met yet stand in `signoff/pending` with their best figure.
+
+| row | limit | figure | run |
+|---|---|---|---|
+| range_low (lowest frequency of band 0) | ≤ 2.5 GHz | 2.17 GHz worst (tt, 125 °C) | ico bench, every corner at -40 and 125 °C, transistors |
+| range_high (highest frequency of band 7) | ≥ 5.0 GHz | 5.69 GHz worst (slow, 125 °C) | ico bench, transistors |
+| band_overlap | ≥ 10% | -15.4% at slow, 125 °C (unmet, pending); 20.9% tt 125 °C, 47.6% tt -40 °C | ico bench, transistors |
+| tap_swing (project row) | ≥ 80% of vdd | 104% worst | ico bench, transistors |
+| gm_linearity (project row) | ≤ 30% | 22.0% worst (fast, 125 °C) | ico bench, transistors |
+LOOP_ROWS
 
 ## Running it
 
