@@ -85,4 +85,35 @@ search_fail, band in use, sequencer state).
 Performance
 -----------
 
-PERFORMANCE_TABLE
+All figures are from the transistor schematics (ico bench) at the corner named. No layout is extracted on this kit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - value
+     - where
+   * - lowest frequency of band 0
+     - at most 2.5 GHz
+     - 2.17 GHz
+     - tt, 125 °C
+   * - highest frequency of band 7
+     - at least 5.0 GHz
+     - 5.69 GHz
+     - slow, 125 °C
+   * - smallest adjacent band overlap
+     - at least 10%
+     - -15.4% (unmet)
+     - slow, 125 °C
+   * - ring tap swing
+     - at least 80% of vdd
+     - 104%
+     - every corner
+   * - gmi departure from its value at vref
+     - at most 30%
+     - 22.0%
+     - fast, 125 °C
+
+The closed-loop figures (lock, reference spur, power) wait for a loop run that fits the sign-off time, and the
+model's figures (bandwidth, peaking, cold start, jitter) wait for the model.

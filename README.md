@@ -30,7 +30,18 @@ not met yet stand in `signoff/pending` with their best figure.
 | band_overlap | ≥ 10% | -15.4% at slow, 125 °C (unmet, pending); 20.9% tt 125 °C, 47.6% tt -40 °C | ico bench, transistors |
 | tap_swing (project row) | ≥ 80% of vdd | 104% worst | ico bench, transistors |
 | gm_linearity (project row) | ≤ 30% | 22.0% worst (fast, 125 °C) | ico bench, transistors |
-LOOP_ROWS
+
+The closed loop on transistors has no figure yet. The loop bench (`benches/loop.py`, bench `closed_loop`) solves
+the operating point with the counter held, runs the bias through its 32-cycle settle, finds the divider's first edge,
+and then runs 48 reference cycles of the whole PLL (about 660 devices) at a 1 ps step from a 150 ps reference lead.
+In the sign-off run of this change at tt it chose band 5 with vint = 0.264 V, and the loop transient was stopped by
+the 60-minute limit after 41 minutes of CPU time, before it finished. The loop rows (`lock_tt`,
+`lock_frequency_tt`, `lock`, `lock_frequency`, `reference_spur`, `power`) therefore stand in `signoff/pending`, and
+the bench is kept out of the sign-off run until it fits its time. `make loop` runs it at tt on its own, which takes
+over an hour here.
+
+The behavioural loop (`benches/behavioural/loop.sp`, every block behavioural, tt) settles a 150 ps start error below
+20 ps in 35 ns (11 reference cycles), with 9.9 MHz bandwidth and 0.84 dB peaking read from its step response.
 
 ## Running it
 
@@ -42,7 +53,7 @@ Two commands set everything up on a fresh machine (a Python virtual environment 
 | `make test` | the measurement tests, the pending list, and `signoff run signoff/nasrel.toml` at every corner |
 
 `make sim BENCH=ico CORNER=slow` runs one bench at one corner while designing, and `make plots` redraws the
-plots in `doc/` from the last `make loop`.
+plots in `doc/` from the last ico and loop runs (`doc/tuning_tt.png` comes from the ico bench at tt, 125 °C).
 
 The project needs `signoff`, the sign-off command of this design flow, and ngspice 45 with the ASAP7 kit under
 `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
