@@ -42,7 +42,8 @@ covers it. Where the part is not built yet, the rule is kept in the datasheet an
      - breaks peaking, model_agreement
      - In ``sample_reset`` each Cp sits between the pump node and ``vrefp`` and is reset by a switch across it, so a
        reset moves no charge into any reference.
-     - loop run (``lock_tt``); ``model_agreement`` pending with the model
+     - loop run (``lock_tt``, pending until the run fits the sign-off time); ``model_agreement`` pending with the
+       model
    * - R5
      - A filter in the transconductor's output mirror puts a pole in the loop, and a band DAC switched behind a slow
        filter settles too slowly for the band search.
@@ -87,7 +88,8 @@ covers it. Where the part is not built yet, the rule is kept in the datasheet an
      - breaks peaking, lock
      - ``bias`` gives two separate references. ``vrefp`` takes the Cp bottom plates and the gmp input's reference,
        and ``vref`` takes the gmi input's reference and the preset. The gmp input sees only the charge on Cp.
-     - loop run (``lock_tt``); ``model_agreement`` pending
+     - loop run (``lock_tt``, pending until the run fits the sign-off time, prints the vref and vrefp ripple);
+       ``model_agreement`` pending
    * - S2
      - A cycle slip during acquisition stays in a running difference that is never cleared, so lock is never
        declared and search_fail is set on a locked loop.

@@ -66,3 +66,9 @@ Integral pump steering switches
 Pump mirrors driven from vbpump directly
    The pump output mirrors driven straight from the bias diode ran 12% low, because their drains sat far from the
    diode's. Each pump now makes its gate from a local cascoded diode fed from vbpump.
+
+Whole-transistor loop run past the sign-off time
+   The first cut has about 660 devices in the loop (the sample-reset cell alone has 114, each pump 65 to 77), twice
+   the plan's estimate, and every transient needs a 1 ps step. The 48-cycle loop run at tt was stopped by the bench's
+   60-minute limit in the sign-off run. The loop bench now runs on demand only, and the loop rows are pending until
+   the pumps and sample-reset are slimmed or the specification's two-run form is built.

@@ -35,7 +35,8 @@ The closed loop on transistors has no figure yet. The loop bench (`benches/loop.
 the operating point with the counter held, runs the bias through its 32-cycle settle, finds the divider's first edge,
 and then runs 48 reference cycles of the whole PLL (about 660 devices) at a 1 ps step from a 150 ps reference lead.
 In the sign-off run of this change at tt it chose band 5 with vint = 0.264 V, and the loop transient was stopped by
-the 60-minute limit after 41 minutes of CPU time, before it finished. The loop rows (`lock_tt`,
+the 60-minute limit 41 minutes into the loop transient (about 33 minutes of CPU time on a shared machine), before it
+finished. The loop rows (`lock_tt`,
 `lock_frequency_tt`, `lock`, `lock_frequency`, `reference_spur`, `power`) therefore stand in `signoff/pending`, and
 the bench is kept out of the sign-off run until it fits its time. `make loop` runs it at tt on its own, which takes
 over an hour here.
