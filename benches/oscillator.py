@@ -13,7 +13,7 @@ TOP = Path(__file__).resolve().parents[1] / "cells" / "nasrel_pll.sp"
 TAPS = 8
 
 # At -40 C the DC solution of the whole core fails at some points even from a good start. A 1 GOhm shunt on every
-# node (under 1 nA) lets it converge and moves no figure that the bench prints.
+# node (under 1 nA at 0.7 V) lets it converge.
 SHUNT = ".option rshunt=1e9"
 BANDS = 8
 SETTLE_FRACTION = 0.4  # share of the run left for start-up before edges count
