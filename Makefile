@@ -16,7 +16,7 @@ $(VENV)/ready: requirements.txt
 
 # one bench at one corner while designing: make sim BENCH=ico CORNER=slow
 loop: setup
-	$(SIGNOFF) sim $(CONFIG) closed_loop --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
 ico: setup
 	$(SIGNOFF) sim $(CONFIG) ico --corner $(CORNER)

@@ -19,15 +19,19 @@ import oscillator  # noqa: E402
 TARGET = 5.0e9
 RATIO = 16
 NSEL = (RATIO - 8) // 2
-ICODE = 5
-PCODE = 10
+ICODE = 5               # 5 uA into Ci
+PCODE = 14              # 70 uA into Cp, which removes about a fifth of the phase error each cycle at tt
 PHASE_ERROR = 150e-12   # reference leads the divider by this much at the first comparison
-CYCLES = 48             # reference cycles of the closed-loop run
+CYCLES = 34             # reference cycles of the closed-loop run: 18 to settle, then the measured cycles
 LOCK_CYCLES = 16
 SPUR_CYCLES = 16
 MAX_STEP = "1p"
 LANE_LOAD = "12f"
-RECORDED = ["v(ref)", "v(div)", "v(ph0)", "v(xpll.vint)", "v(xpll.vprop)", "v(xpll.vref)", "v(xpll.vrefp)", "i(Vdd)"]
+EDGE = 15e-12           # s, rise and fall of the reference source
+REFINE_STEP = 0.01      # V either side of the first estimate of the lock vint
+REFINE_STOP = 8e-9      # s, a longer core run for the refined points
+RECORDED = ["v(ref)", "v(div)", "v(ph0)", "v(xpll.up)", "v(xpll.dn)", "v(xpll.xsample.ta)", "v(xpll.xsample.tb)",
+            "v(xpll.pump)", "v(xpll.vint)", "v(xpll.vprop)", "v(xpll.vref)", "v(xpll.vrefp)", "i(Vdd)"]
 
 
 # BLOCKS AT THIS CORNER
@@ -39,9 +43,9 @@ def lock_point(corner):
     """
     low, high = oscillator.window(corner.vdd)
     vref = corner.vdd / 2 - 0.025
-    centres = oscillator.sweep(corner, range(oscillator.BANDS), [vref])
+    centres = oscillator.sweep(corner, range(oscillator.BANDS), [vref], workers=4)
     nearest = sorted(centres, key=lambda p: abs(p.frequency - TARGET))[:2]
-    ends = oscillator.sweep(corner, [p.band for p in nearest], [low, high])
+    ends = oscillator.sweep(corner, [p.band for p in nearest], [low, high], workers=4)
     points = centres + ends
     oscillator.write_points(points, corner.folder / "tuning.csv")
     choices = []
@@ -58,6 +62,16 @@ def lock_point(corner):
     if not choices:
         raise spice.SimulationError(f"no band reaches {TARGET / 1e9} GHz inside the vint window")
     _, band, vint = min(choices)
+
+    # A quadratic through three points of a 0.25 V window misses the target by up to a percent, which the
+    # integral path would take hundreds of cycles to remove. Two longer runs beside the estimate pin it down.
+    near = [max(low, vint - REFINE_STEP), min(high, vint + REFINE_STEP)]
+    pair = oscillator.sweep(corner, [band], near, workers=2, stop=REFINE_STOP)
+    oscillator.write_points(points + pair, corner.folder / "tuning.csv")
+    (v0, f0), (v1, f1) = [(p.vint, p.frequency) for p in pair]
+    vint = v0 + (TARGET - f0) * (v1 - v0) / (f1 - f0)
+    if not low <= vint <= high:
+        raise spice.SimulationError(f"band {band}: refined vint {vint:.4f} V is outside the window")
     return band, vint
 
 
@@ -157,7 +171,7 @@ def operating_point(corner, band, vint):
 
 # TRANSISTOR LOOP
 
-def loop_deck(corner, band, vint, initial, first_edge, stop, record, preset=0.0, top=None):
+def loop_deck(corner, band, vint, initial, first_edge, stop, record, preset=0.0, top=None, single_edge=False):
     vdd = corner.vdd
     level = lambda value, bit: vdd if (value >> bit) & 1 else 0.0  # noqa: E731
     pins = {"settle": 0.0, "preset": preset}
@@ -168,9 +182,11 @@ def loop_deck(corner, band, vint, initial, first_edge, stop, record, preset=0.0,
     period = 1 / corner.fref
     if first_edge is None:
         reference = "Vrefsrc refsrc 0 0"
+    elif single_edge:
+        reference = f"Vrefsrc refsrc 0 pwl(0 0 {first_edge:.6e} 0 {first_edge + EDGE:.6e} {{vdd}})"
     else:
-        reference = (f"Vrefsrc refsrc 0 pulse(0 {{vdd}} {first_edge:.6e} 15p 15p "
-                     f"{period / 2 - 15e-12:.6e} {period:.6e})")
+        reference = (f"Vrefsrc refsrc 0 pulse(0 {{vdd}} {first_edge:.6e} {EDGE:.6e} {EDGE:.6e} "
+                     f"{period / 2 - EDGE:.6e} {period:.6e})")
     phases = " ".join(f"ph{k}" for k in range(8))
     order = ["settle", "preset"] + [f"band{b}" for b in range(3)] + [f"nsel{b}" for b in range(3)] + \
         [f"icode{b}" for b in range(4)] + [f"pcode{b}" for b in range(4)]
@@ -210,6 +226,8 @@ def loop_deck(corner, band, vint, initial, first_edge, stop, record, preset=0.0,
     lines += [f".ic v({net})={value:.6g}" for net, value in initial.items() if net != "xpll.vint"]
     lines += oscillator.start_guess("xpll.")
     if record is None:
+        # The same shunt as the oscillator benches, without which the DC solution fails at fast, -40 C
+        lines.append(oscillator.SHUNT)
         analysis = ["op", "print all", "echo op run done"]
     else:
         analysis = [
@@ -223,30 +241,58 @@ def loop_deck(corner, band, vint, initial, first_edge, stop, record, preset=0.0,
     return "\n".join(lines) + "\n"
 
 
+# Counter nets that static gates drive from the stored state, left to the operating point
+COUNTER_STATIC = ("in", "nsel0", "nsel1", "nsel2", "out", "yb", "ma", "mab", "mab1", "mab2", "mb", "mb1", "mb2")
+COUNTER_HIGH = ("xq", "yy")
+
+
+def start_state(corner, initial):
+    """Nodes pinned at t = 0 so that the detector's first comparison is a reference edge against a divider edge.
+
+    The counter starts just after div fell: the y bit has just fallen, so its clock to the phase toggle is high,
+    and the toggle holds its output high, which puts div low until the next round of the counter. Both detector
+    flip-flops start cleared. Left to the operating point, div can start high and the detector takes t = 0 as a
+    divider edge.
+    """
+    state = dict(initial)
+    counter = [net for net in subckt_nets(corner.netlist, "counter") if net not in COUNTER_STATIC]
+    state.update({f"xpll.xcounter.{net}": 0.0 for net in counter})
+    state.update({f"xpll.xcounter.{net}": corner.vdd for net in COUNTER_HIGH})
+    state.update({f"xpll.xpfd.{net}": 0.0 for net in ("qu", "qd")})
+    state.update({f"xpll.xpfd.{net}": corner.vdd for net in ("qbu", "qbd")})
+    return state
+
+
 def first_divider_edge(corner, band, vint, initial):
-    """Where the divider's first rising edge falls with the reference held low."""
+    """Where the divider's first rising edge falls, and how late the reference driver is.
+
+    The reference source stays low until one rising edge near the end of the run, after the divider's first edge,
+    so the same run gives the delay from the source to the detector's ref input under the loop's own load.
+    """
     folder = corner.folder / "loop_start"
     stop = 6e-9
-    spice.run(loop_deck(corner, band, vint, initial, None, stop, "start.txt"), "start", folder, 1800,
-              ["loop run done"])
-    table = read_table(folder / "start.txt", ["v(div)"])
-    edges = measure.crossings(table["time"], table["v(div)"], corner.vdd / 2, "rise")
-    edges = edges[edges > 0.3e-9]
-    if len(edges) == 0:
-        raise spice.SimulationError("the divider gave no rising edge in the start-up run")
-    return edges[0]
+    probe = stop - 0.8e-9
+    spice.run(loop_deck(corner, band, vint, initial, probe, stop, "start.txt", single_edge=True), "start", folder,
+              1800, ["loop run done"])
+    table = read_table(folder / "start.txt", ["v(div)", "v(ref)"])
+    level = corner.vdd / 2
+    if table["v(div)"][0] > level:
+        raise spice.SimulationError("div starts high, so the detector would take t = 0 as a divider edge")
+    divider = measure.crossings(table["time"], table["v(div)"], level, "rise")[0]
+    reference = measure.crossings(table["time"], table["v(ref)"], level, "rise")[0]
+    if divider > probe:
+        raise spice.SimulationError(f"the divider's first edge at {divider * 1e9:.3f} ns comes after the probe edge")
+    return divider, reference - probe
 
 
 def transistor_loop(corner, band, vint):
     initial = operating_point(corner, band, vint)
     initial.update(bias_state(corner))
     initial.update({f"xpll.ring{k}": 0.0 if k < 4 else corner.vdd for k in range(8)})
-    counter = [net for net in subckt_nets(corner.netlist, "counter")
-               if net not in ("in", "nsel0", "nsel1", "nsel2", "out")]
-    initial.update({f"xpll.xcounter.{net}": 0.0 for net in counter})
-    divider_edge = first_divider_edge(corner, band, vint, initial)
-    first_edge = divider_edge - PHASE_ERROR
-    stop = first_edge + CYCLES / corner.fref
+    initial = start_state(corner, initial)
+    divider_edge, driver_delay = first_divider_edge(corner, band, vint, initial)
+    first_edge = divider_edge - PHASE_ERROR - driver_delay
+    stop = first_edge + (CYCLES + 0.25) / corner.fref
     folder = corner.folder / "loop"
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.run(loop_deck(corner, band, vint, initial, first_edge, stop, "loop.txt"), "loop", folder, 3 * 3600,
@@ -258,10 +304,15 @@ def transistor_loop(corner, band, vint):
     reference = measure.crossings(time, table["v(ref)"], half, "rise")
     divider = measure.crossings(time, table["v(div)"], half, "rise")
     output = measure.crossings(time, table["v(ph0)"], half, "rise")
+    if divider[0] < reference[0]:
+        raise measure.MeasurementError(f"the divider rose at {divider[0] * 1e9:.3f} ns, before the first reference "
+                                       f"edge at {reference[0] * 1e9:.3f} ns")
     tail = reference[-LOCK_CYCLES - 1:]
     window = (time >= tail[0]) & (time <= tail[-1])
     return {
-        "initial_phase_error_ps": (divider[divider > reference[0]][0] - reference[0]) * 1e12,
+        "initial_phase_error_ps": (divider[0] - reference[0]) * 1e12,
+        "first_up_ps": measure.pulse_width(time, table["v(xpll.up)"], half, reference[0] - 50e-12) * 1e12,
+        "first_dn_ps": measure.pulse_width(time, table["v(xpll.dn)"], half, reference[0] - 50e-12) * 1e12,
         "phase_error_ps": measure.phase_error_ps(reference, divider, LOCK_CYCLES),
         "frequency_error_ppm": abs(measure.frequency_error_ppm(output, reference, RATIO, corner.fref,
                                                                LOCK_CYCLES)),

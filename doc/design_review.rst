@@ -42,8 +42,8 @@ covers it. Where the part is not built yet, the rule is kept in the datasheet an
      - breaks peaking, model_agreement
      - In ``sample_reset`` each Cp sits between the pump node and ``vrefp`` and is reset by a switch across it, so a
        reset moves no charge into any reference.
-     - loop run (``lock_tt``, pending until the run fits the sign-off time); ``model_agreement`` pending with the
-       model
+     - loop bench at every corner (``lock``, ``lock_frequency``, and the printed ``vref_ripple_mv`` and
+       ``vrefp_ripple_mv``); ``benches/reference_charge.sp`` at tt; ``model_agreement`` pending with the model
    * - R5
      - A filter in the transconductor's output mirror puts a pole in the loop, and a band DAC switched behind a slow
        filter settles too slowly for the band search.
@@ -88,8 +88,11 @@ covers it. Where the part is not built yet, the rule is kept in the datasheet an
      - breaks peaking, lock
      - ``bias`` gives two separate references. ``vrefp`` takes the Cp bottom plates and the gmp input's reference,
        and ``vref`` takes the gmi input's reference and the preset. The gmp input sees only the charge on Cp.
-     - loop run (``lock_tt``, pending until the run fits the sign-off time, prints the vref and vrefp ripple);
-       ``model_agreement`` pending
+     - ``benches/reference_charge.sp`` at tt (pfd, both pumps, sample_reset, transconductor, band DAC and the
+       real bias, div 100 ps behind ref for six cycles): vref moved 0.76 uV peak to peak, the same as with no
+       lag, while vrefp jumped 2.4 mV at each up pulse. The held vprop rides on vrefp, and the proportional share
+       of the output current step was 6.44 uA, equal to gmp times Q/Cp. The loop bench prints the vref and vrefp
+       ripple at every corner; ``model_agreement`` pending
    * - S2
      - A cycle slip during acquisition stays in a running difference that is never cleared, so lock is never
        declared and search_fail is set on a locked loop.

@@ -70,5 +70,28 @@ Pump mirrors driven from vbpump directly
 Whole-transistor loop run past the sign-off time
    The first cut has about 660 devices in the loop (the sample-reset cell alone has 114, each pump 65 to 77), twice
    the plan's estimate, and every transient needs a 1 ps step. The 48-cycle loop run at tt was stopped by the bench's
-   60-minute limit in the sign-off run. The loop bench now runs on demand only, and the loop rows are pending until
-   the pumps and sample-reset are slimmed or the specification's two-run form is built.
+   60-minute limit in the sign-off run. The run was then cut to the cycles that the loop needs (see the next two
+   entries), and the bench runs at every corner as ``loop`` again.
+
+Loop run started a whole cycle off
+   The loop bench pinned every counter node low at t = 0, which leaves the phase toggle low and div high. The
+   detector took t = 0 as a divider edge, so dn rose at 26 ps and stayed high for 3.1 ns, nearly the whole integral
+   current discharged vint, and the printed initial error of 132 ps hid it. The counter now starts in the state
+   just after div fell (the y bit low, its clock to the phase toggle high, the toggle output high), both detector
+   flip-flops start cleared, and the bench fails if div starts high. The first up and dn pulse widths are printed,
+   so a wrong start shows in the table.
+
+First comparison 18 ps short of the set error
+   The reference edge was placed 150 ps before the divider's first edge at the source, but the reference driver adds
+   about 18 ps, so the detector saw 132 ps. The start run now ends with one reference edge after the divider's
+   first edge, which gives the driver's delay under the loop's own load, and the loop run subtracts it.
+
+Lock point from a three-point fit
+   The lock vint came from a quadratic through the window centre and ends of the chosen band, which left the ring
+   about 400 ppm slow at the start of the loop run (counted from the ring edges before the first comparison). The
+   integral path would take hundreds of cycles to remove that. Two 8 ns core runs 10 mV either side of the estimate
+   now pin the lock vint by interpolation.
+
+Time step of 2 ps in the loop run
+   A loop run at a 2 ps maximum step stopped with "timestep too small" at the fifth reference edge (17.3 ns), as the
+   bias deck had before, so the loop run keeps the 1 ps step.

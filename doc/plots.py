@@ -48,7 +48,7 @@ def tuning():
 
 
 def lock():
-    path = newest("*/spec/closed_loop/tt/loop/loop.txt")
+    path = newest("*/spec/loop/tt/loop/loop.txt")
     table = read_table(path, ["v(ref)", "v(div)", "v(xpll.vint)", "v(xpll.vprop)"])
     half = table["v(ref)"].max() / 2
     reference = measure.crossings(table["time"], table["v(ref)"], half, "rise")

@@ -29,6 +29,19 @@ def crossings(time, value, level, edge):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def pulse_width(time, value, level, after):
+    """Width of the first high pulse that starts at or after a given time."""
+    rises = crossings(time, value, level, "rise")
+    rises = rises[rises >= after]
+    if rises.size == 0:
+        raise MeasurementError(f"no pulse starts after {after:g} s")
+    falls = crossings(time, value, level, "fall")
+    ends = falls[falls > rises[0]]
+    if ends.size == 0:
+        raise MeasurementError(f"the pulse that starts at {rises[0]:g} s never ends")
+    return float(ends[0] - rises[0])
+
+
 # EDGE LISTS
 
 def _edges(values, label):

@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nasrel.measure import crossings, edge_offsets, frequency_error_ppm, mean_power_mw, phase_error_ps, spur_dbc, worst
+from nasrel.measure import (crossings, edge_offsets, frequency_error_ppm, mean_power_mw, phase_error_ps, pulse_width,
+                            spur_dbc, worst)
 from nasrel.waveform import MeasurementError, read_table
 
 FREF = 312.5e6
@@ -113,6 +114,32 @@ def test_crossings_absent_raises():
         crossings(time, np.full(11, 0.2), 0.35, "rise")
     with pytest.raises(ValueError):
         crossings(time, np.linspace(0.0, 0.7, 11), 0.35, "up")
+
+
+# DETECTOR PULSES
+
+def detector_output(starts, widths, duration=2e-9, step=1e-12, rise=10e-12):
+    time = np.arange(0.0, duration, step)
+    value = np.zeros_like(time)
+    for start, width in zip(starts, widths):
+        value = np.maximum(value, np.clip(np.minimum(time - start + rise / 2, start + width + rise / 2 - time) / rise,
+                                          0.0, 1.0) * 0.7)
+    return time, value
+
+
+def test_pulse_width_of_first_pulse_after_start():
+    time, value = detector_output([0.2e-9, 0.9e-9], [60e-12, 150e-12])
+    assert pulse_width(time, value, 0.35, 0.5e-9) == pytest.approx(150e-12, abs=0.5e-12)
+    assert pulse_width(time, value, 0.35, 0.1e-9) == pytest.approx(60e-12, abs=0.5e-12)
+
+
+def test_pulse_width_missing_or_unended_raises():
+    time, value = detector_output([0.2e-9], [60e-12])
+    with pytest.raises(MeasurementError):
+        pulse_width(time, value, 0.35, 0.5e-9)
+    time, value = detector_output([1.9e-9], [0.5e-9])
+    with pytest.raises(MeasurementError):
+        pulse_width(time, value, 0.35, 1.0e-9)
 
 
 # PHASE ERROR

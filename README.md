@@ -30,16 +30,30 @@ not met yet stand in `signoff/pending` with their best figure.
 | band_overlap | ≥ 10% | -15.4% at slow, 125 °C (unmet, pending); 20.9% tt 125 °C, 47.6% tt -40 °C | ico bench, transistors |
 | tap_swing (project row) | ≥ 80% of vdd | 104% worst | ico bench, transistors |
 | gm_linearity (project row) | ≤ 30% | 22.0% worst (fast, 125 °C) | ico bench, transistors |
+| lock_tt, lock (largest divider-to-reference offset, last 16 cycles) | ≤ 20 ps | tt 1.0 ps, fast 1.4 ps, slow 23.6 ps (unmet, pending) | loop bench, transistors |
+| lock_frequency_tt, lock_frequency | ≤ 100 ppm | tt 17 ppm, fast 2.4 ppm, slow 481 ppm (unmet, pending) | loop bench, transistors |
+| reference_spur | ≤ -35 dBc | -65.6 dBc tt, -63.3 dBc fast, -71.4 dBc slow | loop bench, transistors |
+| power | ≤ 20 mW | 4.5 mW (tt) | loop bench, transistors |
 
-The closed loop on transistors has no figure yet. The loop bench (`benches/loop.py`, bench `closed_loop`) solves
-the operating point with the counter held, runs the bias through its 32-cycle settle, finds the divider's first edge,
-and then runs 48 reference cycles of the whole PLL (about 660 devices) at a 1 ps step from a 150 ps reference lead.
-In the sign-off run of this change at tt it chose band 5 with vint = 0.264 V, and the loop transient was stopped by
-the 60-minute limit 41 minutes into the loop transient (about 33 minutes of CPU time on a shared machine), before it
-finished. The loop rows (`lock_tt`,
-`lock_frequency_tt`, `lock`, `lock_frequency`, `reference_spur`, `power`) therefore stand in `signoff/pending`, and
-the bench is kept out of the sign-off run until it fits its time. `make loop` runs it at tt on its own, which takes
-over an hour here.
+The loop bench (`benches/loop.py`, bench `loop`) first finds the band and vint that put the ring on 5 GHz from the
+bias-to-buffer core at the corner, with two 8 ns runs 10 mV either side of the estimate. It then solves the
+operating point with the counter held, runs the bias through its 32-cycle settle, and starts the counter just after
+div fell, with both detector flip-flops cleared. A short run with one late reference edge gives the divider's first
+edge and the delay of the reference driver, so the detector's first comparison is the reference leading the divider
+by 150 ps. The whole PLL (about 660 devices) then runs 34 reference cycles at a 1 ps step with icode 5 and pcode 14,
+and the last 16 are measured. The bench prints the widths of the first up and dn pulses (210 ps and 60 ps at tt), so
+a start on the wrong branch shows in the table.
+
+| corner | band | lock vint | phase error | frequency error | CPU time of the loop transient |
+|---|---|---|---|---|---|
+| tt | 5 | 0.2635 V | 1.0 ps | 17 ppm | 17.1 min |
+| slow | 5 | 0.3882 V | 23.6 ps | 481 ppm | 17.2 min |
+| fast | 4 | 0.3902 V | 1.4 ps | 2.4 ppm | 18.4 min |
+
+The CPU times are ngspice's own, on a machine shared with other runs, and the whole bench takes about 21 minutes a
+corner. At slow, 125 °C the loop gain is about half its tt value, so the 150 ps start error is still being pulled in
+during the measured cycles. vref stays within 0.5 µV over the measured cycles at every corner, while vrefp, which
+takes the Cp bottom plates, moves by 0.5 to 3.2 mV.
 
 The behavioural loop (`benches/behavioural/loop.sp`, every block behavioural, tt) settles a 150 ps start error below
 20 ps in 35 ns (11 reference cycles), with 9.9 MHz bandwidth and 0.84 dB peaking read from its step response.
@@ -50,7 +64,7 @@ Two commands set everything up on a fresh machine (a Python virtual environment 
 
 | command | what it does |
 |---|---|
-| `make loop` | the whole transistor loop at the typical corner, printing its figures |
+| `make loop` | the whole transistor loop at the typical corner (about 21 minutes), printing its figures |
 | `make test` | the measurement tests, the pending list, and `signoff run signoff/nasrel.toml` at every corner |
 
 `make sim BENCH=ico CORNER=slow` runs one bench at one corner while designing, and `make plots` redraws the
