@@ -114,6 +114,22 @@ All figures are from the transistor schematics (ico bench) at the corner named. 
      - at most 30%
      - 22.0%
      - fast, 125 °C
+   * - largest divider-to-reference offset, last 16 of 34 cycles after a 150 ps step (loop bench)
+     - at most 20 ps
+     - 0.23 ps tt, 1.4 ps fast, 23.6 ps slow (unmet)
+     - tt, slow and fast
+   * - mean frequency error over the same cycles (loop bench)
+     - at most 100 ppm
+     - 0.5 ppm tt, 2.4 ppm fast, 481 ppm slow (unmet)
+     - tt, slow and fast
+   * - reference spur at 312.5 MHz offset (loop bench)
+     - at most -35 dBc
+     - -63.3 dBc
+     - fast
+   * - power at 5 GHz, buffers and lane loads included (loop bench)
+     - at most 20 mW
+     - 4.5 mW
+     - tt
 
-The closed-loop figures (lock, reference spur, power) wait for a loop run that fits the sign-off time, and the
-model's figures (bandwidth, peaking, cold start, jitter) wait for the model.
+The loop figures come from the sign-off run of commit dd0ee48. The model's figures (bandwidth, peaking, cold
+start, jitter) wait for the model.

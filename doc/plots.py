@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from nasrel import measure  # noqa: E402
 from nasrel.waveform import read_table  # noqa: E402
 
-RUNS = ROOT / "build" / "signoff"
+RUNS = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff"
 
 
 def newest(pattern):
@@ -27,9 +27,8 @@ def newest(pattern):
 
 def tuning():
     """Every tt tuning table of the last ico run (both temperature ends), one line a band."""
-    tables = sorted(RUNS.glob("*ico*/spec/ico/tt*/tuning.csv"))
-    if not tables:
-        raise SystemExit("no tt tuning table under build/signoff: run make sim BENCH=ico CORNER=tt first")
+    bench = newest("*/spec/ico/tt*/tuning.csv").parents[1]
+    tables = sorted(bench.glob("tt*/tuning.csv"))
     figure, axes = plt.subplots(figsize=(6, 4))
     for path, style in zip(tables, ["-", "--", ":"]):
         rows = list(csv.DictReader(path.open()))
@@ -48,22 +47,30 @@ def tuning():
 
 
 def lock():
+    """Phase error of the transistor loop at tt, with the model's trajectory where the run has one."""
     path = newest("*/spec/loop/tt/loop/loop.txt")
-    table = read_table(path, ["v(ref)", "v(div)", "v(xpll.vint)", "v(xpll.vprop)"])
+    table = read_table(path, ["v(ref)", "v(div)", "v(xpll.vint)", "v(xpll.vprop)", "v(xpll.vrefp)"])
     half = table["v(ref)"].max() / 2
     reference = measure.crossings(table["time"], table["v(ref)"], half, "rise")
     divider = measure.crossings(table["time"], table["v(div)"], half, "rise")
-    offsets = measure.edge_offsets(reference, divider)
+    offsets = [min(divider, key=lambda d: abs(d - edge)) - edge for edge in reference]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
-    top.plot(reference[-len(offsets):] * 1e9, offsets * 1e12, marker=".")
+    top.plot(reference * 1e9, [offset * 1e12 for offset in offsets], marker=".", label="transistors")
+    trajectories = path.parents[1] / "trajectories.csv"
+    if trajectories.is_file():
+        rows = list(csv.DictReader(trajectories.open()))
+        top.plot(reference[:len(rows)] * 1e9, [float(row["model_ps"]) for row in rows], linestyle="--",
+                 label="model")
     top.axhline(20, color="0.6", linestyle=":")
     top.axhline(-20, color="0.6", linestyle=":")
     top.set_ylabel("divider - reference (ps)")
-    top.set_title("Lock transient at tt, N = 16, 5 GHz, transistors")
-    bottom.plot(table["time"] * 1e9, table["v(xpll.vint)"], label="vint")
-    bottom.plot(table["time"] * 1e9, table["v(xpll.vprop)"], label="vprop", linewidth=0.6)
+    top.set_title("Lock transient at tt, N = 16, 5 GHz (loop bench)")
+    top.legend(fontsize=7)
+    bottom.plot(table["time"] * 1e9, table["v(xpll.vint)"] * 1e3, label="vint")
+    bottom.plot(table["time"] * 1e9, (table["v(xpll.vprop)"] - table["v(xpll.vrefp)"]) * 1e3 + table["v(xpll.vint)"][0]
+                * 1e3, label="vprop - vrefp (offset by vint at t = 0)", linewidth=0.6)
     bottom.set_xlabel("time (ns)")
-    bottom.set_ylabel("V")
+    bottom.set_ylabel("mV")
     bottom.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "lock_tt.png", dpi=90)

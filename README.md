@@ -30,9 +30,9 @@ not met yet stand in `signoff/pending` with their best figure.
 | band_overlap | ≥ 10% | -15.4% at slow, 125 °C (unmet, pending); 20.9% tt 125 °C, 47.6% tt -40 °C | ico bench, transistors |
 | tap_swing (project row) | ≥ 80% of vdd | 104% worst | ico bench, transistors |
 | gm_linearity (project row) | ≤ 30% | 22.0% worst (fast, 125 °C) | ico bench, transistors |
-| lock_tt, lock (largest divider-to-reference offset, last 16 cycles) | ≤ 20 ps | tt 1.0 ps, fast 1.4 ps, slow 23.6 ps (unmet, pending) | loop bench, transistors |
-| lock_frequency_tt, lock_frequency | ≤ 100 ppm | tt 17 ppm, fast 2.4 ppm, slow 481 ppm (unmet, pending) | loop bench, transistors |
-| reference_spur | ≤ -35 dBc | -65.6 dBc tt, -63.3 dBc fast, -71.4 dBc slow | loop bench, transistors |
+| lock_tt, lock (largest divider-to-reference offset, last 16 cycles) | ≤ 20 ps | tt 0.23 ps, fast 1.4 ps, slow 23.6 ps (unmet, pending) | loop bench, transistors |
+| lock_frequency_tt, lock_frequency | ≤ 100 ppm | tt 0.5 ppm, fast 2.4 ppm, slow 481 ppm (unmet, pending) | loop bench, transistors |
+| reference_spur | ≤ -35 dBc | -64.3 dBc tt, -63.3 dBc fast, -71.4 dBc slow | loop bench, transistors |
 | power | ≤ 20 mW | 4.5 mW (tt) | loop bench, transistors |
 
 The loop bench (`benches/loop.py`, bench `loop`) first finds the band and vint that put the ring on 5 GHz from the
@@ -46,14 +46,16 @@ a start on the wrong branch shows in the table.
 
 | corner | band | lock vint | phase error | frequency error | CPU time of the loop transient |
 |---|---|---|---|---|---|
-| tt | 5 | 0.2635 V | 1.0 ps | 17 ppm | 17.1 min |
-| slow | 5 | 0.3882 V | 23.6 ps | 481 ppm | 17.2 min |
-| fast | 4 | 0.3902 V | 1.4 ps | 2.4 ppm | 18.4 min |
+| tt | 5 | 0.2635 V | 0.23 ps | 0.5 ppm | 21.7 min |
+| slow | 5 | 0.3882 V | 23.6 ps | 481 ppm | 20.8 min |
+| fast | 4 | 0.3902 V | 1.4 ps | 2.4 ppm | 21.4 min |
 
-The CPU times are ngspice's own, on a machine shared with other runs, and the whole bench takes about 21 minutes a
-corner. At slow, 125 °C the loop gain is about half its tt value, so the 150 ps start error is still being pulled in
+The figures and CPU times come from the sign-off run of commit dd0ee48 on a clean clone (`.ci/run`, which took 56
+minutes on eight cores shared with other jobs), and the whole bench took 27 to 36 minutes of wall time a corner.
+At slow, 125 °C the loop gain is about half its tt value, so the 150 ps start error is still being pulled in
 during the measured cycles. vref stays within 0.5 µV over the measured cycles at every corner, while vrefp, which
-takes the Cp bottom plates, moves by 0.5 to 3.2 mV.
+takes the Cp bottom plates, moves by 0.5 to 3.2 mV. `doc/lock_tt.png` shows the tt run's phase error, vint and
+the held proportional voltage.
 
 The behavioural loop (`benches/behavioural/loop.sp`, every block behavioural, tt) settles a 150 ps start error below
 20 ps in 35 ns (11 reference cycles), with 9.9 MHz bandwidth and 0.84 dB peaking read from its step response.
