@@ -1,7 +1,9 @@
 """Closed loop at 5 GHz, N = 16: the blocks at this corner, then the whole PLL on transistors."""
 
 import argparse
+import os
 import re
+import subprocess
 import sys
 import resource
 from pathlib import Path
@@ -14,13 +16,15 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from nasrel import measure, spice  # noqa: E402
 from nasrel.waveform import read_table  # noqa: E402
+from model import response  # noqa: E402
+from model.codes import CODES  # noqa: E402
+from model.loop import Pins, comparison_offsets, lock_vint, phase_step_response  # noqa: E402
+import blocks  # noqa: E402
 import oscillator  # noqa: E402
 
 TARGET = 5.0e9
 RATIO = 16
 NSEL = (RATIO - 8) // 2
-ICODE = 5               # 5 uA into Ci
-PCODE = 14              # 70 uA into Cp, which removes about a fifth of the phase error each cycle at tt
 PHASE_ERROR = 150e-12   # reference leads the divider by this much at the first comparison
 CYCLES = 34             # reference cycles of the closed-loop run: 18 to settle, then the measured cycles
 LOCK_CYCLES = 16
@@ -177,8 +181,9 @@ def loop_deck(corner, band, vint, initial, first_edge, stop, record, preset=0.0,
     pins = {"settle": 0.0, "preset": preset}
     pins.update({f"band{b}": level(band, b) for b in range(3)})
     pins.update({f"nsel{b}": level(NSEL, b) for b in range(3)})
-    pins.update({f"icode{b}": level(ICODE, b) for b in range(4)})
-    pins.update({f"pcode{b}": level(PCODE, b) for b in range(4)})
+    icode, pcode = CODES[band]
+    pins.update({f"icode{b}": level(icode, b) for b in range(4)})
+    pins.update({f"pcode{b}": level(pcode, b) for b in range(4)})
     period = 1 / corner.fref
     if first_edge is None:
         reference = "Vrefsrc refsrc 0 0"
@@ -309,7 +314,8 @@ def transistor_loop(corner, band, vint):
                                        f"edge at {reference[0] * 1e9:.3f} ns")
     tail = reference[-LOCK_CYCLES - 1:]
     window = (time >= tail[0]) & (time <= tail[-1])
-    return {
+    offsets = comparison_offsets(list(reference), list(divider))
+    return offsets, {
         "initial_phase_error_ps": (divider[0] - reference[0]) * 1e12,
         "first_up_ps": measure.pulse_width(time, table["v(xpll.up)"], half, reference[0] - 50e-12) * 1e12,
         "first_dn_ps": measure.pulse_width(time, table["v(xpll.dn)"], half, reference[0] - 50e-12) * 1e12,
@@ -325,19 +331,97 @@ def transistor_loop(corner, band, vint):
     }
 
 
+# MODEL
+
+def model_figures(parameters):
+    """Bandwidth and peaking of every band at both ends of its reach, with the stored codes."""
+    rows = response.every_band(parameters, CODES)
+    if not rows:
+        raise spice.SimulationError("no band reaches the 2.5 to 5.0 GHz output range")
+    for row in rows:
+        name = f"band{row['band']}_{row['end']}"
+        print(f"{name}_ghz = {row['frequency'] / 1e9:.4g}")
+        print(f"{name}_bandwidth_mhz = {row['bandwidth'] / 1e6:.4g}")
+        print(f"{name}_peaking_db = {row['peaking']:.4g}")
+    return {
+        "peaking_db": max(row["peaking"] for row in rows),
+        "bandwidth_min_mhz": min(row["bandwidth"] for row in rows) / 1e6,
+        "bandwidth_max_mhz": max(row["bandwidth"] for row in rows) / 1e6,
+    }
+
+
+def cold_start(corner, parameters):
+    """Cold start with band search, the logic closed around the model at this corner's parameters.
+
+    The logic bench's cold-start cases run at N = 8, 12 and 16, and the slowest lock counts.
+    """
+    folder = corner.folder / "cold_start"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "parameters.json"
+    parameters.save(path)
+    cases = ["cold_start_n8", "cold_start_n12", "cold_start_n16"]
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "logic" / "run.py"), "--parameters", str(path),
+                             "--tests", ",".join(cases)], capture_output=True, text=True, timeout=1800,
+                            env={**os.environ, "SIGNOFF_DIR": str(folder)})
+    (folder / "logic.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise spice.SimulationError(f"the cold-start run of the logic failed, see {folder / 'logic.log'}")
+    values = spice.measures(result.stdout)
+    if values.get("failures", 1) != 0:
+        raise spice.SimulationError(f"a cold start did not lock, see {folder / 'logic.log'}")
+    times = [values.get(f"{case}_us") for case in cases]
+    if None in times:
+        raise spice.SimulationError(f"the cold-start run printed no lock time, see {folder / 'logic.log'}")
+    return max(times)
+
+
+def model_offsets(parameters, band, cycles):
+    """The model's comparison offsets from the loop run's start: in lock at its own vint, the divider 150 ps late."""
+    icode, pcode = CODES[band]
+    pins = Pins(band=band, nsel=NSEL, icode=icode, pcode=pcode)
+    vint = lock_vint(parameters, band, TARGET)
+    return phase_step_response(parameters, pins, vint, PHASE_ERROR, cycles)
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("stage", choices=["loop"])
-    parser.parse_args()
+    parser.add_argument("stage", choices=["model", "loop"])
+    stage = parser.parse_args().stage
     corner = spice.Corner.from_environment()
+
+    if stage == "model":
+        parameters = blocks.measure(corner)
+        parameters.save(corner.folder / "parameters.json")
+        figures = model_figures(parameters)
+        figures["lock_time_us"] = cold_start(corner, parameters)
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return
 
     band, vint = lock_point(corner)
     print(f"lock_band = {band}")
     print(f"lock_vint_v = {vint:.5f}")
 
-    figures = transistor_loop(corner, band, vint)
+    parameters = blocks.measure(corner, bands=[band])
+    predicted = model_offsets(parameters, band, CYCLES)
+
+    offsets, figures = transistor_loop(corner, band, vint)
+    count = min(len(predicted), len(offsets))
+    if count < LOCK_CYCLES:
+        raise measure.MeasurementError(f"only {count} comparisons to set the model against the transistors")
+    difference = np.abs(np.array(predicted[:count]) - np.array(offsets[:count]))
+    figures["model_error_pct"] = 100 * difference.max() / PHASE_ERROR
+    write_trajectories(corner.folder / "trajectories.csv", predicted[:count], offsets[:count])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def write_trajectories(path, predicted, offsets):
+    """Both phase-step responses, for the datasheet plot."""
+    with open(path, "w") as table:
+        table.write("cycle,model_ps,transistors_ps\n")
+        for cycle, (model, transistors) in enumerate(zip(predicted, offsets)):
+            table.write(f"{cycle},{model * 1e12:.4f},{transistors * 1e12:.4f}\n")
 
 
 if __name__ == "__main__":

@@ -3,8 +3,9 @@ Nasrel datasheet
 
 Nasrel multiplies a 312.5 MHz reference by N = 8, 10, 12, 14 or 16 and gives eight phases of the 2.5 to 5.0 GHz
 result, 45° apart, to four receive lanes. It is a pre-layout design on the ASAP7 predictive kit at 0.7 V ±5% from
--40 to 125 °C. Every analog block is a transistor schematic. The logic that starts, calibrates and watches the PLL is
-not built yet, so in every run here its outputs are held at the rails as static register values.
+-40 to 125 °C. Every analog block is a transistor schematic. The logic that starts and watches the PLL is
+SystemVerilog, simulated against the loop model. In the transistor runs its outputs are held at the rails as static
+register values.
 
 Pins
 ----
@@ -52,35 +53,110 @@ Pins
 Start-up sequence
 -----------------
 
-The sequence below is the one the logic will run. The analog part supports every step now.
+The logic (``rtl/``, top module ``nasrel_logic``) runs on the reference and drives every analog pin from a register.
+After ``run`` is written to the control register it steps through the states below. The cycle counts are reference
+cycles of 3.2 ns.
 
-#. enable and settle are raised with preset set. The bias settles within the 32-cycle wait (100 ns).
-#. settle falls. A binary search over band[2:0] counts divider edges against 64 reference edges at each step, with
-   vint held at the window centre by preset. The chosen band and its upper neighbour are both counted and the band
-   whose count is nearer 64 is kept.
-#. preset falls and the loop acquires.
+.. list-table::
+   :header-rows: 1
 
-Lock detection rules
---------------------
+   * - state
+     - pins
+     - length
+   * - settle (1)
+     - enable, settle and preset high
+     - 32 cycles, the bias wait
+   * - wait (2) and count (3), five times
+     - settle low, preset high, band under test
+     - 8 cycles to let the band settle, then divider edges counted against 64 reference edges
+   * - acquire (4)
+     - preset low, the band's icode and pcode applied
+     - until lock, at most 512 cycles
+   * - locked (5)
+     - as acquire
+     - while the lock detector holds
+   * - fail (8)
+     - preset high
+     - until restart
 
-These rules are kept here until the logic is built, and the logic bench must test them:
+The band search is binary over band[2:0]. The band it chooses and that band's upper neighbour are then both counted,
+and the one whose count is nearer 64 is kept, so band 0 and band 7 are always counted before they are chosen.
+search_fail is set when the kept count lies more than 5 from 64. A cold start at N = 8, 12 or 16 locks 2.08 µs after
+``run`` in the logic bench at the stored tt model parameters, and the model bench gives the slowest of the three at
+each corner.
 
-* A signed running difference of reference and divider edges is kept. Until lock is declared, the difference is
-  zeroed and the window restarts whenever it leaves ±1, so a cycle slip during acquisition does not stay in it.
-* Lock is declared when the difference stays within ±1 for 256 cycles. An acquisition that has not locked 512 cycles
-  after preset falls counts as a failed attempt.
-* Loss of lock is declared when the difference leaves ±2.
-* The failed-attempt and loss counts are cleared once lock has held for 4096 cycles, so relock recovers from
-  unrelated losses however many occur over time. search_fail is set after two failed attempts or two losses that
-  happen without 4096 cycles of lock between them.
+Lock detection
+--------------
+
+A signed running difference of reference and divider edges is kept. Until lock is declared the difference is zeroed
+and the window restarts whenever it leaves ±1, so a cycle slip during acquisition does not stay in it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - value
+   * - lock declared
+     - 256 cycles within ±1
+   * - failed attempt
+     - no lock 512 cycles after preset falls, followed by a new search
+   * - loss of lock
+     - difference outside ±2
+   * - counts cleared
+     - after 4096 cycles of lock
+   * - search_fail
+     - two failed attempts, or two losses with relock on, without 4096 cycles of lock between them
+
+Modes
+-----
+
+* Auto band search (control bit 1, set at reset) runs the sequence above.
+* Manual band (bit 1 clear) skips the search and acquires in the band register's band. A failed attempt or a loss
+  restarts acquisition in that band after 8 cycles of preset.
+* Relock on loss of lock (bit 3, set at reset) returns to the search after a loss. With it clear, the loop keeps
+  running in its band (state track) and lock can be declared again.
+* Open loop (bit 4) keeps preset high after the search, so vint stays at vref and no lock is declared.
+* Every N from 8 to 16 in steps of 2 is set by nsel in the divide register.
 
 Register map
 ------------
 
-The register block is part of the logic and is not built yet. The fields planned for it are control (enable, auto
-band search, restart, relock on loss of lock, open loop), divide (nsel; codes 5 to 7 refused and flagged), band
-(manual band), pump 0 to 7 (icode and pcode of each band) and a read-only status (locked, sticky loss of lock,
-search_fail, band in use, sequencer state).
+.. list-table::
+   :header-rows: 1
+
+   * - address
+     - register
+     - fields
+     - reset
+   * - 0x0
+     - control
+     - [0] run, [1] auto band search, [2] restart (write only), [3] relock on loss of lock, [4] open loop
+     - 0x000a
+   * - 0x1
+     - divide
+     - [2:0] nsel, N = 8 + 2·nsel. Codes 5 to 7 are refused: nsel keeps its value and the invalid nsel flag is set
+     - 0x0004
+   * - 0x2
+     - band
+     - [2:0] manual band
+     - 0x0000
+   * - 0x3
+     - status (read only)
+     - [0] locked, [1] loss of lock (sticky), [2] search_fail, [3] invalid nsel (sticky), [6:4] band in use, [11:8]
+       sequencer state
+     - 0x0000
+   * - 0x4
+     - counts (read only)
+     - [8:0] last search count, [13:12] failed attempts, [15:14] losses
+     - 0x0000
+   * - 0x8 to 0xf
+     - pump 0 to 7
+     - [3:0] icode, [7:4] pcode of each band
+     - 0x72, 0x73, 0x94, 0xb4, 0xd5, 0xe5, 0xf5, 0xf6
+
+A restart clears search_fail, both sticky flags and the counts, and starts again from the bias wait. The reset pump
+codes were chosen with the loop model at tt, so that every band's bandwidth lies between 11 and 19 MHz over its reach
+inside the 2.5 to 5.0 GHz output range. Band 5 keeps icode 5 and pcode 14, the codes of the transistor loop run.
 
 Performance
 -----------

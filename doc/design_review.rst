@@ -28,15 +28,18 @@ covers it. Where the part is not built yet, the rule is kept in the datasheet an
      - The band search keeps the highest band whose count is below 64, never counts band 0, and a failed acquisition
        never ends.
      - breaks cold_start, logic_bench
-     - Logic not built yet. The datasheet keeps the rule: preset at the window centre, count the chosen band and its
-       upper neighbour, keep the nearer, fail only on counted bands, time out acquisition.
-     - pending: ``logic`` and ``nasrel:spec:logic_bench``
+     - ``rtl/sequencer.sv``: preset at the window centre, binary search, then the chosen band and its upper
+       neighbour counted and the nearer kept, search_fail only on a counted band, acquisition timed out after 512
+       cycles.
+     - logic bench: cold start at N = 8, 12 and 16, a target between two band centres, targets 1% and 10% beyond
+       band 7
    * - R3
      - A 32 plus or minus 1 count window accepts a steady 3% frequency error, so a railed loop reads locked.
      - breaks logic_bench
-     - Logic not built yet. The rule (signed running difference, lock within plus or minus 1, loss beyond plus or
-       minus 2) is in the datasheet.
-     - pending: ``logic``
+     - ``rtl/lock_detector.sv``: signed running difference, lock within plus or minus 1 for 256 cycles, loss beyond
+       plus or minus 2, two failed attempts or two close losses set search_fail.
+     - logic bench: target 1% beyond band 7 (search_fail, fail state), loss and relock; the fault
+       ``tests/faults/logic_lock_window.patch`` (restart window widened to plus or minus 2) must fail it
    * - R4
      - Resetting Cp into the transconductor's reference dumps charge into it every cycle and raises peaking.
      - breaks peaking, model_agreement
@@ -49,7 +52,9 @@ covers it. Where the part is not built yet, the rule is kept in the datasheet an
        filter settles too slowly for the band search.
      - breaks peaking, cold_start
      - Only bias gates are filtered in ``bias``; ``band_dac`` switches each branch at its drain.
-     - ico bench (gm and Kico); the pole's value goes to the model, pending
+     - model bench: the signal-path pole from vint to the ICO input current is measured by AC analysis into the
+       ICO's input diode (16.7 GHz at tt) and carried in the model's loop response. The ring's starver gate lines
+       add a pole near 1.7 GHz (one AC run with the whole ICO cell), which the model does not carry yet
    * - R6
      - A constant-gm bias moves the bands with 1/R and temperature, so the range misses at fast-hot and slow-cold.
      - breaks range_low, range_high
@@ -60,12 +65,15 @@ covers it. Where the part is not built yet, the rule is kept in the datasheet an
      - breaks bandwidth_high, peaking
      - The pump unit current in ``bias`` comes from a switched capacitor clocked by ref, so Ip/Cp and Ii/Ci hold
        over the capacitor spread.
-     - pending: the model bench (``peaking``, ``bandwidth_low``, ``bandwidth_high``)
+     - model bench: peaking and bandwidth of every band at both ends of its reach inside the output range, every
+       corner. The pump reference holds Ip/Cp, but Kico times gm still spreads the bandwidth from 6.0 MHz (slow) to
+       38 MHz (fast), so ``bandwidth_high`` is pending on the gain calibration
    * - R8
      - A bias filter with a 100 kHz corner takes microseconds to settle, longer than the cold-start budget.
      - breaks cold_start
      - Each bias filter resistor has a fast-settle switch closed by ``settle``.
-     - pending: ``cold_start`` with the model
+     - model bench: ``cold_start`` through the logic at every corner. The model does not carry the bias settling
+       yet, so the settle step's residue is not covered
    * - R9
      - Starving and band DAC noise (close to 2qI) alone uses most of the jitter budget at a low ring current.
      - erodes jitter, loses the stretch row
@@ -97,12 +105,13 @@ covers it. Where the part is not built yet, the rule is kept in the datasheet an
      - A cycle slip during acquisition stays in a running difference that is never cleared, so lock is never
        declared and search_fail is set on a locked loop.
      - breaks cold_start, logic_bench
-     - Logic not built yet. The rule is in the datasheet: until lock is declared, the difference is zeroed and the
-       window restarts whenever it leaves plus or minus 1. The window is 256 cycles and the time-out 512 cycles.
-     - pending: ``logic``
+     - ``rtl/lock_detector.sv``: until lock is declared, the difference is zeroed and the window restarts whenever it
+       leaves plus or minus 1. The window is 256 cycles and the time-out 512 cycles.
+     - logic bench: every cold start and the relock case pass through acquisition with these rules; the model pulls
+       in within a few cycles, so a slip during acquisition is not exercised yet
    * - S3
      - Two unrelated losses of lock, days apart, stop the PLL for good because the loss count is never cleared.
      - breaks relock in the field
-     - Logic not built yet. The rule is in the datasheet: the failed-attempt and loss counts clear after lock has
-       held 4096 cycles, and the logic bench gets a case with three well-separated losses that must all recover.
-     - pending: ``logic``
+     - ``rtl/sequencer.sv``: the failed-attempt and loss counts clear after lock has held 4096 cycles.
+     - logic bench: three losses more than 4096 cycles apart all recover, and two losses closer than that set
+       search_fail

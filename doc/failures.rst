@@ -95,3 +95,24 @@ Lock point from a three-point fit
 Time step of 2 ps in the loop run
    A loop run at a 2 ps maximum step stopped with "timestep too small" at the fifth reference edge (17.3 ns), as the
    bias deck had before, so the loop run keeps the 1 ps step.
+
+Model's first comparison late by the divider delay
+   The first comparison of the model was 215 ps at tt against the transistors' 150 ps, because the model set the
+   ring's divider crossing at the step and then added the divider's delay (65 ps). Its step response then missed
+   the transistors' by 43% of the step. The model now places the ring crossing the divider delay ahead, so the
+   first comparison is the set step, and the difference fell to 5 to 8% at the three corners (loop runs of commit
+   dd0ee48 against the block parameters of the same cells).
+
+Model parameters with silent defaults
+   The parameter set gave the signal-path pole, the divider delay and the source defaults, so a file without them
+   loaded without complaint. Every field is now required.
+
+Bench figures with a malformed number
+   The figure reader took ``1.2.3`` as a number and stopped with a Python traceback. The number pattern now accepts
+   only well-formed numbers, so such a line reads as a missing figure and the bench fails with its own message.
+
+Bandwidth of the low bands at one code
+   With icode 5 and pcode 14 in every band, band 0 reached 27.7 MHz of bandwidth at tt in the model, because Kico is
+   higher and the
+   output frequency lower there. The pump codes are now stored per band and chosen with the model at tt.
+

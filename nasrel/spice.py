@@ -133,7 +133,7 @@ def run_all(jobs, workers=2):
 def measures(text):
     """The `name = value` lines of a log, last value of each name."""
     values = {}
-    for match in re.finditer(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$", text,
+    for match in re.finditer(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", text,
                              re.MULTILINE):
         values[match.group(1).lower()] = float(match.group(2))
     return values

@@ -34,6 +34,12 @@ not met yet stand in `signoff/pending` with their best figure.
 | lock_frequency_tt, lock_frequency | ≤ 100 ppm | tt 0.5 ppm, fast 2.4 ppm, slow 481 ppm (unmet, pending) | loop bench, transistors |
 | reference_spur | ≤ -35 dBc | -64.3 dBc tt, -63.3 dBc fast, -71.4 dBc slow | loop bench, transistors |
 | power | ≤ 20 mW | 4.5 mW (tt) | loop bench, transistors |
+| model_agreement | ≤ 20% | 6.4% tt, 8.0% slow, 5.3% fast | loop bench: model against transistors |
+| peaking | ≤ 1.5 dB | 0.97 dB worst (slow, band 2) | model bench, every band at both ends of its reach |
+| bandwidth_low | ≥ 4 MHz | 6.0 MHz (slow, band 5 at 5 GHz) | model bench |
+| bandwidth_high | ≤ 20 MHz | 18.2 MHz tt, 9.6 MHz slow, 38.3 MHz fast (unmet, pending) | model bench |
+| cold_start | ≤ 4 µs | 2.08 µs at every corner and N = 8, 12, 16 | model bench: logic in Icarus against the model |
+| logic_bench, logic_cases, logic_reset | 0 failures, ≥ 5 cases, 0 unknown | 0 of 13 cases failed, 0 unknown outputs | logic bench (cocotb in Icarus against the model at the stored tt parameters) |
 
 The loop bench (`benches/loop.py`, bench `loop`) first finds the band and vint that put the ring on 5 GHz from the
 bias-to-buffer core at the corner, with two 8 ns runs 10 mV either side of the estimate. It then solves the
@@ -57,6 +63,15 @@ during the measured cycles. vref stays within 0.5 µV over the measured cycles a
 takes the Cp bottom plates, moves by 0.5 to 3.2 mV. `doc/lock_tt.png` shows the tt run's phase error, vint and
 the held proportional voltage.
 
+The model bench (`benches/loop.py model`) runs the block benches of `benches/blocks.py` at the corner (bias settle,
+both pumps, the detector's reset width, the divider delay, the signal-path pole, the transconductor's DC curves and
+five vint points of every band) and fills the edge-by-edge model in `model/` with them. The model gives the
+closed-loop bandwidth and peaking of every band at both ends of its reach inside the 2.5 to 5.0 GHz output range,
+with each band's stored pump codes, and the logic in `rtl/` runs a cold start against it at N = 8, 12 and 16. The
+loop bench runs the model from the same start as the transistors, and the largest difference of the two phase-step
+responses is `model_error_pct`. The model and loop figures above come from the block parameters of the same cells
+and the loop runs of commit dd0ee48; the sign-off run of this change repeats them.
+
 The behavioural loop (`benches/behavioural/loop.sp`, every block behavioural, tt) settles a 150 ps start error below
 20 ps in 35 ns (11 reference cycles), with 9.9 MHz bandwidth and 0.84 dB peaking read from its step response.
 
@@ -67,13 +82,14 @@ Two commands set everything up on a fresh machine (a Python virtual environment 
 | command | what it does |
 |---|---|
 | `make loop` | the whole transistor loop at the typical corner (about 21 minutes), printing its figures |
-| `make test` | the measurement tests, the pending list, and `signoff run signoff/nasrel.toml` at every corner |
+| `make test` | the pytest tests, the pending list, and `signoff run signoff/nasrel.toml` at every corner |
 
 `make sim BENCH=ico CORNER=slow` runs one bench at one corner while designing, and `make plots` redraws the
 plots in `doc/` from the last ico and loop runs (`doc/tuning_tt.png` comes from the ico bench at tt, 125 °C).
 
-The project needs `signoff`, the sign-off command of this design flow, and ngspice 45 with the ASAP7 kit under
-`$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+The project needs `signoff`, the sign-off command of this design flow, ngspice 45 with the ASAP7 kit under
+`$PDK_ROOT`, and Icarus Verilog for the logic bench (`.ci/run` installs Debian's `iverilog` where it is missing;
+cocotb comes from `requirements.txt`). The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list, `signoff/pending`, which holds every unmet row with its best
 figure and every part of the specification not built yet.
 
@@ -82,9 +98,12 @@ figure and every part of the specification not built yet.
 | folder | contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block, and the top level `nasrel_pll.sp` that only wires them |
-| `benches/` | the command benches (`ico.py`, `loop.py`), their shared oscillator sweep, and block benches |
+| `benches/` | the command benches (`ico.py`, `loop.py` as model and loop), the model's block benches (`blocks.py`), the shared oscillator sweep, and block decks |
+| `benches/logic/` | the cocotb testbench of the logic against the model |
+| `rtl/` | the SystemVerilog logic: sequencer, band search, lock detector and registers |
+| `model/` | the edge-by-edge loop model, its closed-loop response and the stored pump codes |
 | `benches/behavioural/` | behavioural models of every block, used to close the loop before the transistor cells were swapped in |
 | `nasrel/` | ngspice runner and the measurement code (edges, phase and frequency error, spur, power) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review table, design failures and plots |
-| `tests/` | pytest tests of the measurement code |
+| `tests/` | pytest tests of the measurement code and the model; `tests/cases/model_tt.json` is the model's tt parameter set, written by `benches/model_parameters.py` from a model bench run; planted faults in `tests/faults/` |
