@@ -192,20 +192,36 @@ All figures are from the transistor schematics (ico bench) at the corner named. 
      - fast, 125 °C
    * - largest divider-to-reference offset, last 16 of 34 cycles after a 150 ps step (loop bench)
      - at most 20 ps
-     - 0.23 ps tt, 1.4 ps fast, 23.6 ps slow (unmet)
+     - 0.23 ps tt, 2.0 ps fast, 23.6 ps slow (unmet)
      - tt, slow and fast
    * - mean frequency error over the same cycles (loop bench)
      - at most 100 ppm
-     - 0.5 ppm tt, 2.4 ppm fast, 481 ppm slow (unmet)
+     - 0.5 ppm tt, 1.5 ppm fast, 481 ppm slow (unmet)
      - tt, slow and fast
    * - reference spur at 312.5 MHz offset (loop bench)
      - at most -35 dBc
-     - -63.3 dBc
+     - -63.6 dBc
      - fast
    * - power at 5 GHz, buffers and lane loads included (loop bench)
      - at most 20 mW
      - 4.5 mW
      - tt
 
-The loop figures come from the sign-off run of commit dd0ee48. The model's figures (bandwidth, peaking, cold
-start, jitter) wait for the model.
+   * - closed-loop peaking, worst band (model bench)
+     - at most 1.5 dB
+     - 0.97 dB
+     - slow
+   * - closed-loop bandwidth, narrowest and widest band (model bench)
+     - 4 to 20 MHz
+     - 6.0 to 9.6 MHz slow, 11.5 to 18.2 MHz tt, 17.5 to 38.3 MHz fast (unmet)
+     - every corner
+   * - cold start with band search to lock, N = 8, 12 and 16 (model bench, logic against the model)
+     - at most 4 µs
+     - 2.08 µs
+     - every corner
+   * - model against transistors, largest difference of the phase-step responses (loop bench)
+     - at most 20%
+     - 7.8%
+     - slow
+
+The loop and model figures come from the sign-off run of commit 2759a3b. The jitter estimate is not built yet.

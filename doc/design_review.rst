@@ -66,8 +66,8 @@ covers it. Where the part is not built yet, the rule is kept in the datasheet an
      - The pump unit current in ``bias`` comes from a switched capacitor clocked by ref, so Ip/Cp and Ii/Ci hold
        over the capacitor spread.
      - model bench: peaking and bandwidth of every band at both ends of its reach inside the output range, every
-       corner. The pump reference holds Ip/Cp, but Kico times gm still spreads the bandwidth from 6.0 MHz (slow) to
-       38 MHz (fast), so ``bandwidth_high`` is pending on the gain calibration
+       corner (sign-off run of commit 2759a3b). The pump reference holds Ip/Cp, but Kico times gm still spreads the
+       bandwidth from 6.0 MHz (slow) to 38.3 MHz (fast), so ``bandwidth_high`` is pending on the gain calibration
    * - R8
      - A bias filter with a 100 kHz corner takes microseconds to settle, longer than the cold-start budget.
      - breaks cold_start

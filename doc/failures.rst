@@ -100,8 +100,8 @@ Model's first comparison late by the divider delay
    The first comparison of the model was 215 ps at tt against the transistors' 150 ps, because the model set the
    ring's divider crossing at the step and then added the divider's delay (65 ps). Its step response then missed
    the transistors' by 43% of the step. The model now places the ring crossing the divider delay ahead, so the
-   first comparison is the set step, and the difference fell to 5 to 8% at the three corners (loop runs of commit
-   dd0ee48 against the block parameters of the same cells).
+   first comparison is the set step, and the difference fell to 4.9 to 7.8% at the three corners (loop bench in the
+   sign-off run of commit 2759a3b).
 
 Model parameters with silent defaults
    The parameter set gave the signal-path pole, the divider delay and the source defaults, so a file without them
@@ -115,4 +115,21 @@ Bandwidth of the low bands at one code
    With icode 5 and pcode 14 in every band, band 0 reached 27.7 MHz of bandwidth at tt in the model, because Kico is
    higher and the
    output frequency lower there. The pump codes are now stored per band and chosen with the model at tt.
+
+Band overlap at slow, 125 C
+   The fine range of a band is gmi times the vint window, while the band step is a PTAT plus CTAT current over one
+   resistor, so at slow, 125 C (gmi 0.52 mA/V against 1.0 at tt) bands 0 and 1 leave a gap (-15.4%). Three ways of
+   making gmi follow the band reference were tried on copies of the transconductor with the ico bench:
+
+   * A gm servo with replicas at the window ends and a steering pair after the fold. The share it had to steer ran
+     from 0.18 to 0.85 over the corners, a moderate-inversion pair then splits its current unevenly across the
+     window, and gm linearity reached 37 to 43%. The transconductor's supply also doubled. Dropped.
+   * Resistor feedback around the input stage (the vref replicas moved to a feedback node that the loop holds at
+     vint, with a divider that follows rscale). Without cascodes the input and feedback devices sat at drain voltages
+     up to 0.1 V apart and gm linearity was 65 to 108% at 125 C. Dropped.
+   * The same feedback with cascoded inputs and loads and 120 fF of compensation. The ico bench gave an overlap of
+     34.5 to 51.5% at every corner and temperature end, gm linearity within 18.6%, and Kvco at 5 GHz within 2.60 to
+     4.06 GHz/V (1.54 to 5.26 before). One loop run at slow met lock (2.7 ps, 74 ppm), and one at tt gave 4.6 ps and
+     22 ppm. The signal-path pole falls to 0.28 GHz at the bottom of the window at slow, 125 C, which the model must
+     carry, and the fast loop has not been run with it, so the cell is not in the design yet.
 

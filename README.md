@@ -30,11 +30,11 @@ not met yet stand in `signoff/pending` with their best figure.
 | band_overlap | ≥ 10% | -15.4% at slow, 125 °C (unmet, pending); 20.9% tt 125 °C, 47.6% tt -40 °C | ico bench, transistors |
 | tap_swing (project row) | ≥ 80% of vdd | 104% worst | ico bench, transistors |
 | gm_linearity (project row) | ≤ 30% | 22.0% worst (fast, 125 °C) | ico bench, transistors |
-| lock_tt, lock (largest divider-to-reference offset, last 16 cycles) | ≤ 20 ps | tt 0.23 ps, fast 1.4 ps, slow 23.6 ps (unmet, pending) | loop bench, transistors |
-| lock_frequency_tt, lock_frequency | ≤ 100 ppm | tt 0.5 ppm, fast 2.4 ppm, slow 481 ppm (unmet, pending) | loop bench, transistors |
-| reference_spur | ≤ -35 dBc | -64.3 dBc tt, -63.3 dBc fast, -71.4 dBc slow | loop bench, transistors |
+| lock_tt, lock (largest divider-to-reference offset, last 16 cycles) | ≤ 20 ps | tt 0.23 ps, fast 2.0 ps, slow 23.6 ps (unmet, pending) | loop bench, transistors |
+| lock_frequency_tt, lock_frequency | ≤ 100 ppm | tt 0.5 ppm, fast 1.5 ppm, slow 481 ppm (unmet, pending) | loop bench, transistors |
+| reference_spur | ≤ -35 dBc | -64.3 dBc tt, -63.6 dBc fast, -71.4 dBc slow | loop bench, transistors |
 | power | ≤ 20 mW | 4.5 mW (tt) | loop bench, transistors |
-| model_agreement | ≤ 20% | 6.4% tt, 8.0% slow, 5.3% fast | loop bench: model against transistors |
+| model_agreement | ≤ 20% | 6.5% tt, 7.8% slow, 4.9% fast | loop bench: model against transistors |
 | peaking | ≤ 1.5 dB | 0.97 dB worst (slow, band 2) | model bench, every band at both ends of its reach |
 | bandwidth_low | ≥ 4 MHz | 6.0 MHz (slow, band 5 at 5 GHz) | model bench |
 | bandwidth_high | ≤ 20 MHz | 18.2 MHz tt, 9.6 MHz slow, 38.3 MHz fast (unmet, pending) | model bench |
@@ -46,18 +46,19 @@ bias-to-buffer core at the corner, with two 8 ns runs 10 mV either side of the e
 operating point with the counter held, runs the bias through its 32-cycle settle, and starts the counter just after
 div fell, with both detector flip-flops cleared. A short run with one late reference edge gives the divider's first
 edge and the delay of the reference driver, so the detector's first comparison is the reference leading the divider
-by 150 ps. The whole PLL (about 660 devices) then runs 34 reference cycles at a 1 ps step with icode 5 and pcode 14,
-and the last 16 are measured. The bench prints the widths of the first up and dn pulses (210 ps and 60 ps at tt), so
+by 150 ps. The whole PLL (about 660 devices) then runs 34 reference cycles at a 1 ps step with the band's stored
+pump codes (icode 5 and pcode 14 in band 5, pcode 13 in band 4), and the last 16 are measured. The bench prints the widths of the first up and dn pulses (210 ps and 60 ps at tt), so
 a start on the wrong branch shows in the table.
 
 | corner | band | lock vint | phase error | frequency error | CPU time of the loop transient |
 |---|---|---|---|---|---|
-| tt | 5 | 0.2635 V | 0.23 ps | 0.5 ppm | 21.7 min |
-| slow | 5 | 0.3882 V | 23.6 ps | 481 ppm | 20.8 min |
-| fast | 4 | 0.3902 V | 1.4 ps | 2.4 ppm | 21.4 min |
+| tt | 5 | 0.2635 V | 0.23 ps | 0.5 ppm | 18.4 min |
+| slow | 5 | 0.3882 V | 23.6 ps | 481 ppm | 18.2 min |
+| fast | 4 | 0.3902 V | 2.0 ps | 1.5 ppm | 20.1 min |
 
-The figures and CPU times come from the sign-off run of commit dd0ee48 on a clean clone (`.ci/run`, which took 56
-minutes on eight cores shared with other jobs), and the whole bench took 27 to 36 minutes of wall time a corner.
+The figures and CPU times come from the sign-off run of commit 2759a3b on a clean clone (`.ci/run`). The loop
+bench took about 30 minutes of wall time a corner there, its model stage included, on eight cores shared with
+the other benches.
 At slow, 125 °C the loop gain is about half its tt value, so the 150 ps start error is still being pulled in
 during the measured cycles. vref stays within 0.5 µV over the measured cycles at every corner, while vrefp, which
 takes the Cp bottom plates, moves by 0.5 to 3.2 mV. `doc/lock_tt.png` shows the tt run's phase error, vint and
@@ -69,8 +70,9 @@ five vint points of every band) and fills the edge-by-edge model in `model/` wit
 closed-loop bandwidth and peaking of every band at both ends of its reach inside the 2.5 to 5.0 GHz output range,
 with each band's stored pump codes, and the logic in `rtl/` runs a cold start against it at N = 8, 12 and 16. The
 loop bench runs the model from the same start as the transistors, and the largest difference of the two phase-step
-responses is `model_error_pct`. The model and loop figures above come from the block parameters of the same cells
-and the loop runs of commit dd0ee48; the sign-off run of this change repeats them.
+responses is `model_error_pct`. The model figures above come from the same sign-off run. Bandwidth is met at tt
+and slow, but at fast Kico times gm raises it to 38 MHz, more than stored codes can hold, so `bandwidth_high`
+waits for the gain calibration. `doc/lock_tt.png` draws the model's trajectory beside the transistors'.
 
 The behavioural loop (`benches/behavioural/loop.sp`, every block behavioural, tt) settles a 150 ps start error below
 20 ps in 35 ns (11 reference cycles), with 9.9 MHz bandwidth and 0.84 dB peaking read from its step response.
