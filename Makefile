@@ -5,7 +5,7 @@ BIN := $(abspath $(VENV)/bin)
 SIGNOFF := PATH=$(BIN):$$PATH signoff
 CONFIG := signoff/nasrel.toml
 
-.PHONY: setup loop ico sim test signoff plots clean
+.PHONY: setup loop ico sim test signoff plots crossings frequency-step clean
 
 setup: $(VENV)/ready
 
@@ -36,6 +36,29 @@ signoff: setup
 plots: setup
 	$(BIN)/pip install --quiet --disable-pip-version-check matplotlib==3.10.0
 	$(BIN)/python doc/plots.py
+
+# The loop bench at tt with its second case, a 1% reference step from lock, also on transistors
+frequency-step: setup
+	NASREL_STEP_CORNERS=tt $(SIGNOFF) sim $(CONFIG) loop --corner tt
+
+# The crossings that the specification's ranges allow, each block's bench once at each; writes doc/crossings.rst.
+# Four runs in parallel, two cores each: make crossings (about 40 minutes on 8 cores).
+CROSSINGS := slow_cold fast_hot_low slow_passives_low fast_passives_high
+AT_slow_cold := --corner slow --at temp=-40
+AT_fast_hot_low := --corner fast --at temp=125 --at vdd=0.665
+AT_slow_passives_low := --corner slow --at rscale=0.8 --at cscale=0.8
+AT_fast_passives_high := --corner fast --at rscale=1.2 --at cscale=1.2
+
+crossings: setup
+	mkdir -p build/crossings
+	$(MAKE) -j4 $(addprefix crossing-,$(CROSSINGS))
+	$(BIN)/python doc/crossings.py build/crossings
+
+# a crossing whose bench fails still leaves signoff's table, and the failure goes into doc/crossings.rst
+crossing-%: FORCE
+	-$(SIGNOFF) sim $(CONFIG) ico model $(AT_$*) -j 2 --out build/crossings/$* > build/crossings/$*.log 2>&1
+
+FORCE:
 
 clean:
 	rm -rf build

@@ -18,8 +18,8 @@ from nasrel.measure import crossings, pulse_width  # noqa: E402
 from nasrel.waveform import MeasurementError, read_table  # noqa: E402
 import oscillator  # noqa: E402
 
-VINT_POINTS = 5
-CORE_STOP = 5e-9        # s, each core run
+VINT_POINTS = 5         # gmp and the signal-path pole, which move most across the window
+TABLE_POINTS = 3        # each band's tuning table; against five points the model's rows moved by under 0.04 dB
 LOCK_BAND = 5
 ICODE, PCODE = CODES[LOCK_BAND]   # the loop run's pump codes
 SETTLE_CYCLES = 32
@@ -185,7 +185,7 @@ def settle_bias(corner):
     missing = [net for net in nets if net not in state]
     if missing:
         raise spice.SimulationError(f"the bias run printed no value for {', '.join(missing)}")
-    return {"state": state, "cpu": analysis_seconds(log), "folder": folder}
+    return {"state": state, "analysis": analysis_seconds(log), "folder": folder}
 
 
 def continued_bias(corner, state):
@@ -257,7 +257,7 @@ def pump_currents(corner, bias):
     for path in ("integral", "proportional"):
         currents[f"{path}_up"] = mean_over(data["time"], data[f"i(V{path}_up)"], start, stop)
         currents[f"{path}_dn"] = -mean_over(data["time"], data[f"i(V{path}_dn)"], start, stop)
-    return {"currents": currents, "cpu": analysis_seconds(log), "folder": folder}
+    return {"currents": currents, "analysis": analysis_seconds(log), "folder": folder}
 
 
 # DETECTOR
@@ -312,7 +312,7 @@ def reset_width(corner, bias):
                                                   cycle * period))
     except MeasurementError as error:
         raise spice.SimulationError(f"detector: {error}") from error
-    return {"widths": widths, "cpu": analysis_seconds(log), "folder": folder}
+    return {"widths": widths, "analysis": analysis_seconds(log), "folder": folder}
 
 
 # DIVIDER
@@ -350,9 +350,10 @@ def divider_delay(corner):
         "set wr_vecnames",
         "wrdata divider.txt " + " ".join(recorded),
     ]
-    # A TSPC node with its clock stopped has only leakage to define it, so the operating point needs the shunt.
+    # A TSPC node with its clock stopped has only leakage to define it, so the operating point needs the shunt. The
+    # core's 1 GOhm is needed at slow, -40 C, and moves the delay by under 0.2 ps at tt against 10 GOhm.
     folder, log = simulate(corner, "divider", deck("divider delay", corner, "divider", circuit, control,
-                                                   [".option rshunt=1e10"]))
+                                                   [oscillator.SHUNT]))
     data = table(folder / "divider.txt", recorded)
     level = corner.vdd / 2
     try:
@@ -376,13 +377,13 @@ def divider_delay(corner):
         if edge - half > 1.5 * period or half - start > 0.75 * period:
             raise spice.SimulationError(f"divider: cannot pair the output edge at {edge:.4g} s with its input")
         delays.append(edge - start)
-    return {"delays": delays, "cpu": analysis_seconds(log), "folder": folder}
+    return {"delays": delays, "analysis": analysis_seconds(log), "folder": folder}
 
 
 # TRANSCONDUCTOR
 
-def transconductor(corner):
-    """DC sweeps of vint and then of vprop about vrefp, into the ICO as in the ico bench."""
+def transconductor(corner, vints):
+    """DC sweeps of vint, and of vprop about vrefp at each of vints, into the ICO as in the ico bench."""
     low, high = oscillator.window(corner.vdd)
     centre = 0.5 * (low + high)
     taps = " ".join(f"ring{k}" for k in range(oscillator.TAPS))
@@ -400,7 +401,7 @@ def transconductor(corner):
         "* BLOCKS",
         BIAS_LINE,
         "Xdac vdd 0 vbp 0 0 0 ictl band_dac",
-        "Xgm vdd 0 vint vref vprop vrefp vbn ictl_gm transconductor",
+        "Xgm vdd 0 vint vprop vrefp vbn ictl_gm transconductor",
         "Vsense_gm ictl_gm ictl 0",
         f"Xico vdd 0 ictl enable {taps} ico",
         *oscillator.start_guess(),
@@ -410,40 +411,38 @@ def transconductor(corner):
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata gm_vint.txt i(Vsense_gm) v(vref) v(vrefp)",
-        "reset",
-        f"alter Vvint dc = {centre:.5f}",
-        "dc Vheld -0.15 0.15 0.0025",
-        "wrdata gm_vprop.txt i(Vsense_gm) v(vprop) v(vrefp)",
     ]
+    for index, vint in enumerate(vints):
+        control += [
+            "reset",
+            f"alter Vvint dc = {vint:.5f}",
+            "dc Vheld -0.15 0.15 0.0025",
+            f"wrdata gm_vprop{index}.txt i(Vsense_gm) v(vprop) v(vrefp)",
+        ]
     folder, log = simulate(corner, "gm", deck("transconductor sweep", corner, "gm", circuit, control,
                                               [oscillator.SHUNT]))
     vint = table(folder / "gm_vint.txt", ["i(vsense_gm)", "v(vref)", "v(vrefp)"], scale="v-sweep")
-    vprop = table(folder / "gm_vprop.txt", ["i(vsense_gm)", "v(vprop)", "v(vrefp)"], scale="v-sweep")
-    held = vprop["time"]
-    gmp = oscillator.slope(held, vprop["i(vsense_gm)"])[np.argmin(np.abs(held))]
+    gmp = []
+    for index in range(len(vints)):
+        vprop = table(folder / f"gm_vprop{index}.txt", ["i(vsense_gm)", "v(vprop)", "v(vrefp)"], scale="v-sweep")
+        held = vprop["time"]
+        gmp.append(float(oscillator.slope(held, vprop["i(vsense_gm)"])[np.argmin(np.abs(held))]))
     return {
-        "vint": vint["time"], "current": vint["i(vsense_gm)"], "gmp": float(gmp),
+        "vint": vint["time"], "current": vint["i(vsense_gm)"], "gmp": gmp,
         "vref": float(np.median(vint["v(vref)"])), "vrefp": float(np.median(vint["v(vrefp)"])),
-        "cpu": analysis_seconds(log), "folder": folder,
+        "analysis": analysis_seconds(log), "folder": folder,
     }
 
 
 # SIGNAL-PATH POLE
 
-def input_diode(netlist):
-    """The ICO's input device, the one with drain and gate on ictl, with vss as ground."""
-    for line in subckt_lines(netlist, "ico"):
-        fields = line.split("$")[0].split()
-        if len(fields) >= 6 and fields[0][0].upper() == "N" and fields[1].lower() == fields[2].lower() == "ictl":
-            nodes = ["0" if net.lower() == "vss" else net for net in fields[1:5]]
-            return " ".join(["Nin", *nodes, *fields[5:]])
-    raise spice.SimulationError("the ico cell has no input diode on ictl")
+def pole(corner, vint):
+    """AC response of the ring's starver gates to vint, through the transconductor and the ICO's gate lines.
 
-
-def pole(corner):
-    """AC response of ictl to vint through the transconductor, with the band DAC at the lock band."""
-    low, high = oscillator.window(corner.vdd)
-    centre = 0.5 * (low + high)
+    The ring sits at its DC point (every tap near mid-rail), where the starvers load their gate lines about as they
+    do while running. Each gate line is taken relative to its own DC gain, and their mean is the control the ring
+    follows.
+    """
     circuit = [
         "* SUPPLIES AND PINS",
         "Vdd vdd 0 {vdd}",
@@ -452,44 +451,47 @@ def pole(corner):
         "Vsettle settle 0 0",
         *driver("ref", "0", "ref"),
     ] + [f"Vband{bit} band{bit} 0 " + ("{vdd}" if (LOCK_BAND >> bit) & 1 else "0") for bit in range(3)] + [
-        f"Vvint vint 0 dc {centre:.5f} ac 1",
+        f"Vvint vint 0 dc {vint:.5f} ac 1",
         "",
         "* BLOCKS",
         BIAS_LINE,
-        "Xgm vdd 0 vint vref vrefp vrefp vbn ictl transconductor",
+        "Xgm vdd 0 vint vrefp vrefp vbn ictl transconductor",
         "Xdac vdd 0 vbp band0 band1 band2 ictl band_dac",
-        input_diode(corner.netlist),
+        "Xico vdd 0 ictl enable " + " ".join(f"ring{k}" for k in range(oscillator.TAPS)) + " ico",
     ]
     control = [
-        "ac dec 40 1e4 1e11",
-        "let gain = mag(v(ictl))",
-        "let phase = 180/pi*cph(v(ictl))",
+        "ac dec 200 1e4 1e11",
+        "let nreal = real(v(xico.vcn))",
+        "let nimag = imag(v(xico.vcn))",
+        "let preal = real(v(xico.vcp))",
+        "let pimag = imag(v(xico.vcp))",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata pole.txt gain phase",
+        "wrdata pole.txt nreal nimag preal pimag",
     ]
-    folder, log = simulate(corner, "pole", deck("signal path", corner, "pole", circuit, control, [oscillator.SHUNT]))
-    data = table(folder / "pole.txt", ["gain", "phase"], scale="frequency")
-    frequency, gain = data["time"], data["gain"]
-    flat = gain[0]
-    if abs(np.interp(10 * frequency[0], frequency, gain) / flat - 1) > 0.005:
-        raise spice.SimulationError(f"pole: the response is not flat over the first decade from {frequency[0]:g} Hz")
-    below = np.flatnonzero(gain < flat / np.sqrt(2))
+    name = f"pole_v{vint:.4f}"
+    folder, log = simulate(corner, name, deck("signal path", corner, name, circuit,
+                                              control, [oscillator.SHUNT] + oscillator.start_guess()))
+    data = table(folder / "pole.txt", ["nreal", "nimag", "preal", "pimag"], scale="frequency")
+    frequency = data["time"]
+    lines = [data["nreal"] + 1j * data["nimag"], data["preal"] + 1j * data["pimag"]]
+    gain = np.abs(sum(line / line[0] for line in lines) / len(lines))
+    if abs(np.interp(10 * frequency[0], frequency, gain) - 1) > 0.005:
+        raise spice.SimulationError(f"{name}: the response is not flat over the first decade from {frequency[0]:g} Hz")
+    below = np.flatnonzero(gain < 1 / np.sqrt(2))
     if below.size == 0:
-        raise spice.SimulationError("pole: the response never falls 3 dB below 100 GHz")
+        raise spice.SimulationError(f"{name}: the response never falls 3 dB below 100 GHz")
     index = below[0]
-    corner_frequency = np.exp(np.interp(np.log(flat / np.sqrt(2)), np.log(gain[[index, index - 1]]),
+    corner_frequency = np.exp(np.interp(np.log(1 / np.sqrt(2)), np.log(gain[[index, index - 1]]),
                                         np.log(frequency[[index, index - 1]])))
-    return {"pole": float(corner_frequency), "gain": float(flat),
-            "phase": float(np.interp(corner_frequency, frequency, data["phase"])),
-            "cpu": analysis_seconds(log), "folder": folder}
+    return {"pole": float(corner_frequency), "analysis": analysis_seconds(log), "folder": folder}
 
 
 # ICO BANDS
 
 def core_point(corner, band, vint):
     folder = corner.folder / "ico" / f"band{band}_v{vint:.4f}"
-    spice.run(oscillator.core_deck(corner, band, vint, CORE_STOP, MAX_STEP), "core", folder, 3600, ["core run done"])
+    spice.run(oscillator.core_deck(corner, band, vint, oscillator.CORE_STOP, MAX_STEP), "core", folder, 3600, ["core run done"])
     try:
         return oscillator.analyse(folder / "core.txt", corner, band, vint)
     except MeasurementError as error:
@@ -540,16 +542,17 @@ def schedule(tasks, workers):
 
 # MEASURE
 
-def measure(corner, workers=4, bands=None):
+def measure(corner, workers=4, bands=None, bias=None):
     """Every block figure of the model at one corner, from runs made here.
 
     With bands given, only those bands' tuning tables are run, and the others are left out of the result as empty
-    tables, which the model refuses to use.
+    tables, which the model refuses to use. bias is the result of settle_bias where the caller has run it already.
     """
     bands = list(range(oscillator.BANDS)) if bands is None else list(bands)
     local = dataclasses.replace(corner, folder=corner.folder / "blocks")
     low, high = oscillator.window(corner.vdd)
     vints = [float(v) for v in np.linspace(low, high, VINT_POINTS)]
+    table_vints = [float(v) for v in np.linspace(low, high, TABLE_POINTS)]
     ci = capacitors(corner.netlist, "pump_integral", "vint")
     cp = capacitors(corner.netlist, "sample_reset", "vrefp")
     if len(ci) != 1 or len(cp) != 2 or cp[0] != cp[1]:
@@ -557,20 +560,21 @@ def measure(corner, workers=4, bands=None):
                                     "on vrefp")
 
     tasks = {
-        "bias": (lambda: settle_bias(local), ()),
+        "bias": ((lambda: bias) if bias else (lambda: settle_bias(local)), ()),
         "pumps": (lambda bias: pump_currents(local, bias), ("bias",)),
         "detector": (lambda bias: reset_width(local, bias), ("bias",)),
-        "gm": (lambda: transconductor(local), ()),
-        "pole": (lambda: pole(local), ()),
+        "gm": (lambda: transconductor(local, vints), ()),
         "divider": (lambda: divider_delay(local), ()),
     }
+    for vint in vints:
+        tasks[("pole", vint)] = (lambda vint=vint: pole(local, vint), ())
     for band in bands:
-        for vint in vints:
+        for vint in table_vints:
             tasks[(band, vint)] = (lambda band=band, vint=vint: core_point(local, band, vint), ())
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     results = schedule(tasks, workers)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    points = [results[(band, vint)] for band in bands for vint in vints]
+    points = [results[(band, vint)] for band in bands for vint in table_vints]
     oscillator.write_points(points, local.folder / "tuning.csv")
     tables = [band_table([point for point in points if point.band == band]) if band in bands
               else Band(vint_v=[], frequency_hz=[], kico_hz_per_a=0.0) for band in range(oscillator.BANDS)]
@@ -593,14 +597,20 @@ def measure(corner, workers=4, bands=None):
     print(f"detector_dn_ps = {np.mean(widths['dn']) * 1e12:.3f}")
     delays = results["divider"]["delays"]
     print(f"divider_delay_ps = {np.mean(delays) * 1e12:.3f}")
-    print(f"path_pole_mhz = {results['pole']['pole'] / 1e6:.2f}")
+    poles = [results[("pole", vint)]["pole"] for vint in vints]
+    for vint, value in zip(vints, poles):
+        print(f"path_pole_v{1000 * vint:.0f}mv_mhz = {value / 1e6:.2f}")
     gm = results["gm"]
+    for vint, value in zip(vints, gm["gmp"]):
+        print(f"gmp_v{1000 * vint:.0f}mv_ms = {value * 1e3:.4f}")
 
-    # CPU TIME
+    # RUN TIME
+    # ngspice's analysis time is elapsed time, so under load it exceeds each run's CPU; only the total is CPU.
     total = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    own = {name: results[name]["cpu"] for name in ("bias", "pumps", "detector", "gm", "pole", "divider")}
-    own["core"] = total - sum(own.values())
-    print("blocks cpu: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in own.items()), file=sys.stderr)
+    own = {name: results[name]["analysis"] for name in ("bias", "pumps", "detector", "gm", "divider")}
+    own["pole"] = sum(results[("pole", vint)]["analysis"] for vint in vints)
+    print(f"blocks: {total:.0f} s of CPU in all; analysis time " +
+          ", ".join(f"{name} {seconds:.0f} s" for name, seconds in own.items()), file=sys.stderr)
 
     names = "bias settle, pumps, detector, divider, signal-path AC, transconductor DC and " \
             f"{len(points)} core runs"
@@ -616,11 +626,13 @@ def measure(corner, workers=4, bands=None):
         ci_f=ci[0] * corner.cscale,
         cp_f=cp[0] * corner.cscale,
         reset_width_s=reset,
+        gmp_vint_v=vints,
         gmp_a_per_v=gm["gmp"],
         gmi_vint_v=[float(v) for v in gm["vint"]],
         gmi_current_a=[float(i) for i in gm["current"]],
         bands=tables,
-        pole_hz=results["pole"]["pole"],
+        pole_vint_v=vints,
+        pole_hz=poles,
         divider_delay_s=float(np.mean(delays)),
         source=f"benches/blocks.py at {corner.name}: {names} in {local.folder}",
     )

@@ -23,14 +23,14 @@ Vp vprop vrefp 0
 
 * BLOCKS INTO THE STAND-IN DIODE
 Xdac vdd 0 vbp band0 band1 band2 dac_out band_dac
-Xgm vdd 0 vint vref vprop vrefp vbn gm_out transconductor
+Xgm vdd 0 vint vprop vrefp vbn gm_out transconductor
 Vmd dac_out ictl 0
 Vmg gm_out ictl 0
 Nd ictl ictl 0 0 nmos_lvt l=20n nfin=40
 
 * FIXED CONTROL NODE
 * Copies into an ideal 0.35 V node give gm and bandwidth without the stand-in diode's voltage swing.
-Xgmfix vdd 0 vint vref vprop vrefp vbn gm_fix transconductor
+Xgmfix vdd 0 vint vprop vrefp vbn gm_fix transconductor
 Vfix gm_fix 0 0.35
 Xdac7 vdd 0 vbp vdd vdd vdd dac7_out band_dac
 Vict dac7_out 0 0.35

@@ -1,11 +1,13 @@
 """Closed loop at 5 GHz, N = 16: the blocks at this corner, then the whole PLL on transistors."""
 
 import argparse
+import dataclasses
 import os
 import re
 import subprocess
 import sys
 import resource
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -18,7 +20,7 @@ from nasrel import measure, spice  # noqa: E402
 from nasrel.waveform import read_table  # noqa: E402
 from model import response  # noqa: E402
 from model.codes import CODES  # noqa: E402
-from model.loop import Pins, comparison_offsets, lock_vint, phase_step_response  # noqa: E402
+from model.loop import Pins, comparison_offsets, frequency_step_response, lock_vint, phase_step_response  # noqa: E402
 import blocks  # noqa: E402
 import oscillator  # noqa: E402
 
@@ -26,12 +28,20 @@ TARGET = 5.0e9
 RATIO = 16
 NSEL = (RATIO - 8) // 2
 PHASE_ERROR = 150e-12   # reference leads the divider by this much at the first comparison
-CYCLES = 34             # reference cycles of the closed-loop run: 18 to settle, then the measured cycles
+CYCLES = 44             # reference cycles of the closed-loop run: 28 to settle, then the measured cycles
+# The second case starts in lock with the first comparison aligned, and the reference 1% fast: large against the
+# lock point's error, and still inside the reach of the lock band. The model runs it at every corner. On
+# transistors it costs about 12 minutes of CPU a corner, which the sign-off run on two cores cannot spare, so it
+# runs beside the first case only at the corners named in NASREL_STEP_CORNERS (make frequency-step).
+FREQUENCY_STEP = 0.01
+STEP_CYCLES = 20
+STEP_CORNERS = [name for name in os.environ.get("NASREL_STEP_CORNERS", "").split(",") if name]
 LOCK_CYCLES = 16
 SPUR_CYCLES = 16
 MAX_STEP = "1p"
 LANE_LOAD = "12f"
 EDGE = 15e-12           # s, rise and fall of the reference source
+START_TOLERANCE = 5e-12  # s, largest departure of the first comparison from the set error
 REFINE_STEP = 0.01      # V either side of the first estimate of the lock vint
 REFINE_STOP = 8e-9      # s, a longer core run for the refined points
 RECORDED = ["v(ref)", "v(div)", "v(ph0)", "v(xpll.up)", "v(xpll.dn)", "v(xpll.xsample.ta)", "v(xpll.xsample.tb)",
@@ -40,10 +50,11 @@ RECORDED = ["v(ref)", "v(div)", "v(ph0)", "v(xpll.up)", "v(xpll.dn)", "v(xpll.xs
 
 # BLOCKS AT THIS CORNER
 
-def lock_point(corner):
+def lock_point(corner, bias):
     """The band and vint that put the oscillator on the target, from the bias-to-buffer core.
 
-    Every band is run at the window centre first, and only the two bands nearest the target are swept.
+    Every band is run at the window centre first, and only the two bands nearest the target are swept. The two
+    refining runs start from the settled bias (bias), as the loop does.
     """
     low, high = oscillator.window(corner.vdd)
     vref = corner.vdd / 2 - 0.025
@@ -70,78 +81,13 @@ def lock_point(corner):
     # A quadratic through three points of a 0.25 V window misses the target by up to a percent, which the
     # integral path would take hundreds of cycles to remove. Two longer runs beside the estimate pin it down.
     near = [max(low, vint - REFINE_STEP), min(high, vint + REFINE_STEP)]
-    pair = oscillator.sweep(corner, [band], near, workers=2, stop=REFINE_STOP)
+    pair = oscillator.sweep(corner, [band], near, workers=2, stop=REFINE_STOP, bias=bias)
     oscillator.write_points(points + pair, corner.folder / "tuning.csv")
     (v0, f0), (v1, f1) = [(p.vint, p.frequency) for p in pair]
     vint = v0 + (TARGET - f0) * (v1 - v0) / (f1 - f0)
     if not low <= vint <= high:
         raise spice.SimulationError(f"band {band}: refined vint {vint:.4f} V is outside the window")
     return band, vint
-
-
-# BIAS STATE
-
-BIAS_PORTS = ["vdd", "vss", "enable", "settle", "ref", "vbn", "vbp", "vbpump", "vref", "vrefp"]
-SETTLE_CYCLES = 32
-
-
-def subckt_nets(netlist, name):
-    """Every net named inside a subcircuit of the netlist, ports first."""
-    text = Path(netlist).read_text()
-    match = re.search(rf"^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not match:
-        raise spice.SimulationError(f"{netlist} has no subcircuit {name}")
-    nets = []
-    for line in match.group(2).splitlines():
-        fields = line.split("$")[0].split()
-        if not fields or fields[0][0] in "*.+":
-            continue
-        count = {"n": 4, "r": 2, "c": 2}.get(fields[0][0].lower(), 0)
-        nets += [net.lower() for net in fields[1:1 + count]]
-    return list(dict.fromkeys(net for net in nets if net not in ("0", "vdd", "vss")))
-
-
-def bias_state(corner):
-    """The bias after its 32-cycle settle with the reference running, as initial conditions for the loop.
-
-    The switched-capacitor pump reference has no DC path, so an operating point alone leaves it far from its
-    running state. The bias is run on its own through the start-up wait, and the loop starts from where it ended.
-    """
-    period = 1 / corner.fref
-    stop = 0.8e-9 + (SETTLE_CYCLES + 4) * period + 0.75 * period
-    release = 0.8e-9 + SETTLE_CYCLES * period
-    inner = [net for net in subckt_nets(corner.netlist, "bias") if net not in BIAS_PORTS]
-    outputs = ["vbn", "vbp", "vbpump", "vref", "vrefp"]
-    deck = f"""* bias settle {corner.name}
-.include {corner.header}
-.include {corner.netlist}
-Vdd vdd 0 {{vdd}}
-Vctl vctl 0 {{vdd}}
-Ven enable 0 {{vdd}}
-Vsettle settle 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 20e-12:.6e} 0)
-Vrefsrc refsrc 0 pulse(0 {{vdd}} 0.8n 15p 15p {period / 2 - 15e-12:.6e} {period:.6e})
-Nrefp1 refmid refsrc vctl vctl pmos_rvt l=20n nfin=4
-Nrefn1 refmid refsrc 0 0 nmos_rvt l=20n nfin=4
-Nrefp2 ref refmid vctl vctl pmos_rvt l=20n nfin=8
-Nrefn2 ref refmid 0 0 nmos_rvt l=20n nfin=8
-Xbias vdd 0 enable settle ref vbn vbp vbpump vref vrefp bias
-.option method=trap
-.control
-tran 1p {stop:.6e} 0 1p
-""" + "\n".join(f"print v({net})[length(time)-1]" for net in outputs) + "\n" + \
-        "\n".join(f"print v(xbias.{net})[length(time)-1]" for net in inner) + """
-echo bias run done
-.endc
-.end
-"""
-    log = spice.run(deck, "bias", corner.folder / "bias", 1800, ["bias run done"])
-    values = {}
-    for match in re.finditer(r"^v\((\S+)\)\[length\(time\)-1\]\s*=\s*(\S+)", log, re.MULTILINE | re.IGNORECASE):
-        values[match.group(1).lower()] = float(match.group(2))
-    missing = [net for net in outputs + [f"xbias.{net}" for net in inner] if net not in values]
-    if missing:
-        raise spice.SimulationError(f"bias run printed no value for {', '.join(missing)}")
-    return {("xpll." + net): value for net, value in values.items()}
 
 
 # OPERATING POINT
@@ -175,7 +121,8 @@ def operating_point(corner, band, vint):
 
 # TRANSISTOR LOOP
 
-def loop_deck(corner, band, vint, initial, first_edge, stop, record, preset=0.0, top=None, single_edge=False):
+def loop_deck(corner, band, vint, initial, first_edge, stop, record, preset=0.0, top=None, single_edge=False,
+              fref=None):
     vdd = corner.vdd
     level = lambda value, bit: vdd if (value >> bit) & 1 else 0.0  # noqa: E731
     pins = {"settle": 0.0, "preset": preset}
@@ -184,7 +131,7 @@ def loop_deck(corner, band, vint, initial, first_edge, stop, record, preset=0.0,
     icode, pcode = CODES[band]
     pins.update({f"icode{b}": level(icode, b) for b in range(4)})
     pins.update({f"pcode{b}": level(pcode, b) for b in range(4)})
-    period = 1 / corner.fref
+    period = 1 / (fref or corner.fref)
     if first_edge is None:
         reference = "Vrefsrc refsrc 0 0"
     elif single_edge:
@@ -260,7 +207,7 @@ def start_state(corner, initial):
     divider edge.
     """
     state = dict(initial)
-    counter = [net for net in subckt_nets(corner.netlist, "counter") if net not in COUNTER_STATIC]
+    counter = blocks.subckt_nets(corner.netlist, "counter", COUNTER_STATIC)
     state.update({f"xpll.xcounter.{net}": 0.0 for net in counter})
     state.update({f"xpll.xcounter.{net}": corner.vdd for net in COUNTER_HIGH})
     state.update({f"xpll.xpfd.{net}": 0.0 for net in ("qu", "qd")})
@@ -290,32 +237,62 @@ def first_divider_edge(corner, band, vint, initial):
     return divider, reference - probe
 
 
-def transistor_loop(corner, band, vint):
+def transistor_start(corner, band, vint, bias):
+    """Initial node voltages, the divider's first edge and the reference driver's delay.
+
+    The switched-capacitor pump reference has no DC path, so an operating point alone leaves it far from its
+    running state: the bias nodes start where the block benches' 32-cycle bias settle (bias) ended.
+    """
     initial = operating_point(corner, band, vint)
-    initial.update(bias_state(corner))
+    initial.update({f"xpll.{net}": value for net, value in bias.items()})
     initial.update({f"xpll.ring{k}": 0.0 if k < 4 else corner.vdd for k in range(8)})
     initial = start_state(corner, initial)
     divider_edge, driver_delay = first_divider_edge(corner, band, vint, initial)
-    first_edge = divider_edge - PHASE_ERROR - driver_delay
-    stop = first_edge + (CYCLES + 0.25) / corner.fref
-    folder = corner.folder / "loop"
+    return initial, divider_edge, driver_delay
+
+
+def transistor_case(corner, band, vint, start, name, phase_error, fref, cycles):
+    """One closed-loop transient whose first comparison has the divider phase_error late; its recorded table."""
+    initial, divider_edge, driver_delay = start
+    first_edge = divider_edge - phase_error - driver_delay
+    stop = first_edge + (cycles + 0.25) / fref
+    folder = corner.folder / name
+    spice.run(loop_deck(corner, band, vint, initial, first_edge, stop, f"{name}.txt", fref=fref), name, folder,
+              3 * 3600, ["loop run done"])
+    table = read_table(folder / f"{name}.txt", RECORDED)
+    half = corner.vdd / 2
+    table["reference"] = measure.crossings(table["time"], table["v(ref)"], half, "rise")
+    table["divider"] = measure.crossings(table["time"], table["v(div)"], half, "rise")
+    first = table["divider"][0] - table["reference"][0]
+    if abs(first - phase_error) > START_TOLERANCE:
+        raise measure.MeasurementError(f"{name}: the first comparison has the divider {first * 1e12:.1f} ps after "
+                                       f"the reference, against {phase_error * 1e12:.1f} ps set")
+    return table
+
+
+def transistor_loop(corner, band, vint, bias, frequency_step):
+    """The phase-step case, and with frequency_step the frequency-step case beside it; both tables, and the CPU."""
+    start = transistor_start(corner, band, vint, bias)
+    cases = [("loop", PHASE_ERROR, corner.fref, CYCLES)]
+    if frequency_step:
+        cases.append(("frequency_step", 0.0, corner.fref * (1 + FREQUENCY_STEP), STEP_CYCLES))
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spice.run(loop_deck(corner, band, vint, initial, first_edge, stop, "loop.txt"), "loop", folder, 3 * 3600,
-              ["loop run done"])
+    with ThreadPoolExecutor(max_workers=len(cases)) as pool:
+        futures = [pool.submit(transistor_case, corner, band, vint, start, *case) for case in cases]
+        tables = [future.result() for future in futures]
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    table = read_table(folder / "loop.txt", RECORDED)
+    return tables, cpu
+
+
+def loop_figures(corner, table):
+    """Lock, spur, power and start figures of the phase-step case."""
     time = table["time"]
     half = corner.vdd / 2
-    reference = measure.crossings(time, table["v(ref)"], half, "rise")
-    divider = measure.crossings(time, table["v(div)"], half, "rise")
+    reference, divider = table["reference"], table["divider"]
     output = measure.crossings(time, table["v(ph0)"], half, "rise")
-    if divider[0] < reference[0]:
-        raise measure.MeasurementError(f"the divider rose at {divider[0] * 1e9:.3f} ns, before the first reference "
-                                       f"edge at {reference[0] * 1e9:.3f} ns")
     tail = reference[-LOCK_CYCLES - 1:]
     window = (time >= tail[0]) & (time <= tail[-1])
-    offsets = comparison_offsets(list(reference), list(divider))
-    return offsets, {
+    return {
         "initial_phase_error_ps": (divider[0] - reference[0]) * 1e12,
         "first_up_ps": measure.pulse_width(time, table["v(xpll.up)"], half, reference[0] - 50e-12) * 1e12,
         "first_dn_ps": measure.pulse_width(time, table["v(xpll.dn)"], half, reference[0] - 50e-12) * 1e12,
@@ -327,8 +304,16 @@ def transistor_loop(corner, band, vint):
         "vref_ripple_mv": 1e3 * np.ptp(table["v(xpll.vref)"][window]),
         "vrefp_ripple_mv": 1e3 * np.ptp(table["v(xpll.vrefp)"][window]),
         "vint_final_v": float(np.interp(tail[-1], time, table["v(xpll.vint)"])),
-        "loop_cpu_s": cpu,
     }
+
+
+def trajectory_error_pct(predicted, offsets, scale):
+    """Largest difference of two offset trajectories over their common cycles, as a share of scale."""
+    count = min(len(predicted), len(offsets))
+    if count < LOCK_CYCLES:
+        raise measure.MeasurementError(f"only {count} comparisons to set the model against the transistors")
+    difference = np.abs(np.array(predicted[:count]) - np.array(offsets[:count]))
+    return 100 * difference.max() / scale
 
 
 # MODEL
@@ -383,6 +368,14 @@ def model_offsets(parameters, band, cycles):
     return phase_step_response(parameters, pins, vint, PHASE_ERROR, cycles)
 
 
+def model_step_offsets(parameters, band, cycles):
+    """The model's offsets of the frequency-step case: in lock at its own vint, the reference FREQUENCY_STEP fast."""
+    icode, pcode = CODES[band]
+    pins = Pins(band=band, nsel=NSEL, icode=icode, pcode=pcode)
+    vint = lock_vint(parameters, band, TARGET)
+    return frequency_step_response(parameters, pins, vint, FREQUENCY_STEP, cycles)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("stage", choices=["model", "loop"])
@@ -398,26 +391,39 @@ def main():
             print(f"{name} = {value:.6g}")
         return
 
-    band, vint = lock_point(corner)
+    bias = blocks.settle_bias(dataclasses.replace(corner, folder=corner.folder / "blocks"))
+    band, vint = lock_point(corner, bias["state"])
     print(f"lock_band = {band}")
     print(f"lock_vint_v = {vint:.5f}")
 
-    parameters = blocks.measure(corner, bands=[band])
+    parameters = blocks.measure(corner, bands=[band], bias=bias)
     predicted = model_offsets(parameters, band, CYCLES)
+    step_predicted = model_step_offsets(parameters, band, STEP_CYCLES)
+    step_on_transistors = corner.name in STEP_CORNERS
 
-    offsets, figures = transistor_loop(corner, band, vint)
-    count = min(len(predicted), len(offsets))
-    if count < LOCK_CYCLES:
-        raise measure.MeasurementError(f"only {count} comparisons to set the model against the transistors")
-    difference = np.abs(np.array(predicted[:count]) - np.array(offsets[:count]))
-    figures["model_error_pct"] = 100 * difference.max() / PHASE_ERROR
-    write_trajectories(corner.folder / "trajectories.csv", predicted[:count], offsets[:count])
+    tables, cpu = transistor_loop(corner, band, vint, bias["state"], step_on_transistors)
+    offsets = comparison_offsets(list(tables[0]["reference"]), list(tables[0]["divider"]))
+    figures = loop_figures(corner, tables[0])
+    figures["loop_cpu_s"] = cpu
+    figures["model_error_pct"] = trajectory_error_pct(predicted, offsets, PHASE_ERROR)
+    write_trajectories(corner.folder / "trajectories.csv", predicted, offsets)
+
+    # FREQUENCY STEP (project figures)
+    figures["frequency_step_pct"] = 100 * FREQUENCY_STEP
+    figures["frequency_step_model_peak_ps"] = 1e12 * max(abs(value) for value in step_predicted)
+    if step_on_transistors:
+        step_offsets = comparison_offsets(list(tables[1]["reference"]), list(tables[1]["divider"]))
+        peak = max(abs(value) for value in step_offsets)
+        figures["frequency_step_peak_ps"] = 1e12 * peak
+        figures["frequency_step_final_ps"] = 1e12 * step_offsets[-1]
+        figures["frequency_step_model_error_pct"] = trajectory_error_pct(step_predicted, step_offsets, peak)
+        write_trajectories(corner.folder / "frequency_step.csv", step_predicted, step_offsets)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 
 def write_trajectories(path, predicted, offsets):
-    """Both phase-step responses, for the datasheet plot."""
+    """The model's and the transistors' offsets over their common cycles, for the datasheet plots."""
     with open(path, "w") as table:
         table.write("cycle,model_ps,transistors_ps\n")
         for cycle, (model, transistors) in enumerate(zip(predicted, offsets)):

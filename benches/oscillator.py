@@ -16,7 +16,8 @@ TAPS = 8
 # node (under 1 nA at 0.7 V) lets it converge.
 SHUNT = ".option rshunt=1e9"
 BANDS = 8
-SETTLE_FRACTION = 0.4  # share of the run left for start-up before edges count
+SETTLE_TIME = 1e-9     # s left for start-up before edges count; the ring settles within 0.95 ns at every corner
+CORE_STOP = 3.8e-9     # s, two whole periods after start-up down to 1.05 GHz
 
 
 def window(vdd):
@@ -40,11 +41,13 @@ def bits(value, width, vdd):
     return [vdd if (value >> bit) & 1 else 0.0 for bit in range(width)]
 
 
-def core_deck(corner, band, vint, stop, step):
+def core_deck(corner, band, vint, stop, step, bias=None):
     """Bias, band DAC, transconductor, ICO and the eight loaded phase buffers.
 
     The ICO's enable rises 50 ps after the bias is on, so the ring leaves its hold state at once. Started from its
-    DC solution instead, the ring can sit at an equilibrium (fast, -40 C) and never oscillate.
+    DC solution instead, the ring can sit at an equilibrium (fast, -40 C) and never oscillate. With bias given (node
+    voltages of a settled bias run), the bias starts there rather than at the operating point, which the shunt
+    moves by a fraction of a millivolt through the bias filters.
     """
     vdd = corner.vdd
     band_levels = bits(band, 3, vdd)
@@ -77,7 +80,7 @@ def core_deck(corner, band, vint, stop, step):
         "* DEVICE UNDER TEST",
         "Xbias vdd 0 enable settle ref vbn vbp vbpump vref vrefp bias",
         "Xdac vdd 0 vbp band0 band1 band2 ictl_dac band_dac",
-        "Xgm vdd 0 vint vref vrefp vrefp vbn ictl_gm transconductor",
+        "Xgm vdd 0 vint vrefp vrefp vbn ictl_gm transconductor",
         "Vsense_dac ictl_dac ictl 0",
         "Vsense_gm ictl_gm ictl 0",
         f"Xico vdd 0 ictl start {taps} ico",
@@ -99,6 +102,7 @@ def core_deck(corner, band, vint, stop, step):
     vectors = " ".join(["v(ictl)", "i(Vsense_dac)", "i(Vsense_gm)", "i(Vdd)"]
                        + [f"v(ring{k})" for k in range(TAPS)] + [f"v(ph{k})" for k in range(TAPS)])
     lines += start_guess()
+    lines += [f".ic v({net})={value:.6g}" for net, value in (bias or {}).items()]
     lines += [
         "",
         ".option method=trap",
@@ -131,11 +135,11 @@ def analyse(path, corner, band, vint):
         [f"v(ring{k})" for k in range(TAPS)] + [f"v(ph{k})" for k in range(TAPS)]
     table = read_table(path, names)
     time = table["time"]
-    start = time[-1] * SETTLE_FRACTION
+    start = SETTLE_TIME
     late = time >= start
     edges = crossings(time, table["v(ph0)"], corner.vdd / 2, "rise")
     edges = edges[edges >= start]
-    if len(edges) < 4:
+    if len(edges) < 3:
         raise spice.SimulationError(f"band {band} vint {vint}: phase 0 gave {len(edges)} edges after start-up")
     frequency = (len(edges) - 1) / (edges[-1] - edges[0])
     span = (time >= edges[0]) & (time <= edges[-1])
@@ -150,12 +154,12 @@ def _mean(time, value, mask):
     return np.trapezoid(value[mask], time[mask]) / (time[mask][-1] - time[mask][0])
 
 
-def sweep(corner, bands, vints, workers=2, stop=5e-9, step="1p"):
+def sweep(corner, bands, vints, workers=2, stop=CORE_STOP, step="1p", bias=None):
     jobs = []
     for band in bands:
         for index, vint in enumerate(vints):
             folder = corner.folder / "ico" / f"band{band}_v{vint:.4f}"
-            jobs.append((core_deck(corner, band, vint, stop, step), "core", folder, 3600, ["core run done"]))
+            jobs.append((core_deck(corner, band, vint, stop, step, bias), "core", folder, 3600, ["core run done"]))
     spice.run_all(jobs, workers)
     points = []
     for job, (band, vint) in zip(jobs, [(b, v) for b in bands for v in vints]):
@@ -179,7 +183,7 @@ Vdvp dvp 0 0
 Bvprop vprop 0 v=v(vrefp)+v(dvp)
 Xbias vdd 0 enable settle ref vbn vbp vbpump vref vrefp bias
 Xdac vdd 0 vbp 0 0 0 ictl band_dac
-Xgm vdd 0 vint vref vprop vrefp vbn ictl_gm transconductor
+Xgm vdd 0 vint vprop vrefp vbn ictl_gm transconductor
 Vsense_gm ictl_gm ictl 0
 Xico vdd 0 ictl enable {taps} ico
 {chr(10).join(start_guess())}

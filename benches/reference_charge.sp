@@ -65,20 +65,19 @@ Xpfd vdd 0 ref div up upb dn dnb pfd
 Xintegral vdd 0 up upb dn dnb vbpump icode0 icode1 icode2 icode3 preset vref vint pump_integral
 Xproportional vdd 0 up upb dn dnb vbpump pcode0 pcode1 pcode2 pcode3 pump pump_proportional
 Xsample vdd 0 ref vrefp pump preset vprop sample_reset
-Xgm vdd 0 vint vref vprop vrefp vbn gm_out transconductor
+Xgm vdd 0 vint vprop vrefp vbn gm_out transconductor
 Vsense gm_out ictl 0
 Xdac vdd 0 vbp band0 band1 band2 ictl band_dac
 Nico ictl ictl 0 0 nmos_lvt l=40n nfin=256  $ ICO input diode
 
 * INTEGRAL REPLICA
-* A second transconductor sees vint and vref through buffers, with its vprop input on vrefp, and works into a copy
+* A second transconductor sees vint through a buffer, with its vprop input on vrefp, and works into a copy
 * of ictl. Its current is the integral share of the current in Vsense, and it loads no node of the loop.
 Evint vint_copy 0 vint 0 1
-Evref vref_copy 0 vref 0 1
 Evrefp vrefp_copy 0 vrefp 0 1
 Evbn vbn_copy 0 vbn 0 1
 Eictl ictl_copy 0 ictl 0 1
-Xreplica vdd 0 vint_copy vref_copy vrefp_copy vrefp_copy vbn_copy replica_out transconductor
+Xreplica vdd 0 vint_copy vrefp_copy vrefp_copy vbn_copy replica_out transconductor
 Vreplica replica_out ictl_copy 0
 
 * INPUT DIFFERENCES
@@ -120,7 +119,6 @@ Cw_vprop vprop 0 {cwire}
 Cw_gm_out gm_out 0 {cwire}
 Cw_ictl ictl 0 {cwire}
 Cw_vint_copy vint_copy 0 {cwire}
-Cw_vref_copy vref_copy 0 {cwire}
 Cw_vrefp_copy vrefp_copy 0 {cwire}
 Cw_vbn_copy vbn_copy 0 {cwire}
 Cw_ictl_copy ictl_copy 0 {cwire}

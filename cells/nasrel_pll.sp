@@ -11,7 +11,7 @@ Xproportional vdd vss up upb dn dnb vbpump pcode0 pcode1 pcode2 pcode3 pump pump
 Xsample vdd vss ref vrefp pump preset vprop sample_reset
 
 * CONTROL CURRENT
-Xgm vdd vss vint vref vprop vrefp vbn ictl transconductor
+Xgm vdd vss vint vprop vrefp vbn ictl transconductor
 Xdac vdd vss vbp band0 band1 band2 ictl band_dac
 
 * OSCILLATOR AND PHASE BUFFERS

@@ -1,51 +1,76 @@
-.subckt transconductor vdd vss vint vref vprop vrefp vbn ictl
+.subckt transconductor vdd vss vint vprop vrefp vbn ictl
 
 * INTEGRAL INPUT
 * Complementary inverters: the NMOS carries the top of the vint window and the PMOS the bottom.
-Nni1 sum vint vss vss nmos_slvt l=80n nfin=8  $ slvt conducts at 0.2 V, l=80n keeps the gm rising with overdrive
-Npi1 sum vint vdd vdd pmos_slvt l=80n nfin=10  $ a little stronger than Nni1 to hold the low end at FF, -40 C
-Nni2 sum vint vss vss nmos_lvt l=40n nfin=2  $ higher threshold, adds gm only near the top of the window
-Npi2 sum vint vdd vdd pmos_lvt l=40n nfin=2  $ higher threshold, adds gm only near the bottom of the window
+Nni1 sum_n vint vss vss nmos_slvt l=80n nfin=8  $ slvt conducts at 0.2 V, l=80n keeps the gm rising with overdrive
+Npi1 sum_p vint vdd vdd pmos_slvt l=80n nfin=10  $ a little stronger than Nni1 to hold the low end at FF, -40 C
+Nni2 sum_n vint vss vss nmos_lvt l=40n nfin=2  $ higher threshold, adds gm only near the top of the window
+Npi2 sum_p vint vdd vdd pmos_lvt l=40n nfin=2  $ higher threshold, adds gm only near the bottom of the window
 
 * PROPORTIONAL INPUT
-Nnp1 sum vprop vss vss nmos_slvt l=80n nfin=3  $ about a third of the integral input, small load on vprop
-Npp1 sum vprop vdd vdd pmos_slvt l=80n nfin=3  $ about a third of the integral input
+Nnp1 sum_n vprop vss vss nmos_slvt l=80n nfin=3  $ about a third of the integral input, small load on vprop
+Npp1 sum_p vprop vdd vdd pmos_slvt l=80n nfin=3  $ about a third of the integral input
 
-* REFERENCE REPLICAS
-* Copies of the input devices on vref and vrefp, so each path only sees its own difference.
-Nnr1 reference vref vss vss nmos_slvt l=80n nfin=8  $ copy of Nni1
-Npr1 reference vref vdd vdd pmos_slvt l=80n nfin=10  $ copy of Npi1
-Nnr2 reference vref vss vss nmos_lvt l=40n nfin=2  $ copy of Nni2
-Npr2 reference vref vdd vdd pmos_lvt l=40n nfin=2  $ copy of Npi2
-Nnr3 reference vrefp vss vss nmos_slvt l=80n nfin=3  $ copy of Nnp1
-Npr3 reference vrefp vdd vdd pmos_slvt l=80n nfin=3  $ copy of Npp1
+* FEEDBACK INPUT
+* The loop holds feedback at vint, so gmi is set by the feedback divider and Npo/Npa, not by the input devices.
+Nnr1 reference_n feedback vss vss nmos_slvt l=80n nfin=8  $ copy of Nni1
+Npr1 reference_p feedback vdd vdd pmos_slvt l=80n nfin=10  $ copy of Npi1
+Nnr2 reference_n feedback vss vss nmos_lvt l=40n nfin=2  $ copy of Nni2
+Npr2 reference_p feedback vdd vdd pmos_lvt l=40n nfin=2  $ copy of Npi2
+Nnr3 reference_n vrefp vss vss nmos_slvt l=80n nfin=3  $ copy of Nnp1
+Npr3 reference_p vrefp vdd vdd pmos_slvt l=80n nfin=3  $ copy of Npp1
 
-* CENTRE TRIM
-* A small pair with crossed drains takes out the gm peak of the inverters at vint = vref.
-Nta reference vint trim_tail vss nmos_slvt l=40n nfin=16  $ weak inversion, its gm falls off within about 60 mV
-Ntb sum vref trim_tail vss nmos_slvt l=40n nfin=16  $ same as Nta
-Ntt trim_tail vbn vss vss nmos_rvt l=40n nfin=2  $ 10 uA sets the depth of the trim
+* INPUT CASCODES
+* The input and feedback devices must see the same drain voltages whenever feedback equals vint. sum and reference
+* sit up to 0.1 V apart, and at 125 C the drain-voltage dependence of the inputs would then set the gain error.
+Nncs sum cascode_n sum_n vss nmos_slvt l=40n nfin=32  $ wide, so sum_n stays near 0.15 V
+Npcs sum cascode_p sum_p vdd pmos_slvt l=40n nfin=32  $ wide, so sum_p stays near vdd - 0.15 V
+Nncr reference cascode_n reference_n vss nmos_slvt l=40n nfin=32  $ copy of Nncs
+Npcr reference cascode_p reference_p vdd pmos_slvt l=40n nfin=32  $ copy of Npcs
 
-* SUM NODE
-* The sum node carries a large standing current, so its voltage moves only about 30 mV over the window.
-Nsr reference vbn vss vss nmos_rvt l=40n nfin=40  $ 200 uA keeps the reference diode on at every corner
-Nss sum vbn vss vss nmos_rvt l=40n nfin=150  $ 750 uA, of which 200 uA returns through Npy
-Npx reference reference vdd vdd pmos_slvt l=40n nfin=48  $ weak inversion diode
-Npy sum reference vdd vdd pmos_slvt l=40n nfin=48  $ returns the reference current to the sum node
-Npd sum sum vdd vdd pmos_slvt l=40n nfin=128  $ low impedance at 0.55 mA
+* CASCODE BIAS
+Npcb cascode_p cascode_p vdd vdd pmos_slvt l=40n nfin=2  $ 10 uA a fin puts cascode_p a saturation voltage below the gate of Npx
+Nncbs cascode_p vbn vss vss nmos_rvt l=40n nfin=4  $ 20 uA
+Rcascode vdd cascode_n {30k*rscale}
+Nncb cascode_n cascode_n vss vss nmos_lvt l=40n nfin=2  $ lvt at 10 uA leaves about 0.1 V on Nsr and Nss
 
-* FOLD AND OUTPUT
-Npf fold sum vdd vdd pmos_slvt l=40n nfin=128  $ copy of Npd
-Nsf fold vbn vss vss nmos_rvt l=40n nfin=76  $ removes 380 uA, leaves about 170 uA standing
-Nnf fold fold vss vss nmos_lvt l=40n nfin=48  $ low overdrive up to 0.35 mA
-Nnh output_bias fold vss vss nmos_lvt l=40n nfin=48  $ copy of Nnf
-Nph output_bias output_bias vdd vdd pmos_lvt l=40n nfin=60  $ low overdrive, so the output keeps working with ictl at 0.5 V
-Npo ictl output_bias vdd vdd pmos_lvt l=40n nfin=106  $ 1.77 times the fold current, sets gm and the standing current
+* FIRST STAGE
+* sum has no diode, so it carries the voltage gain of the loop. The loads are cascoded like the inputs, so Npy and
+* Nss copy Npx and Nsr at their own drain voltages.
+Nsr reference_tail vbn vss vss nmos_rvt l=40n nfin=40  $ up to 200 uA keeps the reference diode on at every corner
+Nsrc reference cascode_n reference_tail vss nmos_slvt l=40n nfin=48  $ cascode of Nsr
+Nss sum_tail vbn vss vss nmos_rvt l=40n nfin=40  $ copy of Nsr
+Nssc sum cascode_n sum_tail vss nmos_slvt l=40n nfin=48  $ copy of Nsrc
+Npx reference_top reference vdd vdd pmos_slvt l=40n nfin=48  $ diode through its cascode
+Npxc reference cascode_p reference_top vdd pmos_slvt l=40n nfin=96  $ twice Npx, so its low gate drop leaves Npx saturated
+Npy sum_top reference vdd vdd pmos_slvt l=40n nfin=48  $ returns the reference current to sum
+Npyc sum cascode_p sum_top vdd pmos_slvt l=40n nfin=96  $ copy of Npxc
+
+* OUTPUT STAGE
+Ccomp sum vdd {120f*cscale}  $ dominant pole, 280 MHz closed loop at the window bottom at slow, 125 C
+Npa feedback sum vdd vdd pmos_lvt l=40n nfin=15  $ 75 uA at the window centre, more fins raise its DIBL error and fewer pull sum below the NMOS cascodes
+Npo ictl sum vdd vdd pmos_lvt l=40n nfin=60  $ four times Npa, still saturated with ictl at 0.45 V at the slow corner
+
+* FEEDBACK DIVIDER
+* The loop holds feedback at vint, so the divider draws (vint - 0.048 vdd) / 3.9 kOhm through Npa and Npo gives four
+* times that: gmi = 4 / 3.9 kOhm, 1.1 mA/V, and 0.3 mA at the window centre at tt. Both follow 1/rscale like the
+* band DAC's steps, so the fine range keeps its share of a band step at every corner. The cell takes no vref: the
+* divider sets the zero. Resistors rather than a vbn sink keep drain-voltage effects out of the gain.
+Rfbtop vdd feedback {81k*rscale}  $ with Rfbbottom, lifts the zero of the divider to 0.048 vdd, below the window
+Rfbbottom feedback vss {4.1k*rscale}  $ 3.9 kOhm in parallel with Rfbtop: sets gmi, 75 uA through Npa at the window centre at tt
 
 * WIRE LOADS
-Cw_sum sum 0 {cwire}
+Cw_sum_n sum_n 0 {cwire}
+Cw_sum_p sum_p 0 {cwire}
+Cw_reference_n reference_n 0 {cwire}
+Cw_reference_p reference_p 0 {cwire}
+Cw_cascode_n cascode_n 0 {cwire}
+Cw_cascode_p cascode_p 0 {cwire}
+Cw_reference_tail reference_tail 0 {cwire}
+Cw_reference_top reference_top 0 {cwire}
 Cw_reference reference 0 {cwire}
-Cw_trim_tail trim_tail 0 {cwire}
-Cw_fold fold 0 {cwire}
-Cw_output_bias output_bias 0 {cwire}
+Cw_sum_tail sum_tail 0 {cwire}
+Cw_sum_top sum_top 0 {cwire}
+Cw_sum sum 0 {cwire}
+Cw_feedback feedback 0 {cwire}
 .ends

@@ -81,7 +81,9 @@ cycles of 3.2 ns.
 
 The band search is binary over band[2:0]. The band it chooses and that band's upper neighbour are then both counted,
 and the one whose count is nearer 64 is kept, so band 0 and band 7 are always counted before they are chosen.
-search_fail is set when the kept count lies more than 5 from 64. A cold start at N = 8, 12 or 16 locks 2.08 µs after
+When the two counts lie either side of 64 the nearer band is kept at any distance, since each band reaches more
+than half a band step either side of its count while adjacent bands overlap; otherwise (a target below band 0 or
+above band 7) search_fail is set when the kept count lies more than 5 from 64. A cold start at N = 8, 12 or 16 locks 2.08 µs after
 ``run`` in the logic bench at the stored tt model parameters, and the model bench gives the slowest of the three at
 each corner.
 
@@ -152,16 +154,18 @@ Register map
    * - 0x8 to 0xf
      - pump 0 to 7
      - [3:0] icode, [7:4] pcode of each band
-     - 0x72, 0x73, 0x94, 0xb4, 0xd5, 0xe5, 0xf5, 0xf6
+     - 0x31, 0x41, 0x51, 0x52, 0x62, 0xe5, 0xf5, 0xf6
 
-A restart clears search_fail, both sticky flags and the counts, and starts again from the bias wait. The reset pump
-codes were chosen with the loop model at tt, so that every band's bandwidth lies between 11 and 19 MHz over its reach
-inside the 2.5 to 5.0 GHz output range. Band 5 keeps icode 5 and pcode 14, the codes of the transistor loop run.
+A restart clears search_fail, both sticky flags and the counts, and starts again from the bias wait.
+The reset pump codes of bands 0 to 4 were chosen with the loop model at all three corners, for peaking under
+1.2 dB and the narrowest bandwidth above 5 MHz over each band's reach inside the 2.5 to 5.0 GHz output range, with
+the widest bandwidth as low as those allow. Bands 5 and 6 keep the codes of the transistor loop runs (icode 5, pcode
+14 and 15), and band 7 reaches no output frequency.
 
 Performance
 -----------
 
-All figures are from the transistor schematics (ico bench) at the corner named. No layout is extracted on this kit.
+All figures are from the transistor schematics at the corner named. No layout is extracted on this kit.
 
 .. list-table::
    :header-rows: 1
@@ -172,15 +176,15 @@ All figures are from the transistor schematics (ico bench) at the corner named. 
      - where
    * - lowest frequency of band 0
      - at most 2.5 GHz
-     - 2.17 GHz
-     - tt, 125 °C
+     - 1.75 GHz
+     - slow, -40 °C
    * - highest frequency of band 7
      - at least 5.0 GHz
-     - 5.69 GHz
+     - 5.70 GHz
      - slow, 125 °C
    * - smallest adjacent band overlap
      - at least 10%
-     - -15.4% (unmet)
+     - 34.5%
      - slow, 125 °C
    * - ring tap swing
      - at least 80% of vdd
@@ -188,32 +192,31 @@ All figures are from the transistor schematics (ico bench) at the corner named. 
      - every corner
    * - gmi departure from its value at vref
      - at most 30%
-     - 22.0%
-     - fast, 125 °C
-   * - largest divider-to-reference offset, last 16 of 34 cycles after a 150 ps step (loop bench)
+     - 18.6%
+     - fast, -40 °C
+   * - largest divider-to-reference offset, last 16 of 44 cycles after a 150 ps step (loop bench)
      - at most 20 ps
-     - 0.23 ps tt, 2.0 ps fast, 23.6 ps slow (unmet)
+     - 6.7 ps tt, 8.7 ps slow, 4.2 ps fast
      - tt, slow and fast
    * - mean frequency error over the same cycles (loop bench)
      - at most 100 ppm
-     - 0.5 ppm tt, 1.5 ppm fast, 481 ppm slow (unmet)
+     - 24.9 ppm tt, 47.3 ppm slow, 3.4 ppm fast
      - tt, slow and fast
    * - reference spur at 312.5 MHz offset (loop bench)
      - at most -35 dBc
-     - -63.6 dBc
-     - fast
+     - -64.2 dBc
+     - slow
    * - power at 5 GHz, buffers and lane loads included (loop bench)
      - at most 20 mW
-     - 4.5 mW
+     - 3.66 mW (4.77 mW at fast)
      - tt
-
    * - closed-loop peaking, worst band (model bench)
      - at most 1.5 dB
-     - 0.97 dB
-     - slow
+     - 1.23 dB
+     - fast
    * - closed-loop bandwidth, narrowest and widest band (model bench)
      - 4 to 20 MHz
-     - 6.0 to 9.6 MHz slow, 11.5 to 18.2 MHz tt, 17.5 to 38.3 MHz fast (unmet)
+     - 7.0 to 41.1 MHz tt, 5.2 to 26.1 MHz slow, 7.3 to 65.1 MHz fast (widest unmet)
      - every corner
    * - cold start with band search to lock, N = 8, 12 and 16 (model bench, logic against the model)
      - at most 4 µs
@@ -221,7 +224,10 @@ All figures are from the transistor schematics (ico bench) at the corner named. 
      - every corner
    * - model against transistors, largest difference of the phase-step responses (loop bench)
      - at most 20%
-     - 7.8%
+     - 12.0%
      - slow
 
-The loop and model figures come from the sign-off run of commit 2759a3b. The jitter estimate is not built yet.
+The figures come from ``signoff sim`` runs of the ico, model and loop benches at each corner on the committed
+sources, checked by the sign-off run of the same commit on a clean clone. The widest bandwidth misses its limit
+because the transconductor's proportional gain rises towards the window ends (see the design failures). The jitter
+estimate is not built yet.

@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed twice before design work, by reviewers who had only the requirements and the plan. The first
 review gave eleven findings (R1 to R11), all fixed in the plan before the first cells were drawn. The second review
-gave three cases (S1 to S3), taken into the design as stated below. Each row names the run or the pending row that
-covers it. Where the part is not built yet, the rule is kept in the datasheet and the case stays in
+gave three cases (S1 to S3), taken into the design as stated below. A review of the first transistor loop gave four
+more (F1 to F4). Each row names the run or the pending row that covers it. Where the part is not built yet, the rule is kept in the datasheet and the case stays in
 ``signoff/pending``.
 
 .. list-table::
@@ -29,10 +29,10 @@ covers it. Where the part is not built yet, the rule is kept in the datasheet an
        never ends.
      - breaks cold_start, logic_bench
      - ``rtl/sequencer.sv``: preset at the window centre, binary search, then the chosen band and its upper
-       neighbour counted and the nearer kept, search_fail only on a counted band, acquisition timed out after 512
-       cycles.
-     - logic bench: cold start at N = 8, 12 and 16, a target between two band centres, targets 1% and 10% beyond
-       band 7
+       neighbour counted and the nearer kept, search_fail only on a counted band and only when the two counts do
+       not lie either side of 64, acquisition timed out after 512 cycles.
+     - logic bench: cold start at N = 8, 12 and 16, a target between two band centres, a target midway between
+       bands 0 and 1 (``wide_band_step``, 7.6 counts from the nearer), targets 1% and 10% beyond band 7
    * - R3
      - A 32 plus or minus 1 count window accepts a steady 3% frequency error, so a railed loop reads locked.
      - breaks logic_bench
@@ -45,16 +45,16 @@ covers it. Where the part is not built yet, the rule is kept in the datasheet an
      - breaks peaking, model_agreement
      - In ``sample_reset`` each Cp sits between the pump node and ``vrefp`` and is reset by a switch across it, so a
        reset moves no charge into any reference.
-     - loop bench at every corner (``lock``, ``lock_frequency``, and the printed ``vref_ripple_mv`` and
-       ``vrefp_ripple_mv``); ``benches/reference_charge.sp`` at tt; ``model_agreement`` pending with the model
+     - loop bench at every corner (``lock``, ``lock_frequency``, ``model_agreement``, and the printed
+       ``vref_ripple_mv`` and ``vrefp_ripple_mv``); ``benches/reference_charge.sp`` at tt
    * - R5
      - A filter in the transconductor's output mirror puts a pole in the loop, and a band DAC switched behind a slow
        filter settles too slowly for the band search.
      - breaks peaking, cold_start
      - Only bias gates are filtered in ``bias``; ``band_dac`` switches each branch at its drain.
-     - model bench: the signal-path pole from vint to the ICO input current is measured by AC analysis into the
-       ICO's input diode (16.7 GHz at tt) and carried in the model's loop response. The ring's starver gate lines
-       add a pole near 1.7 GHz (one AC run with the whole ICO cell), which the model does not carry yet
+     - model bench: the signal-path pole from vint through the transconductor and the ICO's gate lines to the
+       starver gates is measured by AC analysis at the five vint points of the tuning tables, and the model reads
+       it at the loop's vint (``path_pole_v*_mhz`` in the bench output)
    * - R6
      - A constant-gm bias moves the bands with 1/R and temperature, so the range misses at fast-hot and slow-cold.
      - breaks range_low, range_high
@@ -65,9 +65,8 @@ covers it. Where the part is not built yet, the rule is kept in the datasheet an
      - breaks bandwidth_high, peaking
      - The pump unit current in ``bias`` comes from a switched capacitor clocked by ref, so Ip/Cp and Ii/Ci hold
        over the capacitor spread.
-     - model bench: peaking and bandwidth of every band at both ends of its reach inside the output range, every
-       corner (sign-off run of commit 2759a3b). The pump reference holds Ip/Cp, but Kico times gm still spreads the
-       bandwidth from 6.0 MHz (slow) to 38.3 MHz (fast), so ``bandwidth_high`` is pending on the gain calibration
+     - model bench: ``peaking``, ``bandwidth_low`` and ``bandwidth_high`` over every band at both ends of its reach
+       inside the output range, every corner. ``bandwidth_high`` is pending (row F4)
    * - R8
      - A bias filter with a 100 kHz corner takes microseconds to settle, longer than the cold-start budget.
      - breaks cold_start
@@ -95,12 +94,13 @@ covers it. Where the part is not built yet, the rule is kept in the datasheet an
        the proportional correction (they cancel near 2.3 kOhm).
      - breaks peaking, lock
      - ``bias`` gives two separate references. ``vrefp`` takes the Cp bottom plates and the gmp input's reference,
-       and ``vref`` takes the gmi input's reference and the preset. The gmp input sees only the charge on Cp.
-     - ``benches/reference_charge.sp`` at tt (pfd, both pumps, sample_reset, transconductor, band DAC and the
-       real bias, div 100 ps behind ref for six cycles): vref moved 0.76 uV peak to peak, the same as with no
-       lag, while vrefp jumped 2.4 mV at each up pulse. The held vprop rides on vrefp, and the proportional share
-       of the output current step was 6.44 uA, equal to gmp times Q/Cp. The loop bench prints the vref and vrefp
-       ripple at every corner; ``model_agreement`` pending
+       and ``vref`` takes only the preset. The transconductor's gmi input is set against its own feedback divider,
+       so no pump charge reaches its reference. The gmp input sees only the charge on Cp.
+     - ``benches/reference_charge.sp`` at tt with the transconductor as built (pfd, both pumps, sample_reset,
+       transconductor, band DAC and the real bias, div 100 ps behind ref for six cycles): vref moved 0.76 uV peak
+       to peak, while vrefp jumped 2.4 mV at each up pulse. The held vprop stepped 19.8 mV (20.0 mV from the pump
+       charge over Cp), and the proportional share of the output current step was 5.91 uA, which is gmp (0.30 mS)
+       times that step. The loop bench prints the vref and vrefp ripple at every corner
    * - S2
      - A cycle slip during acquisition stays in a running difference that is never cleared, so lock is never
        declared and search_fail is set on a locked loop.
@@ -115,3 +115,33 @@ covers it. Where the part is not built yet, the rule is kept in the datasheet an
      - ``rtl/sequencer.sv``: the failed-attempt and loss counts clear after lock has held 4096 cycles.
      - logic bench: three losses more than 4096 cycles apart all recover, and two losses closer than that set
        search_fail
+   * - F1
+     - The loop run started with div high, so the detector took t = 0 as a divider edge, dn stayed high for most of
+       the first cycles and the printed start error hid it.
+     - breaks lock, model_agreement
+     - The counter starts just after div fell and both detector flip-flops start cleared. A short run with one late
+       reference edge gives the divider's first edge and the reference driver's delay, so the first comparison is
+       the set 150 ps.
+     - loop bench at every corner: ``initial_phase_error_ps``, ``first_up_ps`` and ``first_dn_ps`` are printed, and
+       the bench fails when the first comparison departs from the set error by more than 5 ps
+   * - F2
+     - The transistor loop ran too slowly to sit in sign-off at every corner.
+     - leaves lock unjudged at slow and fast
+     - The loop runs at a 1 ps step from a lock point refined by two 8 ns core runs that start from the settled bias,
+       for 44 cycles, and its CPU time is printed.
+     - loop bench at every corner (``loop_cpu_s``); CPU times in the README
+   * - F3
+     - The fine range (gmi times the window) and the band step (PTAT plus CTAT current over one resistor) came from
+       different references, so bands 0 and 1 left a gap at slow, 125 °C.
+     - breaks band_overlap
+     - ``transconductor`` sets its gain with a feedback divider of resistors that follow rscale like the band DAC's
+       resistor, with cascoded inputs so input and feedback devices see the same drain voltages.
+     - ico bench: ``band_overlap`` at both temperature ends of every corner
+   * - F4
+     - Kvco at 5 GHz spread 3.4 times over the corners, more than stored pump codes could hold.
+     - breaks bandwidth_high, peaking
+     - The transconductor of F3 narrows the corner spread (Kvco at 5 GHz 2.60 to 4.06 GHz/V in the ico bench), and
+       the codes of bands 0 to 4 were chosen with the model at all three corners. Its proportional gain still moves
+       1.8 to 3.0 times across the window, so the widest bandwidth misses.
+     - model bench: ``peaking`` and ``bandwidth_low`` met at every corner; ``bandwidth_high`` pending (the
+       transconductor's centre trim, tried in DC runs, is the next step)

@@ -127,9 +127,68 @@ Band overlap at slow, 125 C
    * Resistor feedback around the input stage (the vref replicas moved to a feedback node that the loop holds at
      vint, with a divider that follows rscale). Without cascodes the input and feedback devices sat at drain voltages
      up to 0.1 V apart and gm linearity was 65 to 108% at 125 C. Dropped.
-   * The same feedback with cascoded inputs and loads and 120 fF of compensation. The ico bench gave an overlap of
-     34.5 to 51.5% at every corner and temperature end, gm linearity within 18.6%, and Kvco at 5 GHz within 2.60 to
-     4.06 GHz/V (1.54 to 5.26 before). One loop run at slow met lock (2.7 ps, 74 ppm), and one at tt gave 4.6 ps and
-     22 ppm. The signal-path pole falls to 0.28 GHz at the bottom of the window at slow, 125 C, which the model must
-     carry, and the fast loop has not been run with it, so the cell is not in the design yet.
+   * The same feedback with cascoded inputs and loads and 120 fF of compensation. This one was kept: the ico bench
+     gives an overlap of 34.5 to 51.5% at every corner and temperature end, gm linearity within 18.6%, and Kvco at
+     5 GHz within 2.60 to 4.06 GHz/V (1.54 to 5.26 before). The cell no longer takes vref, since the divider sets
+     its zero.
 
+Band search refused a band that reached the target
+   With the kept transconductor the model bench's cold start at slow, N = 8, ended in search_fail. 2.5 GHz lay
+   between the counts of band 0 (about 58) and band 1 (about 73) with vint preset at the window centre, and both
+   were more than 5 counts from 64, although both bands reach 2.5 GHz. The sequencer now takes the nearer band
+   whenever the counts of the two adjacent bands lie either side of 64, and keeps the 5-count limit only for a
+   target below band 0 or above band 7. The logic bench case ``wide_band_step`` puts the target midway between the
+   centres of bands 0 and 1 (7.6 counts from the nearer) and fails with the old rule.
+
+Signal-path pole taken at one vint
+   The kept transconductor sets its gain with a feedback loop whose bandwidth follows the input devices' gm, so the
+   pole from vint to the ICO input moves from 0.28 GHz at the bottom of the window to 0.84 GHz at its centre at
+   slow, 125 C (AC runs of the model bench's pole deck at 0.20, 0.254, 0.3075 and 0.40 V). The model took one
+   value at the window centre. The model bench now measures the pole at the five vint points of the tuning tables,
+   and the model reads it at the loop's vint.
+
+Lock point off by a millivolt
+   The loop runs with the new transconductor ended about 1 mV of vint above the lock point found from the core runs
+   at every corner, a start error of about 0.1% that the integral path was still removing in the measured cycles.
+   The core runs carry a 1 GOhm shunt on every node so that their operating point converges at fast, -40 C, and its
+   current through the bias filters set vbp 0.18 mV below the settled bias that the loop starts from. With a
+   1 TOhm shunt the operating point of one core deck at tt failed, and with 100 GOhm the ico bench failed at fast,
+   -40 C (band 2 at vint 0.2 V). The two
+   refining runs of the lock point now start their bias from the same 32-cycle settle run that the loop starts
+   from.
+
+Proportional gain taken at the window centre
+   With the lock point corrected, the model's phase-step response at slow missed the transistors' by 22.5% of the
+   step. The transconductor's feedback divides the proportional input's gm by the integral input devices' gm, and
+   that moves with vint: gmp was 0.337 mS at vint 0.254 V (the slow lock point) against 0.261 mS at the window
+   centre where the model bench measured it. The model bench now measures gmp at the five vint points of the
+   tuning tables and the model reads it at the loop's vint; with that table the same comparison gave 12%. In the
+   hold periods of the first twelve cycles the model's ring frequency, from the transistors' own vint and held
+   vprop, is within 0.06% of the transistors'.
+
+Loop still settling in the measured cycles at slow
+   Started at the corrected lock point, the slow loop undershot to -14.4 ps and was still recovering over cycles 18
+   to 34, so the mean frequency over the last 16 cycles was 117 ppm off (loop bench with 34 cycles). Two things
+   start it off lock by a few hundred ppm that the integral path must remove: the ring runs 0.4% fast for its first
+   nanosecond, and the held vprop carries about 2 mV of charge from the pump and swap switches at every comparison
+   beside the charge of the phase error. A fit to the recovery (time constant 18 cycles) gave 68 ppm for the last
+   16 of 44 cycles, so the run is now 44 cycles long (28 to settle). The 44-cycle run at slow gave 8.7 ps and
+   47 ppm.
+
+Bandwidth across the window
+   Once the model read gmp at the loop's vint, it gave 52 MHz of bandwidth at tt (model bench) and, built from the
+   other corners' block benches, 72 MHz and 2.3 dB of peaking at fast with the stored codes. gmp is the proportional input's gm over the integral input devices' gm, and the
+   complementary integral inputs have their largest gm at the window centre, so gmp at the window ends is 2.2 (tt),
+   1.8 (slow) and 3.0 (fast) times its smallest value, and the bandwidth of a band at the end of its reach follows.
+   ``bandwidth_high`` stays unmet. The attempts so far:
+
+   * One pair of codes for every band (model at tt, transconductor before the feedback divider): 38.3 MHz at fast,
+     from the spread of Kico times gm over the corners.
+   * Codes for bands 0 to 4 chosen with the model at all three corners for peaking under 1.2 dB and the narrowest
+     bandwidth above 5 MHz, with bands 5 and 6 kept for the loop runs: peaking 1.23 dB, bandwidth 5.2 to 65.1 MHz
+     (model bench, band 5 at the bottom of its reach at fast). No codes for band 5 bring it under 26 MHz.
+   * A centre trim on both sides of the transconductor's feedback (a 48-fin slvt pair at l = 60 nm on a 12-fin tail,
+     one on vint and one on the feedback node, each against vrefp), with 2-fin proportional inputs. In DC runs of
+     the model bench's transconductor deck gmp stayed within 1.23 (tt), 1.33 (slow) and 1.65 (fast) times across the
+     window, and codes exist that hold every band at 5.1 to 17.5 MHz with peaking under 1.2 dB in the model with
+     those tables in place of the measured ones. It has not been run in the ico and loop benches, so it is not in the design yet.

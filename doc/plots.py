@@ -76,6 +76,23 @@ def lock():
     figure.savefig(ROOT / "doc" / "lock_tt.png", dpi=90)
 
 
+def frequency_step():
+    """The loop bench's second case at tt: in lock, then the reference 1% fast."""
+    path = newest("*/spec/loop/tt/frequency_step.csv")
+    rows = list(csv.DictReader(path.open()))
+    cycles = [int(row["cycle"]) for row in rows]
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    axes.plot(cycles, [float(row["transistors_ps"]) for row in rows], marker=".", label="transistors")
+    axes.plot(cycles, [float(row["model_ps"]) for row in rows], linestyle="--", label="model")
+    axes.set_xlabel("reference cycle")
+    axes.set_ylabel("divider - reference (ps)")
+    axes.set_title("Reference 1% fast from lock at tt, N = 16 (loop bench)")
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "frequency_step_tt.png", dpi=90)
+
+
 if __name__ == "__main__":
     tuning()
     lock()
+    frequency_step()

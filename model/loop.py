@@ -1,3 +1,4 @@
+import dataclasses
 import math
 from dataclasses import dataclass, field
 
@@ -71,7 +72,7 @@ class Loop:
         return self.p.frequency(self.pins.band, self.s.vint, self.p.vrefp_v + self.held())
 
     def _phase_after(self, dt):
-        tau = 1 / (2 * math.pi * self.p.pole_hz)
+        tau = 1 / (2 * math.pi * self.p.pole(self.s.vint))
         goal = self.target()
         return goal * dt + (self.s.frequency - goal) * tau * (1 - math.exp(-dt / tau))
 
@@ -79,7 +80,7 @@ class Loop:
         dt = until - self.s.time
         if dt <= 0:
             return
-        tau = 1 / (2 * math.pi * self.p.pole_hz)
+        tau = 1 / (2 * math.pi * self.p.pole(self.s.vint))
         goal = self.target()
         self.s.phase += self._phase_after(dt)
         self.s.frequency = goal + (self.s.frequency - goal) * math.exp(-dt / tau)
@@ -179,6 +180,16 @@ class Loop:
 def phase_step_response(parameters, pins, vint, step, cycles):
     """Divider minus reference offsets (s) of a run whose first comparison has the divider `step` late."""
     loop = Loop(parameters, pins, vint=vint, phase_error=step)
+    for _ in range(cycles):
+        loop.reference_cycle()
+    return comparison_offsets(loop.reference_edges, loop.divider_edges)
+
+
+def frequency_step_response(parameters, pins, vint, step, cycles):
+    """Divider minus reference offsets (s) of a run that starts in lock at vint, with the first comparison aligned,
+    while the reference runs faster by the fraction `step` than the frequency at which vint locks."""
+    stepped = dataclasses.replace(parameters, fref_hz=parameters.fref_hz * (1 + step))
+    loop = Loop(stepped, pins, vint=vint)
     for _ in range(cycles):
         loop.reference_cycle()
     return comparison_offsets(loop.reference_edges, loop.divider_edges)

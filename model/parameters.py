@@ -25,11 +25,13 @@ class Parameters:
     ci_f: float
     cp_f: float
     reset_width_s: float    # shortest up and dn pulse of the detector
-    gmp_a_per_v: float
+    gmp_vint_v: list        # vint points of the proportional transconductance, rising
+    gmp_a_per_v: list       # proportional transconductance at each point, vprop at vrefp
     gmi_vint_v: list        # transconductor output current against vint, vprop at vrefp
     gmi_current_a: list
     bands: list
-    pole_hz: float          # first pole of the path from vint and vprop to the ring
+    pole_vint_v: list       # vint points of the signal-path pole, rising
+    pole_hz: list           # first pole of the path from vint and vprop to the ring at each point
     divider_delay_s: float
     source: str             # the run that measured these values
 
@@ -45,7 +47,11 @@ class Parameters:
         table = self.bands[band]
         vint = min(max(vint, self.window_v[0]), self.window_v[1])
         base = np.interp(vint, table.vint_v, table.frequency_hz)
-        return float(base + table.kico_hz_per_a * self.gmp_a_per_v * (vprop - self.vrefp_v))
+        return float(base + table.kico_hz_per_a * self.gmp(vint) * (vprop - self.vrefp_v))
+
+    def pole(self, vint):
+        """First pole (Hz) of the signal path at vint; the transconductor's loop sets it, and it moves with vint."""
+        return float(np.interp(vint, self.pole_vint_v, self.pole_hz))
 
     def gmi(self, vint):
         """Integral transconductance (A/V) at vint."""
@@ -58,8 +64,13 @@ class Parameters:
         slope = np.gradient(np.asarray(table.frequency_hz), np.asarray(table.vint_v))
         return float(np.interp(vint, table.vint_v, slope))
 
-    def kvco_proportional(self, band):
-        return self.bands[band].kico_hz_per_a * self.gmp_a_per_v
+    def gmp(self, vint):
+        """Proportional transconductance (A/V) at vint: the transconductor's feedback divides it by the integral
+        input devices' gm, which moves with vint."""
+        return float(np.interp(vint, self.gmp_vint_v, self.gmp_a_per_v))
+
+    def kvco_proportional(self, band, vint):
+        return self.bands[band].kico_hz_per_a * self.gmp(vint)
 
     def save(self, path):
         data = asdict(self)

@@ -16,34 +16,34 @@ def loop_gains(p: Parameters, band, vint, icode, pcode):
     """
     frequency = p.frequency(band, vint, p.vrefp_v)
     period = p.period_s
-    a = p.kvco_proportional(band) * pcode * p.pcode_unit_a / p.cp_f * period / frequency
+    a = p.kvco_proportional(band, vint) * pcode * p.pcode_unit_a / p.cp_f * period / frequency
     b = p.kvco_integral(band, vint) * icode * p.icode_unit_a / p.ci_f * period / frequency
     return a, b, frequency
 
 
-def open_loop(p: Parameters, a, b, z):
-    """G(z): divider phase correction in the period after a comparison, per unit of phase error.
+def open_loop(p: Parameters, a, b, z, vint):
+    """G(z): divider phase correction in the period after a comparison, per unit of phase error, at vint.
 
     The integral step acts from the comparison on. The proportional sample is held from the next falling edge of
-    ref for one period, and the signal-path pole delays both by its time constant.
+    ref for one period, and the signal-path pole at vint delays both by its time constant.
     """
-    delay = 1 / (2 * math.pi * p.pole_hz) / p.period_s
+    delay = 1 / (2 * math.pi * p.pole(vint)) / p.period_s
     integral = b * (1 / (z - 1) + (1 - delay))
     proportional = a * ((0.5 - delay) + (0.5 + delay) / z)
     return integral + proportional
 
 
-def closed_loop(p: Parameters, a, b, frequencies):
+def closed_loop(p: Parameters, a, b, frequencies, vint):
     """Reference-to-output phase transfer H = G / (z - 1 + G) at the given offset frequencies."""
     z = np.exp(2j * np.pi * np.asarray(frequencies) / p.fref_hz)
-    g = open_loop(p, a, b, z)
+    g = open_loop(p, a, b, z, vint)
     return g / (z - 1 + g)
 
 
-def bandwidth_and_peaking(p: Parameters, a, b):
-    """-3 dB bandwidth (Hz) and peaking (dB) of the closed loop, up to half the reference."""
+def bandwidth_and_peaking(p: Parameters, a, b, vint):
+    """-3 dB bandwidth (Hz) and peaking (dB) of the closed loop at vint, up to half the reference."""
     frequencies = np.logspace(4, math.log10(p.fref_hz / 2), 4000)
-    gain = 20 * np.log10(np.abs(closed_loop(p, a, b, frequencies)))
+    gain = 20 * np.log10(np.abs(closed_loop(p, a, b, frequencies, vint)))
     peaking = max(0.0, float(gain.max()))
     below = np.flatnonzero(gain < -3.0)
     if below.size == 0:
@@ -74,7 +74,7 @@ def every_band(p: Parameters, codes):
         icode, pcode = codes[band]
         for end, vint in zip(("low", "high"), reach(p, band)):
             a, b, frequency = loop_gains(p, band, vint, icode, pcode)
-            bandwidth, peaking = bandwidth_and_peaking(p, a, b)
+            bandwidth, peaking = bandwidth_and_peaking(p, a, b, vint)
             rows.append({"band": band, "end": end, "vint": vint, "frequency": frequency, "a": a, "b": b,
                          "bandwidth": bandwidth, "peaking": peaking})
     return rows

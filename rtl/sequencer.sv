@@ -6,10 +6,14 @@ module sequencer #(
   parameter int COUNT_CYCLES   = 64,
   parameter int ACQUIRE_CYCLES = 512,
   parameter int HOLD_CYCLES    = 4096,
-  // One count is 1/64 of the target. With preset at the window centre a band
-  // reaches about +-8% from its counted frequency, and +-5 counts (+-7.8%) keeps
-  // the accepted band inside that reach. A count that passes for a band that
-  // still cannot reach the target is caught by the acquisition timeout.
+  // One count is 1/64 of the target. When the counts of two adjacent bands
+  // bracket the target, the nearer band is taken whatever its distance: with
+  // preset at the window centre each band reaches more than half a band step
+  // either side of its count, as long as adjacent bands overlap. Outside
+  // bands 0 and 7 nothing brackets the target, and the end band is taken only
+  // within +-5 counts (+-7.8%), inside the reach of every band at every corner.
+  // A count that passes for a band that still cannot reach the target is
+  // caught by the acquisition timeout.
   parameter int FINE_RANGE     = 5
 ) (
   input  logic             clk,
@@ -73,10 +77,12 @@ module sequencer #(
   assign low_distance   = (low_count >= TARGET) ? low_count - TARGET : TARGET - low_count;
 
   logic       count_done;
+  logic       bracketed;
   logic [2:0] chosen;
   logic [8:0] chosen_distance;
 
   assign count_done = (state == COUNT) && (timer == 13'(COUNT_CYCLES - 1));
+  assign bracketed  = (step == HIGH_STEP) && (low_count <= TARGET) && (total >= TARGET);
 
   always_comb begin
     chosen          = result;
@@ -92,8 +98,12 @@ module sequencer #(
   // DECISIONS
 
   logic search_start, hold_start, acquire_start, open_start, fail_start;
+  logic band_ready, retry, retried;
 
   always_comb begin
+    band_ready    = 1'b0;
+    retry         = 1'b0;
+    retried       = 1'b0;
     search_start  = 1'b0;
     hold_start    = 1'b0;
     acquire_start = 1'b0;
@@ -105,10 +115,8 @@ module sequencer #(
         if (timer == 13'(SETTLE_CYCLES - 1)) begin
           if (auto_search)
             search_start = 1'b1;
-          else if (open_loop)
-            open_start = 1'b1;
           else
-            acquire_start = 1'b1;
+            band_ready = 1'b1;
         end
 
       WAIT:
@@ -117,36 +125,43 @@ module sequencer #(
 
       COUNT:
         if (count_done && (step == HIGH_STEP || (step == LOW_STEP && result == 3'd7))) begin
-          if (chosen_distance > 9'(FINE_RANGE))
+          if (!bracketed && chosen_distance > 9'(FINE_RANGE))
             fail_start = 1'b1;
-          else if (open_loop)
-            open_start = 1'b1;
           else
-            acquire_start = 1'b1;
+            band_ready = 1'b1;
         end
 
-      ACQUIRE:
-        if (!locked && timer == 13'(ACQUIRE_CYCLES - 1)) begin
-          if (attempts != 2'd0)
-            fail_start = 1'b1;
-          else if (auto_search)
-            search_start = 1'b1;
-          else
-            hold_start = 1'b1;
-        end
+      ACQUIRE: begin
+        retry   = !locked && timer == 13'(ACQUIRE_CYCLES - 1);
+        retried = attempts != 2'd0;
+      end
 
-      LOCKED:
-        if (loss && relock) begin
-          if (losses != 2'd0)
-            fail_start = 1'b1;
-          else if (auto_search)
-            search_start = 1'b1;
-          else
-            hold_start = 1'b1;
-        end
+      LOCKED: begin
+        retry   = loss && relock;
+        retried = losses != 2'd0;
+      end
 
       default: ;
     endcase
+
+    // With the band set, open loop keeps preset high and skips acquisition.
+    if (band_ready) begin
+      if (open_loop)
+        open_start = 1'b1;
+      else
+        acquire_start = 1'b1;
+    end
+
+    // A failed acquisition or a loss with relock on tries again once: a new
+    // search, or a new wait in the manual band. The second one fails.
+    if (retry) begin
+      if (retried)
+        fail_start = 1'b1;
+      else if (auto_search)
+        search_start = 1'b1;
+      else
+        hold_start = 1'b1;
+    end
   end
 
   // STATE

@@ -16,8 +16,8 @@ def parameters():
                   kico_hz_per_a=3e12) for band in range(8)]
     return Parameters(corner="tt", fref_hz=312.5e6, vdd_v=0.7, window_v=(0.2, 0.45), vref_v=0.325, vrefp_v=0.325,
                       icode_unit_a=1e-6, pcode_unit_a=5e-6, ci_f=4e-12, cp_f=250e-15, reset_width_s=56e-12,
-                      gmp_a_per_v=0.33e-3, gmi_vint_v=[0.2, 0.45], gmi_current_a=[0, 0.25e-3], bands=bands,
-                      pole_hz=10e9, divider_delay_s=65e-12, source="test_logic_cases")
+                      gmp_vint_v=[0.2, 0.45], gmp_a_per_v=[0.33e-3, 0.33e-3], gmi_vint_v=[0.2, 0.45], gmi_current_a=[0, 0.25e-3], bands=bands,
+                      pole_vint_v=[0.2, 0.45], pole_hz=[10e9, 10e9], divider_delay_s=65e-12, source="test_logic_cases")
 
 
 def test_scaled_leaves_the_original(parameters):

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from model import response
-from model.loop import Pins, lock_vint, phase_step_response
+from model.loop import Pins, frequency_step_response, lock_vint, phase_step_response
 from model.parameters import Band, Parameters
 from nasrel import spice
 
@@ -22,15 +22,16 @@ def parameters(**changes):
     """Band 0 runs 4 to 6 GHz over the window, so a 5 GHz lock sits at vint = vref."""
     values = dict(corner="tt", fref_hz=312.5e6, vdd_v=0.7, window_v=(0.1, 0.6), vref_v=0.35, vrefp_v=0.35,
                   icode_unit_a=1.5e-6, pcode_unit_a=2e-6, ci_f=1e-12, cp_f=100e-15, reset_width_s=5e-12,
-                  gmp_a_per_v=1e-4, gmi_vint_v=[0.1, 0.6], gmi_current_a=[0.0, 5e-5],
-                  bands=[Band([0.1, 0.6], [4e9, 6e9], 2e13)], pole_hz=1e9, divider_delay_s=0.0,
+                  gmp_vint_v=[0.1, 0.6], gmp_a_per_v=[1e-4, 1e-4], gmi_vint_v=[0.1, 0.6], gmi_current_a=[0.0, 5e-5],
+                  bands=[Band([0.1, 0.6], [4e9, 6e9], 2e13)], pole_vint_v=[0.1, 0.6], pole_hz=[1e9, 1e9],
+                  divider_delay_s=0.0,
                   source="test_model")
     values.update(changes)
     return Parameters(**values)
 
 
 def delay(p):
-    return 1 / (2 * math.pi * p.pole_hz) / p.period_s
+    return 1 / (2 * math.pi * p.pole(p.vref_v)) / p.period_s
 
 
 def polynomial_gain(p, a, b, frequencies):
@@ -55,15 +56,18 @@ def continuous(a, b, period):
     return bandwidth, peaking
 
 
-def linear_step(a, b, d, step, cycles):
-    """Comparison errors of the sampled loop, e[k+1] = e[k] - correction, from e[0] = step."""
+def linear_step(a, b, d, step, cycles, drift=0.0):
+    """Comparison errors of the sampled loop, e[k+1] = e[k] - correction + drift, from e[0] = step.
+
+    drift is how much later the divider falls each cycle with no correction: a reference period shorter than the
+    ring's divided period by drift."""
     errors, previous, total = [step], 0.0, 0.0
     for _ in range(cycles - 1):
         error = errors[-1]
         correction = b * (1 - d) * error + b * total + a * (0.5 - d) * error + a * (0.5 + d) * previous
         total += error
         previous = error
-        errors.append(error - correction)
+        errors.append(error - correction + drift)
     return np.array(errors)
 
 
@@ -80,21 +84,33 @@ def bench():
 def test_bandwidth_and_peaking_of_a_fast_loop():
     p = parameters()
     a, b = 0.36, 0.019
-    bandwidth, peaking = response.bandwidth_and_peaking(p, a, b)
+    bandwidth, peaking = response.bandwidth_and_peaking(p, a, b, p.vref_v)
 
     grid = np.linspace(1e4, p.fref_hz / 2, 1000001)
     gain = 20 * np.log10(polynomial_gain(p, a, b, grid))
-    assert 20 * np.log10(np.abs(response.closed_loop(p, a, b, grid[::50000]))) == pytest.approx(gain[::50000])
+    sampled = response.closed_loop(p, a, b, grid[::50000], p.vref_v)
+    assert 20 * np.log10(np.abs(sampled)) == pytest.approx(gain[::50000])
     assert bandwidth == pytest.approx(grid[np.flatnonzero(gain < -3.0)[0]], rel=1e-3)
     assert peaking == pytest.approx(gain.max(), abs=0.02)
     assert 1.0 < peaking < 3.0
 
 
+def test_pole_read_at_vint():
+    # a wide loop, so a 200 MHz pole (a quarter of a reference period) adds about 0.2 dB of peaking
+    a, b = 0.2, 0.02
+    steady = parameters(pole_hz=[2e8, 2e8])
+    moving = parameters(pole_hz=[2e8, 1e15])
+    assert moving.pole(0.35) == pytest.approx(0.5 * (2e8 + 1e15))
+    low = response.bandwidth_and_peaking(moving, a, b, 0.1)
+    assert low == pytest.approx(response.bandwidth_and_peaking(steady, a, b, 0.1))
+    assert response.bandwidth_and_peaking(moving, a, b, 0.6)[1] < low[1] - 0.1
+
+
 def test_type_one_bandwidth():
     # The error of a fref / (2 pi) grows about as a, so 0.8 % at a = 0.01.
-    p = parameters(pole_hz=1e15)
+    p = parameters(pole_hz=[1e15, 1e15])
     a = 0.01
-    bandwidth, peaking = response.bandwidth_and_peaking(p, a, 0.0)
+    bandwidth, peaking = response.bandwidth_and_peaking(p, a, 0.0, p.vref_v)
     assert bandwidth == pytest.approx(a * p.fref_hz / (2 * math.pi), rel=0.02)
     assert peaking == 0.0
 
@@ -104,11 +120,11 @@ def test_continuous_limit(a, b):
     # The sampled loop departs from H(s) by about the bandwidth over fref, 1 % here.
     p = parameters()
     expected_bandwidth, expected_peaking = continuous(a, b, p.period_s)
-    bandwidth, peaking = response.bandwidth_and_peaking(p, a, b)
+    bandwidth, peaking = response.bandwidth_and_peaking(p, a, b, p.vref_v)
     assert bandwidth == pytest.approx(expected_bandwidth, rel=0.02)
     assert peaking == pytest.approx(expected_peaking, abs=0.05)
 
-    doubled = response.bandwidth_and_peaking(p, 2 * a, b)[0]
+    doubled = response.bandwidth_and_peaking(p, 2 * a, b, p.vref_v)[0]
     assert doubled > 1.2 * expected_bandwidth
 
 
@@ -124,6 +140,23 @@ def test_phase_step_follows_linear_model(step):
     # 0.2 % of the step, so dropping the pole's delay (1.9 %) is caught
     assert np.abs(np.array(offsets) - expected).max() < 0.002 * abs(step)
     assert abs(offsets[-1]) < 0.05 * abs(step)
+
+
+@pytest.mark.parametrize("step", [2e-3, -2e-3])
+def test_frequency_step_follows_linear_model(step):
+    p = parameters()
+    vint = lock_vint(p, 0, 5e9)
+    a, b, _ = response.loop_gains(p, 0, vint, 5, 14)
+    offsets = phase_step_response(p, Pins(band=0, nsel=4, icode=5, pcode=14), vint, 0.0, 3)
+    assert np.abs(offsets).max() < 1e-15
+    offsets = frequency_step_response(p, Pins(band=0, nsel=4, icode=5, pcode=14), vint, step, 60)
+    drift = p.period_s * step / (1 + step)
+    expected = linear_step(a, b, delay(p), 0.0, 60, drift)
+    peak = np.abs(expected).max()
+    assert peak > 2 * abs(drift)
+    assert np.abs(np.array(offsets) - expected).max() < 0.01 * peak
+    # the integral path takes up a frequency step: no standing phase error
+    assert abs(offsets[-1]) < 0.05 * peak
 
 
 def test_swapped_pump_sign_diverges():

@@ -127,6 +127,26 @@ async def between_band_centres(dut):
     record("between_bands_us", round(bench.microseconds(cycles), 3))
 
 
+@cocotb.test()
+async def wide_band_step(dut):
+    """A target midway between the centres of bands 0 and 1 at N = 8 locks in one of them.
+
+    The band step is widest there, so both counts lie more than FINE_RANGE (5) from 64; the search takes the
+    nearer band because the two counts lie either side of 64."""
+    parameters = cases.between_bands(load_parameters(), 0, 0)
+    goal = cases.target(parameters, 0)
+    nearest = min(abs(64 * cases.centre(parameters, band) / goal - 64) for band in (0, 1))
+    assert nearest > 5, f"the nearer band centre is only {nearest:.1f} counts from 64: the case tests nothing"
+    bench = await started(dut, parameters, 0)
+    cycles = await bench.run_until(lambda status: status.locked or status.search_fail, COLD_START_LIMIT)
+    status = bench.status
+    assert cycles is not None and status.locked, f"no lock, state {status.state}"
+    assert status.band in (0, 1), f"band {status.band}"
+    dut._log.info("locked in band %d after %.2f us, %.1f counts from 64", status.band,
+                  bench.microseconds(cycles), nearest)
+    record("wide_band_step_us", round(bench.microseconds(cycles), 3))
+
+
 # LOSS OF LOCK
 
 @cocotb.test()

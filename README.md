@@ -5,7 +5,8 @@ Nasrel is an eight-phase receive clock PLL shared by four SerDes lanes, on the A
 phases, 45° apart, of a 2.5 to 5.0 GHz clock. The proportional path is a sample-reset filter with two capacitors,
 swapped on every falling edge of the reference, so the oscillator sees a staircase control with no ripple pole. The
 integral path is a plain charge pump on one capacitor. A transconductor sums both paths with a band DAC into the
-control current of a four-stage pseudo-differential ring oscillator (ICO) starved at both rails.
+control current of a four-stage pseudo-differential ring oscillator (ICO) starved at both rails. Its gain is set by
+a feedback divider of resistors, so the fine range of a band follows the band DAC's steps over the passive spread.
 
 ```
           ┌─────┐ up,dn ┌───────────────────┐ vint  ┌────────────────┐ ictl ┌─────┐ ring0..7 ┌─────────────────┐
@@ -14,65 +15,74 @@ control current of a four-stage pseudo-differential ring oscillator (ICO) starve
     ▲     └─────┘       └───────────────────┘  │ pump        ▲ vprop    │                              │ ph0
     │                   sample_reset (Cp ×2) ◄─┘─────────────┘ band_dac ┘ band[2:0]                    ▼
     └──────────────────────── counter (÷4 to ÷8) ◄──────────────────────────── divide2 (÷2) ◄──────────────
- bias: band and gm currents, switched-capacitor pump current, vref (gmi, preset) and vrefp (Cp, gmp)
+ bias: band and gm currents, switched-capacitor pump current, vref (preset) and vrefp (Cp, gmp)
 ```
 
 ## Results
 
 Every figure below comes from the transistor schematics in ngspice (no layout is extracted on this kit), from the
 bench and corner named beside it. The sign-off command prints the whole table at every corner, and the rows that are
-not met yet stand in `signoff/pending` with their best figure.
+not met yet stand in `signoff/pending` with their best figure. The figures were read from `signoff sim` runs of
+each bench at each corner on the sources of the commit that brought them, and the sign-off run of that commit on a
+clean clone (`.ci/run`) is the check.
 
 | row | limit | figure | run |
 |---|---|---|---|
-| range_low (lowest frequency of band 0) | ≤ 2.5 GHz | 2.17 GHz worst (tt, 125 °C) | ico bench, every corner at -40 and 125 °C, transistors |
-| range_high (highest frequency of band 7) | ≥ 5.0 GHz | 5.69 GHz worst (slow, 125 °C) | ico bench, transistors |
-| band_overlap | ≥ 10% | -15.4% at slow, 125 °C (unmet, pending); 20.9% tt 125 °C, 47.6% tt -40 °C | ico bench, transistors |
+| range_low (lowest frequency of band 0) | ≤ 2.5 GHz | 1.75 GHz worst (slow, -40 °C) | ico bench, every corner at -40 and 125 °C, transistors |
+| range_high (highest frequency of band 7) | ≥ 5.0 GHz | 5.70 GHz worst (slow, 125 °C) | ico bench, transistors |
+| band_overlap | ≥ 10% | 34.5% worst (slow, 125 °C), up to 51.5% at fast | ico bench, transistors |
 | tap_swing (project row) | ≥ 80% of vdd | 104% worst | ico bench, transistors |
-| gm_linearity (project row) | ≤ 30% | 22.0% worst (fast, 125 °C) | ico bench, transistors |
-| lock_tt, lock (largest divider-to-reference offset, last 16 cycles) | ≤ 20 ps | tt 0.23 ps, fast 2.0 ps, slow 23.6 ps (unmet, pending) | loop bench, transistors |
-| lock_frequency_tt, lock_frequency | ≤ 100 ppm | tt 0.5 ppm, fast 1.5 ppm, slow 481 ppm (unmet, pending) | loop bench, transistors |
-| reference_spur | ≤ -35 dBc | -64.3 dBc tt, -63.6 dBc fast, -71.4 dBc slow | loop bench, transistors |
-| power | ≤ 20 mW | 4.5 mW (tt) | loop bench, transistors |
-| model_agreement | ≤ 20% | 6.5% tt, 7.8% slow, 4.9% fast | loop bench: model against transistors |
-| peaking | ≤ 1.5 dB | 0.97 dB worst (slow, band 2) | model bench, every band at both ends of its reach |
-| bandwidth_low | ≥ 4 MHz | 6.0 MHz (slow, band 5 at 5 GHz) | model bench |
-| bandwidth_high | ≤ 20 MHz | 18.2 MHz tt, 9.6 MHz slow, 38.3 MHz fast (unmet, pending) | model bench |
+| gm_linearity (project row) | ≤ 30% | 18.6% worst (fast, -40 °C) | ico bench, transistors |
+| lock_tt, lock (largest divider-to-reference offset, last 16 cycles) | ≤ 20 ps | tt 6.7 ps, slow 8.7 ps, fast 4.2 ps | loop bench, transistors |
+| lock_frequency_tt, lock_frequency | ≤ 100 ppm | tt 24.9 ppm, slow 47.3 ppm, fast 3.4 ppm | loop bench, transistors |
+| reference_spur | ≤ -35 dBc | -64.8 dBc tt, -64.2 dBc slow, -66.4 dBc fast | loop bench, transistors |
+| power | ≤ 20 mW | 3.66 mW tt, 3.03 mW slow, 4.77 mW fast | loop bench, transistors |
+| model_agreement | ≤ 20% | 3.8% tt, 12.0% slow, 1.8% fast | loop bench: model against transistors |
+| peaking | ≤ 1.5 dB | 0.79 dB tt, 1.01 dB slow, 1.23 dB fast | model bench, every band at both ends of its reach |
+| bandwidth_low | ≥ 4 MHz | 7.0 MHz tt, 5.2 MHz slow, 7.3 MHz fast | model bench |
+| bandwidth_high | ≤ 20 MHz | 41.1 MHz tt, 26.1 MHz slow, 65.1 MHz fast (unmet, pending) | model bench |
 | cold_start | ≤ 4 µs | 2.08 µs at every corner and N = 8, 12, 16 | model bench: logic in Icarus against the model |
-| logic_bench, logic_cases, logic_reset | 0 failures, ≥ 5 cases, 0 unknown | 0 of 13 cases failed, 0 unknown outputs | logic bench (cocotb in Icarus against the model at the stored tt parameters) |
+| logic_bench, logic_cases, logic_reset | 0 failures, ≥ 5 cases, 0 unknown | 0 of 14 cases failed, 0 unknown outputs | logic bench (cocotb in Icarus against the model at the stored tt parameters) |
 
-The loop bench (`benches/loop.py`, bench `loop`) first finds the band and vint that put the ring on 5 GHz from the
-bias-to-buffer core at the corner, with two 8 ns runs 10 mV either side of the estimate. It then solves the
-operating point with the counter held, runs the bias through its 32-cycle settle, and starts the counter just after
-div fell, with both detector flip-flops cleared. A short run with one late reference edge gives the divider's first
-edge and the delay of the reference driver, so the detector's first comparison is the reference leading the divider
-by 150 ps. The whole PLL (about 660 devices) then runs 34 reference cycles at a 1 ps step with the band's stored
-pump codes (icode 5 and pcode 14 in band 5, pcode 13 in band 4), and the last 16 are measured. The bench prints the widths of the first up and dn pulses (210 ps and 60 ps at tt), so
-a start on the wrong branch shows in the table.
+The loop bench (`benches/loop.py`, bench `loop`) first runs the bias through its 32-cycle settle, then finds the band
+and vint that put the ring on 5 GHz from the bias-to-buffer core at the corner, with two 8 ns runs 10 mV either
+side of the estimate that start from the settled bias. It then solves the operating point with the counter held
+and starts the counter just after div fell, with both detector flip-flops cleared. A short run with one late
+reference edge gives the divider's first edge and the delay of the reference driver, so the detector's first
+comparison is the reference leading the divider by 150 ps. The whole PLL then runs 44 reference
+cycles at a 1 ps step with the band's stored pump codes (icode 5 with pcode 14 in band 5 and pcode 15 in band 6),
+and the last 16 are measured. The bench prints the widths of the first up and dn pulses (210 ps and 60 ps at tt),
+so a start on the wrong branch shows in the table.
 
-| corner | band | lock vint | phase error | frequency error | CPU time of the loop transient |
+| corner | band | lock vint | phase error | frequency error | CPU time of the loop transients |
 |---|---|---|---|---|---|
-| tt | 5 | 0.2635 V | 0.23 ps | 0.5 ppm | 18.4 min |
-| slow | 5 | 0.3882 V | 23.6 ps | 481 ppm | 18.2 min |
-| fast | 4 | 0.3902 V | 2.0 ps | 1.5 ppm | 20.1 min |
+| tt | 5 | 0.2842 V | 6.7 ps | 24.9 ppm | 39.2 min (both cases, run side by side) |
+| slow | 6 | 0.2552 V | 8.7 ps | 47.3 ppm | 27.0 min |
+| fast | 5 | 0.2759 V | 4.2 ps | 3.4 ppm | 27.8 min |
 
-The figures and CPU times come from the sign-off run of commit 2759a3b on a clean clone (`.ci/run`). The loop
-bench took about 30 minutes of wall time a corner there, its model stage included, on eight cores shared with
-the other benches.
-At slow, 125 °C the loop gain is about half its tt value, so the 150 ps start error is still being pulled in
-during the measured cycles. vref stays within 0.5 µV over the measured cycles at every corner, while vrefp, which
-takes the Cp bottom plates, moves by 0.5 to 3.2 mV. `doc/lock_tt.png` shows the tt run's phase error, vint and
-the held proportional voltage.
+After the phase step the loop undershoots by 4.7 (fast) to 14.4 ps (slow), and the integral path pulls it back over
+a few tens of cycles, which is what is left in the measured cycles. vref stays within 0.02 µV over the measured
+cycles at every corner, while vrefp, which takes the Cp bottom plates, moves by 0.48 to 0.65 mV. `doc/lock_tt.png` shows the tt run's
+phase error, vint and the held proportional voltage beside the model's trajectory.
+
+The bench also has a second case, printed as project figures: the loop starts in lock with the first comparison
+aligned and the reference 1% fast. The model runs it at every corner (`frequency_step_model_peak_ps`). On transistors
+it costs about 12 minutes of CPU a corner, more than the sign-off run can spare on two cores, so `make
+frequency-step` runs it beside the first case at tt. In that run (made before the model's band tables were cut to
+three points and the core runs to 3 ns, which the transistor case does not use) the offset rose over 20 cycles to 141.9 ps
+on transistors against 132.9 ps in the model, largest difference 8.3% of the peak, and it was still near its peak
+at the end, since the integral path needs about 14 mV of vint for the new frequency (`doc/frequency_step_tt.png`).
 
 The model bench (`benches/loop.py model`) runs the block benches of `benches/blocks.py` at the corner (bias settle,
-both pumps, the detector's reset width, the divider delay, the signal-path pole, the transconductor's DC curves and
-five vint points of every band) and fills the edge-by-edge model in `model/` with them. The model gives the
-closed-loop bandwidth and peaking of every band at both ends of its reach inside the 2.5 to 5.0 GHz output range,
-with each band's stored pump codes, and the logic in `rtl/` runs a cold start against it at N = 8, 12 and 16. The
-loop bench runs the model from the same start as the transistors, and the largest difference of the two phase-step
-responses is `model_error_pct`. The model figures above come from the same sign-off run. Bandwidth is met at tt
-and slow, but at fast Kico times gm raises it to 38 MHz, more than stored codes can hold, so `bandwidth_high`
-waits for the gain calibration. `doc/lock_tt.png` draws the model's trajectory beside the transistors'.
+both pumps, the detector's reset width, the divider delay, the transconductor's DC curves with gmp at five vint
+points, the signal-path pole from vint to the starver gates at the same points, and five vint points of every band)
+and fills the edge-by-edge model in `model/` with them. The model gives the closed-loop bandwidth and peaking of
+every band at both ends of its reach inside the 2.5 to 5.0 GHz output range, with each band's stored pump codes, and
+the logic in `rtl/` runs a cold start against it at N = 8, 12 and 16. The loop bench runs the model from the same
+start as the transistors, and the largest difference of the two phase-step responses is `model_error_pct`. The
+widest bandwidth misses its limit: the transconductor's proportional gain is 1.8 to 3.0 times larger at the window
+ends than at its centre, so a band at the end of its reach runs a wider loop (`doc/failures.rst`, "Bandwidth across
+the window").
 
 The behavioural loop (`benches/behavioural/loop.sp`, every block behavioural, tt) settles a 150 ps start error below
 20 ps in 35 ns (11 reference cycles), with 9.9 MHz bandwidth and 0.84 dB peaking read from its step response.
@@ -83,11 +93,14 @@ Two commands set everything up on a fresh machine (a Python virtual environment 
 
 | command | what it does |
 |---|---|
-| `make loop` | the whole transistor loop at the typical corner (about 21 minutes), printing its figures |
+| `make loop` | the whole transistor loop at the typical corner (about 30 minutes), printing its figures |
 | `make test` | the pytest tests, the pending list, and `signoff run signoff/nasrel.toml` at every corner |
 
 `make sim BENCH=ico CORNER=slow` runs one bench at one corner while designing, and `make plots` redraws the
 plots in `doc/` from the last ico and loop runs (`doc/tuning_tt.png` comes from the ico bench at tt, 125 °C).
+`make crossings` runs the ico and model benches at the four crossings of the specification's ranges (slow
+transistors at -40 °C, fast transistors at 125 °C and 0.665 V, and the passives crossed against the transistors)
+and writes `doc/crossings.rst`; it is not part of CI, and neither is `make frequency-step`.
 
 The project needs `signoff`, the sign-off command of this design flow, ngspice 45 with the ASAP7 kit under
 `$PDK_ROOT`, and Icarus Verilog for the logic bench (`.ci/run` installs Debian's `iverilog` where it is missing;
@@ -107,5 +120,5 @@ figure and every part of the specification not built yet.
 | `benches/behavioural/` | behavioural models of every block, used to close the loop before the transistor cells were swapped in |
 | `nasrel/` | ngspice runner and the measurement code (edges, phase and frequency error, spur, power) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | datasheet, design review table, design failures and plots |
+| `doc/` | datasheet, design review table, design failures, the crossings table (written by `doc/crossings.py`) and plots |
 | `tests/` | pytest tests of the measurement code and the model; `tests/cases/model_tt.json` is the model's tt parameter set, written by `benches/model_parameters.py` from a model bench run; planted faults in `tests/faults/` |

@@ -34,9 +34,9 @@ The top module is `nasrel_logic` in `nasrel_logic.sv`. The reference input is na
 | 0x2 | band | [2:0] manual band | 0x0000 |
 | 0x3 | status (read only) | [0] locked, [1] loss of lock (sticky), [2] search_fail, [3] invalid nsel (sticky), [6:4] band in use, [11:8] sequencer state | 0x0000 |
 | 0x4 | counts (read only) | [8:0] last search count, [13:12] failed attempts, [15:14] losses | 0x0000 |
-| 0x8 to 0xf | pump 0 to 7 | [3:0] icode, [7:4] pcode | 0x72, 0x73, 0x94, 0xb4, 0xd5, 0xe5, 0xf5, 0xf6 |
+| 0x8 to 0xf | pump 0 to 7 | [3:0] icode, [7:4] pcode | 0x31, 0x41, 0x51, 0x52, 0x62, 0xe5, 0xf5, 0xf6 |
 
-A restart clears search_fail, both sticky flags and the attempt and loss counts, and starts again from the bias wait. The reset pump codes were chosen with the loop model at tt, so that every band's bandwidth lies between 11 and 19 MHz over its reach inside the 2.5 to 5.0 GHz output range. Band 5 keeps icode 5 and pcode 14, the codes of the transistor loop run.
+A restart clears search_fail, both sticky flags and the attempt and loss counts, and starts again from the bias wait. The reset pump codes of bands 0 to 4 were chosen with the loop model at all three corners, for peaking under 1.2 dB and the narrowest bandwidth above 5 MHz over each band's reach inside the 2.5 to 5.0 GHz output range, with the widest bandwidth as low as those allow. Bands 5 and 6 keep the codes of the transistor loop runs (icode 5, pcode 14 and 15), and band 7 reaches no output frequency.
 
 The sequencer states are idle (0), settle (1), wait (2), count (3), acquire (4), locked (5), track (6), open (7) and fail (8). Track is the closed loop after a loss of lock with relock off, where lock can be declared again.
 
@@ -49,7 +49,7 @@ The sequencer states are idle (0), settle (1), wait (2), count (3), acquire (4),
 | failed attempt | no lock 512 cycles after preset falls |
 | loss of lock | difference outside ±2 |
 | counts cleared | 4096 cycles of lock |
-| search_fail | two failed attempts, or two losses with relock on, or a best count more than FINE_RANGE (5) from 64 |
+| search_fail | two failed attempts, or two losses with relock on, or, when the counts of the chosen band and its upper neighbour do not lie either side of 64, a best count more than FINE_RANGE (5) from 64 |
 
 With auto band search off, a failed attempt or a loss restarts acquisition in the manual band after 8 cycles of preset. In open loop mode `preset` stays high after the search and no lock is declared.
 
