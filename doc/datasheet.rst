@@ -200,7 +200,7 @@ All figures are from the transistor schematics at the corner named. No layout is
      - tt, slow and fast
    * - mean frequency error over the same cycles (loop bench)
      - at most 100 ppm
-     - 24.9 ppm tt, 47.3 ppm slow, 3.4 ppm fast
+     - 24.9 ppm tt, 47.0 ppm slow, 3.4 ppm fast
      - tt, slow and fast
    * - reference spur at 312.5 MHz offset (loop bench)
      - at most -35 dBc
@@ -216,7 +216,7 @@ All figures are from the transistor schematics at the corner named. No layout is
      - fast
    * - closed-loop bandwidth, narrowest and widest band (model bench)
      - 4 to 20 MHz
-     - 7.0 to 41.1 MHz tt, 5.2 to 26.1 MHz slow, 7.3 to 65.1 MHz fast (widest unmet)
+     - 7.0 to 41.1 MHz tt, 5.2 to 26.1 MHz slow, 7.2 to 65.1 MHz fast (widest unmet)
      - every corner
    * - cold start with band search to lock, N = 8, 12 and 16 (model bench, logic against the model)
      - at most 4 µs
@@ -224,7 +224,7 @@ All figures are from the transistor schematics at the corner named. No layout is
      - every corner
    * - model against transistors, largest difference of the phase-step responses (loop bench)
      - at most 20%
-     - 12.0%
+     - 12.2%
      - slow
 
 The figures come from ``signoff sim`` runs of the ico, model and loop benches at each corner on the committed

@@ -192,3 +192,17 @@ Bandwidth across the window
      the model bench's transconductor deck gmp stayed within 1.23 (tt), 1.33 (slow) and 1.65 (fast) times across the
      window, and codes exist that hold every band at 5.1 to 17.5 MHz with peaking under 1.2 dB in the model with
      those tables in place of the measured ones. It has not been run in the ico and loop benches, so it is not in the design yet.
+
+Misses at the crossings
+   `make crossings` ran the ico and model benches at the four crossings of the specification's ranges
+   (``doc/crossings.rst``). The transistor corners crossed with temperature and supply met every ico row, and so did
+   the passive crossings except these, which are not mended yet:
+
+   * Slow transistors with low passives: gm linearity 45.4% at 125 °C (limit 30%), and the model's cold start at
+     N = 8 ended in search_fail. Band 0 reaches 2.33 GHz there, but its count with vint preset at the centre lies
+     more than 5 from 64, and below band 0 the search has no upper neighbour to bracket the target with.
+   * Fast transistors with high passives: band 7 tops out at 4.76 GHz (range_high), so no band reaches 5 GHz and the
+     cold start at N = 16 ends in search_fail, as it should; gm linearity 31.1% at 125 °C.
+   * Slow transistors at -40 °C and fast transistors at 125 °C and 0.665 V: the model bench stopped in its own
+     block decks, whose operating points did not converge (the detector's at slow, -40 °C, the divider's at fast,
+     125 °C), so peaking, bandwidth and cold start were not measured there.

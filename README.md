@@ -23,8 +23,10 @@ a feedback divider of resistors, so the fine range of a band follows the band DA
 Every figure below comes from the transistor schematics in ngspice (no layout is extracted on this kit), from the
 bench and corner named beside it. The sign-off command prints the whole table at every corner, and the rows that are
 not met yet stand in `signoff/pending` with their best figure. The figures were read from `signoff sim` runs of
-each bench at each corner on the sources of the commit that brought them, and the sign-off run of that commit on a
-clean clone (`.ci/run`) is the check.
+each bench at each corner, and checked against the sign-off run of commit 223258b on a clean clone (`.ci/run`,
+SIGNOFF OPEN, 18 of 26 spec items met, faults 3 of 3 caught), whose figures are the ones given where they differ.
+That run took 53.6 minutes on eight cores and 236 minutes of CPU in all (about 118 minutes on two cores, at the
+limit).
 
 | row | limit | figure | run |
 |---|---|---|---|
@@ -34,12 +36,12 @@ clean clone (`.ci/run`) is the check.
 | tap_swing (project row) | ≥ 80% of vdd | 104% worst | ico bench, transistors |
 | gm_linearity (project row) | ≤ 30% | 18.6% worst (fast, -40 °C) | ico bench, transistors |
 | lock_tt, lock (largest divider-to-reference offset, last 16 cycles) | ≤ 20 ps | tt 6.7 ps, slow 8.7 ps, fast 4.2 ps | loop bench, transistors |
-| lock_frequency_tt, lock_frequency | ≤ 100 ppm | tt 24.9 ppm, slow 47.3 ppm, fast 3.4 ppm | loop bench, transistors |
+| lock_frequency_tt, lock_frequency | ≤ 100 ppm | tt 24.9 ppm, slow 47.0 ppm, fast 3.4 ppm | loop bench, transistors |
 | reference_spur | ≤ -35 dBc | -64.8 dBc tt, -64.2 dBc slow, -66.4 dBc fast | loop bench, transistors |
 | power | ≤ 20 mW | 3.66 mW tt, 3.03 mW slow, 4.77 mW fast | loop bench, transistors |
-| model_agreement | ≤ 20% | 3.8% tt, 12.0% slow, 1.8% fast | loop bench: model against transistors |
-| peaking | ≤ 1.5 dB | 0.79 dB tt, 1.01 dB slow, 1.23 dB fast | model bench, every band at both ends of its reach |
-| bandwidth_low | ≥ 4 MHz | 7.0 MHz tt, 5.2 MHz slow, 7.3 MHz fast | model bench |
+| model_agreement | ≤ 20% | 3.9% tt, 12.2% slow, 1.5% fast | loop bench: model against transistors |
+| peaking | ≤ 1.5 dB | 0.80 dB tt, 1.04 dB slow, 1.23 dB fast | model bench, every band at both ends of its reach |
+| bandwidth_low | ≥ 4 MHz | 7.0 MHz tt, 5.2 MHz slow, 7.2 MHz fast | model bench |
 | bandwidth_high | ≤ 20 MHz | 41.1 MHz tt, 26.1 MHz slow, 65.1 MHz fast (unmet, pending) | model bench |
 | cold_start | ≤ 4 µs | 2.08 µs at every corner and N = 8, 12, 16 | model bench: logic in Icarus against the model |
 | logic_bench, logic_cases, logic_reset | 0 failures, ≥ 5 cases, 0 unknown | 0 of 14 cases failed, 0 unknown outputs | logic bench (cocotb in Icarus against the model at the stored tt parameters) |
@@ -56,9 +58,9 @@ so a start on the wrong branch shows in the table.
 
 | corner | band | lock vint | phase error | frequency error | CPU time of the loop transients |
 |---|---|---|---|---|---|
-| tt | 5 | 0.2842 V | 6.7 ps | 24.9 ppm | 39.2 min (both cases, run side by side) |
-| slow | 6 | 0.2552 V | 8.7 ps | 47.3 ppm | 27.0 min |
-| fast | 5 | 0.2759 V | 4.2 ps | 3.4 ppm | 27.8 min |
+| tt | 5 | 0.2842 V | 6.7 ps | 24.9 ppm | 24.5 min |
+| slow | 6 | 0.2552 V | 8.7 ps | 47.0 ppm | 24.6 min |
+| fast | 5 | 0.2759 V | 4.2 ps | 3.4 ppm | 25.7 min |
 
 After the phase step the loop undershoots by 4.7 (fast) to 14.4 ps (slow), and the integral path pulls it back over
 a few tens of cycles, which is what is left in the measured cycles. vref stays within 0.02 µV over the measured
@@ -69,7 +71,7 @@ The bench also has a second case, printed as project figures: the loop starts in
 aligned and the reference 1% fast. The model runs it at every corner (`frequency_step_model_peak_ps`). On transistors
 it costs about 12 minutes of CPU a corner, more than the sign-off run can spare on two cores, so `make
 frequency-step` runs it beside the first case at tt. In that run (made before the model's band tables were cut to
-three points and the core runs to 3 ns, which the transistor case does not use) the offset rose over 20 cycles to 141.9 ps
+three points and the core runs to 3.8 ns, which the transistor case does not use) the offset rose over 20 cycles to 141.9 ps
 on transistors against 132.9 ps in the model, largest difference 8.3% of the peak, and it was still near its peak
 at the end, since the integral path needs about 14 mV of vint for the new frequency (`doc/frequency_step_tt.png`).
 
