@@ -360,26 +360,23 @@ def cold_start(corner, parameters):
     return max(times)
 
 
+def model_start(parameters, band):
+    """The band's stored codes and the model's own lock vint for the target."""
+    icode, pcode = CODES[band]
+    return Pins(band=band, nsel=NSEL, icode=icode, pcode=pcode), lock_vint(parameters, band, TARGET)
+
+
 def model_offsets(parameters, band, cycles):
     """The model's comparison offsets from the loop run's start: in lock at its own vint, the divider 150 ps late."""
-    icode, pcode = CODES[band]
-    pins = Pins(band=band, nsel=NSEL, icode=icode, pcode=pcode)
-    vint = lock_vint(parameters, band, TARGET)
-    return phase_step_response(parameters, pins, vint, PHASE_ERROR, cycles)
+    return phase_step_response(parameters, *model_start(parameters, band), PHASE_ERROR, cycles)
 
 
 def model_step_offsets(parameters, band, cycles):
     """The model's offsets of the frequency-step case: in lock at its own vint, the reference FREQUENCY_STEP fast."""
-    icode, pcode = CODES[band]
-    pins = Pins(band=band, nsel=NSEL, icode=icode, pcode=pcode)
-    vint = lock_vint(parameters, band, TARGET)
-    return frequency_step_response(parameters, pins, vint, FREQUENCY_STEP, cycles)
+    return frequency_step_response(parameters, *model_start(parameters, band), FREQUENCY_STEP, cycles)
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("stage", choices=["model", "loop"])
-    stage = parser.parse_args().stage
+def main(stage):
     corner = spice.Corner.from_environment()
 
     if stage == "model":
@@ -431,8 +428,11 @@ def write_trajectories(path, predicted, offsets):
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser()
+    parser.add_argument("stage", choices=["model", "loop"])
+    stage = parser.parse_args().stage
     try:
-        main()
+        main(stage)
     except (spice.SimulationError, measure.MeasurementError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
+        print(f"{stage} bench failed: {error}", file=sys.stderr)
         sys.exit(1)
