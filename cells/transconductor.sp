@@ -8,8 +8,8 @@ Nni2 sum_n vint vss vss nmos_lvt l=40n nfin=2  $ higher threshold, adds gm only 
 Npi2 sum_p vint vdd vdd pmos_lvt l=40n nfin=2  $ higher threshold, adds gm only near the bottom of the window
 
 * PROPORTIONAL INPUT
-Nnp1 sum_n vprop vss vss nmos_slvt l=80n nfin=3  $ about a third of the integral input, small load on vprop
-Npp1 sum_p vprop vdd vdd pmos_slvt l=80n nfin=3  $ about a third of the integral input
+Nnp1 sum_n vprop vss vss nmos_slvt l=80n nfin=2  $ a fifth of the integral input: with the trim, gmp is 0.24 to 0.70 mA/V over corners
+Npp1 sum_p vprop vdd vdd pmos_slvt l=80n nfin=2  $ a fifth of the integral input
 
 * FEEDBACK INPUT
 * The loop holds feedback at vint, so gmi is set by the feedback divider and Npo/Npa, not by the input devices.
@@ -17,8 +17,23 @@ Nnr1 reference_n feedback vss vss nmos_slvt l=80n nfin=8  $ copy of Nni1
 Npr1 reference_p feedback vdd vdd pmos_slvt l=80n nfin=10  $ copy of Npi1
 Nnr2 reference_n feedback vss vss nmos_lvt l=40n nfin=2  $ copy of Nni2
 Npr2 reference_p feedback vdd vdd pmos_lvt l=40n nfin=2  $ copy of Npi2
-Nnr3 reference_n vrefp vss vss nmos_slvt l=80n nfin=3  $ copy of Nnp1
-Npr3 reference_p vrefp vdd vdd pmos_slvt l=80n nfin=3  $ copy of Npp1
+Nnr3 reference_n vrefp vss vss nmos_slvt l=80n nfin=2  $ copy of Nnp1
+Npr3 reference_p vrefp vdd vdd pmos_slvt l=80n nfin=2  $ copy of Npp1
+
+* CENTRE TRIM
+* The complementary inputs have their largest gm at the window centre, and gmp is the proportional input's gm over
+* theirs, so without a trim gmp at the window ends is 1.8 to 3 times its centre value. A differential pair against
+* vrefp (the window centre) takes gm away near the centre only: its share of the tail leaves sum_n as vint rises.
+* The same pair on feedback keeps the two sides equal, so the divider still sets gmi, but the pairs lower the first
+* stage's gain, and feedback then lags vint by more toward the window top: gm linearity worsens as the trim grows.
+* Of tails from 12 to 20 fins and pairs from 24 to 72 (transconductor DC sweeps at each corner, 27 and 125 C),
+* 16 and 32 held gmp within 1.19 (tt and slow) and 1.58 (fast) times across the window with gmi within 21%.
+Ntsa vdd vint trim_sum_tail vss nmos_slvt l=60n nfin=32  $ wide and weakly inverted, so its gm spreads over the window centre
+Ntsb sum_n vrefp trim_sum_tail vss nmos_slvt l=60n nfin=32  $ pair half that carries the trim current into sum_n
+Ntst trim_sum_tail vbn vss vss nmos_rvt l=40n nfin=16  $ 80 uA; a larger trim flattens gmp further but costs gm linearity
+Ntra vdd feedback trim_reference_tail vss nmos_slvt l=60n nfin=32  $ copy of Ntsa
+Ntrb reference_n vrefp trim_reference_tail vss nmos_slvt l=60n nfin=32  $ copy of Ntsb
+Ntrt trim_reference_tail vbn vss vss nmos_rvt l=40n nfin=16  $ copy of Ntst
 
 * INPUT CASCODES
 * The input and feedback devices must see the same drain voltages whenever feedback equals vint. sum and reference
@@ -73,4 +88,6 @@ Cw_sum_tail sum_tail 0 {cwire}
 Cw_sum_top sum_top 0 {cwire}
 Cw_sum sum 0 {cwire}
 Cw_feedback feedback 0 {cwire}
+Cw_trim_sum_tail trim_sum_tail 0 {cwire}
+Cw_trim_reference_tail trim_reference_tail 0 {cwire}
 .ends

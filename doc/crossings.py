@@ -1,6 +1,7 @@
 """Gathers the row verdicts that signoff printed for each run of `make crossings` into doc/crossings.rst."""
 
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -42,6 +43,15 @@ def shorten(detail):
     return detail.replace(str(ROOT) + "/", "").rstrip(",; ")
 
 
+def commit():
+    """The commit that the runs were made from, marked where the tree had uncommitted changes."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                          check=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                             capture_output=True, text=True, check=True).stdout.strip()
+    return f"{head} with uncommitted changes" if changed else head
+
+
 def main():
     runs = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "crossings"
     out = [
@@ -56,7 +66,7 @@ def main():
         "ICO, buffers and divide-by-2) and of the model bench (the block benches of every cell, then peaking,",
         "bandwidth and the cold start of the logic against the model), on the schematic. The loop bench is not run",
         "here. Each status and detail is signoff's own line for the row; jitter rows, whose estimate is not built, are",
-        "left out.",
+        f"left out. The runs were made from commit {commit()}.",
         "",
     ]
     for name, title, command in CROSSINGS:

@@ -154,13 +154,14 @@ Register map
    * - 0x8 to 0xf
      - pump 0 to 7
      - [3:0] icode, [7:4] pcode of each band
-     - 0x31, 0x41, 0x51, 0x52, 0x62, 0xe5, 0xf5, 0xf6
+     - 0x31, 0x41, 0x51, 0x61, 0x72, 0x92, 0xf5, 0xf6
 
 A restart clears search_fail, both sticky flags and the counts, and starts again from the bias wait.
-The reset pump codes of bands 0 to 4 were chosen with the loop model at all three corners, for peaking under
+The reset pump codes of bands 0 to 5 were chosen with the loop model at all three corners, for peaking under
 1.2 dB and the narrowest bandwidth above 5 MHz over each band's reach inside the 2.5 to 5.0 GHz output range, with
-the widest bandwidth as low as those allow. Bands 5 and 6 keep the codes of the transistor loop runs (icode 5, pcode
-14 and 15), and band 7 reaches no output frequency.
+the widest bandwidth as low as those allow; in band 5, where the loop runs lock at tt and fast, the more damped
+icode 2 with pcode 9 was taken over icode 3 with pcode 8. Band 6 reaches 5 GHz only at the slow corner and keeps
+the codes of its loop run there (icode 5, pcode 15), and band 7 reaches no output frequency.
 
 Performance
 -----------

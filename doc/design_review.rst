@@ -66,7 +66,7 @@ more (F1 to F4). Each row names the run or the pending row that covers it. Where
      - The pump unit current in ``bias`` comes from a switched capacitor clocked by ref, so Ip/Cp and Ii/Ci hold
        over the capacitor spread.
      - model bench: ``peaking``, ``bandwidth_low`` and ``bandwidth_high`` over every band at both ends of its reach
-       inside the output range, every corner. ``bandwidth_high`` is pending (row F4)
+       inside the output range, every corner (row F4)
    * - R8
      - A bias filter with a 100 kHz corner takes microseconds to settle, longer than the cold-start budget.
      - breaks cold_start
@@ -138,10 +138,12 @@ more (F1 to F4). Each row names the run or the pending row that covers it. Where
        resistor, with cascoded inputs so input and feedback devices see the same drain voltages.
      - ico bench: ``band_overlap`` at both temperature ends of every corner
    * - F4
-     - Kvco at 5 GHz spread 3.4 times over the corners, more than stored pump codes could hold.
+     - Kvco at 5 GHz spread 3.4 times over the corners, more than stored pump codes could hold, and the proportional
+       gain moved 1.8 to 3.0 times across the window.
      - breaks bandwidth_high, peaking
-     - The transconductor of F3 narrows the corner spread (Kvco at 5 GHz 2.60 to 4.06 GHz/V in the ico bench), and
-       the codes of bands 0 to 4 were chosen with the model at all three corners. Its proportional gain still moves
-       1.8 to 3.0 times across the window, so the widest bandwidth misses.
-     - model bench: ``peaking`` and ``bandwidth_low`` met at every corner; ``bandwidth_high`` pending (the
-       transconductor's centre trim, tried in DC runs, is the next step)
+     - The transconductor of F3 narrows the corner spread (Kvco at 5 GHz 2.60 to 4.06 GHz/V in the ico bench before
+       the trim). A centre trim (a differential pair against vrefp on each side of the feedback) holds gmp within 1.19 to 1.58
+       times across the window, and the codes of bands 0 to 5 were chosen with the model at all three corners, so no
+       gain calibration is needed.
+     - model bench: ``peaking``, ``bandwidth_low`` and ``bandwidth_high`` at every corner; ico bench:
+       ``gm_linearity`` and ``band_overlap``, which the trim costs

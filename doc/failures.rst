@@ -180,18 +180,31 @@ Bandwidth across the window
    other corners' block benches, 72 MHz and 2.3 dB of peaking at fast with the stored codes. gmp is the proportional input's gm over the integral input devices' gm, and the
    complementary integral inputs have their largest gm at the window centre, so gmp at the window ends is 2.2 (tt),
    1.8 (slow) and 3.0 (fast) times its smallest value, and the bandwidth of a band at the end of its reach follows.
-   ``bandwidth_high`` stays unmet. The attempts so far:
+   The attempts:
 
    * One pair of codes for every band (model at tt, transconductor before the feedback divider): 38.3 MHz at fast,
      from the spread of Kico times gm over the corners.
    * Codes for bands 0 to 4 chosen with the model at all three corners for peaking under 1.2 dB and the narrowest
      bandwidth above 5 MHz, with bands 5 and 6 kept for the loop runs: peaking 1.23 dB, bandwidth 5.2 to 65.1 MHz
      (model bench, band 5 at the bottom of its reach at fast). No codes for band 5 bring it under 26 MHz.
-   * A centre trim on both sides of the transconductor's feedback (a 48-fin slvt pair at l = 60 nm on a 12-fin tail,
-     one on vint and one on the feedback node, each against vrefp), with 2-fin proportional inputs. In DC runs of
-     the model bench's transconductor deck gmp stayed within 1.23 (tt), 1.33 (slow) and 1.65 (fast) times across the
-     window, and codes exist that hold every band at 5.1 to 17.5 MHz with peaking under 1.2 dB in the model with
-     those tables in place of the measured ones. It has not been run in the ico and loop benches, so it is not in the design yet.
+   * A centre trim on both sides of the transconductor's feedback: a differential pair against vrefp on vint and
+     one on the feedback node, which takes gm away near the window centre only, with 2-fin proportional inputs. This
+     one was kept. In DC sweeps of the model bench's transconductor deck at each corner (27 and 125 °C), a 48-fin
+     pair on a 12-fin tail held gmp within 1.24 (tt), 1.34 (slow) and 1.65 (fast) times across the window, and 40
+     fins on 20 within 1.09, 1.20 and 1.40. The trim also lowers the first stage's gain, so feedback lags vint by more
+     toward the window top: with 40 on 20 the ico bench gave gm linearity 26.2% at fast, 125 °C (18.6% before) and
+     band overlap 22.8% at slow, 125 °C (34.5% before), under the 25% aimed at. A 32-fin pair on a 16-fin tail holds
+     gmp within 1.19 (tt and slow) and 1.58 (fast) and keeps gm linearity within 20.6% and the overlap at 25.8%
+     (ico bench at every corner, 32 on 16). With that trim and the codes of bands 3 to 5 chosen again (icode 1 with
+     pcode 6, 2 with 7, and 2 with 9), the model bench gives 7.4 to 11.0 MHz at tt, 5.3 to 10.9 MHz at slow and
+     7.9 to 16.2 MHz at fast, with peaking within 0.94 dB. Stored per-band codes hold ``bandwidth_low``,
+     ``bandwidth_high`` and ``peaking`` at every corner, so the sequencer has no gain calibration.
+
+A 2 ps step for the loop run
+   A 2 ps step would halve the loop run's CPU time, so the loop bench at tt was run with the closed-loop transient
+   at 2 ps (the start run kept at 1 ps, since at 2 ps it stopped at its own end, 6 ns, with "timestep too small").
+   The closed-loop run stopped at 17.3 ns with "timestep too small", so the loop stays at 1 ps. KLU in place of
+   the default solver cut a 4 ns piece of the same deck from 37.9 s to 33.9 s, too little to change the budget.
 
 Misses at the crossings
    `make crossings` ran the ico and model benches at the four crossings of the specification's ranges

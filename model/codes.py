@@ -1,4 +1,6 @@
-# Pump codes of each band, (icode, pcode), the logic's reset values. Bands 0 to 4 were chosen with the model at all
+# Pump codes of each band, (icode, pcode), the logic's reset values. Bands 0 to 5 were chosen with the model at all
 # three corners, for peaking under 1.2 dB and the narrowest bandwidth above 5 MHz with the widest as low as those
-# allow. Bands 5 and 6 keep the codes of the transistor loop runs, and band 7 reaches no output frequency.
-CODES = {0: (1, 3), 1: (1, 4), 2: (1, 5), 3: (2, 5), 4: (2, 6), 5: (5, 14), 6: (5, 15), 7: (6, 15)}
+# allow. In band 5, where the loop runs lock at tt and fast, icode 2 with pcode 9 (16.2 MHz widest, 0.62 dB) was
+# taken over the narrowest choice (icode 3 with pcode 8: 14.2 MHz, 1.05 dB) for its damping. Band 6 reaches 5 GHz
+# only at the slow corner and keeps the codes of its loop run there, and band 7 reaches no output frequency.
+CODES = {0: (1, 3), 1: (1, 4), 2: (1, 5), 3: (1, 6), 4: (2, 7), 5: (2, 9), 6: (5, 15), 7: (6, 15)}
