@@ -32,6 +32,7 @@ RATIO = 16
 DIVIDER_PERIODS = 6     # output periods of the divider run, the first two left to settle
 LANE_LOAD = "12f"
 MAX_STEP = "1p"
+SUPPLY_RAMP = "100p"     # the divider run's supply ramp from zero
 
 
 # DECKS
@@ -324,12 +325,13 @@ def divider_delay(corner):
     stop = (DIVIDER_PERIODS * RATIO + 0.5) * period
     circuit = [
         "* SUPPLIES AND REGISTER PINS",
-        "Vdd vdd 0 {vdd}",
-        "Vdrive drive 0 {vdd}",
+        "* The run starts from zero with the supplies ramped (uic), since a divider has no single operating point:",
+        "* at fast, 125 C, 0.665 V none of ngspice's homotopies found one. The first two outputs are left to settle.",
+        f"Vdd vdd 0 pwl(0 0 {SUPPLY_RAMP} {{vdd}})",
+        f"Vdrive drive 0 pwl(0 0 {SUPPLY_RAMP} {{vdd}})",
     ] + [f"Vnsel{bit} nsel{bit} 0 " + ("{vdd}" if (nsel >> bit) & 1 else "0") for bit in range(3)] + [
         "",
         "* PHASE 0",
-        "* The source starts low, so the divide2 clock is parked low at the operating point.",
         f"Vsource source 0 pulse(0 {{vdd}} {period / 2:.6e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.6e} "
         f"{period:.6e})",
         "Xbuffer vdd 0 source ph0 phase_buffer",
@@ -345,15 +347,12 @@ def divider_delay(corner):
     ]
     recorded = ["v(ph0)", "v(half)", "v(div)"]
     control = [
-        f"tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}",
+        f"tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP} uic",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata divider.txt " + " ".join(recorded),
     ]
-    # A TSPC node with its clock stopped has only leakage to define it, so the operating point needs the shunt. The
-    # core's 1 GOhm is needed at slow, -40 C, and moves the delay by under 0.2 ps at tt against 10 GOhm.
-    folder, log = simulate(corner, "divider", deck("divider delay", corner, "divider", circuit, control,
-                                                   [oscillator.SHUNT]))
+    folder, log = simulate(corner, "divider", deck("divider delay", corner, "divider", circuit, control))
     data = table(folder / "divider.txt", recorded)
     level = corner.vdd / 2
     try:

@@ -63,8 +63,8 @@ Npyc sum cascode_p sum_top vdd pmos_slvt l=40n nfin=96  $ copy of Npxc
 
 * OUTPUT STAGE
 Ccomp sum vdd {120f*cscale}  $ dominant pole, 280 MHz closed loop at the window bottom at slow, 125 C
-Npa feedback sum vdd vdd pmos_lvt l=40n nfin=15  $ 75 uA at the window centre, more fins raise its DIBL error and fewer pull sum below the NMOS cascodes
-Npo ictl sum vdd vdd pmos_lvt l=40n nfin=60  $ four times Npa, still saturated with ictl at 0.45 V at the slow corner
+Npa feedback sum vdd vdd pmos_lvt l=40n nfin=20  $ 75 uA at the window centre; 15 fins pulled sum below the NMOS cascodes at the window top with low passives
+Npo ictl sum vdd vdd pmos_lvt l=40n nfin=80  $ four times Npa
 
 * FEEDBACK DIVIDER
 * The loop holds feedback at vint, so the divider draws (vint - 0.048 vdd) / 3.9 kOhm through Npa and Npo gives four
