@@ -177,15 +177,15 @@ All figures are from the transistor schematics at the corner named. No layout is
      - where
    * - lowest frequency of band 0
      - at most 2.5 GHz
-     - 1.75 GHz
-     - slow, -40 °C
+     - 1.79 GHz
+     - slow, 125 °C
    * - highest frequency of band 7
      - at least 5.0 GHz
      - 5.70 GHz
      - slow, 125 °C
    * - smallest adjacent band overlap
      - at least 10%
-     - 34.5%
+     - 29.2%
      - slow, 125 °C
    * - ring tap swing
      - at least 80% of vdd
@@ -193,31 +193,31 @@ All figures are from the transistor schematics at the corner named. No layout is
      - every corner
    * - gmi departure from its value at vref
      - at most 30%
-     - 18.6%
-     - fast, -40 °C
+     - 26.9%
+     - fast, 125 °C
    * - largest divider-to-reference offset, last 16 of 44 cycles after a 150 ps step (loop bench)
      - at most 20 ps
-     - 6.7 ps tt, 8.7 ps slow, 4.2 ps fast
+     - 6.5 ps tt, 8.7 ps slow, 4.8 ps fast
      - tt, slow and fast
    * - mean frequency error over the same cycles (loop bench)
      - at most 100 ppm
-     - 24.9 ppm tt, 47.0 ppm slow, 3.4 ppm fast
+     - 21.4 ppm tt, 52.1 ppm slow, 26.8 ppm fast
      - tt, slow and fast
    * - reference spur at 312.5 MHz offset (loop bench)
      - at most -35 dBc
-     - -64.2 dBc
-     - slow
+     - -62.2 dBc
+     - tt
    * - power at 5 GHz, buffers and lane loads included (loop bench)
      - at most 20 mW
-     - 3.66 mW (4.77 mW at fast)
+     - 3.69 mW (4.82 mW at fast)
      - tt
    * - closed-loop peaking, worst band (model bench)
      - at most 1.5 dB
-     - 1.23 dB
-     - fast
+     - 0.78 dB
+     - slow
    * - closed-loop bandwidth, narrowest and widest band (model bench)
      - 4 to 20 MHz
-     - 7.0 to 41.1 MHz tt, 5.2 to 26.1 MHz slow, 7.2 to 65.1 MHz fast (widest unmet)
+     - 7.5 to 10.8 MHz tt, 6.1 to 10.5 MHz slow, 7.9 to 16.0 MHz fast
      - every corner
    * - cold start with band search to lock, N = 8, 12 and 16 (model bench, logic against the model)
      - at most 4 µs
@@ -225,10 +225,9 @@ All figures are from the transistor schematics at the corner named. No layout is
      - every corner
    * - model against transistors, largest difference of the phase-step responses (loop bench)
      - at most 20%
-     - 12.2%
+     - 10.6%
      - slow
 
 The figures come from ``signoff sim`` runs of the ico, model and loop benches at each corner on the committed
-sources, checked by the sign-off run of the same commit on a clean clone. The widest bandwidth misses its limit
-because the transconductor's proportional gain rises towards the window ends (see the design failures). The jitter
+sources, checked by the sign-off run of the same commit on a clean clone. The jitter
 estimate is not built yet.

@@ -142,8 +142,22 @@ more (F1 to F4). Each row names the run or the pending row that covers it. Where
        gain moved 1.8 to 3.0 times across the window.
      - breaks bandwidth_high, peaking
      - The transconductor of F3 narrows the corner spread (Kvco at 5 GHz 2.60 to 4.06 GHz/V in the ico bench before
-       the trim). A centre trim (a differential pair against vrefp on each side of the feedback) holds gmp within 1.19 to 1.58
-       times across the window, and the codes of bands 0 to 5 were chosen with the model at all three corners, so no
-       gain calibration is needed.
+       the trim). A centre trim (a differential pair against vrefp on each side of the feedback) holds gmp within
+       1.06 to 1.62 times across the window, and the codes of bands 0 to 5 were chosen with the model at all three
+       corners, so no gain calibration is needed.
      - model bench: ``peaking``, ``bandwidth_low`` and ``bandwidth_high`` at every corner; ico bench:
        ``gm_linearity`` and ``band_overlap``, which the trim costs
+   * - F5
+     - With low passives at slow, 125 °C the larger feedback current pulled the transconductor's sum node below
+       its NMOS cascodes at the window top, so gmi fell there (gm linearity 45.4%, and 39.3% with the trim, whose
+       overlap there fell to -2.2%).
+     - breaks band_overlap, gm_linearity at a crossing of the passives
+     - Npa and Npo widened from 15 and 60 fins to 20 and 80.
+     - ``make crossings`` (``doc/crossings.rst``): 13.0% overlap and 23.3% gm linearity there; ico bench at every
+       corner
+   * - F6
+     - A divider of latches has no single operating point, and at fast, 125 °C, 0.665 V the model bench's divider
+       deck found none.
+     - breaks every model row at that crossing
+     - The divider deck starts from zero with its supplies ramped (uic) and leaves two outputs to settle.
+     - ``make crossings``: the model bench at fast, 125 °C, 0.665 V; model bench at every corner

@@ -193,12 +193,16 @@ Bandwidth across the window
      pair on a 12-fin tail held gmp within 1.24 (tt), 1.34 (slow) and 1.65 (fast) times across the window, and 40
      fins on 20 within 1.09, 1.20 and 1.40. The trim also lowers the first stage's gain, so feedback lags vint by more
      toward the window top: with 40 on 20 the ico bench gave gm linearity 26.2% at fast, 125 °C (18.6% before) and
-     band overlap 22.8% at slow, 125 °C (34.5% before), under the 25% aimed at. A 32-fin pair on a 16-fin tail holds
-     gmp within 1.19 (tt and slow) and 1.58 (fast) and keeps gm linearity within 20.6% and the overlap at 25.8%
-     (ico bench at every corner, 32 on 16). With that trim and the codes of bands 3 to 5 chosen again (icode 1 with
-     pcode 6, 2 with 7, and 2 with 9), the model bench gives 7.4 to 11.0 MHz at tt, 5.3 to 10.9 MHz at slow and
-     7.9 to 16.2 MHz at fast, with peaking within 0.94 dB. Stored per-band codes hold ``bandwidth_low``,
-     ``bandwidth_high`` and ``peaking`` at every corner, so the sequencer has no gain calibration.
+     band overlap 22.8% at slow, 125 °C (34.5% before). 32 fins on 16 gave 20.6% and 25.8% in the ico bench, but
+     `make crossings` then found the overlap at slow with low passives, 125 °C, at -2.2% (17.2% before the trim)
+     and gm linearity there at 39.3%: the larger feedback current at low resistance pulled sum below the NMOS
+     cascodes at the window top through the 15-fin Npa. With Npa and Npo widened to 20 and 80 fins, gmp stays
+     within 1.25 (tt), 1.06 (slow, 125 °C) and 1.62 (fast, -40 °C) times, the ico bench gives gm linearity within
+     26.9% (fast, 125 °C) and overlap of 29.2% or more, and that crossing gives 13.0% and 23.3%. With the codes of
+     bands 3 to 5 chosen again (icode 1 with pcode 6, 2 with 7, and 2 with 9), the model bench gives 7.5 to
+     10.8 MHz at tt, 6.1 to 10.5 MHz at slow and 7.9 to 16.0 MHz at fast, with peaking within 0.78 dB. Stored
+     per-band codes hold ``bandwidth_low``, ``bandwidth_high`` and ``peaking`` at every corner, so the sequencer
+     has no gain calibration.
 
 A 2 ps step for the loop run
    A 2 ps step would halve the loop run's CPU time, so the loop bench at tt was run with the closed-loop transient
@@ -207,15 +211,24 @@ A 2 ps step for the loop run
    the default solver cut a 4 ns piece of the same deck from 37.9 s to 33.9 s, too little to change the budget.
 
 Misses at the crossings
-   `make crossings` ran the ico and model benches at the four crossings of the specification's ranges
-   (``doc/crossings.rst``). The transistor corners crossed with temperature and supply met every ico row, and so did
-   the passive crossings except these, which are not mended yet:
+   `make crossings` runs the ico and model benches at the four crossings of the specification's ranges
+   (``doc/crossings.rst``, made from commit c8b15b2). Slow transistors at -40 °C and fast transistors at 125 °C and
+   0.665 V meet every row of both benches. Since the first run of the target, gm linearity at the passive crossings
+   (45.4% and 31.1% then) was mended by the wider output devices of the transconductor (23.3% and 23.7%), and the
+   divider deck at fast, 125 °C, 0.665 V by its start from ramped supplies. The detector deck, which did not converge
+   at slow, -40 °C in the first run, converged in this one with the deck unchanged; the cause was not found, so it
+   may come back. Not mended:
 
-   * Slow transistors with low passives: gm linearity 45.4% at 125 °C (limit 30%), and the model's cold start at
-     N = 8 ended in search_fail. Band 0 reaches 2.33 GHz there, but its count with vint preset at the centre lies
-     more than 5 from 64, and below band 0 the search has no upper neighbour to bracket the target with.
-   * Fast transistors with high passives: band 7 tops out at 4.76 GHz (range_high), so no band reaches 5 GHz and the
-     cold start at N = 16 ends in search_fail, as it should; gm linearity 31.1% at 125 °C.
-   * Slow transistors at -40 °C and fast transistors at 125 °C and 0.665 V: the model bench stopped in its own
-     block decks, whose operating points did not converge (the detector's at slow, -40 °C, the divider's at fast,
-     125 °C), so peaking, bandwidth and cold start were not measured there.
+   * Slow transistors with low passives: the model's cold start at N = 8 ends in search_fail. Band 0 reaches
+     2.46 GHz at 125 °C there, but its count with vint preset at the centre lies more than 5 from 64, and below
+     band 0 the search has no lower neighbour to bracket the target with. The model bench stops at the failed cold
+     start, so its peaking and bandwidth are not printed there.
+   * Fast transistors with high passives: band 7 tops out at 4.75 GHz (range_high), so no band reaches 5 GHz and the
+     cold start at N = 16 ends in search_fail, as it should; the model bench's other rows are not printed.
+
+Divider deck with no operating point
+   The model bench's divider deck solved an operating point with the 1 GOhm shunt before its transient. At fast,
+   125 °C, 0.665 V none of ngspice's homotopies converged ("timestep too small" at the phase buffer), since a
+   divider of latches has no single operating point. The deck now starts from zero with its supplies ramped over
+   100 ps (uic), and the first two outputs are still left to settle. The delay at tt moved from 64.6 to 64.8 ps,
+   and the deck ran at every corner and at both transistor crossings.

@@ -6,7 +6,8 @@ phases, 45° apart, of a 2.5 to 5.0 GHz clock. The proportional path is a sample
 swapped on every falling edge of the reference, so the oscillator sees a staircase control with no ripple pole. The
 integral path is a plain charge pump on one capacitor. A transconductor sums both paths with a band DAC into the
 control current of a four-stage pseudo-differential ring oscillator (ICO) starved at both rails. Its gain is set by
-a feedback divider of resistors, so the fine range of a band follows the band DAC's steps over the passive spread.
+a feedback divider of resistors, so the fine range of a band follows the band DAC's steps over the passive spread,
+and a centre trim holds its proportional gain within 1.06 to 1.62 times across the control window.
 
 ```
           ┌─────┐ up,dn ┌───────────────────┐ vint  ┌────────────────┐ ictl ┌─────┐ ring0..7 ┌─────────────────┐
@@ -30,19 +31,19 @@ limit).
 
 | row | limit | figure | run |
 |---|---|---|---|
-| range_low (lowest frequency of band 0) | ≤ 2.5 GHz | 1.75 GHz worst (slow, -40 °C) | ico bench, every corner at -40 and 125 °C, transistors |
+| range_low (lowest frequency of band 0) | ≤ 2.5 GHz | 1.79 GHz worst (slow, 125 °C) | ico bench, every corner at -40 and 125 °C, transistors |
 | range_high (highest frequency of band 7) | ≥ 5.0 GHz | 5.70 GHz worst (slow, 125 °C) | ico bench, transistors |
-| band_overlap | ≥ 10% | 34.5% worst (slow, 125 °C), up to 51.5% at fast | ico bench, transistors |
+| band_overlap | ≥ 10% | 29.2% worst (slow, 125 °C), up to 50.4% at fast | ico bench, transistors |
 | tap_swing (project row) | ≥ 80% of vdd | 104% worst | ico bench, transistors |
-| gm_linearity (project row) | ≤ 30% | 18.6% worst (fast, -40 °C) | ico bench, transistors |
-| lock_tt, lock (largest divider-to-reference offset, last 16 cycles) | ≤ 20 ps | tt 6.7 ps, slow 8.7 ps, fast 4.2 ps | loop bench, transistors |
-| lock_frequency_tt, lock_frequency | ≤ 100 ppm | tt 24.9 ppm, slow 47.0 ppm, fast 3.4 ppm | loop bench, transistors |
-| reference_spur | ≤ -35 dBc | -64.8 dBc tt, -64.2 dBc slow, -66.4 dBc fast | loop bench, transistors |
-| power | ≤ 20 mW | 3.66 mW tt, 3.03 mW slow, 4.77 mW fast | loop bench, transistors |
-| model_agreement | ≤ 20% | 3.9% tt, 12.2% slow, 1.5% fast | loop bench: model against transistors |
-| peaking | ≤ 1.5 dB | 0.80 dB tt, 1.04 dB slow, 1.23 dB fast | model bench, every band at both ends of its reach |
-| bandwidth_low | ≥ 4 MHz | 7.0 MHz tt, 5.2 MHz slow, 7.2 MHz fast | model bench |
-| bandwidth_high | ≤ 20 MHz | 41.1 MHz tt, 26.1 MHz slow, 65.1 MHz fast (unmet, pending) | model bench |
+| gm_linearity (project row) | ≤ 30% | 26.9% worst (fast, 125 °C) | ico bench, transistors |
+| lock_tt, lock (largest divider-to-reference offset, last 16 cycles) | ≤ 20 ps | tt 6.5 ps, slow 8.7 ps, fast 4.8 ps | loop bench, transistors |
+| lock_frequency_tt, lock_frequency | ≤ 100 ppm | tt 21.4 ppm, slow 52.1 ppm, fast 26.8 ppm | loop bench, transistors |
+| reference_spur | ≤ -35 dBc | -62.2 dBc tt, -64.2 dBc slow, -63.9 dBc fast | loop bench, transistors |
+| power | ≤ 20 mW | 3.69 mW tt, 3.07 mW slow, 4.82 mW fast | loop bench, transistors |
+| model_agreement | ≤ 20% | 6.6% tt, 10.6% slow, 3.2% fast | loop bench: model against transistors |
+| peaking | ≤ 1.5 dB | 0.71 dB tt, 0.78 dB slow, 0.65 dB fast | model bench, every band at both ends of its reach |
+| bandwidth_low | ≥ 4 MHz | 7.5 MHz tt, 6.1 MHz slow, 7.9 MHz fast | model bench |
+| bandwidth_high | ≤ 20 MHz | 10.8 MHz tt, 10.5 MHz slow, 16.0 MHz fast | model bench |
 | cold_start | ≤ 4 µs | 2.08 µs at every corner and N = 8, 12, 16 | model bench: logic in Icarus against the model |
 | logic_bench, logic_cases, logic_reset | 0 failures, ≥ 5 cases, 0 unknown | 0 of 14 cases failed, 0 unknown outputs | logic bench (cocotb in Icarus against the model at the stored tt parameters) |
 
@@ -52,28 +53,28 @@ side of the estimate that start from the settled bias. It then solves the operat
 and starts the counter just after div fell, with both detector flip-flops cleared. A short run with one late
 reference edge gives the divider's first edge and the delay of the reference driver, so the detector's first
 comparison is the reference leading the divider by 150 ps. The whole PLL then runs 44 reference
-cycles at a 1 ps step with the band's stored pump codes (icode 5 with pcode 14 in band 5 and pcode 15 in band 6),
+cycles at a 1 ps step with the band's stored pump codes (icode 2 with pcode 9 in band 5, icode 5 with pcode 15 in band 6),
 and the last 16 are measured. The bench prints the widths of the first up and dn pulses (210 ps and 60 ps at tt),
 so a start on the wrong branch shows in the table.
 
 | corner | band | lock vint | phase error | frequency error | CPU time of the loop transients |
 |---|---|---|---|---|---|
-| tt | 5 | 0.2842 V | 6.7 ps | 24.9 ppm | 24.5 min |
-| slow | 6 | 0.2552 V | 8.7 ps | 47.0 ppm | 24.6 min |
-| fast | 5 | 0.2759 V | 4.2 ps | 3.4 ppm | 25.7 min |
+| tt | 5 | 0.2842 V | 6.2 ps | 17.9 ppm | in the sign-off run |
+| slow | 6 | 0.2492 V | 7.6 ps | 45.4 ppm | 22.5 min |
+| fast | 5 | 0.2760 V | 4.8 ps | 26.6 ppm | 23.8 min |
 
-After the phase step the loop undershoots by 4.7 (fast) to 14.4 ps (slow), and the integral path pulls it back over
+After the phase step the loop undershoots by 4.8 (fast) to 11.7 ps (slow), and the integral path pulls it back over
 a few tens of cycles, which is what is left in the measured cycles. vref stays within 0.02 µV over the measured
-cycles at every corner, while vrefp, which takes the Cp bottom plates, moves by 0.48 to 0.65 mV. `doc/lock_tt.png` shows the tt run's
+cycles at every corner, while vrefp, which takes the Cp bottom plates, moves by 0.45 to 0.65 mV. `doc/lock_tt.png` shows the tt run's
 phase error, vint and the held proportional voltage beside the model's trajectory.
 
 The bench also has a second case, printed as project figures: the loop starts in lock with the first comparison
 aligned and the reference 1% fast. The model runs it at every corner (`frequency_step_model_peak_ps`). On transistors
 it costs about 12 minutes of CPU a corner, more than the sign-off run can spare on two cores, so `make
-frequency-step` runs it beside the first case at tt. In that run (made before the model's band tables were cut to
-three points and the core runs to 3.8 ns, which the transistor case does not use) the offset rose over 20 cycles to 141.9 ps
-on transistors against 132.9 ps in the model, largest difference 8.3% of the peak, and it was still near its peak
-at the end, since the integral path needs about 14 mV of vint for the new frequency (`doc/frequency_step_tt.png`).
+frequency-step` runs it beside the first case at tt. In that run (commit c8b15b2) the offset rose over 20 cycles to
+212.7 ps on transistors against 207.6 ps in the model, largest difference 5.4% of the peak, and it was still at its
+peak at the end, since the integral path needs about 14 mV of vint for the new frequency
+(`doc/frequency_step_tt.png`).
 
 The model bench (`benches/loop.py model`) runs the block benches of `benches/blocks.py` at the corner (bias settle,
 both pumps, the detector's reset width, the divider delay, the transconductor's DC curves with gmp at five vint
@@ -81,10 +82,12 @@ points, the signal-path pole from vint to the starver gates at the same points, 
 and fills the edge-by-edge model in `model/` with them. The model gives the closed-loop bandwidth and peaking of
 every band at both ends of its reach inside the 2.5 to 5.0 GHz output range, with each band's stored pump codes, and
 the logic in `rtl/` runs a cold start against it at N = 8, 12 and 16. The loop bench runs the model from the same
-start as the transistors, and the largest difference of the two phase-step responses is `model_error_pct`. The
-widest bandwidth misses its limit: the transconductor's proportional gain is 1.8 to 3.0 times larger at the window
-ends than at its centre, so a band at the end of its reach runs a wider loop (`doc/failures.rst`, "Bandwidth across
-the window").
+start as the transistors, and the largest difference of the two phase-step responses is `model_error_pct`. Without
+its centre trim the transconductor's proportional gain was 1.8 to 3.0 times larger at the window ends than at its
+centre, and a band at the end of its reach ran up to 65 MHz of bandwidth; with the trim it moves 1.25 (tt), 1.06
+(slow) and 1.62 times (fast), and the stored codes hold every band within 6.1 to 16.0 MHz (`doc/failures.rst`,
+"Bandwidth across the window"). The trim lowers the transconductor's first-stage gain, so gm linearity is 26.9%
+against 18.6% before (ico bench, fast, 125 °C).
 
 The behavioural loop (`benches/behavioural/loop.sp`, every block behavioural, tt) settles a 150 ps start error below
 20 ps in 35 ns (11 reference cycles), with 9.9 MHz bandwidth and 0.84 dB peaking read from its step response.
