@@ -197,15 +197,15 @@ All figures are from the transistor schematics at the corner named. No layout is
      - fast, 125 °C
    * - largest divider-to-reference offset, last 16 of 44 cycles after a 150 ps step (loop bench)
      - at most 20 ps
-     - 6.5 ps tt, 8.7 ps slow, 4.8 ps fast
+     - 6.2 ps tt, 7.6 ps slow, 4.8 ps fast
      - tt, slow and fast
    * - mean frequency error over the same cycles (loop bench)
      - at most 100 ppm
-     - 21.4 ppm tt, 52.1 ppm slow, 26.8 ppm fast
+     - 17.9 ppm tt, 45.4 ppm slow, 26.6 ppm fast
      - tt, slow and fast
    * - reference spur at 312.5 MHz offset (loop bench)
      - at most -35 dBc
-     - -62.2 dBc
+     - -62.1 dBc
      - tt
    * - power at 5 GHz, buffers and lane loads included (loop bench)
      - at most 20 mW
@@ -225,7 +225,7 @@ All figures are from the transistor schematics at the corner named. No layout is
      - every corner
    * - model against transistors, largest difference of the phase-step responses (loop bench)
      - at most 20%
-     - 10.6%
+     - 13.9%
      - slow
 
 The figures come from ``signoff sim`` runs of the ico, model and loop benches at each corner on the committed

@@ -24,10 +24,10 @@ and a centre trim holds its proportional gain within 1.06 to 1.62 times across t
 Every figure below comes from the transistor schematics in ngspice (no layout is extracted on this kit), from the
 bench and corner named beside it. The sign-off command prints the whole table at every corner, and the rows that are
 not met yet stand in `signoff/pending` with their best figure. The figures were read from `signoff sim` runs of
-each bench at each corner, and checked against the sign-off run of commit 223258b on a clean clone (`.ci/run`,
-SIGNOFF OPEN, 18 of 26 spec items met, faults 3 of 3 caught), whose figures are the ones given where they differ.
-That run took 53.6 minutes on eight cores and 236 minutes of CPU in all (about 118 minutes on two cores, at the
-limit).
+each bench at each corner, and checked against the sign-off run of commit 37a578d on a clean clone (`.ci/run`,
+SIGNOFF OPEN, 19 of 26 spec items met, faults 3 of 3 caught), which gave the same figures; only CPU times differ.
+That run took 48.5 minutes on eight cores and 240 minutes of CPU in all (about 120 minutes on two cores, at the
+limit: the next benches need cuts first).
 
 | row | limit | figure | run |
 |---|---|---|---|
@@ -36,11 +36,11 @@ limit).
 | band_overlap | ≥ 10% | 29.2% worst (slow, 125 °C), up to 50.4% at fast | ico bench, transistors |
 | tap_swing (project row) | ≥ 80% of vdd | 104% worst | ico bench, transistors |
 | gm_linearity (project row) | ≤ 30% | 26.9% worst (fast, 125 °C) | ico bench, transistors |
-| lock_tt, lock (largest divider-to-reference offset, last 16 cycles) | ≤ 20 ps | tt 6.5 ps, slow 8.7 ps, fast 4.8 ps | loop bench, transistors |
-| lock_frequency_tt, lock_frequency | ≤ 100 ppm | tt 21.4 ppm, slow 52.1 ppm, fast 26.8 ppm | loop bench, transistors |
-| reference_spur | ≤ -35 dBc | -62.2 dBc tt, -64.2 dBc slow, -63.9 dBc fast | loop bench, transistors |
+| lock_tt, lock (largest divider-to-reference offset, last 16 cycles) | ≤ 20 ps | tt 6.2 ps, slow 7.6 ps, fast 4.8 ps | loop bench, transistors |
+| lock_frequency_tt, lock_frequency | ≤ 100 ppm | tt 17.9 ppm, slow 45.4 ppm, fast 26.6 ppm | loop bench, transistors |
+| reference_spur | ≤ -35 dBc | -62.1 dBc tt, -63.7 dBc slow, -63.8 dBc fast | loop bench, transistors |
 | power | ≤ 20 mW | 3.69 mW tt, 3.07 mW slow, 4.82 mW fast | loop bench, transistors |
-| model_agreement | ≤ 20% | 6.6% tt, 10.6% slow, 3.2% fast | loop bench: model against transistors |
+| model_agreement | ≤ 20% | 7.5% tt, 13.9% slow, 3.3% fast | loop bench: model against transistors |
 | peaking | ≤ 1.5 dB | 0.71 dB tt, 0.78 dB slow, 0.65 dB fast | model bench, every band at both ends of its reach |
 | bandwidth_low | ≥ 4 MHz | 7.5 MHz tt, 6.1 MHz slow, 7.9 MHz fast | model bench |
 | bandwidth_high | ≤ 20 MHz | 10.8 MHz tt, 10.5 MHz slow, 16.0 MHz fast | model bench |
@@ -59,9 +59,9 @@ so a start on the wrong branch shows in the table.
 
 | corner | band | lock vint | phase error | frequency error | CPU time of the loop transients |
 |---|---|---|---|---|---|
-| tt | 5 | 0.2842 V | 6.2 ps | 17.9 ppm | in the sign-off run |
-| slow | 6 | 0.2492 V | 7.6 ps | 45.4 ppm | 22.5 min |
-| fast | 5 | 0.2760 V | 4.8 ps | 26.6 ppm | 23.8 min |
+| tt | 5 | 0.2842 V | 6.2 ps | 17.9 ppm | 25.0 min |
+| slow | 6 | 0.2492 V | 7.6 ps | 45.4 ppm | 24.4 min |
+| fast | 5 | 0.2760 V | 4.8 ps | 26.6 ppm | 25.5 min |
 
 After the phase step the loop undershoots by 4.8 (fast) to 11.7 ps (slow), and the integral path pulls it back over
 a few tens of cycles, which is what is left in the measured cycles. vref stays within 0.02 µV over the measured
