@@ -8,7 +8,7 @@ Nni2 sum_n vint vss vss nmos_lvt l=40n nfin=2  $ higher threshold, adds gm only 
 Npi2 sum_p vint vdd vdd pmos_lvt l=40n nfin=2  $ higher threshold, adds gm only near the bottom of the window
 
 * PROPORTIONAL INPUT
-Nnp1 sum_n vprop vss vss nmos_slvt l=80n nfin=2  $ a fifth of the integral input: with the trim, gmp is 0.24 to 0.70 mA/V over corners
+Nnp1 sum_n vprop vss vss nmos_slvt l=80n nfin=2  $ a fifth of the integral input: with the trim, gmp is 0.27 to 0.71 mA/V over corners
 Npp1 sum_p vprop vdd vdd pmos_slvt l=80n nfin=2  $ a fifth of the integral input
 
 * FEEDBACK INPUT
@@ -26,8 +26,9 @@ Npr3 reference_p vrefp vdd vdd pmos_slvt l=80n nfin=2  $ copy of Npp1
 * vrefp (the window centre) takes gm away near the centre only: its share of the tail leaves sum_n as vint rises.
 * The same pair on feedback keeps the two sides equal, so the divider still sets gmi, but the pairs lower the first
 * stage's gain, and feedback then lags vint by more toward the window top: gm linearity worsens as the trim grows.
-* Of tails from 12 to 20 fins and pairs from 24 to 72 (transconductor DC sweeps at each corner, 27 and 125 C),
-* 16 and 32 held gmp within 1.19 (tt and slow) and 1.58 (fast) times across the window with gmi within 21%.
+* Tails from 8 to 24 fins and pairs from 24 to 72 were swept (transconductor DC sweeps at each corner, 27 and
+* 125 C). With 16 and 32 and the output stage below, gmp stays within 1.25 (tt), 1.06 (slow) and 1.62 (fast) times
+* across the window, and the ico bench gives gm linearity within 27%.
 Ntsa vdd vint trim_sum_tail vss nmos_slvt l=60n nfin=32  $ wide and weakly inverted, so its gm spreads over the window centre
 Ntsb sum_n vrefp trim_sum_tail vss nmos_slvt l=60n nfin=32  $ pair half that carries the trim current into sum_n
 Ntst trim_sum_tail vbn vss vss nmos_rvt l=40n nfin=16  $ 80 uA; a larger trim flattens gmp further but costs gm linearity
