@@ -229,5 +229,6 @@ All figures are from the transistor schematics at the corner named. No layout is
      - slow
 
 The figures come from ``signoff sim`` runs of the ico, model and loop benches at each corner on the committed
-sources, checked by the sign-off run of the same commit on a clean clone. The jitter
+sources, checked by the sign-off runs of commits 37a578d and 03b18bc on a clean clone, which gave the same
+figures. The jitter
 estimate is not built yet.

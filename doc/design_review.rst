@@ -143,7 +143,7 @@ more (F1 to F4). Each row names the run or the pending row that covers it. Where
      - breaks bandwidth_high, peaking
      - The transconductor of F3 narrows the corner spread (Kvco at 5 GHz 2.60 to 4.06 GHz/V in the ico bench before
        the trim). A centre trim (a differential pair against vrefp on each side of the feedback) holds gmp within
-       1.06 to 1.62 times across the window, and the codes of bands 0 to 5 were chosen with the model at all three
+       1.06 to 1.58 times across the window (model bench), and the codes of bands 0 to 5 were chosen with the model at all three
        corners, so no gain calibration is needed.
      - model bench: ``peaking``, ``bandwidth_low`` and ``bandwidth_high`` at every corner; ico bench:
        ``gm_linearity`` and ``band_overlap``, which the trim costs

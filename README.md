@@ -7,7 +7,7 @@ swapped on every falling edge of the reference, so the oscillator sees a stairca
 integral path is a plain charge pump on one capacitor. A transconductor sums both paths with a band DAC into the
 control current of a four-stage pseudo-differential ring oscillator (ICO) starved at both rails. Its gain is set by
 a feedback divider of resistors, so the fine range of a band follows the band DAC's steps over the passive spread,
-and a centre trim holds its proportional gain within 1.06 to 1.62 times across the control window.
+and a centre trim holds its proportional gain within 1.06 to 1.58 times across the control window (model bench).
 
 ```
           ┌─────┐ up,dn ┌───────────────────┐ vint  ┌────────────────┐ ictl ┌─────┐ ring0..7 ┌─────────────────┐
@@ -24,10 +24,11 @@ and a centre trim holds its proportional gain within 1.06 to 1.62 times across t
 Every figure below comes from the transistor schematics in ngspice (no layout is extracted on this kit), from the
 bench and corner named beside it. The sign-off command prints the whole table at every corner, and the rows that are
 not met yet stand in `signoff/pending` with their best figure. The figures were read from `signoff sim` runs of
-each bench at each corner, and checked against the sign-off run of commit 37a578d on a clean clone (`.ci/run`,
-SIGNOFF OPEN, 19 of 26 spec items met, faults 3 of 3 caught), which gave the same figures; only CPU times differ.
-That run took 48.5 minutes on eight cores and 240 minutes of CPU in all (about 120 minutes on two cores, at the
-limit: the next benches need cuts first).
+each bench at each corner, and checked against the sign-off runs of commits 37a578d and 03b18bc on a clean clone
+(`.ci/run`, SIGNOFF OPEN, 19 of 26 spec items met, faults 3 of 3 caught), which gave the same figures; only CPU
+times differ. The run of 37a578d took 48.5 minutes on eight cores and 240 minutes of CPU in all, that of 03b18bc
+48.9 and 237 (about 120 minutes on two cores, at the limit: the next benches need cuts first). The CPU times of
+the loop transients below are from the run of 37a578d.
 
 | row | limit | figure | run |
 |---|---|---|---|
@@ -74,7 +75,8 @@ it costs about 12 minutes of CPU a corner, more than the sign-off run can spare 
 frequency-step` runs it beside the first case at tt. In that run (commit c8b15b2) the offset rose over 20 cycles to
 212.7 ps on transistors against 207.6 ps in the model, largest difference 5.4% of the peak, and it was still at its
 peak at the end, since the integral path needs about 14 mV of vint for the new frequency
-(`doc/frequency_step_tt.png`).
+(`doc/frequency_step_tt.png`). In the same run vrefp, which takes the Cp bottom plates, rose from 324 to 333 mV while
+the held vprop rose to 370 mV, since the held charge keeps one sign; the model holds vrefp fixed.
 
 The model bench (`benches/loop.py model`) runs the block benches of `benches/blocks.py` at the corner (bias settle,
 both pumps, the detector's reset width, the divider delay, the transconductor's DC curves with gmp at five vint
@@ -84,10 +86,10 @@ every band at both ends of its reach inside the 2.5 to 5.0 GHz output range, wit
 the logic in `rtl/` runs a cold start against it at N = 8, 12 and 16. The loop bench runs the model from the same
 start as the transistors, and the largest difference of the two phase-step responses is `model_error_pct`. Without
 its centre trim the transconductor's proportional gain was 1.8 to 3.0 times larger at the window ends than at its
-centre, and a band at the end of its reach ran up to 65 MHz of bandwidth; with the trim it moves 1.25 (tt), 1.06
-(slow) and 1.62 times (fast), and the stored codes hold every band within 6.1 to 16.0 MHz (`doc/failures.rst`,
+centre, and a band at the end of its reach ran up to 65 MHz of bandwidth; with the trim it moves 1.23 (tt), 1.06
+(slow) and 1.58 times (fast) over the model bench's five vint points, and the stored codes hold every band within 6.1 to 16.0 MHz (`doc/failures.rst`,
 "Bandwidth across the window"). The trim lowers the transconductor's first-stage gain, so gm linearity is 26.9%
-against 18.6% before (ico bench, fast, 125 °C).
+(ico bench, fast, 125 °C) against 18.6% before (fast, -40 °C).
 
 The behavioural loop (`benches/behavioural/loop.sp`, every block behavioural, tt) settles a 150 ps start error below
 20 ps in 35 ns (11 reference cycles), with 9.9 MHz bandwidth and 0.84 dB peaking read from its step response.
