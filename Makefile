@@ -5,7 +5,7 @@ BIN := $(abspath $(VENV)/bin)
 SIGNOFF := PATH=$(BIN):$$PATH signoff
 CONFIG := signoff/nasrel.toml
 
-.PHONY: setup loop ico sim test signoff plots crossings frequency-step clean
+.PHONY: setup loop loop-range ico sim test signoff plots crossings frequency-step clean
 
 setup: $(VENV)/ready
 
@@ -36,6 +36,10 @@ signoff: setup
 plots: setup
 	$(BIN)/pip install --quiet --disable-pip-version-check matplotlib==3.10.0
 	$(BIN)/python doc/plots.py
+
+# The loop at the bottom of the range, N = 8 at 2.5 GHz, at every corner; not part of CI (about 35 minutes on 8 cores)
+loop-range: setup
+	NASREL_RATIO=8 $(SIGNOFF) sim $(CONFIG) loop --corner tt,slow,fast --out build/loop-range
 
 # The loop bench at tt with its second case, a 1% reference step from lock, also on transistors
 frequency-step: setup

@@ -1,4 +1,4 @@
-"""Closed loop at 5 GHz, N = 16: the blocks at this corner, then the whole PLL on transistors."""
+"""Closed loop at N times fref (N = 16 in sign-off): the blocks at this corner, then the whole PLL on transistors."""
 
 import argparse
 import dataclasses
@@ -24,8 +24,8 @@ from model.loop import Pins, comparison_offsets, frequency_step_response, lock_v
 import blocks  # noqa: E402
 import oscillator  # noqa: E402
 
-TARGET = 5.0e9
-RATIO = 16
+# Sign-off runs the loop at N = 16 (5 GHz). make loop-range sets NASREL_RATIO=8 for the bottom of the range.
+RATIO = int(os.environ.get("NASREL_RATIO", "16"))
 NSEL = (RATIO - 8) // 2
 PHASE_ERROR = 150e-12   # reference leads the divider by this much at the first comparison
 CYCLES = 44             # reference cycles of the closed-loop run: 28 to settle, then the measured cycles
@@ -50,7 +50,7 @@ RECORDED = ["v(ref)", "v(div)", "v(ph0)", "v(xpll.up)", "v(xpll.dn)", "v(xpll.xs
 
 # BLOCKS AT THIS CORNER
 
-def lock_point(corner, bias):
+def lock_point(corner, bias, target):
     """The band and vint that put the oscillator on the target, from the bias-to-buffer core.
 
     Every band is run at the window centre first, and only the two bands nearest the target are swept. The two
@@ -59,7 +59,7 @@ def lock_point(corner, bias):
     low, high = oscillator.window(corner.vdd)
     vref = corner.vdd / 2 - 0.025
     centres = oscillator.sweep(corner, range(oscillator.BANDS), [vref], workers=4)
-    nearest = sorted(centres, key=lambda p: abs(p.frequency - TARGET))[:2]
+    nearest = sorted(centres, key=lambda p: abs(p.frequency - target))[:2]
     ends = oscillator.sweep(corner, [p.band for p in nearest], [low, high], workers=4)
     points = centres + ends
     oscillator.write_points(points, corner.folder / "tuning.csv")
@@ -67,15 +67,15 @@ def lock_point(corner, bias):
     for band in {p.band for p in nearest}:
         ordered = sorted((p for p in points if p.band == band), key=lambda p: p.vint)
         frequencies = [p.frequency for p in ordered]
-        if not frequencies[0] <= TARGET <= frequencies[-1]:
+        if not frequencies[0] <= target <= frequencies[-1]:
             continue
         fit = np.polyfit([p.vint for p in ordered], frequencies, 2)
-        roots = [r.real for r in np.roots(fit - np.array([0, 0, TARGET])) if abs(r.imag) < 1e-12]
+        roots = [r.real for r in np.roots(fit - np.array([0, 0, target])) if abs(r.imag) < 1e-12]
         roots = [r for r in roots if low <= r <= high]
         if roots:
             choices.append((abs(roots[0] - vref), band, roots[0]))
     if not choices:
-        raise spice.SimulationError(f"no band reaches {TARGET / 1e9} GHz inside the vint window")
+        raise spice.SimulationError(f"no band reaches {target / 1e9} GHz inside the vint window")
     _, band, vint = min(choices)
 
     # A quadratic through three points of a 0.25 V window misses the target by up to a percent, which the
@@ -84,7 +84,7 @@ def lock_point(corner, bias):
     pair = oscillator.sweep(corner, [band], near, workers=2, stop=REFINE_STOP, bias=bias)
     oscillator.write_points(points + pair, corner.folder / "tuning.csv")
     (v0, f0), (v1, f1) = [(p.vint, p.frequency) for p in pair]
-    vint = v0 + (TARGET - f0) * (v1 - v0) / (f1 - f0)
+    vint = v0 + (target - f0) * (v1 - v0) / (f1 - f0)
     if not low <= vint <= high:
         raise spice.SimulationError(f"band {band}: refined vint {vint:.4f} V is outside the window")
     return band, vint
@@ -319,7 +319,8 @@ def trajectory_error_pct(predicted, offsets, scale):
 # MODEL
 
 def model_figures(parameters):
-    """Bandwidth and peaking of every band at both ends of its reach, with the stored codes."""
+    """Bandwidth and peaking of every band at both ends of its reach, and the loop bench's phase step at every lock
+    point, with the stored codes."""
     rows = response.every_band(parameters, CODES)
     if not rows:
         raise spice.SimulationError("no band reaches the 2.5 to 5.0 GHz output range")
@@ -328,10 +329,20 @@ def model_figures(parameters):
         print(f"{name}_ghz = {row['frequency'] / 1e9:.4g}")
         print(f"{name}_bandwidth_mhz = {row['bandwidth'] / 1e6:.4g}")
         print(f"{name}_peaking_db = {row['peaking']:.4g}")
+    steps = response.every_lock_point(parameters, CODES, PHASE_ERROR, CYCLES, LOCK_CYCLES)
+    if {ratio for ratio, _, _ in response.lock_points(parameters)} != set(response.RATIOS):
+        raise spice.SimulationError("some N has no band that reaches N times fref inside the vint window")
+    for row in steps:
+        name = f"settle_n{row['ratio']}_band{row['band']}"
+        print(f"{name}_vint_v = {row['vint']:.4f}")
+        print(f"{name}_ps = {row['offset'] * 1e12:.4g}")
+        print(f"{name}_ppm = {row['frequency_error'] * 1e6:.4g}")
     return {
         "peaking_db": max(row["peaking"] for row in rows),
         "bandwidth_min_mhz": min(row["bandwidth"] for row in rows) / 1e6,
         "bandwidth_max_mhz": max(row["bandwidth"] for row in rows) / 1e6,
+        "settle_error_ps": max(row["offset"] for row in steps) * 1e12,
+        "settle_frequency_ppm": max(abs(row["frequency_error"]) for row in steps) * 1e6,
     }
 
 
@@ -363,7 +374,7 @@ def cold_start(corner, parameters):
 def model_start(parameters, band):
     """The band's stored codes and the model's own lock vint for the target."""
     icode, pcode = CODES[band]
-    return Pins(band=band, nsel=NSEL, icode=icode, pcode=pcode), lock_vint(parameters, band, TARGET)
+    return Pins(band=band, nsel=NSEL, icode=icode, pcode=pcode), lock_vint(parameters, band, RATIO * parameters.fref_hz)
 
 
 def model_offsets(parameters, band, cycles):
@@ -378,6 +389,8 @@ def model_step_offsets(parameters, band, cycles):
 
 def main(stage):
     corner = spice.Corner.from_environment()
+    if RATIO not in response.RATIOS:
+        raise spice.SimulationError(f"NASREL_RATIO={RATIO}: the counter divides by 8, 10, 12, 14 or 16")
 
     if stage == "model":
         parameters = blocks.measure(corner)
@@ -389,7 +402,8 @@ def main(stage):
         return
 
     bias = blocks.settle_bias(dataclasses.replace(corner, folder=corner.folder / "blocks"))
-    band, vint = lock_point(corner, bias["state"])
+    band, vint = lock_point(corner, bias["state"], RATIO * corner.fref)
+    print(f"ratio = {RATIO}")
     print(f"lock_band = {band}")
     print(f"lock_vint_v = {vint:.5f}")
 

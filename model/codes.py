@@ -1,6 +1,7 @@
-# Pump codes of each band, (icode, pcode), the logic's reset values. Bands 0 to 5 were chosen with the model at all
-# three corners, for peaking under 1.2 dB and the narrowest bandwidth above 5 MHz with the widest as low as those
-# allow. In band 5, where the loop runs lock at tt and fast, icode 2 with pcode 9 (16.0 MHz widest, 0.52 dB) was
-# taken over the narrowest choice (icode 3 with pcode 8: 14.0 MHz, 0.89 dB) for its damping. Band 6 reaches 5 GHz
-# only at the slow corner and keeps the codes of its loop run there, and band 7 reaches no output frequency.
-CODES = {0: (1, 3), 1: (1, 4), 2: (1, 5), 3: (1, 6), 4: (2, 7), 5: (2, 9), 6: (5, 15), 7: (6, 15)}
+# Pump codes of each band, (icode, pcode), the logic's reset values. They were chosen with the model at all three
+# corners for the phase-step rows at every lock point (the step_settling and step_frequency rows), with peaking under
+# 1.3 dB and the widest bandwidth under 19.5 MHz. The transconductor's gmp is 2.3 times larger at fast than at slow
+# at the bottom of the window, so a band's bandwidth moves by about 2.4 times over its reach and the corners, and
+# band 2 cannot keep 8 MHz at its narrowest without passing 20 MHz at its widest. Band 7 reaches no output frequency
+# and takes the codes of band 6.
+CODES = {0: (1, 5), 1: (1, 5), 2: (2, 5), 3: (2, 7), 4: (3, 8), 5: (3, 10), 6: (2, 15), 7: (2, 15)}

@@ -59,6 +59,7 @@ class Loop:
             self.s.pending_divider.append(edge)
             self.s.next_divider_phase += pins.ratio
         self.reference_edges = []
+        self.reference_phases = []   # ring cycles at each reference edge
         self.divider_edges = []
 
     # RING
@@ -151,6 +152,7 @@ class Loop:
             if name == "ref_rise":
                 events.remove((when, name))
                 self.reference_edges.append(when)
+                self.reference_phases.append(self.s.phase)
                 if self.s.up_since is None:
                     self.s.up_since = when
             elif name == "ref_fall":
@@ -183,6 +185,22 @@ def phase_step_response(parameters, pins, vint, step, cycles):
     for _ in range(cycles):
         loop.reference_cycle()
     return comparison_offsets(loop.reference_edges, loop.divider_edges)
+
+
+def settling(parameters, pins, vint, step, cycles, measured):
+    """A phase-step run read as the loop bench reads the transistors: the largest offset (s) over the last
+    `measured` comparisons, and the ring's mean frequency over the same reference periods, as a fraction off
+    N times fref."""
+    loop = Loop(parameters, pins, vint=vint, phase_error=step)
+    for _ in range(cycles):
+        loop.reference_cycle()
+    offsets = comparison_offsets(loop.reference_edges, loop.divider_edges)
+    if len(offsets) < measured or len(loop.reference_edges) < measured + 1:
+        raise ValueError(f"{len(offsets)} comparisons, {measured} needed")
+    span = loop.reference_edges[-1] - loop.reference_edges[-measured - 1]
+    cycles_run = loop.reference_phases[-1] - loop.reference_phases[-measured - 1]
+    frequency = cycles_run / span
+    return max(abs(offset) for offset in offsets[-measured:]), frequency / (pins.ratio * parameters.fref_hz) - 1
 
 
 def frequency_step_response(parameters, pins, vint, step, cycles):

@@ -2,10 +2,11 @@ import math
 
 import numpy as np
 
-from model.loop import lock_vint
+from model.loop import Pins, lock_vint, settling
 from model.parameters import Parameters
 
 OUTPUT_RANGE = (2.5e9, 5.0e9)   # Hz, 312.5 MHz times N = 8 to 16
+RATIOS = (8, 10, 12, 14, 16)
 
 
 def loop_gains(p: Parameters, band, vint, icode, pcode):
@@ -77,4 +78,27 @@ def every_band(p: Parameters, codes):
             bandwidth, peaking = bandwidth_and_peaking(p, a, b, vint)
             rows.append({"band": band, "end": end, "vint": vint, "frequency": frequency, "a": a, "b": b,
                          "bandwidth": bandwidth, "peaking": peaking})
+    return rows
+
+
+def lock_points(p: Parameters):
+    """(N, band, vint) of every lock that the band search can choose: each band that reaches N times fref inside
+    the vint window."""
+    points = []
+    for ratio in RATIOS:
+        target = ratio * p.fref_hz
+        for band in range(len(p.bands)):
+            if p.frequency(band, p.window_v[0], p.vrefp_v) <= target <= p.frequency(band, p.window_v[1], p.vrefp_v):
+                points.append((ratio, band, lock_vint(p, band, target)))
+    return points
+
+
+def every_lock_point(p: Parameters, codes, step, cycles, measured):
+    """The phase-step run at every lock point, read over its last `measured` cycles."""
+    rows = []
+    for ratio, band, vint in lock_points(p):
+        icode, pcode = codes[band]
+        pins = Pins(band=band, nsel=(ratio - 8) // 2, icode=icode, pcode=pcode)
+        offset, frequency_error = settling(p, pins, vint, step, cycles, measured)
+        rows.append({"ratio": ratio, "band": band, "vint": vint, "offset": offset, "frequency_error": frequency_error})
     return rows

@@ -1,7 +1,7 @@
 // Register block of the logic, written and read on the reference clock.
 module registers #(
   // reset pump codes, {pcode, icode} of band 7 down to band 0
-  parameter logic [63:0] PUMP_RESET = {8'hf6, 8'hf5, 8'h92, 8'h72, 8'h61, 8'h51, 8'h41, 8'h31}
+  parameter logic [63:0] PUMP_RESET = {8'hf2, 8'hf2, 8'ha3, 8'h83, 8'h72, 8'h52, 8'h51, 8'h51}
 ) (
   input  logic        clk,
   input  logic        rst_n,
