@@ -22,65 +22,26 @@ VINT_POINTS = 5         # gmp and the signal-path pole, which move most across t
 TABLE_POINTS = 3        # each band's tuning table; against five points the model's rows moved by under 0.04 dB
 LOCK_BAND = 5
 ICODE, PCODE = CODES[LOCK_BAND]   # the loop run's pump codes
-SETTLE_CYCLES = 32
-TAIL_CYCLES = 4         # reference cycles of the settle run after settle falls
 PUMP_CYCLES = 4
 DETECTOR_CYCLES = 3
-EDGE = 15e-12
 DIVIDER_INPUT = 5e9     # Hz, ph0
 RATIO = 16
 DIVIDER_PERIODS = 6     # output periods of the divider run, the first two left to settle
-LANE_LOAD = "12f"
-MAX_STEP = "1p"
-SUPPLY_RAMP = "100p"     # the divider run's supply ramp from zero
+BENCHES = ROOT / "benches"
 
 
 # DECKS
 
-def driver(name, source, output):
-    """Two inverters from the stimulus supply, as the loop bench drives ref."""
-    middle = f"{name}_mid"
-    return [
-        f"Np{name}1 {middle} {source} drive drive pmos_rvt l=20n nfin=4",
-        f"Nn{name}1 {middle} {source} 0 0 nmos_rvt l=20n nfin=4",
-        f"Np{name}2 {output} {middle} drive drive pmos_rvt l=20n nfin=8",
-        f"Nn{name}2 {output} {middle} 0 0 nmos_rvt l=20n nfin=8",
-    ]
+def simulate(corner, deck, values=None, name=None, state=None, timeout=3600):
+    """Run benches/{deck}.sp with values for its parameters, in the folder name (the deck's own by default).
 
-
-def wires(circuit):
-    """A wire load on every net that the deck's own lines name."""
-    nets = []
-    loaded = set()
-    for line in circuit:
-        fields = line.split("$")[0].split()
-        if not fields or fields[0][0] in "*.+":
-            continue
-        kind = fields[0][0].upper()
-        if kind == "N":
-            nets += fields[1:5]
-        elif kind == "X":
-            nets += [field for field in fields[1:-1] if "=" not in field]
-        else:
-            nets += fields[1:3]
-        if fields[0].lower().startswith("cw_"):
-            loaded.add(fields[1].lower())
-    nets = [net for net in dict.fromkeys(net.lower() for net in nets) if net != "0" and net not in loaded]
-    return [f"Cw_{net} {net} 0 {{cwire}}" for net in nets]
-
-
-def deck(title, corner, name, circuit, control, options=()):
-    lines = [f"* {title} {corner.name}", f".include {corner.header}", f".include {corner.netlist}", ""]
-    lines += circuit
-    lines += ["", "* WIRE LOADS"] + wires(circuit)
-    lines += ["", ".option method=trap", *options, ".control", *control, "rusage time", f"echo {name} run done",
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def simulate(corner, name, text, timeout=3600):
-    folder = corner.folder / name
-    log = spice.run(text, name, folder, timeout, [f"{name} run done"])
+    With state given (node voltages of the settled bias), the run starts from it through bias_state.inc.
+    """
+    folder = corner.folder / (name or deck)
+    if state is not None:
+        oscillator.write_state(folder, state)
+    text = spice.plain_deck(BENCHES / f"{deck}.sp", corner, values)
+    log = spice.run(text, deck, folder, timeout, [f"{deck} run done"])
     return folder, log
 
 
@@ -133,10 +94,6 @@ def capacitors(netlist, cell, net):
     return values
 
 
-def code_pins(prefix, code):
-    return [f"V{prefix}{bit} {prefix}{bit} 0 " + ("{vdd}" if (code >> bit) & 1 else "0") for bit in range(4)]
-
-
 def mean_over(time, value, start, stop):
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 10:
@@ -147,60 +104,22 @@ def mean_over(time, value, start, stop):
 # BIAS SETTLE
 
 BIAS_PORTS = ["vbn", "vbp", "vbpump", "vref", "vrefp"]
-BIAS_LINE = "Xbias vdd 0 enable settle ref vbn vbp vbpump vref vrefp bias"
 
 
 def settle_bias(corner):
-    """The bias through the 32-cycle start-up wait with ref running, ending 0.75 of a period after an edge."""
-    period = 1 / corner.fref
-    release = 0.8e-9 + SETTLE_CYCLES * period
-    stop = release + (TAIL_CYCLES + 0.75) * period
-    inner = subckt_nets(corner.netlist, "bias", ["enable", "settle", "ref"] + BIAS_PORTS)
-    circuit = [
-        "* SUPPLIES AND PINS",
-        "Vdd vdd 0 {vdd}",
-        "Vdrive drive 0 {vdd}",
-        "Ven enable 0 {vdd}",
-        f"Vsettle settle 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 20e-12:.6e} 0)",
-        "",
-        "* REFERENCE",
-        f"Vrefsrc refsrc 0 pulse(0 {{vdd}} 0.8n {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.6e} {period:.6e})",
-        *driver("ref", "refsrc", "ref"),
-        "",
-        "* BIAS",
-        BIAS_LINE,
-    ]
-    recorded = ["v(ref)", "v(settle)", "v(vbpump)", "v(xbias.pump_raw)", "v(xbias.sc_node)", "v(vbn)", "v(vbp)",
-                "v(vref)", "v(vrefp)"]
-    nets = BIAS_PORTS + [f"xbias.{net}" for net in inner]
-    control = [
-        f"tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata bias.txt " + " ".join(recorded),
-    ] + [f"print v({net})[length(time)-1]" for net in nets]
-    folder, log = simulate(corner, "bias", deck("bias settle", corner, "bias", circuit, control))
-    state = {}
+    """The bias through its 32-cycle start-up wait with ref running: every bias net's final voltage."""
+    folder, log = simulate(corner, "bias_settle", name="bias")
+    printed = {}
     for match in re.finditer(r"^v\((\S+)\)\[length\(time\)-1\]\s*=\s*(\S+)", log, re.MULTILINE | re.IGNORECASE):
-        state[match.group(1).lower()] = float(match.group(2))
-    missing = [net for net in nets if net not in state]
-    if missing:
-        raise spice.SimulationError(f"the bias run printed no value for {', '.join(missing)}")
-    return {"state": state, "analysis": analysis_seconds(log), "folder": folder}
-
-
-def continued_bias(corner, state):
-    """Reference and bias lines that pick up where the settle run stopped, a quarter period before an edge."""
-    period = 1 / corner.fref
-    return [
-        "* REFERENCE",
-        f"Vrefsrc refsrc 0 pulse(0 {{vdd}} {0.25 * period:.6e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.6e} "
-        f"{period:.6e})",
-        *driver("ref", "refsrc", "ref"),
-        "",
-        "* BIAS FROM THE SETTLE RUN",
-        BIAS_LINE,
-    ] + [f".ic v({net})={value:.6g}" for net, value in state.items()]
+        printed[match.group(1).lower()] = float(match.group(2))
+    inner = subckt_nets(corner.netlist, "bias", ["enable", "settle", "ref"] + BIAS_PORTS)
+    nets = BIAS_PORTS + [f"xbias.{net}" for net in inner]
+    missing = [net for net in nets if net not in printed]
+    extra = [net for net in printed if net not in nets]
+    if missing or extra:
+        raise spice.SimulationError(f"bias_settle.sp's list of nets differs from the bias cell's: missing "
+                                    f"{', '.join(missing) or 'none'}, extra {', '.join(extra) or 'none'}")
+    return {"state": {net: printed[net] for net in nets}, "analysis": analysis_seconds(log), "folder": folder}
 
 
 # PUMPS
@@ -209,47 +128,10 @@ def pump_currents(corner, bias):
     """Each pump twice, once with up and once with dn asserted, into a source at the middle of the window."""
     period = 1 / corner.fref
     low, high = oscillator.window(corner.vdd)
-    middle = 0.5 * (low + high)
     stop = (0.25 + PUMP_CYCLES) * period
-    cases = {"up": "high low low high", "dn": "low high high low"}
-    circuit = [
-        "* SUPPLIES AND REGISTER PINS",
-        "Vdd vdd 0 {vdd}",
-        "Vdrive drive 0 {vdd}",
-        "Ven enable 0 {vdd}",
-        "Vsettle settle 0 0",
-        "Vpreset preset 0 0",
-        *code_pins("icode", ICODE),
-        *code_pins("pcode", PCODE),
-        "",
-        *continued_bias(corner, bias["state"]),
-        "",
-        "* STEERING LEVELS",
-        "* Static inverters from the supply stand in for the detector's output stages.",
-        "Nphigh high 0 drive drive pmos_rvt l=20n nfin=6",
-        "Nnhigh high 0 0 0 nmos_rvt l=20n nfin=6",
-        "Nplow low drive drive drive pmos_rvt l=20n nfin=6",
-        "Nnlow low drive 0 0 nmos_rvt l=20n nfin=6",
-        "",
-        "* PUMPS",
-    ]
-    icode = " ".join(f"icode{bit}" for bit in range(4))
-    pcode = " ".join(f"pcode{bit}" for bit in range(4))
-    for case, steering in cases.items():
-        circuit += [
-            f"Xintegral_{case} vdd 0 {steering} vbpump {icode} preset vref vint_{case} pump_integral",
-            f"Vintegral_{case} vint_{case} 0 {middle:.5f}",
-            f"Xproportional_{case} vdd 0 {steering} vbpump {pcode} pump_{case} pump_proportional",
-            f"Vproportional_{case} pump_{case} 0 {middle:.5f}",
-        ]
-    sources = [f"i(V{path}_{case})" for path in ("integral", "proportional") for case in cases]
-    control = [
-        f"tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata pumps.txt " + " ".join(sources + ["v(vbpump)", "v(ref)"]),
-    ]
-    folder, log = simulate(corner, "pumps", deck("pump currents", corner, "pumps", circuit, control))
+    values = {"icode": ICODE, "pcode": PCODE, "vmid": f"{0.5 * (low + high):.5f}", "stop": f"{stop:.6e}"}
+    folder, log = simulate(corner, "pumps", values, state=bias["state"])
+    sources = [f"i(V{path}_{case})" for path in ("integral", "proportional") for case in ("up", "dn")]
     data = table(folder / "pumps.txt", sources)
 
     # Whole reference periods, so the ripple of the switched-capacitor reference averages out
@@ -267,41 +149,10 @@ def reset_width(corner, bias):
     """Up and dn widths with ref and div rising together, the detector loaded by both pumps."""
     period = 1 / corner.fref
     low, high = oscillator.window(corner.vdd)
-    middle = 0.5 * (low + high)
     stop = (0.25 + DETECTOR_CYCLES) * period
-    icode = " ".join(f"icode{bit}" for bit in range(4))
-    pcode = " ".join(f"pcode{bit}" for bit in range(4))
-    circuit = [
-        "* SUPPLIES AND REGISTER PINS",
-        "Vdd vdd 0 {vdd}",
-        "Vdrive drive 0 {vdd}",
-        "Ven enable 0 {vdd}",
-        "Vsettle settle 0 0",
-        "Vpreset preset 0 0",
-        *code_pins("icode", ICODE),
-        *code_pins("pcode", PCODE),
-        "",
-        *continued_bias(corner, bias["state"]),
-        "",
-        "* DETECTOR",
-        "* ref and div have their own drivers from the one source, so both inputs see the same edge.",
-        *driver("ref_in", "refsrc", "ref_in"),
-        *driver("div_in", "refsrc", "div_in"),
-        "Xpfd vdd 0 ref_in div_in up upb dn dnb pfd",
-        f"Xintegral vdd 0 up upb dn dnb vbpump {icode} preset vref vint pump_integral",
-        f"Vvint vint 0 {middle:.5f}",
-        f"Xproportional vdd 0 up upb dn dnb vbpump {pcode} pump pump_proportional",
-        f"Vpump pump 0 {middle:.5f}",
-        ".ic v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.qbu)={vdd} v(xpfd.qbd)={vdd}",
-    ]
+    values = {"icode": ICODE, "pcode": PCODE, "vmid": f"{0.5 * (low + high):.5f}", "stop": f"{stop:.6e}"}
+    folder, log = simulate(corner, "detector", values, state=bias["state"])
     recorded = ["v(ref_in)", "v(div_in)", "v(up)", "v(upb)", "v(dn)", "v(dnb)", "v(xpfd.rst)"]
-    control = [
-        f"tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata detector.txt " + " ".join(recorded),
-    ]
-    folder, log = simulate(corner, "detector", deck("detector reset", corner, "detector", circuit, control))
     data = table(folder / "detector.txt", recorded)
 
     # The first pulse is left out, because the flip-flops start from a forced state.
@@ -321,39 +172,9 @@ def reset_width(corner, bias):
 def divider_delay(corner):
     """Rising edge of ph0 to the rising edge of div that it causes, at N = 16 from a loaded phase buffer."""
     period = 1 / DIVIDER_INPUT
-    nsel = (RATIO - 8) // 2
-    stop = (DIVIDER_PERIODS * RATIO + 0.5) * period
-    circuit = [
-        "* SUPPLIES AND REGISTER PINS",
-        "* The run starts from zero with the supplies ramped (uic), since a divider has no single operating point:",
-        "* at fast, 125 C, 0.665 V none of ngspice's homotopies found one. The first two outputs are left to settle.",
-        f"Vdd vdd 0 pwl(0 0 {SUPPLY_RAMP} {{vdd}})",
-        f"Vdrive drive 0 pwl(0 0 {SUPPLY_RAMP} {{vdd}})",
-    ] + [f"Vnsel{bit} nsel{bit} 0 " + ("{vdd}" if (nsel >> bit) & 1 else "0") for bit in range(3)] + [
-        "",
-        "* PHASE 0",
-        f"Vsource source 0 pulse(0 {{vdd}} {period / 2:.6e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.6e} "
-        f"{period:.6e})",
-        "Xbuffer vdd 0 source ph0 phase_buffer",
-        f"Clane ph0 0 {LANE_LOAD}",
-        "",
-        "* DIVIDER",
-        "Xhalf vdd 0 ph0 half divide2",
-        "Xcounter vdd 0 half nsel0 nsel1 nsel2 div counter",
-        "",
-        "* DETECTOR AS THE LOAD ON DIV",
-        *driver("ref", "0", "ref"),
-        "Xpfd vdd 0 ref div up upb dn dnb pfd",
-    ]
-    recorded = ["v(ph0)", "v(half)", "v(div)"]
-    control = [
-        f"tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP} uic",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata divider.txt " + " ".join(recorded),
-    ]
-    folder, log = simulate(corner, "divider", deck("divider delay", corner, "divider", circuit, control))
-    data = table(folder / "divider.txt", recorded)
+    values = {"fin": DIVIDER_INPUT, "ratio": RATIO, "periods": DIVIDER_PERIODS}
+    folder, log = simulate(corner, "divider", values)
+    data = table(folder / "divider.txt", ["v(ph0)", "v(half)", "v(div)"])
     level = corner.vdd / 2
     try:
         inputs = crossings(data["time"], data["v(ph0)"], level, "rise")
@@ -382,50 +203,13 @@ def divider_delay(corner):
 # TRANSCONDUCTOR
 
 def transconductor(corner, vints):
-    """DC sweeps of vint, and of vprop about vrefp at each of vints, into the ICO as in the ico bench."""
-    low, high = oscillator.window(corner.vdd)
-    centre = 0.5 * (low + high)
-    taps = " ".join(f"ring{k}" for k in range(oscillator.TAPS))
-    circuit = [
-        "* SUPPLIES AND PINS",
-        "Vdd vdd 0 {vdd}",
-        "Vdrive drive 0 {vdd}",
-        "Ven enable 0 {vdd}",
-        "Vsettle settle 0 0",
-        *driver("ref", "0", "ref"),
-        f"Vvint vint 0 {centre:.5f}",
-        "* The held Cp is a source in series with vrefp, so vprop follows the bias's own vrefp.",
-        "Vheld vprop vrefp 0",
-        "",
-        "* BLOCKS",
-        BIAS_LINE,
-        "Xdac vdd 0 vbp 0 0 0 ictl band_dac",
-        "Xgm vdd 0 vint vprop vrefp vbn ictl_gm transconductor",
-        "Vsense_gm ictl_gm ictl 0",
-        f"Xico vdd 0 ictl enable {taps} ico",
-        *oscillator.start_guess(),
-    ]
-    control = [
-        f"dc Vvint {low - 0.01:.4f} {high + 0.01:.4f} 0.0025",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata gm_vint.txt i(Vsense_gm) v(vref) v(vrefp)",
-    ]
-    for index, vint in enumerate(vints):
-        control += [
-            "reset",
-            f"alter Vvint dc = {vint:.5f}",
-            "dc Vheld -0.15 0.15 0.0025",
-            f"wrdata gm_vprop{index}.txt i(Vsense_gm) v(vprop) v(vrefp)",
-        ]
-    folder, log = simulate(corner, "gm", deck("transconductor sweep", corner, "gm", circuit, control,
-                                              [oscillator.SHUNT]))
-    vint = table(folder / "gm_vint.txt", ["i(vsense_gm)", "v(vref)", "v(vrefp)"], scale="v-sweep")
+    """DC sweeps of vint, and of vprop about vrefp at each of vints (evenly across the window), into the ICO."""
+    folder = corner.folder / "gm"
+    vint, vprop, log = oscillator.transconductor_sweeps(corner, folder, len(vints))
     gmp = []
-    for index in range(len(vints)):
-        vprop = table(folder / f"gm_vprop{index}.txt", ["i(vsense_gm)", "v(vprop)", "v(vrefp)"], scale="v-sweep")
-        held = vprop["time"]
-        gmp.append(float(oscillator.slope(held, vprop["i(vsense_gm)"])[np.argmin(np.abs(held))]))
+    for sweep in vprop:
+        held = sweep["time"]
+        gmp.append(float(oscillator.slope(held, sweep["i(vsense_gm)"])[np.argmin(np.abs(held))]))
     return {
         "vint": vint["time"], "current": vint["i(vsense_gm)"], "gmp": gmp,
         "vref": float(np.median(vint["v(vref)"])), "vrefp": float(np.median(vint["v(vrefp)"])),
@@ -442,35 +226,8 @@ def pole(corner, vint):
     do while running. Each gate line is taken relative to its own DC gain, and their mean is the control the ring
     follows.
     """
-    circuit = [
-        "* SUPPLIES AND PINS",
-        "Vdd vdd 0 {vdd}",
-        "Vdrive drive 0 {vdd}",
-        "Ven enable 0 {vdd}",
-        "Vsettle settle 0 0",
-        *driver("ref", "0", "ref"),
-    ] + [f"Vband{bit} band{bit} 0 " + ("{vdd}" if (LOCK_BAND >> bit) & 1 else "0") for bit in range(3)] + [
-        f"Vvint vint 0 dc {vint:.5f} ac 1",
-        "",
-        "* BLOCKS",
-        BIAS_LINE,
-        "Xgm vdd 0 vint vrefp vrefp vbn ictl transconductor",
-        "Xdac vdd 0 vbp band0 band1 band2 ictl band_dac",
-        "Xico vdd 0 ictl enable " + " ".join(f"ring{k}" for k in range(oscillator.TAPS)) + " ico",
-    ]
-    control = [
-        "ac dec 200 1e4 1e11",
-        "let nreal = real(v(xico.vcn))",
-        "let nimag = imag(v(xico.vcn))",
-        "let preal = real(v(xico.vcp))",
-        "let pimag = imag(v(xico.vcp))",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata pole.txt nreal nimag preal pimag",
-    ]
     name = f"pole_v{vint:.4f}"
-    folder, log = simulate(corner, name, deck("signal path", corner, name, circuit,
-                                              control, [oscillator.SHUNT] + oscillator.start_guess()))
+    folder, log = simulate(corner, "pole", {"vint": f"{vint:.5f}", "band": LOCK_BAND}, name=name)
     data = table(folder / "pole.txt", ["nreal", "nimag", "preal", "pimag"], scale="frequency")
     frequency = data["time"]
     lines = [data["nreal"] + 1j * data["nimag"], data["preal"] + 1j * data["pimag"]]
@@ -489,10 +246,10 @@ def pole(corner, vint):
 # ICO BANDS
 
 def core_point(corner, band, vint):
-    folder = corner.folder / "ico" / f"band{band}_v{vint:.4f}"
-    spice.run(oscillator.core_deck(corner, band, vint, oscillator.CORE_STOP, MAX_STEP), "core", folder, 3600, ["core run done"])
+    job = oscillator.core_job(corner, band, vint)
+    spice.run(*job)
     try:
-        return oscillator.analyse(folder / "core.txt", corner, band, vint)
+        return oscillator.analyse(job[2] / "core.txt", corner, band, vint)
     except MeasurementError as error:
         raise spice.SimulationError(f"band {band} vint {vint:.4f}: {error}") from error
 

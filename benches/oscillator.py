@@ -7,9 +7,9 @@ import numpy as np
 
 from nasrel import spice
 from nasrel.measure import crossings
-from nasrel.waveform import read_table
+from nasrel.waveform import MeasurementError, read_table
 
-TOP = Path(__file__).resolve().parents[1] / "cells" / "nasrel_pll.sp"
+BENCHES = Path(__file__).resolve().parent
 TAPS = 8
 
 # At -40 C the DC solution of the whole core fails at some points even from a good start. A 1 GOhm shunt on every
@@ -37,86 +37,20 @@ def start_guess(prefix=""):
     return lines
 
 
-def bits(value, width, vdd):
-    return [vdd if (value >> bit) & 1 else 0.0 for bit in range(width)]
+def write_state(folder, state):
+    """bias_state.inc for a deck that starts from a settled bias: an .ic line for each net, or none."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [f".ic v({net})={value:.6g}" for net, value in (state or {}).items()]
+    (folder / "bias_state.inc").write_text("\n".join(["* SETTLED BIAS", *lines]) + "\n")
 
 
-def core_deck(corner, band, vint, stop, step, bias=None):
-    """Bias, band DAC, transconductor, ICO and the eight loaded phase buffers.
-
-    The ICO's enable rises 50 ps after the bias is on, so the ring leaves its hold state at once. Started from its
-    DC solution instead, the ring can sit at an equilibrium (fast, -40 C) and never oscillate. With bias given (node
-    voltages of a settled bias run), the bias starts there rather than at the operating point, which the shunt
-    moves by a fraction of a millivolt through the bias filters.
-    """
-    vdd = corner.vdd
-    band_levels = bits(band, 3, vdd)
-    taps = " ".join(f"ring{k}" for k in range(TAPS))
-    lines = [
-        f"* ico bench {corner.name} band {band} vint {vint:.4f}",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        f".include {TOP}",
-        "",
-        "* SUPPLIES AND PINS",
-        "Vdd vdd 0 {vdd}",
-        "Vctl vctl 0 {vdd}",
-        "Ven enable 0 {vdd}",
-        "Vstart start 0 pwl(0 0 50p 0 65p {vdd})",
-        "Vsettle settle 0 0",
-        f"Vvint vint 0 {vint}",
-    ]
-    for bit, level in enumerate(band_levels):
-        lines.append(f"Vband{bit} band{bit} 0 {level}")
-    lines += [
-        "",
-        "* REFERENCE THROUGH A REAL DRIVER",
-        "Vrefsrc refsrc 0 pulse(0 {vdd} 0.8n 15p 15p {0.5/fref-15p} {1/fref})",
-        "Nrefp1 refmid refsrc vctl vctl pmos_rvt l=20n nfin=4",
-        "Nrefn1 refmid refsrc 0 0 nmos_rvt l=20n nfin=4",
-        "Nrefp2 ref refmid vctl vctl pmos_rvt l=20n nfin=8",
-        "Nrefn2 ref refmid 0 0 nmos_rvt l=20n nfin=8",
-        "",
-        "* DEVICE UNDER TEST",
-        "Xbias vdd 0 enable settle ref vbn vbp vbpump vref vrefp bias",
-        "Xdac vdd 0 vbp band0 band1 band2 ictl_dac band_dac",
-        "Xgm vdd 0 vint vrefp vrefp vbn ictl_gm transconductor",
-        "Vsense_dac ictl_dac ictl 0",
-        "Vsense_gm ictl_gm ictl 0",
-        f"Xico vdd 0 ictl start {taps} ico",
-    ]
-    for k in range(TAPS):
-        lines += [
-            f"Xbuf{k} vdd 0 ring{k} ph{k} phase_buffer",
-            f"Cload{k} ph{k} 0 12f",
-        ]
-    lines += [
-        "Xdiv vdd 0 ph0 div2 divide2",
-        "Cw_div2 div2 0 {cwire}",
-    ]
-    for k in range(1, TAPS):
-        lines.append(f"Xdummy{k} vdd 0 ph{k} divider_load")
-    for net in ["ictl", "ictl_dac", "ictl_gm", "vint", "vref", "vrefp", "vbn", "vbp", "vbpump", "ref"] + \
-            [f"ring{k}" for k in range(TAPS)] + [f"ph{k}" for k in range(TAPS)]:
-        lines.append(f"Cw_{net} {net} 0 {{cwire}}")
-    vectors = " ".join(["v(ictl)", "i(Vsense_dac)", "i(Vsense_gm)", "i(Vdd)"]
-                       + [f"v(ring{k})" for k in range(TAPS)] + [f"v(ph{k})" for k in range(TAPS)])
-    lines += start_guess()
-    lines += [f".ic v({net})={value:.6g}" for net, value in (bias or {}).items()]
-    lines += [
-        "",
-        ".option method=trap",
-        SHUNT,
-        ".control",
-        f"tran {step} {stop} 0 {step}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata core.txt {vectors}",
-        "echo core run done",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+def core_job(corner, band, vint, stop=CORE_STOP, step="1p", bias=None):
+    """A spice.run job of core.sp at one band and vint, from a settled bias (node voltages) where bias is given."""
+    folder = corner.folder / "ico" / f"band{band}_v{vint:.4f}"
+    write_state(folder, bias)
+    text = spice.plain_deck(BENCHES / "core.sp", corner, {"band": band, "vint": vint, "stop": stop, "step": step})
+    return text, "core", folder, 3600, ["core run done"]
 
 
 @dataclass
@@ -155,11 +89,7 @@ def _mean(time, value, mask):
 
 
 def sweep(corner, bands, vints, workers=2, stop=CORE_STOP, step="1p", bias=None):
-    jobs = []
-    for band in bands:
-        for index, vint in enumerate(vints):
-            folder = corner.folder / "ico" / f"band{band}_v{vint:.4f}"
-            jobs.append((core_deck(corner, band, vint, stop, step, bias), "core", folder, 3600, ["core run done"]))
+    jobs = [core_job(corner, band, vint, stop, step, bias) for band in bands for vint in vints]
     spice.run_all(jobs, workers)
     points = []
     for job, (band, vint) in zip(jobs, [(b, v) for b in bands for v in vints]):
@@ -167,49 +97,31 @@ def sweep(corner, bands, vints, workers=2, stop=CORE_STOP, step="1p", bias=None)
     return points
 
 
-def gm_deck(corner):
-    """DC sweeps of the transconductor into the ICO's input, vint and then vprop."""
+def transconductor_sweeps(corner, folder, points):
+    """The vint sweep of transconductor.sp, and its vprop sweeps at points evenly across the window."""
     low, high = window(corner.vdd)
-    taps = " ".join(f"ring{k}" for k in range(TAPS))
-    return f"""* transconductor sweep {corner.name}
-.include {corner.header}
-.include {corner.netlist}
-Vdd vdd 0 {{vdd}}
-Ven enable 0 {{vdd}}
-Vsettle settle 0 0
-Vref ref 0 0
-Vvint vint 0 {0.5 * (low + high)}
-Vdvp dvp 0 0
-Bvprop vprop 0 v=v(vrefp)+v(dvp)
-Xbias vdd 0 enable settle ref vbn vbp vbpump vref vrefp bias
-Xdac vdd 0 vbp 0 0 0 ictl band_dac
-Xgm vdd 0 vint vprop vrefp vbn ictl_gm transconductor
-Vsense_gm ictl_gm ictl 0
-Xico vdd 0 ictl enable {taps} ico
-{chr(10).join(start_guess())}
-{SHUNT}
-.control
-dc Vvint {low - 0.01:.4f} {high + 0.01:.4f} 0.0025
-set wr_singlescale
-set wr_vecnames
-wrdata gm_vint.txt v(vint) i(Vsense_gm) v(vref)
-reset
-alter Vvint dc = {0.5 * (low + high):.4f}
-dc Vdvp -0.15 0.15 0.0025
-wrdata gm_vprop.txt v(dvp) i(Vsense_gm)
-echo gm run done
-.endc
-.end
-"""
+    text = spice.plain_deck(BENCHES / "transconductor.sp", corner, {"low": low, "high": high, "points": points})
+    log = spice.run(text, "transconductor", folder, 1800, ["transconductor run done"])
+    try:
+        vint = read_table(folder / "gm_vint.txt", ["i(vsense_gm)", "v(vref)", "v(vrefp)"], scale="v-sweep")
+        vprop = [read_table(folder / f"gm_vprop{index}.txt", ["i(vsense_gm)", "v(vprop)", "v(vrefp)", "v(vint)"],
+                            scale="v-sweep") for index in range(points)]
+    except MeasurementError as error:
+        raise spice.SimulationError(f"transconductor: {error}") from error
+    for index, table in enumerate(vprop):
+        level = low + index * (high - low) / (points - 1)
+        if abs(table["v(vint)"][0] - level) > 1e-6:
+            raise spice.SimulationError(f"transconductor: vprop sweep {index} ran at vint {table['v(vint)'][0]:.5f} V, "
+                                        f"not {level:.5f} V")
+    return vint, vprop, log
 
 
 def gm_curves(corner):
-    folder = corner.folder / "gm"
-    spice.run(gm_deck(corner), "gm", folder, 1800, ["gm run done"])
-    vint = read_table(folder / "gm_vint.txt", ["v(vint)", "i(vsense_gm)", "v(vref)"], scale="v-sweep")
-    vprop = read_table(folder / "gm_vprop.txt", ["v(dvp)", "i(vsense_gm)"], scale="v-sweep")
+    """Current against vint, current against vprop about vrefp at the window centre, and vref."""
+    vint, vprop, _ = transconductor_sweeps(corner, corner.folder / "gm", 3)
+    centre = vprop[1]
     vref = float(np.median(vint["v(vref)"]))
-    return (vint["v(vint)"], vint["i(vsense_gm)"]), (vprop["v(dvp)"], vprop["i(vsense_gm)"]), vref
+    return (vint["time"], vint["i(vsense_gm)"]), (centre["time"], centre["i(vsense_gm)"]), vref
 
 
 def slope(x, y):

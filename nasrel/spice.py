@@ -97,6 +97,34 @@ def prepare(folder):
     return folder
 
 
+def plain_deck(path, corner, values=None):
+    """The run copy of a plain deck: named .param values set, the corner included after the title line.
+
+    Every name must have its own `.param name=...` line in the deck. A relative .include of a file beside the deck
+    is given its whole path, since the copy runs in another folder; any other relative .include is left for the run
+    folder (bias_state.inc, which the bench writes there).
+    """
+    path = Path(path)
+    title, *lines = path.read_text().splitlines()
+    values = {name.lower(): value for name, value in (values or {}).items()}
+    found = set()
+    for index, line in enumerate(lines):
+        match = re.match(r"\.param\s+(\w+)\s*=\s*\S+\s*$", line, re.IGNORECASE)
+        if match and match.group(1).lower() in values:
+            name = match.group(1).lower()
+            if name in found:
+                raise SimulationError(f"{path.name} sets .param {name} twice")
+            lines[index] = f".param {match.group(1)}={values[name]}"
+            found.add(name)
+        match = re.match(r"\.include\s+(\S+)\s*$", line, re.IGNORECASE)
+        if match and not Path(match.group(1)).is_absolute() and (path.parent / match.group(1)).is_file():
+            lines[index] = f".include {(path.parent / match.group(1)).resolve()}"
+    missing = sorted(set(values) - found)
+    if missing:
+        raise SimulationError(f"{path.name} has no .param line for {', '.join(missing)}")
+    return "\n".join([title, f".include {corner.header}", f".include {corner.netlist}", *lines]) + "\n"
+
+
 def run(deck, name, folder, timeout=3600, expect=()):
     """Run one deck in folder and return its log; expect lists words the log must hold."""
     folder = prepare(folder)

@@ -1,0 +1,85 @@
+* detector reset
+.include reference_driver.sp
+
+.param icode=2
+.param pcode=9
+.param vmid=0.325
+.param stop={3.25/fref}
+
+* SUPPLIES AND REGISTER PINS
+Vdd vdd 0 {vdd}
+Vdrive drive 0 {vdd}
+Ven enable 0 {vdd}
+Vsettle settle 0 0
+Vpreset preset 0 0
+Vicode0 icode0 0 {vdd*(icode-2*floor(icode/2))}
+Vicode1 icode1 0 {vdd*(floor(icode/2)-2*floor(icode/4))}
+Vicode2 icode2 0 {vdd*(floor(icode/4)-2*floor(icode/8))}
+Vicode3 icode3 0 {vdd*(floor(icode/8)-2*floor(icode/16))}
+Vpcode0 pcode0 0 {vdd*(pcode-2*floor(pcode/2))}
+Vpcode1 pcode1 0 {vdd*(floor(pcode/2)-2*floor(pcode/4))}
+Vpcode2 pcode2 0 {vdd*(floor(pcode/4)-2*floor(pcode/8))}
+Vpcode3 pcode3 0 {vdd*(floor(pcode/8)-2*floor(pcode/16))}
+
+* REFERENCE
+Vrefsrc refsrc 0 pulse(0 {vdd} {0.25/fref} 15p 15p {0.5/fref-15p} {1/fref})
+Xref refsrc ref drive reference_driver
+
+* BIAS FROM THE SETTLE RUN
+* The bench writes bias_state.inc beside the run copy, with an .ic line for every bias net at the end of the
+* bias settle run.
+Xbias vdd 0 enable settle ref vbn vbp vbpump vref vrefp bias
+.include bias_state.inc
+
+* DETECTOR
+* ref and div have their own drivers from the one source, so both inputs see the same edge.
+Xref_in refsrc ref_in drive reference_driver
+Xdiv_in refsrc div_in drive reference_driver
+Xpfd vdd 0 ref_in div_in up upb dn dnb pfd
+Xintegral vdd 0 up upb dn dnb vbpump icode0 icode1 icode2 icode3 preset vref vint pump_integral
+Vvint vint 0 {vmid}
+Xproportional vdd 0 up upb dn dnb vbpump pcode0 pcode1 pcode2 pcode3 pump pump_proportional
+Vpump pump 0 {vmid}
+.ic v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.qbu)={vdd} v(xpfd.qbd)={vdd}
+
+* WIRE LOADS
+Cw_vdd vdd 0 {cwire}
+Cw_drive drive 0 {cwire}
+Cw_enable enable 0 {cwire}
+Cw_settle settle 0 {cwire}
+Cw_preset preset 0 {cwire}
+Cw_icode0 icode0 0 {cwire}
+Cw_icode1 icode1 0 {cwire}
+Cw_icode2 icode2 0 {cwire}
+Cw_icode3 icode3 0 {cwire}
+Cw_pcode0 pcode0 0 {cwire}
+Cw_pcode1 pcode1 0 {cwire}
+Cw_pcode2 pcode2 0 {cwire}
+Cw_pcode3 pcode3 0 {cwire}
+Cw_refsrc refsrc 0 {cwire}
+Cw_ref ref 0 {cwire}
+Cw_vbn vbn 0 {cwire}
+Cw_vbp vbp 0 {cwire}
+Cw_vbpump vbpump 0 {cwire}
+Cw_vref vref 0 {cwire}
+Cw_vrefp vrefp 0 {cwire}
+Cw_ref_in ref_in 0 {cwire}
+Cw_div_in div_in 0 {cwire}
+Cw_up up 0 {cwire}
+Cw_upb upb 0 {cwire}
+Cw_dn dn 0 {cwire}
+Cw_dnb dnb 0 {cwire}
+Cw_vint vint 0 {cwire}
+Cw_pump pump 0 {cwire}
+
+.option method=trap
+.tran 1p {stop} 0 1p
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata detector.txt v(ref_in) v(div_in) v(up) v(upb) v(dn) v(dnb) v(xpfd.rst)
+rusage time
+echo detector run done
+.endc
+.end
