@@ -4,8 +4,8 @@
 
 .param band=0
 .param vint=0.325
-.param stop=3.8n
-.param step=1p
+.param stop=3.0n
+.param step=2p
 
 * SUPPLIES AND PINS
 * The ICO's enable rises 50 ps after the bias is on, so the ring leaves its hold state at once. Started from its

@@ -81,7 +81,7 @@ def lock_point(corner, bias, target):
     # A quadratic through three points of a 0.25 V window misses the target by up to a percent, which the
     # integral path would take hundreds of cycles to remove. Two longer runs beside the estimate pin it down.
     near = [max(low, vint - REFINE_STEP), min(high, vint + REFINE_STEP)]
-    pair = oscillator.sweep(corner, [band], near, workers=2, stop=REFINE_STOP, bias=bias)
+    pair = oscillator.sweep(corner, [band], near, workers=2, stop=REFINE_STOP, step=MAX_STEP, bias=bias)
     oscillator.write_points(points + pair, corner.folder / "tuning.csv")
     (v0, f0), (v1, f1) = [(p.vint, p.frequency) for p in pair]
     vint = v0 + (target - f0) * (v1 - v0) / (f1 - f0)

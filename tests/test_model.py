@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from model import response
-from model.loop import Pins, frequency_step_response, lock_vint, phase_step_response
+from model.loop import Pins, frequency_step_response, lock_vint, phase_step_response, settling
 from model.parameters import Band, Parameters
 from nasrel import spice
 
@@ -234,13 +234,60 @@ def test_model_figures_pick_worst_rows(bench, monkeypatch, order):
     rows = [{"band": 0, "end": "low", "frequency": 2.5e9, "bandwidth": 12e6, "peaking": 1.6},
             {"band": 3, "end": "high", "frequency": 4e9, "bandwidth": 14e6, "peaking": 0.9},
             {"band": 7, "end": "high", "frequency": 5e9, "bandwidth": 18e6, "peaking": 1.1}][::order]
+    steps = [{"ratio": 8, "band": 0, "vint": 0.3, "offset": 9e-12, "frequency_error": 20e-6},
+             {"ratio": 12, "band": 2, "vint": 0.4, "offset": 14e-12, "frequency_error": -60e-6},
+             {"ratio": 16, "band": 5, "vint": 0.3, "offset": 4e-12, "frequency_error": 45e-6}][::order]
+    points = [(ratio, 0, 0.3) for ratio in response.RATIOS]
     monkeypatch.setattr(bench.response, "every_band", lambda p, codes: rows)
+    monkeypatch.setattr(bench.response, "every_lock_point", lambda p, codes, step, cycles, measured: steps)
+    monkeypatch.setattr(bench.response, "lock_points", lambda p: points)
     figures = bench.model_figures(None)
-    assert figures == pytest.approx({"peaking_db": 1.6, "bandwidth_min_mhz": 12.0, "bandwidth_max_mhz": 18.0})
+    assert figures == pytest.approx({"peaking_db": 1.6, "bandwidth_min_mhz": 12.0, "bandwidth_max_mhz": 18.0,
+                                     "settle_error_ps": 14.0, "settle_frequency_ppm": 60.0})
+
+    # an N that no band reaches is a failure, not a row left out
+    monkeypatch.setattr(bench.response, "lock_points", lambda p: points[1:])
+    with pytest.raises(spice.SimulationError):
+        bench.model_figures(None)
 
     monkeypatch.setattr(bench.response, "every_band", lambda p, codes: [])
     with pytest.raises(spice.SimulationError):
         bench.model_figures(None)
+
+
+# PHASE STEP AT EVERY LOCK POINT
+
+def test_settling_reads_an_open_loop_frequency_error():
+    """With both pumps off the ring keeps the 1000 ppm it starts with, and the divider gains 3.2 ps a cycle."""
+    p = parameters()
+    vint = lock_vint(p, 0, 5e9 * 1.001)
+    offset, error = settling(p, Pins(band=0, nsel=4, icode=0, pcode=0), vint, 0.0, 40, 16)
+    assert error == pytest.approx(1e-3, rel=1e-6)
+    assert offset == pytest.approx(39 * 3.2e-9 * (1 - 1 / 1.001), rel=1e-3)
+
+
+def test_settling_of_a_locked_loop_and_of_a_step():
+    p = parameters()
+    pins = Pins(band=0, nsel=4, icode=5, pcode=14)
+    offset, error = settling(p, pins, lock_vint(p, 0, 5e9), 0.0, 40, 16)
+    assert offset < 0.1e-12 and abs(error) < 1e-6
+    late, _ = settling(p, pins, lock_vint(p, 0, 5e9), 150e-12, 12, 4)
+    early, _ = settling(p, pins, lock_vint(p, 0, 5e9), 150e-12, 40, 16)
+    assert late > early > 0
+    with pytest.raises(ValueError):
+        settling(p, pins, lock_vint(p, 0, 5e9), 150e-12, 10, 16)
+
+
+def test_lock_points_take_every_band_that_reaches_each_ratio():
+    bands = [Band([0.1, 0.6], [5.2e9, 6.0e9], 2e13),     # above 5 GHz
+             Band([0.1, 0.6], [2.0e9, 3.0e9], 2e13),     # N = 8
+             Band([0.1, 0.6], [4.5e9, 5.5e9], 2e13),     # N = 16 only: 4.375 GHz is below it
+             Band([0.1, 0.6], [2.4e9, 3.2e9], 2e13)]     # N = 8 and 10
+    p = parameters(bands=bands)
+    found = [(ratio, band) for ratio, band, _ in response.lock_points(p)]
+    assert found == [(8, 1), (8, 3), (10, 3), (16, 2)]
+    for ratio, band, vint in response.lock_points(p):
+        assert p.frequency(band, vint, p.vrefp_v) == pytest.approx(ratio * 312.5e6, rel=1e-9)
 
 
 # COLD-START FIGURES
