@@ -13,7 +13,7 @@ Ven enable 0 {vdd}
 Vsettle settle 0 pwl(0 {vdd} {release} {vdd} {release+20p} 0)
 
 * REFERENCE
-Vrefsrc refsrc 0 pulse(0 {vdd} 0.8n 15p 15p {0.5/fref-15p} {1/fref})
+Vrefsrc refsrc 0 pulse(0 {vdd} 0.8n 16p 16p {0.5/fref-16p} {1/fref})
 Xref refsrc ref drive reference_driver
 
 * BIAS

@@ -21,7 +21,7 @@ Vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 Vband2 band2 0 {vdd*(floor(band/4)-2*floor(band/8))}
 
 * REFERENCE
-Vrefsrc refsrc 0 pulse(0 {vdd} 0.8n 15p 15p {0.5/fref-15p} {1/fref})
+Vrefsrc refsrc 0 pulse(0 {vdd} 0.8n 16p 16p {0.5/fref-16p} {1/fref})
 Xref refsrc ref drive reference_driver
 
 * DEVICE UNDER TEST

@@ -40,7 +40,11 @@ LOCK_CYCLES = 16
 SPUR_CYCLES = 16
 MAX_STEP = "1p"
 LANE_LOAD = "12f"
-EDGE = 15e-12           # s, rise and fall of the reference source
+# Rise and fall of the reference source, here and in the block decks. It is even in ps because after each source
+# corner ngspice takes 1.5 steps to reach the maximum step: at a 2 ps step, corners an odd number of ps apart are met
+# by whole steps, and rounding then leaves the last time point about 1e-21 s short of the corner, a step that
+# ngspice cannot converge ("timestep too small").
+EDGE = 16e-12
 START_TOLERANCE = 5e-12  # s, largest departure of the first comparison from the set error
 REFINE_STEP = 0.01      # V either side of the first estimate of the lock vint
 REFINE_STOP = 8e-9      # s, a longer core run for the refined points

@@ -22,7 +22,7 @@ Vpcode2 pcode2 0 {vdd*(floor(pcode/4)-2*floor(pcode/8))}
 Vpcode3 pcode3 0 {vdd*(floor(pcode/8)-2*floor(pcode/16))}
 
 * REFERENCE
-Vrefsrc refsrc 0 pulse(0 {vdd} {0.25/fref} 15p 15p {0.5/fref-15p} {1/fref})
+Vrefsrc refsrc 0 pulse(0 {vdd} {0.25/fref} 16p 16p {0.5/fref-16p} {1/fref})
 Xref refsrc ref drive reference_driver
 
 * BIAS FROM THE SETTLE RUN
