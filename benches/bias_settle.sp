@@ -33,7 +33,8 @@ Cw_vref vref 0 {cwire}
 Cw_vrefp vrefp 0 {cwire}
 
 .option method=trap
-.tran 1p {stop} 0 1p
+* 2 ps, like the loop run that starts from this state: it moves the settled pump reference by under 5 uV
+.tran 2p {stop} 0 2p
 .control
 run
 set wr_singlescale

@@ -38,7 +38,7 @@ STEP_CYCLES = 20
 STEP_CORNERS = [name for name in os.environ.get("NASREL_STEP_CORNERS", "").split(",") if name]
 LOCK_CYCLES = 16
 SPUR_CYCLES = 16
-MAX_STEP = "1p"
+MAX_STEP = "2p"         # the 16 ps reference edges keep it clear of a source corner (EDGE)
 LANE_LOAD = "12f"
 # Rise and fall of the reference source, here and in the block decks. It is even in ps because after each source
 # corner ngspice takes 1.5 steps to reach the maximum step: at a 2 ps step, corners an odd number of ps apart are met

@@ -1,8 +1,8 @@
 * pump currents
 .include reference_driver.sp
 
-.param icode=2
-.param pcode=9
+.param icode=3
+.param pcode=10
 .param vmid=0.325
 .param stop={4.25/fref}
 
