@@ -4,7 +4,9 @@ Design review
 The plan was reviewed twice before design work, by reviewers who had only the requirements and the plan. The first
 review gave eleven findings (R1 to R11), all fixed in the plan before the first cells were drawn. The second review
 gave three cases (S1 to S3), taken into the design as stated below. A review of the first transistor loop gave four
-more (F1 to F4). Each row names the run or the pending row that covers it. Where the part is not built yet, the rule is kept in the datasheet and the case stays in
+more (F1 to F4), and later runs F5 to F9. After the loop locked at three corners, a run at the bottom of the range
+missed lock and the sign-off run reached 237 CPU minutes; the plan for both was reviewed by reading, which gave T1
+to T5. Each row names the run or the pending row that covers it. Where the part is not built yet, the rule is kept in the datasheet and the case stays in
 ``signoff/pending``.
 
 .. list-table::
@@ -46,7 +48,7 @@ more (F1 to F4). Each row names the run or the pending row that covers it. Where
      - In ``sample_reset`` each Cp sits between the pump node and ``vrefp`` and is reset by a switch across it, so a
        reset moves no charge into any reference.
      - loop bench at every corner (``lock``, ``lock_frequency``, ``model_agreement``, and the printed
-       ``vref_ripple_mv`` and ``vrefp_ripple_mv``); ``benches/reference_charge.sp`` at tt
+       ``vref_ripple_mv`` and ``vrefp_ripple_mv``)
    * - R5
      - A filter in the transconductor's output mirror puts a pole in the loop, and a band DAC switched behind a slow
        filter settles too slowly for the band search.
@@ -96,7 +98,8 @@ more (F1 to F4). Each row names the run or the pending row that covers it. Where
      - ``bias`` gives two separate references. ``vrefp`` takes the Cp bottom plates and the gmp input's reference,
        and ``vref`` takes only the preset. The transconductor's gmi input is set against its own feedback divider,
        so no pump charge reaches its reference. The gmp input sees only the charge on Cp.
-     - ``benches/reference_charge.sp`` at tt with the transconductor as built (pfd, both pumps, sample_reset,
+     - loop bench at every corner (the printed ``vref_ripple_mv`` and ``vrefp_ripple_mv``). The figures that follow
+       come from a hand deck, since deleted because no bench ran it, at tt with the transconductor as built (pfd, both pumps, sample_reset,
        transconductor, band DAC and the real bias, div 100 ps behind ref for six cycles): vref moved 0.76 uV peak
        to peak, while vrefp jumped 2.4 mV at each up pulse. The held vprop stepped 19.8 mV (20.0 mV from the pump
        charge over Cp), and the proportional share of the output current step was 5.91 uA, which is gmp (0.30 mS)
@@ -161,3 +164,62 @@ more (F1 to F4). Each row names the run or the pending row that covers it. Where
      - breaks every model row at that crossing
      - The divider deck starts from zero with its supplies ramped (uic) and leaves two outputs to settle.
      - ``make crossings``: the model bench at fast, 125 °C, 0.665 V; model bench at every corner
+   * - F7
+     - At N = 8, slow, band 0, the first up pulse moved the held vprop by 9.2 mV against 42.6 mV at N = 16, and the
+       loop read 20.65 ps and 181.7 ppm over its last 16 cycles: codes chosen for the narrowest bandwidth above
+       5 MHz left the integral path's slow doublet in the measured cycles.
+     - breaks lock and lock_frequency at the bottom of the range
+     - The model bench runs the loop bench's phase step at every lock point the band search can choose and prints
+       ``step_settling`` and ``step_frequency``; the codes were chosen again for them at all three corners.
+     - model bench: project rows ``step_settling`` and ``step_frequency`` at every corner; ``make loop-range``
+       (N = 8 on transistors at tt, slow and fast), waveforms read as written below
+   * - F8
+     - The sign-off run took 237 CPU minutes, about 120 minutes on two cores, with the jitter, spacing and flow
+       benches still to come.
+     - CI past its time limit on two cores
+     - 2 ps loop transient and bias settle once the cause of the 2 ps failures was found (F9); core runs at 2 ps for
+       3.0 ns, checked against 1 ps runs at every corner; the loop stays 44 cycles, since 36 or 40 cycles fail the
+       model's settling rows at slow.
+     - ``.ci/run`` prints the CPU minutes of the whole run; CPU times of each bench in the README
+   * - F9
+     - A 2 ps transient stopped with "timestep too small" at a reference source corner: with 15 ps edges the
+       corners fell on whole steps, and rounding left a step of about 1e-21 s that Newton could not converge.
+     - forces a 1 ps step everywhere
+     - Reference edges of 16 ps in the loop bench and every block deck with a reference source.
+     - loop and model benches at every corner at 2 ps (``doc/failures.rst``, "Cause of the time-step failures at
+       2 ps")
+   * - F10
+     - The model bench's block benches were Python strings with three copies of the reference driver, while the
+       plain decks in ``benches/`` were run by no bench.
+     - a hand-run deck differs from the one sign-off runs
+     - One plain deck a block bench in ``benches/`` (bias settle, pumps, detector, divider, transconductor, pole,
+       core), run with its ``.param`` values set by the bench, and one ``reference_driver`` subcircuit; the unused
+       decks were deleted.
+     - model, ico and loop benches at every corner; ``tests/test_plain_decks.py``
+   * - T1
+     - Settling rows read over cycles 13 to 28 would allow about 5 ps of drift and could not be met without
+       breaking bandwidth_high.
+     - settling rows unmeetable or bandwidth_high broken
+     - The model's settling rows read the last 16 of the loop bench's 44 cycles, as ``lock`` does.
+     - model bench: ``step_settling``, ``step_frequency``
+   * - T2
+     - The ends of a band's reach are not lock points where the vint window ends the band.
+     - row reads better than the circuit
+     - The step runs at every lock point (each N with each band that reaches N times fref); bandwidth and peaking
+       keep the reach ends.
+     - model bench: ``settle_n*_band*`` lines in its output
+   * - T3
+     - Shortening the transistor run on the model's word alone could fail lock_frequency on transistors.
+     - breaks lock_frequency
+     - The run stays 44 cycles; the lock point's refining runs take the loop's own step (2 ps).
+     - loop bench at slow
+   * - T4
+     - 100 CPU minutes was not reachable with the listed levers.
+     - target unreachable
+     - Target of 120 CPU minutes for today's content; the cause of the 2 ps failure found first (F9).
+     - ``.ci/run`` prints its CPU minutes
+   * - T5
+     - Moving the Ci fault to a short pump bench would catch the typo, not its effect on the loop.
+     - weakens the fault check
+     - The Ci fault stays on ``peaking`` in the model bench; the band-DAC fault stays on ``range_high``.
+     - sign-off faults

@@ -49,7 +49,8 @@ Switched-capacitor pump reference at the operating point
 
 Time step of 2 ps
    With a maximum step of 2 ps the bias deck stopped with "timestep too small" at a reference edge, with or without a
-   series resistor at the reference source. Every transient now uses a 1 ps maximum step.
+   series resistor at the reference source, so every transient took a 1 ps step until the cause was found (see
+   "Cause of the time-step failures at 2 ps").
 
 Operating point of the oscillator core at -40 C
    The ico bench's DC solution failed at some band and vint points at slow and fast, -40 C, even with the ring and
@@ -207,8 +208,41 @@ Bandwidth across the window
 A 2 ps step for the loop run
    A 2 ps step would halve the loop run's CPU time, so the loop bench at tt was run with the closed-loop transient
    at 2 ps (the start run kept at 1 ps, since at 2 ps it stopped at its own end, 6 ns, with "timestep too small").
-   The closed-loop run stopped at 17.3 ns with "timestep too small", so the loop stays at 1 ps. KLU in place of
-   the default solver cut a 4 ns piece of the same deck from 37.9 s to 33.9 s, too little to change the budget.
+   The closed-loop run stopped at 17.3 ns with "timestep too small", and the loop stayed at 1 ps until the cause was
+   found (next entry). KLU in place of the default solver cut a 4 ns piece of the same deck from 37.9 s to 33.9 s,
+   too little to change the budget.
+
+Cause of the time-step failures at 2 ps
+   Nothing in the circuit switched at the failures. The bias deck stopped at 16.8 ns ("trouble with node
+   vsettle#branch") and a loop deck rebuilt by hand at 17.3204 ns ("vpcode3#branch"), both rising corners of the
+   reference source, with every bias node flat to 2 uV. The named branches are only the quietest sources. After each
+   source corner ngspice raises its step over 1.5 steps and then takes whole maximum steps. With 15 ps edges and a
+   1585 ps flat the corners fell on whole 2 ps steps, and rounding of the summed time left the last point about
+   8e-22 s short of the corner, too far to count as the breakpoint and too near to drop. ngspice then tried a step
+   of that length, in which every capacitor's conductance is 1e5 S or more, so round-off alone broke Newton and the
+   step was cut to its minimum. At 1 ps the same gaps are odd half steps, so the breakpoint cuts the last step and
+   it lands on the corner. gear, rshunt, gmin and xmu changed nothing, and cshunt passed only by converging the
+   tiny step. The reference edges are now 16 ps in the loop bench and in every block deck with a reference source,
+   so every gap is a whole number of ps and the step before each corner is a true cut step. The bias settle and the
+   loop transient now run at 2 ps. Over 16 cycles at tt the 2 ps loop run's offsets stayed within 0.17 ps of a
+   1 ps run's, and the ph0 period over the last 8 cycles within 6 ppm, for 0.55 of the CPU time. This holds only
+   because the lock point's refining runs take the loop's own step: at a fixed vint the ring runs 461 ppm slower at
+   2 ps than at 1 ps (band 5, tt), so a lock point refined at 1 ps put the 2 ps loop 450 ppm off.
+
+Settling at the bottom of the range
+   The loop bench at N = 8 (2.5 GHz, slow, band 0, icode 1 with pcode 3) missed lock: the first up pulse moved the
+   held vprop by 9.2 mV against 42.6 mV at N = 16, the error crossed zero at cycle 22, and over the last 16 of 44
+   cycles it read 20.65 ps and 181.7 ppm. The codes had been chosen for the narrowest bandwidth above 5 MHz, so in
+   band 0 at the bottom of the range the proportional gain per cycle was about 0.1 and the integral path's slow
+   doublet set what the measured cycles read. The model bench now runs the loop bench's 150 ps step at every lock
+   point that the band search can choose (each N with each band that reaches N times fref) and prints
+   ``step_settling`` and ``step_frequency``. The codes were chosen again for those rows at all three corners
+   (``model/codes.py``), which widened the narrowest bands, and the same run at N = 8, slow then gave 9.53 ps and
+   25.4 ppm (1 ps step, before the block decks changed). The bandwidth aim of 8 MHz at the narrowest is missed:
+   the transconductor's gmp is 2.3 times larger at fast than at slow at the bottom of the window, so one pair of
+   codes moves a band's bandwidth by about 2.4 times over its reach and the corners, and band 2 reaches 6.8 MHz at
+   slow with 16.0 MHz at fast. A 36- or 40-cycle loop run was considered and kept out: the model's rows over its
+   last 16 cycles gave 330 and 184 ppm at slow.
 
 Misses at the crossings
    `make crossings` runs the ico and model benches at the four crossings of the specification's ranges
