@@ -331,7 +331,7 @@ def model_figures(parameters):
         print(f"{name}_bandwidth_mhz = {row['bandwidth'] / 1e6:.4g}")
         print(f"{name}_peaking_db = {row['peaking']:.4g}")
     steps = response.every_lock_point(parameters, CODES, PHASE_ERROR, CYCLES, LOCK_CYCLES)
-    if {ratio for ratio, _, _ in response.lock_points(parameters)} != set(response.RATIOS):
+    if {row['ratio'] for row in steps} != set(response.RATIOS):
         raise spice.SimulationError("some N has no band that reaches N times fref inside the vint window")
     for row in steps:
         name = f"settle_n{row['ratio']}_band{row['band']}"

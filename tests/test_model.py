@@ -235,18 +235,18 @@ def test_model_figures_pick_worst_rows(bench, monkeypatch, order):
             {"band": 3, "end": "high", "frequency": 4e9, "bandwidth": 14e6, "peaking": 0.9},
             {"band": 7, "end": "high", "frequency": 5e9, "bandwidth": 18e6, "peaking": 1.1}][::order]
     steps = [{"ratio": 8, "band": 0, "vint": 0.3, "offset": 9e-12, "frequency_error": 20e-6},
+             {"ratio": 10, "band": 1, "vint": 0.3, "offset": 2e-12, "frequency_error": 1e-6},
              {"ratio": 12, "band": 2, "vint": 0.4, "offset": 14e-12, "frequency_error": -60e-6},
+             {"ratio": 14, "band": 3, "vint": 0.3, "offset": 2e-12, "frequency_error": 1e-6},
              {"ratio": 16, "band": 5, "vint": 0.3, "offset": 4e-12, "frequency_error": 45e-6}][::order]
-    points = [(ratio, 0, 0.3) for ratio in response.RATIOS]
     monkeypatch.setattr(bench.response, "every_band", lambda p, codes: rows)
     monkeypatch.setattr(bench.response, "every_lock_point", lambda p, codes, step, cycles, measured: steps)
-    monkeypatch.setattr(bench.response, "lock_points", lambda p: points)
     figures = bench.model_figures(None)
     assert figures == pytest.approx({"peaking_db": 1.6, "bandwidth_min_mhz": 12.0, "bandwidth_max_mhz": 18.0,
                                      "settle_error_ps": 14.0, "settle_frequency_ppm": 60.0})
 
     # an N that no band reaches is a failure, not a row left out
-    monkeypatch.setattr(bench.response, "lock_points", lambda p: points[1:])
+    monkeypatch.setattr(bench.response, "every_lock_point", lambda p, codes, step, cycles, measured: steps[1:])
     with pytest.raises(spice.SimulationError):
         bench.model_figures(None)
 
