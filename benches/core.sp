@@ -99,6 +99,9 @@ Cw_div2 div2 0 {cwire}
 .nodeset v(ictl)=0.3
 .nodeset v(ring0)=0 v(ring1)=0 v(ring2)=0 v(ring3)=0
 .nodeset v(ring4)={vdd} v(ring5)={vdd} v(ring6)={vdd} v(ring7)={vdd}
+* The bias cell's control inverters too: at slow, 125 C, band 0 at the window top the operating point failed
+* without them ("trouble with node xbias.enable_b") once the deck's wire loads changed the matrix order.
+.nodeset v(xbias.enable_b)=0 v(xbias.settle_b)={vdd}
 
 * SETTLED BIAS
 * The bench writes bias_state.inc beside the run copy, with an .ic line for every bias net at the end of a bias

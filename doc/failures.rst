@@ -229,6 +229,14 @@ Cause of the time-step failures at 2 ps
    because the lock point's refining runs take the loop's own step: at a fixed vint the ring runs 461 ppm slower at
    2 ps than at 1 ps (band 5, tt), so a lock point refined at 1 ps put the 2 ps loop 450 ppm off.
 
+Core deck's operating point at slow, 125 C
+   Once the core deck became a plain deck, with wire loads on every net it names, its operating point failed at
+   slow, 125 °C, band 0 at the window top (vint 0.415 V) in the ico, model and loop benches, with "trouble with
+   node xbias.enable_b" after gmin and source stepping. The capacitors are open at DC, so they changed only the
+   order of the matrix, and the solution was already marginal there. A nodeset of the bias cell's two control
+   inverters (enable_b low, settle_b high) found it, and at every one of the 245 core decks of the failed sign-off
+   run and the N = 8 loop runs the operating point then converged (30 ps runs of each deck).
+
 Settling at the bottom of the range
    The loop bench at N = 8 (2.5 GHz, slow, band 0, icode 1 with pcode 3) missed lock: the first up pulse moved the
    held vprop by 9.2 mV against 42.6 mV at N = 16, the error crossed zero at cycle 22, and over the last 16 of 44
