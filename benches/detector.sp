@@ -73,7 +73,7 @@ Cw_vint vint 0 {cwire}
 Cw_pump pump 0 {cwire}
 
 .option method=trap
-.tran 1p {stop} 0 1p
+.tran 2p {stop} 0 2p
 .control
 run
 set wr_singlescale

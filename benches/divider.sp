@@ -17,7 +17,7 @@ Vnsel1 nsel1 0 {vdd*(floor(nsel/2)-2*floor(nsel/4))}
 Vnsel2 nsel2 0 {vdd*(floor(nsel/4)-2*floor(nsel/8))}
 
 * PHASE 0
-Vsource source 0 pulse(0 {vdd} {0.5/fin} 15p 15p {0.5/fin-15p} {1/fin})
+Vsource source 0 pulse(0 {vdd} {0.5/fin} 16p 16p {0.5/fin-16p} {1/fin})
 Xbuffer vdd 0 source ph0 phase_buffer
 Clane ph0 0 12f
 
@@ -46,7 +46,7 @@ Cw_dn dn 0 {cwire}
 Cw_dnb dnb 0 {cwire}
 
 .option method=trap
-.tran 1p {stop} 0 1p uic
+.tran 2p {stop} 0 2p uic
 .control
 run
 set wr_singlescale

@@ -54,44 +54,44 @@ RECORDED = ["v(ref)", "v(div)", "v(ph0)", "v(xpll.up)", "v(xpll.dn)", "v(xpll.xs
 
 # BLOCKS AT THIS CORNER
 
-def lock_point(corner, bias, target):
-    """The band and vint that put the oscillator on the target, from the bias-to-buffer core.
+# The band that the eight-band sweep of the loop bench chose for N times fref at each corner (sign-off run of commit
+# ff2447a and make loop-range), so the sign-off run starts from that band's own table. A ratio or corner not listed
+# runs every band's core at the window centre and takes the band nearest the target there, as the band search does.
+LOCK_BANDS = {(16, "tt"): 5, (16, "slow"): 6, (16, "fast"): 5, (8, "tt"): 0, (8, "slow"): 0, (8, "fast"): 0}
 
-    Every band is run at the window centre first, and only the two bands nearest the target are swept. The two
-    refining runs start from the settled bias (bias), as the loop does.
-    """
+
+def lock_band(corner, target):
+    band = LOCK_BANDS.get((RATIO, corner.name))
+    if band is not None:
+        return band
     low, high = oscillator.window(corner.vdd)
-    vref = corner.vdd / 2 - 0.025
-    centres = oscillator.sweep(corner, range(oscillator.BANDS), [vref], workers=4)
-    nearest = sorted(centres, key=lambda p: abs(p.frequency - target))[:2]
-    ends = oscillator.sweep(corner, [p.band for p in nearest], [low, high], workers=4)
-    points = centres + ends
-    oscillator.write_points(points, corner.folder / "tuning.csv")
-    choices = []
-    for band in {p.band for p in nearest}:
-        ordered = sorted((p for p in points if p.band == band), key=lambda p: p.vint)
-        frequencies = [p.frequency for p in ordered]
-        if not frequencies[0] <= target <= frequencies[-1]:
-            continue
-        fit = np.polyfit([p.vint for p in ordered], frequencies, 2)
-        roots = [r.real for r in np.roots(fit - np.array([0, 0, target])) if abs(r.imag) < 1e-12]
-        roots = [r for r in roots if low <= r <= high]
-        if roots:
-            choices.append((abs(roots[0] - vref), band, roots[0]))
-    if not choices:
-        raise spice.SimulationError(f"no band reaches {target / 1e9} GHz inside the vint window")
-    _, band, vint = min(choices)
+    centres = oscillator.sweep(corner, range(oscillator.BANDS), [0.5 * (low + high)], workers=4)
+    return min(centres, key=lambda p: abs(p.frequency - target)).band
+
+
+def lock_point(corner, bias, target, band, table):
+    """The vint that puts the band on the target: a quadratic through the band's table (the model bench's three
+    core runs), then two refining runs at the loop's own step that start from the settled bias (bias)."""
+    low, high = oscillator.window(corner.vdd)
+    if not table.frequency_hz[0] <= target <= table.frequency_hz[-1]:
+        raise spice.SimulationError(f"band {band} runs {table.frequency_hz[0] / 1e9:.4f} to "
+                                    f"{table.frequency_hz[-1] / 1e9:.4f} GHz and misses {target / 1e9} GHz")
+    fit = np.polyfit(table.vint_v, table.frequency_hz, 2)
+    roots = [r.real for r in np.roots(fit - np.array([0, 0, target])) if abs(r.imag) < 1e-12 and low <= r.real <= high]
+    if not roots:
+        raise spice.SimulationError(f"band {band}: the fit of its table has no root for {target / 1e9} GHz")
+    vint = roots[0]
 
     # A quadratic through three points of a 0.25 V window misses the target by up to a percent, which the
     # integral path would take hundreds of cycles to remove. Two longer runs beside the estimate pin it down.
     near = [max(low, vint - REFINE_STEP), min(high, vint + REFINE_STEP)]
     pair = oscillator.sweep(corner, [band], near, workers=2, stop=REFINE_STOP, step=MAX_STEP, bias=bias)
-    oscillator.write_points(points + pair, corner.folder / "tuning.csv")
+    oscillator.write_points(pair, corner.folder / "tuning.csv")
     (v0, f0), (v1, f1) = [(p.vint, p.frequency) for p in pair]
     vint = v0 + (target - f0) * (v1 - v0) / (f1 - f0)
     if not low <= vint <= high:
         raise spice.SimulationError(f"band {band}: refined vint {vint:.4f} V is outside the window")
-    return band, vint
+    return vint
 
 
 # OPERATING POINT
@@ -403,12 +403,14 @@ def main(stage):
         return
 
     bias = blocks.settle_bias(dataclasses.replace(corner, folder=corner.folder / "blocks"))
-    band, vint = lock_point(corner, bias["state"], RATIO * corner.fref)
+    target = RATIO * corner.fref
+    band = lock_band(corner, target)
+    parameters = blocks.measure(corner, bands=[band], bias=bias)
+    vint = lock_point(corner, bias["state"], target, band, parameters.bands[band])
     print(f"ratio = {RATIO}")
     print(f"lock_band = {band}")
     print(f"lock_vint_v = {vint:.5f}")
 
-    parameters = blocks.measure(corner, bands=[band], bias=bias)
     predicted = model_offsets(parameters, band, CYCLES)
     step_predicted = model_step_offsets(parameters, band, STEP_CYCLES)
     step_on_transistors = corner.name in STEP_CORNERS

@@ -78,7 +78,7 @@ Cw_vint_dn vint_dn 0 {cwire}
 Cw_pump_dn pump_dn 0 {cwire}
 
 .option method=trap
-.tran 1p {stop} 0 1p
+.tran 2p {stop} 0 2p
 .control
 run
 set wr_singlescale
