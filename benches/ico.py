@@ -70,6 +70,7 @@ def main():
     print(f"gm_linearity_pct = {100 * deviation:.2f}")
     print(f"gmp_centre_ma_per_v = {gmp[len(gmp) // 2] * 1e3:.4f}")
     print(f"vref_v = {vref:.4f}")
+    print(f"bench_cpu_s = {spice.cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

@@ -398,6 +398,7 @@ def main(stage):
         parameters.save(corner.folder / "parameters.json")
         figures = model_figures(parameters)
         figures["lock_time_us"] = cold_start(corner, parameters)
+        figures["bench_cpu_s"] = spice.cpu_seconds()
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
         return
@@ -432,6 +433,7 @@ def main(stage):
         figures["frequency_step_final_ps"] = 1e12 * step_offsets[-1]
         figures["frequency_step_model_error_pct"] = trajectory_error_pct(step_predicted, step_offsets, peak)
         write_trajectories(corner.folder / "frequency_step.csv", step_predicted, step_offsets)
+    figures["bench_cpu_s"] = spice.cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -165,3 +166,10 @@ def measures(text):
                              re.MULTILINE):
         values[match.group(1).lower()] = float(match.group(2))
     return values
+
+
+def cpu_seconds():
+    """User and system CPU of this process and of every child it has waited for, ngspice runs included."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

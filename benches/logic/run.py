@@ -2,6 +2,7 @@
 import argparse
 import json
 import os
+import resource
 import shutil
 import sys
 import time
@@ -80,6 +81,8 @@ def main():
         fail("the reset case recorded no count of unknown outputs")
     for name, value in sorted(values.items()):
         print(f"{name} = {value}")
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.0f}")
     print(f"run time {time.time() - began:.0f} s")
 
 
