@@ -154,19 +154,20 @@ Register map
    * - 0x8 to 0xf
      - pump 0 to 7
      - [3:0] icode, [7:4] pcode of each band
-     - 0x31, 0x41, 0x51, 0x61, 0x72, 0x92, 0xf5, 0xf6
+     - 0x51, 0x51, 0x52, 0x72, 0x83, 0xa3, 0xf2, 0xf2
 
 A restart clears search_fail, both sticky flags and the counts, and starts again from the bias wait.
-The reset pump codes of bands 0 to 5 were chosen with the loop model at all three corners, for peaking under
-1.2 dB and the narrowest bandwidth above 5 MHz over each band's reach inside the 2.5 to 5.0 GHz output range, with
-the widest bandwidth as low as those allow; in band 5, where the loop runs lock at tt and fast, the more damped
-icode 2 with pcode 9 was taken over icode 3 with pcode 8. Band 6 reaches 5 GHz only at the slow corner and keeps
-the codes of its loop run there (icode 5, pcode 15), and band 7 reaches no output frequency.
+The reset pump codes were chosen with the loop model at all three corners. Every lock point that the band search
+can choose (each N with each band that reaches N times fref inside the vint window) must settle a 150 ps phase step
+to within 20 ps and 100 ppm over the last 16 of 44 reference cycles, with peaking under 1.3 dB and the widest
+bandwidth under 19.5 MHz over each band's reach inside the 2.5 to 5.0 GHz output range. Band 7 reaches no output
+frequency and takes the codes of band 6.
 
 Performance
 -----------
 
-All figures are from the transistor schematics at the corner named. No layout is extracted on this kit.
+The figures are from the transistor schematics at the corner named, or from the model fitted to them where the
+row says so. No layout is extracted on this kit.
 
 .. list-table::
    :header-rows: 1
@@ -195,29 +196,41 @@ All figures are from the transistor schematics at the corner named. No layout is
      - at most 30%
      - 26.9%
      - fast, 125 °C
-   * - largest divider-to-reference offset, last 16 of 44 cycles after a 150 ps step (loop bench)
+   * - largest divider-to-reference offset, last 16 of 44 cycles after a 150 ps step (loop bench, N = 16)
      - at most 20 ps
-     - 6.2 ps tt, 7.6 ps slow, 4.8 ps fast
+     - 6.9 ps tt, 4.8 ps slow, 5.5 ps fast
      - tt, slow and fast
-   * - mean frequency error over the same cycles (loop bench)
+   * - mean frequency error over the same cycles (loop bench, N = 16)
      - at most 100 ppm
-     - 17.9 ppm tt, 45.4 ppm slow, 26.6 ppm fast
+     - 5.9 ppm tt, 21.7 ppm slow, 16.6 ppm fast
+     - tt, slow and fast
+   * - the same two figures at N = 8, 2.5 GHz (``make loop-range``)
+     - 20 ps, 100 ppm
+     - 8.89 ps and 38.5 ppm tt, 9.51 ps and 25.9 ppm slow, 11.85 ps and 69.4 ppm fast
      - tt, slow and fast
    * - reference spur at 312.5 MHz offset (loop bench)
      - at most -35 dBc
-     - -62.1 dBc
-     - tt
+     - -61.8 dBc
+     - worst of tt, slow and fast
    * - power at 5 GHz, buffers and lane loads included (loop bench)
      - at most 20 mW
-     - 3.69 mW (4.82 mW at fast)
+     - 3.70 mW (4.83 mW at fast)
      - tt
    * - closed-loop peaking, worst band (model bench)
      - at most 1.5 dB
-     - 0.78 dB
+     - 0.88 dB
      - slow
    * - closed-loop bandwidth, narrowest and widest band (model bench)
      - 4 to 20 MHz
-     - 7.5 to 10.8 MHz tt, 6.1 to 10.5 MHz slow, 7.9 to 16.0 MHz fast
+     - 8.6 to 14.0 MHz tt, 6.8 to 11.9 MHz slow, 9.3 to 19.4 MHz fast
+     - every corner
+   * - largest offset after a 150 ps step, last 16 of 44 cycles, worst lock point of every N and band (model bench)
+     - at most 20 ps
+     - 14.1 ps tt, 15.0 ps slow, 12.9 ps fast
+     - every corner
+   * - mean frequency error over the same cycles, worst lock point (model bench)
+     - at most 100 ppm
+     - 38.1 ppm tt, 89.4 ppm slow, 22.3 ppm fast
      - every corner
    * - cold start with band search to lock, N = 8, 12 and 16 (model bench, logic against the model)
      - at most 4 µs
@@ -228,7 +241,8 @@ All figures are from the transistor schematics at the corner named. No layout is
      - 13.9%
      - slow
 
-The figures come from ``signoff sim`` runs of the ico, model and loop benches at each corner on the committed
-sources, checked by the sign-off runs of commits 37a578d and 03b18bc on a clean clone, which gave the same
-figures. The jitter
-estimate is not built yet.
+The figures at N = 16 and of the model bench come from the sign-off run of commit 4716092 on a clean clone; the
+N = 8 figures from the ``make loop-range`` command (``NASREL_RATIO=8``) at commit 3bad69b (tt, fast) and ff2447a
+(slow), which differ from it in the block decks and in how the loop bench finds its band, not in the transistor
+loop. The jitter estimate is not
+built yet.

@@ -172,15 +172,24 @@ to T5. Each row names the run or the pending row that covers it. Where the part 
      - The model bench runs the loop bench's phase step at every lock point the band search can choose and prints
        ``step_settling`` and ``step_frequency``; the codes were chosen again for them at all three corners.
      - model bench: project rows ``step_settling`` and ``step_frequency`` at every corner; ``make loop-range``
-       (N = 8 on transistors at tt, slow and fast), waveforms read as written below
+       (N = 8 on transistors at tt, slow and fast). Waveforms read at slow after the change: at N = 8 the first
+       sample moves the held vprop by 15.0 mV, the error crosses zero at cycle 17, undershoots to -9.2 ps and stays
+       within 0.2 ps of that over the last ten cycles while vint creeps up 0.3 mV (9.51 ps, 25.9 ppm); at N = 16 it
+       crosses zero at cycle 11, undershoots to -7.6 ps at cycle 17 and decays to -3.4 ps at cycle 44
+       (4.8 ps, 21.7 ppm). Not mended: at N = 8, fast the error still drifts by about 0.2 ps a cycle at
+       the end (-8.4 ps at cycle 28, -11.8 ps at cycle 44) while vint rises although dn is the wider pulse, so about
+       34 aC a comparison reaches vint beyond the pump's nominal charge; its source was not found, and the model,
+       which lacks it, levels off at -4.6 ps
    * - F8
      - The sign-off run took 237 CPU minutes, about 120 minutes on two cores, with the jitter, spacing and flow
        benches still to come.
      - CI past its time limit on two cores
-     - 2 ps loop transient and bias settle once the cause of the 2 ps failures was found (F9); core runs at 2 ps for
-       3.0 ns, checked against 1 ps runs at every corner; the loop stays 44 cycles, since 36 or 40 cycles fail the
+     - 2 ps loop transient and block decks once the cause of the 2 ps failures was found (F9); core runs at 2 ps for
+       3.0 ns, checked against 1 ps runs at every corner; the loop bench starts from its stored band's table and two
+       refining runs instead of an eight-band sweep; the loop stays 44 cycles, since 36 or 40 cycles fail the
        model's settling rows at slow.
-     - ``.ci/run`` prints the CPU minutes of the whole run; CPU times of each bench in the README
+     - ``.ci/run`` prints the CPU minutes of the whole run (118.9 in the sign-off run of commit 4716092, against
+       237 for 03b18bc); each bench prints ``bench_cpu_s``, and the README lists them
    * - F9
      - A 2 ps transient stopped with "timestep too small" at a reference source corner: with 15 ps edges the
        corners fell on whole steps, and rounding left a step of about 1e-21 s that Newton could not converge.

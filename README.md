@@ -21,14 +21,12 @@ and a centre trim holds its proportional gain within 1.06 to 1.58 times across t
 
 ## Results
 
-Every figure below comes from the transistor schematics in ngspice (no layout is extracted on this kit), from the
-bench and corner named beside it. The sign-off command prints the whole table at every corner, and the rows that are
-not met yet stand in `signoff/pending` with their best figure. The figures were read from `signoff sim` runs of
-each bench at each corner, and checked against the sign-off runs of commits 37a578d and 03b18bc on a clean clone
-(`.ci/run`, SIGNOFF OPEN, 19 of 26 spec items met, faults 3 of 3 caught), which gave the same figures; only CPU
-times differ. The run of 37a578d took 48.5 minutes on eight cores and 240 minutes of CPU in all, that of 03b18bc
-48.9 and 237 (about 120 minutes on two cores, at the limit: the next benches need cuts first). The CPU times of
-the loop transients below are from the run of 37a578d.
+Every figure below comes from the transistor schematics in ngspice (no layout is extracted on this kit), or from the
+model fitted to them, from the bench and corner named beside it. The sign-off command prints the whole table at every
+corner, and the rows that are not met yet stand in `signoff/pending` with their best figure. Unless a row says
+otherwise, the figures are those of the sign-off run of commit 4716092 on a clean clone (`.ci/run` with an empty
+HOME: SIGNOFF OPEN, 21 of 28 spec items met, faults 3 of 3 caught). That run took 26.5 minutes on eight cores and
+118.9 minutes of CPU in all, as `.ci/run` prints at its end (bash `times`).
 
 | row | limit | figure | run |
 |---|---|---|---|
@@ -37,59 +35,105 @@ the loop transients below are from the run of 37a578d.
 | band_overlap | ≥ 10% | 29.2% worst (slow, 125 °C), up to 50.4% at fast | ico bench, transistors |
 | tap_swing (project row) | ≥ 80% of vdd | 104% worst | ico bench, transistors |
 | gm_linearity (project row) | ≤ 30% | 26.9% worst (fast, 125 °C) | ico bench, transistors |
-| lock_tt, lock (largest divider-to-reference offset, last 16 cycles) | ≤ 20 ps | tt 6.2 ps, slow 7.6 ps, fast 4.8 ps | loop bench, transistors |
-| lock_frequency_tt, lock_frequency | ≤ 100 ppm | tt 17.9 ppm, slow 45.4 ppm, fast 26.6 ppm | loop bench, transistors |
-| reference_spur | ≤ -35 dBc | -62.1 dBc tt, -63.7 dBc slow, -63.8 dBc fast | loop bench, transistors |
-| power | ≤ 20 mW | 3.69 mW tt, 3.07 mW slow, 4.82 mW fast | loop bench, transistors |
-| model_agreement | ≤ 20% | 7.5% tt, 13.9% slow, 3.3% fast | loop bench: model against transistors |
-| peaking | ≤ 1.5 dB | 0.71 dB tt, 0.78 dB slow, 0.65 dB fast | model bench, every band at both ends of its reach |
-| bandwidth_low | ≥ 4 MHz | 7.5 MHz tt, 6.1 MHz slow, 7.9 MHz fast | model bench |
-| bandwidth_high | ≤ 20 MHz | 10.8 MHz tt, 10.5 MHz slow, 16.0 MHz fast | model bench |
+| lock_tt, lock (largest divider-to-reference offset, last 16 cycles) | ≤ 20 ps | N = 16: tt 6.9 ps, slow 4.8 ps, fast 5.5 ps | loop bench, transistors |
+| lock_frequency_tt, lock_frequency | ≤ 100 ppm | N = 16: tt 5.9 ppm, slow 21.7 ppm, fast 16.6 ppm | loop bench, transistors |
+| reference_spur | ≤ -35 dBc | -61.8 dBc tt, -63.9 dBc slow, -62.9 dBc fast | loop bench, transistors |
+| power | ≤ 20 mW | 3.70 mW tt, 3.07 mW slow, 4.83 mW fast | loop bench, transistors |
+| model_agreement | ≤ 20% | 7.2% tt, 13.9% slow, 2.9% fast | loop bench: model against transistors |
+| peaking | ≤ 1.5 dB | 0.63 dB tt, 0.88 dB slow, 0.64 dB fast | model bench, every band at both ends of its reach |
+| bandwidth_low | ≥ 4 MHz | 8.6 MHz tt, 6.8 MHz slow, 9.3 MHz fast | model bench |
+| bandwidth_high | ≤ 20 MHz | 14.0 MHz tt, 11.9 MHz slow, 19.4 MHz fast | model bench |
+| step_settling (project row) | ≤ 20 ps | 14.1 ps tt, 15.0 ps slow, 12.9 ps fast | model bench, worst lock point of every N and band |
+| step_frequency (project row) | ≤ 100 ppm | 38.1 ppm tt, 89.4 ppm slow, 22.3 ppm fast | model bench, worst lock point |
 | cold_start | ≤ 4 µs | 2.08 µs at every corner and N = 8, 12, 16 | model bench: logic in Icarus against the model |
 | logic_bench, logic_cases, logic_reset | 0 failures, ≥ 5 cases, 0 unknown | 0 of 14 cases failed, 0 unknown outputs | logic bench (cocotb in Icarus against the model at the stored tt parameters) |
 
-The loop bench (`benches/loop.py`, bench `loop`) first runs the bias through its 32-cycle settle, then finds the band
-and vint that put the ring on 5 GHz from the bias-to-buffer core at the corner, with two 8 ns runs 10 mV either
-side of the estimate that start from the settled bias. It then solves the operating point with the counter held
-and starts the counter just after div fell, with both detector flip-flops cleared. A short run with one late
-reference edge gives the divider's first edge and the delay of the reference driver, so the detector's first
-comparison is the reference leading the divider by 150 ps. The whole PLL then runs 44 reference
-cycles at a 1 ps step with the band's stored pump codes (icode 2 with pcode 9 in band 5, icode 5 with pcode 15 in band 6),
-and the last 16 are measured. The bench prints the widths of the first up and dn pulses (210 ps and 60 ps at tt),
-so a start on the wrong branch shows in the table.
+The loop bench (`benches/loop.py`, bench `loop`) first runs the bias through its 32-cycle settle. It then takes the
+band that the band search chooses for N times fref at the corner (stored in the bench, since the eight-band sweep
+that found it cost more CPU than the sign-off run can spare), runs that band's three core points with the model's
+block benches, and pins the lock vint with two 8 ns core runs 10 mV either side of the estimate, at the loop's own
+step and from the settled bias. It then solves the operating point with the counter held and starts the counter just
+after div fell, with both detector flip-flops cleared. A short run with one late reference edge gives the divider's
+first edge and the delay of the reference driver, so the detector's first comparison is the reference leading the
+divider by 150 ps. The whole PLL then runs 44 reference cycles at a 2 ps step with the band's stored pump codes, and
+the last 16 are measured. The bench prints the widths of the first up and dn pulses (210 ps and 60 ps at
+tt at N = 16), so a start on the wrong branch shows in the table. N comes from `NASREL_RATIO` (16 in sign-off), and
+`make loop-range` runs N = 8 at every corner.
 
-| corner | band | lock vint | phase error | frequency error | CPU time of the loop transients |
-|---|---|---|---|---|---|
-| tt | 5 | 0.2842 V | 6.2 ps | 17.9 ppm | 25.0 min |
-| slow | 6 | 0.2492 V | 7.6 ps | 45.4 ppm | 24.4 min |
-| fast | 5 | 0.2760 V | 4.8 ps | 26.6 ppm | 25.5 min |
+| N | corner | band | codes (icode, pcode) | lock vint | phase error | frequency error | model error | CPU time of the loop transient | run |
+|---|---|---|---|---|---|---|---|---|---|
+| 16 | tt | 5 | 3, 10 | 0.2849 V | 6.9 ps | 5.9 ppm | 7.2% | 15.0 min | sign-off run of 4716092 |
+| 16 | slow | 6 | 2, 15 | 0.2502 V | 4.8 ps | 21.7 ppm | 13.9% | 13.4 min | sign-off run of 4716092 |
+| 16 | fast | 5 | 3, 10 | 0.2766 V | 5.5 ps | 16.6 ppm | 2.9% | 15.4 min | sign-off run of 4716092 |
+| 8 | tt | 0 | 1, 5 | 0.3648 V | 8.89 ps | 38.5 ppm | 2.6% | 13.0 min | `make loop-range` command, commit 3bad69b |
+| 8 | slow | 0 | 1, 5 | 0.3631 V | 9.51 ps | 25.9 ppm | 7.7% | 11.1 min | `make loop-range` command, commit ff2447a |
+| 8 | fast | 0 | 1, 5 | 0.3795 V | 11.85 ps | 69.4 ppm | 4.9% | 13.3 min | `make loop-range` command, commit 3bad69b |
 
-After the phase step the loop undershoots by 4.8 (fast) to 11.7 ps (slow), and the integral path pulls it back over
-a few tens of cycles, which is what is left in the measured cycles. vref stays within 0.02 µV over the measured
-cycles at every corner, while vrefp, which takes the Cp bottom plates, moves by 0.45 to 0.65 mV. `doc/lock_tt.png` shows the tt run's
-phase error, vint and the held proportional voltage beside the model's trajectory.
+The N = 8 runs were made before the last changes to the block decks (a nodeset in the core deck and a 2 ps step in
+the pump, detector and divider decks) and to the way the loop bench finds its band (then an eight-band sweep at the
+window centre). None moves the transistor loop, but the model's block figures moved by up to 0.2 ps, so the model
+errors of those rows may differ in their last digit from a run of the present commit.
+Before the pump codes were chosen again, the same run at N = 8, slow read 20.65 ps and 181.7 ppm
+(`doc/failures.rst`, "Settling at the bottom of the range").
+
+What the waveforms show (up, dn, both Cp plates, vint, vprop and vrefp, read cycle by cycle):
+
+- At N = 16, slow the first up pulse is 233 ps, the first dn (reset) pulse 83 ps, and the first sample moves the held
+  vprop by 42.6 mV. The error crosses zero at cycle 11, undershoots to -7.6 ps at cycle 17 and decays to -3.4 ps at
+  cycle 44. The Cp plates alternate, each returning to vrefp at its reset, and vint moves by 0.5 mV over the run.
+- At N = 8, slow (band 0) the first sample moves the held vprop by 15.0 mV, against 9.2 mV with the earlier codes.
+  The error crosses zero at cycle 17 and undershoots to -9.2 ps, where it stays within 0.2 ps over the last ten
+  cycles while vint creeps up by 0.3 mV. The held vprop ends 0.5 to 0.8 mV below vrefp, alternating between the two
+  capacitors by 0.25 mV, which reads as about ±30 ppm from cycle to cycle.
+- At N = 8, fast the error crosses zero at cycle 14, but it keeps drifting, from -8.4 ps at cycle 28 to -11.8 ps at
+  cycle 44, while vint rises about 7 µV a cycle although dn is the wider pulse. About 34 aC a comparison reaches
+  vint that the integral pump's nominal charge does not account for, so the loop settles towards a static offset
+  that a longer run would show larger; the model, which has no such charge, levels off at -4.6 ps. The source of
+  the charge was not found (`doc/design_review.rst`, F7).
+- vrefp, which takes the Cp bottom plates, moves by 0.41 to 0.64 mV over the measured cycles at N = 16,
+  and vref by under 0.1 µV. `doc/lock_tt.png` shows the tt run's phase error, vint and the held proportional voltage
+  beside the model's trajectory.
 
 The bench also has a second case, printed as project figures: the loop starts in lock with the first comparison
 aligned and the reference 1% fast. The model runs it at every corner (`frequency_step_model_peak_ps`). On transistors
 it costs about 12 minutes of CPU a corner, more than the sign-off run can spare on two cores, so `make
-frequency-step` runs it beside the first case at tt. In that run (commit c8b15b2) the offset rose over 20 cycles to
-212.7 ps on transistors against 207.6 ps in the model, largest difference 5.4% of the peak, and it was still at its
-peak at the end, since the integral path needs about 14 mV of vint for the new frequency
-(`doc/frequency_step_tt.png`). In the same run vrefp, which takes the Cp bottom plates, rose from 324 to 333 mV while
-the held vprop rose to 370 mV, since the held charge keeps one sign; the model holds vrefp fixed.
+frequency-step` runs it beside the first case at tt. In its last run (commit c8b15b2, with the earlier pump codes)
+the offset rose over 20 cycles to 212.7 ps on transistors against 207.6 ps in the model, largest difference 5.4% of
+the peak, and it was still at its peak at the end, since the integral path needs about 14 mV of vint for the new
+frequency (`doc/frequency_step_tt.png`). In the same run vrefp, which takes the Cp bottom plates, rose from 324 to
+333 mV while the held vprop rose to 370 mV, since the held charge keeps one sign; the model holds vrefp fixed. That
+run has not been repeated with the present codes.
 
-The model bench (`benches/loop.py model`) runs the block benches of `benches/blocks.py` at the corner (bias settle,
-both pumps, the detector's reset width, the divider delay, the transconductor's DC curves with gmp at five vint
-points, the signal-path pole from vint to the starver gates at the same points, and five vint points of every band)
-and fills the edge-by-edge model in `model/` with them. The model gives the closed-loop bandwidth and peaking of
-every band at both ends of its reach inside the 2.5 to 5.0 GHz output range, with each band's stored pump codes, and
-the logic in `rtl/` runs a cold start against it at N = 8, 12 and 16. The loop bench runs the model from the same
-start as the transistors, and the largest difference of the two phase-step responses is `model_error_pct`. Without
-its centre trim the transconductor's proportional gain was 1.8 to 3.0 times larger at the window ends than at its
-centre, and a band at the end of its reach ran up to 65 MHz of bandwidth; with the trim it moves 1.23 (tt), 1.06
-(slow) and 1.58 times (fast) over the model bench's five vint points, and the stored codes hold every band within 6.1 to 16.0 MHz (`doc/failures.rst`,
-"Bandwidth across the window"). The trim lowers the transconductor's first-stage gain, so gm linearity is 26.9%
-(ico bench, fast, 125 °C) against 18.6% before (fast, -40 °C).
+The model bench (`benches/loop.py model`) runs the block benches at the corner, each a plain ngspice deck in
+`benches/` (bias settle, both pumps, the detector's reset width, the divider delay, the transconductor's DC curves
+with gmp at five vint points, the signal-path pole from vint to the starver gates at the same points, and three vint
+points of every band in the core deck) and fills the edge-by-edge model in `model/` with them. The model gives the
+closed-loop bandwidth and peaking of every band at both ends of its reach inside the 2.5 to 5.0 GHz output range,
+with each band's stored pump codes, and runs the loop bench's 150 ps step for 44 cycles at every lock point that the
+band search can choose (each N with each band that reaches N times fref inside the vint window), read over the last
+16 cycles as the loop bench reads the transistors (`settle_n*_band*` lines). The logic in `rtl/` runs a cold start
+against it at N = 8, 12 and 16. The pump codes were chosen with the model at all three corners for the two settling
+rows with the bandwidth as wide as the 20 MHz limit allows. The narrowest band is 6.8 MHz (band 2, slow), under
+the 8 MHz aimed at: the transconductor's gmp is 2.3 times larger at fast than at slow at the bottom of the window, so
+one pair of codes moves a band's bandwidth by about 2.4 times over its reach and the corners (`doc/failures.rst`,
+"Settling at the bottom of the range"). A 36- or 40-cycle run would read 330 or 184 ppm in the model at slow, so the
+loop run stays 44 cycles.
+
+CPU time of the sign-off run of 4716092, by bench, as each bench printed it (`bench_cpu_s`: its own CPU and that of
+every ngspice run it made). A fault reruns its row's bench at every corner, and the ico bench runs at both
+temperature ends of each corner. The loop transients alone took 15.0 (tt), 13.4 (slow) and 15.4 (fast) minutes at
+the 2 ps step; the sign-off run of 03b18bc, at 1 ps and with Python-string block decks, took 237 minutes in all.
+
+| bench | runs | CPU minutes |
+|---|---|---|
+| fault band_dac_msb_fins | 6 | 13.3 |
+| fault logic_lock_window | 1 | 1.0 |
+| fault pump_integral_ci_tenth | 3 | 16.5 |
+| ico | 6 | 15.1 |
+| logic | 1 | 1.0 |
+| loop | 3 | 55.2 |
+| model | 3 | 16.5 |
+| all benches | | 118.5 |
 
 The behavioural loop (`benches/behavioural/loop.sp`, every block behavioural, tt) settles a 150 ps start error below
 20 ps in 35 ns (11 reference cycles), with 9.9 MHz bandwidth and 0.84 dB peaking read from its step response.
@@ -100,14 +144,15 @@ Two commands set everything up on a fresh machine (a Python virtual environment 
 
 | command | what it does |
 |---|---|
-| `make loop` | the whole transistor loop at the typical corner (about 30 minutes), printing its figures |
+| `make loop` | the whole transistor loop at the typical corner, N = 16 (about 20 minutes), printing its figures |
 | `make test` | the pytest tests, the pending list, and `signoff run signoff/nasrel.toml` at every corner |
 
 `make sim BENCH=ico CORNER=slow` runs one bench at one corner while designing, and `make plots` redraws the
 plots in `doc/` from the last ico and loop runs (`doc/tuning_tt.png` comes from the ico bench at tt, 125 °C).
 `make crossings` runs the ico and model benches at the four crossings of the specification's ranges (slow
 transistors at -40 °C, fast transistors at 125 °C and 0.665 V, and the passives crossed against the transistors)
-and writes `doc/crossings.rst`; it is not part of CI, and neither is `make frequency-step`.
+and writes `doc/crossings.rst`; it is not part of CI, and neither are `make frequency-step` and `make loop-range`
+(the loop at N = 8, 2.5 GHz, at every corner).
 
 The project needs `signoff`, the sign-off command of this design flow, ngspice 45 with the ASAP7 kit under
 `$PDK_ROOT`, and Icarus Verilog for the logic bench (`.ci/run` installs Debian's `iverilog` where it is missing;
@@ -120,7 +165,7 @@ figure and every part of the specification not built yet.
 | folder | contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block, and the top level `nasrel_pll.sp` that only wires them |
-| `benches/` | the command benches (`ico.py`, `loop.py` as model and loop), the model's block benches (`blocks.py`), the shared oscillator sweep, and block decks |
+| `benches/` | the command benches (`ico.py`, `loop.py` as model and loop), one plain ngspice deck a block bench (`*.sp`, run with their `.param` values set by `blocks.py` and `oscillator.py`), and the shared reference driver |
 | `benches/logic/` | the cocotb testbench of the logic against the model |
 | `rtl/` | the SystemVerilog logic: sequencer, band search, lock detector and registers |
 | `model/` | the edge-by-edge loop model, its closed-loop response and the stored pump codes |
