@@ -130,7 +130,7 @@ to T5. Each row names the run or the pending row that covers it. Where the part 
    * - F2
      - The transistor loop ran too slowly to sit in sign-off at every corner.
      - leaves lock unjudged at slow and fast
-     - The loop runs at a 1 ps step from a lock point refined by two 8 ns core runs that start from the settled bias,
+     - The loop runs at a 2 ps step (1 ps before F9) from a lock point refined by two 8 ns core runs that start from the settled bias,
        for 44 cycles, and its CPU time is printed.
      - loop bench at every corner (``loop_cpu_s``); CPU times in the README
    * - F3
