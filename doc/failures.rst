@@ -252,6 +252,15 @@ Settling at the bottom of the range
    slow with 16.0 MHz at fast. A 36- or 40-cycle loop run was considered and kept out: the model's rows over its
    last 16 cycles gave 330 and 184 ppm at slow.
 
+Offset drift at N = 8, fast (not mended)
+   The loop run at N = 8, fast, band 0 (``make loop-range`` command, commit 3bad69b) meets lock with 11.85 ps and
+   69.4 ppm, but its offset still drifts by about 0.2 ps a cycle at the end, from -8.4 ps at cycle 28 to -11.8 ps at
+   cycle 44. Over those cycles vint rises about 7 uV a cycle although dn is the wider pulse (55 ps against 43 ps),
+   so about 34 aC a comparison reaches vint beyond the integral pump's nominal charge (icode 1, 0.85 uA, on
+   3.2 pF). The loop then settles towards a static offset that a longer run would show larger, while the model,
+   which has no such charge, levels off at -4.6 ps. The source was not found; the integral pump's steering and dump
+   follower at fast, -40 °C are the first place to look.
+
 Misses at the crossings
    `make crossings` runs the ico and model benches at the four crossings of the specification's ranges
    (``doc/crossings.rst``, made from commit c8b15b2). Slow transistors at -40 °C and fast transistors at 125 °C and
