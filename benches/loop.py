@@ -22,6 +22,7 @@ from model import response  # noqa: E402
 from model.codes import CODES  # noqa: E402
 from model.loop import Pins, comparison_offsets, frequency_step_response, lock_vint, phase_step_response  # noqa: E402
 import blocks  # noqa: E402
+import noise  # noqa: E402
 import oscillator  # noqa: E402
 
 # Sign-off runs the loop at N = 16 (5 GHz). make loop-range sets NASREL_RATIO=8 for the bottom of the range.
@@ -38,6 +39,9 @@ STEP_CYCLES = 20
 STEP_CORNERS = [name for name in os.environ.get("NASREL_STEP_CORNERS", "").split(",") if name]
 LOCK_CYCLES = 16
 SPUR_CYCLES = 16
+# The jitter row holds at the slow corner, and its estimate costs about 5 minutes of CPU a corner, so the model
+# bench runs it there and at the corners named in NASREL_JITTER_CORNERS.
+JITTER_CORNERS = ["slow"] + [name for name in os.environ.get("NASREL_JITTER_CORNERS", "").split(",") if name]
 MAX_STEP = "2p"         # the 16 ps reference edges keep it clear of a source corner (EDGE)
 LANE_LOAD = "12f"
 # Rise and fall of the reference source, here and in the block decks. It is even in ps because after each source
@@ -394,10 +398,13 @@ def main(stage):
         raise spice.SimulationError(f"NASREL_RATIO={RATIO}: the counter divides by 8, 10, 12, 14 or 16")
 
     if stage == "model":
-        parameters = blocks.measure(corner)
+        bias = blocks.settle_bias(dataclasses.replace(corner, folder=corner.folder / "blocks"))
+        parameters = blocks.measure(corner, bias=bias)
         parameters.save(corner.folder / "parameters.json")
         figures = model_figures(parameters)
         figures["lock_time_us"] = cold_start(corner, parameters)
+        if corner.name in JITTER_CORNERS:
+            figures["jitter_ps"] = noise.estimate(corner, parameters, bias, CODES) * 1e12
         figures["bench_cpu_s"] = spice.cpu_seconds()
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")

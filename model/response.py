@@ -22,8 +22,9 @@ def loop_gains(p: Parameters, band, vint, icode, pcode):
     return a, b, frequency
 
 
-def open_loop(p: Parameters, a, b, z, vint):
-    """G(z): divider phase correction in the period after a comparison, per unit of phase error, at vint.
+def paths(p: Parameters, a, b, z, vint):
+    """The integral and proportional parts of G(z), the divider phase correction in the period after a comparison
+    per unit of phase error, at vint.
 
     The integral step acts from the comparison on. The proportional sample is held from the next falling edge of
     ref for one period, and the signal-path pole at vint delays both by its time constant.
@@ -31,6 +32,12 @@ def open_loop(p: Parameters, a, b, z, vint):
     delay = 1 / (2 * math.pi * p.pole(vint)) / p.period_s
     integral = b * (1 / (z - 1) + (1 - delay))
     proportional = a * ((0.5 - delay) + (0.5 + delay) / z)
+    return integral, proportional
+
+
+def open_loop(p: Parameters, a, b, z, vint):
+    """G(z), both paths together."""
+    integral, proportional = paths(p, a, b, z, vint)
     return integral + proportional
 
 
