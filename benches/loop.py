@@ -69,9 +69,8 @@ def lock_band(corner, target):
     return min(centres, key=lambda p: abs(p.frequency - target)).band
 
 
-def lock_point(corner, bias, target, band, table):
-    """The vint that puts the band on the target: a quadratic through the band's table (the model bench's three
-    core runs), then two refining runs at the loop's own step that start from the settled bias (bias)."""
+def table_vint(corner, band, table, target):
+    """The vint that puts the band on the target by a quadratic through the band's table."""
     low, high = oscillator.window(corner.vdd)
     if not table.frequency_hz[0] <= target <= table.frequency_hz[-1]:
         raise spice.SimulationError(f"band {band} runs {table.frequency_hz[0] / 1e9:.4f} to "
@@ -80,7 +79,14 @@ def lock_point(corner, bias, target, band, table):
     roots = [r.real for r in np.roots(fit - np.array([0, 0, target])) if abs(r.imag) < 1e-12 and low <= r.real <= high]
     if not roots:
         raise spice.SimulationError(f"band {band}: the fit of its table has no root for {target / 1e9} GHz")
-    vint = roots[0]
+    return roots[0]
+
+
+def lock_point(corner, bias, target, band, table):
+    """The vint that puts the band on the target: a quadratic through the band's table (the model bench's three
+    core runs), then two refining runs at the loop's own step that start from the settled bias (bias)."""
+    low, high = oscillator.window(corner.vdd)
+    vint = table_vint(corner, band, table, target)
 
     # A quadratic through three points of a 0.25 V window misses the target by up to a percent, which the
     # integral path would take hundreds of cycles to remove. Two longer runs beside the estimate pin it down.

@@ -48,6 +48,8 @@ def _edges(values, label):
     edges = np.asarray(values, dtype=float)
     if edges.ndim != 1 or edges.size == 0:
         raise MeasurementError(f"no {label} edges")
+    if not np.all(np.isfinite(edges)):
+        raise MeasurementError(f"{label} edges hold NaN or infinite times")
     if np.any(np.diff(edges) <= 0):
         raise MeasurementError(f"{label} edges are not in increasing time order")
     return edges
@@ -105,6 +107,45 @@ def frequency_error_ppm(oscillator_edges, reference_edges, ratio, fref, cycles=1
 
     frequency = (inside.size - 1) / (inside[-1] - inside[0])
     return float((frequency / (ratio * fref) - 1.0) * 1e6)
+
+
+# PHASE SPACING
+
+def spacing_errors(phase_edges):
+    """Error (s) of each adjacent spacing of a multiphase clock, against the period over the number of phases.
+
+    phase_edges holds the rising edges of every phase in order, phase k lagging phase 0 by k / count of a period.
+    Spacing k runs from phase k to phase k + 1, and the last one from the final phase to the next edge of phase 0.
+    Each is averaged over the whole cycles of phase 0, and every cycle must hold exactly one edge of every other
+    phase, in order. Edges outside the first and last edge of phase 0 are left out.
+    """
+    phases = [_edges(edges, f"phase {index}") for index, edges in enumerate(phase_edges)]
+    count = len(phases)
+    if count < 2:
+        raise MeasurementError(f"{count} phases, two or more needed")
+    first = phases[0]
+    if first.size < 2:
+        raise MeasurementError("phase 0 has fewer than two edges, so no whole cycle")
+
+    cycles = first.size - 1
+    grid = np.empty((cycles, count + 1))
+    grid[:, 0] = first[:-1]
+    grid[:, count] = first[1:]
+    for index in range(1, count):
+        edges = phases[index]
+        after = np.searchsorted(edges, first, side="right")
+        held = np.diff(after)
+        if np.any(held != 1):
+            cycle = int(np.argmax(held != 1))
+            raise MeasurementError(f"phase {index} has {held[cycle]} edges in cycle {cycle} of phase 0, one needed")
+        grid[:, index] = edges[after[:-1]]
+
+    steps = np.diff(grid, axis=1)
+    if np.any(steps <= 0):
+        cycle, spacing = np.argwhere(steps <= 0)[0]
+        raise MeasurementError(f"phase {(spacing + 1) % count} does not follow phase {spacing} in cycle {cycle}")
+    period = (first[-1] - first[0]) / cycles
+    return steps.mean(axis=0) - period / count
 
 
 # REFERENCE SPUR

@@ -72,6 +72,11 @@ def _header_value(text, name):
     return float(match.group(1))
 
 
+def header_param(corner, name):
+    """A .param value of the corner's header that the Corner does not carry (mismatch_sigma_v, for example)."""
+    return _header_value(corner.header.read_text(), name)
+
+
 def _header_temp(text):
     match = re.search(r"^\.temp\s+([-+0-9.eE]+)", text, re.MULTILINE)
     if not match:
