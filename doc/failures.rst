@@ -283,3 +283,22 @@ Divider deck with no operating point
    divider of latches has no single operating point. The deck now starts from zero with its supplies ramped over
    100 ps (uic), and the first two outputs are still left to settle. The delay at tt moved from 64.6 to 64.8 ps,
    and the deck ran at every corner and at both transistor crossings.
+
+Band DAC and bias under mismatch (not mended)
+   The spacing bench (commit 503aa79, schematic, all three corners) puts a threshold offset on every device and then
+   brings each seed back to 5 GHz by band and vint. Seeds 1, 2, 3, 4, 8, 9, 11, 14 and 15 miss 5 GHz at every
+   corner even at the top of band 7 (1.8 to 4.9 GHz there), so the bench gives no phase_spacing figure. At the
+   nominal lock point their band DAC delivers 0 to 62% of its nominal current, against 67 to 172% for the seven
+   seeds that lock. Runs of the core deck at tt with the offsets of one cell only separate the causes:
+
+   * Band DAC alone: seeds 3, 8, 11 and 15 give under 0.07 mA of 0.99 mA, and seeds 1 and 14 about 0.2 mA. In
+     seed 8 switch_gate sits at vdd and every output switch is off. With base_drain at vdd, shift is still only
+     15 mV above mirror_gate, which the offset of the amplifier's two-fin input pair and of the one-fin level
+     shifters (Nnshift, Nnshift2) can outweigh, and the regulation then holds the switches off.
+   * Bias alone: vbp runs from 0.19 to 0.27 V and the DAC current from 0.64 to 1.36 mA.
+   * Transconductor alone: its current at the lock vint runs from 0.12 to 0.30 mA against 0.24 mA.
+
+   The seven seeds that reach 5 GHz read at most 2.25 ps of spacing error, so the ring and buffers themselves sit
+   well inside the 5 ps row. The diagnostic runs of one cell's offsets are not part of any bench. With the
+   bias's offsets alone, seed 7's operating point did not converge (node xref.mid), although the run with every
+   offset did.
