@@ -5,7 +5,7 @@ BIN := $(abspath $(VENV)/bin)
 SIGNOFF := PATH=$(BIN):$$PATH signoff
 CONFIG := signoff/nasrel.toml
 
-.PHONY: setup loop loop-range ico sim test signoff plots crossings frequency-step clean
+.PHONY: setup loop loop-range ico sim test signoff plots crossings frequency-step wires clean
 
 setup: $(VENV)/ready
 
@@ -63,6 +63,25 @@ crossing-%: FORCE
 	-$(SIGNOFF) sim $(CONFIG) ico model $(AT_$*) -j 2 --out build/crossings/$* > build/crossings/$*.log 2>&1
 
 FORCE:
+
+# Every bench that has corners, at every corner, with the corners' wire load and with twice it; writes
+# doc/wire_loads.rst (about 40 minutes on 8 cores). A part of it while working:
+# make wires WIRE_BENCHES=ico WIRE_CORNERS=tt WIRE_JOBS=1 WIRE_OUT=build/wires-ico WIRE_DOC=build/wires-ico.rst
+WIRE_OUT ?= build/wires
+WIRE_DOC ?= doc/wire_loads.rst
+WIRE_JOBS ?= 8
+
+# signoff sim exits 1 while a row is unmet, so its status is kept for the generator, which fails on any other
+# status and on a missing or unreadable values.csv.
+wires: setup
+	rm -f $(WIRE_OUT)/spec/values.csv $(WIRE_OUT).log $(WIRE_OUT).status $(WIRE_OUT).commit
+	mkdir -p $(WIRE_OUT)
+	git describe --always --dirty > $(WIRE_OUT).commit
+	benches="$(WIRE_BENCHES)"; [ -n "$$benches" ] || benches=$$($(BIN)/python doc/wire_loads.py --list-benches) || exit 1; \
+	corners="$(WIRE_CORNERS)"; [ -n "$$corners" ] || corners=$$($(BIN)/python doc/wire_loads.py --list-corners) || exit 1; \
+	$(SIGNOFF) sim $(CONFIG) $$benches --corner $$corners --at cwire=0.15e-15,0.3e-15 -j $(WIRE_JOBS) --out $(WIRE_OUT) \
+		> $(WIRE_OUT).log 2>&1; echo $$? > $(WIRE_OUT).status
+	$(BIN)/python doc/wire_loads.py $(WIRE_OUT) --benches "$(WIRE_BENCHES)" --corners "$(WIRE_CORNERS)" --out $(WIRE_DOC)
 
 clean:
 	rm -rf build

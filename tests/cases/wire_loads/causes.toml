@@ -1,0 +1,1 @@
+"lock/tt" = "A cause written for this test."

@@ -1,0 +1,1 @@
+"lock/typical" = "A corner that the configuration does not have."
