@@ -79,7 +79,7 @@ class Figure:
 # CONFIGURATION
 
 def read_configuration(path, root=ROOT):
-    """Corners, benches and rows of a signoff configuration, those of its included files first, as signoff lists them."""
+    """Corners, benches and rows of a configuration, those of its included files first, as signoff lists them."""
     path = Path(path)
     if not path.is_file():
         raise ResultsError(f"{path} does not exist")
@@ -369,8 +369,8 @@ def report(project, values, causes, run, commit, status, benches, corners):
     if failing:
         for entry in failing:
             cause = causes.get(f"{entry.row.name}/{entry.corner}", "cause not yet written")
-            also = " It fails at 0.15 fF too." if entry.figures[0].value is not None and entry.figures[0].margin < 0 else ""
-            figure = entry.figures[1]
+            figure, before = entry.figures[1], entry.figures[0]
+            also = " It fails at 0.15 fF too." if before.value is not None and before.margin < 0 else ""
             where = f" at {figure.point}" if len(entry.row.points) > 1 else ""
             lines.append(f"- {row_title(entry.row)} at {entry.corner}{where}: {number(figure.value)} {entry.row.unit} "
                          f"against {entry.row.limit()}, margin {signed(figure.margin)}.{also} Cause: {cause}")
