@@ -61,6 +61,7 @@ class Project:
     corners: list
     benches: dict
     rows: list
+    wires: dict  # each corner's own cwire
 
 
 @dataclass
@@ -85,14 +86,17 @@ def read_configuration(path, root=ROOT):
         raise ResultsError(f"{path} does not exist")
     with path.open("rb") as handle:
         data = tomllib.load(handle)
-    corners, benches, rows = [], {}, []
+    corners, benches, rows, wires = [], {}, [], {}
     includes = data.get("include", [])
     for include in [includes] if isinstance(includes, str) else includes:
         included = read_configuration(root / include, root)
         corners += included.corners
         benches.update(included.benches)
         rows += included.rows
-    corners += [corner["name"] for corner in data.get("corner", [])]
+        wires.update(included.wires)
+    for corner in data.get("corner", []):
+        corners.append(corner["name"])
+        wires[corner["name"]] = corner.get("params", {}).get("cwire")
     for bench in data.get("bench", []):
         benches[bench["name"]] = Bench(bench["name"], "no_corners" not in bench)
     for spec in data.get("spec", []):
@@ -102,7 +106,7 @@ def read_configuration(path, root=ROOT):
         rows.append(Row(name=spec["name"], bench=bench, figure=figure, unit=spec.get("unit", ""),
                         minimum=spec.get("min"), maximum=spec.get("max"), corners=spec.get("corners", []),
                         points=sweep_points(spec.get("at", {})), stretch=spec.get("stretch", False)))
-    return Project(corners, benches, rows)
+    return Project(corners, benches, rows, wires)
 
 
 def sweep_points(at):
@@ -444,6 +448,9 @@ def main(argv=None):
         for corner in corners:
             if corner not in project.corners:
                 raise ResultsError(f"{corner} is no corner of {arguments.config}")
+            if project.wires[corner] is None or not math.isclose(project.wires[corner], LOADS[0], rel_tol=1e-9):
+                raise ResultsError(f"corner {corner} sets cwire = {project.wires[corner]}, and the report compares "
+                                   f"against {LOADS[0]:g}")
         status = read_status(run.with_name(run.name + ".status"))
         commit_file = run.with_name(run.name + ".commit")
         if not commit_file.is_file() or not commit_file.read_text().strip():

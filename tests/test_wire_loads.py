@@ -58,6 +58,7 @@ def test_project_configuration_reads():
     assert {"loop", "ico", "model"} <= set(wire_loads.swept_benches(project))
     assert project.rows[0].name == "range_low"
     assert project.corners == ["tt", "slow", "fast"]
+    assert all(wire == wire_loads.LOADS[0] for wire in project.wires.values())
 
 
 # MARGINS AND CHANGE
@@ -176,6 +177,13 @@ def test_unknown_cause_fails(tmp_path):
     run = write_run(tmp_path)
     out = tmp_path / "wire_loads.rst"
     assert generate(run, out, causes="causes_unknown.toml") == 1
+    assert not out.exists()
+
+
+def test_corner_with_other_wire_load_fails(tmp_path):
+    run = write_run(tmp_path)
+    out = tmp_path / "wire_loads.rst"
+    assert wire_loads.main([str(run), "--config", str(CASES / "config_other_wire.toml"), "--out", str(out)]) == 1
     assert not out.exists()
 
 
