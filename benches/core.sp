@@ -102,6 +102,11 @@ Cw_div2 div2 0 {cwire}
 * The bias cell's control inverters too: at slow, 125 C, band 0 at the window top the operating point failed
 * without them ("trouble with node xbias.enable_b") once the deck's wire loads changed the matrix order.
 .nodeset v(xbias.enable_b)=0 v(xbias.settle_b)={vdd}
+* The bias cores and interface diodes near their running voltages as well. Without them 2 of the 264 operating points
+* of a scan over bands, vint, corners and temperature ends failed ("trouble with node xref.mid") once the bias devices
+* were widened for mismatch.
+.nodeset v(xbias.ptat_bias)=0.35 v(xbias.ctat_bias)=0.35 v(xbias.sum_gate)=0.26
+.nodeset v(xbias.vbp_raw)=0.23 v(xbias.vbn_raw)=0.44 v(vbp)=0.23 v(vbn)=0.44
 
 * SETTLED BIAS
 * The bench writes bias_state.inc beside the run copy, with an .ic line for every bias net at the end of a bias
