@@ -302,3 +302,20 @@ Band DAC and bias under mismatch (not mended)
    well inside the 5 ps row. The diagnostic runs of one cell's offsets are not part of any bench. With the
    bias's offsets alone, seed 7's operating point did not converge (node xref.mid), although the run with every
    offset did.
+
+Bias outputs under mismatch
+   With the offsets of the bias cell alone (seeds 1 to 16 at tt), a 4-fin rvt copy of vbp carried a current with a
+   sigma of 25% and a copy of vbn 29%. One-device offset runs showed that every branch contributed, the summing
+   mirror (Nns3, Nns4) and the vbp diode most, then the 4-fin mirror diodes of both cores and the vbn diode. Every
+   device that sets vbp and vbn was then widened at its own current density, 50 times in both cores and in the
+   vbp diode stack, 40 times in the summing diode and 32 times in the vbn branch, with R1 and R2 divided to match.
+   At the end of the bias settle deck every bias net moved by under 0.01 mV at tt, slow and fast. The sigmas of
+   the copied currents fell to 3.8% (vbp) and 4.9% (vbn) at tt, 2.9% and 3.8% at slow, and 4.5% and 6.0% at fast,
+   from operating points of the bias alone that are not part of any bench. The cell draws 3.6 mA more at tt
+   (2.5 mW) and 3.2 mW more at fast. The spacing bench has not been run with the widened cell.
+
+   The off switches grew with their branches, because a 1-fin switch no longer held a widened core off. With
+   enable low, the CTAT follower still drives its floating drain into the smaller R2, so the disabled cell draws
+   11 uA at tt and 70 uA at fast (0.4 and 0.6 uA before, start-up runs with the supply ramped). The core deck's
+   operating point failed at 2 of 264 points over bands, vint, corners and temperature ends (in the ico bench at
+   tt, -40 °C, band 1, vint 0.20 V), so the deck now sets the bias nodes near their running voltages.
