@@ -22,7 +22,7 @@ Vheld vprop vrefp 0
 
 * BLOCKS
 Xbias vdd 0 enable settle ref vbn vbp vbpump vref vrefp bias
-Xdac vdd 0 vbp band0 band1 band2 ictl band_dac
+Xdac vdd 0 vbp settle band0 band1 band2 ictl band_dac
 Xgm vdd 0 vint vprop vrefp vbn ictl transconductor
 Vsense ictl ictl_ico 0
 Xico vdd 0 ictl_ico off ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 ico
@@ -44,6 +44,8 @@ Cw_off off 0 {cwire}
 Cw_settle settle 0 {cwire}
 Cw_ref ref 0 {cwire}
 Cw_vint vint 0 {cwire}
+Cw_vprop vprop 0 {cwire}
+Cw_current current 0 {cwire}
 Cw_band0 band0 0 {cwire}
 Cw_band1 band1 0 {cwire}
 Cw_band2 band2 0 {cwire}

@@ -31,10 +31,11 @@ BIAS_POINTS = 32         # bias points over one cycle for .noise
 NOISE_SWEEP = "dec 10 1k 1g"
 TAPS = [f"ring{k}" for k in range(8)]
 
-# Nodes kicked, by their name in the ico cell. 0.5 fC is near 1% of a ring node's charge, and the latch starvers'
-# nodes take half of it: at 0.5 fC a doubled kick at latchtop4 moved the phase 5.8% less than twice as far. The
-# gate-line nodes hold more charge but move further for it (2 fC into ictl fell 8% short).
-KICKED = {"ring0": 0.5e-15, "top0": 0.5e-15, "bottom0": 0.5e-15, "latchtop4": 0.25e-15, "latchbottom4": 0.25e-15,
+# Nodes kicked, by their name in the ico cell. 0.5 fC is near 1% of a ring node's charge. The latch starvers'
+# nodes are far smaller: at slow a doubled kick of 0.25 fC at latchbottom4 moved the phase 5% more than twice as
+# far, so they take 0.1 fC. The gate-line nodes hold more charge but move further for it (2 fC into ictl fell 8%
+# short).
+KICKED = {"ring0": 0.5e-15, "top0": 0.5e-15, "bottom0": 0.5e-15, "latchtop4": 0.1e-15, "latchbottom4": 0.1e-15,
           "ictl": 0.5e-15, "vcp": 0.5e-15}
 RAILS = ("vdd", "vss")
 

@@ -59,6 +59,11 @@ Cw_high high 0 {cwire}
 Cw_low low 0 {cwire}
 Cw_vint_out vint_out 0 {cwire}
 Cw_pump_out pump_out 0 {cwire}
+Cw_in in 0 {cwire}
+Cw_integral integral 0 {cwire}
+Cw_proportional proportional 0 {cwire}
+Cw_vint_level vint_level 0 {cwire}
+Cw_pump_level pump_level 0 {cwire}
 
 .option rshunt=1e9
 .control

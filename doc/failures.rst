@@ -319,3 +319,49 @@ Bias outputs under mismatch
    11 uA at tt and 70 uA at fast (0.4 and 0.6 uA before, start-up runs with the supply ramped). The core deck's
    operating point failed at 2 of 264 points over bands, vint, corners and temperature ends (in the ico bench at
    tt, -40 °C, band 1, vint 0.20 V), so the deck now sets the bias nodes near their running voltages.
+
+Band DAC noise in the jitter estimate
+   The first jitter estimate (model bench, schematic, slow corner, band 6 at 5 GHz, before this fix) read 21.3 ps
+   rms against the 4 ps row: the band DAC gave 19.4 ps and the bias through vbp 8.5 ps, the ring and its starvers
+   under 1.2 ps each. The DAC's 254 output fins copy a 20 uA replica 56 times over, and their gate followed the
+   replica and vbp with a corner above 10 MHz, so every noise of the reference chain and of the bias filter
+   resistor reached ictl amplified. The drain regulation added its own: its two-fin input pair, its level shifters
+   and its output stage set the switch gates at a bandwidth near 100 MHz, and with the mirrors at 85 mV of drain
+   voltage the switches pass gate noise to the output. The steps were tried with the control-current run alone
+   (the kicks and device decks held, scratch runs). At tt, where the first estimate read 25.0 ps, a 20 kHz filter
+   on the output gates alone gave 20.9 ps, since the regulation still passed the replica's noise to the drains; the
+   regulation slowed to about 1 MHz with a 10 pF Miller capacitor gave 10.8 ps, and 10 pF on switch_gate 5.6 ps.
+   At slow, taking both sides of the regulation from filtered nodes, so that their common noise still cancels, and
+   30 pF capacitors gave 3.6 ps. The kept
+   design filters the output gates and both follower biases at about 10 kHz (500 kOhm, 30 pF, bypassed while settle
+   is high), runs the regulation at about 1 MHz (30 pF Miller, 30 pF on switch_gate, a 40 uA second stage), biases
+   the amplifier from the filtered gate instead of vbp, and widens the bit inverters' NMOS, whose on resistance was
+   a noise source on the switch gates. A first try with 4 MOhm filters moved the DAC current 10% at tt, because
+   the gate leakage of the output fins and the 1 GOhm shunt of the benches dropped a millivolt across them. The
+   control-current run then gave 2.8 ps at slow, and the DAC current at the lock point moved 0.01% at slow and 1.7%
+   at tt. The filters and the regulation hold about 120 pF of capacitance, which the layout of the DAC must carry.
+
+Kick size for the impulse sensitivity
+   A doubled kick of 2 fC into ictl moved the phase 8% less than twice the single kick, and one of 0.25 fC into the
+   latch starvers' node latchbottom4 moved it 5% more at slow, against the 5% that the method allows. ictl now takes
+   0.5 fC and the latch starvers' nodes 0.1 fC; every node then stays within 3% at tt and slow.
+
+Phase spacing under mismatch: three attempts (not mended)
+   The spacing bench needs every mismatch seed at 5 GHz, and some seeds cannot reach it at the top of band 7.
+   Each attempt below is a spacing bench run at tt (schematic, seeds 1 to 16, each seed brought back to 5 GHz by
+   band and vint).
+
+   #. The design as first drawn (commit 503aa79): 7 seeds of 16 lock. The band DAC gives 0 to 62% of its current
+      in the others, since its drain regulation has two-fin inputs and one-fin level shifters.
+   #. The band DAC redrawn for noise, with its regulation's input pair, loads and level shifters four to eight
+      times wider: 11 seeds lock; the band DAC's step still runs from 0.32 to 1.42 of its nominal value.
+   #. The bias widened for mismatch (above) and the band DAC's reference chain four times wider: 13 seeds lock,
+      reading at most 1.81 ps of spacing error (seed 8, ph2 to ph3), mean 0.48 ps and sigma 0.62 ps of the
+      errors. Seeds 1, 9 and 14 reach 4.25, 4.62 and 4.38 GHz, with the band DAC at 0.37 to 0.59 of its step.
+
+   The cause left is the drain regulation: the output mirrors run at about 85 mV of drain voltage, partly in
+   triode, so each millivolt of offset between the replica's drain and the output drains moves the band current by
+   about 0.9%, and the shifters' and the input pair's offsets still add to some 20 mV. A fix is a mirror that
+   saturates at that drain voltage, or offsets brought under 5 mV (64-fin shifters at their present density cost
+   about 1 mW); neither was tried. The 13 seeds that lock show that the ring and buffers meet the 5 ps row with a
+   wide margin.

@@ -1,4 +1,5 @@
-"""Datasheet plots from the last runs of the ico and loop benches at the typical corner."""
+"""Datasheet plots from the last runs of the ico and loop benches at the typical corner, and of the model bench's
+jitter estimate at the slow corner."""
 
 import csv
 import sys
@@ -92,7 +93,31 @@ def frequency_step():
     figure.savefig(ROOT / "doc" / "frequency_step_tt.png", dpi=90)
 
 
+def phase_noise():
+    """Closed-loop phase noise by source at slow (model bench's jitter estimate), with the free-running ring."""
+    path = newest("*/spec/model/slow/jitter/jitter.csv")
+    rows = list(csv.DictReader(path.open()))
+    frequency = [float(row["frequency_hz"]) for row in rows]
+    figure, axes = plt.subplots(figsize=(6, 4))
+    sources = [name[:-4] for name in rows[0] if name.endswith("_dbc") and name not in ("total_dbc", "free_running_dbc")]
+    for index, source in enumerate(sources):
+        axes.semilogx(frequency, [float(row[f"{source}_dbc"]) for row in rows], color=f"C{index}", linewidth=0.8,
+                      label=source.replace("_", " "))
+    axes.semilogx(frequency, [float(row["total_dbc"]) for row in rows], color="k", linewidth=1.6, label="total")
+    axes.semilogx(frequency, [float(row["free_running_dbc"]) for row in rows], color="0.5", linestyle="--",
+                  label="free-running ring (its sources only)")
+    axes.set_ylim(-170, -60)
+    axes.set_xlabel("offset from 5 GHz (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title("Phase noise by source at slow, estimate (model bench)")
+    axes.legend(fontsize=6, ncol=2)
+    axes.grid(True, which="major", color="0.9")
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "phase_noise_slow.png", dpi=90)
+
+
 if __name__ == "__main__":
     tuning()
     lock()
     frequency_step()
+    phase_noise()
