@@ -35,6 +35,10 @@ Hcurrent current 0 Vsense 1
 .nodeset v(ring0)=0 v(ring1)=0 v(ring2)=0 v(ring3)=0
 .nodeset v(ring4)={vdd} v(ring5)={vdd} v(ring6)={vdd} v(ring7)={vdd}
 .nodeset v(xbias.enable_b)=0 v(xbias.settle_b)={vdd}
+* The band DAC's regulation and filtered gates near their running voltages: at fast, band 7 the operating point
+* failed without them ("trouble with node xref.mid") once the DAC's gates were filtered.
+.nodeset v(xdac.mirror_gate)=0.2 v(xdac.mirror_out)=0.2 v(xdac.copy_gate)=0.23 v(xdac.copy_out)=0.23
+.nodeset v(xdac.switch_gate)={vdd-0.35} v(xdac.base_drain)={vdd-0.08} v(xdac.replica_drain)={vdd-0.08} v(xdac.shift)=0.2
 
 * WIRE LOADS
 Cw_vdd vdd 0 {cwire}

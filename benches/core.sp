@@ -107,6 +107,10 @@ Cw_div2 div2 0 {cwire}
 * were widened for mismatch.
 .nodeset v(xbias.ptat_bias)=0.35 v(xbias.ctat_bias)=0.35 v(xbias.sum_gate)=0.26
 .nodeset v(xbias.vbp_raw)=0.23 v(xbias.vbn_raw)=0.44 v(vbp)=0.23 v(vbn)=0.44
+* The band DAC's regulation and filtered gates near their running voltages: at fast, band 7 the operating point
+* failed without them ("trouble with node xref.mid") once the DAC's gates were filtered.
+.nodeset v(xdac.mirror_gate)=0.2 v(xdac.mirror_out)=0.2 v(xdac.copy_gate)=0.23 v(xdac.copy_out)=0.23
+.nodeset v(xdac.switch_gate)={vdd-0.35} v(xdac.base_drain)={vdd-0.08} v(xdac.replica_drain)={vdd-0.08} v(xdac.shift)=0.2
 
 * SETTLED BIAS
 * The bench writes bias_state.inc beside the run copy, with an .ic line for every bias net at the end of a bias

@@ -27,7 +27,7 @@ Pins
      - 1 turns on the bias and lets the ring run; 0 holds the ring stopped in its start state
    * - settle
      - in
-     - 1 bypasses the bias filter resistors (held during the 32-cycle start-up wait)
+     - 1 bypasses the filter resistors of the bias and of the band DAC (held during the 256-cycle start-up wait)
    * - preset
      - in
      - 1 holds vint at vref and both Cp in reset (open loop for the band search)
@@ -65,7 +65,7 @@ cycles of 3.2 ns.
      - length
    * - settle (1)
      - enable, settle and preset high
-     - 32 cycles, the bias wait
+     - 256 cycles, the wait for the bias and for the band DAC's filters and drain regulation
    * - wait (2) and count (3), five times
      - settle low, preset high, band under test
      - 8 cycles to let the band settle, then divider edges counted against 64 reference edges
@@ -83,7 +83,7 @@ The band search is binary over band[2:0]. The band it chooses and that band's up
 and the one whose count is nearer 64 is kept, so band 0 and band 7 are always counted before they are chosen.
 When the two counts lie either side of 64 the nearer band is kept at any distance, since each band reaches more
 than half a band step either side of its count while adjacent bands overlap; otherwise (a target below band 0 or
-above band 7) search_fail is set when the kept count lies more than 5 from 64. A cold start at N = 8, 12 or 16 locks 2.08 µs after
+above band 7) search_fail is set when the kept count lies more than 5 from 64. A cold start at N = 8, 12 or 16 locks 2.80 µs after
 ``run`` in the logic bench at the stored tt model parameters, and the model bench gives the slowest of the three at
 each corner.
 

@@ -48,7 +48,7 @@ HOME: SIGNOFF OPEN, 21 of 28 spec items met, faults 3 of 3 caught). That run too
 | cold_start | ≤ 4 µs | 2.08 µs at every corner and N = 8, 12, 16 | model bench: logic in Icarus against the model |
 | logic_bench, logic_cases, logic_reset | 0 failures, ≥ 5 cases, 0 unknown | 0 of 14 cases failed, 0 unknown outputs | logic bench (cocotb in Icarus against the model at the stored tt parameters) |
 
-The loop bench (`benches/loop.py`, bench `loop`) first runs the bias through its 32-cycle settle. It then takes the
+The loop bench (`benches/loop.py`, bench `loop`) first runs the bias through a 32-cycle settle (the bias itself settles within it; the logic waits 256 cycles for the band DAC). It then takes the
 band that the band search chooses for N times fref at the corner (stored in the bench, since the eight-band sweep
 that found it cost more CPU than the sign-off run can spare), runs that band's three core points with the model's
 block benches, and pins the lock vint with two 8 ns core runs 10 mV either side of the estimate, at the loop's own
