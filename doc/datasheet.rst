@@ -241,8 +241,58 @@ row says so. No layout is extracted on this kit.
      - 13.9%
      - slow
 
-The figures at N = 16 and of the model bench come from the sign-off run of commit 4716092 on a clean clone; the
+The figures at N = 16 and of the model bench come from the sign-off run of commit @CI@ on a clean clone; the
 N = 8 figures from the ``make loop-range`` command (``NASREL_RATIO=8``) at commit 3bad69b (tt, fast) and ff2447a
-(slow), which differ from it in the block decks and in how the loop bench finds its band, not in the transistor
-loop. The jitter estimate is not
-built yet.
+(slow), made before the bias and the band DAC were widened and filtered, and not rerun since.
+
+Noise
+-----
+
+Random jitter is an estimate, not a simulation: ngspice has no periodic noise analysis and its devices are silent
+in a transient, and the jitter of a noiseless transient is never quoted as random jitter. The model bench builds the
+estimate at the slow corner, at the band that the band search keeps for 5 GHz (band @BAND@, vint @VINT@ V):
+
+* Impulse sensitivity. One transient of the bias, band DAC, transconductor, ICO and the eight loaded phase buffers
+  for each of seven nodes (ring0, the starved rails top0 and bottom0, the latch starvers' nodes, ictl and the PMOS
+  gate line), trapezoidal at a 1 ps step (200 points a cycle), with 32 charge kicks spread over one period, 1.5
+  periods apart, and one unkicked run. The shift of all 16 tap crossings after each kick gives the sensitivity.
+  Each node's kick is doubled once at its sensitivity's peak, in a run of its own, and the bench fails unless the
+  shift doubles within 5% (@LIN@ at worst).
+* Device noise. ``.noise`` (default sparse solver) of every device of one ring stage and of the gate line at 32 bias
+  points of one cycle, each device alone with its terminals held at the transient's voltages; ``.noise`` of the
+  current that the band DAC and the transconductor (with the bias, its filters and the vrefp divider) deliver into
+  the ICO at the lock vint; and ``.noise`` of both pumps with up and dn asserted. The model cards carry no noise
+  parameters, so the flicker noise is BSIM-CMG's default (NOIA 6.25e39).
+* Combination, after Hajimiri and Lee. White noise folds through the mean square of the sensitivity over the
+  cycle, flicker noise through its mean, each device weighted by the sensitivity of its drain node less that of
+  its source node, eight stages alike. The pumps add the charge of their noise over the detector's reset width
+  (@RESET@ ps) each cycle, and each reset of Cp leaves kT/C. The loop's own transfer at this band (the model's
+  sampled response, with the signal-path pole) shapes every source, and the densities are integrated from 10 kHz
+  to 100 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - jitter (ps rms)
+     - share of the variance
+@ROWS@
+
+The total is @JITTER@ ps rms against the 4 ps row (stretch 3 ps). The free-running ring reads @FREE1@ dBc/Hz at
+1 MHz, and the closed loop @CLOSED1@ dBc/Hz at 1 MHz and @CLOSED10@ dBc/Hz at 10 MHz. The mean sensitivity of ictl
+is @KICO@ times 2 pi Kico of the band's tuning table, a check that the kicks and the tuning curve agree.
+``doc/phase_noise_slow.png`` plots the densities by source. Figures from @RUNJ@.
+
+Phase spacing
+-------------
+
+The spacing bench runs the ICO and its eight loaded buffers at 5 GHz with a threshold offset on every device (20 mV
+at 2 fins, scaled by the square root of 2/nfin, seeds 1 to 16), each seed brought back to 5 GHz by band and vint as
+the band search would. The adjacent spacing error is each of the eight spacings less a period over 8, with no trim.
+@SPACING@
+
+Doubled wire loads
+------------------
+
+``make wires`` reruns every bench with corners at every corner with the estimated load of every local net doubled
+(0.3 fF), and ``doc/wire_loads.rst`` gives each row's figure and margin at both loads. @WIRES@
