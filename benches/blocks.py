@@ -245,8 +245,8 @@ def pole(corner, vint):
 
 # ICO BANDS
 
-def core_point(corner, band, vint, bias=None):
-    job = oscillator.core_job(corner, band, vint, bias=bias)
+def core_point(corner, band, vint):
+    job = oscillator.core_job(corner, band, vint)
     spice.run(*job)
     try:
         return oscillator.analyse(job[2] / "core.txt", corner, band, vint)
@@ -326,10 +326,7 @@ def measure(corner, workers=4, bands=None, bias=None):
         tasks[("pole", vint)] = (lambda vint=vint: pole(local, vint), ())
     for band in bands:
         for vint in table_vints:
-            # From the settled bias: with the widened bias cell and the filtered band DAC, the DC solution of the
-            # whole core failed at slow, band 0, mid-window, with every set of nodesets tried.
-            tasks[(band, vint)] = (lambda bias, band=band, vint=vint: core_point(local, band, vint, bias["state"]),
-                                   ("bias",))
+            tasks[(band, vint)] = (lambda band=band, vint=vint: core_point(local, band, vint), ())
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     results = schedule(tasks, workers)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

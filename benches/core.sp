@@ -26,7 +26,7 @@ Xref refsrc ref drive reference_driver
 
 * DEVICE UNDER TEST
 Xbias vdd 0 enable settle ref vbn vbp vbpump vref vrefp bias
-Xdac vdd 0 vbp settle band0 band1 band2 ictl_dac band_dac
+Xdac vdd 0 vbp band0 band1 band2 ictl_dac band_dac
 Xgm vdd 0 vint vrefp vrefp vbn ictl_gm transconductor
 Vsense_dac ictl_dac ictl 0
 Vsense_gm ictl_gm ictl 0
@@ -102,15 +102,6 @@ Cw_div2 div2 0 {cwire}
 * The bias cell's control inverters too: at slow, 125 C, band 0 at the window top the operating point failed
 * without them ("trouble with node xbias.enable_b") once the deck's wire loads changed the matrix order.
 .nodeset v(xbias.enable_b)=0 v(xbias.settle_b)={vdd}
-* The bias cores and interface diodes near their running voltages as well. Without them 2 of the 264 operating points
-* of a scan over bands, vint, corners and temperature ends failed ("trouble with node xref.mid") once the bias devices
-* were widened for mismatch.
-.nodeset v(xbias.ptat_bias)=0.35 v(xbias.ctat_bias)=0.35 v(xbias.sum_gate)=0.26
-.nodeset v(xbias.vbp_raw)=0.23 v(xbias.vbn_raw)=0.44 v(vbp)=0.23 v(vbn)=0.44
-* The band DAC's regulation and filtered gates near their running voltages: at fast, band 7 the operating point
-* failed without them ("trouble with node xref.mid") once the DAC's gates were filtered.
-.nodeset v(xdac.mirror_gate)=0.2 v(xdac.mirror_out)=0.2 v(xdac.copy_gate)=0.23 v(xdac.copy_out)=0.23
-.nodeset v(xdac.switch_gate)={vdd-0.35} v(xdac.base_drain)={vdd-0.08} v(xdac.replica_drain)={vdd-0.08} v(xdac.shift)=0.2
 
 * SETTLED BIAS
 * The bench writes bias_state.inc beside the run copy, with an .ic line for every bias net at the end of a bias

@@ -38,10 +38,6 @@ def start_guess(prefix=""):
     """
     lines = [f".nodeset v({prefix}ictl)=0.3"]
     lines += [f".nodeset v({prefix}ring{k})=" + ("0" if k < TAPS // 2 else "{vdd}") for k in range(TAPS)]
-    # the band DAC's regulation and filtered gates near their running voltages
-    lines += [f".nodeset v({prefix}xdac.mirror_gate)=0.2 v({prefix}xdac.mirror_out)=0.2 v({prefix}xdac.copy_gate)=0.23",
-              f".nodeset v({prefix}xdac.copy_out)=0.23 v({prefix}xdac.switch_gate)={{vdd-0.35}}",
-              f".nodeset v({prefix}xdac.base_drain)={{vdd-0.08}} v({prefix}xdac.replica_drain)={{vdd-0.08}}"]
     return lines
 
 

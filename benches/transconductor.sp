@@ -21,7 +21,7 @@ Vheld vprop vrefp 0
 
 * BLOCKS
 Xbias vdd 0 enable settle ref vbn vbp vbpump vref vrefp bias
-Xdac vdd 0 vbp settle 0 0 0 ictl band_dac
+Xdac vdd 0 vbp 0 0 0 ictl band_dac
 Xgm vdd 0 vint vprop vrefp vbn ictl_gm transconductor
 Vsense_gm ictl_gm ictl 0
 Xico vdd 0 ictl enable ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 ico
@@ -31,10 +31,6 @@ Xico vdd 0 ictl enable ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 ico
 .nodeset v(ictl)=0.3
 .nodeset v(ring0)=0 v(ring1)=0 v(ring2)=0 v(ring3)=0
 .nodeset v(ring4)={vdd} v(ring5)={vdd} v(ring6)={vdd} v(ring7)={vdd}
-* The band DAC's regulation and filtered gates near their running voltages: at fast, band 7 the operating point
-* failed without them ("trouble with node xref.mid") once the DAC's gates were filtered.
-.nodeset v(xdac.mirror_gate)=0.2 v(xdac.mirror_out)=0.2 v(xdac.copy_gate)=0.23 v(xdac.copy_out)=0.23
-.nodeset v(xdac.switch_gate)={vdd-0.35} v(xdac.base_drain)={vdd-0.08} v(xdac.replica_drain)={vdd-0.08} v(xdac.shift)=0.2
 
 * WIRE LOADS
 Cw_vdd vdd 0 {cwire}

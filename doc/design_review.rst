@@ -76,8 +76,9 @@ to T5. Each row names the run or the pending row that covers it. Where the part 
        ``settle``. The logic holds settle for 256 cycles (820 ns), since the band DAC's drain regulation, cut to
        about 1 MHz for noise, slews switch_gate from the rail after enable.
      - model bench: ``cold_start`` through the logic at every corner. The model does not carry the bias or band
-       DAC settling, so the settle step's residue is not covered by a bench; a scratch transient of the bias, band
-       DAC and transconductor from enable at slow was read by hand (DAC filters settled by about 300 ns)
+       DAC settling, so the settle step's residue is not covered by a bench. A scratch transient of the bias, band
+       DAC and transconductor from enable at slow, read by hand, shows the DAC's filters settled by about 300 ns but
+       its regulation settled only after about 1.5 us, past the wait: pending as ``dac_startup``
    * - R9
      - Starving and band DAC noise (close to 2qI) alone uses most of the jitter budget at a low ring current.
      - erodes jitter, loses the stretch row

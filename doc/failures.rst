@@ -365,3 +365,14 @@ Phase spacing under mismatch: three attempts (not mended)
    saturates at that drain voltage, or offsets brought under 5 mV (64-fin shifters at their present density cost
    about 1 mW); neither was tried. The 13 seeds that lock show that the ring and buffers meet the 5 ps row with a
    wide margin.
+
+Band DAC start-up slower than the start-up wait (not mended)
+   A transient of the bias, band DAC, transconductor and the ICO's input diode from enable, at slow (band 6, a
+   scratch deck read by hand, not a bench), shows the DAC's filtered gates settled about 300 ns after enable with
+   settle high, but the drain regulation, cut to about 1 MHz for noise, slews switch_gate down from the rail at
+   about 0.25 V/us: the DAC current is still within 60% of its value at the end of the 256-cycle wait (820 ns) and
+   within 0.5% only after about 1.5 us. The slew is set by the first stage's 20 uA into the 30 pF Miller capacitor;
+   a 160 uA second stage did not change it. The band search that follows the wait may therefore count a band whose
+   current is still rising. The model bench's cold start does not carry the DAC's settling, so the cold_start row
+   does not see it. A fix is a faster first stage while settle is high, or switch_gate preset near its running
+   value during the wait; neither was tried.

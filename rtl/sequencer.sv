@@ -1,7 +1,7 @@
 // Start-up sequencer: bias settling, band search by counting, acquisition and lock supervision.
 module sequencer #(
   parameter int WIDTH          = 5,
-  parameter int SETTLE_CYCLES  = 256,
+  parameter int SETTLE_CYCLES  = 32,
   parameter int WAIT_CYCLES    = 8,
   parameter int COUNT_CYCLES   = 64,
   parameter int ACQUIRE_CYCLES = 512,

@@ -225,7 +225,7 @@ async def open_loop(dut):
     """Open loop mode searches, then keeps preset and never declares lock."""
     parameters = load_parameters()
     bench = await started(dut, parameters, 4, control=RUN | AUTO_SEARCH | OPEN_LOOP)
-    cycles = await bench.run_until(lambda status: status.state == "open", 900)
+    cycles = await bench.run_until(lambda status: status.state == "open", 600)
     assert cycles is not None, f"state {bench.status.state}"
     for _ in range(400):
         await bench.cycle()
