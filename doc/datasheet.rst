@@ -27,7 +27,7 @@ Pins
      - 1 turns on the bias and lets the ring run; 0 holds the ring stopped in its start state
    * - settle
      - in
-     - 1 bypasses the filter resistors of the bias and of the band DAC (held during the 256-cycle start-up wait)
+     - 1 bypasses the bias filter resistors (held during the 32-cycle start-up wait)
    * - preset
      - in
      - 1 holds vint at vref and both Cp in reset (open loop for the band search)
@@ -65,7 +65,7 @@ cycles of 3.2 ns.
      - length
    * - settle (1)
      - enable, settle and preset high
-     - 256 cycles, the wait for the bias and for the band DAC's filters and drain regulation
+     - 32 cycles, the bias wait
    * - wait (2) and count (3), five times
      - settle low, preset high, band under test
      - 8 cycles to let the band settle, then divider edges counted against 64 reference edges
@@ -83,7 +83,7 @@ The band search is binary over band[2:0]. The band it chooses and that band's up
 and the one whose count is nearer 64 is kept, so band 0 and band 7 are always counted before they are chosen.
 When the two counts lie either side of 64 the nearer band is kept at any distance, since each band reaches more
 than half a band step either side of its count while adjacent bands overlap; otherwise (a target below band 0 or
-above band 7) search_fail is set when the kept count lies more than 5 from 64. A cold start at N = 8, 12 or 16 locks 2.80 µs after
+above band 7) search_fail is set when the kept count lies more than 5 from 64. A cold start at N = 8, 12 or 16 locks 2.08 µs after
 ``run`` in the logic bench at the stored tt model parameters, and the model bench gives the slowest of the three at
 each corner.
 
@@ -241,23 +241,23 @@ row says so. No layout is extracted on this kit.
      - 13.9%
      - slow
 
-The figures at N = 16 and of the model bench come from the sign-off run of commit @CI@ on a clean clone; the
+The figures at N = 16 and of the model bench come from the sign-off run of commit 40e6c95 on a clean clone; the
 N = 8 figures from the ``make loop-range`` command (``NASREL_RATIO=8``) at commit 3bad69b (tt, fast) and ff2447a
-(slow), made before the bias and the band DAC were widened and filtered, and not rerun since.
+(slow), which differ from it in the block decks and in how the loop bench finds its band, not in the transistor loop.
 
 Noise
 -----
 
 Random jitter is an estimate, not a simulation: ngspice has no periodic noise analysis and its devices are silent
 in a transient, and the jitter of a noiseless transient is never quoted as random jitter. The model bench builds the
-estimate at the slow corner, at the band that the band search keeps for 5 GHz (band @BAND@, vint @VINT@ V):
+estimate at the slow corner, at the band that the band search keeps for 5 GHz (band 6, vint 0.247 V):
 
 * Impulse sensitivity. One transient of the bias, band DAC, transconductor, ICO and the eight loaded phase buffers
   for each of seven nodes (ring0, the starved rails top0 and bottom0, the latch starvers' nodes, ictl and the PMOS
   gate line), trapezoidal at a 1 ps step (200 points a cycle), with 32 charge kicks spread over one period, 1.5
   periods apart, and one unkicked run. The shift of all 16 tap crossings after each kick gives the sensitivity.
   Each node's kick is doubled once at its sensitivity's peak, in a run of its own, and the bench fails unless the
-  shift doubles within 5% (@LIN@ at worst).
+  shift doubles within 5% (+2.9% at worst).
 * Device noise. ``.noise`` (default sparse solver) of every device of one ring stage and of the gate line at 32 bias
   points of one cycle, each device alone with its terminals held at the transient's voltages; ``.noise`` of the
   current that the band DAC and the transconductor (with the bias, its filters and the vrefp divider) deliver into
@@ -266,7 +266,7 @@ estimate at the slow corner, at the band that the band search keeps for 5 GHz (b
 * Combination, after Hajimiri and Lee. White noise folds through the mean square of the sensitivity over the
   cycle, flicker noise through its mean, each device weighted by the sensitivity of its drain node less that of
   its source node, eight stages alike. The pumps add the charge of their noise over the detector's reset width
-  (@RESET@ ps) each cycle, and each reset of Cp leaves kT/C. The loop's own transfer at this band (the model's
+  (81.7 ps) each cycle, and each reset of Cp leaves kT/C. The loop's own transfer at this band (the model's
   sampled response, with the signal-path pole) shapes every source, and the densities are integrated from 10 kHz
   to 100 MHz.
 
@@ -276,12 +276,38 @@ estimate at the slow corner, at the band that the band search keeps for 5 GHz (b
    * - source
      - jitter (ps rms)
      - share of the variance
-@ROWS@
+   * - ring and latch devices
+     - 0.37
+     - 0.0%
+   * - starving devices and their gate-line mirrors
+     - 1.12
+     - 0.3%
+   * - band DAC
+     - 19.40
+     - 82.9%
+   * - transconductor
+     - 1.73
+     - 0.7%
+   * - vrefp divider (the transconductor's reference)
+     - 0.02
+     - 0.0%
+   * - bias cores and filters (through vbp and vbn)
+     - 8.54
+     - 16.1%
+   * - integral pump
+     - 0.22
+     - 0.0%
+   * - proportional pump
+     - 0.62
+     - 0.1%
+   * - kT/C of Cp at each reset
+     - 0.13
+     - 0.0%
 
-The total is @JITTER@ ps rms against the 4 ps row (stretch 3 ps). The free-running ring reads @FREE1@ dBc/Hz at
-1 MHz, and the closed loop @CLOSED1@ dBc/Hz at 1 MHz and @CLOSED10@ dBc/Hz at 10 MHz. The mean sensitivity of ictl
-is @KICO@ times 2 pi Kico of the band's tuning table, a check that the kicks and the tuning curve agree.
-``doc/phase_noise_slow.png`` plots the densities by source. Figures from @RUNJ@.
+The total is 21.3 ps rms against the 4 ps row (stretch 3 ps), so the row is not met. The band DAC's output gates follow its 20 uA replica and vbp at tens of MHz, 56 times over, and its drain regulation sets the switch gates at about 100 MHz. A redrawn DAC with filtered gates and a slow regulation read 2.9 ps in the same estimate but left the transistor loop out of lock, and was withdrawn (``doc/failures.rst``). The free-running oscillator (every source but the pumps, without the loop) reads -55.9 dBc/Hz at
+1 MHz, and the closed loop -73.8 dBc/Hz at 1 MHz and -82.6 dBc/Hz at 10 MHz. The mean sensitivity of ictl
+is 0.975 times 2 pi Kico of the band's tuning table, a check that the kicks and the tuning curve agree.
+``doc/phase_noise_slow.png`` plots the densities by source. Figures from the model bench at slow in the sign-off run of commit 40e6c95 on a clean clone (schematic).
 
 Phase spacing
 -------------
@@ -289,10 +315,15 @@ Phase spacing
 The spacing bench runs the ICO and its eight loaded buffers at 5 GHz with a threshold offset on every device (20 mV
 at 2 fins, scaled by the square root of 2/nfin, seeds 1 to 16), each seed brought back to 5 GHz by band and vint as
 the band search would. The adjacent spacing error is each of the eight spacings less a period over 8, with no trim.
-@SPACING@
+It is pending: nine of the 16 seeds (1, 2, 3, 4, 8, 9, 11, 14 and 15) cannot reach 5 GHz at the top of band 7
+at any corner, since the band DAC's drain regulation and the bias lose their current under mismatch, so the bench
+prints no figure. The seven seeds that reach 5 GHz read at most 2.10 ps at tt, 1.78 ps at slow and 2.25 ps at fast
+(seed 6, ph5 to ph6), with a sigma of the spacing errors of 0.88, 0.76 and 1.03 ps (spacing bench at commit
+503aa79, whose cells are those of this design).
 
 Doubled wire loads
 ------------------
 
 ``make wires`` reruns every bench with corners at every corner with the estimated load of every local net doubled
-(0.3 fF), and ``doc/wire_loads.rst`` gives each row's figure and margin at both loads. @WIRES@
+(0.3 fF), and ``doc/wire_loads.rst`` gives each row's figure and margin at both loads. The sweep has not been run on the cells of this design (its one whole run, on the
+withdrawn band DAC, was stopped), so the margins are pending.

@@ -72,22 +72,19 @@ to T5. Each row names the run or the pending row that covers it. Where the part 
    * - R8
      - A bias filter with a 100 kHz corner takes microseconds to settle, longer than the cold-start budget.
      - breaks cold_start
-     - Each bias filter resistor, and each of the band DAC's two gate filters, has a fast-settle switch closed by
-       ``settle``. The logic holds settle for 256 cycles (820 ns), since the band DAC's drain regulation, cut to
-       about 1 MHz for noise, slews switch_gate from the rail after enable.
-     - model bench: ``cold_start`` through the logic at every corner. The model does not carry the bias or band
-       DAC settling, so the settle step's residue is not covered by a bench. A scratch transient of the bias, band
-       DAC and transconductor from enable at slow, read by hand, shows the DAC's filters settled by about 300 ns but
-       its regulation settled only after about 1.5 us, past the wait: pending as ``dac_startup``
+     - Each bias filter resistor has a fast-settle switch closed by ``settle``.
+     - model bench: ``cold_start`` through the logic at every corner. The model does not carry the bias settling
+       yet, so the settle step's residue is not covered
    * - R9
      - Starving and band DAC noise (close to 2qI) alone uses most of the jitter budget at a low ring current.
      - erodes jitter, loses the stretch row
-     - The ring is built of 192 to 216-fin devices at 40 nm, so each node carries a large charge. The first estimate
-       found the band DAC, not the starvers, dominant (its output gates followed a 20 uA replica and vbp at tens of
-       MHz, and its drain regulation set the switch gates at about 100 MHz). The DAC's output gates and follower
-       biases are now filtered at 10 kHz and its regulation cut to about 1 MHz (``doc/failures.rst``).
-     - model bench at slow: ``jitter`` and ``jitter_stretch``, with the share of every source printed
-       (``jitter_share_*_pct``) and plotted in ``doc/phase_noise_slow.png``
+     - The ring is built of 192 to 216-fin devices at 40 nm, so each node carries a large charge, and the estimate
+       gives the ring and its starvers under 1.2 ps. It finds the band DAC dominant instead: its output gates follow
+       a 20 uA replica and vbp at tens of MHz, and its drain regulation sets the switch gates at about 100 MHz. A
+       DAC with filtered gates and a 1 MHz regulation met the row (2.9 ps) but broke lock on transistors, and was
+       withdrawn (``doc/failures.rst``).
+     - model bench at slow: ``jitter`` (pending, estimate 21.3 ps) and ``jitter_stretch``, with the share of every
+       source printed (``jitter_share_*_pct``) and plotted in ``doc/phase_noise_slow.png``
    * - R10
      - At 0.665 V the window 0.25 V to vdd minus 0.2 V leaves the up pump too little headroom, and an rvt pair
        cannot reach a mid-rail reference.
@@ -99,8 +96,8 @@ to T5. Each row names the run or the pending row that covers it. Where the part 
      - erodes phase_spacing
      - Buffer first stage of 16 fins and ring inverters of 192 fins.
      - spacing bench at every corner, 16 mismatch seeds, each brought back to 5 GHz by band and vint. The seeds that
-       reach 5 GHz read at most 1.81 ps at tt; three seeds cannot reach 5 GHz, so the row stays in
-       ``signoff/pending`` (``doc/failures.rst``, phase spacing under mismatch)
+       reach 5 GHz read at most 2.25 ps (fast); nine seeds cannot reach 5 GHz because the band DAC and bias lose
+       their current under mismatch, so the row stays in ``signoff/pending`` (``doc/failures.rst``)
    * - S1
      - Pump charge pushed through Cp into a shared vref with a source resistance of a few hundred ohms works against
        the proportional correction (they cancel near 2.3 kOhm).

@@ -303,7 +303,7 @@ Band DAC and bias under mismatch (not mended)
    bias's offsets alone, seed 7's operating point did not converge (node xref.mid), although the run with every
    offset did.
 
-Bias outputs under mismatch
+Bias outputs under mismatch (withdrawn)
    With the offsets of the bias cell alone (seeds 1 to 16 at tt), a 4-fin rvt copy of vbp carried a current with a
    sigma of 25% and a copy of vbn 29%. One-device offset runs showed that every branch contributed, the summing
    mirror (Nns3, Nns4) and the vbp diode most, then the 4-fin mirror diodes of both cores and the vbn diode. Every
@@ -318,9 +318,10 @@ Bias outputs under mismatch
    enable low, the CTAT follower still drives its floating drain into the smaller R2, so the disabled cell draws
    11 uA at tt and 70 uA at fast (0.4 and 0.6 uA before, start-up runs with the supply ramped). The core deck's
    operating point failed at 2 of 264 points over bands, vint, corners and temperature ends (in the ico bench at
-   tt, -40 °C, band 1, vint 0.20 V), so the deck now sets the bias nodes near their running voltages.
+   tt, -40 °C, band 1, vint 0.20 V), so the deck set the bias nodes near their running voltages. The widened
+   cell was withdrawn with the redrawn band DAC (next entry), and the deck's nodesets with it.
 
-Band DAC noise in the jitter estimate
+Band DAC noise in the jitter estimate (not mended)
    The first jitter estimate (model bench, schematic, slow corner, band 6 at 5 GHz, before this fix) read 21.3 ps
    rms against the 4 ps row: the band DAC gave 19.4 ps and the bias through vbp 8.5 ps, the ring and its starvers
    under 1.2 ps each. The DAC's 254 output fins copy a 20 uA replica 56 times over, and their gate followed the
@@ -332,14 +333,22 @@ Band DAC noise in the jitter estimate
    on the output gates alone gave 20.9 ps, since the regulation still passed the replica's noise to the drains; the
    regulation slowed to about 1 MHz with a 10 pF Miller capacitor gave 10.8 ps, and 10 pF on switch_gate 5.6 ps.
    At slow, taking both sides of the regulation from filtered nodes, so that their common noise still cancels, and
-   30 pF capacitors gave 3.6 ps. The kept
-   design filters the output gates and both follower biases at about 10 kHz (500 kOhm, 30 pF, bypassed while settle
-   is high), runs the regulation at about 1 MHz (30 pF Miller, 30 pF on switch_gate, a 40 uA second stage), biases
-   the amplifier from the filtered gate instead of vbp, and widens the bit inverters' NMOS, whose on resistance was
+   30 pF capacitors gave 3.6 ps. The redrawn
+   design filtered the output gates and both follower biases at about 10 kHz (500 kOhm, 30 pF, bypassed while settle
+   is high), ran the regulation at about 1 MHz (30 pF Miller, 30 pF on switch_gate, a 40 uA second stage), biased
+   the amplifier from the filtered gate instead of vbp, and widened the bit inverters' NMOS, whose on resistance was
    a noise source on the switch gates. A first try with 4 MOhm filters moved the DAC current 10% at tt, because
    the gate leakage of the output fins and the 1 GOhm shunt of the benches dropped a millivolt across them. The
    control-current run then gave 2.8 ps at slow, and the DAC current at the lock point moved 0.01% at slow and 1.7%
    at tt. The filters and the regulation hold about 120 pF of capacitance, which the layout of the DAC must carry.
+
+   With the bias widened for mismatch (previous entry), the sign-off run of commit cb58b41 gave 2.91 ps at slow, but
+   the transistor loop then missed lock at every corner (30.7 ps and 109 ppm at tt, 40.0 ps at slow, 27.0 ps and
+   134 ppm at fast, against 6.9, 4.8 and 5.5 ps before) and the model's agreement fell to 17 to 28%. The
+   regulation's 1 MHz bandwidth and the filtered gates leave the DAC current with slow tails against ictl, which
+   the model does not carry; the cause was not separated from the widened bias. Both cells went back to their
+   earlier drawing, so the jitter row stays unmet at 21.3 ps with the band DAC as its dominant source. A next
+   attempt should keep the regulation fast and filter only the output gates, or replace the triode mirrors.
 
 Kick size for the impulse sensitivity
    A doubled kick of 2 fC into ictl moved the phase 8% less than twice the single kick, and one of 0.25 fC into the
@@ -364,9 +373,10 @@ Phase spacing under mismatch: three attempts (not mended)
    about 0.9%, and the shifters' and the input pair's offsets still add to some 20 mV. A fix is a mirror that
    saturates at that drain voltage, or offsets brought under 5 mV (64-fin shifters at their present density cost
    about 1 mW); neither was tried. The 13 seeds that lock show that the ring and buffers meet the 5 ps row with a
-   wide margin.
+   wide margin. Attempts 2 and 3 went back with the redrawn band DAC and the widened bias, so the cells of the
+   present design are those of attempt 1.
 
-Band DAC start-up slower than the start-up wait (not mended)
+Band DAC start-up slower than the start-up wait (withdrawn design)
    A transient of the bias, band DAC, transconductor and the ICO's input diode from enable, at slow (band 6, a
    scratch deck read by hand, not a bench), shows the DAC's filtered gates settled about 300 ns after enable with
    settle high, but the drain regulation, cut to about 1 MHz for noise, slews switch_gate down from the rail at
@@ -375,4 +385,5 @@ Band DAC start-up slower than the start-up wait (not mended)
    a 160 uA second stage did not change it. The band search that follows the wait may therefore count a band whose
    current is still rising. The model bench's cold start does not carry the DAC's settling, so the cold_start row
    does not see it. A fix is a faster first stage while settle is high, or switch_gate preset near its running
-   value during the wait; neither was tried.
+   value during the wait; neither was tried. The redrawn band DAC was withdrawn, and the wait is back at 32
+   cycles.

@@ -105,7 +105,7 @@ def phase_noise():
                       label=source.replace("_", " "))
     axes.semilogx(frequency, [float(row["total_dbc"]) for row in rows], color="k", linewidth=1.6, label="total")
     axes.semilogx(frequency, [float(row["free_running_dbc"]) for row in rows], color="0.5", linestyle="--",
-                  label="free-running ring (its sources only)")
+                  label="free-running oscillator, no loop")
     axes.set_ylim(-170, -60)
     axes.set_xlabel("offset from 5 GHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")

@@ -24,31 +24,42 @@ and a centre trim holds its proportional gain within 1.06 to 1.58 times across t
 Every figure below comes from the transistor schematics in ngspice (no layout is extracted on this kit), or from the
 model fitted to them, from the bench and corner named beside it. The sign-off command prints the whole table at every
 corner, and the rows that are not met yet stand in `signoff/pending` with their best figure. Unless a row says
-otherwise, the figures are those of the sign-off run of commit 4716092 on a clean clone (`.ci/run` with an empty
-HOME: SIGNOFF OPEN, 21 of 28 spec items met, faults 3 of 3 caught). That run took 26.5 minutes on eight cores and
-118.9 minutes of CPU in all, as `.ci/run` prints at its end (bash `times`).
+otherwise, the figures are those of the sign-off run of commit 40e6c95 on a clean clone (`.ci/run` with an empty
+HOME: SIGNOFF OPEN, 21 of 28 spec items met, faults 3 of 3 caught), which repeated every figure of the earlier run of
+4716092 and added the jitter estimate and the spacing bench. That run took 33.9 minutes on eight cores and 178.7
+minutes of CPU in all, as `.ci/run` prints at its end (bash `times`); the jitter estimate and the spacing bench
+added about 60 of them, so the run fits the two-core limit (about 90 minutes) but not the 160-minute aim.
 
-| row | limit | figure | run |
-|---|---|---|---|
-| range_low (lowest frequency of band 0) | ≤ 2.5 GHz | 1.79 GHz worst (slow, 125 °C) | ico bench, every corner at -40 and 125 °C, transistors |
-| range_high (highest frequency of band 7) | ≥ 5.0 GHz | 5.70 GHz worst (slow, 125 °C) | ico bench, transistors |
-| band_overlap | ≥ 10% | 29.2% worst (slow, 125 °C), up to 50.4% at fast | ico bench, transistors |
-| tap_swing (project row) | ≥ 80% of vdd | 104% worst | ico bench, transistors |
-| gm_linearity (project row) | ≤ 30% | 26.9% worst (fast, 125 °C) | ico bench, transistors |
-| lock_tt, lock (largest divider-to-reference offset, last 16 cycles) | ≤ 20 ps | N = 16: tt 6.9 ps, slow 4.8 ps, fast 5.5 ps | loop bench, transistors |
-| lock_frequency_tt, lock_frequency | ≤ 100 ppm | N = 16: tt 5.9 ppm, slow 21.7 ppm, fast 16.6 ppm | loop bench, transistors |
-| reference_spur | ≤ -35 dBc | -61.8 dBc tt, -63.9 dBc slow, -62.9 dBc fast | loop bench, transistors |
-| power | ≤ 20 mW | 3.70 mW tt, 3.07 mW slow, 4.83 mW fast | loop bench, transistors |
-| model_agreement | ≤ 20% | 7.2% tt, 13.9% slow, 2.9% fast | loop bench: model against transistors |
-| peaking | ≤ 1.5 dB | 0.63 dB tt, 0.88 dB slow, 0.64 dB fast | model bench, every band at both ends of its reach |
-| bandwidth_low | ≥ 4 MHz | 8.6 MHz tt, 6.8 MHz slow, 9.3 MHz fast | model bench |
-| bandwidth_high | ≤ 20 MHz | 14.0 MHz tt, 11.9 MHz slow, 19.4 MHz fast | model bench |
-| step_settling (project row) | ≤ 20 ps | 14.1 ps tt, 15.0 ps slow, 12.9 ps fast | model bench, worst lock point of every N and band |
-| step_frequency (project row) | ≤ 100 ppm | 38.1 ppm tt, 89.4 ppm slow, 22.3 ppm fast | model bench, worst lock point |
-| cold_start | ≤ 4 µs | 2.08 µs at every corner and N = 8, 12, 16 | model bench: logic in Icarus against the model |
-| logic_bench, logic_cases, logic_reset | 0 failures, ≥ 5 cases, 0 unknown | 0 of 14 cases failed, 0 unknown outputs | logic bench (cocotb in Icarus against the model at the stored tt parameters) |
+| row | limit | figure | run | margin at doubled wires (0.3 fF) |
+|---|---|---|---|---|
+| range_low (lowest frequency of band 0) | ≤ 2.5 GHz | 1.79 GHz worst (slow, 125 °C) | ico bench, every corner at -40 and 125 °C, transistors | not run |
+| range_high (highest frequency of band 7) | ≥ 5.0 GHz | 5.70 GHz worst (slow, 125 °C) | ico bench, transistors | not run |
+| band_overlap | ≥ 10% | 29.2% worst (slow, 125 °C), up to 50.4% at fast | ico bench, transistors | not run |
+| tap_swing (project row) | ≥ 80% of vdd | 104% worst | ico bench, transistors | not run |
+| gm_linearity (project row) | ≤ 30% | 26.9% worst (fast, 125 °C) | ico bench, transistors | not run |
+| lock_tt, lock (largest divider-to-reference offset, last 16 cycles) | ≤ 20 ps | N = 16: tt 6.9 ps, slow 4.8 ps, fast 5.5 ps | loop bench, transistors | not run |
+| lock_frequency_tt, lock_frequency | ≤ 100 ppm | N = 16: tt 5.9 ppm, slow 21.7 ppm, fast 16.6 ppm | loop bench, transistors | not run |
+| reference_spur | ≤ -35 dBc | -61.8 dBc tt, -63.9 dBc slow, -62.9 dBc fast | loop bench, transistors | not run |
+| power | ≤ 20 mW | 3.70 mW tt, 3.07 mW slow, 4.83 mW fast | loop bench, transistors | not run |
+| model_agreement | ≤ 20% | 7.2% tt, 13.9% slow, 2.9% fast | loop bench: model against transistors | not run |
+| peaking | ≤ 1.5 dB | 0.63 dB tt, 0.88 dB slow, 0.64 dB fast | model bench, every band at both ends of its reach | not run |
+| bandwidth_low | ≥ 4 MHz | 8.6 MHz tt, 6.8 MHz slow, 9.3 MHz fast | model bench | not run |
+| bandwidth_high | ≤ 20 MHz | 14.0 MHz tt, 11.9 MHz slow, 19.4 MHz fast | model bench | not run |
+| step_settling (project row) | ≤ 20 ps | 14.1 ps tt, 15.0 ps slow, 12.9 ps fast | model bench, worst lock point of every N and band | not run |
+| step_frequency (project row) | ≤ 100 ppm | 38.1 ppm tt, 89.4 ppm slow, 22.3 ppm fast | model bench, worst lock point | not run |
+| cold_start | ≤ 4 µs | 2.08 µs at every corner and N = 8, 12, 16 | model bench: logic in Icarus against the model | not run |
+| jitter, 10 kHz to 100 MHz at 5 GHz (estimate, not met, pending) | ≤ 4 ps rms | 21.3 ps rms at slow: band DAC 19.4 ps, bias through vbp 8.5 ps, transconductor 1.7 ps, starvers 1.1 ps, ring 0.4 ps | model bench at slow: an estimate from the ring's impulse sensitivity (charge kicks) and `.noise` at the bias points of its cycle, shaped by the loop; not a transient's jitter | not run |
+| jitter_stretch (stretch row, gates nothing) | ≤ 3 ps rms | 21.3 ps rms at slow | model bench, as above | not run |
+| phase_spacing (pending) | ≤ 5 ps | no figure: 9 of 16 mismatch seeds cannot reach 5 GHz; the 7 that do read at most 2.10 ps tt, 1.78 ps slow, 2.25 ps fast | spacing bench at commit 503aa79 (same cells), each seed brought back to 5 GHz by band and vint | not run |
+| logic_bench, logic_cases, logic_reset | 0 failures, ≥ 5 cases, 0 unknown | 0 of 14 cases failed, 0 unknown outputs | logic bench (cocotb in Icarus against the model at the stored tt parameters) | no wires (RTL) |
 
-The loop bench (`benches/loop.py`, bench `loop`) first runs the bias through a 32-cycle settle (the bias itself settles within it; the logic waits 256 cycles for the band DAC). It then takes the
+`make wires` reruns every bench with corners at every corner with the load of every local net doubled and writes
+`doc/wire_loads.rst`. Its one whole run so far was made on a band DAC that was later withdrawn, and it was stopped,
+so the doubled-wire column is not filled for the present cells (`signoff/pending`, wire_report). The jitter figure
+is an estimate from simulated sensitivities and device noise (the datasheet's noise section gives the method); the
+jitter of a noiseless transient is never quoted as random jitter. `doc/phase_noise_slow.png` plots it by source.
+
+The loop bench (`benches/loop.py`, bench `loop`) first runs the bias through its 32-cycle settle. It then takes the
 band that the band search chooses for N times fref at the corner (stored in the bench, since the eight-band sweep
 that found it cost more CPU than the sign-off run can spare), runs that band's three core points with the model's
 block benches, and pins the lock vint with two 8 ns core runs 10 mV either side of the estimate, at the loop's own
@@ -119,21 +130,19 @@ one pair of codes moves a band's bandwidth by about 2.4 times over its reach and
 "Settling at the bottom of the range"). A 36- or 40-cycle run would read 330 or 184 ppm in the model at slow, so the
 loop run stays 44 cycles.
 
-CPU time of the sign-off run of 4716092, by bench, as each bench printed it (`bench_cpu_s`: its own CPU and that of
+CPU time of the sign-off run of 40e6c95, by bench, as each bench printed it (`bench_cpu_s`: its own CPU and that of
 every ngspice run it made). A fault reruns its row's bench at every corner, and the ico bench runs at both
 temperature ends of each corner. The loop transients alone took 15.0 (tt), 13.4 (slow) and 15.4 (fast) minutes at
 the 2 ps step; the sign-off run of 03b18bc, at 1 ps and with Python-string block decks, took 237 minutes in all.
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| fault band_dac_msb_fins | 6 | 13.3 |
-| fault logic_lock_window | 1 | 1.0 |
-| fault pump_integral_ci_tenth | 3 | 16.5 |
-| ico | 6 | 15.1 |
-| logic | 1 | 1.0 |
-| loop | 3 | 55.2 |
-| model | 3 | 16.5 |
-| all benches | | 118.5 |
+| loop | 3 | 63.6 |
+| model (jitter estimate at slow) | 3 | 29.7 |
+| spacing | 3 | 19.3 |
+| ico | 6 | 15.9 |
+| faults (band DAC on ico, logic, Ci on model) | 10 | not summed here; 400 s of wall time in all |
+| logic | 1 | 1.4 |
 
 The behavioural loop (`benches/behavioural/loop.sp`, every block behavioural, tt) settles a 150 ps start error below
 20 ps in 35 ns (11 reference cycles), with 9.9 MHz bandwidth and 0.84 dB peaking read from its step response.
@@ -165,12 +174,12 @@ figure and every part of the specification not built yet.
 | folder | contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block, and the top level `nasrel_pll.sp` that only wires them |
-| `benches/` | the command benches (`ico.py`, `loop.py` as model and loop), one plain ngspice deck a block bench (`*.sp`, run with their `.param` values set by `blocks.py` and `oscillator.py`), and the shared reference driver |
+| `benches/` | the command benches (`ico.py`, `loop.py` as model and loop, `spacing.py`), the jitter estimate's runs (`noise.py` with `control_noise.sp` and `pump_noise.sp`), one plain ngspice deck a block bench (`*.sp`, run with their `.param` values set by `blocks.py` and `oscillator.py`), and the shared reference driver |
 | `benches/logic/` | the cocotb testbench of the logic against the model |
 | `rtl/` | the SystemVerilog logic: sequencer, band search, lock detector and registers |
-| `model/` | the edge-by-edge loop model, its closed-loop response and the stored pump codes |
+| `model/` | the edge-by-edge loop model, its closed-loop response, its noise shaping and integration (`noise.py`) and the stored pump codes |
 | `benches/behavioural/` | behavioural models of every block, used to close the loop before the transistor cells were swapped in |
-| `nasrel/` | ngspice runner and the measurement code (edges, phase and frequency error, spur, power) |
+| `nasrel/` | ngspice runner and the measurement code (edges, phase and frequency error, spur, power, phase spacing, impulse sensitivity and `.noise` tables, mismatch netlists) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review table, design failures, the crossings table (written by `doc/crossings.py`) and plots |
 | `tests/` | pytest tests of the measurement code and the model; `tests/cases/model_tt.json` is the model's tt parameter set, written by `benches/model_parameters.py` from a model bench run; planted faults in `tests/faults/` |
