@@ -410,7 +410,11 @@ def main(stage):
         figures = model_figures(parameters)
         figures["lock_time_us"] = cold_start(corner, parameters)
         if corner.name in JITTER_CORNERS:
-            figures["jitter_ps"] = noise.estimate(corner, parameters, bias, CODES) * 1e12
+            # A failed estimate leaves the jitter rows unmeasured, and the model's other rows still stand.
+            try:
+                figures["jitter_ps"] = noise.estimate(corner, parameters, bias, CODES) * 1e12
+            except spice.SimulationError as error:
+                print(f"jitter not estimated: {error}")
         figures["bench_cpu_s"] = spice.cpu_seconds()
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
