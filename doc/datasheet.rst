@@ -319,11 +319,49 @@ It is pending: nine of the 16 seeds (1, 2, 3, 4, 8, 9, 11, 14 and 15) cannot rea
 at any corner, since the band DAC's drain regulation and the bias lose their current under mismatch, so the bench
 prints no figure. The seven seeds that reach 5 GHz read at most 2.10 ps at tt, 1.78 ps at slow and 2.25 ps at fast
 (seed 6, ph5 to ph6), with a sigma of the spacing errors of 0.88, 0.76 and 1.03 ps (spacing bench at commit
-503aa79, whose cells are those of this design).
+503aa79, whose cells are those of this design, and again at 0.15 fF in the ``make wires`` run of commit 02c2e81).
 
 Doubled wire loads
 ------------------
 
-``make wires`` reruns every bench with corners at every corner with the estimated load of every local net doubled
-(0.3 fF), and ``doc/wire_loads.rst`` gives each row's figure and margin at both loads. The sweep has not been run on the cells of this design (its one whole run, on the
-withdrawn band DAC, was stopped), so the margins are pending.
+No analog block is drawn on this kit, so every local net carries an estimated wire load of 0.15 fF. ``make wires``
+reruns every bench with corners at every corner with that load doubled, and ``doc/wire_loads.rst`` gives each row's
+figure and margin at both loads (schematic, run at commit 02c2e81). No measured row fails at 0.3 fF. The narrowest
+margins at 0.3 fF are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - 0.15 fF
+     - 0.3 fF
+   * - bandwidth_high, fast
+     - at most 20 MHz
+     - 19.44 MHz
+     - 19.46 MHz
+   * - gm_linearity, fast, 125 °C
+     - at most 30%
+     - 26.88%
+     - 26.88%
+   * - bandwidth_low, slow
+     - at least 4 MHz
+     - 6.84 MHz
+     - 6.84 MHz
+   * - range_high, slow, 125 °C
+     - at least 5 GHz
+     - 5.70 GHz
+     - 5.68 GHz
+   * - model_agreement, slow
+     - at most 20%
+     - 13.9%
+     - 10.9%
+   * - step_frequency, slow
+     - at most 100 ppm
+     - 89.4 ppm
+     - 89.6 ppm
+
+The jitter estimate is not given at 0.3 fF: its kick linearity check stopped it, since a doubled kick into the latch
+starvers' node latchbottom4 moved the phase 7.1% more than twice the single kick, against the 5% that the method
+allows (2.9% at 0.15 fF). The phase-spacing bench gives no figure at either load, because the same nine seeds miss
+5 GHz; the seven that reach it read at most 2.27 ps at 0.3 fF.

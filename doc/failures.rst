@@ -387,3 +387,17 @@ Band DAC start-up slower than the start-up wait (withdrawn design)
    does not see it. A fix is a faster first stage while settle is high, or switch_gate preset near its running
    value during the wait; neither was tried. The redrawn band DAC was withdrawn, and the wait is back at 32
    cycles.
+
+Model bench lost at doubled wires by the jitter estimate
+   The first ``make wires`` run of the present cells (commit 94e3944) stopped the model bench at slow with 0.3 fF,
+   because the jitter estimate's kick linearity check failed at latchbottom4 (+7.1% against 5%). The bench exited
+   with the error before printing any figure, so signoff sim gave no value for any model row at that point and left
+   every model row out of its table at all three corners. A failed estimate now prints why and leaves only the jitter
+   rows without a figure; the rerun at commit 02c2e81 gave every other model row at both loads.
+
+Kick linearity at latchbottom4 with doubled wires (not mended)
+   At 0.3 fF on every net the doubled 0.1 fC kick into the latch starvers' node latchbottom4 moved the phase 7.1%
+   more than twice the single kick (model bench, slow, commit 02c2e81), against 2.9% at 0.15 fF, so the estimate is
+   not given there. The latch node's shift is small, which makes the ratio of two shifts sensitive to the edge
+   interpolation of the 1 ps run; a kick sized by the node's capacitance was not tried, and the wire report lists
+   the row as not measured at doubled wires.

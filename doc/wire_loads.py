@@ -204,7 +204,7 @@ def read_status(path):
 
 
 def read_causes(path, project):
-    """Hand-written causes of the misses at doubled wires, keyed ROW/CORNER."""
+    """Hand-written causes of the misses and the missing figures at doubled wires, keyed ROW/CORNER."""
     path = Path(path)
     if not path.is_file():
         return {}
@@ -368,8 +368,11 @@ def report(project, values, causes, run, commit, status, benches, corners):
     # MISSES AT DOUBLED WIRES
     lines += ["Rows that fail at doubled wires", "-------------------------------", ""]
     failing = [entry for entry in table if entry.fails_doubled()]
-    for key in sorted(set(causes) - {f"{entry.row.name}/{entry.corner}" for entry in failing}):
-        print(f"wire_loads: {key} has a cause but does not fail at doubled wires", file=sys.stderr)
+    unmeasured = [entry for entry in table if entry.rerun and (entry.absent or entry.unmeasured())]
+    explained = {f"{entry.row.name}/{entry.corner}" for entry in failing + unmeasured}
+    for key in sorted(set(causes) - explained):
+        print(f"wire_loads: {key} has a cause but neither fails nor lacks a figure at doubled wires",
+              file=sys.stderr)
     if failing:
         for entry in failing:
             cause = causes.get(f"{entry.row.name}/{entry.corner}", "cause not yet written")
@@ -384,13 +387,14 @@ def report(project, values, causes, run, commit, status, benches, corners):
 
     # UNMEASURED
     lines += ["Rows not measured", "-----------------", ""]
-    unmeasured = [entry for entry in table if entry.rerun and (entry.absent or entry.unmeasured())]
     if unmeasured:
         lines.append("These rows have no figure at one load or both, and none of them counts as met. A bench that")
         lines.append("ran and printed no figure has its log under the run folder.")
         lines.append("")
         for entry in unmeasured:
-            lines.append(f"- {row_title(entry.row)} at {entry.corner}: {status_text(entry)}")
+            cause = causes.get(f"{entry.row.name}/{entry.corner}")
+            lines.append(f"- {row_title(entry.row)} at {entry.corner}: {status_text(entry)}"
+                         + (f". Cause: {cause}" if cause else ""))
     else:
         lines.append("Every row was measured at both loads.")
     lines.append("")

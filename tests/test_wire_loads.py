@@ -224,3 +224,13 @@ def test_report_lists_missing_figures(tmp_path):
     unmeasured = out.read_text().split("Rows not measured")[1].split("All rows")[0]
     assert "- lock at slow: not measured at 0.3 fF" in unmeasured
     assert "- range_high at slow: not measured at 0.3 fF" in unmeasured
+
+
+def test_missing_figure_takes_its_cause(tmp_path):
+    run = write_run(tmp_path, values_file="values_missing.csv")
+    out = tmp_path / "wire_loads.rst"
+    assert generate(run, out, causes="causes_missing.toml") == 0
+    unmeasured = out.read_text().split("Rows not measured")[1].split("All rows")[0]
+    assert ("- lock at slow: not measured at 0.3 fF. Cause: A cause of a missing figure, written for this test."
+            in unmeasured)
+    assert "- range_high at slow: not measured at 0.3 fF\n" in unmeasured

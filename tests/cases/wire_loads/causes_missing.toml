@@ -1,0 +1,1 @@
+"lock/slow" = "A cause of a missing figure, written for this test."

@@ -32,30 +32,34 @@ added about 60 of them, so the run fits the two-core limit (about 90 minutes) bu
 
 | row | limit | figure | run | margin at doubled wires (0.3 fF) |
 |---|---|---|---|---|
-| range_low (lowest frequency of band 0) | ≤ 2.5 GHz | 1.79 GHz worst (slow, 125 °C) | ico bench, every corner at -40 and 125 °C, transistors | not run |
-| range_high (highest frequency of band 7) | ≥ 5.0 GHz | 5.70 GHz worst (slow, 125 °C) | ico bench, transistors | not run |
-| band_overlap | ≥ 10% | 29.2% worst (slow, 125 °C), up to 50.4% at fast | ico bench, transistors | not run |
-| tap_swing (project row) | ≥ 80% of vdd | 104% worst | ico bench, transistors | not run |
-| gm_linearity (project row) | ≤ 30% | 26.9% worst (fast, 125 °C) | ico bench, transistors | not run |
-| lock_tt, lock (largest divider-to-reference offset, last 16 cycles) | ≤ 20 ps | N = 16: tt 6.9 ps, slow 4.8 ps, fast 5.5 ps | loop bench, transistors | not run |
-| lock_frequency_tt, lock_frequency | ≤ 100 ppm | N = 16: tt 5.9 ppm, slow 21.7 ppm, fast 16.6 ppm | loop bench, transistors | not run |
-| reference_spur | ≤ -35 dBc | -61.8 dBc tt, -63.9 dBc slow, -62.9 dBc fast | loop bench, transistors | not run |
-| power | ≤ 20 mW | 3.70 mW tt, 3.07 mW slow, 4.83 mW fast | loop bench, transistors | not run |
-| model_agreement | ≤ 20% | 7.2% tt, 13.9% slow, 2.9% fast | loop bench: model against transistors | not run |
-| peaking | ≤ 1.5 dB | 0.63 dB tt, 0.88 dB slow, 0.64 dB fast | model bench, every band at both ends of its reach | not run |
-| bandwidth_low | ≥ 4 MHz | 8.6 MHz tt, 6.8 MHz slow, 9.3 MHz fast | model bench | not run |
-| bandwidth_high | ≤ 20 MHz | 14.0 MHz tt, 11.9 MHz slow, 19.4 MHz fast | model bench | not run |
-| step_settling (project row) | ≤ 20 ps | 14.1 ps tt, 15.0 ps slow, 12.9 ps fast | model bench, worst lock point of every N and band | not run |
-| step_frequency (project row) | ≤ 100 ppm | 38.1 ppm tt, 89.4 ppm slow, 22.3 ppm fast | model bench, worst lock point | not run |
-| cold_start | ≤ 4 µs | 2.08 µs at every corner and N = 8, 12, 16 | model bench: logic in Icarus against the model | not run |
-| jitter, 10 kHz to 100 MHz at 5 GHz (estimate, not met, pending) | ≤ 4 ps rms | 21.3 ps rms at slow: band DAC 19.4 ps, bias through vbp 8.5 ps, transconductor 1.7 ps, starvers 1.1 ps, ring 0.4 ps | model bench at slow: an estimate from the ring's impulse sensitivity (charge kicks) and `.noise` at the bias points of its cycle, shaped by the loop; not a transient's jitter | not run |
-| jitter_stretch (stretch row, gates nothing) | ≤ 3 ps rms | 21.3 ps rms at slow | model bench, as above | not run |
-| phase_spacing (pending) | ≤ 5 ps | no figure: 9 of 16 mismatch seeds cannot reach 5 GHz; the 7 that do read at most 2.10 ps tt, 1.78 ps slow, 2.25 ps fast | spacing bench at commit 503aa79 (same cells), each seed brought back to 5 GHz by band and vint | not run |
+| range_low (lowest frequency of band 0) | ≤ 2.5 GHz | 1.79 GHz worst (slow, 125 °C) | ico bench, every corner at -40 and 125 °C, transistors | +0.72 GHz (1.78 GHz, slow, 125 °C) |
+| range_high (highest frequency of band 7) | ≥ 5.0 GHz | 5.70 GHz worst (slow, 125 °C) | ico bench, transistors | +0.68 GHz (5.68 GHz, slow, 125 °C) |
+| band_overlap | ≥ 10% | 29.2% worst (slow, 125 °C), up to 50.4% at fast | ico bench, transistors | +19.2% (29.2%, slow, 125 °C) |
+| tap_swing (project row) | ≥ 80% of vdd | 104% worst | ico bench, transistors | +23.7% (103.7%, fast) |
+| gm_linearity (project row) | ≤ 30% | 26.9% worst (fast, 125 °C) | ico bench, transistors | +3.1% (26.9%, fast, 125 °C) |
+| lock_tt, lock (largest divider-to-reference offset, last 16 cycles) | ≤ 20 ps | N = 16: tt 6.9 ps, slow 4.8 ps, fast 5.5 ps | loop bench, transistors | +14.3 ps (tt 5.7 ps, slow 4.4 ps, fast 3.8 ps) |
+| lock_frequency_tt, lock_frequency | ≤ 100 ppm | N = 16: tt 5.9 ppm, slow 21.7 ppm, fast 16.6 ppm | loop bench, transistors | +74.5 ppm (tt 1.6 ppm, slow 25.5 ppm, fast 9.1 ppm) |
+| reference_spur | ≤ -35 dBc | -61.8 dBc tt, -63.9 dBc slow, -62.9 dBc fast | loop bench, transistors | +26.0 dB (-61.0 dBc, tt) |
+| power | ≤ 20 mW | 3.70 mW tt, 3.07 mW slow, 4.83 mW fast | loop bench, transistors | +16.3 mW (3.72 mW, tt) |
+| model_agreement | ≤ 20% | 7.2% tt, 13.9% slow, 2.9% fast | loop bench: model against transistors | +9.1% (10.9%, slow) |
+| peaking | ≤ 1.5 dB | 0.63 dB tt, 0.88 dB slow, 0.64 dB fast | model bench, every band at both ends of its reach | +0.62 dB (0.88 dB, slow) |
+| bandwidth_low | ≥ 4 MHz | 8.6 MHz tt, 6.8 MHz slow, 9.3 MHz fast | model bench | +2.84 MHz (6.8 MHz, slow) |
+| bandwidth_high | ≤ 20 MHz | 14.0 MHz tt, 11.9 MHz slow, 19.4 MHz fast | model bench | +0.54 MHz (19.5 MHz, fast) |
+| step_settling (project row) | ≤ 20 ps | 14.1 ps tt, 15.0 ps slow, 12.9 ps fast | model bench, worst lock point of every N and band | +5.06 ps (14.9 ps, slow) |
+| step_frequency (project row) | ≤ 100 ppm | 38.1 ppm tt, 89.4 ppm slow, 22.3 ppm fast | model bench, worst lock point | +10.4 ppm (89.6 ppm, slow) |
+| cold_start | ≤ 4 µs | 2.08 µs at every corner and N = 8, 12, 16 | model bench: logic in Icarus against the model | +1.92 µs (2.08 µs at every corner) |
+| jitter, 10 kHz to 100 MHz at 5 GHz (estimate, not met, pending) | ≤ 4 ps rms | 21.3 ps rms at slow: band DAC 19.4 ps, bias through vbp 8.5 ps, transconductor 1.7 ps, starvers 1.1 ps, ring 0.4 ps | model bench at slow: an estimate from the ring's impulse sensitivity (charge kicks) and `.noise` at the bias points of its cycle, shaped by the loop; not a transient's jitter | no estimate: the kick linearity check stopped it (+7.1% at latchbottom4 against 5%) |
+| jitter_stretch (stretch row, gates nothing) | ≤ 3 ps rms | 21.3 ps rms at slow | model bench, as above | no estimate, as above |
+| phase_spacing (pending) | ≤ 5 ps | no figure: 9 of 16 mismatch seeds cannot reach 5 GHz; the 7 that do read at most 2.10 ps tt, 1.78 ps slow, 2.25 ps fast | spacing bench at commit 503aa79 (same cells), each seed brought back to 5 GHz by band and vint | no figure: the same 9 seeds miss 5 GHz; the 7 that reach it read at most 2.11 tt, 1.79 slow, 2.27 fast ps |
 | logic_bench, logic_cases, logic_reset | 0 failures, ≥ 5 cases, 0 unknown | 0 of 14 cases failed, 0 unknown outputs | logic bench (cocotb in Icarus against the model at the stored tt parameters) | no wires (RTL) |
 
-`make wires` reruns every bench with corners at every corner with the load of every local net doubled and writes
-`doc/wire_loads.rst`. Its one whole run so far was made on a band DAC that was later withdrawn, and it was stopped,
-so the doubled-wire column is not filled for the present cells (`signoff/pending`, wire_report). The jitter figure
+`make wires` reruns every bench with corners at every corner with the load of every local net doubled (0.3 fF
+against 0.15 fF) and writes `doc/wire_loads.rst`, the source of the last column. The margin is the distance to the
+limit at 0.3 fF, worst over the corners, with that figure beside it. Its last run was made at commit 02c2e81 (the
+cells of this table, schematic). No measured row fails at 0.3 fF; the narrowest margins are bandwidth_high at fast
+(0.54 MHz) and gm_linearity at fast (3.1%). The oscillator and model rows moved by under 1% of their limits. The
+transistor loop's figures moved most (their cause was not separated): lock at fast
+from 5.5 to 3.8 ps, lock_frequency at slow from 21.7 to 25.5 ppm and model_agreement at slow from 13.9 to 10.9%. The jitter figure
 is an estimate from simulated sensitivities and device noise (the datasheet's noise section gives the method); the
 jitter of a noiseless transient is never quoted as random jitter. `doc/phase_noise_slow.png` plots it by source.
 
