@@ -191,14 +191,14 @@ def relock(corner, nominal, seed):
 
 
 def missed(last, runs, nominal):
-    """Why a seed's last run is not at the target."""
+    """Why a seed's last run is not at the target, and whether the oscillator's range ends before it."""
     low, high = nominal.window
     where = f"{last.frequency / 1e9:.3f} GHz"
     if last.band == oscillator.BANDS - 1 and abs(last.vint - high) < 1e-6 and last.frequency < nominal.target:
-        return f"reaches only {where} (band {last.band} at the window top)"
+        return f"reaches only {where} (band {last.band} at the window top)", True
     if last.band == 0 and abs(last.vint - low) < 1e-6 and last.frequency > nominal.target:
-        return f"runs {where} at the slowest (band 0 at the window bottom)"
-    return f"runs {where} after {len(runs)} runs (band {last.band}, vint {last.vint:.4f} V)"
+        return f"runs {where} at the slowest (band 0 at the window bottom)", True
+    return f"runs {where} after {len(runs)} runs (band {last.band}, vint {last.vint:.4f} V)", False
 
 
 def attempt_relock(corner, nominal, seed):
@@ -250,6 +250,7 @@ def main():
         outcomes = list(pool.map(lambda seed: attempt_relock(corner, nominal, seed), seeds))
     locked = {}
     failures = []
+    unreached = []
     for seed, (runs, failure) in zip(seeds, outcomes):
         if failure:
             failures.append(f"seed {seed} failed ({failure})")
@@ -258,7 +259,8 @@ def main():
         print(f"seed{seed}_start_ghz = {first.frequency / 1e9:.4f}")
         print(f"seed{seed}_dac_gain = {first.dac / nominal.dac(first.band):.3f}")
         if abs(last.frequency / target - 1) > TOLERANCE:
-            failures.append(f"seed {seed} {missed(last, runs, nominal)}")
+            reason, out_of_range = missed(last, runs, nominal)
+            (unreached if out_of_range else failures).append(f"seed {seed} {reason}")
             continue
         try:
             last = spacing(last, corner)
@@ -289,9 +291,14 @@ def main():
         print(f"buffer_swing_pct = {100 * min(run.buffer_swing for run in locked.values()) / corner.vdd:.2f}")
     print(f"bench_cpu_s = {spice.cpu_seconds():.0f}")
 
-    # The row's figure only when every seed ran at the target
+    # The row's figure only when every seed ran at the target. A seed that cannot reach it leaves the row
+    # unmeasured, which fails it; a run or a measurement that failed fails the bench.
     if failures:
         raise spice.SimulationError("; ".join(failures))
+    print(f"unreached_seeds = {len(unreached)}")
+    if unreached:
+        print(f"error_ps not given: {'; '.join(unreached)}")
+        return
     print(f"error_ps = {abs(worst):.3f}")
 
 

@@ -326,3 +326,33 @@ def test_deck_instances_are_numbered():
 def test_bad_netlists_raise(netlist, copies):
     with pytest.raises(SimulationError):
         mismatch.mismatched(netlist, 1, 0.02, copies)
+
+
+# SEEDS THAT MISS THE TARGET
+
+def test_seed_at_the_top_of_band_7_is_out_of_range():
+    bench = load_bench()
+    model = nominal(bench)
+    runs = [run(bench, 5, 0.325, 4.1e9, 0.5e-3, 0.325e-3), run(bench, 7, 0.45, 4.6e9, 0.8e-3, 0.45e-3)]
+    reason, out_of_range = bench.missed(runs[-1], runs, model)
+    assert out_of_range
+    assert "reaches only 4.600 GHz" in reason
+
+
+def test_seed_at_the_bottom_of_band_0_is_out_of_range():
+    bench = load_bench()
+    model = nominal(bench)
+    runs = [run(bench, 0, 0.2, 5.3e9, 0.2e-3, 0.2e-3)]
+    reason, out_of_range = bench.missed(runs[-1], runs, model)
+    assert out_of_range
+    assert "band 0 at the window bottom" in reason
+
+
+@pytest.mark.parametrize("band, vint, frequency", [(7, 0.40, 4.6e9), (6, 0.45, 4.6e9), (7, 0.45, 5.3e9)])
+def test_seed_inside_the_range_is_not_out_of_range(band, vint, frequency):
+    bench = load_bench()
+    model = nominal(bench)
+    runs = [run(bench, band, vint, frequency, 0.8e-3, vint * 1e-3)]
+    reason, out_of_range = bench.missed(runs[-1], runs, model)
+    assert not out_of_range
+    assert "after 1 runs" in reason
