@@ -5,7 +5,7 @@ BIN := $(abspath $(VENV)/bin)
 SIGNOFF := PATH=$(BIN):$$PATH signoff
 CONFIG := signoff/nasrel.toml
 
-.PHONY: setup loop loop-range ico sim test signoff plots crossings frequency-step wires clean
+.PHONY: setup loop loop-range ico sim test signoff plots crossings frequency-step wires flow layout-plot clean
 
 setup: $(VENV)/ready
 
@@ -32,6 +32,15 @@ test: setup
 
 signoff: setup
 	$(SIGNOFF) run $(CONFIG)
+
+# the logic through the stock OpenROAD flow, and the plot of its routed layout from that run
+flow: setup
+	$(SIGNOFF) sim $(CONFIG) flow --out build/flow
+
+FLOW_GDS ?= build/flow/spec/flow/tt/orfs/results/asap7/nasrel_logic/base/6_final.gds
+
+layout-plot:
+	$(PYTHON_EXE) doc/routed_logic.py $(FLOW_GDS)
 
 plots: setup
 	$(BIN)/pip install --quiet --disable-pip-version-check matplotlib==3.10.0

@@ -163,6 +163,48 @@ to within 20 ps and 100 ppm over the last 16 of 44 reference cycles, with peakin
 bandwidth under 19.5 MHz over each band's reach inside the 2.5 to 5.0 GHz output range. Band 7 reaches no output
 frequency and takes the codes of band 6.
 
+Logic layout
+------------
+
+The logic goes through the stock OpenROAD flow for ASAP7 by one script (``flow/run.py`` with ``flow/config.mk`` and
+``flow/constraint.sdc``). Synthesis maps against the slow Liberty, and every later step times the slow and fast
+corners together with a 5% derate on every delay and a hold margin of 20 ps. The reference is a 3.2 ns clock. The
+divider output clocks the Gray edge counter and is constrained as its own clock of 880 ps, which covers band 7 at
+the fast corner divided by 8. The Gray bits into the first synchroniser flop are held to one divider period by a
+max delay without clock latency, and the asynchronous reset input is a false path, since each domain releases it
+through its own two flops. The register port and the analog pins take a fifth of the reference period outside.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - value
+   * - detailed-routing violations
+     - 0
+     - 0
+   * - worst setup slack, slow
+     - at least 0
+     - 493.9 ps (the Gray counter, 880 ps clock)
+   * - worst hold slack, slow
+     - at least 0
+     - 62.8 ps
+   * - worst setup slack, fast
+     - at least 0
+     - 702.4 ps
+   * - worst hold slack, fast
+     - at least 0
+     - 28.6 ps (the reference-domain synchroniser)
+   * - standard cells, area, utilisation
+     -
+     - 1787 cells (208 flip-flops), 207.6 µm², 45.1% of a 25.7 µm square die
+
+The reference domain's own worst setup slack is 2.03 ns at slow. The slacks come from the flow's final database
+with its extracted parasitics, timed at each corner alone, and agree with the flow's own worst slack over both.
+``doc/routed_logic.png`` shows the routed block (metals M1 to M6), drawn by ``doc/routed_logic.py`` from the flow's
+GDS. The flow's output (database, DEF, GDS, netlist and reports) stays in the run folder under ``orfs/`` and is
+not committed. Figures from the flow bench, run at commit FLOWCOMMIT.
+
 Performance
 -----------
 

@@ -52,6 +52,9 @@ added about 60 of them, so the run fits the two-core limit (about 90 minutes) bu
 | jitter_stretch (stretch row, gates nothing) | ≤ 3 ps rms | 21.3 ps rms at slow | model bench, as above | no estimate, as above |
 | phase_spacing (pending) | ≤ 5 ps | no figure: 9 of 16 mismatch seeds cannot reach 5 GHz; the 7 that do read at most 2.10 ps tt, 1.78 ps slow, 2.25 ps fast | spacing bench at commit 503aa79 (same cells), each seed brought back to 5 GHz by band and vint | no figure: the same 9 seeds miss 5 GHz; the 7 that reach it read at most 2.11 tt, 1.79 slow, 2.27 fast ps |
 | logic_bench, logic_cases, logic_reset | 0 failures, ≥ 5 cases, 0 unknown | 0 of 14 cases failed, 0 unknown outputs | logic bench (cocotb in Icarus against the model at the stored tt parameters) | no wires (RTL) |
+| flow_routing | 0 violations | 0 | flow bench: the logic through the stock OpenROAD flow for ASAP7, run once | no wires (standard cells) |
+| flow_setup_slow, flow_hold_slow | ≥ 0 ps, 5% derate | setup 493.9 ps, hold 62.8 ps | flow bench, slow Liberty, extracted parasitics | no wires (standard cells) |
+| flow_setup_fast, flow_hold_fast | ≥ 0 ps, 5% derate | setup 702.4 ps, hold 28.6 ps | flow bench, fast Liberty, extracted parasitics | no wires (standard cells) |
 
 `make wires` reruns every bench with corners at every corner with the load of every local net doubled (0.3 fF
 against 0.15 fF) and writes `doc/wire_loads.rst`, the source of the last column. The margin is the distance to the
@@ -160,6 +163,13 @@ Two commands set everything up on a fresh machine (a Python virtual environment 
 | `make loop` | the whole transistor loop at the typical corner, N = 16 (about 20 minutes), printing its figures |
 | `make test` | the pytest tests, the pending list, and `signoff run signoff/nasrel.toml` at every corner |
 
+`make flow` runs the logic through the stock OpenROAD flow for ASAP7 (bench `flow`, about 7 minutes of CPU). The
+flow's output (`6_final.odb`, `6_final.def`, `6_final.gds`, `6_final.v`, `6_final.spef`, its logs and reports)
+stays in the bench's run folder under `orfs/` (`build/flow/spec/flow/tt/orfs/` after `make flow`,
+`build/signoff/nasrel/spec/flow/tt/orfs/` after a sign-off run) and is never committed; its make target `lvs`
+fails as installed and is not used. `make layout-plot` draws `doc/routed_logic.png` from that GDS with the klayout
+module of `$PYTHON_EXE`.
+
 `make sim BENCH=ico CORNER=slow` runs one bench at one corner while designing, and `make plots` redraws the
 plots in `doc/` from the last ico and loop runs (`doc/tuning_tt.png` comes from the ico bench at tt, 125 °C).
 `make crossings` runs the ico and model benches at the four crossings of the specification's ranges (slow
@@ -169,7 +179,8 @@ and writes `doc/crossings.rst`; it is not part of CI, and neither are `make freq
 
 The project needs `signoff`, the sign-off command of this design flow, ngspice 45 with the ASAP7 kit under
 `$PDK_ROOT`, and Icarus Verilog for the logic bench (`.ci/run` installs Debian's `iverilog` where it is missing;
-cocotb comes from `requirements.txt`). The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+cocotb comes from `requirements.txt`), and the OpenROAD flow for ASAP7 with Yosys and OpenROAD in `$FLOW_HOME`
+for the flow bench. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list, `signoff/pending`, which holds every unmet row with its best
 figure and every part of the specification not built yet.
 
@@ -181,6 +192,7 @@ figure and every part of the specification not built yet.
 | `benches/` | the command benches (`ico.py`, `loop.py` as model and loop, `spacing.py`), the jitter estimate's runs (`noise.py` with `control_noise.sp` and `pump_noise.sp`), one plain ngspice deck a block bench (`*.sp`, run with their `.param` values set by `blocks.py` and `oscillator.py`), and the shared reference driver |
 | `benches/logic/` | the cocotb testbench of the logic against the model |
 | `rtl/` | the SystemVerilog logic: sequencer, band search, lock detector and registers |
+| `flow/` | the script, configuration and constraints that take the logic through the stock OpenROAD flow (`$FLOW_HOME`) |
 | `model/` | the edge-by-edge loop model, its closed-loop response, its noise shaping and integration (`noise.py`) and the stored pump codes |
 | `benches/behavioural/` | behavioural models of every block, used to close the loop before the transistor cells were swapped in |
 | `nasrel/` | ngspice runner and the measurement code (edges, phase and frequency error, spur, power, phase spacing, impulse sensitivity and `.noise` tables, mismatch netlists) |
