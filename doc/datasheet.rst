@@ -169,8 +169,8 @@ Logic layout
 The logic goes through the stock OpenROAD flow for ASAP7 by one script (``flow/run.py`` with ``flow/config.mk`` and
 ``flow/constraint.sdc``). Synthesis maps against the slow Liberty, and every later step times the slow and fast
 corners together with a 5% derate on every delay and a hold margin of 20 ps. The reference is a 3.2 ns clock. The
-divider output clocks the Gray edge counter and is constrained as its own clock of 880 ps, which covers band 7 at
-the fast corner divided by 8. The Gray bits into the first synchroniser flop are held to one divider period by a
+divider output clocks the Gray edge counter and is constrained as its own clock of 880 ps, a little faster than the
+850 MHz of band 7 at the top of the vint window (fast, -40 °C) divided by 8. The Gray bits into the first synchroniser flop are held to one divider period by a
 max delay without clock latency, and the asynchronous reset input is a false path, since each domain releases it
 through its own two flops. The register port and the analog pins take a fifth of the reference period outside.
 

@@ -6,8 +6,9 @@ current_design nasrel_logic
 set ref_period 3200.0
 create_clock -name ref_clk -period $ref_period [get_ports ref_clk]
 
-# The divider output clocks the Gray edge counter. Its fastest is band 7 at the
-# fast corner divided by N = 8, near 1.1 GHz: 880 ps covers it.
+# The divider output clocks the Gray edge counter. Band 7 tops out at 6.8 GHz
+# (fast, -40 C, top of the vint window), 850 MHz at N = 8; 880 ps is a little
+# faster, for vint beyond the window.
 set div_period 880.0
 create_clock -name div -period $div_period [get_ports div]
 
