@@ -2,7 +2,7 @@
 
 The logic runs on the reference clock and drives the analog pins from registers. After `run` is set it raises `enable`, `settle` and `preset`, waits 32 cycles for the bias, then searches the eight bands by counting divider edges against 64 reference edges. The binary search over band[2:0] is followed by a count of the chosen band and of its upper neighbour, and the one nearer 64 is kept. `preset` then falls, the pump codes of that band are applied and the lock detector watches the running difference of reference and divider edges.
 
-The divider count is kept in the divider's own clock domain as a 5-bit Gray code and sampled by two flops on `ref_clk`. Only one bit changes per divider edge, so a sample is never more than one count off, even at the 1.1 GHz of band 7 at N = 8. The divider-domain counter is cleared asynchronously by `rst_n` and released by two divider edges.
+The divider count is kept in the divider's own clock domain as a 5-bit Gray code and sampled by two flops on `ref_clk`. Only one bit changes per divider edge, so a sample is never more than one count off, even at the 850 MHz of band 7 at N = 8 (the top of its vint window at fast, -40 °C). The divider-domain counter is cleared asynchronously by `rst_n` and released by two divider edges.
 
 The top module is `nasrel_logic` in `nasrel_logic.sv`. The reference input is named `ref_clk` because `ref` is a SystemVerilog keyword.
 
