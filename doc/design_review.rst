@@ -4,7 +4,7 @@ Design review
 The plan was reviewed twice before design work, by reviewers who had only the requirements and the plan. The first
 review gave eleven findings (R1 to R11), all fixed in the plan before the first cells were drawn. The second review
 gave three cases (S1 to S3), taken into the design as stated below. A review of the first transistor loop gave four
-more (F1 to F4), and later runs F5 to F9. After the loop locked at three corners, a run at the bottom of the range
+more (F1 to F4), and later runs F5 to F12. After the loop locked at three corners, a run at the bottom of the range
 missed lock and the sign-off run reached 237 CPU minutes; the plan for both was reviewed by reading, which gave T1
 to T5. Each row names the run or the pending row that covers it. Where the part is not built yet, the rule is kept in the datasheet and the case stays in
 ``signoff/pending``.
@@ -212,6 +212,20 @@ to T5. Each row names the run or the pending row that covers it. Where the part 
        core), run with its ``.param`` values set by the bench, and one ``reference_driver`` subcircuit; the unused
        decks were deleted.
      - model, ico and loop benches at every corner; ``tests/test_plain_decks.py``
+   * - F11
+     - The first doubled-wire run lost every model row at all three corners: the jitter estimate's own check
+       failed at slow with 0.3 fF and stopped the model bench before it printed anything.
+     - a wire-load margin goes unreported
+     - A failed estimate prints why and leaves only the jitter rows without a figure; likewise a mismatch seed
+       that cannot reach 5 GHz leaves only phase_spacing without one, while a failed run still fails the bench.
+     - ``make wires`` at commit 02c2e81 (``doc/wire_loads.rst``: every model row at both loads)
+   * - F12
+     - The divider output clocks the Gray edge counter, which a flow timed only on the reference would leave
+       unconstrained, and the Gray bits cross into the reference domain.
+     - a divider-domain path goes untimed
+     - The divider output is its own 880 ps clock, above band 7's 850 MHz at N = 8; the crossing has a max delay of
+       one divider period without clock latency and no hold check.
+     - flow bench: ``flow_setup_slow`` (its worst path is the Gray counter at 880 ps) and the corner report
    * - T1
      - Settling rows read over cycles 13 to 28 would allow about 5 ps of drift and could not be met without
        breaking bandwidth_high.
