@@ -50,6 +50,31 @@ Pins
      - out
      - divided clock, for the logic's counters
 
+The logic's own pins face the system. Its analog outputs (enable, settle, preset, band, nsel, icode, pcode) drive
+the pins of the same names above, and div comes back to it from the PLL.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - ref_clk
+     - in
+     - the 312.5 MHz reference, which clocks every register but the divider count
+   * - rst_n
+     - in
+     - asynchronous reset, active low, released through two flip-flops on ref_clk
+   * - div
+     - in
+     - divider output, asynchronous to ref_clk
+   * - reg_addr[3:0], reg_wdata[15:0], reg_write
+     - in
+     - register port, written on a ref_clk edge with reg_write high
+   * - reg_rdata[15:0]
+     - out
+     - read data, registered one cycle after reg_addr
+
 Start-up sequence
 -----------------
 
