@@ -22,7 +22,7 @@ Vheld vprop vrefp 0
 
 * BLOCKS
 Xbias vdd 0 enable settle ref vbn vbp vbpump vref vrefp bias
-Xdac vdd 0 vbp band0 band1 band2 ictl band_dac
+Xdac vdd 0 vbp settle band0 band1 band2 ictl band_dac
 Xgm vdd 0 vint vprop vrefp vbn ictl transconductor
 Vsense ictl ictl_ico 0
 Xico vdd 0 ictl_ico off ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 ico

@@ -26,7 +26,7 @@ Xref refsrc ref drive reference_driver
 
 * DEVICE UNDER TEST
 Xbias vdd 0 enable settle ref vbn vbp vbpump vref vrefp bias
-Xdac vdd 0 vbp band0 band1 band2 ictl_dac band_dac
+Xdac vdd 0 vbp settle band0 band1 band2 ictl_dac band_dac
 Xgm vdd 0 vint vrefp vrefp vbn ictl_gm transconductor
 Vsense_dac ictl_dac ictl 0
 Vsense_gm ictl_gm ictl 0

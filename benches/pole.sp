@@ -18,7 +18,7 @@ Vvint vint 0 dc {vint} ac 1
 * BLOCKS
 Xbias vdd 0 enable settle ref vbn vbp vbpump vref vrefp bias
 Xgm vdd 0 vint vrefp vrefp vbn ictl transconductor
-Xdac vdd 0 vbp band0 band1 band2 ictl band_dac
+Xdac vdd 0 vbp settle band0 band1 band2 ictl band_dac
 Xico vdd 0 ictl enable ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 ico
 
 * WIRE LOADS

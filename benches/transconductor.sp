@@ -21,7 +21,7 @@ Vheld vprop vrefp 0
 
 * BLOCKS
 Xbias vdd 0 enable settle ref vbn vbp vbpump vref vrefp bias
-Xdac vdd 0 vbp 0 0 0 ictl band_dac
+Xdac vdd 0 vbp settle 0 0 0 ictl band_dac
 Xgm vdd 0 vint vprop vrefp vbn ictl_gm transconductor
 Vsense_gm ictl_gm ictl 0
 Xico vdd 0 ictl enable ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 ico

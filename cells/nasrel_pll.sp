@@ -12,7 +12,7 @@ Xsample vdd vss ref vrefp pump preset vprop sample_reset
 
 * CONTROL CURRENT
 Xgm vdd vss vint vprop vrefp vbn ictl transconductor
-Xdac vdd vss vbp band0 band1 band2 ictl band_dac
+Xdac vdd vss vbp settle band0 band1 band2 ictl band_dac
 
 * OSCILLATOR AND PHASE BUFFERS
 Xico vdd vss ictl enable ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 ico

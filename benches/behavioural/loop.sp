@@ -60,7 +60,7 @@ Xintegral vdd 0 up upb dn dnb vbpump icode0 icode1 icode2 icode3 preset vref vin
 Xproportional vdd 0 up upb dn dnb vbpump pcode0 pcode1 pcode2 pcode3 pump pump_proportional
 Xsample vdd 0 ref vrefp pump preset vprop sample_reset
 Xgm vdd 0 vint vprop vrefp vbn ictl transconductor
-Xband vdd 0 vbp band0 band1 band2 ictl band_dac
+Xband vdd 0 vbp settle band0 band1 band2 ictl band_dac
 Xico vdd 0 ictl enable ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 ico kico={ico_gain}
 Xdivide2 vdd 0 ring0 half divide2
 Xcounter vdd 0 half nsel0 nsel1 nsel2 div counter
