@@ -97,6 +97,8 @@ Cw_div2 div2 0 {cwire}
 * DC START
 * The ring in its hold state and the ICO input near mid-range, without which the operating point fails at -40 C
 .nodeset v(ictl)=0.3
+* Some mismatch seeds find no DC solution at slow and fast unless the band DAC's gate line starts near its value
+.nodeset v(xdac.mirror_gate)={vdd-0.375} v(xdac.mirror_out)={vdd-0.375}
 .nodeset v(ring0)=0 v(ring1)=0 v(ring2)=0 v(ring3)=0
 .nodeset v(ring4)={vdd} v(ring5)={vdd} v(ring6)={vdd} v(ring7)={vdd}
 * The bias cell's control inverters too: at slow, 125 C, band 0 at the window top the operating point failed

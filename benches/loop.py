@@ -188,9 +188,11 @@ def loop_deck(corner, band, vint, initial, first_edge, stop, record, preset=0.0,
     ]
     lines += [f".ic v({net})={value:.6g}" for net, value in initial.items() if net != "xpll.vint"]
     lines += oscillator.start_guess("xpll.")
+    # The same shunt as the oscillator and block benches, in the operating point and in the run. Without it the
+    # DC solution fails at fast, -40 C, and the band DAC's filtered gate, whose resistor drops a fraction of a
+    # millivolt from it, would start apart from the core runs that pin the lock vint.
+    lines.append(oscillator.SHUNT)
     if record is None:
-        # The same shunt as the oscillator benches, without which the DC solution fails at fast, -40 C
-        lines.append(oscillator.SHUNT)
         analysis = ["op", "print all", "echo op run done"]
     else:
         analysis = [
@@ -256,6 +258,9 @@ def transistor_start(corner, band, vint, bias):
     """
     initial = operating_point(corner, band, vint)
     initial.update({f"xpll.{net}": value for net, value in bias.items()})
+    # The band DAC's filtered gate holds its start for microseconds, so its nodes are left to the run's own
+    # operating point on the settled bias, as in the core runs that pin the lock vint, not the held loop's.
+    initial = {net: value for net, value in initial.items() if not net.startswith("xpll.xdac.")}
     initial.update({f"xpll.ring{k}": 0.0 if k < 4 else corner.vdd for k in range(8)})
     initial = start_state(corner, initial)
     divider_edge, driver_delay = first_divider_edge(corner, band, vint, initial)

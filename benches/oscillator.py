@@ -32,11 +32,13 @@ def window(vdd):
 
 
 def start_guess(prefix=""):
-    """Nodesets for the DC solution: the ring in its hold state and the ICO input near mid-range.
+    """Nodesets for the DC solution: the ring in its hold state, the ICO input near mid-range and the band DAC's
+    gate line near its value.
 
     Without them the operating point fails at -40 C, where the ring's symmetric point is hardest to find.
     """
     lines = [f".nodeset v({prefix}ictl)=0.3"]
+    lines += [f".nodeset v({prefix}xdac.{net})={{vdd-0.375}}" for net in ("mirror_gate", "mirror_out")]
     lines += [f".nodeset v({prefix}ring{k})=" + ("0" if k < TAPS // 2 else "{vdd}") for k in range(TAPS)]
     return lines
 
