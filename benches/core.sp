@@ -26,7 +26,7 @@ Xref refsrc ref drive reference_driver
 
 * DEVICE UNDER TEST
 Xbias vdd 0 enable settle ref vbn vbp vbpump vref vrefp bias
-Xdac vdd 0 vbp band0 band1 band2 ictl_dac band_dac
+Xdac vdd 0 vbp settle band0 band1 band2 ictl_dac band_dac
 Xgm vdd 0 vint vrefp vrefp vbn ictl_gm transconductor
 Vsense_dac ictl_dac ictl 0
 Vsense_gm ictl_gm ictl 0
@@ -97,6 +97,8 @@ Cw_div2 div2 0 {cwire}
 * DC START
 * The ring in its hold state and the ICO input near mid-range, without which the operating point fails at -40 C
 .nodeset v(ictl)=0.3
+* Some mismatch seeds find no DC solution at slow and fast unless the band DAC's gate line starts near its value
+.nodeset v(xdac.mirror_gate)={vdd-0.375} v(xdac.mirror_out)={vdd-0.375}
 .nodeset v(ring0)=0 v(ring1)=0 v(ring2)=0 v(ring3)=0
 .nodeset v(ring4)={vdd} v(ring5)={vdd} v(ring6)={vdd} v(ring7)={vdd}
 * The bias cell's control inverters too: at slow, 125 C, band 0 at the window top the operating point failed
