@@ -27,7 +27,7 @@ Pins
      - 1 turns on the bias and lets the ring run; 0 holds the ring stopped in its start state
    * - settle
      - in
-     - 1 bypasses the bias filter resistors (held during the 32-cycle start-up wait)
+     - 1 bypasses the filter resistors of the bias and of the band DAC's output gates (held during the 32-cycle start-up wait)
    * - preset
      - in
      - 1 holds vint at vref and both Cp in reset (open loop for the band search)
@@ -110,7 +110,10 @@ When the two counts lie either side of 64 the nearer band is kept at any distanc
 than half a band step either side of its count while adjacent bands overlap; otherwise (a target below band 0 or
 above band 7) search_fail is set when the kept count lies more than 5 from 64. A cold start at N = 8, 12 or 16 locks 2.08 µs after
 ``run`` in the logic bench at the stored tt model parameters, and the model bench gives the slowest of the three at
-each corner.
+each corner. The model starts from settled analog blocks. A scratch start-up deck of the bias, band DAC,
+transconductor and ICO from enable at slow (not a bench) showed the band DAC's current within 1% 85 ns after enable
+and 0.49% low at the end of the 32-cycle wait, and a tail of 0.4% that decays over about 2.4 µs once settle falls
+and its output gates are filtered again.
 
 Lock detection
 --------------
@@ -245,19 +248,19 @@ row says so. No layout is extracted on this kit.
      - where
    * - lowest frequency of band 0
      - at most 2.5 GHz
-     - 1.79 GHz
+     - 1.84 GHz
      - slow, 125 °C
    * - highest frequency of band 7
      - at least 5.0 GHz
-     - 5.70 GHz
+     - 5.67 GHz
      - slow, 125 °C
    * - smallest adjacent band overlap
      - at least 10%
-     - 29.2%
+     - 30.9%
      - slow, 125 °C
    * - ring tap swing
      - at least 80% of vdd
-     - 104%
+     - 103.7%
      - every corner
    * - gmi departure from its value at vref
      - at most 30%
@@ -265,23 +268,23 @@ row says so. No layout is extracted on this kit.
      - fast, 125 °C
    * - largest divider-to-reference offset, last 16 of 44 cycles after a 150 ps step (loop bench, N = 16)
      - at most 20 ps
-     - 6.9 ps tt, 4.8 ps slow, 5.5 ps fast
+     - 10.4 ps tt, 6.1 ps slow, 10.3 ps fast
      - tt, slow and fast
    * - mean frequency error over the same cycles (loop bench, N = 16)
      - at most 100 ppm
-     - 5.9 ppm tt, 21.7 ppm slow, 16.6 ppm fast
+     - 10.5 ppm tt, 16.6 ppm slow, 16.5 ppm fast
      - tt, slow and fast
-   * - the same two figures at N = 8, 2.5 GHz (``make loop-range``)
+   * - the same two figures at N = 8, 2.5 GHz (``make loop-range``, band DAC before its redraw)
      - 20 ps, 100 ppm
      - 8.89 ps and 38.5 ppm tt, 9.51 ps and 25.9 ppm slow, 11.85 ps and 69.4 ppm fast
      - tt, slow and fast
    * - reference spur at 312.5 MHz offset (loop bench)
      - at most -35 dBc
-     - -61.8 dBc
+     - -62.1 dBc
      - worst of tt, slow and fast
    * - power at 5 GHz, buffers and lane loads included (loop bench)
      - at most 20 mW
-     - 3.70 mW (4.83 mW at fast)
+     - 3.76 mW (4.91 mW at fast)
      - tt
    * - closed-loop peaking, worst band (model bench)
      - at most 1.5 dB
@@ -289,7 +292,7 @@ row says so. No layout is extracted on this kit.
      - slow
    * - closed-loop bandwidth, narrowest and widest band (model bench)
      - 4 to 20 MHz
-     - 8.6 to 14.0 MHz tt, 6.8 to 11.9 MHz slow, 9.3 to 19.4 MHz fast
+     - 8.5 to 14.0 MHz tt, 6.8 to 11.8 MHz slow, 9.3 to 19.4 MHz fast
      - every corner
    * - largest offset after a 150 ps step, last 16 of 44 cycles, worst lock point of every N and band (model bench)
      - at most 20 ps
@@ -297,7 +300,7 @@ row says so. No layout is extracted on this kit.
      - every corner
    * - mean frequency error over the same cycles, worst lock point (model bench)
      - at most 100 ppm
-     - 38.1 ppm tt, 89.4 ppm slow, 22.3 ppm fast
+     - 38.5 ppm tt, 94.5 ppm slow, 22.1 ppm fast
      - every corner
    * - cold start with band search to lock, N = 8, 12 and 16 (model bench, logic against the model)
      - at most 4 µs
@@ -305,19 +308,19 @@ row says so. No layout is extracted on this kit.
      - every corner
    * - model against transistors, largest difference of the phase-step responses (loop bench)
      - at most 20%
-     - 13.9%
-     - slow
+     - 3.1%
+     - fast
 
-The figures at N = 16 and of the model bench come from the sign-off run of commit 40e6c95 on a clean clone; the
+The figures at N = 16 and of the model bench come from the sign-off run of commit 4b3dd55 on a clean clone; the
 N = 8 figures from the ``make loop-range`` command (``NASREL_RATIO=8``) at commit 3bad69b (tt, fast) and ff2447a
-(slow), which differ from it in the block decks and in how the loop bench finds its band, not in the transistor loop.
+(slow), before the band DAC was redrawn, and they have not been repeated with the present band DAC.
 
 Noise
 -----
 
 Random jitter is an estimate, not a simulation: ngspice has no periodic noise analysis and its devices are silent
 in a transient, and the jitter of a noiseless transient is never quoted as random jitter. The model bench builds the
-estimate at the slow corner, at the band that the band search keeps for 5 GHz (band 6, vint 0.247 V):
+estimate at the slow corner, at the band that the band search keeps for 5 GHz (band 6, vint 0.257 V):
 
 * Impulse sensitivity. One transient of the bias, band DAC, transconductor, ICO and the eight loaded phase buffers
   for each of seven nodes (ring0, the starved rails top0 and bottom0, the latch starvers' nodes, ictl and the PMOS
@@ -345,36 +348,33 @@ estimate at the slow corner, at the band that the band search keeps for 5 GHz (b
      - share of the variance
    * - ring and latch devices
      - 0.37
-     - 0.0%
+     - 1.6%
    * - starving devices and their gate-line mirrors
      - 1.12
-     - 0.3%
+     - 14.5%
    * - band DAC
-     - 19.40
-     - 82.9%
+     - 1.56
+     - 27.9%
    * - transconductor
-     - 1.73
-     - 0.7%
+     - 1.75
+     - 35.3%
    * - vrefp divider (the transconductor's reference)
      - 0.02
      - 0.0%
    * - bias cores and filters (through vbp and vbn)
-     - 8.54
-     - 16.1%
+     - 1.16
+     - 15.5%
    * - integral pump
-     - 0.22
-     - 0.0%
+     - 0.21
+     - 0.5%
    * - proportional pump
      - 0.62
-     - 0.1%
+     - 4.5%
    * - kT/C of Cp at each reset
      - 0.13
-     - 0.0%
+     - 0.2%
 
-The total is 21.3 ps rms against the 4 ps row (stretch 3 ps), so the row is not met. The band DAC's output gates follow its 20 uA replica and vbp at tens of MHz, 56 times over, and its drain regulation sets the switch gates at about 100 MHz. A redrawn DAC with filtered gates and a slow regulation read 2.9 ps in the same estimate but left the transistor loop out of lock, and was withdrawn (``doc/failures.rst``). The free-running oscillator (every source but the pumps, without the loop) reads -55.9 dBc/Hz at
-1 MHz, and the closed loop -73.8 dBc/Hz at 1 MHz and -82.6 dBc/Hz at 10 MHz. The mean sensitivity of ictl
-is 0.975 times 2 pi Kico of the band's tuning table, a check that the kicks and the tuning curve agree.
-``doc/phase_noise_slow.png`` plots the densities by source. Figures from the model bench at slow in the sign-off run of commit 40e6c95 on a clean clone (schematic).
+The total is 2.95 ps rms against the 4 ps row (stretch 3 ps), so both rows are met. The band DAC's mirrors saturate and its output gates are filtered near 80 kHz, which also takes the noise of the bias's vbp filter resistor, so the transconductor is now the largest source. The doubled kicks stayed within 4.6% of twice the single kick at worst (latchbottom4), against the 5% that the method allows. Before the band DAC was redrawn the estimate read 21.3 ps, 19.4 ps of it from the DAC (``doc/failures.rst``). The free-running oscillator (every source but the pumps, without the loop) reads -74.6 dBc/Hz at 1 MHz, and the closed loop -92.5 dBc/Hz at 1 MHz and -100.2 dBc/Hz at 10 MHz. The mean sensitivity of ictl is 0.983 times 2 pi Kico of the band's tuning table, a check that the kicks and the tuning curve agree. ``doc/phase_noise_slow.png`` plots the densities by source. Figures from the model bench at slow in the sign-off run of commit 4b3dd55 on a clean clone (schematic).
 
 Phase spacing
 -------------
@@ -382,11 +382,11 @@ Phase spacing
 The spacing bench runs the ICO and its eight loaded buffers at 5 GHz with a threshold offset on every device (20 mV
 at 2 fins, scaled by the square root of 2/nfin, seeds 1 to 16), each seed brought back to 5 GHz by band and vint as
 the band search would. The adjacent spacing error is each of the eight spacings less a period over 8, with no trim.
-It is pending: nine of the 16 seeds (1, 2, 3, 4, 8, 9, 11, 14 and 15) cannot reach 5 GHz at the top of band 7
-at any corner, since the band DAC's drain regulation and the bias lose their current under mismatch, so the bench
-prints no figure. The seven seeds that reach 5 GHz read at most 2.10 ps at tt, 1.78 ps at slow and 2.25 ps at fast
-(seed 6, ph5 to ph6), with a sigma of the spacing errors of 0.88, 0.76 and 1.03 ps (spacing bench at commit
-503aa79, whose cells are those of this design, and again at 0.15 fF in the ``make wires`` run of commit 02c2e81).
+All 16 seeds reach 5 GHz at tt and fast and read at most 1.72 ps and 1.73 ps, with a mean of the absolute
+errors of 0.51 and 0.59 ps and a sigma of 0.63 and 0.72 ps. At slow seed 4 reaches only 4.94 GHz at the top of band
+7, its band DAC at 0.71 of nominal, so the bench gives no figure there and the row is pending at slow; the other 15
+seeds read at most 1.70 ps (mean 0.48 ps, sigma 0.60 ps). Figures from the spacing bench in the sign-off run of
+commit 4b3dd55 on a clean clone (schematic).
 
 Doubled wire loads
 ------------------

@@ -79,12 +79,11 @@ to T5. Each row names the run or the pending row that covers it. Where the part 
      - Starving and band DAC noise (close to 2qI) alone uses most of the jitter budget at a low ring current.
      - erodes jitter, loses the stretch row
      - The ring is built of 192 to 216-fin devices at 40 nm, so each node carries a large charge, and the estimate
-       gives the ring and its starvers under 1.2 ps. It finds the band DAC dominant instead: its output gates follow
-       a 20 uA replica and vbp at tens of MHz, and its drain regulation sets the switch gates at about 100 MHz. A
-       DAC with filtered gates and a 1 MHz regulation met the row (2.9 ps) but broke lock on transistors, and was
-       withdrawn (``doc/failures.rst``).
-     - model bench at slow: ``jitter`` (pending, estimate 21.3 ps) and ``jitter_stretch``, with the share of every
-       source printed (``jitter_share_*_pct``) and plotted in ``doc/phase_noise_slow.png``
+       gives the ring and its starvers under 1.2 ps. The band DAC was the dominant source (19.4 ps of 21.3 ps) while
+       a drain regulation near 100 MHz set its triode mirrors. It was redrawn with saturated mirrors, no regulation,
+       and its output gates filtered near 80 kHz, which also takes the bias's vbp noise.
+     - model bench at slow: ``jitter`` and ``jitter_stretch``, with the share of every source printed
+       (``jitter_share_*_pct``) and plotted in ``doc/phase_noise_slow.png``
    * - R10
      - At 0.665 V the window 0.25 V to vdd minus 0.2 V leaves the up pump too little headroom, and an rvt pair
        cannot reach a mid-rail reference.
@@ -95,9 +94,9 @@ to T5. Each row names the run or the pending row that covers it. Where the part 
      - The spacing sigma has the buffer term twice, so the margin to 5 ps is about 0.5 ps, not 1 ps.
      - erodes phase_spacing
      - Buffer first stage of 16 fins and ring inverters of 192 fins.
-     - spacing bench at every corner, 16 mismatch seeds, each brought back to 5 GHz by band and vint. The seeds that
-       reach 5 GHz read at most 2.25 ps (fast); nine seeds cannot reach 5 GHz because the band DAC and bias lose
-       their current under mismatch, so the row stays in ``signoff/pending`` (``doc/failures.rst``)
+     - spacing bench at every corner, 16 mismatch seeds, each brought back to 5 GHz by band and vint: at most
+       1.72 ps at tt and 1.73 ps at fast. At slow one seed cannot reach 5 GHz (the band DAC's reference copy under
+       mismatch), so that corner stays in ``signoff/pending`` (``doc/failures.rst``)
    * - S1
      - Pump charge pushed through Cp into a shared vref with a source resistance of a few hundred ohms works against
        the proportional correction (they cancel near 2.3 kOhm).

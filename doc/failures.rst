@@ -321,7 +321,7 @@ Bias outputs under mismatch (withdrawn)
    tt, -40 °C, band 1, vint 0.20 V), so the deck set the bias nodes near their running voltages. The widened
    cell was withdrawn with the redrawn band DAC (next entry), and the deck's nodesets with it.
 
-Band DAC noise in the jitter estimate (not mended)
+Band DAC noise in the jitter estimate (mended by the redrawn band DAC below)
    The first jitter estimate (model bench, schematic, slow corner, band 6 at 5 GHz, before this fix) read 21.3 ps
    rms against the 4 ps row: the band DAC gave 19.4 ps and the bias through vbp 8.5 ps, the ring and its starvers
    under 1.2 ps each. The DAC's 254 output fins copy a 20 uA replica 56 times over, and their gate followed the
@@ -355,7 +355,7 @@ Kick size for the impulse sensitivity
    latch starvers' node latchbottom4 moved it 5% more at slow, against the 5% that the method allows. ictl now takes
    0.5 fC and the latch starvers' nodes 0.1 fC; every node then stays within 3% at tt and slow.
 
-Phase spacing under mismatch: three attempts (not mended)
+Phase spacing under mismatch: four attempts (met at tt and fast, not at slow)
    The spacing bench needs every mismatch seed at 5 GHz, and some seeds cannot reach it at the top of band 7.
    Each attempt below is a spacing bench run at tt (schematic, seeds 1 to 16, each seed brought back to 5 GHz by
    band and vint).
@@ -368,7 +368,14 @@ Phase spacing under mismatch: three attempts (not mended)
       reading at most 1.81 ps of spacing error (seed 8, ph2 to ph3), mean 0.48 ps and sigma 0.62 ps of the
       errors. Seeds 1, 9 and 14 reach 4.25, 4.62 and 4.38 GHz, with the band DAC at 0.37 to 0.59 of its step.
 
-   The cause left is the drain regulation: the output mirrors run at about 85 mV of drain voltage, partly in
+   #. The band DAC redrawn with saturated mirrors and no drain regulation (next entries, commit 013de20): all 16
+      seeds reach 5 GHz at tt and fast, reading at most 1.72 and 1.73 ps (sigma of the errors 0.63 and 0.72 ps).
+      At slow seed 4 reaches only 4.94 GHz at the top of band 7, with its band DAC at 0.71 of nominal, so the bench
+      gives no figure there; the other 15 read at most 1.70 ps. The DAC's spread under mismatch (0.65 to 1.45 of
+      nominal at tt) now comes from its reference copy, whose 16-fin copy of the vbp diode sees about 7 mV of
+      threshold sigma.
+
+   Before the fourth attempt, the cause left was the drain regulation: the output mirrors run at about 85 mV of drain voltage, partly in
    triode, so each millivolt of offset between the replica's drain and the output drains moves the band current by
    about 0.9%, and the shifters' and the input pair's offsets still add to some 20 mV. A fix is a mirror that
    saturates at that drain voltage, or offsets brought under 5 mV (64-fin shifters at their present density cost
@@ -401,3 +408,29 @@ Kick linearity at latchbottom4 with doubled wires (not mended)
    not given there. The latch node's shift is small, which makes the ratio of two shifts sensitive to the edge
    interpolation of the 1 ps run; a kick sized by the node's capacitance was not tried, and the wire report lists
    the row as not measured at doubled wires.
+
+Band DAC redrawn with saturated mirrors (jitter met)
+   The triode mirrors and their drain regulation were replaced by rvt mirrors at 1.25 uA a fin under slvt cascodes
+   that share the replica's gate, so the mirrors keep about 0.15 V of drain voltage and saturate at every corner.
+   An 80 uA replica diode (four times the old chain) feeds the output gates alone through a 330 kOhm, 6 pF filter,
+   bypassed while settle is high. The cascode gates stay on the unfiltered node, so a band change draws no charge
+   from the filter. The model bench at slow gave 2.95 ps of jitter (band DAC 1.56 ps, transconductor 1.76 ps, bias
+   1.16 ps), and the ico bench met every row at tt, slow and fast (schematic, run folders of the redraw). In the
+   control-current run alone (scratch, slow) the DAC, bias and transconductor read 2.6 ps with this filter, 5.0 ps
+   with a 0.2 us filter and 9.8 ps with none, since the filter also takes the noise of the bias's vbp resistor. A scratch start-up deck from enable at slow showed the DAC current 0.49% low at the end of the
+   32-cycle wait and a 0.4% tail of about 2.4 us after settle falls.
+
+Loop start against the filtered band DAC gate
+   With the redrawn band DAC the transistor loop at tt first read 21.1 ps and 69 ppm. The loop took the DAC's nodes
+   from the held loop's operating point, while the core runs that pin the lock vint start from the settled bias,
+   and the filtered gate holds its start for microseconds, so the loop ran with 0.14% more DAC current than at the
+   pinned vint. Leaving the DAC's nodes to the run's own operating point on the settled bias moved the error the
+   other way (44.5 ps): the core runs carry a 1 GOhm shunt on every node, whose current drops about 0.3 mV across
+   the 330 kOhm filter resistor, and the loop run had none. The loop run now carries the same shunt as its operating
+   point and every block deck, and the DAC's filtered gate then starts within 1 uV of the core runs' value. The loop
+   reads 10.4 ps at tt, 6.1 ps at slow and 10.3 ps at fast, with the model within 2.1, 2.0 and 3.1%.
+
+Spacing seeds with no DC solution
+   With the redrawn band DAC, the core run of mismatch seed 5 at slow and seed 14 at fast stopped at the first time
+   point. A nodeset of the DAC's gate line near vdd less 0.375 V, in the core deck and the loop deck, lets both
+   solve.
