@@ -393,7 +393,7 @@ Doubled wire loads
 
 No analog block is drawn on this kit, so every local net carries an estimated wire load of 0.15 fF. ``make wires``
 reruns every bench with corners at every corner with that load doubled, and ``doc/wire_loads.rst`` gives each row's
-figure and margin at both loads (schematic, run at commit 02c2e81). No measured row fails at 0.3 fF. The narrowest
+figure and margin at both loads (schematic, run at commit 4b3dd55). No measured row fails at 0.3 fF. The narrowest
 margins at 0.3 fF are:
 
 .. list-table::
@@ -405,30 +405,31 @@ margins at 0.3 fF are:
      - 0.3 fF
    * - bandwidth_high, fast
      - at most 20 MHz
-     - 19.44 MHz
-     - 19.46 MHz
+     - 19.39 MHz
+     - 19.42 MHz
    * - gm_linearity, fast, 125 °C
      - at most 30%
-     - 26.88%
-     - 26.88%
-   * - bandwidth_low, slow
-     - at least 4 MHz
-     - 6.84 MHz
-     - 6.84 MHz
-   * - range_high, slow, 125 °C
-     - at least 5 GHz
-     - 5.70 GHz
-     - 5.68 GHz
-   * - model_agreement, slow
-     - at most 20%
-     - 13.9%
-     - 10.9%
+     - 26.87%
+     - 26.87%
    * - step_frequency, slow
      - at most 100 ppm
-     - 89.4 ppm
-     - 89.6 ppm
+     - 94.5 ppm
+     - 94.8 ppm
+   * - bandwidth_low, slow
+     - at least 4 MHz
+     - 6.76 MHz
+     - 6.76 MHz
+   * - range_high, slow, 125 °C
+     - at least 5 GHz
+     - 5.67 GHz
+     - 5.65 GHz
+   * - lock, tt
+     - at most 20 ps
+     - 10.4 ps
+     - 9.8 ps
 
 The jitter estimate is not given at 0.3 fF: its kick linearity check stopped it, since a doubled kick into the latch
-starvers' node latchbottom4 moved the phase 7.1% more than twice the single kick, against the 5% that the method
-allows (2.9% at 0.15 fF). The phase-spacing bench gives no figure at either load, because the same nine seeds miss
-5 GHz; the seven that reach it read at most 2.27 ps at 0.3 fF.
+starvers' node latchbottom4 moved the phase 6.6% more than twice the single kick, against the 5% that the method
+allows (4.6% at 0.15 fF). The phase-spacing bench stopped at tt with 0.3 fF, because the core run of seed 6 found no
+DC solution; the other 15 seeds read at most 1.74 ps. At fast all 16 seeds read at most 1.74 ps, and at slow seed 4
+still misses 5 GHz (4.93 GHz).

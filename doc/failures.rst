@@ -434,3 +434,13 @@ Spacing seeds with no DC solution
    With the redrawn band DAC, the core run of mismatch seed 5 at slow and seed 14 at fast stopped at the first time
    point. A nodeset of the DAC's gate line near vdd less 0.375 V, in the core deck and the loop deck, lets both
    solve.
+
+Spacing seed with no DC solution at doubled wires (not mended)
+   In the ``make wires`` run of commit 4b3dd55 the core run of seed 6 at tt with 0.3 fF stopped at the first time
+   point (timestep too small at the reference driver's node), so the spacing bench failed there and the wire report
+   has no spacing figure at tt, 0.3 fF. The other 15 seeds read at most 1.74 ps. No further nodeset was tried.
+
+Kick linearity at latchbottom4 with the redrawn band DAC (not mended)
+   With the redrawn band DAC the doubled kick at latchbottom4 reads +4.6% at 0.15 fF (sign-off run of 4b3dd55), near
+   the 5% that the method allows, and +6.6% at 0.3 fF, where the estimate is not given. The earlier entry on this
+   node applies.

@@ -24,33 +24,32 @@ and a centre trim holds its proportional gain within 1.06 to 1.58 times across t
 Every figure below comes from the transistor schematics in ngspice (no layout is extracted on this kit), or from the
 model fitted to them, from the bench and corner named beside it. The sign-off command prints the whole table at every
 corner, and the rows that are not met yet stand in `signoff/pending` with their best figure. Unless a row says
-otherwise, the figures are those of the sign-off run of commit 40e6c95 on a clean clone (`.ci/run` with an empty
-HOME: SIGNOFF OPEN, 21 of 28 spec items met, faults 3 of 3 caught), which repeated every figure of the earlier run of
-4716092 and added the jitter estimate and the spacing bench. That run took 33.9 minutes on eight cores and 178.7
-minutes of CPU in all, as `.ci/run` prints at its end (bash `times`); the jitter estimate and the spacing bench
-added about 60 of them, so the run fits the two-core limit (about 90 minutes) but not the 160-minute aim.
+otherwise, the figures are those of the sign-off run of commit 4b3dd55 on a clean clone (`.ci/run` with an empty
+HOME: SIGNOFF OPEN, 27 of 28 spec items met with phase_spacing open at slow, faults 4 of 4 caught). That run took
+33.5 minutes on eight cores and 167.4 minutes of CPU in all, as `.ci/run` prints at its end (bash `times`), which
+fits the two-core limit (about 85 minutes) but not the 160-minute aim.
 
 | row | limit | figure | run | margin at doubled wires (0.3 fF) |
 |---|---|---|---|---|
-| range_low (lowest frequency of band 0) | ≤ 2.5 GHz | 1.79 GHz worst (slow, 125 °C) | ico bench, every corner at -40 and 125 °C, transistors | +0.72 GHz (1.78 GHz, slow, 125 °C) |
-| range_high (highest frequency of band 7) | ≥ 5.0 GHz | 5.70 GHz worst (slow, 125 °C) | ico bench, transistors | +0.68 GHz (5.68 GHz, slow, 125 °C) |
-| band_overlap | ≥ 10% | 29.2% worst (slow, 125 °C), up to 50.4% at fast | ico bench, transistors | +19.2% (29.2%, slow, 125 °C) |
-| tap_swing (project row) | ≥ 80% of vdd | 104% worst | ico bench, transistors | +23.7% (103.7%, fast) |
+| range_low (lowest frequency of band 0) | ≤ 2.5 GHz | 1.84 GHz worst (slow, 125 °C) | ico bench, every corner at -40 and 125 °C, transistors | +0.66 GHz (1.84 GHz, slow, 125 °C) |
+| range_high (highest frequency of band 7) | ≥ 5.0 GHz | 5.67 GHz worst (slow, 125 °C) | ico bench, transistors | +0.65 GHz (5.65 GHz, slow, 125 °C) |
+| band_overlap | ≥ 10% | 30.9% worst (slow, 125 °C), up to 50.3% at fast | ico bench, transistors | +20.9% (30.9%, slow, 125 °C) |
+| tap_swing (project row) | ≥ 80% of vdd | 103.7% worst (fast, -40 °C) | ico bench, transistors | +23.7% (103.7%, fast, -40 °C) |
 | gm_linearity (project row) | ≤ 30% | 26.9% worst (fast, 125 °C) | ico bench, transistors | +3.1% (26.9%, fast, 125 °C) |
-| lock_tt, lock (largest divider-to-reference offset, last 16 cycles) | ≤ 20 ps | N = 16: tt 6.9 ps, slow 4.8 ps, fast 5.5 ps | loop bench, transistors | +14.3 ps (tt 5.7 ps, slow 4.4 ps, fast 3.8 ps) |
-| lock_frequency_tt, lock_frequency | ≤ 100 ppm | N = 16: tt 5.9 ppm, slow 21.7 ppm, fast 16.6 ppm | loop bench, transistors | +74.5 ppm (tt 1.6 ppm, slow 25.5 ppm, fast 9.1 ppm) |
-| reference_spur | ≤ -35 dBc | -61.8 dBc tt, -63.9 dBc slow, -62.9 dBc fast | loop bench, transistors | +26.0 dB (-61.0 dBc, tt) |
-| power | ≤ 20 mW | 3.70 mW tt, 3.07 mW slow, 4.83 mW fast | loop bench, transistors | +16.3 mW (3.72 mW, tt) |
-| model_agreement | ≤ 20% | 7.2% tt, 13.9% slow, 2.9% fast | loop bench: model against transistors | +9.1% (10.9%, slow) |
+| lock_tt, lock (largest divider-to-reference offset, last 16 cycles) | ≤ 20 ps | N = 16: tt 10.4 ps, slow 6.1 ps, fast 10.3 ps | loop bench, transistors | +10.2 ps (tt 9.8 ps, slow 5.7 ps, fast 8.9 ps) |
+| lock_frequency_tt, lock_frequency | ≤ 100 ppm | N = 16: tt 10.5 ppm, slow 16.6 ppm, fast 16.5 ppm | loop bench, transistors | +77.9 ppm (tt 21.0 ppm, slow 22.1 ppm, fast 18.3 ppm) |
+| reference_spur | ≤ -35 dBc | -62.1 dBc tt, -64.1 dBc slow, -63.8 dBc fast | loop bench, transistors | +25.6 dB (-60.6 dBc, tt) |
+| power | ≤ 20 mW | 3.76 mW tt, 3.12 mW slow, 4.91 mW fast | loop bench, transistors | +16.2 mW (3.78 mW, tt) |
+| model_agreement | ≤ 20% | 2.1% tt, 2.0% slow, 3.1% fast | loop bench: model against transistors | +15.9% (4.1%, fast) |
 | peaking | ≤ 1.5 dB | 0.63 dB tt, 0.88 dB slow, 0.64 dB fast | model bench, every band at both ends of its reach | +0.62 dB (0.88 dB, slow) |
-| bandwidth_low | ≥ 4 MHz | 8.6 MHz tt, 6.8 MHz slow, 9.3 MHz fast | model bench | +2.84 MHz (6.8 MHz, slow) |
-| bandwidth_high | ≤ 20 MHz | 14.0 MHz tt, 11.9 MHz slow, 19.4 MHz fast | model bench | +0.54 MHz (19.5 MHz, fast) |
-| step_settling (project row) | ≤ 20 ps | 14.1 ps tt, 15.0 ps slow, 12.9 ps fast | model bench, worst lock point of every N and band | +5.06 ps (14.9 ps, slow) |
-| step_frequency (project row) | ≤ 100 ppm | 38.1 ppm tt, 89.4 ppm slow, 22.3 ppm fast | model bench, worst lock point | +10.4 ppm (89.6 ppm, slow) |
+| bandwidth_low | ≥ 4 MHz | 8.5 MHz tt, 6.8 MHz slow, 9.3 MHz fast | model bench | +2.76 MHz (6.76 MHz, slow) |
+| bandwidth_high | ≤ 20 MHz | 14.0 MHz tt, 11.8 MHz slow, 19.4 MHz fast | model bench | +0.58 MHz (19.42 MHz, fast) |
+| step_settling (project row) | ≤ 20 ps | 14.1 ps tt, 15.0 ps slow, 12.9 ps fast | model bench, worst lock point of every N and band | +4.97 ps (15.0 ps, slow) |
+| step_frequency (project row) | ≤ 100 ppm | 38.5 ppm tt, 94.5 ppm slow, 22.1 ppm fast | model bench, worst lock point | +5.2 ppm (94.8 ppm, slow) |
 | cold_start | ≤ 4 µs | 2.08 µs at every corner and N = 8, 12, 16 | model bench: logic in Icarus against the model | +1.92 µs (2.08 µs at every corner) |
-| jitter, 10 kHz to 100 MHz at 5 GHz (estimate, not met, pending) | ≤ 4 ps rms | 21.3 ps rms at slow: band DAC 19.4 ps, bias through vbp 8.5 ps, transconductor 1.7 ps, starvers 1.1 ps, ring 0.4 ps | model bench at slow: an estimate from the ring's impulse sensitivity (charge kicks) and `.noise` at the bias points of its cycle, shaped by the loop; not a transient's jitter | no estimate: the kick linearity check stopped it (+7.1% at latchbottom4 against 5%) |
-| jitter_stretch (stretch row, gates nothing) | ≤ 3 ps rms | 21.3 ps rms at slow | model bench, as above | no estimate, as above |
-| phase_spacing (pending) | ≤ 5 ps | no figure: 9 of 16 mismatch seeds cannot reach 5 GHz; the 7 that do read at most 2.10 ps tt, 1.78 ps slow, 2.25 ps fast | spacing bench at commit 503aa79 (same cells), each seed brought back to 5 GHz by band and vint | no figure: the same 9 seeds miss 5 GHz; the 7 that reach it read at most 2.11 tt, 1.79 slow, 2.27 fast ps |
+| jitter, 10 kHz to 100 MHz at 5 GHz (estimate) | ≤ 4 ps rms | 2.95 ps rms at slow: transconductor 1.76 ps, band DAC 1.56 ps, bias through vbp 1.16 ps, starvers 1.13 ps, proportional pump 0.62 ps, ring 0.37 ps | model bench at slow: an estimate from the ring's impulse sensitivity (charge kicks) and `.noise` at the bias points of its cycle, shaped by the loop; not a transient's jitter | no estimate at 0.3 fF: the kick linearity check stopped it (+6.6% at latchbottom4 against 5%) |
+| jitter_stretch (stretch row, gates nothing) | ≤ 3 ps rms | 2.95 ps rms at slow | model bench, as above | no estimate, as above |
+| phase_spacing (pending at slow) | ≤ 5 ps | tt 1.72 ps and fast 1.73 ps over all 16 mismatch seeds; no figure at slow, where seed 4 reaches only 4.94 GHz (the other 15 read at most 1.70 ps) | spacing bench, each seed brought back to 5 GHz by band and vint | tt: seed 6 found no DC solution at 0.3 fF, the other 15 read at most 1.74 ps; fast 1.74 ps; slow: seed 4 reaches 4.93 GHz, the other 15 at most 1.76 ps |
 | logic_bench, logic_cases, logic_reset | 0 failures, ≥ 5 cases, 0 unknown | 0 of 14 cases failed, 0 unknown outputs | logic bench (cocotb in Icarus against the model at the stored tt parameters) | no wires (RTL) |
 | flow_routing | 0 violations | 0 | flow bench: the logic through the stock OpenROAD flow for ASAP7, run once | no wires (standard cells) |
 | flow_setup_slow, flow_hold_slow | ≥ 0 ps, 5% derate | setup 493.9 ps, hold 62.8 ps | flow bench, slow Liberty, extracted parasitics | no wires (standard cells) |
@@ -58,11 +57,13 @@ added about 60 of them, so the run fits the two-core limit (about 90 minutes) bu
 
 `make wires` reruns every bench with corners at every corner with the load of every local net doubled (0.3 fF
 against 0.15 fF) and writes `doc/wire_loads.rst`, the source of the last column. The margin is the distance to the
-limit at 0.3 fF, worst over the corners, with that figure beside it. Its last run was made at commit 02c2e81 (the
-cells of this table, schematic). No measured row fails at 0.3 fF; the narrowest margins are bandwidth_high at fast
-(0.54 MHz) and gm_linearity at fast (3.1%). The oscillator and model rows moved by under 1% of their limits. The
-transistor loop's figures moved most (their cause was not separated): lock at fast
-from 5.5 to 3.8 ps, lock_frequency at slow from 21.7 to 25.5 ppm and model_agreement at slow from 13.9 to 10.9%. The jitter figure
+limit at 0.3 fF, worst over the corners, with that figure beside it. Its last run was made at commit 4b3dd55 (the
+cells of this table, schematic; the working copy then differed from that commit in documents only). No measured
+row fails at 0.3 fF; the narrowest margins are bandwidth_high at fast (0.58 MHz), gm_linearity at fast (3.1%) and
+step_frequency at slow (5.2 ppm). The oscillator and model rows moved by under 1% of their limits, and the
+transistor loop's by up to 10.5 ppm (lock_frequency at tt, from 10.5 to 21.0 ppm). Two rows have no figure at
+0.3 fF: the jitter estimate's kick check stopped it (+6.6% at latchbottom4 against 5%), and the spacing bench
+stopped at tt when one seed's core run found no DC solution (`doc/failures.rst`). The jitter figure
 is an estimate from simulated sensitivities and device noise (the datasheet's noise section gives the method); the
 jitter of a noiseless transient is never quoted as random jitter. `doc/phase_noise_slow.png` plots it by source.
 
@@ -71,7 +72,10 @@ band that the band search chooses for N times fref at the corner (stored in the 
 that found it cost more CPU than the sign-off run can spare), runs that band's three core points with the model's
 block benches, and pins the lock vint with two 8 ns core runs 10 mV either side of the estimate, at the loop's own
 step and from the settled bias. It then solves the operating point with the counter held and starts the counter just
-after div fell, with both detector flip-flops cleared. A short run with one late reference edge gives the divider's
+after div fell, with both detector flip-flops cleared. The band DAC's nodes are left to the run's own operating point
+on the settled bias, and the run carries the same 1 GOhm shunt on every node as the core runs, because the DAC's
+filtered output gates hold their start for microseconds (`doc/failures.rst`, "Loop start against the filtered band
+DAC gate"). A short run with one late reference edge gives the divider's
 first edge and the delay of the reference driver, so the detector's first comparison is the reference leading the
 divider by 150 ps. The whole PLL then runs 44 reference cycles at a 2 ps step with the band's stored pump codes, and
 the last 16 are measured. The bench prints the widths of the first up and dn pulses (210 ps and 60 ps at
@@ -80,14 +84,15 @@ tt at N = 16), so a start on the wrong branch shows in the table. N comes from `
 
 | N | corner | band | codes (icode, pcode) | lock vint | phase error | frequency error | model error | CPU time of the loop transient | run |
 |---|---|---|---|---|---|---|---|---|---|
-| 16 | tt | 5 | 3, 10 | 0.2849 V | 6.9 ps | 5.9 ppm | 7.2% | 15.0 min | sign-off run of 4716092 |
-| 16 | slow | 6 | 2, 15 | 0.2502 V | 4.8 ps | 21.7 ppm | 13.9% | 13.4 min | sign-off run of 4716092 |
-| 16 | fast | 5 | 3, 10 | 0.2766 V | 5.5 ps | 16.6 ppm | 2.9% | 15.4 min | sign-off run of 4716092 |
+| 16 | tt | 5 | 3, 10 | 0.2858 V | 10.4 ps | 10.5 ppm | 2.1% | 15.3 min | sign-off run of 4b3dd55 |
+| 16 | slow | 6 | 2, 15 | 0.2599 V | 6.1 ps | 16.6 ppm | 2.0% | 13.7 min | sign-off run of 4b3dd55 |
+| 16 | fast | 5 | 3, 10 | 0.2749 V | 10.3 ps | 16.5 ppm | 3.1% | 15.4 min | sign-off run of 4b3dd55 |
 | 8 | tt | 0 | 1, 5 | 0.3648 V | 8.89 ps | 38.5 ppm | 2.6% | 13.0 min | `make loop-range` command, commit 3bad69b |
 | 8 | slow | 0 | 1, 5 | 0.3631 V | 9.51 ps | 25.9 ppm | 7.7% | 11.1 min | `make loop-range` command, commit ff2447a |
 | 8 | fast | 0 | 1, 5 | 0.3795 V | 11.85 ps | 69.4 ppm | 4.9% | 13.3 min | `make loop-range` command, commit 3bad69b |
 
-The N = 8 runs were made before the last changes to the block decks (a nodeset in the core deck and a 2 ps step in
+The N = 8 runs were made before the band DAC was redrawn and have not been repeated with it. They were also made
+before the last changes to the block decks (a nodeset in the core deck and a 2 ps step in
 the pump, detector and divider decks) and to the way the loop bench finds its band (then an eight-band sweep at the
 window centre). None moves the transistor loop, but the model's block figures moved by up to 0.2 ps, so the model
 errors of those rows may differ in their last digit from a run of the present commit.
@@ -96,9 +101,11 @@ Before the pump codes were chosen again, the same run at N = 8, slow read 20.65 
 
 What the waveforms show (up, dn, both Cp plates, vint, vprop and vrefp, read cycle by cycle):
 
-- At N = 16, slow the first up pulse is 233 ps, the first dn (reset) pulse 83 ps, and the first sample moves the held
-  vprop by 42.6 mV. The error crosses zero at cycle 11, undershoots to -7.6 ps at cycle 17 and decays to -3.4 ps at
-  cycle 44. The Cp plates alternate, each returning to vrefp at its reset, and vint moves by 0.5 mV over the run.
+- At N = 16 (sign-off run of 4b3dd55) the first up pulse is 210, 233 and 195 ps at tt, slow and fast, and the
+  first sample moves the held vprop by 32.3, 46.8 and 32.6 mV. The error crosses zero at cycle 16 (tt), 17 (slow)
+  and 14 (fast), undershoots and levels off at -10.4, -6.1 and -10.3 ps, within 0.1 ps over the last ten cycles at
+  tt, while the model levels off about 2 ps nearer zero. The held vprop ends 2.1, 1.4 and 2.3 mV below vrefp, the
+  Cp plates alternate, each returning to vrefp at its reset, and vint rises by 0.6 to 0.8 mV over the run.
 - At N = 8, slow (band 0) the first sample moves the held vprop by 15.0 mV, against 9.2 mV with the earlier codes.
   The error crosses zero at cycle 17 and undershoots to -9.2 ps, where it stays within 0.2 ps over the last ten
   cycles while vint creeps up by 0.3 mV. The held vprop ends 0.5 to 0.8 mV below vrefp, alternating between the two
@@ -108,7 +115,7 @@ What the waveforms show (up, dn, both Cp plates, vint, vprop and vrefp, read cyc
   vint that the integral pump's nominal charge does not account for, so the loop settles towards a static offset
   that a longer run would show larger; the model, which has no such charge, levels off at -4.6 ps. The source of
   the charge was not found (`doc/design_review.rst`, F7).
-- vrefp, which takes the Cp bottom plates, moves by 0.41 to 0.64 mV over the measured cycles at N = 16,
+- vrefp, which takes the Cp bottom plates, moves by 0.44 to 0.65 mV over the measured cycles at N = 16,
   and vref by under 0.1 µV. `doc/lock_tt.png` shows the tt run's phase error, vint and the held proportional voltage
   beside the model's trajectory.
 
@@ -137,19 +144,20 @@ one pair of codes moves a band's bandwidth by about 2.4 times over its reach and
 "Settling at the bottom of the range"). A 36- or 40-cycle run would read 330 or 184 ppm in the model at slow, so the
 loop run stays 44 cycles.
 
-CPU time of the sign-off run of 40e6c95, by bench, as each bench printed it (`bench_cpu_s`: its own CPU and that of
+CPU time of the sign-off run of 4b3dd55, by bench, as each bench printed it (`bench_cpu_s`: its own CPU and that of
 every ngspice run it made). A fault reruns its row's bench at every corner, and the ico bench runs at both
-temperature ends of each corner. The loop transients alone took 15.0 (tt), 13.4 (slow) and 15.4 (fast) minutes at
+temperature ends of each corner. The loop transients alone took 15.3 (tt), 13.7 (slow) and 15.4 (fast) minutes at
 the 2 ps step; the sign-off run of 03b18bc, at 1 ps and with Python-string block decks, took 237 minutes in all.
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| loop | 3 | 63.6 |
-| model (jitter estimate at slow) | 3 | 29.7 |
-| spacing | 3 | 19.3 |
-| ico | 6 | 15.9 |
-| faults (band DAC on ico, logic, Ci on model) | 10 | not summed here; 400 s of wall time in all |
-| logic | 1 | 1.4 |
+| loop | 3 | 57.2 |
+| model (jitter estimate at slow) | 3 | 26.5 |
+| spacing | 3 | 17.8 |
+| ico | 6 | 13.1 |
+| flow (the stock OpenROAD flow, two threads) | 1 | 6.6 |
+| logic | 1 | 1.0 |
+| faults (band DAC on ico, logic, Ci on model, flow period) | 11 | not summed here; 457 s of wall time in all |
 
 The behavioural loop (`benches/behavioural/loop.sp`, every block behavioural, tt) settles a 150 ps start error below
 20 ps in 35 ns (11 reference cycles), with 9.9 MHz bandwidth and 0.84 dB peaking read from its step response.
@@ -177,12 +185,9 @@ transistors at -40 °C, fast transistors at 125 °C and 0.665 V, and the passive
 and writes `doc/crossings.rst`; it is not part of CI, and neither are `make frequency-step` and `make loop-range`
 (the loop at N = 8, 2.5 GHz, at every corner).
 
-The project needs `signoff`, the sign-off command of this design flow, ngspice 45 with the ASAP7 kit under
-`$PDK_ROOT`, and Icarus Verilog for the logic bench (`.ci/run` installs Debian's `iverilog` where it is missing;
-cocotb comes from `requirements.txt`), and the OpenROAD flow for ASAP7 with Yosys and OpenROAD in `$FLOW_HOME`
-for the flow bench. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed is on the pending list, `signoff/pending`, which holds every unmet row with its best
-figure and every part of the specification not built yet.
+The project needs ngspice 45 with the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog for the logic bench (`.ci/run`
+installs Debian's `iverilog` where it is missing; cocotb comes from `requirements.txt`), and the OpenROAD flow for
+ASAP7 with Yosys and OpenROAD in `$FLOW_HOME` for the flow bench.
 
 ## Layout of the project
 
@@ -199,3 +204,20 @@ figure and every part of the specification not built yet.
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review table, design failures, the crossings table (written by `doc/crossings.py`) and plots |
 | `tests/` | pytest tests of the measurement code and the model; `tests/cases/model_tt.json` is the model's tt parameter set, written by `benches/model_parameters.py` from a model bench run; planted faults in `tests/faults/` |
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command of this design flow; `make test` and `.ci/run` call it as
+`signoff run signoff/nasrel.toml`. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is on the pending list, `signoff/pending`, which holds every unmet row with its
+best figure and every part of the specification not built yet.
+
+`signoff run signoff/nasrel.toml --release` was run on commit 4b3dd55 (the working copy differing in documents
+only). It applies the release bars, under which the pending list excuses nothing, and its last line printed:
+
+```
+SIGNOFF FAIL nasrel (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+```
+
+The one failing item is phase_spacing at slow, where mismatch seed 4 cannot reach 5 GHz; the other 27 spec items
+and the four faults passed.
