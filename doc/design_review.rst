@@ -217,7 +217,8 @@ to T5. Each row names the run or the pending row that covers it. Where the part 
      - a wire-load margin goes unreported
      - A failed estimate prints why and leaves only the jitter rows without a figure; likewise a mismatch seed
        that cannot reach 5 GHz leaves only phase_spacing without one, while a failed run still fails the bench.
-     - ``make wires`` at commit 02c2e81 (``doc/wire_loads.rst``: every model row at both loads)
+     - ``make wires`` (``doc/wire_loads.rst``, run at commit 4b3dd55: every model row but the jitter estimate at both
+       loads)
    * - F12
      - The divider output clocks the Gray edge counter, which a flow timed only on the reference would leave
        unconstrained, and the Gray bits cross into the reference domain.
