@@ -230,8 +230,9 @@ through its own two flops. The register port and the analog pins take a fifth of
 The reference domain's own worst setup slack is 2.03 ns at slow. The slacks come from the flow's final database
 with its extracted parasitics, timed at each corner alone, and agree with the flow's own worst slack over both.
 ``doc/routed_logic.png`` shows the routed block (metals M1 to M6), drawn by ``doc/routed_logic.py`` from the flow's
-GDS. The flow's output (database, DEF, GDS, netlist and reports) stays in the run folder under ``orfs/`` and is
-not committed. Figures from the flow bench, run at commit FLOWCOMMIT.
+GDS of the sign-off run of 4a22f7c. The flow's output (database, DEF, GDS, netlist and reports) stays in the run folder under ``orfs/`` and is
+not committed. Figures from the flow bench in the sign-off run of commit 4b3dd55 on a clean clone, repeated in
+that of 4a22f7c.
 
 Performance
 -----------
