@@ -31,13 +31,17 @@ BIAS_POINTS = 32         # bias points over one cycle for .noise
 NOISE_SWEEP = "dec 10 1k 1g"
 TAPS = [f"ring{k}" for k in range(8)]
 
-# Nodes kicked, by their name in the ico cell. 0.5 fC is near 1% of a ring node's charge. The latch starvers'
-# nodes are far smaller: at slow a doubled kick of 0.25 fC at latchbottom4 moved the phase 5% more than twice as
-# far, so they take 0.1 fC. The gate-line nodes hold more charge but move further for it (2 fC into ictl fell 8%
-# short).
-KICKED = {"ring0": 0.5e-15, "top0": 0.5e-15, "bottom0": 0.5e-15, "latchtop4": 0.1e-15, "latchbottom4": 0.1e-15,
-          "ictl": 0.5e-15, "vcp": 0.5e-15}
+# Nodes kicked, by their name in the ico cell
+KICKED = ("ring0", "top0", "bottom0", "latchtop4", "latchbottom4", "ictl", "vcp")
+
 RAILS = ("vdd", "vss")
+
+# Kick sizing. Each kick moves its node by KICK_FRACTION of vdd, from the capacitance that the node shows to PROBES
+# kicks of PROBE_CHARGE spread over the cycle. At slow a doubled kick departs by about 2% for each 1% of vdd, at
+# latchbottom4 and vcp alike, so 1% keeps every node well inside the linearity limit.
+KICK_FRACTION = 0.01
+PROBE_CHARGE = 0.2e-15
+PROBES = 4
 
 # One ring stage and the gate line: device in the ico cell, its source group and how many the ICO has. Every stage
 # is the same and equally loaded, so the stage that drives ring0 stands for all eight.
@@ -118,7 +122,38 @@ def tap_crossings(path, vdd):
     return edges, table
 
 
-def run_kicks(corner, band, vint, nets, record, workers):
+def probe_jobs(corner, band, vint, nets):
+    """Runs with and without the probe kicks, node after node, and the start of every node's probes."""
+    period = 1 / (16 * corner.fref)
+    spacing = 1.75 * period     # each probe lands a quarter cycle before the last one's phase
+    starts = {node: KICK_START + spacing * (index * PROBES + np.arange(PROBES)) for index, node in enumerate(KICKED)}
+    stop = max(times[-1] for times in starts.values()) + spacing
+    folder = corner.folder / "jitter"
+    record = [nets[node] for node in KICKED]
+    jobs = []
+    for name, charge in (("unprobed", 0.0), ("probed", PROBE_CHARGE)):
+        sources = [line for node in KICKED
+                   for line in sensitivity.kick_sources(f"{name}_{node}", nets[node], starts[node], charge, KICK_WIDTH)]
+        jobs.append(kick_job(corner, band, vint, stop, sources, record, folder / f"probe_{name}"))
+    return jobs, starts
+
+
+def kick_charges(corner, folder, nets, starts):
+    """Capacitance of every kicked node and the charge of its kick."""
+    columns = [f"v({nets[node]})" for node in KICKED]
+    runs = [read_table(folder / f"probe_{name}" / "core.txt", columns) for name in ("unprobed", "probed")]
+    capacitance, charge = {}, {}
+    for node, column in zip(KICKED, columns):
+        try:
+            capacitance[node] = sensitivity.node_capacitance(*[(run["time"], run[column]) for run in runs],
+                                                             starts[node], KICK_WIDTH, PROBE_CHARGE)
+            charge[node] = sensitivity.kick_charge(capacitance[node], corner.vdd, KICK_FRACTION)
+        except MeasurementError as error:
+            raise MeasurementError(f"{node}: {error}") from error
+    return capacitance, charge
+
+
+def run_kicks(corner, band, vint, nets, record, charges):
     """The unkicked run and one run for each kicked node, with kicks spread over one period."""
     period = 1 / (16 * corner.fref)
     spacing = 1.5 * period + period / KICKS
@@ -127,7 +162,7 @@ def run_kicks(corner, band, vint, nets, record, workers):
     folder = corner.folder / "jitter"
     jobs = []
     # The unkicked run carries kicks of no charge, so its time steps break at the same points
-    runs = {"unkicked": ("ring0", 0.0), **{node: (node, charge) for node, charge in KICKED.items()}}
+    runs = {"unkicked": ("ring0", 0.0), **{node: (node, charges[node]) for node in KICKED}}
     for name, (node, charge) in runs.items():
         sources = sensitivity.kick_sources(name, nets[node], times, charge, KICK_WIDTH)
         jobs.append(kick_job(corner, band, vint, stop, sources, record if name == "unkicked" else TAPS,
@@ -135,31 +170,32 @@ def run_kicks(corner, band, vint, nets, record, workers):
     return jobs, times + KICK_WIDTH / 2, spacing
 
 
-def sensitivities(corner, folder, centres, spacing, record):
+def sensitivities(corner, folder, centres, spacing, record, charges):
     """Impulse sensitivity of every kicked node, and the unkicked run's table of the recorded nets."""
     reference, _ = tap_crossings(folder / "kick_unkicked" / "core.txt", corner.vdd)
     table = read_table(folder / "kick_unkicked" / "core.txt", [f"v({net})" for net in record])
     result = {}
-    for node, charge in KICKED.items():
+    for node in KICKED:
         edges, kicked = tap_crossings(folder / f"kick_{node}" / "core.txt", corner.vdd)
         zero = crossings(kicked["time"], kicked["v(ring0)"], corner.vdd / 2, "rise")
-        phases, values, period = sensitivity.impulse_sensitivity(reference, edges, zero, centres, spacing, charge)
+        phases, values, period = sensitivity.impulse_sensitivity(reference, edges, zero, centres, spacing,
+                                                                  charges[node])
         result[node] = {"phase": phases, "isf": values, "period": period}
     return result, table
 
 
-def linearity_jobs(corner, band, vint, nets, isf, zero):
-    """For each node, two runs with one kick at its sensitivity's peak, of the kick's charge and of twice it. They
-    run LINEARITY_PERIODS after it for the slow tail of the gate-line nodes."""
+def linearity_jobs(corner, band, vint, nets, isf, zero, charges):
+    """For each node, runs with one kick at its sensitivity's peak, of no charge, of the kick's charge and of twice
+    it. They run LINEARITY_PERIODS after it for the slow tail of the gate-line nodes."""
     jobs, placed = [], {}
     folder = corner.folder / "jitter"
-    for node, charge in KICKED.items():
+    for node in KICKED:
         period = isf[node]["period"]
         peak = isf[node]["phase"][np.argmax(np.abs(isf[node]["isf"]))]
         centre = zero[zero >= KICK_START][0] + peak * period
-        for scale in (1, 2):
+        for scale in (0, 1, 2):
             name = f"{node}_{scale}x"
-            sources = sensitivity.kick_sources(name, nets[node], [centre - KICK_WIDTH / 2], scale * charge,
+            sources = sensitivity.kick_sources(name, nets[node], [centre - KICK_WIDTH / 2], scale * charges[node],
                                                KICK_WIDTH)
             jobs.append(kick_job(corner, band, vint, centre + LINEARITY_PERIODS * period, sources, TAPS,
                                  folder / f"single_{name}"))
@@ -167,13 +203,19 @@ def linearity_jobs(corner, band, vint, nets, isf, zero):
     return jobs, placed
 
 
-def linearity(corner, isf, placed):
+def linearity(corner, isf, placed, charges):
     """Departure of the doubled kick's shift from twice the single kick's, node by node, each read over the last
-    three periods of its run."""
+    three periods of its run.
+
+    Each shift is read against the run of no charge at the same time, not against the unkicked run of the
+    sensitivities. A kick's source corners set where ngspice places its time points, and crossings of runs whose
+    points fall elsewhere differ by a few fs (2.5 fs at latchbottom4, slow, 0.3 fF), which is 5% of a small node's
+    shift.
+    """
     folder = corner.folder / "jitter"
-    reference, _ = tap_crossings(folder / "kick_unkicked" / "core.txt", corner.vdd)
     result = {}
     for node, centre in placed.items():
+        reference, _ = tap_crossings(folder / f"single_{node}_0x" / "core.txt", corner.vdd)
         values = []
         for scale in (1, 2):
             edges, kicked = tap_crossings(folder / f"single_{node}_{scale}x" / "core.txt", corner.vdd)
@@ -181,7 +223,7 @@ def linearity(corner, isf, placed):
             zero = crossings(kicked["time"], kicked["v(ring0)"], corner.vdd / 2, "rise")
             _, value = sensitivity.single_kick([edge[edge < end] for edge in reference],
                                                [edge[edge < end] for edge in edges], zero, centre,
-                                               end - 3 * isf[node]["period"], end, scale * KICKED[node])
+                                               end - 3 * isf[node]["period"], end, scale * charges[node])
             values.append(value)
         result[node] = values[1] / values[0] - 1
     return result
@@ -295,9 +337,8 @@ def estimate(corner, p, bias, codes, ratio=16, workers=4):
     nets = {node: deck_net(node, ports) for node in used}
     record = sorted({nets[node] for node in used if node not in RAILS})
 
-    # KICKS, AND THE CONTROL AND PUMP NOISE BESIDE THEM
-    jobs, centres, spacing = run_kicks(corner, band, vint, nets, record, workers)
-    low, high = oscillator.window(corner.vdd)
+    # KICK SIZES, AND THE CONTROL AND PUMP NOISE BESIDE THEM
+    jobs, starts = probe_jobs(corner, band, vint, nets)
     jobs.append((spice.plain_deck(BENCHES / "control_noise.sp", corner, {"band": band, "vint": f"{vint:.5f}"}),
                  "control_noise", folder / "control", 600, ["control_noise run done"]))
     state = bias["state"]
@@ -307,24 +348,36 @@ def estimate(corner, p, bias, codes, ratio=16, workers=4):
         "pump_noise", folder / "pumps", 600, ["pump_noise run done"]))
     spice.run_all(jobs, workers)
     try:
-        isf, table = sensitivities(corner, folder, centres, spacing, record)
+        capacitance, charges = kick_charges(corner, folder, nets, starts)
+    except MeasurementError as error:
+        raise spice.SimulationError(f"jitter: kick sizing: {error}") from error
+
+    # KICKS
+    jobs, centres, spacing = run_kicks(corner, band, vint, nets, record, charges)
+    spice.run_all(jobs, workers)
+    try:
+        isf, table = sensitivities(corner, folder, centres, spacing, record, charges)
         zero = crossings(table["time"], table["v(ring0)"], corner.vdd / 2, "rise")
         phases, voltages = bias_points(table, nets, corner.vdd)
     except MeasurementError as error:
         raise spice.SimulationError(f"jitter: {error}") from error
 
     # DOUBLED KICKS AND DEVICE NOISE
-    jobs, placed = linearity_jobs(corner, band, vint, nets, isf, zero)
+    jobs, placed = linearity_jobs(corner, band, vint, nets, isf, zero, charges)
     jobs += [(device_deck(corner, devices, voltages, point), "device_noise", folder / f"point{point}", 600,
               ["device_noise run done"]) for point in range(BIAS_POINTS)]
     spice.run_all(jobs, workers)
     try:
-        departures = linearity(corner, isf, placed)
+        departures = linearity(corner, isf, placed, charges)
         frequencies, densities = device_noise(folder, devices, BIAS_POINTS)
         control_frequencies, control = control_groups(folder / "control")
         pumps = pump_densities(folder / "pumps")
     except MeasurementError as error:
         raise spice.SimulationError(f"jitter: {error}") from error
+    for node in KICKED:
+        print(f"isf_capacitance_{node}_ff = {capacitance[node] * 1e15:.4g}")
+        print(f"isf_kick_{node}_fc = {charges[node] * 1e15:.4g}")
+        print(f"isf_linearity_{node}_pct = {100 * departures[node]:.2f}")
     worst = max(departures, key=lambda node: abs(departures[node]))
     if abs(departures[worst]) > LINEARITY_LIMIT:
         raise spice.SimulationError(f"jitter: a doubled kick at {worst} moved the phase {100 * departures[worst]:+.1f}% "
@@ -378,7 +431,6 @@ def estimate(corner, p, bias, codes, ratio=16, workers=4):
         print(f"jitter_{group}_ps = {math.sqrt(variance[group]) * 1e12:.4g}")
         print(f"jitter_share_{group}_pct = {100 * variance[group] / total:.2f}")
     for node in KICKED:
-        print(f"isf_linearity_{node}_pct = {100 * departures[node]:.2f}")
         print(f"isf_{node}_rms_rad_per_fc = {np.sqrt(np.mean(weight[node] ** 2)) * 1e-15:.4g}")
     kico = p.bands[band].kico_hz_per_a
     print(f"isf_ictl_mean_over_kico = {np.mean(weight['ictl']) / (2 * math.pi * kico):.3f}")

@@ -14,6 +14,48 @@ def kick_sources(label, node, times, charge, width):
             f"{start + width:.6e} 0)" for index, start in enumerate(times)]
 
 
+def _jump(time, value, start, width):
+    if not (time[0] <= start and start + width <= time[-1]):
+        raise MeasurementError(f"the run from {time[0]:.4g} to {time[-1]:.4g} s does not hold the kick at {start:.4g} s")
+    before, after = np.interp([start, start + width], time, value)
+    return after - before
+
+
+def node_capacitance(reference, probed, starts, width, charge):
+    """Capacitance (F) that a node shows to kicks of `charge` over `width`, from runs without and with them.
+
+    reference and probed are (time, voltage) of the node. Each kick's step is the node's rise over the kick in the
+    probed run less its rise over the same span in the reference run, and the capacitance is the charge over the
+    mean step. Any conductance on the node reads as a little more capacitance, which is the load a kick meets.
+    """
+    if not charge > 0 or not width > 0:
+        raise MeasurementError(f"a probe of {charge:.3g} C over {width:.3g} s cannot size a node")
+    starts = np.atleast_1d(np.asarray(starts, dtype=float))
+    if starts.size == 0:
+        raise MeasurementError("no probe kicks")
+    steps = []
+    for time, value in (reference, probed):
+        time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+        if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+            raise MeasurementError("a probe run needs equal 1-D time and voltage arrays")
+        if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))) or np.any(np.diff(time) <= 0):
+            raise MeasurementError("a probe run holds a value that is not finite or a time out of order")
+        steps.append(np.array([_jump(time, value, start, width) for start in starts]))
+    step = steps[1] - steps[0]
+    if np.any(step <= 0):
+        raise MeasurementError(f"a probe kick of {charge:.3g} C did not raise its node ({step.min():.3g} V)")
+    return charge / step.mean()
+
+
+def kick_charge(capacitance, vdd, fraction):
+    """Charge (C) that moves a node of the given capacitance by fraction of vdd."""
+    if not (np.isfinite(capacitance) and capacitance > 0):
+        raise MeasurementError(f"no kick for a node of {capacitance!r} F")
+    if not (np.isfinite(vdd) and vdd > 0 and 0 < fraction < 0.1):
+        raise MeasurementError(f"no kick of {fraction!r} of {vdd!r} V")
+    return fraction * vdd * capacitance
+
+
 def _pairs(reference, kicked, period):
     """(reference time, kicked minus reference) of every crossing, list by list."""
     pairs = []

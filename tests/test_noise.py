@@ -216,6 +216,95 @@ def test_doubled_kick_departure():
     assert doubled / single - 1 == pytest.approx(0.05, abs=1e-3)
 
 
+# KICK SIZING
+
+NODE_CAPACITANCE = 12e-15
+PROBE = 0.2e-15
+PROBE_WIDTH = 2e-12
+PROBE_STARTS = np.array([1.2e-9, 1.55e-9, 1.9e-9, 2.25e-9])
+
+
+def probe_runs(capacitance=NODE_CAPACITANCE, charge=PROBE, starts=PROBE_STARTS):
+    """A node swinging with the ring, and the same node with each probe's charge over capacitance added along
+    its triangle."""
+    time = np.arange(0, 2.5e-9, 1e-12)
+    time = np.unique(np.concatenate([time, starts, starts + PROBE_WIDTH / 2, starts + PROBE_WIDTH]))
+    swing = 0.2 + 0.1 * np.sin(2 * np.pi * time / PERIOD)
+    added = np.zeros_like(time)
+    for start in starts:
+        age = np.clip((time - start) / PROBE_WIDTH, 0, 1)
+        added += charge / capacitance * np.where(age < 0.5, 2 * age ** 2, 1 - 2 * (1 - age) ** 2)
+    return (time, swing), (time, swing + added)
+
+
+def test_known_capacitance_read_back():
+    reference, probed = probe_runs()
+    read = sensitivity.node_capacitance(reference, probed, PROBE_STARTS, PROBE_WIDTH, PROBE)
+    assert read == pytest.approx(NODE_CAPACITANCE, rel=1e-3, abs=0)
+
+
+def test_capacitance_scales_with_the_probe():
+    reference, probed = probe_runs(capacitance=3e-15, charge=0.5e-15)
+    assert sensitivity.node_capacitance(reference, probed, PROBE_STARTS, PROBE_WIDTH, 0.5e-15) == \
+        pytest.approx(3e-15, rel=1e-3, abs=0)
+
+
+def test_known_capacitance_gives_known_kick():
+    assert sensitivity.kick_charge(NODE_CAPACITANCE, 0.665, 0.01) == pytest.approx(79.8e-18, rel=1e-9, abs=0)
+    assert sensitivity.kick_charge(50e-15, 0.7, 0.02) == pytest.approx(0.7e-15, rel=1e-9, abs=0)
+
+
+def test_probe_runs_swapped_raise():
+    reference, probed = probe_runs()
+    with pytest.raises(MeasurementError, match="did not raise"):
+        sensitivity.node_capacitance(probed, reference, PROBE_STARTS, PROBE_WIDTH, PROBE)
+
+
+def test_probe_outside_the_run_raises():
+    reference, probed = probe_runs()
+    with pytest.raises(MeasurementError, match="does not hold"):
+        sensitivity.node_capacitance(reference, probed, [2.6e-9], PROBE_WIDTH, PROBE)
+
+
+def test_probe_that_missed_its_node_raises():
+    reference, _ = probe_runs()
+    with pytest.raises(MeasurementError, match="did not raise"):
+        sensitivity.node_capacitance(reference, reference, PROBE_STARTS, PROBE_WIDTH, PROBE)
+
+
+@pytest.mark.parametrize("change", ["nan", "short", "order"])
+def test_garbled_probe_run_raises(change):
+    reference, (time, value) = probe_runs()
+    time, value = time.copy(), value.copy()
+    if change == "nan":
+        value[len(value) // 2] = np.nan
+    elif change == "short":
+        value = value[:-1]
+    else:
+        time[10], time[11] = time[11], time[10]
+    with pytest.raises(MeasurementError):
+        sensitivity.node_capacitance(reference, (time, value), PROBE_STARTS, PROBE_WIDTH, PROBE)
+
+
+@pytest.mark.parametrize("charge", [0.0, -PROBE, np.nan])
+def test_probe_of_no_charge_raises(charge):
+    reference, probed = probe_runs()
+    with pytest.raises(MeasurementError):
+        sensitivity.node_capacitance(reference, probed, PROBE_STARTS, PROBE_WIDTH, charge)
+
+
+@pytest.mark.parametrize("capacitance", [0.0, -1e-15, np.nan, np.inf])
+def test_kick_for_a_garbled_capacitance_raises(capacitance):
+    with pytest.raises(MeasurementError):
+        sensitivity.kick_charge(capacitance, 0.665, 0.01)
+
+
+@pytest.mark.parametrize("vdd, fraction", [(0.0, 0.01), (0.665, 0.0), (0.665, 0.5), (np.nan, 0.01)])
+def test_kick_for_a_garbled_fraction_raises(vdd, fraction):
+    with pytest.raises(MeasurementError):
+        sensitivity.kick_charge(10e-15, vdd, fraction)
+
+
 # PHASE OF A KICK AND PERIODIC SAMPLES
 
 def test_phase_of_counts_from_the_last_rising_crossing():
