@@ -37,8 +37,8 @@ KICKED = ("ring0", "top0", "bottom0", "latchtop4", "latchbottom4", "ictl", "vcp"
 RAILS = ("vdd", "vss")
 
 # Kick sizing. Each kick moves its node by KICK_FRACTION of vdd, from the capacitance that the node shows to PROBES
-# kicks of PROBE_CHARGE spread over the cycle. At slow a doubled kick departs by about 2% for each 1% of vdd, at
-# latchbottom4 and vcp alike, so 1% keeps every node well inside the linearity limit.
+# kicks of PROBE_CHARGE spread over the cycle. At slow a doubled kick departs by 1% to 2% for each 1% of vdd at
+# latchbottom4 and vcp, so 1% keeps every node well inside the linearity limit.
 KICK_FRACTION = 0.01
 PROBE_CHARGE = 0.2e-15
 PROBES = 4

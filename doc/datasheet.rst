@@ -327,8 +327,10 @@ estimate at the slow corner, at the band that the band search keeps for 5 GHz (b
   for each of seven nodes (ring0, the starved rails top0 and bottom0, the latch starvers' nodes, ictl and the PMOS
   gate line), trapezoidal at a 1 ps step (200 points a cycle), with 32 charge kicks spread over one period, 1.5
   periods apart, and one unkicked run. The shift of all 16 tap crossings after each kick gives the sensitivity.
-  Each node's kick is doubled once at its sensitivity's peak, in a run of its own, and the bench fails unless the
-  shift doubles within 5% (+2.9% at worst).
+  Every kick moves its node by 1% of vdd (0.055 fC at latchtop4 to 0.91 fC at vcp), from the node's capacitance
+  read with four 0.2 fC kicks over the cycle against a run without them. Each node's kick is doubled once at its
+  sensitivity's peak, and the single and doubled runs are each read against a run with a kick of no charge at the
+  same time. The bench fails unless the shift doubles within 5% (+1.97% at worst, vcp).
 * Device noise. ``.noise`` (default sparse solver) of every device of one ring stage and of the gate line at 32 bias
   points of one cycle, each device alone with its terminals held at the transient's voltages; ``.noise`` of the
   current that the band DAC and the transconductor (with the bias, its filters and the vrefp divider) deliver into
@@ -349,33 +351,33 @@ estimate at the slow corner, at the band that the band search keeps for 5 GHz (b
      - share of the variance
    * - ring and latch devices
      - 0.37
-     - 1.6%
+     - 1.5%
    * - starving devices and their gate-line mirrors
-     - 1.12
-     - 14.5%
+     - 1.13
+     - 14.3%
    * - band DAC
-     - 1.56
-     - 27.9%
+     - 1.59
+     - 28.1%
    * - transconductor
-     - 1.75
-     - 35.3%
+     - 1.78
+     - 35.5%
    * - vrefp divider (the transconductor's reference)
      - 0.02
      - 0.0%
    * - bias cores and filters (through vbp and vbn)
-     - 1.16
-     - 15.5%
+     - 1.18
+     - 15.6%
    * - integral pump
      - 0.21
      - 0.5%
    * - proportional pump
      - 0.62
-     - 4.5%
+     - 4.4%
    * - kT/C of Cp at each reset
      - 0.13
      - 0.2%
 
-The total is 2.95 ps rms against the 4 ps row (stretch 3 ps), so both rows are met. The band DAC's mirrors saturate and its output gates are filtered near 80 kHz, which also takes the noise of the bias's vbp filter resistor, so the transconductor is now the largest source. The doubled kicks stayed within 4.6% of twice the single kick at worst (latchbottom4), against the 5% that the method allows. Before the band DAC was redrawn the estimate read 21.3 ps, 19.4 ps of it from the DAC (``doc/failures.rst``). The free-running oscillator (every source but the pumps, without the loop) reads -74.6 dBc/Hz at 1 MHz, and the closed loop -92.5 dBc/Hz at 1 MHz and -100.2 dBc/Hz at 10 MHz. The mean sensitivity of ictl is 0.983 times 2 pi Kico of the band's tuning table, a check that the kicks and the tuning curve agree. ``doc/phase_noise_slow.png`` plots the densities by source. Figures from the model bench at slow in the sign-off run of commit 4b3dd55 on a clean clone (schematic).
+The total is 2.99 ps rms against the 4 ps row (stretch 3 ps), so both rows are met. The band DAC's mirrors saturate and its output gates are filtered near 80 kHz, which also takes the noise of the bias's vbp filter resistor, so the transconductor is now the largest source. The doubled kicks stayed within 1.97% of twice the single kick (vcp), against the 5% that the method allows. Before the band DAC was redrawn the estimate read 21.3 ps, 19.4 ps of it from the DAC (``doc/failures.rst``). The free-running oscillator (every source but the pumps, without the loop) reads -74.5 dBc/Hz at 1 MHz, and the closed loop -92.4 dBc/Hz at 1 MHz and -100.1 dBc/Hz at 10 MHz. The mean sensitivity of ictl is 0.998 times 2 pi Kico of the band's tuning table, a check that the kicks and the tuning curve agree. ``doc/phase_noise_slow.png`` plots the densities by source. Figures from the model bench at slow, commit af24e74 (schematic). The sign-off run of commit 4b3dd55, with kicks of fixed charge, read 2.95 ps; the smaller kick on ictl now reads its sensitivity 1.5% higher, and the sources seen through it rise with it (``doc/failures.rst``).
 
 Phase spacing
 -------------
@@ -429,8 +431,11 @@ margins at 0.3 fF are:
      - 10.4 ps
      - 9.8 ps
 
-The jitter estimate is not given at 0.3 fF: its kick linearity check stopped it, since a doubled kick into the latch
-starvers' node latchbottom4 moved the phase 6.6% more than twice the single kick, against the 5% that the method
-allows (4.6% at 0.15 fF). The phase-spacing bench stopped at tt with 0.3 fF, because the core run of seed 6 found no
-DC solution; the other 15 seeds read at most 1.74 ps. At fast all 16 seeds read at most 1.74 ps, and at slow seed 4
-still misses 5 GHz (4.93 GHz).
+With kicks sized from each node's capacitance the jitter estimate reads 3.00 ps at 0.3 fF against 2.99 ps at
+0.15 fF, and every doubled kick stays within 1.9% (model bench, slow, commit af24e74, schematic). The stretch row
+(3 ps) is then met by 0.003 ps. The table above is from the wire run of 4b3dd55, in which a doubled kick at
+latchbottom4 read +6.6% and stopped the estimate.
+
+The phase-spacing bench stopped at tt with 0.3 fF, because the core run of seed 6 found no DC solution; the other 15
+seeds read at most 1.74 ps. At fast all 16 seeds read at most 1.74 ps, and at slow seed 4 still misses 5 GHz
+(4.93 GHz).

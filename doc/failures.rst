@@ -353,7 +353,8 @@ Band DAC noise in the jitter estimate (mended by the redrawn band DAC below)
 Kick size for the impulse sensitivity
    A doubled kick of 2 fC into ictl moved the phase 8% less than twice the single kick, and one of 0.25 fC into the
    latch starvers' node latchbottom4 moved it 5% more at slow, against the 5% that the method allows. ictl now takes
-   0.5 fC and the latch starvers' nodes 0.1 fC; every node then stays within 3% at tt and slow.
+   0.5 fC and the latch starvers' nodes 0.1 fC; every node then stays within 3% at tt and slow. These hand sizes
+   were later replaced by kicks sized from each node's capacitance (below, "Kick linearity at latchbottom4").
 
 Phase spacing under mismatch: four attempts (met at tt and fast, not at slow)
    The spacing bench needs every mismatch seed at 5 GHz, and some seeds cannot reach it at the top of band 7.
@@ -402,12 +403,10 @@ Model bench lost at doubled wires by the jitter estimate
    every model row out of its table at all three corners. A failed estimate now prints why and leaves only the jitter
    rows without a figure; the rerun at commit 02c2e81 gave every other model row at both loads.
 
-Kick linearity at latchbottom4 with doubled wires (not mended)
+Kick linearity at latchbottom4 with doubled wires
    At 0.3 fF on every net the doubled 0.1 fC kick into the latch starvers' node latchbottom4 moved the phase 7.1%
    more than twice the single kick (model bench, slow, commit 02c2e81), against 2.9% at 0.15 fF, so the estimate is
-   not given there. The latch node's shift is small, which makes the ratio of two shifts sensitive to the edge
-   interpolation of the 1 ps run; a kick sized by the node's capacitance was not tried, and the wire report lists
-   the row as not measured at doubled wires.
+   not given there. The cause and the fix are given in "Kick linearity at latchbottom4" below.
 
 Band DAC redrawn with saturated mirrors (jitter met)
    The triode mirrors and their drain regulation were replaced by rvt mirrors at 1.25 uA a fin under slvt cascodes
@@ -440,7 +439,74 @@ Spacing seed with no DC solution at doubled wires (not mended)
    point (timestep too small at the reference driver's node), so the spacing bench failed there and the wire report
    has no spacing figure at tt, 0.3 fF. The other 15 seeds read at most 1.74 ps. No further nodeset was tried.
 
-Kick linearity at latchbottom4 with the redrawn band DAC (not mended)
-   With the redrawn band DAC the doubled kick at latchbottom4 reads +4.6% at 0.15 fF (sign-off run of 4b3dd55), near
-   the 5% that the method allows, and +6.6% at 0.3 fF, where the estimate is not given. The earlier entry on this
-   node applies.
+Kick linearity at latchbottom4
+   With the redrawn band DAC the doubled kick at latchbottom4 read +4.6% at 0.15 fF (sign-off run of 4b3dd55) and
+   +6.6% at 0.3 fF, against the 5% that the method allows, so the jitter had no estimate at doubled wires.
+
+   The departure came mostly from the check's reference, not from the ring. Each single and doubled kick was read
+   against the unkicked run of the sensitivities, whose 32 source corners place ngspice's time points elsewhere. In
+   a scratch run at slow with 0.3 fF (band 6, vint 0.32 V) a kick of no charge at latchbottom4 read a shift of
+   2.5 fs against that run, while a 0.1 fC kick there moves the crossings by about 50 fs. Against a run with a kick
+   of no charge at the same time, doubled kicks read +0.9%, +1.8% and +2.9% from 0.05, 0.1 and 0.2 fC, and +4.6%
+   from 0.1 fC against the unkicked run. The rest of the departure grows with the node's voltage step, by 1% to 2%
+   for each 1% of vdd at latchbottom4 and at vcp, and the hand-set kicks moved the nodes by 0.6% to 3.4% of vdd.
+
+   Two changes were made:
+
+   * Every node's kick moves its node by 1% of vdd. Its capacitance is read from four kicks of 0.2 fC spread over
+     the cycle in one run, against a run with kicks of no charge at the same times, each kick's step being the
+     node's rise over the 2 ps kick less the same rise without it. The capacitance varies over the cycle (7 to
+     16.5 fF at latchbottom4), so the mean step sets the size.
+   * Every single and doubled kick is read against its own run with a kick of no charge at the same time.
+
+   The limit stays at 5%. Model bench at slow, commit af24e74 (schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - node
+        - capacitance, 0.15 fF
+        - kick
+        - doubled kick, 0.15 fF
+        - doubled kick, 0.3 fF
+      * - ring0
+        - 34.0 fF
+        - 0.226 fC
+        - +0.10%
+        - +0.28%
+      * - top0
+        - 22.2 fF
+        - 0.148 fC
+        - +0.35%
+        - -0.78%
+      * - bottom0
+        - 28.8 fF
+        - 0.191 fC
+        - +0.14%
+        - +0.28%
+      * - latchtop4
+        - 8.3 fF
+        - 0.055 fC
+        - -0.76%
+        - -0.44%
+      * - latchbottom4
+        - 9.8 fF
+        - 0.065 fC
+        - +1.11%
+        - +1.33%
+      * - ictl
+        - 40.3 fF
+        - 0.268 fC
+        - -1.74%
+        - -1.55%
+      * - vcp
+        - 136.4 fF
+        - 0.907 fC
+        - +1.97%
+        - +1.89%
+
+   The capacitances and kicks at 0.3 fF are within 1.3% of those at 0.15 fF. The jitter reads 2.99 ps at 0.15 fF
+   (2.95 ps before) and 3.00 ps at 0.3 fF. The rise comes from the sources seen through ictl: the band DAC,
+   transconductor and bias read 1.3% to 1.7% more, because ictl's sensitivity rose by 1.5% (its mean is now 0.998
+   of 2 pi Kico, against 0.983). A doubled kick on ictl falls short, so the former 0.5 fC kick read its sensitivity
+   low, and the 0.27 fC kick reads it nearer the tuning curve.

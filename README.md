@@ -47,8 +47,8 @@ fits the two-core limit (about 85 minutes) but not the 160-minute aim.
 | step_settling (project row) | ≤ 20 ps | 14.1 ps tt, 15.0 ps slow, 12.9 ps fast | model bench, worst lock point of every N and band | +4.97 ps (15.0 ps, slow) |
 | step_frequency (project row) | ≤ 100 ppm | 38.5 ppm tt, 94.5 ppm slow, 22.1 ppm fast | model bench, worst lock point | +5.2 ppm (94.8 ppm, slow) |
 | cold_start | ≤ 4 µs | 2.08 µs at every corner and N = 8, 12, 16 | model bench: logic in Icarus against the model | +1.92 µs (2.08 µs at every corner) |
-| jitter, 10 kHz to 100 MHz at 5 GHz (estimate) | ≤ 4 ps rms | 2.95 ps rms at slow: transconductor 1.76 ps, band DAC 1.56 ps, bias through vbp 1.16 ps, starvers 1.13 ps, proportional pump 0.62 ps, ring 0.37 ps | model bench at slow: an estimate from the ring's impulse sensitivity (charge kicks) and `.noise` at the bias points of its cycle, shaped by the loop; not a transient's jitter | no estimate at 0.3 fF: the kick linearity check stopped it (+6.6% at latchbottom4 against 5%) |
-| jitter_stretch (stretch row, gates nothing) | ≤ 3 ps rms | 2.95 ps rms at slow | model bench, as above | no estimate, as above |
+| jitter, 10 kHz to 100 MHz at 5 GHz (estimate) | ≤ 4 ps rms | 2.99 ps rms at slow: transconductor 1.78 ps, band DAC 1.59 ps, bias through vbp 1.18 ps, starvers 1.13 ps, proportional pump 0.62 ps, ring 0.37 ps | model bench at slow, commit af24e74: an estimate from the ring's impulse sensitivity (charge kicks sized to each node's capacitance) and `.noise` at the bias points of its cycle, shaped by the loop; not a transient's jitter | +1.00 ps (3.00 ps, slow; model bench of af24e74, not from `make wires`) |
+| jitter_stretch (stretch row, gates nothing) | ≤ 3 ps rms | 2.99 ps rms at slow | model bench, as above | +0.003 ps (2.997 ps, slow; as above) |
 | phase_spacing (pending at slow) | ≤ 5 ps | tt 1.72 ps and fast 1.73 ps over all 16 mismatch seeds; no figure at slow, where seed 4 reaches only 4.94 GHz (the other 15 read at most 1.70 ps) | spacing bench, each seed brought back to 5 GHz by band and vint | tt: seed 6 found no DC solution at 0.3 fF, the other 15 read at most 1.74 ps; fast 1.74 ps; slow: seed 4 reaches 4.93 GHz, the other 15 at most 1.76 ps |
 | logic_bench, logic_cases, logic_reset | 0 failures, ≥ 5 cases, 0 unknown | 0 of 14 cases failed, 0 unknown outputs | logic bench (cocotb in Icarus against the model at the stored tt parameters) | no wires (RTL) |
 | flow_routing | 0 violations | 0 | flow bench: the logic through the stock OpenROAD flow for ASAP7, run once | no wires (standard cells) |
@@ -61,9 +61,11 @@ limit at 0.3 fF, worst over the corners, with that figure beside it. Its last ru
 cells of this table, schematic; the working copy then differed from that commit in documents only). No measured
 row fails at 0.3 fF; the narrowest margins are bandwidth_high at fast (0.58 MHz), gm_linearity at fast (3.1%) and
 step_frequency at slow (5.2 ppm). The oscillator and model rows moved by under 1% of their limits, and the
-transistor loop's by up to 10.5 ppm (lock_frequency at tt, from 10.5 to 21.0 ppm). Two rows have no figure at
-0.3 fF: the jitter estimate's kick check stopped it (+6.6% at latchbottom4 against 5%), and the spacing bench
-stopped at tt when one seed's core run found no DC solution (`doc/failures.rst`). The jitter figure
+transistor loop's by up to 10.5 ppm (lock_frequency at tt, from 10.5 to 21.0 ppm). The spacing bench has no figure
+at tt, 0.3 fF, because one seed's core run found no DC solution (`doc/failures.rst`). In that run the jitter
+estimate's kick check also stopped it (+6.6% at latchbottom4 against 5%). With kicks sized from each node's
+capacitance it reads 2.99 ps at 0.15 fF and 3.00 ps at 0.3 fF (model bench at slow, commit af24e74), which
+`doc/wire_loads.rst` does not yet hold. The jitter figure
 is an estimate from simulated sensitivities and device noise (the datasheet's noise section gives the method); the
 jitter of a noiseless transient is never quoted as random jitter. `doc/phase_noise_slow.png` plots it by source.
 
