@@ -5,7 +5,7 @@ BIN := $(abspath $(VENV)/bin)
 SIGNOFF := PATH=$(BIN):$$PATH signoff
 CONFIG := signoff/nasrel.toml
 
-.PHONY: setup loop loop-range ico sim test signoff plots crossings frequency-step wires flow layout-plot clean
+.PHONY: setup loop loop-range loop-long ico sim test signoff plots crossings frequency-step wires flow layout-plot clean
 
 setup: $(VENV)/ready
 
@@ -49,6 +49,12 @@ plots: setup
 # The loop at the bottom of the range, N = 8 at 2.5 GHz, at every corner; not part of CI (about 35 minutes on 8 cores)
 loop-range: setup
 	NASREL_RATIO=8 $(SIGNOFF) sim $(CONFIG) loop --corner tt,slow,fast --out build/loop-range
+
+# The loop at fast for 150 cycles at N = 8 and 12, long enough for the integral path to carry the static charge into
+# the offset; not part of CI (about 50 CPU-minutes a run). A failed row of the first run still lets the second run.
+loop-long: setup
+	-NASREL_CYCLES=150 NASREL_RATIO=8 $(SIGNOFF) sim $(CONFIG) loop --corner fast --out build/loop-long-n8
+	-NASREL_CYCLES=150 NASREL_RATIO=12 $(SIGNOFF) sim $(CONFIG) loop --corner fast --out build/loop-long-n12
 
 # The loop bench at tt with its second case, a 1% reference step from lock, also on transistors
 frequency-step: setup

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from model.codes import CODES  # noqa: E402
 from model.parameters import Band, Parameters  # noqa: E402
 from nasrel import spice  # noqa: E402
-from nasrel.measure import crossings, pulse_width  # noqa: E402
+from nasrel.measure import crossings, cycle_charges, pulse_width, settled_charge  # noqa: E402
 from nasrel.waveform import MeasurementError, read_table  # noqa: E402
 import oscillator  # noqa: E402
 
@@ -24,6 +24,8 @@ LOCK_BAND = 5
 ICODE, PCODE = CODES[LOCK_BAND]   # the loop run's pump codes
 PUMP_CYCLES = 4
 DETECTOR_CYCLES = 3
+STATIC_CYCLES = 2       # read after the first comparison, which starts from a forced state
+STATIC_TOLERANCE = 0.5e-18  # C, largest difference of the two read comparisons
 DIVIDER_INPUT = 5e9     # Hz, ph0
 RATIO = 16
 DIVIDER_PERIODS = 6     # output periods of the divider run, the first two left to settle
@@ -165,6 +167,31 @@ def reset_width(corner, bias):
     except MeasurementError as error:
         raise spice.SimulationError(f"detector: {error}") from error
     return {"widths": widths, "analysis": analysis_seconds(log), "folder": folder}
+
+
+# STATIC CHARGE
+
+def static_charge(corner, bias, vint, vprop):
+    """Net charge into Ci a comparison at zero phase error, every icode, vint held; a list from icode 1.
+
+    The detector makes real comparisons of ref and div from one source through their own drivers, and the charge is
+    the holding source's current over whole reference periods, each from a quarter period after the edge before.
+    """
+    period = 1 / corner.fref
+    start = 0.5 * period
+    values = {"vhold": f"{vint:.5f}", "vprop": f"{vprop:.5f}", "pcode": PCODE,
+              "stop": f"{start + STATIC_CYCLES * period:.6e}"}
+    folder, log = simulate(corner, "static_charge", values, name=f"static_v{vint:.4f}", state=bias["state"])
+    sources = [f"i(Vhold{code})" for code in range(1, 16)]
+    data = table(folder / "static_charge.txt", sources)
+    charges = []
+    try:
+        for source in sources:
+            cycles = cycle_charges(data["time"], data[source], period, start, STATIC_CYCLES)
+            charges.append(settled_charge(cycles, STATIC_TOLERANCE))
+    except MeasurementError as error:
+        raise spice.SimulationError(f"static charge at vint {vint:.4f} V: {error}") from error
+    return {"charges": charges, "analysis": analysis_seconds(log), "folder": folder}
 
 
 # DIVIDER
@@ -322,6 +349,9 @@ def measure(corner, workers=4, bands=None, bias=None):
         "gm": (lambda: transconductor(local, vints), ()),
         "divider": (lambda: divider_delay(local), ()),
     }
+    for point in range(3):
+        tasks[("static", point)] = (lambda bias, gm, point=point: static_charge(
+            local, bias, [low, gm["vref"], high][point], gm["vrefp"]), ("bias", "gm"))
     for vint in vints:
         tasks[("pole", vint)] = (lambda vint=vint: pole(local, vint), ())
     for band in bands:
@@ -359,16 +389,22 @@ def measure(corner, workers=4, bands=None, bias=None):
     gm = results["gm"]
     for vint, value in zip(vints, gm["gmp"]):
         print(f"gmp_v{1000 * vint:.0f}mv_ms = {value * 1e3:.4f}")
+    static_vints = [low, gm["vref"], high]
+    static = [results[("static", point)]["charges"] for point in range(3)]
+    for vint, charges in zip(static_vints, static):
+        for code, charge in enumerate(charges, 1):
+            print(f"static_v{1000 * vint:.0f}mv_icode{code}_ac = {charge * 1e18:.3f}")
 
     # RUN TIME
     # ngspice's analysis time is elapsed time, so under load it exceeds each run's CPU; only the total is CPU.
     total = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     own = {name: results[name]["analysis"] for name in ("bias", "pumps", "detector", "gm", "divider")}
     own["pole"] = sum(results[("pole", vint)]["analysis"] for vint in vints)
+    own["static"] = sum(results[("static", point)]["analysis"] for point in range(3))
     print(f"blocks: {total:.0f} s of CPU in all; analysis time " +
           ", ".join(f"{name} {seconds:.0f} s" for name, seconds in own.items()), file=sys.stderr)
 
-    names = "bias settle, pumps, detector, divider, signal-path AC, transconductor DC and " \
+    names = "bias settle, pumps, detector, static charge, divider, signal-path AC, transconductor DC and " \
             f"{len(points)} core runs"
     return Parameters(
         corner=corner.name,
@@ -390,5 +426,7 @@ def measure(corner, workers=4, bands=None, bias=None):
         pole_vint_v=vints,
         pole_hz=poles,
         divider_delay_s=float(np.mean(delays)),
+        static_vint_v=static_vints,
+        static_charge_c=[[static[point][code] for point in range(3)] for code in range(15)],
         source=f"benches/blocks.py at {corner.name}: {names} in {local.folder}",
     )

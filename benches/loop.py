@@ -29,7 +29,10 @@ import oscillator  # noqa: E402
 RATIO = int(os.environ.get("NASREL_RATIO", "16"))
 NSEL = (RATIO - 8) // 2
 PHASE_ERROR = 150e-12   # reference leads the divider by this much at the first comparison
-CYCLES = 44             # reference cycles of the closed-loop run: 28 to settle, then the measured cycles
+SETTLE_CYCLES = 44      # reference cycles of the closed-loop run: 28 to settle, then the measured cycles
+# make loop-long sets NASREL_CYCLES=150 for the transistor run, long enough for the integral path to carry the static
+# charge into the offset. The model's step rows stay at 44 cycles.
+CYCLES = int(os.environ.get("NASREL_CYCLES", str(SETTLE_CYCLES)))
 # The second case starts in lock with the first comparison aligned, and the reference 1% fast: large against the
 # lock point's error, and still inside the reach of the lock band. The model runs it at every corner. On
 # transistors it costs about 12 minutes of CPU a corner, which the sign-off run on two cores cannot spare, so it
@@ -38,10 +41,16 @@ FREQUENCY_STEP = 0.01
 STEP_CYCLES = 20
 STEP_CORNERS = [name for name in os.environ.get("NASREL_STEP_CORNERS", "").split(",") if name]
 LOCK_CYCLES = 16
+# The integral path takes hundreds of cycles to carry a fixed charge a comparison into the offset, so the model runs
+# the static offset long and refuses a mean that still moves.
+STATIC_CYCLES = 600
+STATIC_DRIFT = 0.1e-12  # s, largest move of the mean offset over the last 16 comparisons
 SPUR_CYCLES = 16
 # The jitter row holds at the slow corner, and its estimate costs about 5 minutes of CPU a corner, so the model
 # bench runs it there and at the corners named in NASREL_JITTER_CORNERS.
 JITTER_CORNERS = ["slow"] + [name for name in os.environ.get("NASREL_JITTER_CORNERS", "").split(",") if name]
+# Block runs at once in the model stage and before the transistor loop
+WORKERS = int(os.environ.get("NASREL_WORKERS", "4"))
 MAX_STEP = "2p"         # the 16 ps reference edges keep it clear of a source corner (EDGE)
 LANE_LOAD = "12f"
 # Rise and fall of the reference source, here and in the block decks. It is even in ps because after each source
@@ -345,7 +354,7 @@ def model_figures(parameters):
         print(f"{name}_ghz = {row['frequency'] / 1e9:.4g}")
         print(f"{name}_bandwidth_mhz = {row['bandwidth'] / 1e6:.4g}")
         print(f"{name}_peaking_db = {row['peaking']:.4g}")
-    steps = response.every_lock_point(parameters, CODES, PHASE_ERROR, CYCLES, LOCK_CYCLES)
+    steps = response.every_lock_point(parameters, CODES, PHASE_ERROR, SETTLE_CYCLES, LOCK_CYCLES)
     if {row['ratio'] for row in steps} != set(response.RATIOS):
         raise spice.SimulationError("some N has no band that reaches N times fref inside the vint window")
     for row in steps:
@@ -353,7 +362,18 @@ def model_figures(parameters):
         print(f"{name}_vint_v = {row['vint']:.4f}")
         print(f"{name}_ps = {row['offset'] * 1e12:.4g}")
         print(f"{name}_ppm = {row['frequency_error'] * 1e6:.4g}")
+    if not parameters.static_charge_c:
+        raise spice.SimulationError("the parameters carry no static charge, so the static offset cannot be judged")
+    statics = response.every_static_offset(parameters, CODES, STATIC_CYCLES, LOCK_CYCLES)
+    for row in statics:
+        name = f"static_n{row['ratio']}_band{row['band']}"
+        print(f"{name}_ps = {row['offset'] * 1e12:.4g}")
+        print(f"{name}_drift_ps = {row['drift'] * 1e12:.3g}")
+        if abs(row["drift"]) > STATIC_DRIFT:
+            raise spice.SimulationError(f"N = {row['ratio']} band {row['band']}: the offset still moves "
+                                        f"{row['drift'] * 1e12:.3g} ps after {STATIC_CYCLES} cycles")
     return {
+        "static_offset_ps": max(abs(row["offset"]) for row in statics) * 1e12,
         "peaking_db": max(row["peaking"] for row in rows),
         "bandwidth_min_mhz": min(row["bandwidth"] for row in rows) / 1e6,
         "bandwidth_max_mhz": max(row["bandwidth"] for row in rows) / 1e6,
@@ -410,7 +430,7 @@ def main(stage):
 
     if stage == "model":
         bias = blocks.settle_bias(dataclasses.replace(corner, folder=corner.folder / "blocks"))
-        parameters = blocks.measure(corner, bias=bias)
+        parameters = blocks.measure(corner, workers=WORKERS, bias=bias)
         parameters.save(corner.folder / "parameters.json")
         figures = model_figures(parameters)
         figures["lock_time_us"] = cold_start(corner, parameters)
@@ -428,7 +448,7 @@ def main(stage):
     bias = blocks.settle_bias(dataclasses.replace(corner, folder=corner.folder / "blocks"))
     target = RATIO * corner.fref
     band = lock_band(corner, target)
-    parameters = blocks.measure(corner, bands=[band], bias=bias)
+    parameters = blocks.measure(corner, workers=WORKERS, bands=[band], bias=bias)
     vint = lock_point(corner, bias["state"], target, band, parameters.bands[band])
     print(f"ratio = {RATIO}")
     print(f"lock_band = {band}")

@@ -109,12 +109,28 @@ Cw_sn2 sn2 0 {cwire}
 Cw_sn3 sn3 0 {cwire}
 Cw_xd xd 0 {cwire}
 
+* STEERING DRIVERS
+* Each switch of a pair has its own inverter from the opposite detector output, so the two gates of a pair cross at the mean arrival of up and upb (dn and dnb), whatever their skew.
+* The PMOS pair's gates fall slowly and the NMOS pair's rise slowly, so a pair turns on its idle switch a little after the other turns off. Balanced inverters left 13 aC a comparison on vint, and these 4 aC.
+Npgu1 gu1 up vdd vdd pmos_rvt l=20n nfin=2 $ every gate sees one 4-fin switch and its wire
+Nngu1 gu1 up vss vss nmos_rvt l=40n nfin=1 $ weak side
+Npgu2 gu2 upb vdd vdd pmos_rvt l=20n nfin=2
+Nngu2 gu2 upb vss vss nmos_rvt l=40n nfin=1
+Npgd1 gd1 dnb vdd vdd pmos_rvt l=40n nfin=1
+Nngd1 gd1 dnb vss vss nmos_rvt l=20n nfin=2
+Npgd2 gd2 dn vdd vdd pmos_rvt l=40n nfin=1
+Nngd2 gd2 dn vss vss nmos_rvt l=20n nfin=2
+Cw_gu1 gu1 0 {cwire}
+Cw_gu2 gu2 0 {cwire}
+Cw_gd1 gd1 0 {cwire}
+Cw_gd2 gd2 0 {cwire}
+
 * STEERING
 * An idle pump runs its current into dmp, which follows vint, so xu and xd do not move when a pump switches. A 2 fF node stepping by 0.1 V would add 0.2 fC, which is worth 40 ps of phase at 5 uA.
-Nsu1 vint upb xu vdd pmos_slvt l=20n nfin=4 $ kept small, 12 fins turned 2 ps of up to upb skew into 13 ps of phase offset
-Nsu2 dmp up xu vdd pmos_slvt l=20n nfin=4
-Nsd1 vint dn xd vss nmos_slvt l=20n nfin=4
-Nsd2 dmp dnb xd vss nmos_slvt l=20n nfin=4
+Nsu1 vint gu1 xu vdd pmos_slvt l=20n nfin=4 $ kept small, 12 fins turned 2 ps of up to upb skew into 13 ps of phase offset
+Nsu2 dmp gu2 xu vdd pmos_slvt l=20n nfin=4
+Nsd1 vint gd1 xd vss nmos_slvt l=20n nfin=4
+Nsd2 dmp gd2 xd vss nmos_slvt l=20n nfin=4
 Cd dmp vss {100f*cscale} $ holds dmp within a few mV while one pump is steered away
 Cw_dmp dmp 0 {cwire}
 

@@ -112,7 +112,8 @@ class Loop:
         if self.pins.preset:
             self.s.up_since = self.s.dn_since = None
             return
-        self.s.vint += self.pins.icode * self.p.icode_unit_a * net / self.p.ci_f
+        charge = self.pins.icode * self.p.icode_unit_a * net + self.p.static_charge(self.pins.icode, self.s.vint)
+        self.s.vint += charge / self.p.ci_f
         self.s.vint = min(max(self.s.vint, self.p.window_v[0]), self.p.window_v[1])
         self.s.caps[self.s.sampling] += self.pins.pcode * self.p.pcode_unit_a * net / self.p.cp_f
         self.s.up_since = self.s.dn_since = None
@@ -201,6 +202,20 @@ def settling(parameters, pins, vint, step, cycles, measured):
     cycles_run = loop.reference_phases[-1] - loop.reference_phases[-measured - 1]
     frequency = cycles_run / span
     return max(abs(offset) for offset in offsets[-measured:]), frequency / (pins.ratio * parameters.fref_hz) - 1
+
+
+def static_offset(parameters, pins, vint, cycles, measured):
+    """Mean offset (s) over the last `measured` comparisons of a run that starts in lock with the first comparison
+    aligned, and how far that mean moved over the `measured` comparisons before them."""
+    loop = Loop(parameters, pins, vint=vint)
+    for _ in range(cycles):
+        loop.reference_cycle()
+    offsets = comparison_offsets(loop.reference_edges, loop.divider_edges)
+    if len(offsets) < 2 * measured:
+        raise ValueError(f"{len(offsets)} comparisons, {2 * measured} needed")
+    last = sum(offsets[-measured:]) / measured
+    before = sum(offsets[-2 * measured:-measured]) / measured
+    return last, last - before
 
 
 def frequency_step_response(parameters, pins, vint, step, cycles):

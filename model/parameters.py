@@ -34,6 +34,8 @@ class Parameters:
     pole_hz: list           # first pole of the path from vint and vprop to the ring at each point
     divider_delay_s: float
     source: str             # the run that measured these values
+    static_vint_v: list = None      # vint points of the static charge, rising
+    static_charge_c: list = None    # net charge into Ci a comparison at zero phase error, one row a code from 1
 
     @property
     def period_s(self):
@@ -71,6 +73,17 @@ class Parameters:
 
     def kvco_proportional(self, band, vint):
         return self.bands[band].kico_hz_per_a * self.gmp(vint)
+
+    def static_charge(self, icode, vint):
+        """Charge (C) that reaches Ci beyond the pump's nominal charge at each comparison, at this code and vint.
+
+        A file without the static charge table carries none, and code 0 has its mirrors off, so it carries none.
+        """
+        if not self.static_charge_c or icode == 0:
+            return 0.0
+        if not 1 <= icode <= len(self.static_charge_c):
+            raise ValueError(f"no static charge measured at icode {icode}")
+        return float(np.interp(vint, self.static_vint_v, self.static_charge_c[icode - 1]))
 
     def save(self, path):
         data = asdict(self)

@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from model.loop import Pins, lock_vint, settling
+from model.loop import Pins, lock_vint, settling, static_offset
 from model.parameters import Parameters
 
 OUTPUT_RANGE = (2.5e9, 5.0e9)   # Hz, 312.5 MHz times N = 8 to 16
@@ -108,4 +108,15 @@ def every_lock_point(p: Parameters, codes, step, cycles, measured):
         pins = Pins(band=band, nsel=(ratio - 8) // 2, icode=icode, pcode=pcode)
         offset, frequency_error = settling(p, pins, vint, step, cycles, measured)
         rows.append({"ratio": ratio, "band": band, "vint": vint, "offset": offset, "frequency_error": frequency_error})
+    return rows
+
+
+def every_static_offset(p: Parameters, codes, cycles, measured):
+    """The settled offset at every lock point, from lock with the first comparison aligned."""
+    rows = []
+    for ratio, band, vint in lock_points(p):
+        icode, pcode = codes[band]
+        pins = Pins(band=band, nsel=(ratio - 8) // 2, icode=icode, pcode=pcode)
+        offset, drift = static_offset(p, pins, vint, cycles, measured)
+        rows.append({"ratio": ratio, "band": band, "vint": vint, "offset": offset, "drift": drift})
     return rows

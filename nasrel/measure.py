@@ -199,6 +199,51 @@ def mean_power_mw(time, supply_current, vdd, start, stop):
     return float(vdd * charge / (stop - start) * 1e3)
 
 
+# PUMP CHARGE
+
+def cycle_charges(time, current, period, start, cycles):
+    """Charge (C) that a current carries in each of `cycles` whole periods from start, positive into the node.
+
+    The current is that of a holding source, which ngspice gives as flowing into its + terminal, so a pump that
+    sources into the held node reads positive.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.shape != current.shape or time.ndim != 1 or time.size < 2:
+        raise MeasurementError("time and current must be equal 1-D arrays of two or more points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise MeasurementError("the record holds NaN or infinite values")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time is not in increasing order")
+    if not period > 0 or cycles < 1:
+        raise MeasurementError(f"{cycles} cycles of {period:g} s asked for")
+    stop = start + cycles * period
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"window {start:g} to {stop:g} s is not inside the record {time[0]:g} to {time[-1]:g} s")
+
+    charges = []
+    for cycle in range(cycles):
+        low, high = start + cycle * period, start + (cycle + 1) * period
+        inside = (time > low) & (time < high)
+        if np.count_nonzero(inside) < 10:
+            raise MeasurementError(f"fewer than ten points between {low:g} and {high:g} s")
+        window_time = np.concatenate([[low], time[inside], [high]])
+        window_current = np.concatenate([[np.interp(low, time, current)], current[inside],
+                                         [np.interp(high, time, current)]])
+        charges.append(float(np.sum((window_current[1:] + window_current[:-1]) * np.diff(window_time)) / 2))
+    return charges
+
+
+def settled_charge(charges, tolerance):
+    """Mean of the last two cycle charges, which must agree within tolerance (C)."""
+    if len(charges) < 2:
+        raise MeasurementError("two or more cycles are needed to see that the charge has settled")
+    last, before = charges[-1], charges[-2]
+    if abs(last - before) > tolerance:
+        raise MeasurementError(f"the charge still moves: {before * 1e18:.2f} aC, then {last * 1e18:.2f} aC")
+    return 0.5 * (last + before)
+
+
 # RUN SELECTION
 
 def worst(runs, key, absolute=False):

@@ -241,18 +241,32 @@ def test_model_figures_pick_worst_rows(bench, monkeypatch, order):
              {"ratio": 16, "band": 5, "vint": 0.3, "offset": 4e-12, "frequency_error": 45e-6}][::order]
     monkeypatch.setattr(bench.response, "every_band", lambda p, codes: rows)
     monkeypatch.setattr(bench.response, "every_lock_point", lambda p, codes, step, cycles, measured: steps)
-    figures = bench.model_figures(None)
-    assert figures == pytest.approx({"peaking_db": 1.6, "bandwidth_min_mhz": 12.0, "bandwidth_max_mhz": 18.0,
-                                     "settle_error_ps": 14.0, "settle_frequency_ppm": 60.0})
+    statics = [{"ratio": 8, "band": 0, "vint": 0.3, "offset": -4.5e-12, "drift": 0.01e-12},
+               {"ratio": 12, "band": 2, "vint": 0.4, "offset": 3e-12, "drift": -0.02e-12}][::order]
+    monkeypatch.setattr(bench.response, "every_static_offset", lambda p, codes, cycles, measured: statics)
+    carrying = SimpleNamespace(static_charge_c=[[1e-18] * 3] * 15)
+    figures = bench.model_figures(carrying)
+    assert figures == pytest.approx({"static_offset_ps": 4.5, "peaking_db": 1.6, "bandwidth_min_mhz": 12.0,
+                                     "bandwidth_max_mhz": 18.0, "settle_error_ps": 14.0,
+                                     "settle_frequency_ppm": 60.0})
+
+    # a settled offset that still moves, or parameters without the static charge, fail
+    moving = [dict(statics[0], drift=0.3e-12)]
+    monkeypatch.setattr(bench.response, "every_static_offset", lambda p, codes, cycles, measured: moving)
+    with pytest.raises(spice.SimulationError, match="still moves"):
+        bench.model_figures(carrying)
+    monkeypatch.setattr(bench.response, "every_static_offset", lambda p, codes, cycles, measured: statics)
+    with pytest.raises(spice.SimulationError, match="static charge"):
+        bench.model_figures(SimpleNamespace(static_charge_c=None))
 
     # an N that no band reaches is a failure, not a row left out
     monkeypatch.setattr(bench.response, "every_lock_point", lambda p, codes, step, cycles, measured: steps[1:])
     with pytest.raises(spice.SimulationError):
-        bench.model_figures(None)
+        bench.model_figures(carrying)
 
     monkeypatch.setattr(bench.response, "every_band", lambda p, codes: [])
     with pytest.raises(spice.SimulationError):
-        bench.model_figures(None)
+        bench.model_figures(carrying)
 
 
 # PHASE STEP AT EVERY LOCK POINT
