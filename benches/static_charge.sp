@@ -142,6 +142,7 @@ Cw_hold15 hold15 0 {cwire}
 Cw_pump15 pump15 0 {cwire}
 
 .option method=trap
+.option rshunt=1e9
 .tran 2p {stop} 0 2p
 .control
 run

@@ -444,3 +444,37 @@ Kick linearity at latchbottom4 with the redrawn band DAC (not mended)
    With the redrawn band DAC the doubled kick at latchbottom4 reads +4.6% at 0.15 fF (sign-off run of 4b3dd55), near
    the 5% that the method allows, and +6.6% at 0.3 fF, where the estimate is not given. The earlier entry on this
    node applies.
+
+Integral pump switched from the detector's own outputs
+   With up and upb (dn and dnb) taken straight from the detector, the integral pump's steering pairs were gated by a
+   three-stage path on one side and a one-fin inverter on the other, with 36 PMOS fins on up against 24 NMOS fins on
+   dn. The static charge deck read 23.7 aC a comparison at icode 1 and -32.5 aC at icode 15 (tt, vint 0.325 V), which
+   is 24 ps of static offset at the smallest integral current. Each switch of a pair now has its own inverter from
+   the opposite detector output, so the two gates of a pair cross at the mean arrival of the two paths.
+
+Balanced steering drivers
+   Equal inverters on the four steering gates left -13 aC a comparison at icode 1 (tt, vint 0.325 V). Making the
+   PMOS pair's gates fall fast and the NMOS pair's rise fast gave -20 aC. The opposite skew, with a one-fin l=40n
+   weak side, gave -1.8 aC and was kept.
+
+Dummy switches on vint
+   Half-size shorted switches on vint, driven by the opposite gate of each pair, moved the charge at icode 1 by under
+   1 aC and at icode 15 by 8 aC the wrong way (tt, vint 0.325 V). A dummy with both terminals on vint gives back over
+   a whole pulse the charge it took, so it cannot cancel the net charge of a steering pair, which comes from the
+   different split of channel charge at turn-on and turn-off. Only its gate load acted, through the drivers'
+   timing. The dummies were left out.
+
+Static charge that follows the dump follower's offset (not mended)
+   At tt and icode 1 the static charge moves from +10.4 aC at vint 0.20 V to -8.5 aC at 0.45 V. dmp sits 5.1 mV
+   above vint at 0.20 V and 2.5 mV below it at 0.45 V (DC, pump idle), and xu and xd step by that offset at every
+   switch. Halving the steering switches to two fins, or lengthening the followers' loads and inputs to l=80n,
+   changed it by under 1 mV. The model's static offset at N = 8, band 1 (vint 0.223 V, icode 1) reads 7.7 ps against
+   5 ps. The followers need a smaller systematic offset across the window.
+
+Static charge deck at a 10 ps maximum step
+   To save CPU the static charge deck was tried with a 10 ps maximum step, and ngspice stopped with "timestep too
+   small" at vbpump. The deck keeps the 2 ps step, which is within 0.2 ps of offset of a 1 ps run at every code.
+
+Static charge deck at fast without a shunt
+   The first static charge run at fast found no operating point (timestep too small at the reference driver's
+   node). The deck now carries the same 1 GOhm shunt as the oscillator and block benches.

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from model import response
-from model.loop import Pins, frequency_step_response, lock_vint, phase_step_response, settling
+from model.loop import Pins, frequency_step_response, lock_vint, phase_step_response, settling, static_offset
 from model.parameters import Band, Parameters
 from nasrel import spice
 
@@ -344,3 +344,32 @@ def test_cold_start_fails_on_bad_log(bench, monkeypatch, tmp_path, log, returnco
 def test_cold_start_fails_on_malformed_number(bench, monkeypatch, tmp_path):
     with pytest.raises(spice.SimulationError):
         run_cold_start(bench, monkeypatch, tmp_path, GOOD_LOG.replace("11.0", "1.2.3"))
+
+
+# STATIC CHARGE
+
+def test_static_charge_interpolates_over_vint_per_code():
+    p = parameters(static_vint_v=[0.1, 0.35, 0.6], static_charge_c=[[10e-18, 20e-18, 40e-18]] + [[0.0] * 3] * 14)
+    assert p.static_charge(1, 0.225) == pytest.approx(15e-18, abs=1e-22)
+    assert p.static_charge(1, 0.5) == pytest.approx(32e-18, abs=1e-22)
+    assert p.static_charge(2, 0.5) == 0.0
+    assert p.static_charge(0, 0.5) == 0.0
+    with pytest.raises(ValueError):
+        p.static_charge(16, 0.35)
+
+
+@pytest.mark.parametrize("charge", [20e-18, -8e-18])
+def test_static_offset_is_the_charge_over_the_integral_current(charge):
+    """A fixed charge a comparison settles where the dn pulse outlasts up by charge / current, so the divider
+    leads for a positive charge."""
+    icode = 2
+    p = parameters(static_vint_v=[0.1, 0.6], static_charge_c=[[charge] * 2] * 15)
+    pins = Pins(band=0, nsel=4, icode=icode, pcode=14)
+    offset, drift = static_offset(p, pins, lock_vint(p, 0, 5e9), 600, 16)
+    assert offset == pytest.approx(-charge / (icode * p.icode_unit_a), rel=0.02)
+    assert abs(drift) < 0.01e-12
+
+    # the same run without the charge stays in lock
+    plain = parameters()
+    offset, _ = static_offset(plain, pins, lock_vint(plain, 0, 5e9), 600, 16)
+    assert abs(offset) < 0.01e-12
