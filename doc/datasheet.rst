@@ -316,6 +316,58 @@ The figures at N = 16 and of the model bench come from the sign-off run of commi
 N = 8 figures from the ``make loop-range`` command (``NASREL_RATIO=8``) at commit 3bad69b (tt, fast) and ff2447a
 (slow), before the band DAC was redrawn, and they have not been repeated with the present band DAC.
 
+Static phase offset
+-------------------
+
+A charge that reaches Ci at every comparison beyond the pump's nominal charge holds the loop at a static offset of
+that charge over the integral current, so it matters most at icode 1 (1 µA). Each steering pair of the integral pump
+has its own inverters from the detector's opposite outputs, so the pair's gates cross at the mean arrival of up and
+upb (dn and dnb). The static charge deck (``benches/static_charge.sp``) runs the detector and both pumps at zero
+phase error, one path for every icode, with vint held through 20 Ohm at the bottom of the window, at vref and at
+the top, and reads the charge over whole reference periods after the first comparison. The model carries that
+charge at each comparison, interpolated over vint for its icode, and the static_offset row is the mean offset over
+the last 16 of 600 model cycles from lock, at the worst lock point of every N and band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - icode
+     - vint 0.200 V
+     - vint 0.324 V (vref)
+     - vint 0.450 V
+   * - 1
+     - 10.4 aC
+     - -1.9 aC
+     - -8.5 aC
+   * - 2
+     - 13.6 aC
+     - 0.5 aC
+     - -6.6 aC
+   * - 3
+     - 16.7 aC
+     - 3.0 aC
+     - -4.7 aC
+   * - 15
+     - 57.5 aC
+     - 27.8 aC
+     - 16.5 aC
+
+The charge comes from the loop bench at tt, N = 16, commit b837fe4 (schematic). Before the drivers were added it read
+23.7 aC at icode 1 and vint 0.325 V. The rise with icode is about 2 aC a code, so the up current flows about 2 ps
+longer than dn. The fixed part follows the dump follower's offset across the window (``doc/failures.rst``). With the
+stored tt model parameters of the tests and this charge, the model settles to 7.7 ps at N = 8, band 1 (vint
+0.223 V, icode 1) and to at most 5.3 ps elsewhere, so the 5 ps row is not met at tt (model). The deck costs about
+4.5 CPU-minutes a vint point at tt.
+
+At fast (-40 °C) the static charge deck gives -7.8 aC at icode 1 and 17.6 aC at icode 15 with vint at 0.200 V, and
+-24.4 aC and -9.5 aC at the top of the window (0.485 V), a scratch run of the deck on the cells of commit b837fe4
+(schematic). The model's static offset at fast and slow has not been run.
+
+In the same loop bench run at tt (N = 16, band 5, icode 3, 44 cycles, schematic) the offset over the last 16 cycles
+is at most 9.14 ps and still falls by about 0.03 ps a cycle, with dn 9.2 ps wider than up and vint falling by
+5.9 µV a cycle. That is 4.8 aC a comparison beyond the nominal charge, or 1.6 ps once settled, against 7.2 aC
+interpolated from the deck at the run's vint of 0.286 V.
+
 Noise
 -----
 

@@ -469,7 +469,8 @@ Static charge that follows the dump follower's offset (not mended)
    above vint at 0.20 V and 2.5 mV below it at 0.45 V (DC, pump idle), and xu and xd step by that offset at every
    switch. Halving the steering switches to two fins, or lengthening the followers' loads and inputs to l=80n,
    changed it by under 1 mV. The model's static offset at N = 8, band 1 (vint 0.223 V, icode 1) reads 7.7 ps against
-   5 ps. The followers need a smaller systematic offset across the window.
+   5 ps. Either follower alone shows the same trend (about -25 mV/V of vint, DC), so the
+   fight between them is not the cause. The followers need a smaller systematic offset across the window.
 
 Static charge deck at a 10 ps maximum step
    To save CPU the static charge deck was tried with a 10 ps maximum step, and ngspice stopped with "timestep too
