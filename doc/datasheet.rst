@@ -356,12 +356,12 @@ The charge comes from the loop bench at tt, N = 16, commit b837fe4 (schematic). 
 23.7 aC at icode 1 and vint 0.325 V. The rise with icode is about 2 aC a code, so the up current flows about 2 ps
 longer than dn. The fixed part follows the dump follower's offset across the window (``doc/failures.rst``). With the
 stored tt model parameters of the tests and this charge, the model settles to 7.7 ps at N = 8, band 1 (vint
-0.223 V, icode 1) and to at most 5.3 ps elsewhere, so the 5 ps row is not met at tt (model). The deck costs about
+0.223 V, icode 1) and to at most 5.33 ps elsewhere (N = 10, band 2), so the 5 ps row is not met at tt (model). The deck costs about
 4.5 CPU-minutes a vint point at tt.
 
-At fast (-40 °C) the static charge deck gives -7.8 aC at icode 1 and 17.6 aC at icode 15 with vint at 0.200 V, and
--24.4 aC and -9.5 aC at the top of the window (0.485 V), a scratch run of the deck on the cells of commit b837fe4
-(schematic). The model's static offset at fast and slow has not been run.
+At fast (-40 °C) a scratch run of the same deck on the cells of commit b837fe4 (schematic) reads, at icode 1 and
+icode 15: -7.8 aC and 17.6 aC at vint 0.200 V, -3.2 aC and 28.0 aC at vref (0.342 V), and -24.4 aC and -9.5 aC at
+the top of the window (0.485 V). The model's static offset at fast and slow has not been run.
 
 In the same loop bench run at tt (N = 16, band 5, icode 3, 44 cycles, schematic) the offset over the last 16 cycles
 is at most 9.14 ps and still falls by about 0.03 ps a cycle, with dn 9.2 ps wider than up and vint falling by
