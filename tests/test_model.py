@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from model import response
-from model.loop import Pins, frequency_step_response, lock_vint, phase_step_response, settling
+from model.loop import Pins, frequency_step_response, lock_vint, phase_step_response, settling, static_offset
 from model.parameters import Band, Parameters
 from nasrel import spice
 
@@ -241,18 +241,32 @@ def test_model_figures_pick_worst_rows(bench, monkeypatch, order):
              {"ratio": 16, "band": 5, "vint": 0.3, "offset": 4e-12, "frequency_error": 45e-6}][::order]
     monkeypatch.setattr(bench.response, "every_band", lambda p, codes: rows)
     monkeypatch.setattr(bench.response, "every_lock_point", lambda p, codes, step, cycles, measured: steps)
-    figures = bench.model_figures(None)
-    assert figures == pytest.approx({"peaking_db": 1.6, "bandwidth_min_mhz": 12.0, "bandwidth_max_mhz": 18.0,
-                                     "settle_error_ps": 14.0, "settle_frequency_ppm": 60.0})
+    statics = [{"ratio": 8, "band": 0, "vint": 0.3, "offset": -4.5e-12, "drift": 0.01e-12},
+               {"ratio": 12, "band": 2, "vint": 0.4, "offset": 3e-12, "drift": -0.02e-12}][::order]
+    monkeypatch.setattr(bench.response, "every_static_offset", lambda p, codes, cycles, measured: statics)
+    carrying = SimpleNamespace(static_charge_c=[[1e-18] * 3] * 15)
+    figures = bench.model_figures(carrying)
+    assert figures == pytest.approx({"static_offset_ps": 4.5, "peaking_db": 1.6, "bandwidth_min_mhz": 12.0,
+                                     "bandwidth_max_mhz": 18.0, "settle_error_ps": 14.0,
+                                     "settle_frequency_ppm": 60.0})
+
+    # a settled offset that still moves, or parameters without the static charge, fail
+    moving = [dict(statics[0], drift=0.3e-12)]
+    monkeypatch.setattr(bench.response, "every_static_offset", lambda p, codes, cycles, measured: moving)
+    with pytest.raises(spice.SimulationError, match="still moves"):
+        bench.model_figures(carrying)
+    monkeypatch.setattr(bench.response, "every_static_offset", lambda p, codes, cycles, measured: statics)
+    with pytest.raises(spice.SimulationError, match="static charge"):
+        bench.model_figures(SimpleNamespace(static_charge_c=None))
 
     # an N that no band reaches is a failure, not a row left out
     monkeypatch.setattr(bench.response, "every_lock_point", lambda p, codes, step, cycles, measured: steps[1:])
     with pytest.raises(spice.SimulationError):
-        bench.model_figures(None)
+        bench.model_figures(carrying)
 
     monkeypatch.setattr(bench.response, "every_band", lambda p, codes: [])
     with pytest.raises(spice.SimulationError):
-        bench.model_figures(None)
+        bench.model_figures(carrying)
 
 
 # PHASE STEP AT EVERY LOCK POINT
@@ -330,3 +344,32 @@ def test_cold_start_fails_on_bad_log(bench, monkeypatch, tmp_path, log, returnco
 def test_cold_start_fails_on_malformed_number(bench, monkeypatch, tmp_path):
     with pytest.raises(spice.SimulationError):
         run_cold_start(bench, monkeypatch, tmp_path, GOOD_LOG.replace("11.0", "1.2.3"))
+
+
+# STATIC CHARGE
+
+def test_static_charge_interpolates_over_vint_per_code():
+    p = parameters(static_vint_v=[0.1, 0.35, 0.6], static_charge_c=[[10e-18, 20e-18, 40e-18]] + [[0.0] * 3] * 14)
+    assert p.static_charge(1, 0.225) == pytest.approx(15e-18, abs=1e-22)
+    assert p.static_charge(1, 0.5) == pytest.approx(32e-18, abs=1e-22)
+    assert p.static_charge(2, 0.5) == 0.0
+    assert p.static_charge(0, 0.5) == 0.0
+    with pytest.raises(ValueError):
+        p.static_charge(16, 0.35)
+
+
+@pytest.mark.parametrize("charge", [20e-18, -8e-18])
+def test_static_offset_is_the_charge_over_the_integral_current(charge):
+    """A fixed charge a comparison settles where the dn pulse outlasts up by charge / current, so the divider
+    leads for a positive charge."""
+    icode = 2
+    p = parameters(static_vint_v=[0.1, 0.6], static_charge_c=[[charge] * 2] * 15)
+    pins = Pins(band=0, nsel=4, icode=icode, pcode=14)
+    offset, drift = static_offset(p, pins, lock_vint(p, 0, 5e9), 600, 16)
+    assert offset == pytest.approx(-charge / (icode * p.icode_unit_a), rel=0.02)
+    assert abs(drift) < 0.01e-12
+
+    # the same run without the charge stays in lock
+    plain = parameters()
+    offset, _ = static_offset(plain, pins, lock_vint(plain, 0, 5e9), 600, 16)
+    assert abs(offset) < 0.01e-12
