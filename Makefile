@@ -5,7 +5,7 @@ BIN := $(abspath $(VENV)/bin)
 SIGNOFF := PATH=$(BIN):$$PATH signoff
 CONFIG := signoff/nasrel.toml
 
-.PHONY: setup loop loop-range loop-long ico sim test signoff plots crossings frequency-step wires flow layout-plot clean
+.PHONY: setup loop loop-range loop-long static-charge ico sim test signoff plots crossings frequency-step wires flow layout-plot clean
 
 setup: $(VENV)/ready
 
@@ -55,6 +55,11 @@ loop-range: setup
 loop-long: setup
 	-NASREL_CYCLES=150 NASREL_RATIO=8 $(SIGNOFF) sim $(CONFIG) loop --corner fast --out build/loop-long-n8
 	-NASREL_CYCLES=150 NASREL_RATIO=12 $(SIGNOFF) sim $(CONFIG) loop --corner fast --out build/loop-long-n12
+
+# The static charge deck at every integral code (sign-off runs only the codes of the band table), with the model
+# rows that use it, at every corner
+static-charge: setup
+	NASREL_STATIC_CODES=all $(SIGNOFF) sim $(CONFIG) model --corner tt,slow,fast --out build/static-charge
 
 # The loop bench at tt with its second case, a 1% reference step from lock, also on transistors
 frequency-step: setup

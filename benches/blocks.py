@@ -1,4 +1,5 @@
 import dataclasses
+import os
 import re
 import resource
 import sys
@@ -26,6 +27,13 @@ PUMP_CYCLES = 4
 DETECTOR_CYCLES = 3
 STATIC_CYCLES = 2       # read after the first comparison, which starts from a forced state
 STATIC_TOLERANCE = 0.5e-18  # C, largest difference of the two read comparisons
+
+# Sign-off measures the static charge at the integral codes of the band table, which are all the loop uses. make
+# static-charge sets NASREL_STATIC_CODES=all for every code, at five times the CPU.
+if os.environ.get("NASREL_STATIC_CODES", "table") == "all":
+    STATIC_CODES = list(range(1, 16))
+else:
+    STATIC_CODES = sorted({icode for icode, _ in CODES.values() if icode})
 DIVIDER_INPUT = 5e9     # Hz, ph0
 RATIO = 16
 DIVIDER_PERIODS = 6     # output periods of the divider run, the first two left to settle
@@ -171,27 +179,25 @@ def reset_width(corner, bias):
 
 # STATIC CHARGE
 
-def static_charge(corner, bias, vint, vprop):
-    """Net charge into Ci a comparison at zero phase error, every icode, vint held; a list from icode 1.
+def static_charge(corner, bias, vint, vprop, icode):
+    """Net charge into Ci a comparison at zero phase error, at one icode with vint held.
 
     The detector makes real comparisons of ref and div from one source through their own drivers, and the charge is
     the holding source's current over whole reference periods, each from a quarter period after the edge before.
     """
     period = 1 / corner.fref
     start = 0.5 * period
-    values = {"vhold": f"{vint:.5f}", "vprop": f"{vprop:.5f}", "pcode": PCODE,
+    values = {"vhold": f"{vint:.5f}", "vprop": f"{vprop:.5f}", "pcode": PCODE, "icode": icode,
               "stop": f"{start + STATIC_CYCLES * period:.6e}"}
-    folder, log = simulate(corner, "static_charge", values, name=f"static_v{vint:.4f}", state=bias["state"])
-    sources = [f"i(Vhold{code})" for code in range(1, 16)]
-    data = table(folder / "static_charge.txt", sources)
-    charges = []
+    folder, log = simulate(corner, "static_charge", values, name=f"static_v{vint:.4f}_icode{icode}",
+                           state=bias["state"])
+    data = table(folder / "static_charge.txt", ["i(Vhold)"])
     try:
-        for source in sources:
-            cycles = cycle_charges(data["time"], data[source], period, start, STATIC_CYCLES)
-            charges.append(settled_charge(cycles, STATIC_TOLERANCE))
+        cycles = cycle_charges(data["time"], data["i(Vhold)"], period, start, STATIC_CYCLES)
+        charge = settled_charge(cycles, STATIC_TOLERANCE)
     except MeasurementError as error:
-        raise spice.SimulationError(f"static charge at vint {vint:.4f} V: {error}") from error
-    return {"charges": charges, "analysis": analysis_seconds(log), "folder": folder}
+        raise spice.SimulationError(f"static charge at vint {vint:.4f} V, icode {icode}: {error}") from error
+    return {"charge": charge, "analysis": analysis_seconds(log), "folder": folder}
 
 
 # DIVIDER
@@ -350,8 +356,9 @@ def measure(corner, workers=4, bands=None, bias=None):
         "divider": (lambda: divider_delay(local), ()),
     }
     for point in range(3):
-        tasks[("static", point)] = (lambda bias, gm, point=point: static_charge(
-            local, bias, [low, gm["vref"], high][point], gm["vrefp"]), ("bias", "gm"))
+        for code in STATIC_CODES:
+            tasks[("static", point, code)] = (lambda bias, gm, point=point, code=code: static_charge(
+                local, bias, [low, gm["vref"], high][point], gm["vrefp"], code), ("bias", "gm"))
     for vint in vints:
         tasks[("pole", vint)] = (lambda vint=vint: pole(local, vint), ())
     for band in bands:
@@ -390,9 +397,9 @@ def measure(corner, workers=4, bands=None, bias=None):
     for vint, value in zip(vints, gm["gmp"]):
         print(f"gmp_v{1000 * vint:.0f}mv_ms = {value * 1e3:.4f}")
     static_vints = [low, gm["vref"], high]
-    static = [results[("static", point)]["charges"] for point in range(3)]
-    for vint, charges in zip(static_vints, static):
-        for code, charge in enumerate(charges, 1):
+    static = {code: [results[("static", point, code)]["charge"] for point in range(3)] for code in STATIC_CODES}
+    for code, charges in static.items():
+        for vint, charge in zip(static_vints, charges):
             print(f"static_v{1000 * vint:.0f}mv_icode{code}_ac = {charge * 1e18:.3f}")
 
     # RUN TIME
@@ -400,7 +407,7 @@ def measure(corner, workers=4, bands=None, bias=None):
     total = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     own = {name: results[name]["analysis"] for name in ("bias", "pumps", "detector", "gm", "divider")}
     own["pole"] = sum(results[("pole", vint)]["analysis"] for vint in vints)
-    own["static"] = sum(results[("static", point)]["analysis"] for point in range(3))
+    own["static"] = sum(results[("static", point, code)]["analysis"] for point in range(3) for code in STATIC_CODES)
     print(f"blocks: {total:.0f} s of CPU in all; analysis time " +
           ", ".join(f"{name} {seconds:.0f} s" for name, seconds in own.items()), file=sys.stderr)
 
@@ -427,6 +434,6 @@ def measure(corner, workers=4, bands=None, bias=None):
         pole_hz=poles,
         divider_delay_s=float(np.mean(delays)),
         static_vint_v=static_vints,
-        static_charge_c=[[static[point][code] for point in range(3)] for code in range(15)],
+        static_charge_c=[static.get(code) for code in range(1, 16)],
         source=f"benches/blocks.py at {corner.name}: {names} in {local.folder}",
     )

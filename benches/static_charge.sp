@@ -4,6 +4,7 @@
 .param vhold=0.325
 .param vprop=0.325
 .param pcode=10
+.param icode=1
 .param stop={2.5/fref}
 
 * ONE COMPARISON PATH
@@ -46,52 +47,14 @@ Xref refsrc ref drive reference_driver
 Xbias vdd 0 enable settle ref vbn vbp vbpump vref vrefp bias
 .include bias_state.inc
 
-* EVERY INTEGRAL CODE
-Xcode1 refsrc drive vbpump vref preset vdd 0 0 0 pcode0 pcode1 pcode2 pcode3 hold1 pump1 vdd comparison
-Vhold1 hold1 0 {vhold}
-Vpump1 pump1 0 {vprop}
-Xcode2 refsrc drive vbpump vref preset 0 vdd 0 0 pcode0 pcode1 pcode2 pcode3 hold2 pump2 vdd comparison
-Vhold2 hold2 0 {vhold}
-Vpump2 pump2 0 {vprop}
-Xcode3 refsrc drive vbpump vref preset vdd vdd 0 0 pcode0 pcode1 pcode2 pcode3 hold3 pump3 vdd comparison
-Vhold3 hold3 0 {vhold}
-Vpump3 pump3 0 {vprop}
-Xcode4 refsrc drive vbpump vref preset 0 0 vdd 0 pcode0 pcode1 pcode2 pcode3 hold4 pump4 vdd comparison
-Vhold4 hold4 0 {vhold}
-Vpump4 pump4 0 {vprop}
-Xcode5 refsrc drive vbpump vref preset vdd 0 vdd 0 pcode0 pcode1 pcode2 pcode3 hold5 pump5 vdd comparison
-Vhold5 hold5 0 {vhold}
-Vpump5 pump5 0 {vprop}
-Xcode6 refsrc drive vbpump vref preset 0 vdd vdd 0 pcode0 pcode1 pcode2 pcode3 hold6 pump6 vdd comparison
-Vhold6 hold6 0 {vhold}
-Vpump6 pump6 0 {vprop}
-Xcode7 refsrc drive vbpump vref preset vdd vdd vdd 0 pcode0 pcode1 pcode2 pcode3 hold7 pump7 vdd comparison
-Vhold7 hold7 0 {vhold}
-Vpump7 pump7 0 {vprop}
-Xcode8 refsrc drive vbpump vref preset 0 0 0 vdd pcode0 pcode1 pcode2 pcode3 hold8 pump8 vdd comparison
-Vhold8 hold8 0 {vhold}
-Vpump8 pump8 0 {vprop}
-Xcode9 refsrc drive vbpump vref preset vdd 0 0 vdd pcode0 pcode1 pcode2 pcode3 hold9 pump9 vdd comparison
-Vhold9 hold9 0 {vhold}
-Vpump9 pump9 0 {vprop}
-Xcode10 refsrc drive vbpump vref preset 0 vdd 0 vdd pcode0 pcode1 pcode2 pcode3 hold10 pump10 vdd comparison
-Vhold10 hold10 0 {vhold}
-Vpump10 pump10 0 {vprop}
-Xcode11 refsrc drive vbpump vref preset vdd vdd 0 vdd pcode0 pcode1 pcode2 pcode3 hold11 pump11 vdd comparison
-Vhold11 hold11 0 {vhold}
-Vpump11 pump11 0 {vprop}
-Xcode12 refsrc drive vbpump vref preset 0 0 vdd vdd pcode0 pcode1 pcode2 pcode3 hold12 pump12 vdd comparison
-Vhold12 hold12 0 {vhold}
-Vpump12 pump12 0 {vprop}
-Xcode13 refsrc drive vbpump vref preset vdd 0 vdd vdd pcode0 pcode1 pcode2 pcode3 hold13 pump13 vdd comparison
-Vhold13 hold13 0 {vhold}
-Vpump13 pump13 0 {vprop}
-Xcode14 refsrc drive vbpump vref preset 0 vdd vdd vdd pcode0 pcode1 pcode2 pcode3 hold14 pump14 vdd comparison
-Vhold14 hold14 0 {vhold}
-Vpump14 pump14 0 {vprop}
-Xcode15 refsrc drive vbpump vref preset vdd vdd vdd vdd pcode0 pcode1 pcode2 pcode3 hold15 pump15 vdd comparison
-Vhold15 hold15 0 {vhold}
-Vpump15 pump15 0 {vprop}
+* ONE INTEGRAL CODE
+Vicode0 icode0 0 {vdd*(icode-2*floor(icode/2))}
+Vicode1 icode1 0 {vdd*(floor(icode/2)-2*floor(icode/4))}
+Vicode2 icode2 0 {vdd*(floor(icode/4)-2*floor(icode/8))}
+Vicode3 icode3 0 {vdd*(floor(icode/8)-2*floor(icode/16))}
+Xcode refsrc drive vbpump vref preset icode0 icode1 icode2 icode3 pcode0 pcode1 pcode2 pcode3 hold pump vdd comparison
+Vhold hold 0 {vhold}
+Vpump pump 0 {vprop}
 
 * WIRE LOADS
 Cw_vdd vdd 0 {cwire}
@@ -110,36 +73,12 @@ Cw_vbp vbp 0 {cwire}
 Cw_vbpump vbpump 0 {cwire}
 Cw_vref vref 0 {cwire}
 Cw_vrefp vrefp 0 {cwire}
-Cw_hold1 hold1 0 {cwire}
-Cw_pump1 pump1 0 {cwire}
-Cw_hold2 hold2 0 {cwire}
-Cw_pump2 pump2 0 {cwire}
-Cw_hold3 hold3 0 {cwire}
-Cw_pump3 pump3 0 {cwire}
-Cw_hold4 hold4 0 {cwire}
-Cw_pump4 pump4 0 {cwire}
-Cw_hold5 hold5 0 {cwire}
-Cw_pump5 pump5 0 {cwire}
-Cw_hold6 hold6 0 {cwire}
-Cw_pump6 pump6 0 {cwire}
-Cw_hold7 hold7 0 {cwire}
-Cw_pump7 pump7 0 {cwire}
-Cw_hold8 hold8 0 {cwire}
-Cw_pump8 pump8 0 {cwire}
-Cw_hold9 hold9 0 {cwire}
-Cw_pump9 pump9 0 {cwire}
-Cw_hold10 hold10 0 {cwire}
-Cw_pump10 pump10 0 {cwire}
-Cw_hold11 hold11 0 {cwire}
-Cw_pump11 pump11 0 {cwire}
-Cw_hold12 hold12 0 {cwire}
-Cw_pump12 pump12 0 {cwire}
-Cw_hold13 hold13 0 {cwire}
-Cw_pump13 pump13 0 {cwire}
-Cw_hold14 hold14 0 {cwire}
-Cw_pump14 pump14 0 {cwire}
-Cw_hold15 hold15 0 {cwire}
-Cw_pump15 pump15 0 {cwire}
+Cw_icode0 icode0 0 {cwire}
+Cw_icode1 icode1 0 {cwire}
+Cw_icode2 icode2 0 {cwire}
+Cw_icode3 icode3 0 {cwire}
+Cw_hold hold 0 {cwire}
+Cw_pump pump 0 {cwire}
 
 .option method=trap
 .option rshunt=1e9
@@ -148,7 +87,7 @@ Cw_pump15 pump15 0 {cwire}
 run
 set wr_singlescale
 set wr_vecnames
-wrdata static_charge.txt v(ref) v(xcode1.up) v(xcode1.dn) v(xcode1.upb) v(xcode1.dnb) i(Vhold1) i(Vhold2) i(Vhold3) i(Vhold4) i(Vhold5) i(Vhold6) i(Vhold7) i(Vhold8) i(Vhold9) i(Vhold10) i(Vhold11) i(Vhold12) i(Vhold13) i(Vhold14) i(Vhold15)
+wrdata static_charge.txt v(ref) v(xcode.up) v(xcode.dn) v(xcode.upb) v(xcode.dnb) i(Vhold)
 rusage time
 echo static_charge run done
 .endc

@@ -35,7 +35,8 @@ class Parameters:
     divider_delay_s: float
     source: str             # the run that measured these values
     static_vint_v: list = None      # vint points of the static charge, rising
-    static_charge_c: list = None    # net charge into Ci a comparison at zero phase error, one row a code from 1
+    static_charge_c: list = None    # net charge into Ci a comparison at zero phase error, a row a code from 1
+                                    # (None where not measured)
 
     @property
     def period_s(self):
@@ -81,7 +82,7 @@ class Parameters:
         """
         if not self.static_charge_c or icode == 0:
             return 0.0
-        if not 1 <= icode <= len(self.static_charge_c):
+        if not 1 <= icode <= len(self.static_charge_c) or self.static_charge_c[icode - 1] is None:
             raise ValueError(f"no static charge measured at icode {icode}")
         return float(np.interp(vint, self.static_vint_v, self.static_charge_c[icode - 1]))
 
