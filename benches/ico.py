@@ -9,6 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from nasrel import spice  # noqa: E402
+from nasrel.measure import search_reach  # noqa: E402
+from nasrel.waveform import MeasurementError  # noqa: E402
 import oscillator  # noqa: E402
 
 VINT_POINTS = 2  # the window ends; frequency rises with vint, so they bound every band
@@ -70,12 +72,22 @@ def main():
     print(f"gm_linearity_pct = {100 * deviation:.2f}")
     print(f"gmp_centre_ma_per_v = {gmp[len(gmp) // 2] * 1e3:.4f}")
     print(f"vref_v = {vref:.4f}")
+
+    # SEARCH REACH OF THE END BANDS
+    last = oscillator.BANDS - 1
+    centres = {p.band: p.frequency for p in oscillator.sweep(corner, [0, last], [vref])}
+    below_band0, _ = search_reach(centres[0], bottom[0], top[0])
+    _, above_band7 = search_reach(centres[last], bottom[last], top[last])
+    print(f"band0_centre_ghz = {centres[0] / 1e9:.4f}")
+    print(f"band{last}_centre_ghz = {centres[last] / 1e9:.4f}")
+    print(f"band0_reach_counts = {below_band0:.2f}")
+    print(f"band{last}_reach_counts = {above_band7:.2f}")
     print(f"bench_cpu_s = {spice.cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except spice.SimulationError as error:
+    except (spice.SimulationError, MeasurementError) as error:
         print(f"ico bench failed: {error}", file=sys.stderr)
         sys.exit(1)

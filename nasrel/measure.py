@@ -222,3 +222,20 @@ def worst(runs, key, absolute=False):
     if chosen is None:
         raise MeasurementError(f"no runs to take the worst {key!r} from")
     return chosen[1], chosen[2]
+
+
+# BAND SEARCH REACH
+
+def search_reach(centre, bottom, top, target=64):
+    """How far a band's search count may lie from target with the target still inside the band, as (above, below).
+
+    The count is taken with vint held at vref (centre). A target at the bottom of the band counts
+    target * centre / bottom and one at the top target * centre / top.
+    """
+    values = {"centre": centre, "bottom": bottom, "top": top, "target": target}
+    for name, value in values.items():
+        if value is None or not math.isfinite(float(value)) or float(value) <= 0:
+            raise MeasurementError(f"search reach: {name} is {value!r}")
+    if not bottom < centre < top:
+        raise MeasurementError(f"search reach: centre {centre:g} does not lie between {bottom:g} and {top:g}")
+    return target * (centre / bottom - 1), target * (1 - centre / top)

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from nasrel.measure import (crossings, edge_offsets, frequency_error_ppm, mean_power_mw, phase_error_ps, pulse_width,
-                            spur_dbc, worst)
+                            search_reach, spur_dbc, worst)
 from nasrel.waveform import MeasurementError, read_table
 
 FREF = 312.5e6
@@ -229,6 +229,35 @@ def test_power_window_outside_record_raises():
     time = np.linspace(0.0, 10e-9, 11)
     with pytest.raises(MeasurementError):
         mean_power_mw(time, np.full(11, -1e-3), 0.7, 5e-9, 12e-9)
+
+
+# BAND SEARCH REACH
+
+def test_search_reach_known_band():
+    # 2.0 GHz at vref, 1.6 to 2.2 GHz over the window: 64 * (2.0 / 1.6 - 1) = 16 and 64 * (1 - 2.0 / 2.2) = 5.82
+    above, below = search_reach(2.0e9, 1.6e9, 2.2e9)
+    assert above == pytest.approx(16.0, abs=1e-9)
+    assert below == pytest.approx(5.8182, abs=1e-4)
+
+
+def test_search_reach_follows_the_target():
+    above, below = search_reach(2.0e9, 1.6e9, 2.2e9, target=128)
+    assert above == pytest.approx(32.0, abs=1e-9)
+    assert below == pytest.approx(11.6364, abs=1e-4)
+
+
+@pytest.mark.parametrize("centre, bottom, top", [(2.0e9, 2.2e9, 1.6e9), (1.5e9, 1.6e9, 2.2e9), (2.3e9, 1.6e9, 2.2e9)],
+                         ids=["ends swapped", "centre below", "centre above"])
+def test_search_reach_refuses_a_centre_outside_the_band(centre, bottom, top):
+    with pytest.raises(MeasurementError):
+        search_reach(centre, bottom, top)
+
+
+@pytest.mark.parametrize("centre, bottom, top", [(None, 1.6e9, 2.2e9), (2.0e9, float("nan"), 2.2e9), (2.0e9, 0.0, 2.2e9)],
+                         ids=["missing", "nan", "zero"])
+def test_search_reach_refuses_a_missing_value(centre, bottom, top):
+    with pytest.raises(MeasurementError):
+        search_reach(centre, bottom, top)
 
 
 # WORST RUN
