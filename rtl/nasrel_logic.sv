@@ -1,6 +1,8 @@
 // Control logic of the Nasrel PLL, clocked by the reference.
 module nasrel_logic #(
-  parameter int FINE_RANGE = 5
+  parameter int FINE_RANGE     = 5,
+  parameter int LOW_END_RANGE  = 15,
+  parameter int HIGH_END_RANGE = 1
 ) (
   input  logic        ref_clk,
   input  logic        rst_n,
@@ -90,7 +92,12 @@ module nasrel_logic #(
     .loss      (loss)
   );
 
-  sequencer #(.WIDTH(WIDTH), .FINE_RANGE(FINE_RANGE)) sequencer (
+  sequencer #(
+    .WIDTH          (WIDTH),
+    .FINE_RANGE     (FINE_RANGE),
+    .LOW_END_RANGE  (LOW_END_RANGE),
+    .HIGH_END_RANGE (HIGH_END_RANGE)
+  ) sequencer (
     .clk         (ref_clk),
     .rst_n       (clk_rst_n),
     .run         (run),

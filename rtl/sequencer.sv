@@ -9,12 +9,20 @@ module sequencer #(
   // One count is 1/64 of the target. When the counts of two adjacent bands
   // bracket the target, the nearer band is taken whatever its distance: with
   // preset at the window centre each band reaches more than half a band step
-  // either side of its count, as long as adjacent bands overlap. Outside
-  // bands 0 and 7 nothing brackets the target, and the end band is taken only
-  // within +-5 counts (+-7.8%), inside the reach of every band at every corner.
-  // A count that passes for a band that still cannot reach the target is
-  // caught by the acquisition timeout.
-  parameter int FINE_RANGE     = 5
+  // either side of its count, as long as adjacent bands overlap. Otherwise an
+  // interior band is taken only within FINE_RANGE counts of 64. A count that
+  // passes for a band that still cannot reach the target is caught by the
+  // acquisition timeout.
+  parameter int FINE_RANGE     = 5,
+  // A target outside the search's span is judged against the reach of the end
+  // band instead, which is far wider below the centre of band 0 than above
+  // that of band 7. Both limits are the smallest band0_reach_counts and
+  // band7_reach_counts of the ico bench over the corners, rounded down, and
+  // must be retuned whenever the band DAC changes. HIGH_END_RANGE is one
+  // count lower again, so a count that reads one high never passes a band 7
+  // that cannot reach the target.
+  parameter int LOW_END_RANGE  = 15,  // counts above 64 in band 0
+  parameter int HIGH_END_RANGE = 1    // counts below 64 in band 7
 ) (
   input  logic             clk,
   input  logic             rst_n,
@@ -79,21 +87,34 @@ module sequencer #(
   logic       count_done;
   logic       bracketed;
   logic [2:0] chosen;
-  logic [8:0] chosen_distance;
+  logic [8:0] chosen_count, chosen_distance, reach;
 
   assign count_done = (state == COUNT) && (timer == 13'(COUNT_CYCLES - 1));
   assign bracketed  = (step == HIGH_STEP) && (low_count <= TARGET) && (total >= TARGET);
 
   always_comb begin
     chosen          = result;
+    chosen_count    = low_count;
     chosen_distance = low_distance;
     if (step == LOW_STEP) begin
+      chosen_count    = total;
       chosen_distance = total_distance;
     end else if (total_distance < low_distance) begin
       chosen          = result + 3'd1;
+      chosen_count    = total;
       chosen_distance = total_distance;
     end
   end
+
+  // END BAND LIMITS
+
+  always_comb
+    if (chosen == 3'd0 && chosen_count > TARGET)
+      reach = 9'(LOW_END_RANGE);
+    else if (chosen == 3'd7 && chosen_count < TARGET)
+      reach = 9'(HIGH_END_RANGE);
+    else
+      reach = 9'(FINE_RANGE);
 
   // DECISIONS
 
@@ -125,7 +146,7 @@ module sequencer #(
 
       COUNT:
         if (count_done && (step == HIGH_STEP || (step == LOW_STEP && result == 3'd7))) begin
-          if (!bracketed && chosen_distance > 9'(FINE_RANGE))
+          if (!bracketed && chosen_distance > reach)
             fail_start = 1'b1;
           else
             band_ready = 1'b1;

@@ -69,3 +69,13 @@ def between_bands(parameters, nsel, band):
     """Bands scaled so that the target lies midway between the centres of band and band + 1."""
     middle = 0.5 * (centre(parameters, band) + centre(parameters, band + 1))
     return scaled(parameters, target(parameters, nsel) / middle)
+
+
+def search_count(parameters, nsel, band):
+    """The band search's count of a band at the target, before rounding."""
+    return 64 * centre(parameters, band) / target(parameters, nsel)
+
+
+def counting(parameters, nsel, band, count):
+    """Bands scaled so that band counts count (before rounding) at the target."""
+    return scaled(parameters, count / search_count(parameters, nsel, band))

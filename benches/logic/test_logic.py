@@ -9,6 +9,8 @@ from harness import (AUTO_SEARCH, CONTROL, COUNTS, DIVIDE, OPEN_LOOP, OUTPUTS, R
 COLD_START_LIMIT = 1250       # cycles, 4 us
 RELOCK_LIMIT = 1500
 HOLD = 4096
+TWO_TIMEOUTS = 1632           # cycles from run to search_fail through two failed acquisitions
+SEARCH_LIMIT = 450            # cycles, the bias wait and five counts take 392
 
 
 def reaches(parameters, band, nsel):
@@ -90,7 +92,7 @@ async def cold_start_n16(dut):
 
 @cocotb.test()
 async def beyond_band_7(dut):
-    """A target 1% above the top of band 7 ends in search_fail after two failed attempts."""
+    """A target 1% above the top of band 7 ends in search_fail without a lock."""
     bench = await started(dut, cases.beyond_band_7(load_parameters(), 4, 0.01), 4)
     seen = set()
     cycles = await bench.run_until(lambda status: seen.add(status.state) or status.search_fail, 4000)
@@ -145,6 +147,76 @@ async def wide_band_step(dut):
     dut._log.info("locked in band %d after %.2f us, %.1f counts from 64", status.band,
                   bench.microseconds(cycles), nearest)
     record("wide_band_step_us", round(bench.microseconds(cycles), 3))
+
+
+# END BAND LIMITS
+# The counts are placed half a count inside or one and a half counts beyond a limit, so the count's own error of
+# one edge either way cannot carry them across it.
+
+async def refused_at_once(dut, parameters, nsel):
+    bench = await started(dut, parameters, nsel)
+    seen = set()
+    cycles = await bench.run_until(lambda status: seen.add(status.state) or status.search_fail, SEARCH_LIMIT)
+    assert cycles is not None, f"search_fail not set within {SEARCH_LIMIT} cycles, state {bench.status.state}"
+    assert "acquire" not in seen, "acquisition started on a count beyond the end band's reach"
+    await bench.run(20)
+    assert bench.status.state == "fail" and bench.pins.preset, f"state {bench.status.state}"
+    return bench, cycles
+
+
+async def locks_in(dut, parameters, nsel, band):
+    bench = await started(dut, parameters, nsel)
+    cycles = await bench.run_until(lambda status: status.locked or status.search_fail, COLD_START_LIMIT)
+    status = bench.status
+    assert cycles is not None and status.locked, f"no lock, state {status.state}"
+    assert status.band == band, f"band {status.band}"
+    await bench.run(300)
+    assert bench.status.locked and not bench.status.loss, "lock not held for 300 cycles"
+    return bench, cycles
+
+
+@cocotb.test()
+async def band0_inside_reach(dut):
+    """A target below the centre of band 0, half a count inside the low end limit, is accepted and locks at N = 8."""
+    limit = int(dut.LOW_END_RANGE.value)
+    parameters = cases.counting(load_parameters(), 0, 0, 64 + limit - 0.5)
+    assert reaches(parameters, 0, 0), "band 0 of the model cannot reach the target: the case tests nothing"
+    bench, cycles = await locks_in(dut, parameters, 0, 0)
+    dut._log.info("count %.1f locked in band 0 after %.2f us", 64 + limit - 0.5, bench.microseconds(cycles))
+    record("band0_inside_reach_us", round(bench.microseconds(cycles), 3))
+
+
+@cocotb.test()
+async def band0_beyond_reach(dut):
+    """A target one and a half counts beyond the low end limit is refused by the count."""
+    limit = int(dut.LOW_END_RANGE.value)
+    parameters = cases.railed(cases.counting(load_parameters(), 0, 0, 64 + limit + 1.5))
+    bench, cycles = await refused_at_once(dut, parameters, 0)
+    dut._log.info("count %.1f refused after %d cycles", 64 + limit + 1.5, cycles)
+
+
+@cocotb.test()
+async def band7_inside_reach(dut):
+    """A target above the centre of band 7, half a count inside the high end limit, is accepted and locks at N = 16."""
+    limit = int(dut.HIGH_END_RANGE.value)
+    parameters = cases.counting(load_parameters(), 4, 7, 64 - limit + 0.5)
+    assert reaches(parameters, 7, 4), "band 7 of the model cannot reach the target: the case tests nothing"
+    bench, cycles = await locks_in(dut, parameters, 4, 7)
+    dut._log.info("count %.1f locked in band 7 after %.2f us", 64 - limit + 0.5, bench.microseconds(cycles))
+    record("band7_inside_reach_us", round(bench.microseconds(cycles), 3))
+
+
+@cocotb.test()
+async def band7_beyond_reach(dut):
+    """A target one and a half counts beyond the high end limit ends in search_fail without an acquisition."""
+    limit = int(dut.HIGH_END_RANGE.value)
+    count = 64 - limit - 1.5
+    bench, cycles = await refused_at_once(dut, cases.railed(cases.counting(load_parameters(), 4, 7, count)), 4)
+    last = (await bench.read(COUNTS)) & 0x1ff
+    assert abs(last - count) < 1, f"band 7 counted {last}, not {count}"
+    assert cycles < TWO_TIMEOUTS // 4, f"search_fail after {cycles} cycles"
+    dut._log.info("count %d refused after %d cycles (%.2f us)", last, cycles, bench.microseconds(cycles))
+    record("band7_refusal_cycles", cycles)
 
 
 # LOSS OF LOCK
