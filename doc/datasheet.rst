@@ -107,9 +107,91 @@ cycles of 3.2 ns.
 The band search is binary over band[2:0]. The band it chooses and that band's upper neighbour are then both counted,
 and the one whose count is nearer 64 is kept, so band 0 and band 7 are always counted before they are chosen.
 When the two counts lie either side of 64 the nearer band is kept at any distance, since each band reaches more
-than half a band step either side of its count while adjacent bands overlap; otherwise (a target below band 0 or
-above band 7) search_fail is set when the kept count lies more than 5 from 64. A cold start at N = 8, 12 or 16 locks 2.08 µs after
-``run`` in the logic bench at the stored tt model parameters, and the model bench gives the slowest of the three at
+than half a band step either side of its count while adjacent bands overlap. Otherwise the kept count must lie
+within a limit of 64, or search_fail is set at the end of the search, before any acquisition.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kept band and count
+     - limit in counts (sequencer parameter)
+     - counts accepted
+   * - band 0, above 64 (target below its centre)
+     - 15 (``LOW_END_RANGE``)
+     - 65 to 79
+   * - band 7, below 64 (target above its centre)
+     - 1 (``HIGH_END_RANGE``)
+     - 63
+   * - any other band or count
+     - 5 (``FINE_RANGE``)
+     - 59 to 69
+
+The end limits follow how far each end band tunes from its count. A band counted with vint preset at vref still
+reaches a target whose count is 64 f(vref) / f(0.20 V) at the bottom of the vint window, and 64 f(vref) / f(vdd -
+0.25 V) at its top. The ico bench counts bands 0 and 7 at vref and prints the distance of these counts from 64 as
+``band0_reach_counts`` and ``band7_reach_counts``. Band 0 reaches five to six times further below its centre than
+band 7 reaches above its own, and both reaches are smallest at slow, 125 °C, where vref sits lowest in the window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vref
+     - band 0 at vref
+     - band0_reach_counts
+     - band 7 at vref
+     - band7_reach_counts
+   * - tt, -40 °C
+     - 0.3249 V
+     - 2.3023 GHz
+     - 20.90
+     - 6.1139 GHz
+     - 4.14
+   * - tt, 125 °C
+     - 0.3237 V
+     - 2.3655 GHz
+     - 18.26
+     - 5.8584 GHz
+     - 3.46
+   * - slow, -40 °C
+     - 0.3082 V
+     - 2.2471 GHz
+     - 17.70
+     - 5.8083 GHz
+     - 3.32
+   * - slow, 125 °C
+     - 0.3065 V
+     - 2.2915 GHz
+     - 15.59
+     - 5.4356 GHz
+     - 2.60
+   * - fast, -40 °C
+     - 0.3416 V
+     - 2.3276 GHz
+     - 24.14
+     - 6.2832 GHz
+     - 4.90
+   * - fast, 125 °C
+     - 0.3410 V
+     - 2.4201 GHz
+     - 20.87
+     - 6.1658 GHz
+     - 4.26
+
+Figures from the ico bench at tt, slow and fast, both temperature ends, at commit 749e798 (schematic).
+
+``LOW_END_RANGE`` is the smallest band 0 reach rounded down. The count can read one edge high or low, so a target
+up to 0.41 count beyond the reach of band 0 at slow, 125 °C can still be accepted, and the acquisition time-out
+then catches it. A lower limit would refuse targets that band 0 does reach, such as 2.5 GHz at N = 8 with slow
+transistors and low passives, where band 0 reached down to 2.48 GHz in the crossings run of commit c8b15b2 (before
+the band DAC was redrawn). ``HIGH_END_RANGE`` is the smallest band 7 reach
+rounded down and less one count, so a count that reads one high never passes a band 7 that cannot reach. Band 7 is
+held to this limit only for a target above its centre, which lies above 5.4 GHz at every corner, so no output
+frequency of the specification is refused by it. A band 7 that tops out below the target, such as that of mismatch
+seed 4 at slow at 5 GHz, is refused at the end of the search. In the logic bench a target 1.5 counts beyond the
+limit sets search_fail 322 cycles after ``run`` is written, where two failed acquisitions would take 1,632 cycles. Both end limits must be retuned whenever the band DAC changes.
+
+A cold start at N = 8, 12 or 16 locks 2.08 µs after ``run`` in the logic bench at the stored tt model parameters, and the model bench gives the slowest of the three at
 each corner. The model starts from settled analog blocks. A scratch start-up deck of the bias, band DAC,
 transconductor and ICO from enable at slow (not a bench) showed the band DAC's current within 1% 85 ns after enable
 and 0.49% low at the end of the 32-cycle wait, and a tail of 0.4% that decays over about 2.4 µs once settle falls

@@ -2,6 +2,16 @@
 
 The logic runs on the reference clock and drives the analog pins from registers. After `run` is set it raises `enable`, `settle` and `preset`, waits 32 cycles for the bias, then searches the eight bands by counting divider edges against 64 reference edges. The binary search over band[2:0] is followed by a count of the chosen band and of its upper neighbour, and the one nearer 64 is kept. `preset` then falls, the pump codes of that band are applied and the lock detector watches the running difference of reference and divider edges.
 
+When the two counts lie either side of 64 the nearer band is kept at any distance. Otherwise the kept count must lie within a limit of 64, or search_fail is set at the end of the search, before any acquisition. The limits are parameters of `sequencer` and `nasrel_logic`.
+
+| parameter | value | applies to | origin |
+|---|---|---|---|
+| FINE_RANGE | 5 | every other band and count | an interior band is left unbracketed only when a count near 64 reads one edge off |
+| LOW_END_RANGE | 15 | band 0 with a count above 64 | smallest `band0_reach_counts` of the ico bench, 15.59 at slow, 125 °C, rounded down |
+| HIGH_END_RANGE | 1 | band 7 with a count below 64 | smallest `band7_reach_counts` of the ico bench, 2.60 at slow, 125 °C, rounded down and less one count |
+
+The reach figures come from the ico bench at tt, slow and fast and both temperature ends, commit 749e798, on the schematic. A count can read one edge either way. The band 0 limit errs towards acceptance, because a target up to 0.41 count beyond the reach of band 0 is caught by the acquisition time-out, while a refused target that band 0 reaches would end a start at 2.5 GHz in search_fail. The band 7 limit errs towards refusal, because a target above the centre of band 7 lies above 5.4 GHz at every corner. Both end limits must be retuned when the band DAC changes.
+
 The divider count is kept in the divider's own clock domain as a 5-bit Gray code and sampled by two flops on `ref_clk`. Only one bit changes per divider edge, so a sample is never more than one count off, even at the 850 MHz of band 7 at N = 8 (the top of its vint window at fast, -40 °C). The divider-domain counter is cleared asynchronously by `rst_n` and released by two divider edges.
 
 The top module is `nasrel_logic` in `nasrel_logic.sv`. The reference input is named `ref_clk` because `ref` is a SystemVerilog keyword.
@@ -49,8 +59,8 @@ The sequencer states are idle (0), settle (1), wait (2), count (3), acquire (4),
 | failed attempt | no lock 512 cycles after preset falls |
 | loss of lock | difference outside ±2 |
 | counts cleared | 4096 cycles of lock |
-| search_fail | two failed attempts, or two losses with relock on, or, when the counts of the chosen band and its upper neighbour do not lie either side of 64, a best count more than FINE_RANGE (5) from 64 |
+| search_fail | two failed attempts, or two losses with relock on, or, when the counts of the chosen band and its upper neighbour do not lie either side of 64, a kept count further from 64 than its limit (FINE_RANGE, LOW_END_RANGE or HIGH_END_RANGE) |
 
 With auto band search off, a failed attempt or a loss restarts acquisition in the manual band after 8 cycles of preset. In open loop mode `preset` stays high after the search and no lock is declared.
 
-The testbench is `benches/logic/run.py` (cocotb in Icarus against the loop model).
+The testbench is `benches/logic/run.py` (cocotb in Icarus against the loop model). Its band tables are scaled to place a count half a count inside each end limit, where the band must lock, and one and a half counts beyond it, where search_fail must come at the end of the search (`band0_inside_reach`, `band0_beyond_reach`, `band7_inside_reach`, `band7_beyond_reach`).
