@@ -126,10 +126,10 @@ within a limit of 64, or search_fail is set at the end of the search, before any
      - 5 (``FINE_RANGE``)
      - 59 to 69
 
-The end limits follow how far each end band tunes from its count. A band counted with vint preset at vref still
-reaches a target whose count is 64 f(vref) / f(0.20 V) at the bottom of the vint window, and 64 f(vref) / f(vdd -
-0.25 V) at its top. The ico bench counts bands 0 and 7 at vref and prints the distance of these counts from 64 as
-``band0_reach_counts`` and ``band7_reach_counts``. Band 0 reaches five to six times further below its centre than
+The end limits follow how far each end band tunes from its count. A band counted with vint preset at vref reaches
+every target from the one at which it counts 64 f(vref) / f(0.20 V), the bottom of the vint window, to the one at
+which it counts 64 f(vref) / f(vdd - 0.25 V), the top. The ico bench runs bands 0 and 7 at vref and prints the
+distance of these counts from 64 as ``band0_reach_counts`` and ``band7_reach_counts``. Band 0 reaches five to six times further below its centre than
 band 7 reaches above its own, and both reaches are smallest at slow, 125 °C, where vref sits lowest in the window.
 
 .. list-table::
