@@ -438,9 +438,56 @@ Spacing seeds with no DC solution
 Spacing seed with no DC solution at doubled wires (not mended)
    In the ``make wires`` run of commit 4b3dd55 the core run of seed 6 at tt with 0.3 fF stopped at the first time
    point (timestep too small at the reference driver's node), so the spacing bench failed there and the wire report
-   has no spacing figure at tt, 0.3 fF. The other 15 seeds read at most 1.74 ps. No further nodeset was tried.
+   has no spacing figure at tt, 0.3 fF. The other 15 seeds read at most 1.74 ps. With the band current sized for
+   mismatch (below) and its nodesets, a scratch core run of seed 6 at tt and 0.3 fF (band 5, vint 0.2858 V) solved
+   and ran at 5.08 GHz. The spacing bench has not been rerun at 0.3 fF.
 
 Kick linearity at latchbottom4 with the redrawn band DAC (not mended)
    With the redrawn band DAC the doubled kick at latchbottom4 reads +4.6% at 0.15 fF (sign-off run of 4b3dd55), near
    the 5% that the method allows, and +6.6% at 0.3 fF, where the estimate is not given. The earlier entry on this
    node applies.
+
+Band current under mismatch
+   The band current passes through the bias cell's vbp diode, the band DAC's reference copy, its sink and cascode,
+   the replica and the output mirrors. With a 4-fin vbp diode and a 16-fin copy the DAC ran from 0.65 to 1.45 of its
+   nominal current at tt, and seed 4 reached only 4.94 GHz at slow. The bias went back to its widened drawing (see
+   "Bias outputs under mismatch"), and the DAC's reference chain was made 25 times wider at the same densities: a
+   400-fin copy at 2 mA, a 1600-fin sink, cascode and replica, and a 25-fin cascode bias. Every seed then reached
+   5 GHz at every corner. The spacing bench (schematic, 16 seeds) read these band current sigmas:
+
+   * slow, commit 627ecf7: 2.75% (0.964 to 1.051 of nominal)
+   * tt, commit e3d3c90: 3.86% (0.945 to 1.074)
+   * fast, commit 627ecf7 with the nodeset of e3d3c90: 4.76% (0.936 to 1.090), above the 4% budget
+
+   The same seeds lead at every corner, and the spread grows towards fast, -40 °C, where the bias cell's own
+   offsets alone gave 4.5% in the widened drawing. Meeting 4% at fast therefore needs a still wider bias, about
+   1.4 times again, which was not tried because of its power. A scratch core run at tt, band 5, 5 GHz drew 12.8 mA
+   against 5.2 mA with the earlier cells, about 5.3 mW more.
+
+   The bottom of band 0 still spreads widely under mismatch (1.63 to 2.47 GHz over the seeds at slow against
+   1.84 GHz without offsets), because at the window bottom the transconductor's current is a large share of band 0
+   and moves with its own offsets. Seed 13 sets the highest bottom at every corner, 2.465 GHz at slow, 2.463 GHz at
+   tt and 2.494 GHz at fast, close to the 2.5 GHz row.
+
+Operating point with the wide band DAC chain
+   With the 25-times reference chain the core deck's operating point failed at fast with high passives, -40 °C, at 3
+   of 16 points ("trouble with node xref.mid"), and at a fourth once nodesets of the chain were added. Nodesets of the
+   bias cores and interface diodes, of the chain's nodes and of the reference driver as it starts (mid at vdd, ref
+   low) let every failed point solve. The chain and bias nodesets are also in the loop deck's start guess.
+
+Band span at the passive crossings (not mended)
+   Base, steps and gmi all scale with 1/R, so band 7 at fast with high passives and band 0 at slow with low passives
+   move apart only if the span itself grows. At commits 627ecf7 and e3d3c90 the ico bench reads band 7 up to
+   4.77 GHz at fast with high passives (4.7694 GHz at -40 °C and 4.7691 GHz at 125 °C, about 2.95 GHz/mA near
+   1.46 mA), and band 0 down to 2.519 GHz at slow with low passives at 125 °C (2.446 GHz at -40 °C). The crossing
+   run of c8b15b2 read 2.48 GHz there, and a scratch core run of the cells before this change reads the same
+   2.519 GHz, so that drift came earlier. Both crossings with a 3-sigma seed need a ratio near 2.3 against 1.89
+   here, about 1.3 times the present current span.
+
+   Larger steps cannot give that. At slow with low passives the narrowest overlap is already 16.3% (bands 6 and 7),
+   since the transconductor's swing falls to 0.19 mA at the top bands against 0.22 mA in band 0, with steps near
+   0.16 mA. Steps may grow about 7% before that overlap reaches 10%, which lifts band 7 at the other crossing by
+   about 0.18 GHz, still short of 5 GHz. A lower base moves band 0 down but takes band 7 with it. The steps were
+   therefore left as drawn. What remains is a fourth band bit (logic, registers, model and codes) or a share of the
+   band current that follows the transistors rather than 1/R. Neither was tried.
+

@@ -49,7 +49,9 @@ fits the two-core limit (about 85 minutes) but not the 160-minute aim.
 | cold_start | ≤ 4 µs | 2.08 µs at every corner and N = 8, 12, 16 | model bench: logic in Icarus against the model | +1.92 µs (2.08 µs at every corner) |
 | jitter, 10 kHz to 100 MHz at 5 GHz (estimate) | ≤ 4 ps rms | 2.95 ps rms at slow: transconductor 1.76 ps, band DAC 1.56 ps, bias through vbp 1.16 ps, starvers 1.13 ps, proportional pump 0.62 ps, ring 0.37 ps | model bench at slow: an estimate from the ring's impulse sensitivity (charge kicks) and `.noise` at the bias points of its cycle, shaped by the loop; not a transient's jitter | no estimate at 0.3 fF: the kick linearity check stopped it (+6.6% at latchbottom4 against 5%) |
 | jitter_stretch (stretch row, gates nothing) | ≤ 3 ps rms | 2.95 ps rms at slow | model bench, as above | no estimate, as above |
-| phase_spacing (pending at slow) | ≤ 5 ps | tt 1.72 ps and fast 1.73 ps over all 16 mismatch seeds; no figure at slow, where seed 4 reaches only 4.94 GHz (the other 15 read at most 1.70 ps) | spacing bench, each seed brought back to 5 GHz by band and vint | tt: seed 6 found no DC solution at 0.3 fF, the other 15 read at most 1.74 ps; fast 1.74 ps; slow: seed 4 reaches 4.93 GHz, the other 15 at most 1.76 ps |
+| phase_spacing | ≤ 5 ps | tt 1.70 ps, slow 1.71 ps and fast 1.74 ps over all 16 mismatch seeds | spacing bench, each seed brought back to 5 GHz by band and vint (commits 627ecf7 and e3d3c90, transistors) | not rerun at 0.3 fF with the widened band current; a scratch core run of seed 6 at tt, 0.3 fF now solves |
+| mismatch_range_high (project row) | ≥ 5.0 GHz | 5.43 GHz slow, 6.04 GHz tt, 6.30 GHz fast (lowest band 7 top over the 16 seeds) | spacing bench, transistors, as above | not run |
+| mismatch_range_low (project row) | ≤ 2.5 GHz | 2.465 GHz slow, 2.463 GHz tt, 2.494 GHz fast (highest band 0 bottom, seed 13 at each) | spacing bench, transistors, as above | not run |
 | logic_bench, logic_cases, logic_reset | 0 failures, ≥ 5 cases, 0 unknown | 0 of 14 cases failed, 0 unknown outputs | logic bench (cocotb in Icarus against the model at the stored tt parameters) | no wires (RTL) |
 | flow_routing | 0 violations | 0 | flow bench: the logic through the stock OpenROAD flow for ASAP7, run once | no wires (standard cells) |
 | flow_setup_slow, flow_hold_slow | ≥ 0 ps, 5% derate | setup 493.9 ps, hold 62.8 ps | flow bench, slow Liberty, extracted parasitics | no wires (standard cells) |
