@@ -548,11 +548,6 @@ Static charge deck at fast without a shunt
    The first static charge run at fast found no operating point (timestep too small at the reference driver's
    node). The deck now carries the same 1 GOhm shunt as the oscillator and block benches.
 
-Kick linearity at latchbottom4 with the redrawn band DAC (not mended)
-   With the redrawn band DAC the doubled kick at latchbottom4 reads +4.6% at 0.15 fF (sign-off run of 4b3dd55), near
-   the 5% that the method allows, and +6.6% at 0.3 fF, where the estimate is not given. The earlier entry on this
-   node applies.
-
 Band current under mismatch
    The band current passes through the bias cell's vbp diode, the band DAC's reference copy, its sink and cascode,
    the replica and the output mirrors. With a 4-fin vbp diode and a 16-fin copy the DAC ran from 0.65 to 1.45 of its
@@ -597,3 +592,12 @@ Band span at the passive crossings (not mended)
    therefore left as drawn. What remains is a fourth band bit (logic, registers, model and codes) or a share of the
    band current that follows the transistors rather than 1/R. Neither was tried.
 
+
+Reference driver nodeset at slow
+   The nodeset of the reference driver as it starts (mid at vdd and ref low), added for fast with high passives at
+   -40 °C, broke the operating point at slow in the sign-off run of 1a07928: one ico point (125 °C, band 4, vint
+   0.20 V), one model bench core point (band 1, vint 0.3075 V) and spacing seed 9 stopped with "trouble with node
+   xbias.enable_b". The same decks were rerun outside the bench with no nodeset on the driver, with both, and with
+   mid alone, together with the sixteen core points of fast with high passives at -40 °C. Without it one
+   crossing point failed, with both the three slow points failed, and with mid alone all nineteen solved, so the
+   core deck now sets mid alone.

@@ -293,6 +293,20 @@ async def manual_band(dut):
 
 
 @cocotb.test()
+async def manual_band_beyond_reach(dut):
+    """Manual band 7 with the target 1% above its top rails the loop, which slips without ever reading locked."""
+    bench = await started(dut, cases.beyond_band_7(load_parameters(), 4, 0.01), 4, control=RUN | RELOCK, band=7)
+    seen = set()
+    cycles = await bench.run_until(lambda status: seen.add(status.state) or status.search_fail, 4000)
+    assert "locked" not in seen, "lock declared on an unreachable target"
+    assert cycles is not None, f"search_fail not set, state {bench.status.state}"
+    assert "count" not in seen and "acquire" in seen, f"states {sorted(seen)}"
+    attempts = (await bench.read(COUNTS) >> 12) & 3
+    assert attempts == 2, f"{attempts} failed attempts counted"
+    dut._log.info("search_fail after %.2f us, states %s", bench.microseconds(cycles), sorted(seen))
+
+
+@cocotb.test()
 async def open_loop(dut):
     """Open loop mode searches, then keeps preset and never declares lock."""
     parameters = load_parameters()
