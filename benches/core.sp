@@ -111,9 +111,6 @@ Cw_div2 div2 0 {cwire}
 * fails at -40 C ("trouble with node xref.mid")
 .nodeset v(xbias.ptat_bias)=0.35 v(xbias.ctat_bias)=0.35 v(xbias.sum_gate)=0.26
 .nodeset v(xbias.vbp_raw)=0.23 v(xbias.vbn_raw)=0.44 v(vbp)=0.23 v(vbn)=0.44
-* The reference driver's middle node as it starts, with refsrc low. A nodeset on ref as well broke the operating
-* point at slow ("trouble with node xbias.enable_b").
-.nodeset v(xref.mid)={vdd}
 
 * SETTLED BIAS
 * The bench writes bias_state.inc beside the run copy, with an .ic line for every bias net at the end of a bias

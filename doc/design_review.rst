@@ -6,7 +6,9 @@ review gave eleven findings (R1 to R11), all fixed in the plan before the first 
 gave three cases (S1 to S3), taken into the design as stated below. A review of the first transistor loop gave four
 more (F1 to F4), and later runs F5 to F12. After the loop locked at three corners, a run at the bottom of the range
 missed lock and the sign-off run reached 237 CPU minutes; the plan for both was reviewed by reading, which gave T1
-to T5. Each row names the run or the pending row that covers it. Where the part is not built yet, the rule is kept in the datasheet and the case stays in
+to T5. Runs of the loop bench at lock points that CI does not run then showed a static offset that the 44-cycle run
+hides, and the plan for it, for the range under mismatch and for the passive crossings was reviewed by reading,
+which gave H1, H2 and P1 to P3. Each row names the run or the pending row that covers it. Where the part is not built yet, the rule is kept in the datasheet and the case stays in
 ``signoff/pending``.
 
 .. list-table::
@@ -218,7 +220,8 @@ to T5. Each row names the run or the pending row that covers it. Where the part 
      - A failed estimate prints why and leaves only the jitter rows without a figure; likewise a mismatch seed
        that cannot reach 5 GHz leaves only phase_spacing without one, while a failed run still fails the bench.
      - ``make wires`` (``doc/wire_loads.rst``, run at commit 4b3dd55: every model row but the jitter estimate at both
-       loads)
+       loads). Kicks sized to each node's capacitance and read against a matched run of no charge later gave the
+       estimate at 0.3 fF too (model bench at slow, commit af24e74, 3.00 ps); ``make wires`` has not been rerun.
    * - F12
      - The divider output clocks the Gray edge counter, which a flow timed only on the reference would leave
        unconstrained, and the Gray bits cross into the reference domain.
@@ -253,3 +256,47 @@ to T5. Each row names the run or the pending row that covers it. Where the part 
      - weakens the fault check
      - The Ci fault stays on ``peaking`` in the model bench; the band-DAC fault stays on ``range_high``.
      - sign-off faults
+   * - H1
+     - At lock dn stays wider than up while vint barely moves: 18 to 26 aC a comparison reach Ci beyond the integral
+       pump's charge, so the settled offset grows as the integral current falls (30.9 ps at N = 8, fast, band 0).
+     - breaks lock at the low codes once settled
+     - A 5 ps budget at every lock point, measured by the static charge deck and carried by the model (P1). Not met:
+       ``nasrel:spec:static_offset`` stays in ``signoff/pending`` with its best figure.
+     - model bench: project row ``static_offset`` and its ``static_n*_band*_ps`` lines; ``make loop-long`` at fast
+   * - P1
+     - The steering switches' halves see unequal overdrive and channel charge, and the halves of each pair were
+       switched apart (one-fin inverters against three stages). The pump deck holds the switches static and cannot
+       see the charge.
+     - breaks lock at band 0, step_settling once modelled
+     - Each steering switch of the integral pump has its own inverter from the opposite detector output, and the
+       static charge deck runs the detector and the pumps at zero phase error at three vint points. Half-size dummy
+       switches were tried and left out, since a dummy with both ends on vint returns the charge it takes. What
+       remains follows the dump follower's offset across the window (``doc/failures.rst``).
+     - model bench: ``static_v*_icode*_ac`` lines at every corner (the band table's codes; ``make static-charge``
+       for every code)
+   * - H2
+     - Mismatch seed 4 at slow reached 4.94 GHz at the top of band 7 with its band current at 0.71 of nominal, so
+       phase spacing had no figure at slow.
+     - breaks phase_spacing (no figure), range under mismatch
+     - The bias back to its widened drawing and the band DAC's reference chain 25 times wider. Every seed reaches
+       5 GHz at every corner. The band current's sigma is 2.75% at slow and 3.86% at tt, but 4.76% at fast against
+       the 4% budget (spacing bench).
+     - spacing bench: project rows ``mismatch_range_high`` and ``mismatch_range_low``, ``band_current_sigma_pct``,
+       ``phase_spacing`` at every corner
+   * - P2
+     - Base, steps and gmi all scale with 1/R, so the ratio of the fast, high-passive top of band 7 to the slow,
+       low-passive bottom of band 0 stays near 1.9, while both crossings with a 3-sigma seed need about 2.3.
+     - breaks range at the crossings
+     - Not mended. Larger steps are held back by the 16.3% overlap at slow with low passives, and a fourth band bit
+       or a band current that follows the transistors was not tried (``doc/failures.rst``, "Band span at the
+       passive crossings").
+     - pending row ``crossings``
+   * - P3
+     - One 5-count window served both end bands: band 0 was refused where it would lock, and a band 7 that cannot
+       reach was accepted, so search_fail waited for two time-outs.
+     - breaks cold_start at a crossing, late search_fail
+     - ``rtl/sequencer.sv`` takes band 0 up to 15 counts above 64 and band 7 only 1 count below, from the smallest
+       reach of the ico bench over the corners (slow, 125 °C: 15.6 and 2.6 counts).
+     - logic bench: ``band0_inside_reach``, ``band0_beyond_reach``, ``band7_inside_reach``, ``band7_beyond_reach``
+       (refused 322 cycles after run), and ``manual_band_beyond_reach``, which keeps the lock detector's fault
+       covered; ico bench ``band0_reach_counts`` and ``band7_reach_counts``

@@ -593,11 +593,14 @@ Band span at the passive crossings (not mended)
    band current that follows the transistors rather than 1/R. Neither was tried.
 
 
-Reference driver nodeset at slow
+Reference driver nodeset at slow (withdrawn)
    The nodeset of the reference driver as it starts (mid at vdd and ref low), added for fast with high passives at
    -40 °C, broke the operating point at slow in the sign-off run of 1a07928: one ico point (125 °C, band 4, vint
    0.20 V), one model bench core point (band 1, vint 0.3075 V) and spacing seed 9 stopped with "trouble with node
-   xbias.enable_b". The same decks were rerun outside the bench with no nodeset on the driver, with both, and with
-   mid alone, together with the sixteen core points of fast with high passives at -40 °C. Without it one
-   crossing point failed, with both the three slow points failed, and with mid alone all nineteen solved, so the
-   core deck now sets mid alone.
+   xbias.enable_b". Rerun outside the bench with mid alone, those three and the sixteen core points of fast with
+   high passives at -40 °C all solved, but the sign-off run of 428f398 with mid alone failed at two other slow
+   points (band 2, vint 0.20 V, in the ico and model benches), again at xbias.enable_b. Without any nodeset on
+   the driver all five slow decks solve, with or without a raised DC iteration limit, so the nodeset was removed.
+   One core point of fast with high passives at -40 °C then has no operating point again, which the crossings
+   row of the pending list carries. The operating point of the wide bias and band DAC chain at slow is fragile and
+   needs a start that does not hang on nodesets.
