@@ -402,11 +402,12 @@ Static phase offset
 -------------------
 
 A charge that reaches Ci at every comparison beyond the pump's nominal charge holds the loop at a static offset of
-that charge over the integral current, so it matters most at icode 1 (1 µA). Each steering pair of the integral pump
-has its own inverters from the detector's opposite outputs, so the pair's gates cross at the mean arrival of up and
-upb (dn and dnb). The static charge deck (``benches/static_charge.sp``) runs the detector and both pumps at zero
-phase error, one path for every icode, with vint held through 20 Ohm at the bottom of the window, at vref and at
-the top, and reads the charge over whole reference periods after the first comparison. The model carries that
+that charge over the integral current, so it matters most at icode 1. Each steering switch of the integral pump has
+its own inverter from the detector's opposite output, so the two gates of a pair cross at the mean arrival of up
+and upb (dn and dnb). The static charge deck (``benches/static_charge.sp``) runs the detector and both pumps at zero
+phase error, one comparison path a run, with vint held through 20 Ohm at the bottom of the window, at vref and at
+the top, and reads the charge over whole reference periods after the first comparison. Sign-off runs it at the
+integral codes of the band table (1, 2 and 3), and ``make static-charge`` at every code. The model carries the
 charge at each comparison, interpolated over vint for its icode, and the static_offset row is the mean offset over
 the last 16 of 600 model cycles from lock, at the worst lock point of every N and band.
 
@@ -418,37 +419,30 @@ the last 16 of 600 model cycles from lock, at the worst lock point of every N an
      - vint 0.324 V (vref)
      - vint 0.450 V
    * - 1
-     - 10.4 aC
-     - -1.9 aC
-     - -8.5 aC
+     - 6.2 aC
+     - -8.8 aC
+     - -18.2 aC
    * - 2
-     - 13.6 aC
-     - 0.5 aC
-     - -6.6 aC
+     - 9.7 aC
+     - -6.2 aC
+     - -16.0 aC
    * - 3
-     - 16.7 aC
-     - 3.0 aC
-     - -4.7 aC
-   * - 15
-     - 57.5 aC
-     - 27.8 aC
-     - 16.5 aC
+     - 13.0 aC
+     - -3.5 aC
+     - -13.8 aC
 
-The charge comes from the loop bench at tt, N = 16, commit b837fe4 (schematic). Before the drivers were added it read
-23.7 aC at icode 1 and vint 0.325 V. The rise with icode is about 2 aC a code, so the up current flows about 2 ps
-longer than dn. The fixed part follows the dump follower's offset across the window (``doc/failures.rst``). With the
-stored tt model parameters of the tests and this charge, the model settles to 7.7 ps at N = 8, band 1 (vint
-0.223 V, icode 1) and to at most 5.33 ps elsewhere (N = 10, band 2), so the 5 ps row is not met at tt (model). The deck costs about
-4.5 CPU-minutes a vint point at tt.
+These figures come from the model bench at tt, commit 7bf2962 (schematic). Before the drivers were added the
+charge read 23.7 aC at icode 1 near vref. What remains follows the dump follower's offset across the window
+(``doc/failures.rst``), so the model settles to 11.4 ps at tt (N = 10, band 1 and N = 8, band 0) and 10.0 ps at fast
+(model bench in the sign-off run of 1a07928), against the 5 ps row, which stays in ``signoff/pending``. An earlier
+form of the deck placed all fifteen codes on one bias and read 4 to 10 aC higher at icode 1.
 
-At fast (-40 °C) a scratch run of the same deck on the cells of commit b837fe4 (schematic) reads, at icode 1 and
-icode 15: -7.8 aC and 17.6 aC at vint 0.200 V, -3.2 aC and 28.0 aC at vref (0.342 V), and -24.4 aC and -9.5 aC at
-the top of the window (0.485 V). The model's static offset at fast and slow has not been run.
-
-In the same loop bench run at tt (N = 16, band 5, icode 3, 44 cycles, schematic) the offset over the last 16 cycles
-is at most 9.14 ps and still falls by about 0.03 ps a cycle, with dn 9.2 ps wider than up and vint falling by
-5.9 µV a cycle. That is 4.8 aC a comparison beyond the nominal charge, or 1.6 ps once settled, against 7.2 aC
-interpolated from the deck at the run's vint of 0.286 V.
+On transistors, the loop bench at N = 8, fast, run for 150 cycles (``make loop-long``, commit 1a07928, schematic)
+reads 4.96 ps over its last 16 cycles and 2.6 ppm, against 23.7 ps and still moving before the drivers were added.
+Up is 49.0 ps and dn 44.1 ps wide at the end, and vint falls by 0.9 µV a cycle, so the offset still rises by about
+0.01 ps a cycle (4.93 to 5.03 ps over the last ten cycles) and has not settled. The model's 9.8 ps at that lock
+point is larger than the transistor run shows. The same command at N = 12 did not finish within the bench's
+75-minute limit.
 
 Noise
 -----

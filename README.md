@@ -46,6 +46,7 @@ fits the two-core limit (about 85 minutes) but not the 160-minute aim.
 | bandwidth_high | ≤ 20 MHz | 14.0 MHz tt, 11.8 MHz slow, 19.4 MHz fast | model bench | +0.58 MHz (19.42 MHz, fast) |
 | step_settling (project row) | ≤ 20 ps | 14.1 ps tt, 15.0 ps slow, 12.9 ps fast | model bench, worst lock point of every N and band | +4.97 ps (15.0 ps, slow) |
 | step_frequency (project row) | ≤ 100 ppm | 38.5 ppm tt, 94.5 ppm slow, 22.1 ppm fast | model bench, worst lock point | +5.2 ppm (94.8 ppm, slow) |
+| static_offset (project row, pending) | ≤ 5 ps | 11.4 ps tt, 10.0 ps fast (model, worst lock point: N = 10, band 1 at tt; N = 8, band 0 at fast) | model bench with the static charge deck, sign-off run of 1a07928 | not run |
 | cold_start | ≤ 4 µs | 2.08 µs at every corner and N = 8, 12, 16 | model bench: logic in Icarus against the model | +1.92 µs (2.08 µs at every corner) |
 | jitter, 10 kHz to 100 MHz at 5 GHz (estimate) | ≤ 4 ps rms | 2.99 ps rms at slow: transconductor 1.78 ps, band DAC 1.59 ps, bias through vbp 1.18 ps, starvers 1.13 ps, proportional pump 0.62 ps, ring 0.37 ps | model bench at slow, commit af24e74: an estimate from the ring's impulse sensitivity (charge kicks sized to each node's capacitance) and `.noise` at the bias points of its cycle, shaped by the loop; not a transient's jitter | +1.00 ps (3.00 ps, slow; model bench of af24e74, not from `make wires`) |
 | jitter_stretch (stretch row, gates nothing) | ≤ 3 ps rms | 2.99 ps rms at slow | model bench, as above | +0.003 ps (2.997 ps, slow; as above) |
@@ -102,6 +103,15 @@ window centre). None moves the transistor loop, but the model's block figures mo
 errors of those rows may differ in their last digit from a run of the present commit.
 Before the pump codes were chosen again, the same run at N = 8, slow read 20.65 ps and 181.7 ppm
 (`doc/failures.rst`, "Settling at the bottom of the range").
+
+`make loop-long` runs the loop bench for 150 cycles (`NASREL_CYCLES`, 44 in sign-off) at N = 8 and N = 12 at fast,
+where the integral current is smallest and the static charge of the integral pump shows as a settled offset. It is
+not part of CI. Its run at commit 1a07928 (schematic, the integral pump with its own steering drivers) gave at N = 8,
+band 0: 4.96 ps and 2.6 ppm over the last 16 cycles, first up 194.9 ps and dn 44.7 ps, and at the end up 49.0 ps
+against dn 44.1 ps with vint falling 0.9 µV a cycle. The offset rose from 3.4 ps at cycle 100 to 5.03 ps at cycle
+150 and still moves about 0.01 ps a cycle, so it has not settled. Both Cp plates stayed within 339 to 359 mV, about
+vrefp (341.7 mV). The N = 12 run did not finish within the bench's 75-minute limit. Before
+the drivers, the same bench at N = 8, fast read 23.7 ps at cycle 150, still moving.
 
 What the waveforms show (up, dn, both Cp plates, vint, vprop and vrefp, read cycle by cycle):
 
@@ -216,7 +226,7 @@ The project needs `signoff`, the sign-off command of this design flow; `make tes
 means that everything that failed is on the pending list, `signoff/pending`, which holds every unmet row with its
 best figure and every part of the specification not built yet.
 
-`signoff run signoff/nasrel.toml --release` was run on commit 4b3dd55 (the working copy differing in documents
+`signoff run signoff/nasrel.toml --release` has not been run since the static offset and range repairs; it was last run on commit 4b3dd55 (the working copy differing in documents
 only). It applies the release bars, under which the pending list excuses nothing, and its last line printed:
 
 ```
