@@ -97,20 +97,13 @@ Cw_div2 div2 0 {cwire}
 * DC START
 * The ring in its hold state and the ICO input near mid-range, without which the operating point fails at -40 C
 .nodeset v(ictl)=0.3
-* Some mismatch seeds find no DC solution at slow and fast unless the band DAC's gate line starts near its value,
-* and with the wide reference chain the fast corner at -40 C needs its chain nodes near their values too
+* Some mismatch seeds find no DC solution at slow and fast unless the band DAC's gate line starts near its value
 .nodeset v(xdac.mirror_gate)={vdd-0.375} v(xdac.mirror_out)={vdd-0.375}
-.nodeset v(xdac.copy_gate)=0.22 v(xdac.sink_mid)=0.22 v(xdac.cascode_mid)=0.22 v(xdac.cascode_gate)=0.44
-.nodeset v(xdac.replica_drain)={vdd-0.15}
 .nodeset v(ring0)=0 v(ring1)=0 v(ring2)=0 v(ring3)=0
 .nodeset v(ring4)={vdd} v(ring5)={vdd} v(ring6)={vdd} v(ring7)={vdd}
 * The bias cell's control inverters too: at slow, 125 C, band 0 at the window top the operating point failed
 * without them ("trouble with node xbias.enable_b") once the deck's wire loads changed the matrix order.
 .nodeset v(xbias.enable_b)=0 v(xbias.settle_b)={vdd}
-* The widened bias cores and interface diodes near their running voltages, without which the operating point
-* fails at -40 C ("trouble with node xref.mid")
-.nodeset v(xbias.ptat_bias)=0.35 v(xbias.ctat_bias)=0.35 v(xbias.sum_gate)=0.26
-.nodeset v(xbias.vbp_raw)=0.23 v(xbias.vbn_raw)=0.44 v(vbp)=0.23 v(vbn)=0.44
 
 * SETTLED BIAS
 * The bench writes bias_state.inc beside the run copy, with an .ic line for every bias net at the end of a bias

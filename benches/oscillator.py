@@ -17,8 +17,7 @@ TAPS = 8
 SHUNT = ".option rshunt=1e9"
 BANDS = 8
 SETTLE_TIME = 1e-9     # s left for start-up before edges count; the ring settles within 0.95 ns at every corner
-CORE_STOP = 3.0e-9     # s, two whole periods of ph0 after start-up down to 1.5 GHz
-LONG_STOP = 6.0e-9     # s, for a point below 1.5 GHz (band 0 with high passives runs near 1 GHz)
+CORE_STOP = 3.0e-9     # s, two whole periods of ph0 after start-up down to 1.5 GHz (band 0 runs 1.69 GHz or more)
 # A 2 ps step reads every band's frequency within 1000 ppm of a 1 ps run (975 ppm at the top of band 7, fast, -40 C,
 # 6.8 GHz, always low) and the swings within 5 mV, for 0.6 of the CPU time. Runs that set a lock point take the
 # loop's own step instead.
@@ -32,22 +31,14 @@ def window(vdd):
     return low, high
 
 
-DAC_GUESS = {"copy_gate": 0.22, "sink_mid": 0.22, "cascode_mid": 0.22, "cascode_gate": 0.44,
-             "replica_drain": "{vdd-0.15}"}  # V
-BIAS_GUESS = {"ptat_bias": 0.35, "ctat_bias": 0.35, "sum_gate": 0.26, "vbp_raw": 0.23, "vbn_raw": 0.44}  # V
-
-
 def start_guess(prefix=""):
-    """Nodesets for the DC solution: the ring in its hold state, the ICO input near mid-range, and the band DAC's
-    gate line and the bias cores near their values.
+    """Nodesets for the DC solution: the ring in its hold state, the ICO input near mid-range and the band DAC's
+    gate line near its value.
 
     Without them the operating point fails at -40 C, where the ring's symmetric point is hardest to find.
     """
     lines = [f".nodeset v({prefix}ictl)=0.3"]
     lines += [f".nodeset v({prefix}xdac.{net})={{vdd-0.375}}" for net in ("mirror_gate", "mirror_out")]
-    lines += [f".nodeset v({prefix}xdac.{net})={value}" for net, value in DAC_GUESS.items()]
-    lines += [f".nodeset v({prefix}xbias.{net})={value}" for net, value in BIAS_GUESS.items()]
-    lines += [f".nodeset v({prefix}{net})={BIAS_GUESS[net + '_raw']}" for net in ("vbp", "vbn")]
     lines += [f".nodeset v({prefix}ring{k})=" + ("0" if k < TAPS // 2 else "{vdd}") for k in range(TAPS)]
     return lines
 
@@ -66,10 +57,6 @@ def core_job(corner, band, vint, stop=CORE_STOP, step=CORE_STEP, bias=None):
     write_state(folder, bias)
     text = spice.plain_deck(BENCHES / "core.sp", corner, {"band": band, "vint": vint, "stop": stop, "step": step})
     return text, "core", folder, 3600, ["core run done"]
-
-
-class FewEdges(spice.SimulationError):
-    pass
 
 
 @dataclass
@@ -93,7 +80,7 @@ def analyse(path, corner, band, vint):
     edges = crossings(time, table["v(ph0)"], corner.vdd / 2, "rise")
     edges = edges[edges >= start]
     if len(edges) < 3:
-        raise FewEdges(f"band {band} vint {vint}: phase 0 gave {len(edges)} edges after start-up")
+        raise spice.SimulationError(f"band {band} vint {vint}: phase 0 gave {len(edges)} edges after start-up")
     frequency = (len(edges) - 1) / (edges[-1] - edges[0])
     span = (time >= edges[0]) & (time <= edges[-1])
     current = _mean(time, table["i(vsense_dac)"] + table["i(vsense_gm)"], span)
@@ -112,15 +99,7 @@ def sweep(corner, bands, vints, workers=2, stop=CORE_STOP, step=CORE_STEP, bias=
     spice.run_all(jobs, workers)
     points = []
     for job, (band, vint) in zip(jobs, [(b, v) for b in bands for v in vints]):
-        try:
-            points.append(analyse(job[2] / "core.txt", corner, band, vint))
-        except FewEdges:
-            if stop >= LONG_STOP:
-                raise
-            # Rerun a slow point for longer rather than lengthen every run.
-            longer = core_job(corner, band, vint, LONG_STOP, step, bias)
-            spice.run(*longer)
-            points.append(analyse(longer[2] / "core.txt", corner, band, vint))
+        points.append(analyse(job[2] / "core.txt", corner, band, vint))
     return points
 
 

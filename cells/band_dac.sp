@@ -5,19 +5,19 @@ Npsettle settle_b settle vdd vdd pmos_lvt l=20n nfin=2  $ static, drives the byp
 Nnsettle settle_b settle vss vss nmos_lvt l=20n nfin=2  $ static, drives the bypass switch
 
 * REFERENCE COPY
-Npcopy copy_gate vbp vdd vdd pmos_rvt l=40n nfin=400  $ twice the vbp diode, 2 mA, wide for a 1.4 mV offset
-Nncopy copy_gate copy_gate vss vss nmos_slvt l=40n nfin=1600  $ low gate voltage keeps Npcopy near the diode's drain voltage
-Nnsink sink_mid copy_gate vss vss nmos_slvt l=40n nfin=1600  $ same density as Nncopy
-Nnsinkc mirror_gate cascode_gate sink_mid vss nmos_slvt l=40n nfin=1600  $ cascode holds Nnsink at the diode's drain voltage
-Npbias cascode_gate vbp vdd vdd pmos_rvt l=40n nfin=25  $ 125 uA for the cascode bias stack
-Nnstack1 cascode_gate cascode_gate cascode_mid vss nmos_slvt l=40n nfin=100  $ same density as the cascode
-Nnstack2 cascode_mid cascode_mid vss vss nmos_slvt l=40n nfin=100  $ same density as Nncopy
+Npcopy copy_gate vbp vdd vdd pmos_rvt l=40n nfin=16  $ four vbp diodes, 80 uA at about the diode's own drain voltage
+Nncopy copy_gate copy_gate vss vss nmos_slvt l=40n nfin=64  $ low gate voltage keeps Npcopy near the diode's drain voltage
+Nnsink sink_mid copy_gate vss vss nmos_slvt l=40n nfin=64  $ same density as Nncopy
+Nnsinkc mirror_gate cascode_gate sink_mid vss nmos_slvt l=40n nfin=64  $ cascode holds Nnsink at the diode's drain voltage
+Npbias cascode_gate vbp vdd vdd pmos_rvt l=40n nfin=1  $ 5 uA for the cascode bias stack
+Nnstack1 cascode_gate cascode_gate cascode_mid vss nmos_slvt l=40n nfin=4  $ same density as the cascode
+Nnstack2 cascode_mid cascode_mid vss vss nmos_slvt l=40n nfin=4  $ same density as Nncopy
 
 * REPLICA
 * Mirror and cascode form one diode. The rvt mirror's gate voltage exceeds the slvt cascode's by about 0.15 V at
 * equal density, and that difference is the mirror's drain voltage, so the mirror is saturated at every corner.
-Npreplica replica_drain mirror_gate vdd vdd pmos_rvt l=40n nfin=1600  $ 2 mA at 1.25 uA a fin, like every output fin
-Npcascode mirror_gate mirror_gate replica_drain vdd pmos_slvt l=20n nfin=1600  $ same density as the output switches
+Npreplica replica_drain mirror_gate vdd vdd pmos_rvt l=40n nfin=64  $ 80 uA at 1.25 uA a fin, like every output fin
+Npcascode mirror_gate mirror_gate replica_drain vdd pmos_slvt l=20n nfin=64  $ same density as the output switches
 
 * GATE FILTER
 * The reference chain and vbp reach the outputs only through mirror_out. The cascode gates stay on mirror_gate, so

@@ -7,51 +7,48 @@ Nnstb settle_b settle vss vss nmos_lvt l=20n nfin=2  $ static, drives the filter
 Npstb settle_b settle vdd vdd pmos_lvt l=20n nfin=2  $ static, drives the filter switches
 
 * PTAT CORE
-* The devices that set vbp and vbn keep the current densities that set the node voltages, with 32 to 50 times the
-* fins and current of a 4-fin interface diode, so that threshold offsets move a copy of vbp or vbn by about 5% (one
-* sigma). The factor of each branch grows with its share of the offsets and falls with its current.
-Npp1 ptat_gate ptat_bias vdd vdd pmos_lvt l=80n nfin=200  $ long for matching with 0.12 V between drains, wide for a 2 mV offset
-Npp2 ptat_bias ptat_bias vdd vdd pmos_lvt l=80n nfin=200  $ same as Npp1
-Nnp1 ptat_gate ptat_gate vss vss nmos_slvt l=40n nfin=200  $ weak inversion at 1.3 uA a fin, wide for a 2 mV offset
-Nnp2 ptat_bias ptat_gate ptat_source vss nmos_slvt l=40n nfin=1600  $ eight times Nnp1, about 70 mV across R1
-R1 ptat_source vss {264*rscale}
-Npp0 ptat_bias enable vdd vdd pmos_lvt l=20n nfin=50  $ off switch, carries no current, a quarter of Npp2 to hold the core off
+Npp1 ptat_gate ptat_bias vdd vdd pmos_lvt l=80n nfin=4  $ long for matching with 0.12 V between the two drains
+Npp2 ptat_bias ptat_bias vdd vdd pmos_lvt l=80n nfin=4  $ same as Npp1
+Nnp1 ptat_gate ptat_gate vss vss nmos_slvt l=40n nfin=4  $ weak inversion at 1.3 uA a fin
+Nnp2 ptat_bias ptat_gate ptat_source vss nmos_slvt l=40n nfin=32  $ eight times Nnp1, about 70 mV across R1
+R1 ptat_source vss {13.2k*rscale}
+Npp0 ptat_bias enable vdd vdd pmos_lvt l=20n nfin=1  $ off switch, carries no current
 
 * PTAT START
 * ptat_ok is cleared while enable is low, and the running core charges it through Nps1 to end the kick.
-Nps1 ptat_ok ptat_bias vdd vdd pmos_lvt l=80n nfin=1  $ 1.3 uA is plenty to hold ptat_ok
+Nps1 ptat_ok ptat_bias vdd vdd pmos_lvt l=80n nfin=1  $ a quarter of the core current is plenty to hold ptat_ok
 Nns1 ptat_ok enable_b vss vss nmos_lvt l=20n nfin=1  $ clear switch
 Npk1 ptat_bias ptat_ok ptat_foot vdd pmos_lvt l=20n nfin=1  $ kick, turns off once ptat_ok is high
 Nnk1 ptat_foot enable vss vss nmos_lvt l=20n nfin=1  $ blocks the kick path while disabled
 
 * CTAT CORE
-Npc1 ctat_drain ctat_bias vdd vdd pmos_lvt l=80n nfin=200  $ long for matching, wide for a 2 mV offset
-Npc2 ctat_bias ctat_bias vdd vdd pmos_lvt l=80n nfin=200  $ same as Npc1
-Nnc1 ctat_drain ctat_gate vss vss nmos_slvt l=40n nfin=400  $ 0.7 uA a fin so its gate voltage falls with temperature
-Nnc2 ctat_bias ctat_drain ctat_gate vss nmos_slvt l=40n nfin=200  $ follower that feeds R2, same density as Nnc1
-R2 ctat_gate vss {680*rscale}
-Npc0 ctat_bias enable vdd vdd pmos_lvt l=20n nfin=50  $ off switch, carries no current, a quarter of Npc2 to hold the core off
+Npc1 ctat_drain ctat_bias vdd vdd pmos_lvt l=80n nfin=4  $ long for matching
+Npc2 ctat_bias ctat_bias vdd vdd pmos_lvt l=80n nfin=4  $ same as Npc1
+Nnc1 ctat_drain ctat_gate vss vss nmos_slvt l=40n nfin=8  $ 0.7 uA a fin so its gate voltage falls with temperature
+Nnc2 ctat_bias ctat_drain ctat_gate vss nmos_slvt l=40n nfin=4  $ follower that feeds R2
+R2 ctat_gate vss {34k*rscale}
+Npc0 ctat_bias enable vdd vdd pmos_lvt l=20n nfin=1  $ off switch, carries no current
 
 * CTAT START
-Nps2 ctat_ok ctat_bias vdd vdd pmos_lvt l=80n nfin=1  $ 1.4 uA is plenty to hold ctat_ok
+Nps2 ctat_ok ctat_bias vdd vdd pmos_lvt l=80n nfin=1  $ a quarter of the core current
 Nns2 ctat_ok enable_b vss vss nmos_lvt l=20n nfin=1  $ clear switch
 Npk2 ctat_bias ctat_ok ctat_foot vdd pmos_lvt l=20n nfin=1  $ kick
 Nnk2 ctat_foot enable vss vss nmos_lvt l=20n nfin=1  $ blocks the kick path while disabled
 
 * VBP BRANCH
 * The PTAT and CTAT shares add in one node, so the sum only moves with rscale.
-Npo1 sum_gate ptat_bias vdd vdd pmos_lvt l=80n nfin=200  $ PTAT share
-Npo2 sum_gate ctat_bias vdd vdd pmos_lvt l=80n nfin=360  $ CTAT share, 1.8 times the PTAT fins for a flat sum
-Nns3 sum_gate sum_gate vss vss nmos_slvt l=40n nfin=320  $ low gate voltage, close to the drain voltage of Nns4
-Nns4 vbp_raw sum_gate vss vss nmos_slvt l=40n nfin=400  $ 1.25 times Nns3, for the larger offset share of Nns4 and Npvp
-Npvp vbp_raw vbp_raw vdd vdd pmos_rvt l=40n nfin=200  $ interface diode, 1 mA, wide for a 2 mV offset
-Npvp0 vbp_raw enable vdd vdd pmos_lvt l=20n nfin=50  $ off switch, a quarter of Npvp
+Npo1 sum_gate ptat_bias vdd vdd pmos_lvt l=80n nfin=5  $ PTAT share
+Npo2 sum_gate ctat_bias vdd vdd pmos_lvt l=80n nfin=9  $ CTAT share, 1.8 times the PTAT fins for a flat sum
+Nns3 sum_gate sum_gate vss vss nmos_slvt l=40n nfin=8  $ low gate voltage, close to the drain voltage of Nns4
+Nns4 vbp_raw sum_gate vss vss nmos_slvt l=40n nfin=8  $ same as Nns3
+Npvp vbp_raw vbp_raw vdd vdd pmos_rvt l=40n nfin=4  $ interface diode, 20 uA
+Npvp0 vbp_raw enable vdd vdd pmos_lvt l=20n nfin=1  $ off switch
 
 * VBN BRANCH
-Npo3 vbn_raw ptat_bias vdd vdd pmos_lvt l=80n nfin=160  $ PTAT share
-Npo4 vbn_raw ctat_bias vdd vdd pmos_lvt l=80n nfin=288  $ CTAT share
-Nnvn vbn_raw vbn_raw vss vss nmos_rvt l=40n nfin=128  $ interface diode, 0.64 mA, wide for a 2.5 mV offset
-Nnvn0 vbn_raw enable_b vss vss nmos_lvt l=20n nfin=32  $ off switch, a quarter of Nnvn
+Npo3 vbn_raw ptat_bias vdd vdd pmos_lvt l=80n nfin=5  $ PTAT share
+Npo4 vbn_raw ctat_bias vdd vdd pmos_lvt l=80n nfin=9  $ CTAT share
+Nnvn vbn_raw vbn_raw vss vss nmos_rvt l=40n nfin=4  $ interface diode, 20 uA
+Nnvn0 vbn_raw enable_b vss vss nmos_lvt l=20n nfin=1  $ off switch
 
 * PUMP REFERENCE
 * The switched capacitor draws fref*Csc*V from sc_node. The follower Nnsc and its replica Nnr hold sc_node

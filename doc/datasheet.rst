@@ -437,7 +437,7 @@ charge read 23.7 aC at icode 1 near vref. What remains follows the dump follower
 (model bench in the sign-off run of 1a07928), against the 5 ps row, which stays in ``signoff/pending``. An earlier
 form of the deck placed all fifteen codes on one bias and read 4 to 10 aC higher at icode 1.
 
-On transistors, the loop bench at N = 8, fast, run for 150 cycles (``make loop-long``, commit 1a07928, schematic)
+On transistors, the loop bench at N = 8, fast, run for 150 cycles (``make loop-long``, commit 1a07928, schematic, with the wide band DAC chain since withdrawn)
 reads 4.96 ps over its last 16 cycles and 2.6 ppm, against 23.7 ps and still moving before the drivers were added.
 Up is 49.0 ps and dn 44.1 ps wide at the end, and vint falls by 0.9 µV a cycle, so the offset still rises by about
 0.01 ps a cycle (4.93 to 5.03 ps over the last ten cycles) and has not settled. The model's 9.8 ps at that lock
@@ -513,36 +513,11 @@ Phase spacing
 The spacing bench runs the ICO and its eight loaded buffers at 5 GHz with a threshold offset on every device (20 mV
 at 2 fins, scaled by the square root of 2/nfin, seeds 1 to 16), each seed brought back to 5 GHz by band and vint as
 the band search would. The adjacent spacing error is each of the eight spacings less a period over 8, with no trim.
-With the band current sized for mismatch, all 16 seeds reach 5 GHz at every corner and read at most
-1.70 ps at tt, 1.71 ps at slow and 1.74 ps at fast. The same runs give each seed's band 7 top and band 0 bottom at
-the window ends, and the sigma of its band current at the lock band.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - phase spacing
-     - band current sigma
-     - lowest band 7 top
-     - highest band 0 bottom
-   * - tt
-     - 1.70 ps
-     - 3.86%
-     - 6.04 GHz
-     - 2.463 GHz
-   * - slow
-     - 1.71 ps
-     - 2.75%
-     - 5.43 GHz
-     - 2.465 GHz
-   * - fast
-     - 1.74 ps
-     - 4.76%
-     - 6.30 GHz
-     - 2.494 GHz
-
-Figures from the spacing bench (schematic) at commit 627ecf7 for slow and fast and e3d3c90 for tt. Seed 13 sets
-the highest band 0 bottom at every corner, through the transconductor's current at the window bottom.
+All 16 seeds reach 5 GHz at tt and fast and read at most 1.72 ps and 1.73 ps, with a mean of the absolute
+errors of 0.51 and 0.59 ps and a sigma of 0.63 and 0.72 ps. At slow seed 4 reaches only 4.94 GHz at the top of band
+7, its band DAC at 0.71 of nominal, so the bench gives no figure there and the row is pending at slow; the other 15
+seeds read at most 1.70 ps (mean 0.48 ps, sigma 0.60 ps). Figures from the spacing bench in the sign-off run of
+commit 4b3dd55 on a clean clone (schematic).
 
 Doubled wire loads
 ------------------

@@ -278,11 +278,10 @@ which gave H1, H2 and P1 to P3. Each row names the run or the pending row that c
      - Mismatch seed 4 at slow reached 4.94 GHz at the top of band 7 with its band current at 0.71 of nominal, so
        phase spacing had no figure at slow.
      - breaks phase_spacing (no figure), range under mismatch
-     - The bias back to its widened drawing and the band DAC's reference chain 25 times wider. Every seed reaches
-       5 GHz at every corner. The band current's sigma is 2.75% at slow and 3.86% at tt, but 4.76% at fast against
-       the 4% budget (spacing bench).
-     - spacing bench: project rows ``mismatch_range_high`` and ``mismatch_range_low``, ``band_current_sigma_pct``,
-       ``phase_spacing`` at every corner
+     - Not mended in the cells. The widened bias with a band DAC reference chain 25 times wider brought every seed to
+       5 GHz (sigma 2.75% slow, 3.86% tt, 4.76% fast), but its operating point failed at slow and tt in sign-off,
+       so it was withdrawn (``doc/failures.rst``).
+     - pending row ``nasrel:spec:phase_spacing``; spacing bench at every corner
    * - P2
      - Base, steps and gmi all scale with 1/R, so the ratio of the fast, high-passive top of band 7 to the slow,
        low-passive bottom of band 0 stays near 1.9, while both crossings with a 3-sigma seed need about 2.3.

@@ -604,3 +604,14 @@ Reference driver nodeset at slow (withdrawn)
    One core point of fast with high passives at -40 °C then has no operating point again, which the crossings
    row of the pending list carries. The operating point of the wide bias and band DAC chain at slow is fragile and
    needs a start that does not hang on nodesets.
+
+Band current under mismatch: wide chain withdrawn
+   The 25-times band DAC reference chain and the widened bias (entry "Band current under mismatch" above) brought
+   every mismatch seed to 5 GHz, but their operating point proved fragile in three sign-off runs on a clean clone.
+   At 1a07928 and 428f398 core points at slow stopped with "trouble with node xbias.enable_b", and at dcdd45c,
+   without the reference driver's nodeset, a model bench point and spacing seed 12 at tt stopped with "trouble with
+   node xref.mid". Each failing deck solved with one of the three nodeset choices when rerun alone, but none served
+   every point. The band DAC, bias and benches went back to the drawing of 6f22e6a, and phase_spacing at slow is
+   pending again. The wide chain stays the design to take up once its operating point has a robust start (for
+   example a ramped supply with uic, as the divider deck already uses).
+

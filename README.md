@@ -50,9 +50,7 @@ fits the two-core limit (about 85 minutes) but not the 160-minute aim.
 | cold_start | ≤ 4 µs | 2.08 µs at every corner and N = 8, 12, 16 | model bench: logic in Icarus against the model | +1.92 µs (2.08 µs at every corner) |
 | jitter, 10 kHz to 100 MHz at 5 GHz (estimate) | ≤ 4 ps rms | 2.99 ps rms at slow: transconductor 1.78 ps, band DAC 1.59 ps, bias through vbp 1.18 ps, starvers 1.13 ps, proportional pump 0.62 ps, ring 0.37 ps | model bench at slow, commit af24e74: an estimate from the ring's impulse sensitivity (charge kicks sized to each node's capacitance) and `.noise` at the bias points of its cycle, shaped by the loop; not a transient's jitter | +1.00 ps (3.00 ps, slow; model bench of af24e74, not from `make wires`) |
 | jitter_stretch (stretch row, gates nothing) | ≤ 3 ps rms | 2.99 ps rms at slow | model bench, as above | +0.003 ps (2.997 ps, slow; as above) |
-| phase_spacing | ≤ 5 ps | tt 1.70 ps, slow 1.71 ps and fast 1.74 ps over all 16 mismatch seeds | spacing bench, each seed brought back to 5 GHz by band and vint (commits 627ecf7 and e3d3c90, transistors) | not rerun at 0.3 fF with the widened band current; a scratch core run of seed 6 at tt, 0.3 fF now solves |
-| mismatch_range_high (project row) | ≥ 5.0 GHz | 5.43 GHz slow, 6.04 GHz tt, 6.30 GHz fast (lowest band 7 top over the 16 seeds) | spacing bench, transistors, as above | not run |
-| mismatch_range_low (project row) | ≤ 2.5 GHz | 2.465 GHz slow, 2.463 GHz tt, 2.494 GHz fast (highest band 0 bottom, seed 13 at each) | spacing bench, transistors, as above | not run |
+| phase_spacing (pending at slow) | ≤ 5 ps | tt 1.72 ps and fast 1.73 ps over all 16 mismatch seeds; no figure at slow, where seed 4 reaches only 4.94 GHz (the other 15 read at most 1.70 ps) | spacing bench, each seed brought back to 5 GHz by band and vint | tt: seed 6 found no DC solution at 0.3 fF, the other 15 read at most 1.74 ps; fast 1.74 ps; slow: seed 4 reaches 4.93 GHz, the other 15 at most 1.76 ps |
 | logic_bench, logic_cases, logic_reset | 0 failures, ≥ 5 cases, 0 unknown | 0 of 18 cases failed, 0 unknown outputs (logic bench run of commit 79108f1) | logic bench (cocotb in Icarus against the model at the stored tt parameters) | no wires (RTL) |
 | flow_routing | 0 violations | 0 | flow bench: the logic through the stock OpenROAD flow for ASAP7, run once | no wires (standard cells) |
 | flow_setup_slow, flow_hold_slow | ≥ 0 ps, 5% derate | setup 493.9 ps, hold 62.8 ps | flow bench, slow Liberty, extracted parasitics | no wires (standard cells) |
@@ -106,7 +104,8 @@ Before the pump codes were chosen again, the same run at N = 8, slow read 20.65 
 
 `make loop-long` runs the loop bench for 150 cycles (`NASREL_CYCLES`, 44 in sign-off) at N = 8 and N = 12 at fast,
 where the integral current is smallest and the static charge of the integral pump shows as a settled offset. It is
-not part of CI. Its run at commit 1a07928 (schematic, the integral pump with its own steering drivers) gave at N = 8,
+not part of CI. Its run at commit 1a07928 (schematic, the integral pump with its own steering drivers, and the wide band DAC
+chain since withdrawn) gave at N = 8,
 band 0: 4.96 ps and 2.6 ppm over the last 16 cycles, first up 194.9 ps and dn 44.7 ps, and at the end up 49.0 ps
 against dn 44.1 ps with vint falling 0.9 µV a cycle. The offset rose from 3.4 ps at cycle 100 to 5.03 ps at cycle
 150 and still moves about 0.01 ps a cycle, so it has not settled. Both Cp plates stayed within 339 to 359 mV, about
