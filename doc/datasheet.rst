@@ -433,14 +433,15 @@ the last 16 of 600 model cycles from lock, at the worst lock point of every N an
 
 These figures come from the model bench at tt, commit 7bf2962 (schematic). Before the drivers were added the
 charge read 23.7 aC at icode 1 near vref. What remains follows the dump follower's offset across the window
-(``doc/failures.rst``), so the model settles to 11.4 ps at tt (N = 10, band 1 and N = 8, band 0) and 10.0 ps at fast
-(model bench in the sign-off run of 1a07928), against the 5 ps row, which stays in ``signoff/pending``. An earlier
+(``doc/failures.rst``), so the model settles to 11.35 ps at tt (N = 10, band 1), 15.73 ps at slow (N = 8, band 1,
+where icode 1 reads +22.1 aC at the window bottom) and 9.99 ps at fast (N = 8, band 0), model bench in the sign-off
+run of 28df100, against the 5 ps row, which stays in ``signoff/pending``. An earlier
 form of the deck placed all fifteen codes on one bias and read 4 to 10 aC higher at icode 1.
 
 On transistors, the loop bench at N = 8, fast, run for 150 cycles (``make loop-long``, commit 1a07928, schematic, with the wide band DAC chain since withdrawn)
 reads 4.96 ps over its last 16 cycles and 2.6 ppm, against 23.7 ps and still moving before the drivers were added.
 Up is 49.0 ps and dn 44.1 ps wide at the end, and vint falls by 0.9 µV a cycle, so the offset still rises by about
-0.01 ps a cycle (4.93 to 5.03 ps over the last ten cycles) and has not settled. The model's 9.8 ps at that lock
+0.01 ps a cycle (4.93 to 5.03 ps over the last ten cycles) and has not settled. The model's 9.8 ps (run of 1a07928) at that lock
 point is larger than the transistor run shows. The same command at N = 12 did not finish within the bench's
 75-minute limit.
 

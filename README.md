@@ -46,7 +46,7 @@ fits the two-core limit (about 85 minutes) but not the 160-minute aim.
 | bandwidth_high | ≤ 20 MHz | 14.0 MHz tt, 11.8 MHz slow, 19.4 MHz fast | model bench | +0.58 MHz (19.42 MHz, fast) |
 | step_settling (project row) | ≤ 20 ps | 14.1 ps tt, 15.0 ps slow, 12.9 ps fast | model bench, worst lock point of every N and band | +4.97 ps (15.0 ps, slow) |
 | step_frequency (project row) | ≤ 100 ppm | 38.5 ppm tt, 94.5 ppm slow, 22.1 ppm fast | model bench, worst lock point | +5.2 ppm (94.8 ppm, slow) |
-| static_offset (project row, pending) | ≤ 5 ps | 11.4 ps tt, 10.0 ps fast (model, worst lock point: N = 10, band 1 at tt; N = 8, band 0 at fast) | model bench with the static charge deck, sign-off run of 1a07928 | not run |
+| static_offset (project row, pending) | ≤ 5 ps | 11.35 ps tt, 15.73 ps slow, 9.99 ps fast (model, worst lock point: N = 10, band 1 at tt; N = 8, band 1 at slow; N = 8, band 0 at fast) | model bench with the static charge deck, sign-off run of 28df100 | not run |
 | cold_start | ≤ 4 µs | 2.08 µs at every corner and N = 8, 12, 16 | model bench: logic in Icarus against the model | +1.92 µs (2.08 µs at every corner) |
 | jitter, 10 kHz to 100 MHz at 5 GHz (estimate) | ≤ 4 ps rms | 2.99 ps rms at slow: transconductor 1.78 ps, band DAC 1.59 ps, bias through vbp 1.18 ps, starvers 1.13 ps, proportional pump 0.62 ps, ring 0.37 ps | model bench at slow, commit af24e74: an estimate from the ring's impulse sensitivity (charge kicks sized to each node's capacitance) and `.noise` at the bias points of its cycle, shaped by the loop; not a transient's jitter | +1.00 ps (3.00 ps, slow; model bench of af24e74, not from `make wires`) |
 | jitter_stretch (stretch row, gates nothing) | ≤ 3 ps rms | 2.99 ps rms at slow | model bench, as above | +0.003 ps (2.997 ps, slow; as above) |
