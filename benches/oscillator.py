@@ -17,7 +17,9 @@ TAPS = 8
 SHUNT = ".option rshunt=1e9"
 BANDS = 8
 SETTLE_TIME = 1e-9     # s left for start-up before edges count; the ring settles within 0.95 ns at every corner
-CORE_STOP = 3.0e-9     # s, two whole periods of ph0 after start-up down to 1.5 GHz (band 0 runs 1.69 GHz or more)
+CORE_STOP = 3.0e-9     # s, two whole periods of ph0 after start-up down to 1.5 GHz
+# Band 0 runs down to about 1.0 GHz at fast with high passives, -40 C, so its points run longer.
+BAND0_STOP = 4.0e-9    # s, two whole periods down to 0.67 GHz
 # A 2 ps step reads every band's frequency within 1000 ppm of a 1 ps run (975 ppm at the top of band 7, fast, -40 C,
 # 6.8 GHz, always low) and the swings within 5 mV, for 0.6 of the CPU time. Runs that set a lock point take the
 # loop's own step instead.
@@ -51,8 +53,10 @@ def write_state(folder, state):
     (folder / "bias_state.inc").write_text("\n".join(["* SETTLED BIAS", *lines]) + "\n")
 
 
-def core_job(corner, band, vint, stop=CORE_STOP, step=CORE_STEP, bias=None):
+def core_job(corner, band, vint, stop=None, step=CORE_STEP, bias=None):
     """A spice.run job of core.sp at one band and vint, from a settled bias (node voltages) where bias is given."""
+    if stop is None:
+        stop = BAND0_STOP if band == 0 else CORE_STOP
     folder = corner.folder / "ico" / f"band{band}_v{vint:.4f}"
     write_state(folder, bias)
     text = spice.plain_deck(BENCHES / "core.sp", corner, {"band": band, "vint": vint, "stop": stop, "step": step})
@@ -94,7 +98,7 @@ def _mean(time, value, mask):
     return np.trapezoid(value[mask], time[mask]) / (time[mask][-1] - time[mask][0])
 
 
-def sweep(corner, bands, vints, workers=2, stop=CORE_STOP, step=CORE_STEP, bias=None):
+def sweep(corner, bands, vints, workers=2, stop=None, step=CORE_STEP, bias=None):
     jobs = [core_job(corner, band, vint, stop, step, bias) for band in bands for vint in vints]
     spice.run_all(jobs, workers)
     points = []

@@ -40,14 +40,14 @@ Npbit2 switch2 band2 vdd vdd pmos_slvt l=20n nfin=2  $ static, only charges swit
 
 * OUTPUT BRANCHES
 * At 1.25 uA a fin and 0.15 V of drain voltage a mirror moves its current by 0.2%/mV of drain voltage at slow.
-Npmbase base_drain mirror_out vdd vdd pmos_rvt l=40n nfin=176  $ base 0.22 mA
-Npsbase ictl mirror_gate base_drain vdd pmos_slvt l=20n nfin=176  $ always on, one switch fin a mirror fin like the steps
-Npm0 drain0 mirror_out vdd vdd pmos_rvt l=40n nfin=120  $ step 0.15 mA
-Nps0 ictl switch0 drain0 vdd pmos_slvt l=20n nfin=120  $ same density as the base switch
-Npm1 drain1 mirror_out vdd vdd pmos_rvt l=40n nfin=240  $ step 0.30 mA
-Nps1 ictl switch1 drain1 vdd pmos_slvt l=20n nfin=240  $ same density as the base switch
-Npm2 drain2 mirror_out vdd vdd pmos_rvt l=40n nfin=480  $ step 0.60 mA
-Nps2 ictl switch2 drain2 vdd pmos_slvt l=20n nfin=480  $ same density as the base switch
+Npmbase base_drain mirror_out vdd vdd pmos_rvt l=40n nfin=112  $ base 0.14 mA
+Npsbase ictl mirror_gate base_drain vdd pmos_slvt l=20n nfin=112  $ always on, one switch fin a mirror fin like the steps
+Npm0 drain0 mirror_out vdd vdd pmos_rvt l=40n nfin=150  $ step 0.19 mA
+Nps0 ictl switch0 drain0 vdd pmos_slvt l=20n nfin=150  $ same density as the base switch
+Npm1 drain1 mirror_out vdd vdd pmos_rvt l=40n nfin=300  $ step 0.38 mA
+Nps1 ictl switch1 drain1 vdd pmos_slvt l=20n nfin=300  $ same density as the base switch
+Npm2 drain2 mirror_out vdd vdd pmos_rvt l=40n nfin=600  $ step 0.75 mA
+Nps2 ictl switch2 drain2 vdd pmos_slvt l=20n nfin=600  $ same density as the base switch
 
 * WIRE LOADS
 Cw_settle_b settle_b 0 {cwire}

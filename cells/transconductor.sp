@@ -64,16 +64,16 @@ Npyc sum cascode_p sum_top vdd pmos_slvt l=40n nfin=96  $ copy of Npxc
 
 * OUTPUT STAGE
 Ccomp sum vdd {120f*cscale}  $ dominant pole, 280 MHz closed loop at the window bottom at slow, 125 C
-Npa feedback sum vdd vdd pmos_lvt l=40n nfin=20  $ 75 uA at the window centre; 15 fins pulled sum below the NMOS cascodes at the window top with low passives
-Npo ictl sum vdd vdd pmos_lvt l=40n nfin=80  $ four times Npa
+Npa feedback sum vdd vdd pmos_lvt l=40n nfin=25  $ 94 uA at the window centre; 15 fins at 75 uA pulled sum below the NMOS cascodes at the window top with low passives
+Npo ictl sum vdd vdd pmos_lvt l=40n nfin=100  $ four times Npa
 
 * FEEDBACK DIVIDER
 * The loop holds feedback at vint, so the divider draws (vint - 0.048 vdd) / 3.9 kOhm through Npa and Npo gives four
-* times that: gmi = 4 / 3.9 kOhm, 1.1 mA/V, and 0.3 mA at the window centre at tt. Both follow 1/rscale like the
+* times that: gmi = 4 / 3.12 kOhm, 1.28 mA/V, and 0.37 mA at the window centre at tt. Both follow 1/rscale like the
 * band DAC's steps, so the fine range keeps its share of a band step at every corner. The cell takes no vref: the
 * divider sets the zero. Resistors rather than a vbn sink keep drain-voltage effects out of the gain.
-Rfbtop vdd feedback {81k*rscale}  $ with Rfbbottom, lifts the zero of the divider to 0.048 vdd, below the window
-Rfbbottom feedback vss {4.1k*rscale}  $ 3.9 kOhm in parallel with Rfbtop: sets gmi, 75 uA through Npa at the window centre at tt
+Rfbtop vdd feedback {65k*rscale}  $ with Rfbbottom, lifts the zero of the divider to 0.048 vdd, below the window
+Rfbbottom feedback vss {3.28k*rscale}  $ 3.12 kOhm in parallel with Rfbtop: sets gmi, 94 uA through Npa at the window centre at tt
 
 * WIRE LOADS
 Cw_sum_n sum_n 0 {cwire}
