@@ -95,8 +95,9 @@ Cw_ph7 ph7 0 {cwire}
 Cw_div2 div2 0 {cwire}
 
 * DC START
-* The ring in its hold state and the ICO input near mid-range, without which the operating point fails at -40 C
-.nodeset v(ictl)=0.3
+* The ring in its hold state and the ICO input near its value, without which the operating point fails at -40 C.
+* ictl rises about 12 mV a band, and a fixed 0.3 V left fast, band 6 with no operating point ("xref.mid").
+.nodeset v(ictl)={0.3+0.012*band}
 * Some mismatch seeds find no DC solution at slow and fast unless the band DAC's gate line starts near its value
 .nodeset v(xdac.mirror_gate)={vdd-0.375} v(xdac.mirror_out)={vdd-0.375}
 .nodeset v(ring0)=0 v(ring1)=0 v(ring2)=0 v(ring3)=0

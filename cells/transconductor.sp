@@ -8,7 +8,7 @@ Nni2 sum_n vint vss vss nmos_lvt l=40n nfin=2  $ higher threshold, adds gm only 
 Npi2 sum_p vint vdd vdd pmos_lvt l=40n nfin=2  $ higher threshold, adds gm only near the bottom of the window
 
 * PROPORTIONAL INPUT
-Nnp1 sum_n vprop vss vss nmos_slvt l=80n nfin=2  $ a fifth of the integral input: with the trim, gmp is 0.27 to 0.71 mA/V over corners
+Nnp1 sum_n vprop vss vss nmos_slvt l=80n nfin=2  $ a fifth of the integral input: with the trim, gmp at the window centre is 0.34 to 0.60 mA/V over corners
 Npp1 sum_p vprop vdd vdd pmos_slvt l=80n nfin=2  $ a fifth of the integral input
 
 * FEEDBACK INPUT
@@ -64,7 +64,7 @@ Npyc sum cascode_p sum_top vdd pmos_slvt l=40n nfin=96  $ copy of Npxc
 
 * OUTPUT STAGE
 Ccomp sum vdd {120f*cscale}  $ dominant pole, 280 MHz closed loop at the window bottom at slow, 125 C
-Npa feedback sum vdd vdd pmos_lvt l=40n nfin=25  $ 94 uA at the window centre; 15 fins at 75 uA pulled sum below the NMOS cascodes at the window top with low passives
+Npa feedback sum vdd vdd pmos_lvt l=40n nfin=25  $ 93 uA at the window centre; 15 fins at 75 uA pulled sum below the NMOS cascodes at the window top with low passives
 Npo ictl sum vdd vdd pmos_lvt l=40n nfin=100  $ four times Npa
 
 * FEEDBACK DIVIDER
@@ -73,7 +73,7 @@ Npo ictl sum vdd vdd pmos_lvt l=40n nfin=100  $ four times Npa
 * band DAC's steps, so the fine range keeps its share of a band step at every corner. The cell takes no vref: the
 * divider sets the zero. Resistors rather than a vbn sink keep drain-voltage effects out of the gain.
 Rfbtop vdd feedback {65k*rscale}  $ with Rfbbottom, lifts the zero of the divider to 0.048 vdd, below the window
-Rfbbottom feedback vss {3.28k*rscale}  $ 3.12 kOhm in parallel with Rfbtop: sets gmi, 94 uA through Npa at the window centre at tt
+Rfbbottom feedback vss {3.28k*rscale}  $ 3.12 kOhm in parallel with Rfbtop: sets gmi, 93 uA through Npa at the window centre at tt
 
 * WIRE LOADS
 Cw_sum_n sum_n 0 {cwire}
