@@ -615,3 +615,79 @@ Band current under mismatch: wide chain withdrawn
    pending again. The wide chain stays the design to take up once its operating point has a robust start (for
    example a ramped supply with uic, as the divider deck already uses).
 
+
+Band span at the passive crossings: steps and gmi a quarter larger
+   Both passive crossings with a 3-sigma seed need a ratio near 2.3 between band 7's top at fast with high passives
+   and band 0's bottom at slow with low passives. Before this change the ico bench (schematic, commit 0f66621) read
+   4.764 GHz at fast with high passives, 125 °C (1.484 mA, about 2.7 GHz/mA there), and 2.519 GHz at slow with low
+   passives, 125 °C (0.469 mA, about 4.5 GHz/mA in band 0), a ratio of 1.89. At -40 °C the fast crossing gave no
+   figure, because band 0 runs near 1.1 GHz there and the 3 ns core run saw only two edges.
+
+   The tables of that run set what each way out can give:
+
+   * Steps alone: the narrowest overlap is 16.7% at slow with low passives, 125 °C (bands 6 and 7, steps of
+     0.159 to 0.166 mA against a fine swing of 0.187 to 0.193 mA), so steps can grow about 7%, which lifts band 7
+     by about 0.2 GHz.
+   * A lower base alone moves both ends by the same current, so band 7 falls about 0.1 GHz for the 0.04 mA that
+     band 0 needs.
+   * Steps and gmi by a factor k with a lower base: the overlap stays where it is, and in nominal-resistance units
+     the top rises by about 1.36 mA times (k - 1) less the cut in band 0's bottom current (0.036 mA for 2.3 GHz).
+     A top of 5.3 GHz needs k of 1.21 or more.
+   * A share of the band current that follows the transistors: the regular corners leave 0.67 GHz at each end
+     (1.83 GHz at fast, 125 °C, and 5.67 GHz at slow, 125 °C), but the share needs a reference whose process
+     spread is known, in the chain that the mismatch work is redrawing. Not tried.
+
+   We took k = 1.25. The band DAC's steps went from 120, 240 and 480 fins to 150, 300 and 600 (0.19, 0.38 and
+   0.75 mA) and the base from 176 to 112 fins (0.14 mA), since the transconductor's current at the window bottom
+   rises by about 0.04 mA with gmi. The transconductor's divider went to 65 and 3.28 kOhm (3.12 kOhm, gmi
+   1.28 mA/V at tt, zero still at 0.048 vdd) and Npa and Npo to 25 and 100 fins, so they keep their current
+   density and the feedback loop its gain. Band 0 core points now run 4 ns, and the core deck's ictl nodeset
+   follows the band (0.3 V plus 12 mV a band), because fast, band 6 at vint 0.3425 V found no operating point
+   ("xref.mid") with the fixed 0.3 V once the steps grew. The ico bench (schematic, commit 8edfef3, the worst of
+   -40 and 125 °C unless a temperature is named) gives:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - range_low (GHz)
+        - range_high (GHz)
+        - band_overlap (%)
+        - gm_linearity (%)
+        - band 0, band 7 reach (counts)
+      * - fast, rscale and cscale 1.2
+        - 1.107 (125 °C), 1.001 (-40 °C)
+        - 5.404 (125 °C), 5.477 (-40 °C)
+        - 52.0
+        - 23.4
+        - 30.6, 5.7
+      * - slow, rscale and cscale 0.8
+        - 2.320 (125 °C), 2.248 (-40 °C)
+        - 6.902
+        - 14.8 (125 °C)
+        - 23.8
+        - 18.4, 1.25
+      * - tt
+        - 1.674
+        - 6.773
+        - 39.6
+        - 22.1
+        - 25.2, 3.26
+      * - slow
+        - 1.684
+        - 6.125
+        - 29.5
+        - 20.4
+        - 21.5, 2.39
+      * - fast
+        - 1.651
+        - 7.284
+        - 46.8
+        - 26.3
+        - 28.9, 4.07
+
+   The ratio of the crossings' ends is now 2.33 (5.404 over 2.320 GHz), with 8.1% and 7.8% to the two limits. Tap
+   swing stays at 102.9% or more. The gain rises by a quarter at every corner (gmi 1.096 to 1.368 mA/V and gmp
+   0.347 to 0.433 mA/V at the window centre, tt, -40 °C), so the loop gain does too. Band 7 at fast, -40 °C now
+   tops out at 7.68 GHz, where the divide-by-2 in the core deck still toggles at 3.84 GHz (a scratch rerun of that
+   point saving its output). Its margin of 1.25 times the highest band 7 frequency was not checked.

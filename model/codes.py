@@ -2,6 +2,7 @@
 # corners for the phase-step rows at every lock point (the step_settling and step_frequency rows), with peaking under
 # 1.3 dB and the widest bandwidth under 19.5 MHz. The transconductor's gmp is 2.3 times larger at fast than at slow
 # at the bottom of the window, so a band's bandwidth moves by about 2.4 times over its reach and the corners, and
-# band 2 cannot keep 8 MHz at its narrowest without passing 20 MHz at its widest. Band 7 reaches no output frequency
-# and takes the codes of band 6.
-CODES = {0: (1, 5), 1: (1, 5), 2: (2, 5), 3: (2, 7), 4: (3, 8), 5: (3, 10), 6: (2, 15), 7: (2, 15)}
+# band 2 reaches 19.5 MHz at its widest for 7.1 MHz at its narrowest. Band 5 serves only the slow corner, so its
+# codes take the widest bandwidth that the pump allows there. Bands 6 and 7 reach no output frequency at these
+# corners and keep the codes of the earlier band table.
+CODES = {0: (1, 4), 1: (1, 4), 2: (1, 5), 3: (2, 6), 4: (1, 8), 5: (3, 15), 6: (2, 15), 7: (2, 15)}

@@ -1,7 +1,7 @@
 // Register block of the logic, written and read on the reference clock.
 module registers #(
   // reset pump codes, {pcode, icode} of band 7 down to band 0
-  parameter logic [63:0] PUMP_RESET = {8'hf2, 8'hf2, 8'ha3, 8'h83, 8'h72, 8'h52, 8'h51, 8'h51}
+  parameter logic [63:0] PUMP_RESET = {8'hf2, 8'hf2, 8'hf3, 8'h81, 8'h62, 8'h51, 8'h41, 8'h41}
 ) (
   input  logic        clk,
   input  logic        rst_n,
