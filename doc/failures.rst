@@ -691,3 +691,45 @@ Band span at the passive crossings: steps and gmi a quarter larger
    0.347 to 0.433 mA/V at the window centre, tt, -40 °C), so the loop gain does too. Band 7 at fast, -40 °C now
    tops out at 7.68 GHz, where the divide-by-2 in the core deck still toggles at 3.84 GHz (a scratch rerun of that
    point saving its output). Its margin of 1.25 times the highest band 7 frequency was not checked.
+
+   With the earlier pump codes the model bench (schematic, commit ece0c6f, fast) gave 25.05 MHz of bandwidth in
+   band 0 (bandwidth_high), so the codes were chosen again with the model at tt, slow and fast, the same way as
+   before, from the parameters those benches measured: band 0 and 1 (1, 4), band 2 (1, 5), band 3 (2, 6), band 4
+   (1, 8) and band 5 (3, 15), which only the slow corner uses. The model bench at commit 258cec0 (schematic) gives:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - bandwidth (MHz)
+        - peaking (dB)
+        - cold start (us)
+        - step settling (ps, ppm)
+        - static offset (ps)
+      * - tt
+        - 8.94 to 14.04
+        - 0.53
+        - 2.08
+        - 9.42, 45.6
+        - 17.18
+      * - slow
+        - 6.93 to 13.21
+        - 0.71
+        - 2.08
+        - 11.99, 70.4
+        - 16.52
+      * - fast
+        - 9.65 to 19.49
+        - 0.51
+        - 2.08
+        - 8.21, 52.0
+        - 25.73
+
+   Band 2 at fast keeps only 0.5 MHz to the bandwidth limit. The jitter estimate at slow (band 5, model bench, as
+   the row describes) is 2.81 ps, with the transconductor at 2.01 ps. With the earlier codes and the new cells it
+   was 3.38 ps (transconductor 2.41 ps, commit 8edfef3), since the transconductor's noise current grows with gmi.
+   The wider band 5 loop recovers that. The static offset is worse at fast (25.73 ps at N = 10, band 0, against
+   9.99 ps in the sign-off run of 28df100), because band 0 now serves N = 10 there with icode 1, near the window
+   top where the static charge is largest. That row was already missed. The end limits of the search follow the
+   ico bench: the smallest band 0 reach is now 21.52 counts (slow, 125 °C) against 15.59 before, and the smallest
+   band 7 reach 2.39 counts (slow, 125 °C). The sequencer's limits were left as they were.
