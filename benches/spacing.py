@@ -69,7 +69,8 @@ def simulate(corner, band, vint, seed=None, attempt=0, step=STEP):
     folder = corner.folder / name / f"run{attempt}"
     oscillator.write_state(folder, None)
     local = corner if seed is None else dataclasses.replace(corner, netlist=corner.folder / name / "cells.spice")
-    values = {"band": band, "vint": f"{vint:.6f}", "stop": oscillator.CORE_STOP, "step": step}
+    stop = oscillator.BAND0_STOP if band == 0 else oscillator.CORE_STOP
+    values = {"band": band, "vint": f"{vint:.6f}", "stop": stop, "step": step}
     deck = spice.plain_deck(BENCHES / "core.sp", local, values)
     if seed is not None:
         deck = seed_netlist(corner, seed, deck)
@@ -201,11 +202,49 @@ def missed(last, runs, nominal):
     return f"runs {where} after {len(runs)} runs (band {last.band}, vint {last.vint:.4f} V)", False
 
 
+def range_ends(corner, nominal, seed, runs):
+    """The seed's runs at the top of band 7 and the bottom of band 0, reusing a relock run that sits at either."""
+    low, high = nominal.window
+    ends = []
+    for band, vint, name in ((oscillator.BANDS - 1, high, "top"), (0, low, "bottom")):
+        done = [run for run in runs if run.band == band and abs(run.vint - vint) < 1e-6]
+        ends.append(done[0] if done else simulate(corner, band, vint, seed, name))
+    return tuple(ends)
+
+
 def attempt_relock(corner, nominal, seed):
+    """The seed's relock runs and its two range ends, or the error that stopped them."""
     try:
-        return relock(corner, nominal, seed), None
+        runs = relock(corner, nominal, seed)
+        return runs, range_ends(corner, nominal, seed, runs), None
     except (spice.SimulationError, MeasurementError) as error:
-        return [], str(error)
+        return [], None, str(error)
+
+
+def mismatch_range(ends, seeds):
+    """The lowest band 7 top and the highest band 0 bottom over the seeds, each as (Hz, seed).
+
+    ends maps every seed to its (top, bottom) in Hz, and a seed without both fails the figure.
+    """
+    missing = [seed for seed in seeds if seed not in ends]
+    if missing or not ends:
+        raise MeasurementError(f"no range ends for seeds {missing or list(seeds)}")
+    for seed, (top, bottom) in ends.items():
+        if not (np.isfinite(top) and np.isfinite(bottom) and 0 < bottom < top):
+            raise MeasurementError(f"seed {seed}: range ends {top!r} and {bottom!r} are not a range")
+    high = min(ends, key=lambda seed: ends[seed][0])
+    low = max(ends, key=lambda seed: ends[seed][1])
+    return (ends[high][0], high), (ends[low][1], low)
+
+
+def current_sigma_pct(gains):
+    """Sample sigma of the seeds' band currents, each given as a share of the unmismatched current, in percent."""
+    values = np.asarray(list(gains), dtype=float)
+    if values.size < 2:
+        raise MeasurementError(f"{values.size} band currents give no sigma")
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasurementError(f"band current shares {values.tolist()} are not all positive numbers")
+    return 100 * float(np.std(values, ddof=1))
 
 
 # FIGURES
@@ -251,13 +290,20 @@ def main():
     locked = {}
     failures = []
     unreached = []
-    for seed, (runs, failure) in zip(seeds, outcomes):
+    ends = {}
+    gains = {}
+    for seed, (runs, range_runs, failure) in zip(seeds, outcomes):
         if failure:
             failures.append(f"seed {seed} failed ({failure})")
             continue
         first, last = runs[0], runs[-1]
+        top, bottom = range_runs
+        ends[seed] = (top.frequency, bottom.frequency)
+        gains[seed] = first.dac / nominal.dac(first.band)
         print(f"seed{seed}_start_ghz = {first.frequency / 1e9:.4f}")
-        print(f"seed{seed}_dac_gain = {first.dac / nominal.dac(first.band):.3f}")
+        print(f"seed{seed}_dac_gain = {gains[seed]:.3f}")
+        print(f"band7_top_seed{seed}_ghz = {top.frequency / 1e9:.4f}")
+        print(f"band0_bottom_seed{seed}_ghz = {bottom.frequency / 1e9:.4f}")
         if abs(last.frequency / target - 1) > TOLERANCE:
             reason, out_of_range = missed(last, runs, nominal)
             (unreached if out_of_range else failures).append(f"seed {seed} {reason}")
@@ -289,6 +335,14 @@ def main():
         print(f"mean_abs_ps = {np.mean(np.abs(values)):.3f}")
         print(f"sigma_ps = {np.std(values):.3f}")
         print(f"buffer_swing_pct = {100 * min(run.buffer_swing for run in locked.values()) / corner.vdd:.2f}")
+    # RANGE UNDER MISMATCH
+    if not failures:
+        (high, high_seed), (low, low_seed) = mismatch_range(ends, seeds)
+        print(f"band_current_sigma_pct = {current_sigma_pct(gains.values()):.2f}")
+        print(f"mismatch_range_high_ghz = {high / 1e9:.4f}")
+        print(f"mismatch_range_high_seed = {high_seed}")
+        print(f"mismatch_range_low_ghz = {low / 1e9:.4f}")
+        print(f"mismatch_range_low_seed = {low_seed}")
     print(f"bench_cpu_s = {spice.cpu_seconds():.0f}")
 
     # The row's figure only when every seed ran at the target. A seed that cannot reach it leaves the row

@@ -356,3 +356,69 @@ def test_seed_inside_the_range_is_not_out_of_range(band, vint, frequency):
     reason, out_of_range = bench.missed(runs[-1], runs, model)
     assert not out_of_range
     assert "after 1 runs" in reason
+
+
+# RANGE UNDER MISMATCH
+
+RANGE_ENDS = {1: (5.20e9, 2.30e9), 2: (5.05e9, 2.45e9), 3: (5.31e9, 2.21e9), 4: (5.12e9, 2.38e9)}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_range_takes_the_lowest_top_and_the_highest_bottom(order):
+    bench = load_bench()
+    ends = dict(list(RANGE_ENDS.items())[::order])
+    (high, high_seed), (low, low_seed) = bench.mismatch_range(ends, range(1, 5))
+    assert (high, high_seed) == (5.05e9, 2)
+    assert (low, low_seed) == (2.45e9, 2)
+
+
+def test_range_ends_come_from_different_seeds():
+    bench = load_bench()
+    ends = {1: (5.20e9, 2.48e9), 2: (5.02e9, 2.30e9)}
+    assert bench.mismatch_range(ends, [1, 2]) == ((5.02e9, 2), (2.48e9, 1))
+
+
+@pytest.mark.parametrize("ends", [
+    {1: (5.2e9, 2.3e9)},                          # seed 2 has no runs
+    {1: (5.2e9, 2.3e9), 2: (float("nan"), 2.3e9)},
+    {1: (5.2e9, 2.3e9), 2: (2.3e9, 5.2e9)},        # top and bottom swapped
+    {1: (5.2e9, 2.3e9), 2: (5.2e9, 0.0)},
+])
+def test_range_refuses_missing_or_garbled_ends(ends):
+    bench = load_bench()
+    with pytest.raises(MeasurementError):
+        bench.mismatch_range(ends, [1, 2])
+
+
+def test_current_sigma_of_two_seeds():
+    bench = load_bench()
+    assert bench.current_sigma_pct([0.96, 1.04]) == pytest.approx(100 * 0.04 * math.sqrt(2), rel=1e-9)
+
+
+def test_current_sigma_of_equal_seeds_is_zero():
+    bench = load_bench()
+    assert bench.current_sigma_pct([1.02] * 16) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("gains", [[], [1.0], [1.0, float("nan")], [1.0, -0.2], [1.0, 0.0]])
+def test_current_sigma_refuses_too_few_or_bad_shares(gains):
+    bench = load_bench()
+    with pytest.raises(MeasurementError):
+        bench.current_sigma_pct(gains)
+
+
+def test_range_ends_reuse_a_relock_run_at_the_top_of_band_7(monkeypatch):
+    bench = load_bench()
+    model = nominal(bench)
+    calls = []
+
+    def simulate(corner, band, vint, seed, attempt):
+        calls.append((band, vint, attempt))
+        return run(bench, band, vint, 2.2e9, 0.2e-3, 0.2e-3)
+
+    monkeypatch.setattr(bench, "simulate", simulate)
+    top = run(bench, 7, 0.45, 4.98e9, 0.9e-3, 0.45e-3)
+    ends = bench.range_ends(None, model, 4, [run(bench, 5, 0.325, 4.6e9, 0.7e-3, 0.325e-3), top])
+    assert ends[0] is top
+    assert calls == [(0, 0.2, "bottom")]
+    assert ends[1].band == 0 and ends[1].vint == 0.2
