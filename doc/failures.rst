@@ -576,7 +576,7 @@ Operating point with the wide band DAC chain
    bias cores and interface diodes, of the chain's nodes and of the reference driver as it starts (mid at vdd, ref
    low) let every failed point solve. The chain and bias nodesets are also in the loop deck's start guess.
 
-Band span at the passive crossings (not mended)
+Band span at the passive crossings (mended by the wider steps and gmi below)
    Base, steps and gmi all scale with 1/R, so band 7 at fast with high passives and band 0 at slow with low passives
    move apart only if the span itself grows. At commits 627ecf7 and e3d3c90 the ico bench reads band 7 up to
    4.77 GHz at fast with high passives (4.7694 GHz at -40 °C and 4.7691 GHz at 125 °C, about 2.95 GHz/mA near
@@ -614,6 +614,71 @@ Band current under mismatch: wide chain withdrawn
    every point. The band DAC, bias and benches went back to the drawing of 6f22e6a, and phase_spacing at slow is
    pending again. The wide chain stays the design to take up once its operating point has a robust start (for
    example a ramped supply with uic, as the divider deck already uses).
+
+Operating point of the wide chain: start run from ramped sources
+   We brought the wide band DAC reference chain and the widened bias back (drawing of 627ecf7) and looked at
+   why their operating point failed. In every failing deck the direct Newton step, gmin stepping and source
+   stepping failed, and then ngspice's own transient fallback (every source at full value from zero) stopped
+   with every node at NaN. The node that ngspice named ("xref.mid" or "xbias.enable_b") is only where it gave
+   up, not a cause. A uic transient of the same deck with the sources ramped over 0.1 ns went to NaN at 50 ps
+   with a 100 ps maximum step, and ran clean with a 5 ps maximum step. In the core decks that solve, the
+   direct Newton step fails too, and dynamic gmin stepping finds the point. The hand nodesets of the
+   withdrawn attempt put the bias and chain nets where their values differ by corner (vbp_raw is 0.23 V in the
+   nodeset against 0.291 V at fast with high passives, -40 °C), and the failing decks of fast with high
+   passives at -40 °C (band 0, vint 0.20 V) and spacing seed 12 at tt both solved from no nodeset at all.
+
+   The core deck therefore carries no hand nodeset. The bench first runs the deck with uic and every source
+   ramped from zero, the ring held, the reference stopped and the filters bypassed, and writes every net at
+   its end as a nodeset, with each filtered net at the voltage of the net that drives it. The deck's own
+   operating point starts from these. Where it still fails, the deck is run again without them, which
+   ngspice's gmin or source stepping then solves. Every figure comes from the solved operating point, so the
+   start changes no figure: the ico bench at slow read the same range ends with and without it.
+
+   The first start run ramped the sources over 0.2 ns and ran for 2 ns (5 ps maximum step). At fast, -40 °C,
+   six mismatch seeds' start runs went to NaN 150 to 170 ps into the ramp, and four seeds' core runs found no
+   operating point from either start. Seed 5's start run ran clean with a 1 ps step or with a 2 ns ramp, and
+   seed 2's failed core point solved from a start run with a 2 ns ramp, whether it ran for 3 ns or 8 ns. The
+   2 ns run also leaves the chain unsettled (seed 12 at tt: the band DAC's mirror_gate at 0.608 V against
+   0.322 V at the operating point, since the chain's wide gates load vbp), so the start run now ramps over
+   2 ns and runs for 8 ns (seed 2 at fast: mirror_gate 0.337 V).
+
+   Runs, schematic:
+
+   * spacing bench at tt (6f67408, 0.2 ns ramp): every operating point solved, all 16 seeds at 5 GHz, error
+     1.699 ps, band current sigma 3.86%, band 7 top 6.043 GHz at least (seed 8), band 0 bottom 2.463 GHz at
+     most (seed 13)
+   * spacing bench at slow (6f67408): every operating point solved, error 1.708 ps, sigma 2.75%, band 7 top
+     5.428 GHz at least (seed 8), band 0 bottom 2.465 GHz at most (seed 13)
+   * spacing bench at fast (6f67408): the nominal point (band 5, vint 0.3425 V) found no operating point from
+     the start run and solved from none, hence the second try of 7977660
+   * spacing bench at fast (7977660): start runs of seeds 5, 6, 7, 8, 12 and 16 went to NaN, and core runs of
+     seeds 2, 4, 10 and 15 found no operating point from either start; no figure
+   * ico bench at fast with high passives (6f67408): all 32 operating points; band 7 reaches 4.769 GHz (see
+     "Band span at the passive crossings")
+   * ico bench at fast (7977660): all 32 points, one (-40 °C, band 1, vint 0.20 V) on the second try
+   * ico bench at slow (7977660): all 32 points, range 1.760 to 6.124 GHz at -40 °C and 1.842 to 5.668 GHz at
+     125 °C, as from the hand nodesets of 627ecf7
+   * ico bench at slow with low passives (7977660): all 32 points; band 0 bottoms out at 2.519 GHz at 125 °C
+   * ico bench at tt (1e4854c, 2 ns ramp): all 32 points, two (-40 °C, bands 0 and 6, vint 0.45 V) on the second
+     try
+   * ico bench at fast with high passives (1e4854c): the point at -40 °C, band 1, vint 0.485 V found no
+     operating point from either start, nor with gmin at 1e-10 or with the direct step skipped; it solved at
+     6f67408 from the 0.2 ns ramp
+
+   * spacing bench at fast (1e4854c): every start run ran clean, but the band 0 bottom points of seeds 8 and 10
+     found no operating point from either start, so the bench gives no figure. Over the other 14 seeds the band
+     current sigma reads 4.65% (0.943 to 1.090 of nominal, over the 4% budget), the lowest band 7 top 6.581 GHz
+     (seed 3), the highest band 0 bottom 2.494 GHz (seed 13) and the largest spacing error 1.738 ps (seed 15)
+
+   So the start run does not make the operating point robust. Each start serves points that the other misses,
+   as the hand nodesets did. What we saw is that the Newton iteration goes to NaN on every node, in the
+   operating point and in a transient whose step is long against the ramp, and that the direct Newton step
+   fails at every core point even from a start run's voltages. The BSIM-CMG model limits no terminal voltage
+   between iterations, which we take to be why, but the device that first goes to NaN was not found. Not mended.
+
+   The commits of this attempt (67fcbfa to aeb46c2) were not merged, so the bias, band DAC reference chain and
+   core deck stay as drawn at 6f22e6a, with the hand nodesets. Only the spacing bench's range ends and band
+   current sigma came over, without the cells.
 
 
 Band span at the passive crossings: steps and gmi a quarter larger
