@@ -67,10 +67,11 @@ RECORDED = ["v(ref)", "v(div)", "v(ph0)", "v(xpll.up)", "v(xpll.dn)", "v(xpll.xs
 
 # BLOCKS AT THIS CORNER
 
-# The band that the eight-band sweep of the loop bench chose for N times fref at each corner (sign-off run of commit
-# ff2447a and make loop-range), so the sign-off run starts from that band's own table. A ratio or corner not listed
-# runs every band's core at the window centre and takes the band nearest the target there, as the band search does.
-LOCK_BANDS = {(16, "tt"): 5, (16, "slow"): 6, (16, "fast"): 5, (8, "tt"): 0, (8, "slow"): 0, (8, "fast"): 0}
+# The band nearest N times fref at the window centre at each corner, as the band search chooses it, read from the
+# model bench's lock points with the wider band span (commit 258cec0), so the sign-off run starts from that band's
+# own table. A ratio or corner not listed runs every band's core at the window centre and takes the nearest band.
+LOCK_BANDS = {(16, "tt"): 4, (16, "slow"): 5, (16, "fast"): 4, (12, "tt"): 2, (12, "slow"): 2, (12, "fast"): 2,
+              (8, "tt"): 0, (8, "slow"): 0, (8, "fast"): 0}
 
 
 def lock_band(corner, target):
