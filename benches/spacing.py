@@ -23,7 +23,7 @@ WORKERS = 2
 # at fast (-40 C), far inside the 5 ps row, for about half the CPU time.
 STEP = oscillator.CORE_STEP
 TOLERANCE = 0.01        # largest frequency error of a run that counts as 5 GHz
-SEARCH_RUNS = 4         # runs a seed may take to reach 5 GHz
+SEARCH_RUNS = 6         # runs a seed may take to reach 5 GHz; near a window end the gm fit needs more
 PROBE_STOP = 0.7e-9     # s, the band DAC's current settles to 0.1% by 0.5 ns
 
 

@@ -4,6 +4,7 @@ import os
 import re
 import resource
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -131,9 +132,30 @@ def plain_deck(path, corner, values=None):
     return "\n".join([title, f".include {corner.header}", f".include {corner.netlist}", *lines]) + "\n"
 
 
+OP_FAILED = "operating point could not be simulated"
+NODESET = re.compile(r"^\.nodeset\b.*\n?", re.MULTILINE | re.IGNORECASE)
+
+
 def run(deck, name, folder, timeout=3600, expect=()):
-    """Run one deck in folder and return its log; expect lists words the log must hold."""
+    """Run one deck in folder and return its log; expect lists words the log must hold.
+
+    A deck whose operating point fails from its nodesets gets one more try without them, since gmin and source
+    stepping from no start solve some points (mismatch seeds, -40 C) that a start guess for the nominal circuit
+    leads astray. The first log is kept beside the second.
+    """
     folder = prepare(folder)
+    try:
+        return _run_once(deck, name, folder, timeout, expect)
+    except SimulationError:
+        log = folder / f"{name}.log"
+        if not NODESET.search(deck) or not log.is_file() or OP_FAILED not in log.read_text():
+            raise
+    log.rename(folder / f"{name}_nodeset.log")
+    print(f"note: {folder.name}/{name}: operating point solved again without the deck's nodesets", file=sys.stderr)
+    return _run_once(NODESET.sub("", deck), name, folder, timeout, expect)
+
+
+def _run_once(deck, name, folder, timeout, expect):
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     path.write_text(deck)

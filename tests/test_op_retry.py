@@ -1,0 +1,51 @@
+import pytest
+
+from nasrel import spice
+
+DECK = "* core\n.nodeset v(ictl)=0.3\nV1 a 0 1\n.nodeset v(x)=0\n.end\n"
+
+
+def fake_ngspice(monkeypatch, outcomes):
+    """Replace one ngspice run by the next of outcomes (a log text, or None for a good run) and record each deck."""
+    decks = []
+
+    def run_once(deck, name, folder, timeout, expect):
+        decks.append(deck)
+        text = outcomes.pop(0)
+        (folder / f"{name}.log").write_text(text or "done")
+        if text is not None:
+            raise spice.SimulationError(f"{name}: ngspice exited 1")
+        return "done"
+
+    monkeypatch.setattr(spice, "_run_once", run_once)
+    return decks
+
+
+def test_failed_operating_point_is_run_again_without_nodesets(tmp_path, monkeypatch):
+    decks = fake_ngspice(monkeypatch, ["Error: The operating point could not be simulated successfully.", None])
+    assert spice.run(DECK, "core", tmp_path) == "done"
+    assert len(decks) == 2
+    assert ".nodeset" in decks[0] and ".nodeset" not in decks[1]
+    assert "V1 a 0 1" in decks[1]
+    assert (tmp_path / "core_nodeset.log").is_file()
+
+
+def test_second_failure_is_raised(tmp_path, monkeypatch):
+    failed = "Error: The operating point could not be simulated successfully."
+    fake_ngspice(monkeypatch, [failed, failed])
+    with pytest.raises(spice.SimulationError):
+        spice.run(DECK, "core", tmp_path)
+
+
+def test_other_failure_is_not_retried(tmp_path, monkeypatch):
+    decks = fake_ngspice(monkeypatch, ["Error: no such vector v(ictl)"])
+    with pytest.raises(spice.SimulationError):
+        spice.run(DECK, "core", tmp_path)
+    assert len(decks) == 1
+
+
+def test_deck_without_nodesets_is_not_retried(tmp_path, monkeypatch):
+    decks = fake_ngspice(monkeypatch, ["Error: The operating point could not be simulated successfully."])
+    with pytest.raises(spice.SimulationError):
+        spice.run("* core\nV1 a 0 1\n.end\n", "core", tmp_path)
+    assert len(decks) == 1
