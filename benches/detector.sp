@@ -72,6 +72,8 @@ Cw_dnb dnb 0 {cwire}
 Cw_vint vint 0 {cwire}
 Cw_pump pump 0 {cwire}
 
+* The bias cell's reference gates have no DC path at slow, -40 C without the shunt (singular matrix)
+.option rshunt=1e9
 .option method=trap
 .tran 2p {stop} 0 2p
 .control
