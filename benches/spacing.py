@@ -183,12 +183,35 @@ def relock(corner, nominal, seed):
     runs = []
     for attempt in range(SEARCH_RUNS):
         runs.append(simulate(corner, band, vint, seed, attempt))
-        if abs(runs[-1].frequency / nominal.target - 1) <= TOLERANCE:
-            break
+        if at_target(runs[-1], nominal):
+            return runs
         band, vint = next_point(nominal, runs)
         if any(run.band == band and abs(run.vint - vint) < 1e-6 for run in runs):
             break
+    # A seed whose DAC steps outgrow its transconductor swing can leave the target in a gap between two bands, and the
+    # search then alternates between them inside the window. The window end of each band on the target's side is
+    # then the nearest the seed can come.
+    for band, vint in window_ends(nominal, runs):
+        runs.append(simulate(corner, band, vint, seed, len(runs)))
+        if at_target(runs[-1], nominal):
+            break
     return runs
+
+
+def at_target(run, nominal):
+    return abs(run.frequency / nominal.target - 1) <= TOLERANCE
+
+
+def window_ends(nominal, runs):
+    """The window end towards the target of every band run so far, nearest first, leaving out points already run."""
+    low, high = nominal.window
+    ends = {}
+    for run in runs:
+        vint = low if run.frequency > nominal.target else high
+        ends[run.band] = (abs(run.frequency - nominal.target), vint)
+    done = {(run.band, round(run.vint, 6)) for run in runs}
+    return [(band, vint) for band, (_, vint) in sorted(ends.items(), key=lambda item: item[1][0])
+            if (band, round(vint, 6)) not in done]
 
 
 def missed(last, runs, nominal):

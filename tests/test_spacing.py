@@ -422,3 +422,18 @@ def test_range_ends_reuse_a_relock_run_at_the_top_of_band_7(monkeypatch):
     assert ends[0] is top
     assert calls == [(0, 0.2, "bottom")]
     assert ends[1].band == 0 and ends[1].vint == 0.2
+
+
+def test_window_ends_of_bands_either_side_of_a_gap():
+    bench = load_bench()
+    model = nominal(bench)
+    runs = [run(bench, 4, 0.2148, 5.052e9, 0.8e-3, 0.2e-3), run(bench, 3, 0.403, 4.947e9, 0.6e-3, 0.4e-3),
+            run(bench, 4, 0.2143, 5.051e9, 0.8e-3, 0.2e-3)]
+    assert bench.window_ends(model, runs) == [(4, 0.2), (3, 0.45)]
+
+
+def test_window_end_already_run_is_left_out():
+    bench = load_bench()
+    model = nominal(bench)
+    runs = [run(bench, 7, 0.45, 4.9e9, 1e-3, 0.45e-3)]
+    assert bench.window_ends(model, runs) == []
