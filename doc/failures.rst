@@ -798,3 +798,22 @@ Band span at the passive crossings: steps and gmi a quarter larger
    top where the static charge is largest. That row was already missed. The end limits of the search follow the
    ico bench: the smallest band 0 reach is now 21.52 counts (slow, 125 °C) against 15.59 before, and the smallest
    band 7 reach 2.39 counts (slow, 125 °C). The sequencer's limits were left as they were.
+
+Detector deck at slow, -40 °C
+   The crossing run of commit 7add49c (``make crossings``, slow transistors at -40 °C) stopped in the model bench's
+   detector deck with a singular matrix at the bias cell's reference gate (``xbias.ref_nand`` and the internal node
+   of ``Npd1``), the failure that an earlier crossing run had seen once and not again. The detector deck was the one
+   block deck without the 1 GOhm shunt that every other deck carries. With the shunt a copy of the failing deck ran
+   to its end. The shunt is now in the deck.
+
+Spacing seeds at slow with the wider band span
+   The first spacing run at slow with the wider band span (commit 7add49c, schematic) gave no figure for two reasons.
+   Seed 4's core run found no operating point from the deck's nodesets ("xref.mid"); a copy run without them
+   solved by ngspice's gmin stepping, so every deck whose operating point fails from its nodesets is now run once
+   more without them, with the first log kept beside the second. Seed 11 (band current 1.32 of nominal) alternated
+   between band 4 near the window bottom (5.051 GHz at 0.2143 V) and band 3 near the top (4.947 GHz at 0.403 V)
+   until its runs ran out: its DAC steps outgrow its transconductor's swing, so 5 GHz falls near a gap between the
+   two bands. Such a seed now also tries the window end of each band on the target's side. The rerun at commit
+   2d9f58c then read phase_spacing 1.705 ps at slow over all 16 seeds (seed 4 in band 7 at 0.901 ps, seed 11 in
+   band 4 at 1.308 ps), mismatch_range_high 5.452 GHz (seed 4) and mismatch_range_low 2.532 GHz (seed 13), which
+   misses the 2.5 GHz row. The band current's sigma over the seeds is 18.6% against the plan's 4%.
