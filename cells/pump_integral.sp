@@ -111,7 +111,7 @@ Cw_xd xd 0 {cwire}
 
 * STEERING DRIVERS
 * Each switch of a pair has its own inverter from the opposite detector output, so the two gates of a pair cross at the mean arrival of up and upb (dn and dnb), whatever their skew.
-* The PMOS pair's gates fall slowly and the NMOS pair's rise slowly, so a pair turns on its idle switch a little after the other turns off. Balanced inverters left 13 aC a comparison on vint, and these 4 aC.
+* The PMOS pair's gates fall slowly and the NMOS pair's rise slowly, so a pair turns on its idle switch a little after the other turns off. Of the skews tried this left the least charge on vint.
 Npgu1 gu1 up vdd vdd pmos_rvt l=20n nfin=2 $ every gate sees one 4-fin switch and its wire
 Nngu1 gu1 up vss vss nmos_rvt l=40n nfin=1 $ weak side
 Npgu2 gu2 upb vdd vdd pmos_rvt l=20n nfin=2
@@ -135,21 +135,19 @@ Cd dmp vss {100f*cscale} $ holds dmp within a few mV while one pump is steered a
 Cw_dmp dmp 0 {cwire}
 
 * DUMP FOLLOWER
-* Two unity-gain followers with NMOS and PMOS inputs share dmp, so that together they cover the whole vint window.
+* Two stages, so that the input pair and the load mirror see equal drain voltages on both sides. The second stage
+* runs at the load diode's current density, which leaves fo1 at the diode's voltage wherever dmp sits in the window.
 Nfn0 fn0 vcn vss vss nmos_rvt l=40n nfin=8 $ 2 uA tail
-Nfn1 fn1 vint fn0 vss nmos_slvt l=40n nfin=4 $ slvt inputs for the low common mode
-Nfn2 dmp dmp fn0 vss nmos_slvt l=40n nfin=4
-Nfn3 fn1 fn1 vdd vdd pmos_rvt l=40n nfin=4 $ long loads keep the offset near 1 mV
-Nfn4 dmp fn1 vdd vdd pmos_rvt l=40n nfin=4
-Nfp0 fp0 vbl vdd vdd pmos_rvt l=40n nfin=4 $ 2 uA tail
-Nfp1 fp1 vint fp0 vdd pmos_slvt l=40n nfin=4
-Nfp2 dmp dmp fp0 vdd pmos_slvt l=40n nfin=4
-Nfp3 fp1 fp1 vss vss nmos_rvt l=40n nfin=4
-Nfp4 dmp fp1 vss vss nmos_rvt l=40n nfin=4
+Nfn1 fo1 vint fn0 vss nmos_slvt l=40n nfin=8 $ slvt at 0.125 uA a fin keeps the tail in saturation at vint 0.2 V
+Nfn2 fa dmp fn0 vss nmos_slvt l=40n nfin=8
+Nfn3 fa fa vdd vdd pmos_rvt l=40n nfin=4
+Nfn4 fo1 fa vdd vdd pmos_rvt l=40n nfin=4
+Nfo dmp fo1 vdd vdd pmos_rvt l=40n nfin=8 $ 2 uA at the load's density
+Nfs dmp vcn vss vss nmos_rvt l=40n nfin=8 $ matches the tail
+Cc fo1 dmp {100f*cscale} $ Miller, puts the dominant pole on fo1 against the 100 fF on dmp
 Cw_fn0 fn0 0 {cwire}
-Cw_fn1 fn1 0 {cwire}
-Cw_fp0 fp0 0 {cwire}
-Cw_fp1 fp1 0 {cwire}
+Cw_fa fa 0 {cwire}
+Cw_fo1 fo1 0 {cwire}
 
 * INTEGRATING CAPACITOR
 Ci vint vss {4p*cscale}
