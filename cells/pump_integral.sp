@@ -136,9 +136,9 @@ Cw_dmp dmp 0 {cwire}
 
 * DUMP FOLLOWER
 * Two stages, so that the input pair and the load mirror see equal drain voltages on both sides. The second stage
-* runs at the load diode's current density, which leaves fo1 at the diode's voltage wherever dmp sits in the window.
+* runs at the load diode's current density, which holds fo1 within a few mV of the diode's voltage wherever dmp sits in the window.
 Nfn0 fn0 vcn vss vss nmos_rvt l=40n nfin=8 $ 2 uA tail
-Nfn1 fo1 vint fn0 vss nmos_slvt l=40n nfin=8 $ slvt at 0.125 uA a fin keeps the tail in saturation at vint 0.2 V
+Nfn1 fo1 vint fn0 vss nmos_slvt l=40n nfin=8 $ slvt at 0.125 uA a fin for vint down to 0.2 V, where the tail has 40 to 90 mV
 Nfn2 fa dmp fn0 vss nmos_slvt l=40n nfin=8
 Nfn3 fa fa vdd vdd pmos_rvt l=40n nfin=4
 Nfn4 fo1 fa vdd vdd pmos_rvt l=40n nfin=4

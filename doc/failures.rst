@@ -540,6 +540,41 @@ Static charge that follows the dump follower's offset (not mended)
    5 ps. Either follower alone shows the same trend (about -25 mV/V of vint, DC), so the
    fight between them is not the cause. The followers need a smaller systematic offset across the window.
 
+Two-stage dump follower (static offset not met)
+   The complementary single-stage followers were replaced by one two-stage follower (commit a0fb065): an slvt
+   NMOS pair with a PMOS mirror, then a PMOS common-source stage at the load diode's current density with a 100 fF
+   Miller capacitor. Both sides of the pair and of the mirror then sit at equal drain voltages. In the static charge
+   deck dmp stays within 0.25 mV of vint between comparisons across the window at tt, slow and fast (it was +5.0 mV
+   at 0.20 V and -2.6 mV at 0.45 V at tt), and recovers from each comparison within about 200 ps without ringing.
+   The pump currents did not move (3.0905 and 3.0898 uA at tt).
+
+   The model bench at a0fb065 (schematic) reads these charges at icode 1, 2 and 3, at the low, reference and high
+   vint of each corner:
+
+   * tt (0.200, 0.324, 0.450 V): -2.5, -9.5, -13.9 / 1.2, -6.8, -11.8 / 4.7, -4.2, -9.6 aC
+   * slow (0.200, 0.306, 0.415 V): -1.1, -6.3, -10.8 / 5.7, -1.5, -8.0 / 12.1, 3.6, -5.0 aC
+   * fast (0.200, 0.342, 0.485 V): -12.3, -3.5, -20.8 / -10.7, -1.2, -19.6 / -8.9, 1.1, -18.6 aC
+
+   static_offset reads 10.49 ps at tt (N = 10, band 1), 7.13 ps at slow (N = 10, band 1) and 11.45 ps at fast
+   (N = 8, band 1), against 11.35, 15.73 and 9.99 ps at 28df100. Fast got worse because its old follower offset had
+   partly cancelled the rest.
+
+   Two other parts remain, found in copies of the static charge deck (not the bench):
+
+   * The deck's 1 GOhm shunt on every node, device internal nodes included, draws about vint/1 GOhm from each node
+     held at vint. With the detector replaced by static levels the old cell read -3.8, -6.2 and -8.7 aC a period at
+     tt (0.200, 0.324, 0.450 V), and the preset pair alone accounted for -1.3 aC at 0.20 V. With rshunt at 1e12 the
+     new cell reads +1.6, -2.7, -4.6 aC at tt and +3.2, +0.3, -1.8 aC at slow (icode 1). Fast finds no operating
+     point at 1e12 (xref.mid). At 1e11 it reads -8.0, +3.2 and -10.9 aC. The loop deck carries the same shunt.
+   * At fast the dn switch passes about 11 aC more than the up switch during a comparison at both window ends
+     (49.3 against 38.2 aC at 0.20 V, 34.5 against 23.3 aC at 0.485 V, icode 1), while the mean currents over a
+     period agree within 0.2%. This is switch timing at fast, -40 C, not the follower.
+
+   Steering at the cascodes was also drawn (two slvt cascodes a bit, to vint and to dmp, with their gates driven
+   between vcp or vcn and the rail, and 1 pF on each bias). It read 1.6, -9.3 and -16.2 aC at tt, icode 1, because
+   the eight cascodes on vint add their shunted internal nodes (-7.7, -12.5, -17.4 aC with the pump idle). Their
+   gates at the rail also leave slvt devices off at 125 C on vint, so it was not kept.
+
 Static charge deck at a 10 ps maximum step
    To save CPU the static charge deck was tried with a 10 ps maximum step, and ngspice stopped with "timestep too
    small" at vbpump. The deck keeps the 2 ps step, which is within 0.2 ps of offset of a 1 ps run at every code.
