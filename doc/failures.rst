@@ -559,6 +559,14 @@ Two-stage dump follower (static offset not met)
    (N = 8, band 1), against 11.35, 15.73 and 9.99 ps at 28df100. Fast got worse because its old follower offset had
    partly cancelled the rest.
 
+   The loop bench at tt (commit a85f18f, same cell, N = 16, band 5, transistors) reads lock 8.31 ps (10.4 ps in
+   the README's run), 1.84 ppm and model agreement 2.2%. The first comparison has the divider 149.96 ps late, with
+   up 210.3 ps and dn 59.7 ps wide. Over the last ten comparisons the offset moves from -8.21 to -8.09 ps (dn about
+   8.3 ps wider than up) and vint falls by 0.13 mV, so the run ends before the offset has settled. dmp starts
+   38 mV above vint (the start state does not pin it), slews at about 20 mV/ns (the first stage's 2 uA into the
+   Miller capacitor), overshoots to 92 mV below vint at 6.8 ns and is within 0.4 mV of vint from the 14th
+   comparison on. The Cp plates alternate between 0.3225 and 0.3235 V at the end of the run.
+
    Two other parts remain, found in copies of the static charge deck (not the bench):
 
    * The deck's 1 GOhm shunt on every node, device internal nodes included, draws about vint/1 GOhm from each node
