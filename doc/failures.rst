@@ -556,11 +556,12 @@ Two-stage dump follower (static offset not met)
    * fast (0.200, 0.342, 0.485 V): -12.3, -3.5, -20.8 / -10.7, -1.2, -19.6 / -8.9, 1.1, -18.6 aC
 
    static_offset reads 10.49 ps at tt (N = 10, band 1), 7.13 ps at slow (N = 10, band 1) and 11.45 ps at fast
-   (N = 8, band 1), against 11.35, 15.73 and 9.99 ps at 28df100. Fast got worse because its old follower offset had
+   (N = 8, band 1), against 11.35, 15.73 and 9.99 ps in the sign-off run of 28df100 (the same figures
+   again from the model bench at 0f66621). Fast got worse because its old follower offset had
    partly cancelled the rest.
 
-   The loop bench at tt (commit a85f18f, same cell, N = 16, band 5, transistors) reads lock 8.31 ps (10.4 ps in
-   the README's run), 1.84 ppm and model agreement 2.2%. The first comparison has the divider 149.96 ps late, with
+   The loop bench at tt (commit a85f18f, same cell, N = 16, band 5, transistors) reads lock 8.31 ps (10.4 ps listed
+   before this change), 1.84 ppm and model agreement 2.2%. The first comparison has the divider 149.96 ps late, with
    up 210.3 ps and dn 59.7 ps wide. Over the last ten comparisons the offset moves from -8.21 to -8.09 ps (dn about
    8.3 ps wider than up) and vint falls by 0.13 mV, so the run ends before the offset has settled. dmp starts
    38 mV above vint (the start state does not pin it), slews at about 20 mV/ns (the first stage's 2 uA into the
@@ -580,8 +581,8 @@ Two-stage dump follower (static offset not met)
 
    Steering at the cascodes was also drawn (two slvt cascodes a bit, to vint and to dmp, with their gates driven
    between vcp or vcn and the rail, and 1 pF on each bias). It read 1.6, -9.3 and -16.2 aC at tt, icode 1, because
-   the eight cascodes on vint add their shunted internal nodes (-7.7, -12.5, -17.4 aC with the pump idle). Their
-   gates at the rail also leave slvt devices off at 125 C on vint, so it was not kept.
+   the eight cascodes on vint add their shunted internal nodes (-7.7, -12.5, -17.4 aC with the pump idle), and its
+   slvt cascodes turned off at the rail would leak into vint at 125 C. It was run at tt only and not kept.
 
 Static charge deck at a 10 ps maximum step
    To save CPU the static charge deck was tried with a 10 ps maximum step, and ngspice stopped with "timestep too
