@@ -216,6 +216,8 @@ def loop_deck(corner, band, vint, initial, first_edge, stop, record, preset=0.0,
     return "\n".join(lines) + "\n"
 
 
+DUMP_TRACKING = ("dmp", "xu", "xd", "fn0")  # integral pump nets that sit at vint
+
 # Counter nets that static gates drive from the stored state, left to the operating point
 COUNTER_STATIC = ("in", "nsel0", "nsel1", "nsel2", "out", "yb", "ma", "mab", "mab1", "mab2", "mb", "mb1", "mb2")
 COUNTER_HIGH = ("xq", "yy")
@@ -268,6 +270,13 @@ def transistor_start(corner, band, vint, bias):
     """
     initial = operating_point(corner, band, vint)
     initial.update({f"xpll.{net}": value for net, value in bias.items()})
+
+    # The operating point has preset holding vint at vref, and the run starts vint at the lock vint. The dump
+    # follower would track vint there, so its output, tail and the steering nodes fed from dmp start shifted with
+    # it. Left at the preset values, dmp slews back through the first dozen comparisons.
+    shift = vint - initial["xpll.vint"]
+    for net in DUMP_TRACKING:
+        initial[f"xpll.xintegral.{net}"] += shift
     # The band DAC's filtered gate holds its start for microseconds, so its nodes are left to the run's own
     # operating point on the settled bias, as in the core runs that pin the lock vint, not the held loop's.
     initial = {net: value for net, value in initial.items() if not net.startswith("xpll.xdac.")}
