@@ -216,8 +216,6 @@ def loop_deck(corner, band, vint, initial, first_edge, stop, record, preset=0.0,
     return "\n".join(lines) + "\n"
 
 
-DUMP_TRACKING = ("dmp", "xu", "xd", "fn0")  # integral pump nets that sit at vint
-
 # Counter nets that static gates drive from the stored state, left to the operating point
 COUNTER_STATIC = ("in", "nsel0", "nsel1", "nsel2", "out", "yb", "ma", "mab", "mab1", "mab2", "mb", "mb1", "mb2")
 COUNTER_HIGH = ("xq", "yy")
@@ -270,16 +268,13 @@ def transistor_start(corner, band, vint, bias):
     """
     initial = operating_point(corner, band, vint)
     initial.update({f"xpll.{net}": value for net, value in bias.items()})
-
-    # The operating point has preset holding vint at vref, and the run starts vint at the lock vint. The dump
-    # follower would track vint there, so its output, tail and the steering nodes fed from dmp start shifted with
-    # it. Left at the preset values, dmp slews back through the first dozen comparisons.
-    shift = vint - initial["xpll.vint"]
-    for net in DUMP_TRACKING:
-        initial[f"xpll.xintegral.{net}"] += shift
     # The band DAC's filtered gate holds its start for microseconds, so its nodes are left to the run's own
     # operating point on the settled bias, as in the core runs that pin the lock vint, not the held loop's.
     initial = {net: value for net, value in initial.items() if not net.startswith("xpll.xdac.")}
+    # The integral pump's nodes are left to it too. Pinned where the held loop put them, with preset on vint and
+    # the pump biased from the held loop's vbpump, the dump follower starts out of balance and dmp swings 90 to 110
+    # mV from vint through the first dozen comparisons.
+    initial = {net: value for net, value in initial.items() if not net.startswith("xpll.xintegral.")}
     initial.update({f"xpll.ring{k}": 0.0 if k < 4 else corner.vdd for k in range(8)})
     initial = start_state(corner, initial)
     divider_edge, driver_delay = first_divider_edge(corner, band, vint, initial)
