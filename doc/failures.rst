@@ -584,6 +584,24 @@ Two-stage dump follower (static offset not met)
    the eight cascodes on vint add their shunted internal nodes (-7.7, -12.5, -17.4 aC with the pump idle), and its
    slvt cascodes turned off at the rail would leak into vint at 125 C. It was run at tt only and not kept.
 
+Dump node at the loop bench's start
+   The loop run pinned every node of the integral pump where the held loop's operating point left it. That operating
+   point has preset holding vint at vref, and no switched-capacitor reference running, so vbpump sits at 0.547 V
+   against 0.344 V from the bias settle at tt and the pump is nearly off. The run then starts vint at the lock vint
+   on the settled bias, and the dump follower starts out of balance (dmp 38 mV above vint, then 92 mV below).
+
+   Shifting dmp, xu, xd and the follower's tail by the step from vref to the lock vint (commit 976cf38) made it
+   worse: dmp started on vint and fell to 112 mV below it at 4.8 ns. The loop bench now leaves every integral pump
+   node to the run's own operating point on the settled bias, as it already did for the band DAC (commit cc5c095).
+   In a 13.5 ns copy of the tt loop deck of the run at a85f18f (schematic, band 5, the integral pump's start values
+   removed, otherwise unchanged) dmp starts within 0.02 mV of vint. Its largest excursion is 4.8 mV during the
+   first comparison, where up is on 150 ps longer than dn, and it sits at -0.4, +1.7 and +2.5 mV from vint just
+   before the second, third and fourth comparisons. The first comparison's up and dn edges did not move.
+
+   Neither a preset switch on dmp nor more follower slew was added. The excursion came from the bench's start, a
+   preset switch on dmp would be open for the whole run, and while preset is asserted the follower already holds
+   dmp on vint, which is then at vref.
+
 Static charge deck at a 10 ps maximum step
    To save CPU the static charge deck was tried with a 10 ps maximum step, and ngspice stopped with "timestep too
    small" at vbpump. The deck keeps the 2 ps step, which is within 0.2 ps of offset of a 1 ps run at every code.
@@ -591,6 +609,27 @@ Static charge deck at a 10 ps maximum step
 Static charge deck at fast without a shunt
    The first static charge run at fast found no operating point (timestep too small at the reference driver's
    node). The deck now carries the same 1 GOhm shunt as the oscillator and block benches.
+
+Static charge deck with a weaker shunt (not mended)
+   The 1 GOhm shunt loads vint and each BSIM-CMG instance's two internal nodes on it. By their voltages in the
+   operating point, #t sits at the drain and #di at the source. Such internal nodes between two devices that are
+   off at -40 °C have almost no path to DC but the shunt, and the singular-matrix note of a failed run names one
+   in the detector (npu3#t). These trials used copies of the static charge deck at fast with the pump cell of
+   a0fb065 (schematic):
+
+   * At 1e12 the operating point gives NaN on every node, and gmin stepping, source stepping and the transient
+     operating point all fail. These steps fail again with gmin at 1e-14, with itl1 at 1000 and 50 gmin steps, without
+     the bias and detector start values, and with a nodeset of every net from the operating point at 1e9.
+   * At 1e11 the deck solved at icode 1 at all three vints, but not at 0.200 V, icode 2 ("trouble with node
+     xref.mid"), so 1e11 does not hold at every code.
+   * A start with uic from the 1e9 operating point's net voltages (internal nodes cannot take a start value and
+     begin at zero) draws 600 nA through the holding source at t = 0 and leaves dmp 6 mV below vint. It
+     recovers with a time constant near 40 ns, from -5.9 to -3.4 mV over 25 ns at 1e12. From that same start the comparisons read
+     -16.4 to -14.8 aC at 1e12 and -21.3 to -20.1 aC at 1e9 (0.200 V, icode 1), so the shunt is worth 4.5 to
+     5.6 aC a period there, in line with 6.5 nA/V at 0.2 V over 3.2 ns.
+
+   A start with uic would need the follower's 40 ns tail to pass before the first read comparison. The static
+   charge deck and the loop deck keep the 1e9 shunt, so the charges listed above still carry this part.
 
 Band current under mismatch
    The band current passes through the bias cell's vbp diode, the band DAC's reference copy, its sink and cascode,
