@@ -598,6 +598,11 @@ Dump node at the loop bench's start
    first comparison, where up is on 150 ps longer than dn, and it sits at -0.4, +1.7 and +2.5 mV from vint just
    before the second, third and fourth comparisons. The first comparison's up and dn edges did not move.
 
+   The loop bench at fast (commit cc5c095, N = 16, band 5, transistors, 44 cycles) starts dmp within 0.02 mV of
+   vint. Its largest excursion is 5.1 mV in the first comparison (up 195.3 ps and dn 44.8 ps wide), it is within
+   0.4 mV of vint before every comparison from the eighth on, and it ends 0.07 mV below vint. That run reads lock
+   6.67 ps, 2.05 ppm, reference spur -62.8 dBc and model agreement 3.3%.
+
    Neither a preset switch on dmp nor more follower slew was added. The excursion came from the bench's start, a
    preset switch on dmp would be open for the whole run, and while preset is asserted the follower already holds
    dmp on vint, which is then at vref.
