@@ -600,7 +600,7 @@ Dump node at the loop bench's start
 
    The loop bench at fast (commit cc5c095, N = 16, band 5, transistors, 44 cycles) starts dmp within 0.02 mV of
    vint. Its largest excursion is 5.1 mV in the first comparison (up 195.3 ps and dn 44.8 ps wide), it is within
-   0.4 mV of vint before every comparison from the eighth on, and it ends 0.07 mV below vint. That run reads lock
+   0.4 mV of vint before every comparison from the ninth on, and it ends 0.07 mV below vint. That run reads lock
    6.67 ps, 2.05 ppm, reference spur -62.8 dBc and model agreement 3.3%.
 
    Neither a preset switch on dmp nor more follower slew was added. The excursion came from the bench's start, a
