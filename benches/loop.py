@@ -62,7 +62,8 @@ START_TOLERANCE = 5e-12  # s, largest departure of the first comparison from the
 REFINE_STEP = 0.01      # V either side of the first estimate of the lock vint
 REFINE_STOP = 8e-9      # s, a longer core run for the refined points
 RECORDED = ["v(ref)", "v(div)", "v(ph0)", "v(xpll.up)", "v(xpll.dn)", "v(xpll.xsample.ta)", "v(xpll.xsample.tb)",
-            "v(xpll.pump)", "v(xpll.vint)", "v(xpll.vprop)", "v(xpll.vref)", "v(xpll.vrefp)", "i(Vdd)"]
+            "v(xpll.pump)", "v(xpll.vint)", "v(xpll.vprop)", "v(xpll.vref)", "v(xpll.vrefp)", "i(Vdd)",
+            "v(xpll.xintegral.dmp)"]
 
 
 # BLOCKS AT THIS CORNER
@@ -271,6 +272,10 @@ def transistor_start(corner, band, vint, bias):
     # The band DAC's filtered gate holds its start for microseconds, so its nodes are left to the run's own
     # operating point on the settled bias, as in the core runs that pin the lock vint, not the held loop's.
     initial = {net: value for net, value in initial.items() if not net.startswith("xpll.xdac.")}
+    # The integral pump's nodes are left to it too. Pinned where the held loop put them, with preset on vint and
+    # the pump biased from the held loop's vbpump, the dump follower starts out of balance and dmp swings 90 to 110
+    # mV from vint through the first dozen comparisons.
+    initial = {net: value for net, value in initial.items() if not net.startswith("xpll.xintegral.")}
     initial.update({f"xpll.ring{k}": 0.0 if k < 4 else corner.vdd for k in range(8)})
     initial = start_state(corner, initial)
     divider_edge, driver_delay = first_divider_edge(corner, band, vint, initial)

@@ -540,6 +540,73 @@ Static charge that follows the dump follower's offset (not mended)
    5 ps. Either follower alone shows the same trend (about -25 mV/V of vint, DC), so the
    fight between them is not the cause. The followers need a smaller systematic offset across the window.
 
+Two-stage dump follower (static offset not met)
+   The complementary single-stage followers were replaced by one two-stage follower (commit a0fb065): an slvt
+   NMOS pair with a PMOS mirror, then a PMOS common-source stage at the load diode's current density with a 100 fF
+   Miller capacitor. Both sides of the pair and of the mirror then sit at equal drain voltages. In the static charge
+   deck dmp stays within 0.25 mV of vint between comparisons across the window at tt, slow and fast (it was +5.0 mV
+   at 0.20 V and -2.6 mV at 0.45 V at tt), and recovers from each comparison within about 200 ps without ringing.
+   The pump currents did not move (3.0905 and 3.0898 uA at tt).
+
+   The model bench at a0fb065 (schematic) reads these charges at icode 1, 2 and 3, at the low, reference and high
+   vint of each corner:
+
+   * tt (0.200, 0.324, 0.450 V): -2.5, -9.5, -13.9 / 1.2, -6.8, -11.8 / 4.7, -4.2, -9.6 aC
+   * slow (0.200, 0.306, 0.415 V): -1.1, -6.3, -10.8 / 5.7, -1.5, -8.0 / 12.1, 3.6, -5.0 aC
+   * fast (0.200, 0.342, 0.485 V): -12.3, -3.5, -20.8 / -10.7, -1.2, -19.6 / -8.9, 1.1, -18.6 aC
+
+   static_offset reads 10.49 ps at tt (N = 10, band 1), 7.13 ps at slow (N = 10, band 1) and 11.45 ps at fast
+   (N = 8, band 1), against 11.35, 15.73 and 9.99 ps in the sign-off run of 28df100 (the same figures
+   again from the model bench at 0f66621). Fast got worse because its old follower offset had
+   partly cancelled the rest.
+
+   The loop bench at tt (commit a85f18f, same cell, N = 16, band 5, transistors) reads lock 8.31 ps (10.4 ps listed
+   before this change), 1.84 ppm and model agreement 2.2%. The first comparison has the divider 149.96 ps late, with
+   up 210.3 ps and dn 59.7 ps wide. Over the last ten comparisons the offset moves from -8.21 to -8.09 ps (dn about
+   8.3 ps wider than up) and vint falls by 0.13 mV, so the run ends before the offset has settled. dmp starts
+   38 mV above vint (the start state does not pin it), slews at about 20 mV/ns (the first stage's 2 uA into the
+   Miller capacitor), overshoots to 92 mV below vint at 6.8 ns and is within 0.4 mV of vint from the 14th
+   comparison on. The Cp plates alternate between 0.3225 and 0.3235 V at the end of the run.
+
+   Two other parts remain, found in copies of the static charge deck (not the bench):
+
+   * The deck's 1 GOhm shunt on every node, device internal nodes included, draws about vint/1 GOhm from each node
+     held at vint. With the detector replaced by static levels the old cell read -3.8, -6.2 and -8.7 aC a period at
+     tt (0.200, 0.324, 0.450 V), and the preset pair alone accounted for -1.3 aC at 0.20 V. With rshunt at 1e12 the
+     new cell reads +1.6, -2.7, -4.6 aC at tt and +3.2, +0.3, -1.8 aC at slow (icode 1). Fast finds no operating
+     point at 1e12 (xref.mid). At 1e11 it reads -8.0, +3.2 and -10.9 aC. The loop deck carries the same shunt.
+   * At fast the dn switch passes about 11 aC more than the up switch during a comparison at both window ends
+     (49.3 against 38.2 aC at 0.20 V, 34.5 against 23.3 aC at 0.485 V, icode 1), while the mean currents over a
+     period agree within 0.2%. This is switch timing at fast, -40 C, not the follower.
+
+   Steering at the cascodes was also drawn (two slvt cascodes a bit, to vint and to dmp, with their gates driven
+   between vcp or vcn and the rail, and 1 pF on each bias). It read 1.6, -9.3 and -16.2 aC at tt, icode 1, because
+   the eight cascodes on vint add their shunted internal nodes (-7.7, -12.5, -17.4 aC with the pump idle), and its
+   slvt cascodes turned off at the rail would leak into vint at 125 C. It was run at tt only and not kept.
+
+Dump node at the loop bench's start
+   The loop run pinned every node of the integral pump where the held loop's operating point left it. That operating
+   point has preset holding vint at vref, and no switched-capacitor reference running, so vbpump sits at 0.547 V
+   against 0.344 V from the bias settle at tt and the pump is nearly off. The run then starts vint at the lock vint
+   on the settled bias, and the dump follower starts out of balance (dmp 38 mV above vint, then 92 mV below).
+
+   Shifting dmp, xu, xd and the follower's tail by the step from vref to the lock vint (commit 976cf38) made it
+   worse: dmp started on vint and fell to 112 mV below it at 4.8 ns. The loop bench now leaves every integral pump
+   node to the run's own operating point on the settled bias, as it already did for the band DAC (commit cc5c095).
+   In a 13.5 ns copy of the tt loop deck of the run at a85f18f (schematic, band 5, the integral pump's start values
+   removed, otherwise unchanged) dmp starts within 0.02 mV of vint. Its largest excursion is 4.8 mV during the
+   first comparison, where up is on 150 ps longer than dn, and it sits at -0.4, +1.7 and +2.5 mV from vint just
+   before the second, third and fourth comparisons. The first comparison's up and dn edges did not move.
+
+   The loop bench at fast (commit cc5c095, N = 16, band 5, transistors, 44 cycles) starts dmp within 0.02 mV of
+   vint. Its largest excursion is 5.1 mV in the first comparison (up 195.3 ps and dn 44.8 ps wide), it is within
+   0.4 mV of vint before every comparison from the ninth on, and it ends 0.07 mV below vint. That run reads lock
+   6.67 ps, 2.05 ppm, reference spur -62.8 dBc and model agreement 3.3%.
+
+   Neither a preset switch on dmp nor more follower slew was added. The excursion came from the bench's start, a
+   preset switch on dmp would be open for the whole run, and while preset is asserted the follower already holds
+   dmp on vint, which is then at vref.
+
 Static charge deck at a 10 ps maximum step
    To save CPU the static charge deck was tried with a 10 ps maximum step, and ngspice stopped with "timestep too
    small" at vbpump. The deck keeps the 2 ps step, which is within 0.2 ps of offset of a 1 ps run at every code.
@@ -547,6 +614,27 @@ Static charge deck at a 10 ps maximum step
 Static charge deck at fast without a shunt
    The first static charge run at fast found no operating point (timestep too small at the reference driver's
    node). The deck now carries the same 1 GOhm shunt as the oscillator and block benches.
+
+Static charge deck with a weaker shunt (not mended)
+   The 1 GOhm shunt loads vint and each BSIM-CMG instance's two internal nodes on it. By their voltages in the
+   operating point, #t sits at the drain and #di at the source. Such internal nodes between two devices that are
+   off at -40 °C have almost no path to DC but the shunt, and the singular-matrix note of a failed run names one
+   in the detector (npu3#t). These trials used copies of the static charge deck at fast with the pump cell of
+   a0fb065 (schematic):
+
+   * At 1e12 the operating point gives NaN on every node, and gmin stepping, source stepping and the transient
+     operating point all fail. These steps fail again with gmin at 1e-14, with itl1 at 1000 and 50 gmin steps, without
+     the bias and detector start values, and with a nodeset of every net from the operating point at 1e9.
+   * At 1e11 the deck solved at icode 1 at all three vints, but not at 0.200 V, icode 2 ("trouble with node
+     xref.mid"), so 1e11 does not hold at every code.
+   * A start with uic from the 1e9 operating point's net voltages (internal nodes cannot take a start value and
+     begin at zero) draws 600 nA through the holding source at t = 0 and leaves dmp 6 mV below vint. It
+     recovers with a time constant near 40 ns, from -5.9 to -3.4 mV over 25 ns at 1e12. From that same start the comparisons read
+     -16.4 to -14.8 aC at 1e12 and -21.3 to -20.1 aC at 1e9 (0.200 V, icode 1), so the shunt is worth 4.5 to
+     5.6 aC a period there, in line with 6.5 nA/V at 0.2 V over 3.2 ns.
+
+   A start with uic would need the follower's 40 ns tail to pass before the first read comparison. The static
+   charge deck and the loop deck keep the 1e9 shunt, so the charges listed above still carry this part.
 
 Band current under mismatch
    The band current passes through the bias cell's vbp diode, the band DAC's reference copy, its sink and cascode,
