@@ -134,25 +134,33 @@ def plain_deck(path, corner, values=None):
 
 OP_FAILED = "operating point could not be simulated"
 NODESET = re.compile(r"^\.nodeset\b.*\n?", re.MULTILINE | re.IGNORECASE)
+OTHER_NODESET = re.compile(r"^\.nodeset\b(?!\s+v\(ictl\)=[^ ]*\s*$).*\n?", re.MULTILINE | re.IGNORECASE)
 
 
 def run(deck, name, folder, timeout=3600, expect=()):
     """Run one deck in folder and return its log; expect lists words the log must hold.
 
-    A deck whose operating point fails from its nodesets gets one more try without them, since gmin and source
-    stepping from no start solve some points (mismatch seeds, -40 C) that a start guess for the nominal circuit
-    leads astray. The first log is kept beside the second.
+    A deck whose operating point fails from its nodesets gets two more tries: without them, and with only the ICO
+    input's. gmin and source stepping solve some points (mismatch seeds, -40 C) from no start, or from that one
+    guess, where the start guessed for the nominal circuit leads them astray. Each failed try's log is kept.
     """
     folder = prepare(folder)
-    try:
-        return _run_once(deck, name, folder, timeout, expect)
-    except SimulationError:
-        log = folder / f"{name}.log"
-        if not NODESET.search(deck) or not log.is_file() or OP_FAILED not in log.read_text():
-            raise
-    log.rename(folder / f"{name}_nodeset.log")
-    print(f"note: {folder.name}/{name}: operating point solved again without the deck's nodesets", file=sys.stderr)
-    return _run_once(NODESET.sub("", deck), name, folder, timeout, expect)
+    texts = []
+    for label, text in (("nodeset", deck), ("bare", NODESET.sub("", deck)), ("ictl", OTHER_NODESET.sub("", deck))):
+        if text not in [seen for _, seen in texts]:
+            texts.append((label, text))
+    log = folder / f"{name}.log"
+    for number, (label, text) in enumerate(texts):
+        try:
+            result = _run_once(text, name, folder, timeout, expect)
+        except SimulationError:
+            if number == len(texts) - 1 or not log.is_file() or OP_FAILED not in log.read_text():
+                raise
+            log.rename(folder / f"{name}_{label}.log")
+            continue
+        if number:
+            print(f"note: {folder.name}/{name}: operating point solved on the {label} try", file=sys.stderr)
+        return result
 
 
 def _run_once(deck, name, folder, timeout, expect):

@@ -30,11 +30,21 @@ def test_failed_operating_point_is_run_again_without_nodesets(tmp_path, monkeypa
     assert (tmp_path / "core_nodeset.log").is_file()
 
 
-def test_second_failure_is_raised(tmp_path, monkeypatch):
+def test_third_try_keeps_only_the_ico_input_guess(tmp_path, monkeypatch):
     failed = "Error: The operating point could not be simulated successfully."
-    fake_ngspice(monkeypatch, [failed, failed])
+    decks = fake_ngspice(monkeypatch, [failed, failed, None])
+    assert spice.run(DECK, "core", tmp_path) == "done"
+    assert len(decks) == 3
+    assert ".nodeset v(ictl)=0.3" in decks[2] and "v(x)=0" not in decks[2]
+    assert (tmp_path / "core_bare.log").is_file()
+
+
+def test_third_failure_is_raised(tmp_path, monkeypatch):
+    failed = "Error: The operating point could not be simulated successfully."
+    decks = fake_ngspice(monkeypatch, [failed, failed, failed])
     with pytest.raises(spice.SimulationError):
         spice.run(DECK, "core", tmp_path)
+    assert len(decks) == 3
 
 
 def test_other_failure_is_not_retried(tmp_path, monkeypatch):
