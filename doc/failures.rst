@@ -905,3 +905,13 @@ Spacing seeds at slow with the wider band span
    2d9f58c then read phase_spacing 1.705 ps at slow over all 16 seeds (seed 4 in band 7 at 0.901 ps, seed 11 in
    band 4 at 1.308 ps), mismatch_range_high 5.452 GHz (seed 4) and mismatch_range_low 2.532 GHz (seed 13), which
    misses the 2.5 GHz row. The band current's sigma over the seeds is 18.6% against the plan's 4%.
+
+Spacing seed 15 at fast: no operating point from either start
+   In the spacing run at fast of commit 2965741, seed 15's run at the top of band 7 (vint 0.485 V) found no operating
+   point from the core deck's nodesets nor from none. Copies of the deck solved with the ICO input's nodeset alone
+   (ictl at 0.35 or 0.45 V), or with a 100 MOhm shunt, and failed with every nodeset, with gmin at 1e-11, or with
+   more gmin and source steps. A deck whose operating point fails from its nodesets and from none now gets a third
+   try with the ictl guess alone, and every failed try's log is kept beside the run. The shunt was left at 1 GOhm,
+   since the static charge deck reads charge that the shunt draws. Which nodeset misleads the solver at this seed
+   was not found, and the operating point of the core under mismatch stays fragile (see "Operating point of the
+   wide chain: start run from ramped sources").
