@@ -261,7 +261,7 @@ which gave H1, H2 and P1 to P3. Each row names the run or the pending row that c
        pump's charge, so the settled offset grows as the integral current falls (30.9 ps at N = 8, fast, band 0).
      - breaks lock at the low codes once settled
      - A 5 ps budget at every lock point, measured by the static charge deck and carried by the model (P1). Not met:
-       ``nasrel:spec:static_offset`` stays in ``signoff/pending`` with its best figure.
+       ``nasrel:spec:static_offset`` stays in ``signoff/pending`` with its best figure and four recorded attempts.
      - model bench: project row ``static_offset`` and its ``static_n*_band*_ps`` lines; ``make loop-long`` at fast
    * - P1
      - The steering switches' halves see unequal overdrive and channel charge, and the halves of each pair were
@@ -270,32 +270,39 @@ which gave H1, H2 and P1 to P3. Each row names the run or the pending row that c
      - breaks lock at band 0, step_settling once modelled
      - Each steering switch of the integral pump has its own inverter from the opposite detector output, and the
        static charge deck runs the detector and the pumps at zero phase error at three vint points. Half-size dummy
-       switches were tried and left out, since a dummy with both ends on vint returns the charge it takes. What
-       remains follows the dump follower's offset across the window (``doc/failures.rst``).
+       switches were tried and left out. The dump follower is now one two-stage amplifier whose input pair and
+       mirror sit at equal drain voltages, so dmp stays within 0.25 mV of vint across the window. What remains is
+       the charge that the benches' 1 GOhm convergence shunt draws from every node on vint and, at fast, a switch
+       timing difference (``doc/failures.rst``).
      - model bench: ``static_v*_icode*_ac`` lines at every corner (the band table's codes; ``make static-charge``
        for every code)
    * - H2
      - Mismatch seed 4 at slow reached 4.94 GHz at the top of band 7 with its band current at 0.71 of nominal, so
        phase spacing had no figure at slow.
      - breaks phase_spacing (no figure), range under mismatch
-     - Not mended in the cells. The widened bias with a band DAC reference chain 25 times wider brought every seed to
-       5 GHz (sigma 2.75% slow, 3.86% tt, 4.76% fast), but its operating point failed at slow and tt in sign-off,
-       so it was withdrawn (``doc/failures.rst``).
-     - pending row ``nasrel:spec:phase_spacing``; spacing bench at every corner
+     - The wider band span (P2) brings seed 4 to 5.45 GHz in band 7, and the spacing bench now reaches 5 GHz with
+       every seed at every corner, so phase_spacing is met at slow. The band current's sigma is still 18.6 to 26%
+       against the 4% budget: the wide reference chain and bias that met it were withdrawn twice for their
+       operating point (``doc/failures.rst``). The highest bottom of band 0 over the seeds misses 2.5 GHz (seed
+       13, whose transconductor current at the window bottom is large), so ``nasrel:spec:mismatch_range_low`` is
+       pending.
+     - spacing bench at every corner: ``phase_spacing``, ``mismatch_range_high``, ``mismatch_range_low``,
+       ``band_current_sigma_pct``
    * - P2
      - Base, steps and gmi all scale with 1/R, so the ratio of the fast, high-passive top of band 7 to the slow,
        low-passive bottom of band 0 stays near 1.9, while both crossings with a 3-sigma seed need about 2.3.
      - breaks range at the crossings
-     - Not mended. Larger steps are held back by the 16.3% overlap at slow with low passives, and a fourth band bit
-       or a band current that follows the transistors was not tried (``doc/failures.rst``, "Band span at the
-       passive crossings").
-     - pending row ``crossings``
+     - The band DAC's steps and the transconductor's gain are a quarter larger and the base lower (0.14 mA), so the
+       ratio is 2.33 (5.40 and 2.32 GHz) with overlap at least 14.8%. The specification's three-bit band DAC rules
+       out a fourth bit. The pump codes were chosen again with the model at the three corners.
+     - project rows ``range_high_passives_high`` and ``range_low_passives_low`` (ico bench at both crossings);
+       ``make crossings`` (``doc/crossings.rst``)
    * - P3
      - One 5-count window served both end bands: band 0 was refused where it would lock, and a band 7 that cannot
        reach was accepted, so search_fail waited for two time-outs.
      - breaks cold_start at a crossing, late search_fail
-     - ``rtl/sequencer.sv`` takes band 0 up to 15 counts above 64 and band 7 only 1 count below, from the smallest
-       reach of the ico bench over the corners (slow, 125 °C: 15.6 and 2.6 counts).
+     - ``rtl/sequencer.sv`` takes band 0 up to 21 counts above 64 and band 7 only 1 count below, from the smallest
+       reach of the ico bench over the corners with the wider span (slow: 21.5 and 2.4 counts).
      - logic bench: ``band0_inside_reach``, ``band0_beyond_reach``, ``band7_inside_reach``, ``band7_beyond_reach``
        (refused 322 cycles after run), and ``manual_band_beyond_reach``, which keeps the lock detector's fault
        covered; ico bench ``band0_reach_counts`` and ``band7_reach_counts``
