@@ -117,8 +117,8 @@ within a limit of 64, or search_fail is set at the end of the search, before any
      - limit in counts (sequencer parameter)
      - counts accepted
    * - band 0, above 64 (target below its centre)
-     - 15 (``LOW_END_RANGE``)
-     - 65 to 79
+     - 21 (``LOW_END_RANGE``)
+     - 65 to 85
    * - band 7, below 64 (target above its centre)
      - 1 (``HIGH_END_RANGE``)
      - 63
@@ -129,7 +129,7 @@ within a limit of 64, or search_fail is set at the end of the search, before any
 The end limits follow how far each end band tunes from its count. A band counted with vint preset at vref reaches
 every target from the one at which it counts 64 f(vref) / f(0.20 V), the bottom of the vint window, to the one at
 which it counts 64 f(vref) / f(vdd - 0.25 V), the top. The ico bench runs bands 0 and 7 at vref and prints the
-distance of these counts from 64 as ``band0_reach_counts`` and ``band7_reach_counts``. Band 0 reaches five to six times further below its centre than
+distance of these counts from 64 as ``band0_reach_counts`` and ``band7_reach_counts``. Band 0 reaches seven to nine times further below its centre than
 band 7 reaches above its own, and both reaches are smallest at slow, 125 °C, where vref sits lowest in the window.
 
 .. list-table::
@@ -143,48 +143,47 @@ band 7 reaches above its own, and both reaches are smallest at slow, 125 °C, wh
      - band7_reach_counts
    * - tt, -40 °C
      - 0.3249 V
-     - 2.3023 GHz
-     - 20.90
-     - 6.1139 GHz
-     - 4.14
+     - 2.2745 GHz
+     - 29.18
+     - 6.8524 GHz
+     - 4.10
    * - tt, 125 °C
      - 0.3237 V
-     - 2.3655 GHz
-     - 18.26
-     - 5.8584 GHz
-     - 3.46
+     - 2.3341 GHz
+     - 25.24
+     - 6.4278 GHz
+     - 3.26
    * - slow, -40 °C
      - 0.3082 V
-     - 2.2471 GHz
-     - 17.70
-     - 5.8083 GHz
-     - 3.32
+     - 2.2115 GHz
+     - 24.52
+     - 6.4474 GHz
+     - 3.22
    * - slow, 125 °C
      - 0.3065 V
-     - 2.2915 GHz
-     - 15.59
-     - 5.4356 GHz
-     - 2.60
+     - 2.2507 GHz
+     - 21.52
+     - 5.8961 GHz
+     - 2.39
    * - fast, -40 °C
      - 0.3416 V
-     - 2.3276 GHz
-     - 24.14
-     - 6.2832 GHz
-     - 4.90
+     - 2.3095 GHz
+     - 33.91
+     - 7.0916 GHz
+     - 4.91
    * - fast, 125 °C
      - 0.3410 V
-     - 2.4201 GHz
-     - 20.87
-     - 6.1658 GHz
-     - 4.26
+     - 2.3969 GHz
+     - 28.94
+     - 6.8214 GHz
+     - 4.07
 
-Figures from the ico bench at tt, slow and fast, both temperature ends, at commit 749e798 (schematic).
+Figures from the ico bench at tt, slow and fast, both temperature ends, at commit ece0c6f (schematic).
 
 ``LOW_END_RANGE`` is the smallest band 0 reach rounded down. The count can read one edge high or low, so a target
-up to 0.41 count beyond the reach of band 0 at slow, 125 °C can still be accepted, and the acquisition time-out
+up to 0.48 count beyond the reach of band 0 at slow, 125 °C can still be accepted, and the acquisition time-out
 then catches it. A lower limit would refuse targets that band 0 does reach, such as 2.5 GHz at N = 8 with slow
-transistors and low passives, where band 0 reached down to 2.48 GHz in the crossings run of commit c8b15b2 (before
-the band DAC was redrawn). ``HIGH_END_RANGE`` is the smallest band 7 reach
+transistors and low passives at -40 °C, which lies 14.5 counts above band 0's centre there. ``HIGH_END_RANGE`` is the smallest band 7 reach
 rounded down and less one count, so a count that reads one high never passes a band 7 that cannot reach. Band 7 is
 held to this limit only for a target above its centre, which lies above 5.4 GHz at every corner, so no output
 frequency of the specification is refused by it. A band 7 that tops out below the target, such as that of mismatch
@@ -264,14 +263,16 @@ Register map
    * - 0x8 to 0xf
      - pump 0 to 7
      - [3:0] icode, [7:4] pcode of each band
-     - 0x51, 0x51, 0x52, 0x72, 0x83, 0xa3, 0xf2, 0xf2
+     - 0x41, 0x41, 0x51, 0x62, 0x81, 0xf3, 0xf2, 0xf2
 
 A restart clears search_fail, both sticky flags and the counts, and starts again from the bias wait.
 The reset pump codes were chosen with the loop model at all three corners. Every lock point that the band search
 can choose (each N with each band that reaches N times fref inside the vint window) must settle a 150 ps phase step
 to within 20 ps and 100 ppm over the last 16 of 44 reference cycles, with peaking under 1.3 dB and the widest
-bandwidth under 19.5 MHz over each band's reach inside the 2.5 to 5.0 GHz output range. Band 7 reaches no output
-frequency and takes the codes of band 6.
+bandwidth under 19.5 MHz over each band's reach inside the 2.5 to 5.0 GHz output range. Band 5 serves only the slow
+corner at these three corners, so its codes take the widest bandwidth that the pump allows there, for the jitter.
+Bands 6 and 7 reach no output frequency at the three corners and keep the codes of the earlier table. The codes were
+not chosen at the crossings of the specification's ranges, where band 5 then reaches 54 MHz (``doc/crossings.rst``).
 
 Logic layout
 ------------
