@@ -915,3 +915,12 @@ Spacing seed 15 at fast: no operating point from either start
    since the static charge deck reads charge that the shunt draws. Which nodeset misleads the solver at this seed
    was not found, and the operating point of the core under mismatch stays fragile (see "Operating point of the
    wide chain: start run from ramped sources").
+
+Flow fault with the period in ns no longer caught
+   In the sign-off run of commit 3ad51f7 the planted fault that types the reference period in ns (3.2 for 3200.0)
+   was not caught: under a 3.2 ps clock the flow's timing repair buffered the logic until global routing stopped
+   with congestion (GRT-0116), so the flow bench printed no setup slack and signoff counted an error, not a failed
+   row. The same fault was caught at 28df100, when the flow still finished with a negative slack; the logic has
+   changed since only in the band search's end limit. The fault stays, listed in ``signoff/pending`` as not caught.
+   A second fault beside it types the period with a dropped zero (320.0), which the flow finishes: a scratch flow
+   run of the same logic gave setup slacks of -947.8 ps at slow and -263.9 ps at fast with no routing violation.
