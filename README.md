@@ -24,42 +24,47 @@ and a centre trim holds its proportional gain within 1.06 to 1.58 times across t
 Every figure below comes from the transistor schematics in ngspice (no layout is extracted on this kit), or from the
 model fitted to them, from the bench and corner named beside it. The sign-off command prints the whole table at every
 corner, and the rows that are not met yet stand in `signoff/pending` with their best figure. Unless a row says
-otherwise, the figures are those of the sign-off run of commit 4b3dd55 on a clean clone (`.ci/run` with an empty
-HOME: SIGNOFF OPEN, 27 of 28 spec items met with phase_spacing open at slow, faults 4 of 4 caught). That run took
-33.5 minutes on eight cores and 167.4 minutes of CPU in all, as `.ci/run` prints at its end (bash `times`), which
-fits the two-core limit (about 85 minutes) but not the 160-minute aim.
+otherwise, the figures are those of the sign-off run of commit 3ad51f7 on a clean clone (`.ci/run` with an empty
+HOME; its verdict, time and CPU are given under "Sign-off" below). The last column is from `make wires` at commit
+4b3dd55, before the integral pump's new drivers and follower, the wider band span and the new pump codes, and has
+not been rerun on the present cells.
 
 | row | limit | figure | run | margin at doubled wires (0.3 fF) |
 |---|---|---|---|---|
-| range_low (lowest frequency of band 0) | ≤ 2.5 GHz | 1.84 GHz worst (slow, 125 °C) | ico bench, every corner at -40 and 125 °C, transistors | +0.66 GHz (1.84 GHz, slow, 125 °C) |
-| range_high (highest frequency of band 7) | ≥ 5.0 GHz | 5.67 GHz worst (slow, 125 °C) | ico bench, transistors | +0.65 GHz (5.65 GHz, slow, 125 °C) |
-| band_overlap | ≥ 10% | 30.9% worst (slow, 125 °C), up to 50.3% at fast | ico bench, transistors | +20.9% (30.9%, slow, 125 °C) |
-| tap_swing (project row) | ≥ 80% of vdd | 103.7% worst (fast, -40 °C) | ico bench, transistors | +23.7% (103.7%, fast, -40 °C) |
-| gm_linearity (project row) | ≤ 30% | 26.9% worst (fast, 125 °C) | ico bench, transistors | +3.1% (26.9%, fast, 125 °C) |
-| lock_tt, lock (largest divider-to-reference offset, last 16 cycles) | ≤ 20 ps | N = 16: tt 10.4 ps, slow 6.1 ps, fast 10.3 ps | loop bench, transistors | +10.2 ps (tt 9.8 ps, slow 5.7 ps, fast 8.9 ps) |
-| lock_frequency_tt, lock_frequency | ≤ 100 ppm | N = 16: tt 10.5 ppm, slow 16.6 ppm, fast 16.5 ppm | loop bench, transistors | +77.9 ppm (tt 21.0 ppm, slow 22.1 ppm, fast 18.3 ppm) |
-| reference_spur | ≤ -35 dBc | -62.1 dBc tt, -64.1 dBc slow, -63.8 dBc fast | loop bench, transistors | +25.6 dB (-60.6 dBc, tt) |
-| power | ≤ 20 mW | 3.76 mW tt, 3.12 mW slow, 4.91 mW fast | loop bench, transistors | +16.2 mW (3.78 mW, tt) |
-| model_agreement | ≤ 20% | 2.1% tt, 2.0% slow, 3.1% fast | loop bench: model against transistors | +15.9% (4.1%, fast) |
-| peaking | ≤ 1.5 dB | 0.63 dB tt, 0.88 dB slow, 0.64 dB fast | model bench, every band at both ends of its reach | +0.62 dB (0.88 dB, slow) |
-| bandwidth_low | ≥ 4 MHz | 8.5 MHz tt, 6.8 MHz slow, 9.3 MHz fast | model bench | +2.76 MHz (6.76 MHz, slow) |
-| bandwidth_high | ≤ 20 MHz | 14.0 MHz tt, 11.8 MHz slow, 19.4 MHz fast | model bench | +0.58 MHz (19.42 MHz, fast) |
-| step_settling (project row) | ≤ 20 ps | 14.1 ps tt, 15.0 ps slow, 12.9 ps fast | model bench, worst lock point of every N and band | +4.97 ps (15.0 ps, slow) |
-| step_frequency (project row) | ≤ 100 ppm | 38.5 ppm tt, 94.5 ppm slow, 22.1 ppm fast | model bench, worst lock point | +5.2 ppm (94.8 ppm, slow) |
-| static_offset (project row, pending) | ≤ 5 ps | 11.35 ps tt, 15.73 ps slow, 9.99 ps fast (model, worst lock point: N = 10, band 1 at tt; N = 8, band 1 at slow; N = 8, band 0 at fast) | model bench with the static charge deck, sign-off run of 28df100 | not run |
-| cold_start | ≤ 4 µs | 2.08 µs at every corner and N = 8, 12, 16 | model bench: logic in Icarus against the model | +1.92 µs (2.08 µs at every corner) |
-| jitter, 10 kHz to 100 MHz at 5 GHz (estimate) | ≤ 4 ps rms | 2.99 ps rms at slow: transconductor 1.78 ps, band DAC 1.59 ps, bias through vbp 1.18 ps, starvers 1.13 ps, proportional pump 0.62 ps, ring 0.37 ps | model bench at slow, commit af24e74: an estimate from the ring's impulse sensitivity (charge kicks sized to each node's capacitance) and `.noise` at the bias points of its cycle, shaped by the loop; not a transient's jitter | +1.00 ps (3.00 ps, slow; model bench of af24e74, not from `make wires`) |
-| jitter_stretch (stretch row, gates nothing) | ≤ 3 ps rms | 2.99 ps rms at slow | model bench, as above | +0.003 ps (2.997 ps, slow; as above) |
-| phase_spacing (pending at slow) | ≤ 5 ps | tt 1.72 ps and fast 1.73 ps over all 16 mismatch seeds; no figure at slow, where seed 4 reaches only 4.94 GHz (the other 15 read at most 1.70 ps) | spacing bench, each seed brought back to 5 GHz by band and vint | tt: seed 6 found no DC solution at 0.3 fF, the other 15 read at most 1.74 ps; fast 1.74 ps; slow: seed 4 reaches 4.93 GHz, the other 15 at most 1.76 ps |
-| logic_bench, logic_cases, logic_reset | 0 failures, ≥ 5 cases, 0 unknown | 0 of 18 cases failed, 0 unknown outputs (logic bench run of commit 79108f1) | logic bench (cocotb in Icarus against the model at the stored tt parameters) | no wires (RTL) |
+| range_low (lowest frequency of band 0) | ≤ 2.5 GHz | 1.68 GHz worst (slow, 125 °C) | ico bench, every corner at -40 and 125 °C, transistors | +0.66 GHz at 4b3dd55 (earlier cells) |
+| range_high (highest frequency of band 7) | ≥ 5.0 GHz | 6.13 GHz worst (slow, 125 °C) | ico bench, transistors | +0.65 GHz at 4b3dd55 (earlier cells) |
+| band_overlap | ≥ 10% | 29.5% worst (slow, 125 °C), up to 49.6% at fast | ico bench, transistors | +20.9% at 4b3dd55 (earlier cells) |
+| tap_swing (project row) | ≥ 80% of vdd | 103.5% worst (fast, -40 °C) | ico bench, transistors | +23.7% at 4b3dd55 (earlier cells) |
+| gm_linearity (project row) | ≤ 30% | 26.3% worst (fast, 125 °C) | ico bench, transistors | +3.1% at 4b3dd55 (earlier cells) |
+| range_high_passives_high (project row) | ≥ 5.0 GHz | 5.40 GHz (fast, high passives, 125 °C), 5.48 GHz at -40 °C | ico bench at the crossing of fast transistors with passives 20% high | not run |
+| range_low_passives_low (project row) | ≤ 2.5 GHz | 2.32 GHz (slow, low passives, 125 °C), 2.25 GHz at -40 °C | ico bench at the crossing of slow transistors with passives 20% low | not run |
+| lock_tt, lock (largest divider-to-reference offset, last 16 cycles) | ≤ 20 ps | N = 16: tt 3.65 ps, slow 5.73 ps, fast 0.81 ps | loop bench, transistors | +10.2 ps at 4b3dd55 (earlier cells) |
+| lock_frequency_tt, lock_frequency | ≤ 100 ppm | N = 16: tt 13.9 ppm, slow 3.5 ppm, fast 15.9 ppm | loop bench, transistors | +77.9 ppm at 4b3dd55 (earlier cells) |
+| reference_spur | ≤ -35 dBc | -60.1 dBc tt, -62.2 dBc slow, -60.9 dBc fast | loop bench, transistors | +25.6 dB at 4b3dd55 (earlier cells) |
+| power | ≤ 20 mW | 3.77 mW tt, 3.13 mW slow, 4.93 mW fast | loop bench, transistors | +16.2 mW at 4b3dd55 (earlier cells) |
+| model_agreement | ≤ 20% | 2.3% tt, 3.2% slow, 2.8% fast | loop bench: model against transistors | +15.9% at 4b3dd55 (earlier cells) |
+| peaking | ≤ 1.5 dB | 0.53 dB tt, 0.71 dB slow, 0.51 dB fast | model bench, every band at both ends of its reach | +0.62 dB at 4b3dd55 (earlier codes) |
+| bandwidth_low | ≥ 4 MHz | 8.9 MHz tt, 6.9 MHz slow, 9.7 MHz fast | model bench | +2.76 MHz at 4b3dd55 (earlier codes) |
+| bandwidth_high | ≤ 20 MHz | 14.0 MHz tt, 13.2 MHz slow, 19.5 MHz fast | model bench | +0.58 MHz at 4b3dd55 (earlier codes) |
+| step_settling (project row) | ≤ 20 ps | 9.1 ps tt, 11.8 ps slow, 8.0 ps fast | model bench, worst lock point of every N and band | +4.97 ps at 4b3dd55 (earlier codes) |
+| step_frequency (project row) | ≤ 100 ppm | 43.8 ppm tt, 71.9 ppm slow, 45.2 ppm fast | model bench, worst lock point | +5.2 ppm at 4b3dd55 (earlier codes) |
+| static_offset (project row, pending) | ≤ 5 ps | 13.26 ps tt, 7.72 ps slow, 21.86 ps fast (model, worst lock point of every N and band) | model bench with the static charge deck | not run |
+| cold_start | ≤ 4 µs | 2.08 µs at every corner and N = 8, 12, 16 | model bench: logic in Icarus against the model | +1.92 µs at 4b3dd55 |
+| jitter, 10 kHz to 100 MHz at 5 GHz (estimate) | ≤ 4 ps rms | 2.81 ps rms at slow (band 5): transconductor 2.01 ps, band DAC 1.17 ps, starvers 1.04 ps, bias filters 0.87 ps, proportional pump 0.70 ps, ring 0.34 ps | model bench at slow: an estimate from the ring's impulse sensitivity (charge kicks sized to each node's capacitance) and `.noise` at the bias points of its cycle, shaped by the loop; not a transient's jitter | +1.00 ps (3.00 ps, slow; model bench of af24e74, earlier cells, not from `make wires`) |
+| jitter_stretch (stretch row, gates nothing) | ≤ 3 ps rms | 2.81 ps rms at slow | model bench, as above | not run |
+| phase_spacing | ≤ 5 ps | 1.73 ps tt, 1.71 ps slow, 1.75 ps fast over all 16 mismatch seeds | spacing bench, each seed brought back to 5 GHz by band and vint | at 4b3dd55 (earlier cells): tt seed 6 found no DC solution at 0.3 fF; fast 1.74 ps; slow seed 4 reached 4.93 GHz |
+| mismatch_range_high (project row) | ≥ 5.0 GHz | 6.03 GHz tt, 5.45 GHz slow (seed 4), 6.21 GHz fast: lowest top of band 7 over the 16 seeds | spacing bench | not run |
+| mismatch_range_low (project row, pending) | ≤ 2.5 GHz | 2.57 GHz tt, 2.53 GHz slow, 2.63 GHz fast: highest bottom of band 0 over the 16 seeds, seed 13 at every corner | spacing bench; band current sigma over the seeds 26.3%, 18.6% and 33.0% | not run |
+| logic_bench, logic_cases, logic_reset | 0 failures, ≥ 5 cases, 0 unknown | 0 of 19 cases failed, 0 unknown outputs | logic bench (cocotb in Icarus against the model at the stored tt parameters of `tests/cases/model_tt.json`, which predate the wider band span) | no wires (RTL) |
 | flow_routing | 0 violations | 0 | flow bench: the logic through the stock OpenROAD flow for ASAP7, run once | no wires (standard cells) |
-| flow_setup_slow, flow_hold_slow | ≥ 0 ps, 5% derate | setup 493.9 ps, hold 62.8 ps | flow bench, slow Liberty, extracted parasitics | no wires (standard cells) |
-| flow_setup_fast, flow_hold_fast | ≥ 0 ps, 5% derate | setup 702.4 ps, hold 28.6 ps | flow bench, fast Liberty, extracted parasitics | no wires (standard cells) |
+| flow_setup_slow, flow_hold_slow | ≥ 0 ps, 5% derate | setup 480.5 ps, hold 51.0 ps | flow bench, slow Liberty, extracted parasitics | no wires (standard cells) |
+| flow_setup_fast, flow_hold_fast | ≥ 0 ps, 5% derate | setup 698.1 ps, hold 24.2 ps | flow bench, fast Liberty, extracted parasitics | no wires (standard cells) |
 
 `make wires` reruns every bench with corners at every corner with the load of every local net doubled (0.3 fF
 against 0.15 fF) and writes `doc/wire_loads.rst`, the source of the last column. The margin is the distance to the
-limit at 0.3 fF, worst over the corners, with that figure beside it. Its last run was made at commit 4b3dd55 (the
-cells of this table, schematic; the working copy then differed from that commit in documents only). No measured
+limit at 0.3 fF, worst over the corners, with that figure beside it. Its last run was made at commit 4b3dd55 (schematic),
+before the integral pump's drivers and follower, the wider band span and the new pump codes, and it has not been
+rerun on the present cells, so the column describes the earlier cells. No measured
 row fails at 0.3 fF; the narrowest margins are bandwidth_high at fast (0.58 MHz), gm_linearity at fast (3.1%) and
 step_frequency at slow (5.2 ppm). The oscillator and model rows moved by under 1% of their limits, and the
 transistor loop's by up to 10.5 ppm (lock_frequency at tt, from 10.5 to 21.0 ppm). The spacing bench has no figure
@@ -87,14 +92,14 @@ tt at N = 16), so a start on the wrong branch shows in the table. N comes from `
 
 | N | corner | band | codes (icode, pcode) | lock vint | phase error | frequency error | model error | CPU time of the loop transient | run |
 |---|---|---|---|---|---|---|---|---|---|
-| 16 | tt | 5 | 3, 10 | 0.2858 V | 10.4 ps | 10.5 ppm | 2.1% | 15.3 min | sign-off run of 4b3dd55 |
-| 16 | slow | 6 | 2, 15 | 0.2599 V | 6.1 ps | 16.6 ppm | 2.0% | 13.7 min | sign-off run of 4b3dd55 |
-| 16 | fast | 5 | 3, 10 | 0.2749 V | 10.3 ps | 16.5 ppm | 3.1% | 15.4 min | sign-off run of 4b3dd55 |
+| 16 | tt | 4 | 1, 8 | 0.3012 V | 3.65 ps | 13.9 ppm | 2.3% | 16.3 min | sign-off run of 3ad51f7 |
+| 16 | slow | 5 | 3, 15 | 0.2492 V | 5.73 ps | 3.5 ppm | 3.2% | 14.8 min | sign-off run of 3ad51f7 |
+| 16 | fast | 4 | 1, 8 | 0.2925 V | 0.81 ps | 15.9 ppm | 2.8% | 16.6 min | sign-off run of 3ad51f7 |
 | 8 | tt | 0 | 1, 5 | 0.3648 V | 8.89 ps | 38.5 ppm | 2.6% | 13.0 min | `make loop-range` command, commit 3bad69b |
 | 8 | slow | 0 | 1, 5 | 0.3631 V | 9.51 ps | 25.9 ppm | 7.7% | 11.1 min | `make loop-range` command, commit ff2447a |
 | 8 | fast | 0 | 1, 5 | 0.3795 V | 11.85 ps | 69.4 ppm | 4.9% | 13.3 min | `make loop-range` command, commit 3bad69b |
 
-The N = 8 runs were made before the band DAC was redrawn and have not been repeated with it. They were also made
+The N = 8 runs were made with the earlier band span, pump codes and integral pump (except in `make loop-long`, below), before the band DAC was redrawn, and have not been repeated since. They were also made
 before the last changes to the block decks (a nodeset in the core deck and a 2 ps step in
 the pump, detector and divider decks) and to the way the loop bench finds its band (then an eight-band sweep at the
 window centre). None moves the transistor loop, but the model's block figures moved by up to 0.2 ps, so the model
@@ -114,11 +119,16 @@ the drivers, the same bench at N = 8, fast read 23.7 ps at cycle 150, still movi
 
 What the waveforms show (up, dn, both Cp plates, vint, vprop and vrefp, read cycle by cycle):
 
-- At N = 16 (sign-off run of 4b3dd55) the first up pulse is 210, 233 and 195 ps at tt, slow and fast, and the
-  first sample moves the held vprop by 32.3, 46.8 and 32.6 mV. The error crosses zero at cycle 16 (tt), 17 (slow)
-  and 14 (fast), undershoots and levels off at -10.4, -6.1 and -10.3 ps, within 0.1 ps over the last ten cycles at
-  tt, while the model levels off about 2 ps nearer zero. The held vprop ends 2.1, 1.4 and 2.3 mV below vrefp, the
-  Cp plates alternate, each returning to vrefp at its reset, and vint rises by 0.6 to 0.8 mV over the run.
+- At N = 16 (sign-off run of 3ad51f7, read from its waveforms; slow and fast also from runs of 2965741 with the same
+  cells, which gave the same figures) the first comparison has the reference 150 ps ahead, with the first up pulse
+  210, 234 and 195 ps wide against dn 60, 82 and 45 ps at tt, slow and fast. At tt the error crosses zero at cycle
+  22 and levels off at -3.6 ps (-3.32 to -3.65 ps over the last twelve cycles, the last six within 0.05 ps) while
+  vint falls about 2 µV a cycle. At slow it ends at -5.73 ps, still moving about 0.013 ps a cycle, and at fast it
+  ends at -0.14 ps, still moving about 0.07 ps a cycle with vint falling 5 µV a cycle, so neither has settled in 44
+  cycles. The Cp plates alternate 0.1 to 0.2 mV apart, 0.2 to 1.5 mV below vrefp. The integral pump's dump node dmp
+  starts within 0.9 mV of vint at tt and fast and ends within 0.03 mV of it at every corner; at slow it starts
+  34 mV above vint and rings for about 14 cycles (up to 17 mV) before it follows, because the start state does not
+  hold the two-stage follower there.
 - At N = 8, slow (band 0) the first sample moves the held vprop by 15.0 mV, against 9.2 mV with the earlier codes.
   The error crosses zero at cycle 17 and undershoots to -9.2 ps, where it stays within 0.2 ps over the last ten
   cycles while vint creeps up by 0.3 mV. The held vprop ends 0.5 to 0.8 mV below vrefp, alternating between the two
