@@ -75,6 +75,7 @@ AT_fast_passives_high := --corner fast --at rscale=1.2 --at cscale=1.2
 
 crossings: setup
 	mkdir -p build/crossings
+	git describe --always --dirty > build/crossings/commit
 	$(MAKE) -j4 $(addprefix crossing-,$(CROSSINGS))
 	$(BIN)/python doc/crossings.py build/crossings
 

@@ -43,8 +43,11 @@ def shorten(detail):
     return detail.replace(str(ROOT) + "/", "").rstrip(",; ")
 
 
-def commit():
-    """The commit that the runs were made from, marked where the tree had uncommitted changes."""
+def commit(runs=None):
+    """The commit that the runs were made from, as make crossings recorded it, or else the tree's own, marked where
+    the tree had uncommitted changes."""
+    if runs is not None and (runs / "commit").is_file():
+        return (runs / "commit").read_text().strip()
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
                           check=True).stdout.strip()
     changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
@@ -65,8 +68,9 @@ def main():
         "``signoff sim`` of the ico bench (range, overlap, tap swing and gm linearity: bias, band DAC, transconductor,",
         "ICO, buffers and divide-by-2) and of the model bench (the block benches of every cell, then peaking,",
         "bandwidth and the cold start of the logic against the model), on the schematic. The loop bench is not run",
-        "here. Each status and detail is signoff's own line for the row; jitter rows, whose estimate is not built, are",
-        f"left out. The runs were made from commit {commit()}.",
+        "here. Each status and detail is signoff's own line for the row. The jitter estimate runs only with slow",
+        "transistors, so its rows stand only at the two slow crossings. Every row that misses is listed under its",
+        f"crossing with its reason in the README. The runs were made from commit {commit(runs)}.",
         "",
     ]
     for name, title, command in CROSSINGS:
@@ -76,7 +80,7 @@ def main():
         out += [title, "-" * len(title), "", command + ".", "", ".. list-table::", "   :header-rows: 1",
                 "   :widths: 18 22 60", "", "   * - row", "     - status", "     - detail"]
         for row, (status, detail) in verdicts(log).items():
-            if row.startswith("jitter"):
+            if row.startswith("jitter") and status == "not measured" and "no line 'jitter_ps" in detail:
                 continue
             out += [f"   * - {row}", f"     - {status}", f"     - {shorten(detail)}"]
         out.append("")
