@@ -75,6 +75,24 @@ capacitance it reads 2.99 ps at 0.15 fF and 3.00 ps at 0.3 fF (model bench at sl
 is an estimate from simulated sensitivities and device noise (the datasheet's noise section gives the method); the
 jitter of a noiseless transient is never quoted as random jitter. `doc/phase_noise_slow.png` plots it by source.
 
+The crossings of the specification's ranges (slow transistors at -40 °C, fast transistors at 125 °C and 0.665 V, and
+the passives crossed against the transistors) are run by `make crossings`, whose table is `doc/crossings.rst` (ico
+and model benches, schematic, commit 3ad51f7). The wider band span meets both range rows at the passive crossings,
+which the project rows `range_high_passives_high` and `range_low_passives_low` now hold in sign-off, and the cold
+start locks at all four. These rows miss there, and no row of sign-off holds them:
+
+- static_offset at every crossing (8.4 to 15.4 ps), as at the corners (pending row).
+- bandwidth_high with fast transistors and high passives: 54.1 MHz at the bottom of band 5's reach. Band 5's codes
+  (3, 15) were chosen for the slow corner, where it serves 5 GHz near the window top, and at this crossing the band
+  serves 3.6 to 4.6 GHz across the whole window, down to its bottom, where gmp is largest. The codes were chosen at the three corners
+  only.
+- jitter with slow transistors and low passives: 4.45 ps rms against 4 ps, and step_frequency 270.8 ppm against
+  100 ppm there. Both follow from the same codes meeting a band whose gain has moved with the passives.
+- jitter_stretch with slow transistors at -40 °C: 3.87 ps rms (a stretch row, which gates nothing).
+
+Choosing the pump codes at the crossings as well, or pump currents that follow the passives as the band current
+does, is the mend; neither was tried.
+
 The loop bench (`benches/loop.py`, bench `loop`) first runs the bias through its 32-cycle settle. It then takes the
 band that the band search chooses for N times fref at the corner (stored in the bench, since the eight-band sweep
 that found it cost more CPU than the sign-off run can spare), runs that band's three core points with the model's
@@ -109,13 +127,20 @@ Before the pump codes were chosen again, the same run at N = 8, slow read 20.65 
 
 `make loop-long` runs the loop bench for 150 cycles (`NASREL_CYCLES`, 44 in sign-off) at N = 8 and N = 12 at fast,
 where the integral current is smallest and the static charge of the integral pump shows as a settled offset. It is
-not part of CI. Its run at commit 1a07928 (schematic, the integral pump with its own steering drivers, and the wide band DAC
-chain since withdrawn) gave at N = 8,
-band 0: 4.96 ps and 2.6 ppm over the last 16 cycles, first up 194.9 ps and dn 44.7 ps, and at the end up 49.0 ps
-against dn 44.1 ps with vint falling 0.9 µV a cycle. The offset rose from 3.4 ps at cycle 100 to 5.03 ps at cycle
-150 and still moves about 0.01 ps a cycle, so it has not settled. Both Cp plates stayed within 339 to 359 mV, about
-vrefp (341.7 mV). The N = 12 run did not finish within the bench's 75-minute limit. Before
-the drivers, the same bench at N = 8, fast read 23.7 ps at cycle 150, still moving.
+not part of CI. Its runs at commit 2965741 (schematic, the cells of the sign-off run of 3ad51f7: the two-stage dump
+follower, the wider band span and the new pump codes) gave, over the last 16 cycles:
+
+| N | band | codes | phase error | frequency error | model error | end of the run | CPU time of the transient |
+|---|---|---|---|---|---|---|---|
+| 8 | 0 | 1, 4 | 5.03 ps | 2.97 ppm | 6.2% | 4.91 to 5.02 ps over the last ten cycles, rising about 0.005 ps a cycle; up 49.3 ps against dn 44.3 ps; vint falling 0.7 µV a cycle | 51 min |
+| 12 | 2 | 1, 5 | 2.86 ps | 2.55 ppm | 3.0% | 2.74 to 2.85 ps over the last ten cycles, rising about 0.005 ps a cycle; up 46.9 ps against dn 44.1 ps; vint falling 1.8 µV a cycle | 55 min |
+
+Neither run has settled: both offsets still rise slowly, towards a little over 5 ps at N = 8 and 3 ps at N = 12 if
+the last 40 cycles' slope holds, and they were not run longer. Both rise in steps of about 1.5 ps spread over six to
+ten cycles (N = 8 at cycles 70 to 78 and 102 to 109, N = 12 at cycles 124 to 134), with up widening by the same
+amount each time while vint moves smoothly; the cause was not found. The Cp plates stay within 0.4 mV of vrefp
+and dmp within 0.06 mV of vint after the first cycles. The same bench at N = 8, fast read 23.7 ps at cycle 150
+before the integral pump's own steering drivers, and 4.96 ps at commit 1a07928 with the earlier follower.
 
 What the waveforms show (up, dn, both Cp plates, vint, vprop and vrefp, read cycle by cycle):
 
