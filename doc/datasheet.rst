@@ -332,59 +332,67 @@ row says so. No layout is extracted on this kit.
      - where
    * - lowest frequency of band 0
      - at most 2.5 GHz
-     - 1.84 GHz
+     - 1.68 GHz
      - slow, 125 °C
    * - highest frequency of band 7
      - at least 5.0 GHz
-     - 5.67 GHz
+     - 6.13 GHz
      - slow, 125 °C
+   * - the same two at the passive crossings (project rows)
+     - 2.5 and 5.0 GHz
+     - 2.32 GHz (slow, passives -20%, 125 °C) and 5.40 GHz (fast, passives +20%, 125 °C)
+     - crossings
    * - smallest adjacent band overlap
      - at least 10%
-     - 30.9%
+     - 29.5%
      - slow, 125 °C
    * - ring tap swing
      - at least 80% of vdd
-     - 103.7%
+     - 103.5%
      - every corner
    * - gmi departure from its value at vref
      - at most 30%
-     - 26.9%
+     - 26.3%
      - fast, 125 °C
    * - largest divider-to-reference offset, last 16 of 44 cycles after a 150 ps step (loop bench, N = 16)
      - at most 20 ps
-     - 10.4 ps tt, 6.1 ps slow, 10.3 ps fast
+     - 3.65 ps tt, 5.73 ps slow, 0.81 ps fast
      - tt, slow and fast
    * - mean frequency error over the same cycles (loop bench, N = 16)
      - at most 100 ppm
-     - 10.5 ppm tt, 16.6 ppm slow, 16.5 ppm fast
+     - 13.9 ppm tt, 3.5 ppm slow, 15.9 ppm fast
      - tt, slow and fast
-   * - the same two figures at N = 8, 2.5 GHz (``make loop-range``, band DAC before its redraw)
+   * - the same two figures after 150 cycles at N = 8 and 12, fast (``make loop-long``)
      - 20 ps, 100 ppm
-     - 8.89 ps and 38.5 ppm tt, 9.51 ps and 25.9 ppm slow, 11.85 ps and 69.4 ppm fast
-     - tt, slow and fast
+     - 5.03 ps and 2.97 ppm at N = 8, 2.86 ps and 2.55 ppm at N = 12, both still rising about 0.005 ps a cycle
+     - fast
    * - reference spur at 312.5 MHz offset (loop bench)
      - at most -35 dBc
-     - -62.1 dBc
+     - -60.1 dBc
      - worst of tt, slow and fast
    * - power at 5 GHz, buffers and lane loads included (loop bench)
      - at most 20 mW
-     - 3.76 mW (4.91 mW at fast)
+     - 3.77 mW (4.93 mW at fast)
      - tt
    * - closed-loop peaking, worst band (model bench)
      - at most 1.5 dB
-     - 0.88 dB
+     - 0.71 dB
      - slow
    * - closed-loop bandwidth, narrowest and widest band (model bench)
      - 4 to 20 MHz
-     - 8.5 to 14.0 MHz tt, 6.8 to 11.8 MHz slow, 9.3 to 19.4 MHz fast
+     - 8.9 to 14.0 MHz tt, 6.9 to 13.2 MHz slow, 9.7 to 19.5 MHz fast
      - every corner
    * - largest offset after a 150 ps step, last 16 of 44 cycles, worst lock point of every N and band (model bench)
      - at most 20 ps
-     - 14.1 ps tt, 15.0 ps slow, 12.9 ps fast
+     - 9.1 ps tt, 11.8 ps slow, 8.0 ps fast
      - every corner
    * - mean frequency error over the same cycles, worst lock point (model bench)
      - at most 100 ppm
-     - 38.5 ppm tt, 94.5 ppm slow, 22.1 ppm fast
+     - 43.8 ppm tt, 71.9 ppm slow, 45.2 ppm fast
+     - every corner
+   * - settled offset with the static charge, worst lock point (model bench, not met)
+     - at most 5 ps
+     - 13.26 ps tt, 7.72 ps slow, 21.86 ps fast
      - every corner
    * - cold start with band search to lock, N = 8, 12 and 16 (model bench, logic against the model)
      - at most 4 µs
@@ -392,12 +400,13 @@ row says so. No layout is extracted on this kit.
      - every corner
    * - model against transistors, largest difference of the phase-step responses (loop bench)
      - at most 20%
-     - 3.1%
-     - fast
+     - 3.2%
+     - slow
 
-The figures at N = 16 and of the model bench come from the sign-off run of commit 4b3dd55 on a clean clone; the
-N = 8 figures from the ``make loop-range`` command (``NASREL_RATIO=8``) at commit 3bad69b (tt, fast) and ff2447a
-(slow), before the band DAC was redrawn, and they have not been repeated with the present band DAC.
+The figures at N = 16 and of the model bench come from the sign-off run of commit 3ad51f7 on a clean clone, the
+range ends at the passive crossings from the same run's project rows, and the 150-cycle runs from ``make
+loop-long`` at commit 2965741, whose cells are those of 3ad51f7. The model's pump codes were chosen at the three
+corners only, and at the crossings of the specification's ranges some rows miss (``doc/crossings.rst``).
 
 Static phase offset
 -------------------
@@ -420,31 +429,32 @@ the last 16 of 600 model cycles from lock, at the worst lock point of every N an
      - vint 0.324 V (vref)
      - vint 0.450 V
    * - 1
-     - 6.2 aC
-     - -8.8 aC
-     - -18.2 aC
+     - -2.5 aC
+     - -9.5 aC
+     - -13.9 aC
    * - 2
-     - 9.7 aC
-     - -6.2 aC
-     - -16.0 aC
+     - 1.2 aC
+     - -6.8 aC
+     - -11.8 aC
    * - 3
-     - 13.0 aC
-     - -3.5 aC
-     - -13.8 aC
+     - 4.7 aC
+     - -4.2 aC
+     - -9.6 aC
 
-These figures come from the model bench at tt, commit 7bf2962 (schematic). Before the drivers were added the
-charge read 23.7 aC at icode 1 near vref. What remains follows the dump follower's offset across the window
-(``doc/failures.rst``), so the model settles to 11.35 ps at tt (N = 10, band 1), 15.73 ps at slow (N = 8, band 1,
-where icode 1 reads +22.1 aC at the window bottom) and 9.99 ps at fast (N = 8, band 0), model bench in the sign-off
-run of 28df100, against the 5 ps row, which stays in ``signoff/pending``. An earlier
-form of the deck placed all fifteen codes on one bias and read 4 to 10 aC higher at icode 1.
+These figures come from the model bench at tt, commit a0fb065 (schematic), whose integral pump is that of the
+sign-off run of 3ad51f7. The dump follower is one two-stage amplifier whose input pair and mirror sit at equal drain
+voltages, so dmp stays within 0.25 mV of vint between comparisons across the window, where the two single-stage
+followers before it were 5.0 mV above vint at 0.20 V and 2.6 mV below at 0.45 V. What remains is mostly the charge
+that the benches' 1 GOhm convergence shunt draws from every node on vint (about 6.5 nA/V at tt), and at fast a
+difference of about 11 aC between the charges that the dn and up switches pass during a comparison
+(``doc/failures.rst``). The model settles to 13.26 ps at tt, 7.72 ps at slow and 21.86 ps at fast (sign-off run of
+3ad51f7) against the 5 ps row, which stays in ``signoff/pending``. The present pump codes put icode 1 on bands 0,
+1, 2 and 4, so the smallest integral current serves more lock points than before.
 
-On transistors, the loop bench at N = 8, fast, run for 150 cycles (``make loop-long``, commit 1a07928, schematic, with the wide band DAC chain since withdrawn)
-reads 4.96 ps over its last 16 cycles and 2.6 ppm, against 23.7 ps and still moving before the drivers were added.
-Up is 49.0 ps and dn 44.1 ps wide at the end, and vint falls by 0.9 µV a cycle, so the offset still rises by about
-0.01 ps a cycle (4.93 to 5.03 ps over the last ten cycles) and has not settled. The model's 9.8 ps (run of 1a07928) at that lock
-point is larger than the transistor run shows. The same command at N = 12 did not finish within the bench's
-75-minute limit.
+On transistors, the loop bench run for 150 cycles at fast (``make loop-long``, commit 2965741, schematic) reads
+5.03 ps at N = 8 (band 0) and 2.86 ps at N = 12 (band 2) over its last 16 cycles, both still rising about
+0.005 ps a cycle, with up 49.3 and 46.9 ps against dn 44.3 and 44.1 ps at the end and vint falling 0.7 and
+1.8 µV a cycle. Neither has settled.
 
 Noise
 -----
@@ -515,11 +525,37 @@ Phase spacing
 The spacing bench runs the ICO and its eight loaded buffers at 5 GHz with a threshold offset on every device (20 mV
 at 2 fins, scaled by the square root of 2/nfin, seeds 1 to 16), each seed brought back to 5 GHz by band and vint as
 the band search would. The adjacent spacing error is each of the eight spacings less a period over 8, with no trim.
-All 16 seeds reach 5 GHz at tt and fast and read at most 1.72 ps and 1.73 ps, with a mean of the absolute
-errors of 0.51 and 0.59 ps and a sigma of 0.63 and 0.72 ps. At slow seed 4 reaches only 4.94 GHz at the top of band
-7, its band DAC at 0.71 of nominal, so the bench gives no figure there and the row is pending at slow; the other 15
-seeds read at most 1.70 ps (mean 0.48 ps, sigma 0.60 ps). Figures from the spacing bench in the sign-off run of
-commit 4b3dd55 on a clean clone (schematic).
+Every seed reaches 5 GHz at every corner, and the largest error over the 16 seeds is 1.73 ps at tt, 1.71 ps at slow
+and 1.75 ps at fast. Seed 4, whose band current is 0.71 of nominal at slow, reaches 5.45 GHz at the top of band 7
+with the wider band span and locks there at 0.90 ps. The bench also runs every seed at the top of band 7 and the
+bottom of band 0:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - lowest top of band 7 (at least 5.0 GHz)
+     - highest bottom of band 0 (at most 2.5 GHz)
+     - band current sigma over the seeds
+   * - tt
+     - 6.03 GHz (seed 8)
+     - 2.57 GHz (seed 13), not met
+     - 26.3%
+   * - slow
+     - 5.45 GHz (seed 4)
+     - 2.53 GHz (seed 13), not met
+     - 18.6%
+   * - fast
+     - 6.21 GHz (seed 8)
+     - 2.63 GHz (seed 13), not met
+     - 33.0%
+
+Seed 13's transconductor carries a large current at the bottom of the window, which sets the bottom of band 0 well
+above that of the other seeds. The band current's sigma is far over the 4% that the plan budgets: the wide
+reference chain and bias that met it were withdrawn for their fragile operating point (``doc/failures.rst``).
+A seed whose core run finds no operating point from the deck's start guess is run again without it, and then with
+the ICO input's guess alone (seeds 4 at slow and 15 at fast needed it). Figures from the spacing bench in the
+sign-off run of commit 3ad51f7 on a clean clone (schematic).
 
 Doubled wire loads
 ------------------
