@@ -562,7 +562,8 @@ Doubled wire loads
 
 No analog block is drawn on this kit, so every local net carries an estimated wire load of 0.15 fF. ``make wires``
 reruns every bench with corners at every corner with that load doubled, and ``doc/wire_loads.rst`` gives each row's
-figure and margin at both loads (schematic, run at commit 4b3dd55). No measured row fails at 0.3 fF. The narrowest
+figure and margin at both loads (schematic, run at commit 4b3dd55, before the integral pump's drivers and
+follower, the wider band span and the new pump codes; it has not been rerun on the present cells). No measured row fails at 0.3 fF. The narrowest
 margins at 0.3 fF are:
 
 .. list-table::
