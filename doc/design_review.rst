@@ -281,7 +281,7 @@ which gave H1, H2 and P1 to P3. Each row names the run or the pending row that c
        phase spacing had no figure at slow.
      - breaks phase_spacing (no figure), range under mismatch
      - The wider band span (P2) brings seed 4 to 5.45 GHz in band 7, and the spacing bench now reaches 5 GHz with
-       every seed at every corner, so phase_spacing is met at slow. The band current's sigma is still 18.6 to 26%
+       every seed at every corner, so phase_spacing is met at slow. The band current's sigma is still 18.6 to 33%
        against the 4% budget: the wide reference chain and bias that met it were withdrawn twice for their
        operating point (``doc/failures.rst``). The highest bottom of band 0 over the seeds misses 2.5 GHz (seed
        13, whose transconductor current at the window bottom is large), so ``nasrel:spec:mismatch_range_low`` is
@@ -306,3 +306,12 @@ which gave H1, H2 and P1 to P3. Each row names the run or the pending row that c
      - logic bench: ``band0_inside_reach``, ``band0_beyond_reach``, ``band7_inside_reach``, ``band7_beyond_reach``
        (refused 322 cycles after run), and ``manual_band_beyond_reach``, which keeps the lock detector's fault
        covered; ico bench ``band0_reach_counts`` and ``band7_reach_counts``
+   * - P2a
+     - With the pump codes chosen at the three corners only, the crossings of the specification's ranges move the
+       bands under them: with fast transistors and high passives band 5 serves 3.6 to 4.6 GHz down to the window
+       bottom and reaches 54.1 MHz of bandwidth, and with slow transistors and low passives the jitter estimate
+       reads 4.45 ps and step_frequency 270.8 ppm.
+     - breaks bandwidth_high, jitter and step_frequency at two crossings
+     - Not mended. Codes chosen at the crossings as well, or pump currents that follow the passives as the band
+       current does.
+     - ``make crossings`` (``doc/crossings.rst``, runs of 3ad51f7); listed in the README's results
