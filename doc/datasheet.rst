@@ -461,16 +461,16 @@ Noise
 
 Random jitter is an estimate, not a simulation: ngspice has no periodic noise analysis and its devices are silent
 in a transient, and the jitter of a noiseless transient is never quoted as random jitter. The model bench builds the
-estimate at the slow corner, at the band that the band search keeps for 5 GHz (band 6, vint 0.257 V):
+estimate at the slow corner, at the band that the band search keeps for 5 GHz (band 5, vint 0.247 V):
 
 * Impulse sensitivity. One transient of the bias, band DAC, transconductor, ICO and the eight loaded phase buffers
   for each of seven nodes (ring0, the starved rails top0 and bottom0, the latch starvers' nodes, ictl and the PMOS
   gate line), trapezoidal at a 1 ps step (200 points a cycle), with 32 charge kicks spread over one period, 1.5
   periods apart, and one unkicked run. The shift of all 16 tap crossings after each kick gives the sensitivity.
-  Every kick moves its node by 1% of vdd (0.055 fC at latchtop4 to 0.91 fC at vcp), from the node's capacitance
+  Every kick moves its node by 1% of vdd (0.055 fC at latchtop4 to 0.92 fC at vcp), from the node's capacitance
   read with four 0.2 fC kicks over the cycle against a run without them. Each node's kick is doubled once at its
   sensitivity's peak, and the single and doubled runs are each read against a run with a kick of no charge at the
-  same time. The bench fails unless the shift doubles within 5% (+1.97% at worst, vcp).
+  same time. The bench fails unless the shift doubles within 5% (+1.88% at worst, vcp).
 * Device noise. ``.noise`` (default sparse solver) of every device of one ring stage and of the gate line at 32 bias
   points of one cycle, each device alone with its terminals held at the transient's voltages; ``.noise`` of the
   current that the band DAC and the transconductor (with the bias, its filters and the vrefp divider) deliver into
@@ -490,34 +490,34 @@ estimate at the slow corner, at the band that the band search keeps for 5 GHz (b
      - jitter (ps rms)
      - share of the variance
    * - ring and latch devices
-     - 0.37
+     - 0.34
      - 1.5%
    * - starving devices and their gate-line mirrors
-     - 1.13
-     - 14.3%
+     - 1.04
+     - 13.6%
    * - band DAC
-     - 1.59
-     - 28.1%
+     - 1.17
+     - 17.3%
    * - transconductor
-     - 1.78
-     - 35.5%
+     - 2.01
+     - 51.1%
    * - vrefp divider (the transconductor's reference)
-     - 0.02
+     - 0.03
      - 0.0%
    * - bias cores and filters (through vbp and vbn)
-     - 1.18
-     - 15.6%
+     - 0.87
+     - 9.5%
    * - integral pump
-     - 0.21
-     - 0.5%
+     - 0.22
+     - 0.6%
    * - proportional pump
-     - 0.62
-     - 4.4%
+     - 0.70
+     - 6.2%
    * - kT/C of Cp at each reset
-     - 0.13
-     - 0.2%
+     - 0.15
+     - 0.3%
 
-The total is 2.99 ps rms against the 4 ps row (stretch 3 ps), so both rows are met. The band DAC's mirrors saturate and its output gates are filtered near 80 kHz, which also takes the noise of the bias's vbp filter resistor, so the transconductor is now the largest source. The doubled kicks stayed within 1.97% of twice the single kick (vcp), against the 5% that the method allows. Before the band DAC was redrawn the estimate read 21.3 ps, 19.4 ps of it from the DAC (``doc/failures.rst``). The free-running oscillator (every source but the pumps, without the loop) reads -74.5 dBc/Hz at 1 MHz, and the closed loop -92.4 dBc/Hz at 1 MHz and -100.1 dBc/Hz at 10 MHz. The mean sensitivity of ictl is 0.998 times 2 pi Kico of the band's tuning table, a check that the kicks and the tuning curve agree. ``doc/phase_noise_slow.png`` plots the densities by source. Figures from the model bench at slow, commit af24e74 (schematic). The sign-off run of commit 4b3dd55, with kicks of fixed charge, read 2.95 ps; the smaller kick on ictl now reads its sensitivity 1.5% higher, and the sources seen through it rise with it (``doc/failures.rst``).
+The total is 2.81 ps rms against the 4 ps row (stretch 3 ps), so both rows are met. The band DAC's mirrors saturate and its output gates are filtered near 80 kHz, which also takes the noise of the bias's vbp filter resistor, so the transconductor is the largest source, the more so since its gain grew by a quarter with the wider band span. The doubled kicks stayed within 1.88% of twice the single kick (vcp), against the 5% that the method allows. Before the band DAC was redrawn the estimate read 21.3 ps, 19.4 ps of it from the DAC (``doc/failures.rst``). The free-running oscillator (every source but the pumps, without the loop) reads -74.2 dBc/Hz at 1 MHz, and the closed loop -93.9 dBc/Hz at 1 MHz and -99.5 dBc/Hz at 10 MHz. The mean sensitivity of ictl is 1.015 times 2 pi Kico of the band's tuning table, a check that the kicks and the tuning curve agree. Figures from the model bench at slow in the sign-off run of commit 3ad51f7 (schematic). ``doc/phase_noise_slow.png`` plots the densities by source from the run of commit af24e74 (earlier cells, 2.99 ps) and has not been redrawn. With the earlier pump codes the wider band span read 3.38 ps; band 5's wider loop recovers it (``doc/failures.rst``).
 
 Phase spacing
 -------------
