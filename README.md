@@ -192,20 +192,25 @@ one pair of codes moves a band's bandwidth by about 2.4 times over its reach and
 "Settling at the bottom of the range"). A 36- or 40-cycle run would read 330 or 184 ppm in the model at slow, so the
 loop run stays 44 cycles.
 
-CPU time of the sign-off run of 4b3dd55, by bench, as each bench printed it (`bench_cpu_s`: its own CPU and that of
-every ngspice run it made). A fault reruns its row's bench at every corner, and the ico bench runs at both
-temperature ends of each corner. The loop transients alone took 15.3 (tt), 13.7 (slow) and 15.4 (fast) minutes at
-the 2 ps step; the sign-off run of 03b18bc, at 1 ps and with Python-string block decks, took 237 minutes in all.
+CPU time of the sign-off run of 08a0042 on a clean clone, by bench, as each bench printed it (`bench_cpu_s`: its own
+CPU and that of every ngspice run it made). A fault reruns its row's bench at every corner, and the ico bench runs at
+both temperature ends of each corner and of each passive crossing. The loop transients alone took 16.3 (tt), 14.9
+(slow) and 16.5 (fast) minutes at the 2 ps step.
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| loop | 3 | 57.2 |
-| model (jitter estimate at slow) | 3 | 26.5 |
-| spacing | 3 | 17.8 |
-| ico | 6 | 13.1 |
-| flow (the stock OpenROAD flow, two threads) | 1 | 6.6 |
-| logic | 1 | 1.0 |
-| faults (band DAC on ico, logic, Ci on model, flow period) | 11 | not summed here; 457 s of wall time in all |
+| loop | 3 | 67.8 |
+| model (jitter estimate at slow, static charge decks) | 3 | 41.1 |
+| spacing (16 seeds, each with both range ends) | 3 | 39.0 |
+| ico (three corners and two passive crossings) | 10 | 28.0 |
+| flow (the stock OpenROAD flow, two threads) | 1 | 6.7 |
+| logic | 1 | 1.2 |
+| faults (band DAC on ico, logic, Ci on model, two flow periods) | 13 | not summed here |
+
+The whole run took 252.3 minutes of CPU as `.ci/run` prints it, against about 168 at 28df100: the spacing bench's
+range ends and retries, the static charge decks and the crossing rows added it. That is over what a two-core machine
+can run inside the 120-minute limit, so the CPU of the spacing and model benches must come down before the next
+release.
 
 The behavioural loop (`benches/behavioural/loop.sp`, every block behavioural, tt) settles a 150 ps start error below
 20 ps in 35 ns (11 reference cycles), with 9.9 MHz bandwidth and 0.84 dB peaking read from its step response.
@@ -260,12 +265,16 @@ The project needs `signoff`, the sign-off command of this design flow; `make tes
 means that everything that failed is on the pending list, `signoff/pending`, which holds every unmet row with its
 best figure and every part of the specification not built yet.
 
-`signoff run signoff/nasrel.toml --release` has not been run since the static offset and range repairs; it was last run on commit 4b3dd55 (the working copy differing in documents
-only). It applies the release bars, under which the pending list excuses nothing, and its last line printed:
+The last sign-off run on a clean clone (`.ci/run` of commit 08a0042 with an empty HOME) printed
+`SIGNOFF OPEN nasrel (not signed off): 1 passed; open: spec, faults; not applicable: logic, liberty, arcs,
+reference, rebuilt, goals`: 317 pytest tests passed, 31 of 33 spec items were met (static_offset and
+mismatch_range_low open, both pending), and 4 of 5 faults were caught (flow_period_in_ns, pending). It took about
+46 minutes on eight cores, part of it beside another run, and 252.3 minutes of CPU. The figures of the results above
+come from the run of 3ad51f7, whose code differs only in the flow faults, and this run repeated them.
 
-```
-SIGNOFF FAIL nasrel (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
-```
-
-The one failing item is phase_spacing at slow, where mismatch seed 4 cannot reach 5 GHz; the other 27 spec items
-and the four faults passed.
+`signoff run signoff/nasrel.toml --release` applies the release bars, under which the pending list excuses nothing.
+It was started on commit 92f85ba (the code of the sign-off run below) but stopped before its end, so that the
+clean-clone run could finish in the time there was, and it printed no verdict. With the rows of `signoff/pending`
+still open it cannot pass. Its last complete run was on commit 4b3dd55, which printed
+`SIGNOFF FAIL nasrel (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference,
+rebuilt, goals`, with phase_spacing at slow as its one failing item.
