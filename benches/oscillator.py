@@ -53,10 +53,15 @@ def write_state(folder, state):
     (folder / "bias_state.inc").write_text("\n".join(["* SETTLED BIAS", *lines]) + "\n")
 
 
+def core_stop(band):
+    """The core run's length for a band: band 0 runs longer, since it is the slowest."""
+    return BAND0_STOP if band == 0 else CORE_STOP
+
+
 def core_job(corner, band, vint, stop=None, step=CORE_STEP, bias=None):
     """A spice.run job of core.sp at one band and vint, from a settled bias (node voltages) where bias is given."""
     if stop is None:
-        stop = BAND0_STOP if band == 0 else CORE_STOP
+        stop = core_stop(band)
     folder = corner.folder / "ico" / f"band{band}_v{vint:.4f}"
     write_state(folder, bias)
     text = spice.plain_deck(BENCHES / "core.sp", corner, {"band": band, "vint": vint, "stop": stop, "step": step})

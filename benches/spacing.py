@@ -69,8 +69,7 @@ def simulate(corner, band, vint, seed=None, attempt=0, step=STEP):
     folder = corner.folder / name / f"run{attempt}"
     oscillator.write_state(folder, None)
     local = corner if seed is None else dataclasses.replace(corner, netlist=corner.folder / name / "cells.spice")
-    stop = oscillator.BAND0_STOP if band == 0 else oscillator.CORE_STOP
-    values = {"band": band, "vint": f"{vint:.6f}", "stop": stop, "step": step}
+    values = {"band": band, "vint": f"{vint:.6f}", "stop": oscillator.core_stop(band), "step": step}
     deck = spice.plain_deck(BENCHES / "core.sp", local, values)
     if seed is not None:
         deck = seed_netlist(corner, seed, deck)
@@ -327,7 +326,7 @@ def main():
         print(f"seed{seed}_dac_gain = {gains[seed]:.3f}")
         print(f"band7_top_seed{seed}_ghz = {top.frequency / 1e9:.4f}")
         print(f"band0_bottom_seed{seed}_ghz = {bottom.frequency / 1e9:.4f}")
-        if abs(last.frequency / target - 1) > TOLERANCE:
+        if not at_target(last, nominal):
             reason, out_of_range = missed(last, runs, nominal)
             (unreached if out_of_range else failures).append(f"seed {seed} {reason}")
             continue
