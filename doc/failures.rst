@@ -924,3 +924,13 @@ Flow fault with the period in ns no longer caught
    changed since only in the band search's end limit. The fault stays, listed in ``signoff/pending`` as not caught.
    A second fault beside it types the period with a dropped zero (320.0), which the flow finishes: a scratch flow
    run of the same logic gave setup slacks of -947.8 ps at slow and -263.9 ps at fast with no routing violation.
+
+Pump codes at the crossings (not mended)
+   The pump codes of the wider band span were chosen with the model at tt, slow and fast only. In ``make crossings``
+   at commit 3ad51f7 (schematic) band 5, whose codes (3, 15) take the widest bandwidth the pump allows at slow,
+   serves 3.6 to 4.6 GHz down to the window bottom with fast transistors and passives 20% high, and reaches 54.1 MHz
+   against the 20 MHz of bandwidth_high. With slow transistors and passives 20% low the jitter estimate reads
+   4.45 ps against 4 ps and step_frequency 270.8 ppm against 100 ppm. The same codes put icode 1 on bands 0, 1, 2
+   and 4, so the model's static offset at fast rose to 21.86 ps (sign-off run of 3ad51f7), against 11.45 ps with
+   the earlier codes and the same integral pump. Choosing the codes at the crossings too, with the static offset
+   among the criteria, or pump currents that follow the passives, is the mend; neither was tried.
