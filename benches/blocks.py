@@ -331,13 +331,16 @@ def schedule(tasks, workers):
 
 # MEASURE
 
-def measure(corner, workers=4, bands=None, bias=None):
+def measure(corner, workers=4, bands=None, bias=None, static_codes=None):
     """Every block figure of the model at one corner, from runs made here.
 
     With bands given, only those bands' tuning tables are run, and the others are left out of the result as empty
-    tables, which the model refuses to use. bias is the result of settle_bias where the caller has run it already.
+    tables, which the model refuses to use. With static_codes given, only those integral codes' static charges are
+    run, and the others are left out as for a code that no band uses. bias is the result of settle_bias where the
+    caller has run it already.
     """
     bands = list(range(oscillator.BANDS)) if bands is None else list(bands)
+    static_codes = STATIC_CODES if static_codes is None else sorted(set(static_codes))
     local = dataclasses.replace(corner, folder=corner.folder / "blocks")
     low, high = oscillator.window(corner.vdd)
     vints = [float(v) for v in np.linspace(low, high, VINT_POINTS)]
@@ -356,7 +359,7 @@ def measure(corner, workers=4, bands=None, bias=None):
         "divider": (lambda: divider_delay(local), ()),
     }
     for point in range(3):
-        for code in STATIC_CODES:
+        for code in static_codes:
             tasks[("static", point, code)] = (lambda bias, gm, point=point, code=code: static_charge(
                 local, bias, [low, gm["vref"], high][point], gm["vrefp"], code), ("bias", "gm"))
     for vint in vints:
@@ -397,7 +400,7 @@ def measure(corner, workers=4, bands=None, bias=None):
     for vint, value in zip(vints, gm["gmp"]):
         print(f"gmp_v{1000 * vint:.0f}mv_ms = {value * 1e3:.4f}")
     static_vints = [low, gm["vref"], high]
-    static = {code: [results[("static", point, code)]["charge"] for point in range(3)] for code in STATIC_CODES}
+    static = {code: [results[("static", point, code)]["charge"] for point in range(3)] for code in static_codes}
     for code, charges in static.items():
         for vint, charge in zip(static_vints, charges):
             print(f"static_v{1000 * vint:.0f}mv_icode{code}_ac = {charge * 1e18:.3f}")
@@ -407,7 +410,7 @@ def measure(corner, workers=4, bands=None, bias=None):
     total = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     own = {name: results[name]["analysis"] for name in ("bias", "pumps", "detector", "gm", "divider")}
     own["pole"] = sum(results[("pole", vint)]["analysis"] for vint in vints)
-    own["static"] = sum(results[("static", point, code)]["analysis"] for point in range(3) for code in STATIC_CODES)
+    own["static"] = sum(results[("static", point, code)]["analysis"] for point in range(3) for code in static_codes)
     print(f"blocks: {total:.0f} s of CPU in all; analysis time " +
           ", ".join(f"{name} {seconds:.0f} s" for name, seconds in own.items()), file=sys.stderr)
 

@@ -454,7 +454,9 @@ def main(stage):
     bias = blocks.settle_bias(dataclasses.replace(corner, folder=corner.folder / "blocks"))
     target = RATIO * corner.fref
     band = lock_band(corner, target)
-    parameters = blocks.measure(corner, workers=WORKERS, bands=[band], bias=bias)
+    # The loop run's prediction needs the static charge of its own band's integral code only.
+    parameters = blocks.measure(corner, workers=WORKERS, bands=[band], bias=bias,
+                                static_codes=[code for code in CODES[band][:1] if code])
     vint = lock_point(corner, bias["state"], target, band, parameters.bands[band])
     print(f"ratio = {RATIO}")
     print(f"lock_band = {band}")
