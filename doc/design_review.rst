@@ -254,7 +254,9 @@ which gave H1, H2 and P1 to P3. Each row names the run or the pending row that c
    * - T5
      - Moving the Ci fault to a short pump bench would catch the typo, not its effect on the loop.
      - weakens the fault check
-     - The Ci fault stays on ``peaking`` in the model bench; the band-DAC fault stays on ``range_high``.
+     - The Ci fault stays on ``peaking`` in the model bench. The band-DAC fault moved to
+       ``range_high_passives_high``, which judges the same top of band 7 in the same ico bench at the fast
+       crossing, from two ico runs against six.
      - sign-off faults
    * - H1
      - At lock dn stays wider than up while vint barely moves: 18 to 26 aC a comparison reach Ci beyond the integral

@@ -636,6 +636,21 @@ Static charge deck with a weaker shunt (not mended)
    A start with uic would need the follower's 40 ns tail to pass before the first read comparison. The static
    charge deck and the loop deck keep the 1e9 shunt, so the charges listed above still carry this part.
 
+   Copies of the static charge decks of the sign-off cells (commit 92f85ba's model bench folders, schematic) were
+   rerun with the shunt at 1e12. At tt and slow all nine decks solved; at fast four of nine found no operating
+   point (all three at 0.200 V, and 0.342 V at icode 2), as before. Against the 1e9 runs, at icode 1, 2 and 3:
+
+   * tt, 0.324 V: -4.0, -1.5, 1.1 aC against -10.8, -8.1, -5.4; at 0.200 V: 2.3, 6.0, 9.6 against -1.7, 2.1, 5.9;
+     at 0.450 V: -4.5, -2.2, 0.1 against -13.9, -11.4, -8.9
+   * slow, 0.306 V: 0.1, 5.0, 10.1 against -6.5, -1.4, 4.1
+   * fast, 0.485 V: -10.0, -8.9, -8.0 against -19.9, -18.7, -17.6
+
+   So the shunt is worth 4 to 10 aC a period, in line with 6.5 nA/V, and what remains at tt and slow is a charge
+   that grows with the code by 2.5 to 6.7 aC a step, the mark of a timing difference between the up and dn
+   switches rather than a fixed charge. At fast, 0.485 V, the remainder hardly depends on the code: it arrives
+   while both switches conduct, so it is a fixed charge of the steering pairs at the window top. Neither was
+   mended here; the row stays unmet with these three attempts and this analysis.
+
 Band current under mismatch
    The band current passes through the bias cell's vbp diode, the band DAC's reference copy, its sink and cascode,
    the replica and the output mirrors. With a 4-fin vbp diode and a 16-fin copy the DAC ran from 0.65 to 1.45 of its
