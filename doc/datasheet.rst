@@ -212,7 +212,7 @@ and the window restarts whenever it leaves ±1, so a cycle slip during acquisiti
    * - failed attempt
      - no lock 512 cycles after preset falls, followed by a new search
    * - loss of lock
-     - difference outside ±2
+     - difference outside ±1 once locked (at ±2 or beyond)
    * - counts cleared
      - after 4096 cycles of lock
    * - search_fail

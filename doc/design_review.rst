@@ -40,8 +40,10 @@ which gave H1, H2 and P1 to P3. Each row names the run or the pending row that c
    * - R3
      - A 32 plus or minus 1 count window accepts a steady 3% frequency error, so a railed loop reads locked.
      - breaks logic_bench
-     - ``rtl/lock_detector.sv``: signed running difference, lock within plus or minus 1 for 256 cycles, loss beyond
-       plus or minus 2, two failed attempts or two close losses set search_fail.
+     - ``rtl/lock_detector.sv``: signed running difference, lock within plus or minus 1 for 256 cycles, loss at
+       plus or minus 2 (the plan's "beyond plus or minus 2" missed three dropped reference edges from +1; see
+       ``doc/failures.rst``, "Loss of lock missed after a relock"), two failed attempts or two close losses set
+       search_fail.
      - logic bench: target 1% beyond band 7 (search_fail, fail state), loss and relock; the fault
        ``tests/faults/logic_lock_window.patch`` (restart window widened to plus or minus 2) must fail it
    * - R4

@@ -949,3 +949,17 @@ Pump codes at the crossings (not mended)
    and 4, so the model's static offset at fast rose to 21.86 ps (sign-off run of 3ad51f7), against 11.45 ps with
    the earlier codes and the same integral pump. Choosing the codes at the crossings too, with the static offset
    among the criteria, or pump currents that follow the passives, is the mend; neither was tried.
+
+Loss of lock missed after a relock
+   With the logic bench's tt model parameters refreshed from a model bench run on the present cells (commit 3e4d0d4,
+   schematic, ``tests/cases/model_tt.json``), two cases failed: three_separated_losses ("loss of lock not flagged
+   after three dropped reference edges") and two_close_losses ("search_fail not set, state locked"). A scratch
+   copy of the bench that logged the lock detector each cycle showed why. The first loss after the cold start
+   was flagged (the difference went from 0 to -3), but after the relock the three dropped edges read 0, 1 and 4
+   divider edges and took the difference from +1 to -2, inside the plan's ±2. In lock the reference domain
+   samples the divider count a few ps from its edge, so the difference sits on two neighbouring values, which
+   acquisition leaves inside ±1; a loss test beyond ±2 then misses three dropped edges whenever it sits at +1.
+   Loss of lock is now declared at ±2 in ``rtl/lock_detector.sv``. All 19 cases passed with the refreshed
+   parameters, and the planted fault that widens the acquisition window to ±2 still failed
+   manual_band_beyond_reach. The stale parameters had hidden this, since with them the divider edges fell so that
+   every drop started from 0.

@@ -45,7 +45,10 @@ module lock_detector #(
         end
 
       // LOCKED
-      end else if (next > 8'sd2 || next < -8'sd2) begin
+      // In lock the synchroniser leaves the difference on two neighbouring values, inside +-1 after acquisition, so
+      // +-2 is already a lost or gained edge. Three dropped reference edges from +1 end at -2, which a test beyond
+      // +-2 would miss.
+      end else if (next > 8'sd1 || next < -8'sd1) begin
         loss       <= 1'b1;
         locked     <= 1'b0;
         difference <= '0;

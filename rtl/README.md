@@ -57,7 +57,7 @@ The sequencer states are idle (0), settle (1), wait (2), count (3), acquire (4),
 | window restart before lock | difference outside ±1 |
 | lock declared | 256 cycles within ±1 |
 | failed attempt | no lock 512 cycles after preset falls |
-| loss of lock | difference outside ±2 |
+| loss of lock | difference outside ±1 once locked (at ±2 or beyond): in lock the synchroniser holds the difference on two neighbouring values within ±1, so ±2 is a lost or gained edge |
 | counts cleared | 4096 cycles of lock |
 | search_fail | two failed attempts, or two losses with relock on, or, when the counts of the chosen band and its upper neighbour do not lie either side of 64, a kept count further from 64 than its limit (FINE_RANGE, LOW_END_RANGE or HIGH_END_RANGE) |
 
