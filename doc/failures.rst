@@ -963,3 +963,14 @@ Loss of lock missed after a relock
    parameters, and the planted fault that widens the acquisition window to ±2 still failed
    manual_band_beyond_reach. The stale parameters had hidden this, since with them the divider edges fell so that
    every drop started from 0.
+
+Loop start at slow with doubled wires (not mended)
+   In ``make wires`` at commit 3e4d0d4 (schematic, the present cells) the loop bench at slow, 0.3 fF stopped in its
+   start run at 0.115 ns with "timestep too small" at the reference driver's node, after a singular-matrix note at
+   an internal node of a counter device. Copies of the start deck at a 1 ps step and with gear stopped the same
+   way, at 0.059 and 0.104 ns. The start state comes from the operating point with the counter held, in which the
+   detector's output inverters sit between the rails (up 0.065 V, upb 0.367 V and their first inverters near
+   0.35 V, against 0.665 V), so the run begins off any state the detector can hold. At 0.15 fF the same start runs
+   at every corner. Since signoff sim lists no value for a row with a failed run, ``doc/wire_loads.rst`` has no
+   loop row at either load; its causes give the five other runs' figures. A start state that sets the detector's
+   outputs with its flip-flops is the mend; it was not tried.
