@@ -562,9 +562,9 @@ Doubled wire loads
 
 No analog block is drawn on this kit, so every local net carries an estimated wire load of 0.15 fF. ``make wires``
 reruns every bench with corners at every corner with that load doubled, and ``doc/wire_loads.rst`` gives each row's
-figure and margin at both loads (schematic, run at commit 4b3dd55, before the integral pump's drivers and
-follower, the wider band span and the new pump codes; it has not been rerun on the present cells). No measured row fails at 0.3 fF. The narrowest
-margins at 0.3 fF are:
+figure and margin at both loads (schematic, run at commit 3e4d0d4, whose cells are the present ones). No row that
+is met at 0.15 fF fails at 0.3 fF; static_offset and mismatch_range_low miss at both loads, as in sign-off. The
+narrowest margins of the met rows at 0.3 fF are:
 
 .. list-table::
    :header-rows: 1
@@ -575,34 +575,31 @@ margins at 0.3 fF are:
      - 0.3 fF
    * - bandwidth_high, fast
      - at most 20 MHz
-     - 19.39 MHz
-     - 19.42 MHz
+     - 19.49 MHz
+     - 19.50 MHz
    * - gm_linearity, fast, 125 °C
      - at most 30%
-     - 26.87%
-     - 26.87%
+     - 26.33%
+     - 26.33%
    * - step_frequency, slow
      - at most 100 ppm
-     - 94.5 ppm
-     - 94.8 ppm
-   * - bandwidth_low, slow
-     - at least 4 MHz
-     - 6.76 MHz
-     - 6.76 MHz
-   * - range_high, slow, 125 °C
+     - 71.9 ppm
+     - 75.8 ppm
+   * - range_low_passives_low, slow, 125 °C
+     - at most 2.5 GHz
+     - 2.320 GHz
+     - 2.314 GHz
+   * - range_high_passives_high, fast, 125 °C
      - at least 5 GHz
-     - 5.67 GHz
-     - 5.65 GHz
-   * - lock, tt
-     - at most 20 ps
-     - 10.4 ps
-     - 9.8 ps
+     - 5.404 GHz
+     - 5.393 GHz
+   * - mismatch_range_high, slow
+     - at least 5 GHz
+     - 5.452 GHz
+     - 5.435 GHz
 
-With kicks sized from each node's capacitance the jitter estimate reads 3.00 ps at 0.3 fF against 2.99 ps at
-0.15 fF, and every doubled kick stays within 1.9% (model bench, slow, commit af24e74, schematic). The stretch row
-(3 ps) is then met by 0.003 ps. The table above is from the wire run of 4b3dd55, in which a doubled kick at
-latchbottom4 read +6.6% and stopped the estimate.
-
-The phase-spacing bench stopped at tt with 0.3 fF, because the core run of seed 6 found no DC solution; the other 15
-seeds read at most 1.74 ps. At fast all 16 seeds read at most 1.74 ps, and at slow seed 4 still misses 5 GHz
-(4.93 GHz).
+The jitter estimate reads 2.811 ps at 0.15 fF and 2.817 ps at 0.3 fF (model bench, slow), with every doubled kick
+within 1.31% of twice the single kick, and phase_spacing reads at most 1.744 ps at tt, 1.727 ps at slow and
+1.753 ps at fast at 0.3 fF, every seed solving. The loop bench at slow, 0.3 fF stopped in its start run
+(``doc/failures.rst``, "Loop start at slow with doubled wires"), so ``signoff sim`` lists no loop row; the other
+five loop runs read at most 5.73 ps (slow, 0.15 fF) and 21.1 ppm (tt, 0.3 fF).
