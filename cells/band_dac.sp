@@ -40,8 +40,8 @@ Npbit2 switch2 band2 vdd vdd pmos_slvt l=20n nfin=2  $ static, only charges swit
 
 * OUTPUT BRANCHES
 * At 1.25 uA a fin and 0.15 V of drain voltage a mirror moves its current by 0.2%/mV of drain voltage at slow.
-Npmbase base_drain mirror_out vdd vdd pmos_rvt l=40n nfin=112  $ base 0.14 mA
-Npsbase ictl mirror_gate base_drain vdd pmos_slvt l=20n nfin=112  $ always on, one switch fin a mirror fin like the steps
+Npmbase base_drain mirror_out vdd vdd pmos_rvt l=40n nfin=80  $ base 0.10 mA: low enough that the transconductor's offsets at the window bottom leave band 0 under 2.5 GHz
+Npsbase ictl mirror_gate base_drain vdd pmos_slvt l=20n nfin=80  $ always on, one switch fin a mirror fin like the steps
 Npm0 drain0 mirror_out vdd vdd pmos_rvt l=40n nfin=150  $ step 0.19 mA
 Nps0 ictl switch0 drain0 vdd pmos_slvt l=20n nfin=150  $ same density as the base switch
 Npm1 drain1 mirror_out vdd vdd pmos_rvt l=40n nfin=300  $ step 0.38 mA

@@ -117,8 +117,8 @@ within a limit of 64, or search_fail is set at the end of the search, before any
      - limit in counts (sequencer parameter)
      - counts accepted
    * - band 0, above 64 (target below its centre)
-     - 21 (``LOW_END_RANGE``)
-     - 65 to 85
+     - 24 (``LOW_END_RANGE``)
+     - 65 to 88
    * - band 7, below 64 (target above its centre)
      - 1 (``HIGH_END_RANGE``)
      - 63
@@ -129,7 +129,7 @@ within a limit of 64, or search_fail is set at the end of the search, before any
 The end limits follow how far each end band tunes from its count. A band counted with vint preset at vref reaches
 every target from the one at which it counts 64 f(vref) / f(0.20 V), the bottom of the vint window, to the one at
 which it counts 64 f(vref) / f(vdd - 0.25 V), the top. The ico bench runs bands 0 and 7 at vref and prints the
-distance of these counts from 64 as ``band0_reach_counts`` and ``band7_reach_counts``. Band 0 reaches seven to nine times further below its centre than
+distance of these counts from 64 as ``band0_reach_counts`` and ``band7_reach_counts``. Band 0 reaches about eight to ten times further below its centre than
 band 7 reaches above its own, and both reaches are smallest at slow, 125 °C, where vref sits lowest in the window.
 
 .. list-table::
@@ -143,51 +143,53 @@ band 7 reaches above its own, and both reaches are smallest at slow, 125 °C, wh
      - band7_reach_counts
    * - tt, -40 °C
      - 0.3249 V
-     - 2.2745 GHz
-     - 29.18
-     - 6.8524 GHz
-     - 4.10
+     - 2.1061 GHz
+     - 33.28
+     - 6.7411 GHz
+     - 4.24
    * - tt, 125 °C
      - 0.3237 V
-     - 2.3341 GHz
-     - 25.24
-     - 6.4278 GHz
-     - 3.26
+     - 2.1595 GHz
+     - 28.75
+     - 6.3417 GHz
+     - 3.39
    * - slow, -40 °C
      - 0.3082 V
-     - 2.2115 GHz
-     - 24.52
-     - 6.4474 GHz
-     - 3.22
+     - 2.0479 GHz
+     - 27.89
+     - 6.3511 GHz
+     - 3.34
    * - slow, 125 °C
      - 0.3065 V
-     - 2.2507 GHz
-     - 21.52
-     - 5.8961 GHz
-     - 2.39
+     - 2.0829 GHz
+     - 24.56
+     - 5.8267 GHz
+     - 2.50
    * - fast, -40 °C
      - 0.3416 V
-     - 2.3095 GHz
-     - 33.91
-     - 7.0916 GHz
-     - 4.91
+     - 2.1396 GHz
+     - 38.75
+     - 6.9698 GHz
+     - 5.07
    * - fast, 125 °C
      - 0.3410 V
-     - 2.3969 GHz
-     - 28.94
-     - 6.8214 GHz
-     - 4.07
+     - 2.2178 GHz
+     - 32.95
+     - 6.7220 GHz
+     - 4.23
 
-Figures from the ico bench at tt, slow and fast, both temperature ends, at commit ece0c6f (schematic).
+Figures from the ico bench at tt, slow and fast, both temperature ends, in the runs of the commit that lowered the band
+DAC's base to 0.10 mA (schematic).
 
 ``LOW_END_RANGE`` is the smallest band 0 reach rounded down. The count can read one edge high or low, so a target
-up to 0.48 count beyond the reach of band 0 at slow, 125 °C can still be accepted, and the acquisition time-out
-then catches it. A lower limit would refuse targets that band 0 does reach, such as 2.5 GHz at N = 8 with slow
-transistors and low passives at -40 °C, which lies 14.5 counts above band 0's centre there. ``HIGH_END_RANGE`` is the smallest band 7 reach
+up to 0.56 count beyond the reach of band 0 at slow, 125 °C can still be accepted, and the acquisition time-out
+then catches it. A lower limit would refuse targets that band 0 does reach. 2.5 GHz at N = 8 with slow transistors
+and low passives at -40 °C lies 9.1 counts above band 0's centre there (band 0 at vref 2.8545 GHz, ico bench at that
+crossing in the same runs). ``HIGH_END_RANGE`` is the smallest band 7 reach
 rounded down and less one count, so a count that reads one high never passes a band 7 that cannot reach. Band 7 is
-held to this limit only for a target above its centre, which lies above 5.4 GHz at every corner, so no output
-frequency of the specification is refused by it. A band 7 that tops out below the target, such as that of mismatch
-seed 4 at slow at 5 GHz, is refused at the end of the search. In the logic bench a target 1.5 counts beyond the
+held to this limit only for a target above its centre, which lies above 5.8 GHz at every corner, so no output
+frequency of the specification is refused by it. A band 7 that tops out below the target is refused at the end of
+the search. In the logic bench a target 1.5 counts beyond the
 limit sets search_fail 322 cycles after ``run`` is written, where two failed acquisitions would take 1,632 cycles. Both end limits must be retuned whenever the band DAC changes.
 
 A cold start at N = 8, 12 or 16 locks 2.08 µs after ``run`` in the logic bench at the stored tt model parameters, and the model bench gives the slowest of the three at

@@ -287,17 +287,18 @@ which gave H1, H2 and P1 to P3. Each row names the run or the pending row that c
      - The wider band span (P2) brings seed 4 to 5.45 GHz in band 7, and the spacing bench now reaches 5 GHz with
        every seed at every corner, so phase_spacing is met at slow. The band current's sigma is still 18.6 to 33%
        against the 4% budget: the wide reference chain and bias that met it were withdrawn twice for their
-       operating point (``doc/failures.rst``). The highest bottom of band 0 over the seeds misses 2.5 GHz (seed
-       13, whose transconductor current at the window bottom is large), so ``nasrel:spec:mismatch_range_low`` is
-       pending.
+       operating point (``doc/failures.rst``). The highest bottom of band 0 over the seeds missed 2.5 GHz (seed
+       13, whose transconductor current at the window bottom is large: its first stage's load offsets). The band
+       DAC's base went from 0.14 to 0.10 mA, which the nominal range's margin at the bottom allowed, and every seed's
+       band 0 now bottoms out under 2.5 GHz at every corner.
      - spacing bench at every corner: ``phase_spacing``, ``mismatch_range_high``, ``mismatch_range_low``,
        ``band_current_sigma_pct``
    * - P2
      - Base, steps and gmi all scale with 1/R, so the ratio of the fast, high-passive top of band 7 to the slow,
        low-passive bottom of band 0 stays near 1.9, while both crossings with a 3-sigma seed need about 2.3.
      - breaks range at the crossings
-     - The band DAC's steps and the transconductor's gain are a quarter larger and the base lower (0.14 mA), so the
-       ratio is 2.33 (5.40 and 2.32 GHz) with overlap at least 14.8%. The specification's three-bit band DAC rules
+     - The band DAC's steps and the transconductor's gain are a quarter larger and the base lower (0.10 mA), so the
+       ratio is 2.55 (5.32 and 2.09 GHz) with overlap at least 15.1%. The specification's three-bit band DAC rules
        out a fourth bit. The pump codes were chosen again with the model at the three corners.
      - project rows ``range_high_passives_high`` and ``range_low_passives_low`` (ico bench at both crossings);
        ``make crossings`` (``doc/crossings.rst``)
@@ -305,8 +306,9 @@ which gave H1, H2 and P1 to P3. Each row names the run or the pending row that c
      - One 5-count window served both end bands: band 0 was refused where it would lock, and a band 7 that cannot
        reach was accepted, so search_fail waited for two time-outs.
      - breaks cold_start at a crossing, late search_fail
-     - ``rtl/sequencer.sv`` takes band 0 up to 21 counts above 64 and band 7 only 1 count below, from the smallest
-       reach of the ico bench over the corners with the wider span (slow: 21.5 and 2.4 counts).
+     - ``rtl/sequencer.sv`` takes band 0 up to 24 counts above 64 and band 7 only 1 count below, from the smallest
+       reach of the ico bench over the corners with the wider span and the 0.10 mA base (slow, 125 °C: 24.6 and 2.5
+       counts).
      - logic bench: ``band0_inside_reach``, ``band0_beyond_reach``, ``band7_inside_reach``, ``band7_beyond_reach``
        (refused 322 cycles after run), and ``manual_band_beyond_reach``, which keeps the lock detector's fault
        covered; ico bench ``band0_reach_counts`` and ``band7_reach_counts``

@@ -939,6 +939,11 @@ Flow fault with the period in ns no longer caught
    changed since only in the band search's end limit. The fault stays, listed in ``signoff/pending`` as not caught.
    A second fault beside it types the period with a dropped zero (320.0), which the flow finishes: a scratch flow
    run of the same logic gave setup slacks of -947.8 ps at slow and -263.9 ps at fast with no routing violation.
+   After the lock detector's change of commit e6e6b46 the faulted copy finishes the flow again: a scratch run of
+   the flow bench on it (commit 06d2f6c with the fault's patch, two threads as in sign-off) routed with no
+   violation and gave setup slacks of -1237.6 ps at slow and -575.4 ps at fast, so the fault fails
+   flow_setup_slow once more and its row left ``signoff/pending``. Whether the flow stops in global routing
+   depends on how the repaired logic happens to fit, so a later change of the logic can hide this fault again.
 
 Pump codes at the crossings (not mended)
    The pump codes of the wider band span were chosen with the model at tt, slow and fast only. In ``make crossings``
@@ -963,6 +968,30 @@ Loss of lock missed after a relock
    parameters, and the planted fault that widens the acquisition window to ±2 still failed
    manual_band_beyond_reach. The stale parameters had hidden this, since with them the divider edges fell so that
    every drop started from 0.
+
+Band 0 bottom under mismatch: the transconductor's first-stage loads
+   In the spacing bench at slow (commit 06d2f6c, schematic) the highest bottom of band 0 over the 16 seeds was
+   2.532 GHz (seed 13) against the 2.5 GHz of ``mismatch_range_low``. Its runs record the band DAC's and the
+   transconductor's currents into ictl: at band 0, vint 0.20 V, the DAC gave 0.111 to 0.183 mA over the seeds and
+   the transconductor 0.113 to 0.287 mA, seed 13 the most, against 0.146 and 0.160 mA without offsets. Operating
+   points of seed 13's core deck at that point (scratch decks, not a bench) with each device's offset alone, at
+   plus and minus half its sigma, put the transconductor's sigma at the window bottom at 0.043 mA (26.7%). The
+   first stage's loads lead (Npy 0.020, Nss 0.019, Npx 0.017 and Nsr 0.017 mA a sigma), then their cascodes and
+   the output mirror (0.007 to 0.009 mA), and each input device gives 0.006 mA or less. The loads carry as much
+   current as the inverter inputs at the window end, where only the PMOS input conducts, so their offsets come
+   through at about the input's own gain. Longer loads lower their share slowly: Npx, Npy, Nsr and Nss at 80 nm
+   gave 22.1% and at 120 nm 19.6%, with less headroom on the tails (0.15 V against 0.11 V) and a larger mirror pole.
+   Neither was kept.
+
+   The nominal range had far more room at the bottom than at the top: band 0 bottomed out at 1.68 GHz at worst
+   against 2.5 GHz, band 7 topped out at 5.40 GHz with fast transistors and high passives against 5.0 GHz. The band
+   DAC's base went from 0.14 to 0.10 mA (112 to 80 mirror fins), which moves every band down by the same current,
+   so the steps, the overlaps and the fine range keep their values. Spacing bench, schematic, the commit of this
+   change: mismatch_range_low 2.346 GHz at slow, 2.412 GHz at fast and 2.361 GHz at tt (seed 13 at each);
+   mismatch_range_high 5.395 GHz at slow (seed 4), 6.106 GHz at fast and 5.946 GHz at tt. The ico bench gives
+   range_high_passives_high 5.32 GHz and range_low_passives_low 2.09 GHz. The band 0 reach grew, so the band
+   search's limit below band 0 went from 21 to 24 counts. The band current's sigma over the seeds is unchanged
+   (18.6% at slow, 33.0% at fast), still far over the plan's 4%.
 
 Loop start at slow with doubled wires (not mended)
    In ``make wires`` at commit 3e4d0d4 (schematic, the present cells) the loop bench at slow, 0.3 fF stopped in its

@@ -1,7 +1,7 @@
 // Control logic of the Nasrel PLL, clocked by the reference.
 module nasrel_logic #(
   parameter int FINE_RANGE     = 5,
-  parameter int LOW_END_RANGE  = 21,
+  parameter int LOW_END_RANGE  = 24,
   parameter int HIGH_END_RANGE = 1
 ) (
   input  logic        ref_clk,

@@ -21,7 +21,7 @@ module sequencer #(
   // must be retuned whenever the band DAC changes. HIGH_END_RANGE is one
   // count lower again, so a count that reads one high never passes a band 7
   // that cannot reach the target.
-  parameter int LOW_END_RANGE  = 21,  // counts above 64 in band 0
+  parameter int LOW_END_RANGE  = 24,  // counts above 64 in band 0
   parameter int HIGH_END_RANGE = 1    // counts below 64 in band 7
 ) (
   input  logic             clk,
