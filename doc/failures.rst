@@ -993,6 +993,24 @@ Band 0 bottom under mismatch: the transconductor's first-stage loads
    search's limit below band 0 went from 21 to 24 counts. The band current's sigma over the seeds is unchanged
    (18.6% at slow, 33.0% at fast), still far over the plan's 4%.
 
+Bandwidth at fast with the lower band DAC base
+   The release run of commit 727be8c (schematic), the first with the band DAC's base at 0.10 mA, failed
+   bandwidth_high at fast: band 2 reached 21.39 MHz at the bottom of its reach, band 4 20.38 MHz and band 0 19.79 MHz
+   at the top of its reach, against 20 MHz. With the lower base every band serves a given frequency lower in the vint
+   window, where the transconductor's gmp is largest. The codes were chosen again with the model on that run's
+   parameters at tt, slow and fast (the model bench's own rows, evaluated outside the bench):
+
+   * band 2 at (1, 4) and band 4 at (1, 7): step_frequency 120.6 ppm at slow (N = 12, band 2), so band 2 needs more
+     integral gain
+   * band 2 at (2, 5): 21.85 MHz at fast
+   * band 2 at (3, 4): peaking 1.51 dB and step_settling 24.4 ps at slow
+   * band 0 at (1, 3), band 2 at (2, 4), band 4 at (1, 7): bandwidth 6.4 to 19.1 MHz over the corners, peaking at
+     most 1.09 dB, step_settling at most 17.5 ps and step_frequency at most 88 ppm (both at slow, N = 12, band 2);
+     kept
+
+   Band 0 went to pcode 3 so that its top stays under the 19.5 MHz that the codes aim at, for the doubled wire
+   loads. Band 2's icode 2 also lowers its static offset.
+
 Loop start at slow with doubled wires (not mended)
    In ``make wires`` at commit 3e4d0d4 (schematic, the present cells) the loop bench at slow, 0.3 fF stopped in its
    start run at 0.115 ns with "timestep too small" at the reference driver's node, after a singular-matrix note at

@@ -1,8 +1,9 @@
 # Pump codes of each band, (icode, pcode), the logic's reset values. They were chosen with the model at all three
 # corners for the phase-step rows at every lock point (the step_settling and step_frequency rows), with peaking under
 # 1.3 dB and the widest bandwidth under 19.5 MHz. The transconductor's gmp is 2.3 times larger at fast than at slow
-# at the bottom of the window, so a band's bandwidth moves by about 2.4 times over its reach and the corners, and
-# band 2 reaches 19.5 MHz at its widest for 7.1 MHz at its narrowest. Band 5 serves only the slow corner, so its
-# codes take the widest bandwidth that the pump allows there. Bands 6 and 7 reach no output frequency at these
-# corners and keep the codes of the earlier band table.
-CODES = {0: (1, 4), 1: (1, 4), 2: (1, 5), 3: (2, 6), 4: (1, 8), 5: (3, 15), 6: (2, 15), 7: (2, 15)}
+# at the bottom of the window, so a band's bandwidth moves by about 2.4 times over its reach and the corners. With
+# the band DAC's base at 0.10 mA the low bands serve lower in the window, where gmp is larger, so bands 0, 2 and 4
+# were chosen again: band 3 then reaches 19.1 MHz at its widest (fast) and band 4 6.4 MHz at its narrowest (slow).
+# Band 5 serves only the slow corner, so its codes take the widest bandwidth that the pump allows there. Bands 6 and
+# 7 reach no output frequency at these corners and keep the codes of the earlier band table.
+CODES = {0: (1, 3), 1: (1, 4), 2: (2, 4), 3: (2, 6), 4: (1, 7), 5: (3, 15), 6: (2, 15), 7: (2, 15)}
