@@ -279,10 +279,8 @@ def pole(corner, vint):
 # ICO BANDS
 
 def core_point(corner, band, vint):
-    job = oscillator.core_job(corner, band, vint)
-    spice.run(*job)
     try:
-        return oscillator.analyse(job[2] / "core.txt", corner, band, vint)
+        return oscillator.sweep(corner, [band], [vint], workers=1)[0]
     except MeasurementError as error:
         raise spice.SimulationError(f"band {band} vint {vint:.4f}: {error}") from error
 

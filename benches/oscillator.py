@@ -19,12 +19,16 @@ BANDS = 8
 SETTLE_TIME = 1e-9     # s left for start-up before edges count; the ring settles within 0.95 ns at every corner
 # A core run's length by band. After start-up it must hold three rising edges of ph0 at the band's slowest, and
 # so three periods wherever the first edge falls. The slowest of each band is the bottom of its window at fast with
-# passives +20%, -40 C (ico bench at that crossing, commit 3ad51f7): 1.00, 1.54, 2.08, 2.60 and 3.10 GHz for bands 0
-# to 4, higher above. Each length leaves at least 10% of frequency below those, except band 0's, which holds three
-# periods down to 1.0 GHz. The core runs are most of the ico, spacing and model benches' CPU, and 2.1 ns in place
-# of 3 ns costs about a fifth less, for frequencies within 10 ppm of the longer run (band 1, tt).
-CORE_STOPS = {0: 4.0e-9, 1: 3.0e-9, 2: 2.6e-9, 3: 2.3e-9}
+# passives +20%, -40 C (ico bench at that crossing, release run of commit 727be8c, band DAC base 0.10 mA): 0.88,
+# 1.43, 1.96, 2.49 and 2.99 GHz for bands 0 to 4, higher above. Each length leaves at least 4% of frequency below
+# those (band 2), and band 0's holds three periods down to 0.86 GHz. The core runs are most of the ico, spacing and
+# model benches' CPU, and 2.1 ns in place of 3 ns costs about a fifth less, for frequencies within 10 ppm of the
+# longer run (band 1, tt).
+# A point slower than its band's length allows (a lower band current than drawn, as in a planted fault or a seed far
+# out) is run again at twice the length, up to LONGER_RUNS times, rather than left without a figure.
+CORE_STOPS = {0: 4.5e-9, 1: 3.3e-9, 2: 2.6e-9, 3: 2.3e-9}
 CORE_STOP = 2.1e-9     # s, bands 4 to 7: three periods down to 2.7 GHz
+LONGER_RUNS = 2
 # A 2 ps step reads every band's frequency within 1000 ppm of a 1 ps run (975 ppm at the top of band 7, fast, -40 C,
 # 6.8 GHz, always low) and the swings within 5 mV, for 0.6 of the CPU time. Runs that set a lock point take the
 # loop's own step instead.
@@ -63,11 +67,15 @@ def core_stop(band):
     return CORE_STOPS.get(band, CORE_STOP)
 
 
-def core_job(corner, band, vint, stop=None, step=CORE_STEP, bias=None):
+class TooFewEdges(spice.SimulationError):
+    """A core run that ended before phase 0 gave three rising edges after start-up."""
+
+
+def core_job(corner, band, vint, stop=None, step=CORE_STEP, bias=None, suffix=""):
     """A spice.run job of core.sp at one band and vint, from a settled bias (node voltages) where bias is given."""
     if stop is None:
         stop = core_stop(band)
-    folder = corner.folder / "ico" / f"band{band}_v{vint:.4f}"
+    folder = corner.folder / "ico" / f"band{band}_v{vint:.4f}{suffix}"
     write_state(folder, bias)
     text = spice.plain_deck(BENCHES / "core.sp", corner, {"band": band, "vint": vint, "stop": stop, "step": step})
     return text, "core", folder, 3600, ["core run done"]
@@ -94,7 +102,7 @@ def analyse(path, corner, band, vint):
     edges = crossings(time, table["v(ph0)"], corner.vdd / 2, "rise")
     edges = edges[edges >= start]
     if len(edges) < 3:
-        raise spice.SimulationError(f"band {band} vint {vint}: phase 0 gave {len(edges)} edges after start-up")
+        raise TooFewEdges(f"band {band} vint {vint}: phase 0 gave {len(edges)} edges after start-up")
     frequency = (len(edges) - 1) / (edges[-1] - edges[0])
     span = (time >= edges[0]) & (time <= edges[-1])
     current = _mean(time, table["i(vsense_dac)"] + table["i(vsense_gm)"], span)
@@ -109,12 +117,29 @@ def _mean(time, value, mask):
 
 
 def sweep(corner, bands, vints, workers=2, stop=None, step=CORE_STEP, bias=None):
-    jobs = [core_job(corner, band, vint, stop, step, bias) for band in bands for vint in vints]
-    spice.run_all(jobs, workers)
-    points = []
-    for job, (band, vint) in zip(jobs, [(b, v) for b in bands for v in vints]):
-        points.append(analyse(job[2] / "core.txt", corner, band, vint))
-    return points
+    """Core runs at every band and vint. A run too short for its point's frequency is run again at twice its length,
+    in a folder of its own beside the first, up to LONGER_RUNS times."""
+    pairs = [(band, vint) for band in bands for vint in vints]
+    stops = {pair: stop if stop is not None else core_stop(pair[0]) for pair in pairs}
+    points = {}
+    waiting = list(pairs)
+    for longer in range(LONGER_RUNS + 1):
+        suffix = f"_long{longer}" if longer else ""
+        jobs = {pair: core_job(corner, *pair, stops[pair], step, bias, suffix) for pair in waiting}
+        spice.run_all(list(jobs.values()), workers)
+        short = []
+        for pair, job in jobs.items():
+            try:
+                points[pair] = analyse(job[2] / "core.txt", corner, *pair)
+            except TooFewEdges:
+                if longer == LONGER_RUNS:
+                    raise
+                short.append(pair)
+                stops[pair] *= 2
+        waiting = short
+        if not waiting:
+            break
+    return [points[pair] for pair in pairs]
 
 
 def transconductor_sweeps(corner, folder, points):

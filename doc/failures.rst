@@ -1011,6 +1011,18 @@ Bandwidth at fast with the lower band DAC base
    Band 0 went to pcode 3 so that its top stays under the 19.5 MHz that the codes aim at, for the doubled wire
    loads. Band 2's icode 2 also lowers its static offset.
 
+Band DAC fault ended in an error with the lower base
+   In the release run of commit 727be8c the planted fault that draws the band DAC's largest step with 60 fins for 600
+   was not caught: the ico bench at fast with high passives stopped at band 4, vint 0.20 V, where phase 0 gave one
+   rising edge after start-up in the band's 2.1 ns run, and signoff counted an error rather than the failed range
+   row. With the 0.10 mA base the faulted band 4 runs near 1 GHz there, which no fixed length for its band allows
+   for without the CPU of every unfaulted run. A core run with fewer than three rising edges after start-up is now
+   run again at twice its length, up to two times, in a folder beside the first. The faulted copy then fails
+   range_high_passives_high (3.75 GHz at -40 °C, ``signoff sim`` of the ico bench at that crossing, schematic), with
+   the runs of bands 4 to 6 at 0.20 V taken at the doubled length. The band lengths were also set again from the
+   same release run's slowest points (band 0 0.88 GHz and band 1 1.43 GHz at fast, high passives, -40 °C): 4.5 ns
+   for band 0 and 3.3 ns for band 1, against 4.0 and 3.0 ns.
+
 Loop start at slow with doubled wires (not mended)
    In ``make wires`` at commit 3e4d0d4 (schematic, the present cells) the loop bench at slow, 0.3 fF stopped in its
    start run at 0.115 ns with "timestep too small" at the reference driver's node, after a singular-matrix note at
