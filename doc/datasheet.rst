@@ -298,26 +298,25 @@ through its own two flops. The register port and the analog pins take a fifth of
      - 0
    * - worst setup slack, slow
      - at least 0
-     - 493.9 ps (the Gray counter, 880 ps clock)
+     - 485.5 ps
    * - worst hold slack, slow
      - at least 0
-     - 62.8 ps
+     - 51.7 ps
    * - worst setup slack, fast
      - at least 0
-     - 702.4 ps
+     - 700.4 ps
    * - worst hold slack, fast
      - at least 0
-     - 28.6 ps (the reference-domain synchroniser)
+     - 23.6 ps
    * - standard cells, area, utilisation
      -
-     - 1787 cells (208 flip-flops), 207.6 µm², 45.1% of a 25.7 µm square die
+     - 1802 cells, 206.1 µm², 44.8% utilisation of the core
 
-The reference domain's own worst setup slack is 2.03 ns at slow. The slacks come from the flow's final database
+The slacks come from the flow's final database
 with its extracted parasitics, timed at each corner alone, and agree with the flow's own worst slack over both.
 ``doc/routed_logic.png`` shows the routed block (metals M1 to M6), drawn by ``doc/routed_logic.py`` from the flow's
-GDS of the sign-off run of 4a22f7c. The flow's output (database, DEF, GDS, netlist and reports) stays in the run folder under ``orfs/`` and is
-not committed. Figures from the flow bench in the sign-off run of commit 4b3dd55 on a clean clone, repeated in
-that of 4a22f7c.
+GDS of the release run of d8d1fd9. The flow's output (database, DEF, GDS, netlist and reports) stays in the run folder under ``orfs/`` and is
+not committed. Figures from the flow bench in the release run of commit d8d1fd9.
 
 Performance
 -----------
@@ -334,67 +333,67 @@ row says so. No layout is extracted on this kit.
      - where
    * - lowest frequency of band 0
      - at most 2.5 GHz
-     - 1.68 GHz
+     - 1.51 GHz
      - slow, 125 °C
    * - highest frequency of band 7
      - at least 5.0 GHz
-     - 6.13 GHz
+     - 6.06 GHz
      - slow, 125 °C
    * - the same two at the passive crossings (project rows)
      - 2.5 and 5.0 GHz
-     - 2.32 GHz (slow, passives -20%, 125 °C) and 5.40 GHz (fast, passives +20%, 125 °C)
+     - 2.09 GHz (slow, passives -20%, 125 °C) and 5.32 GHz (fast, passives +20%, 125 °C)
      - crossings
    * - smallest adjacent band overlap
      - at least 10%
-     - 29.5%
+     - 29.7%
      - slow, 125 °C
    * - ring tap swing
      - at least 80% of vdd
-     - 103.5%
+     - 103.3%
      - every corner
    * - gmi departure from its value at vref
      - at most 30%
-     - 26.3%
+     - 26.4%
      - fast, 125 °C
    * - largest divider-to-reference offset, last 16 of 44 cycles after a 150 ps step (loop bench, N = 16)
      - at most 20 ps
-     - 3.65 ps tt, 5.73 ps slow, 0.81 ps fast
+     - 3.65 ps tt, 6.63 ps slow, 0.52 ps fast
      - tt, slow and fast
    * - mean frequency error over the same cycles (loop bench, N = 16)
      - at most 100 ppm
-     - 13.9 ppm tt, 3.5 ppm slow, 15.9 ppm fast
+     - 40.4 ppm tt, 0.93 ppm slow, 10.2 ppm fast
      - tt, slow and fast
-   * - the same two figures after 150 cycles at N = 8 and 12, fast (``make loop-long``)
+   * - the same two figures after longer runs at fast (N = 8 and 12 for 200 cycles, N = 16 for 150)
      - 20 ps, 100 ppm
-     - 5.03 ps and 2.97 ppm at N = 8, 2.86 ps and 2.55 ppm at N = 12, both still rising about 0.005 ps a cycle
+     - LONG_PERF
      - fast
    * - reference spur at 312.5 MHz offset (loop bench)
      - at most -35 dBc
-     - -60.1 dBc
+     - -60.8 dBc
      - worst of tt, slow and fast
    * - power at 5 GHz, buffers and lane loads included (loop bench)
      - at most 20 mW
-     - 3.77 mW (4.93 mW at fast)
+     - 3.79 mW (4.96 mW at fast)
      - tt
    * - closed-loop peaking, worst band (model bench)
      - at most 1.5 dB
-     - 0.71 dB
+     - 1.09 dB
      - slow
    * - closed-loop bandwidth, narrowest and widest band (model bench)
      - 4 to 20 MHz
-     - 8.9 to 14.0 MHz tt, 6.9 to 13.2 MHz slow, 9.7 to 19.5 MHz fast
+     - 8.0 to 13.4 MHz tt, 6.4 to 14.0 MHz slow, 9.7 to 19.1 MHz fast
      - every corner
    * - largest offset after a 150 ps step, last 16 of 44 cycles, worst lock point of every N and band (model bench)
      - at most 20 ps
-     - 9.1 ps tt, 11.8 ps slow, 8.0 ps fast
+     - 14.7 ps tt, 17.5 ps slow, 14.5 ps fast
      - every corner
    * - mean frequency error over the same cycles, worst lock point (model bench)
      - at most 100 ppm
-     - 43.8 ppm tt, 71.9 ppm slow, 45.2 ppm fast
+     - 46.4 ppm tt, 88.0 ppm slow, 51.5 ppm fast
      - every corner
-   * - settled offset with the static charge, worst lock point (model bench, not met)
+   * - settled offset with the static charge, worst lock point (model bench, not met, out of reach)
      - at most 5 ps
-     - 13.26 ps tt, 7.72 ps slow, 21.86 ps fast
+     - 11.95 ps tt, 7.82 ps slow, 22.67 ps fast
      - every corner
    * - cold start with band search to lock, N = 8, 12 and 16 (model bench, logic against the model)
      - at most 4 µs
@@ -402,13 +401,14 @@ row says so. No layout is extracted on this kit.
      - every corner
    * - model against transistors, largest difference of the phase-step responses (loop bench)
      - at most 20%
-     - 3.2%
+     - 3.7%
      - slow
 
-The figures at N = 16 and of the model bench come from the sign-off run of commit 3ad51f7 on a clean clone, the
-range ends at the passive crossings from the same run's project rows, and the 150-cycle runs from ``make
-loop-long`` at commit 2965741, whose cells are those of 3ad51f7. The model's pump codes were chosen at the three
-corners only, and at the crossings of the specification's ranges some rows miss (``doc/crossings.rst``).
+The figures at N = 16 and of the model bench come from the release run of commit d8d1fd9 (schematic), the range
+ends at the passive crossings from the same run's project rows, and the longer runs from the loop bench at commit
+d8d1fd9 with ``NASREL_CYCLES`` set (the README gives them with their waveforms). The model's pump codes were chosen
+at the three corners only, and at the crossings of the specification's ranges some rows miss
+(``doc/crossings.rst``).
 
 Static phase offset
 -------------------
@@ -431,48 +431,45 @@ the last 16 of 600 model cycles from lock, at the worst lock point of every N an
      - vint 0.324 V (vref)
      - vint 0.450 V
    * - 1
-     - -2.5 aC
-     - -9.5 aC
-     - -13.9 aC
+     - -1.7 aC
+     - -10.8 aC
+     - -13.8 aC
    * - 2
-     - 1.2 aC
-     - -6.8 aC
-     - -11.8 aC
+     - 2.1 aC
+     - -8.1 aC
+     - -11.4 aC
    * - 3
-     - 4.7 aC
-     - -4.2 aC
-     - -9.6 aC
+     - 5.8 aC
+     - -5.3 aC
+     - -8.9 aC
 
-These figures come from the model bench at tt, commit a0fb065 (schematic), whose integral pump is that of the
-sign-off run of 3ad51f7. The dump follower is one two-stage amplifier whose input pair and mirror sit at equal drain
+These figures come from the model bench at tt in the release run of commit d8d1fd9 (schematic). The dump follower is one two-stage amplifier whose input pair and mirror sit at equal drain
 voltages, so dmp stays within 0.25 mV of vint between comparisons across the window, where the two single-stage
 followers before it were 5.0 mV above vint at 0.20 V and 2.6 mV below at 0.45 V. What remains is mostly the charge
 that the benches' 1 GOhm convergence shunt draws from every node on vint (about 6.5 nA/V at tt), and at fast a
 difference of about 11 aC between the charges that the dn and up switches pass during a comparison
-(``doc/failures.rst``). The model settles to 13.26 ps at tt, 7.72 ps at slow and 21.86 ps at fast (sign-off run of
-3ad51f7) against the 5 ps row, which stays in ``signoff/pending``. The present pump codes put icode 1 on bands 0,
-1, 2 and 4, so the smallest integral current serves more lock points than before.
+(``doc/failures.rst``). The model settles to 11.95 ps at tt, 7.82 ps at slow and 22.67 ps at fast (release run of
+d8d1fd9, worst at N = 8, band 0 at tt and slow, and N = 12, band 1 at fast) against the 5 ps row. Three recorded
+attempts (``doc/attempts/``) did not reach it, so the row stands in ``signoff/pending`` as out of reach. The pump
+codes put icode 1 on bands 0, 1 and 4, the smallest integral current, where the offset is largest.
 
-On transistors, the loop bench run for 150 cycles at fast (``make loop-long``, commit 2965741, schematic) reads
-5.03 ps at N = 8 (band 0) and 2.86 ps at N = 12 (band 2) over its last 16 cycles, both still rising about
-0.005 ps a cycle, with up 49.3 and 46.9 ps against dn 44.3 and 44.1 ps at the end and vint falling 0.7 and
-1.8 µV a cycle. Neither has settled.
+LONG_DS
 
 Noise
 -----
 
 Random jitter is an estimate, not a simulation: ngspice has no periodic noise analysis and its devices are silent
 in a transient, and the jitter of a noiseless transient is never quoted as random jitter. The model bench builds the
-estimate at the slow corner, at the band that the band search keeps for 5 GHz (band 5, vint 0.247 V):
+estimate at the slow corner, at the band that the band search keeps for 5 GHz (band 5, vint 0.280 V):
 
 * Impulse sensitivity. One transient of the bias, band DAC, transconductor, ICO and the eight loaded phase buffers
   for each of seven nodes (ring0, the starved rails top0 and bottom0, the latch starvers' nodes, ictl and the PMOS
   gate line), trapezoidal at a 1 ps step (200 points a cycle), with 32 charge kicks spread over one period, 1.5
   periods apart, and one unkicked run. The shift of all 16 tap crossings after each kick gives the sensitivity.
-  Every kick moves its node by 1% of vdd (0.055 fC at latchtop4 to 0.92 fC at vcp), from the node's capacitance
+  Every kick moves its node by 1% of vdd (0.056 fC at latchtop4 to 0.88 fC at vcp), from the node's capacitance
   read with four 0.2 fC kicks over the cycle against a run without them. Each node's kick is doubled once at its
   sensitivity's peak, and the single and doubled runs are each read against a run with a kick of no charge at the
-  same time. The bench fails unless the shift doubles within 5% (+1.88% at worst, vcp).
+  same time. The bench fails unless the shift doubles within 5% (+1.64% at worst, vcp).
 * Device noise. ``.noise`` (default sparse solver) of every device of one ring stage and of the gate line at 32 bias
   points of one cycle, each device alone with its terminals held at the transient's voltages; ``.noise`` of the
   current that the band DAC and the transconductor (with the bias, its filters and the vrefp divider) deliver into
@@ -495,31 +492,31 @@ estimate at the slow corner, at the band that the band search keeps for 5 GHz (b
      - 0.34
      - 1.5%
    * - starving devices and their gate-line mirrors
-     - 1.04
-     - 13.6%
+     - 1.01
+     - 13.7%
    * - band DAC
-     - 1.17
-     - 17.3%
+     - 1.10
+     - 16.2%
    * - transconductor
-     - 2.01
-     - 51.1%
+     - 1.99
+     - 52.6%
    * - vrefp divider (the transconductor's reference)
-     - 0.03
+     - 0.01
      - 0.0%
    * - bias cores and filters (through vbp and vbn)
-     - 0.87
-     - 9.5%
+     - 0.79
+     - 8.3%
    * - integral pump
      - 0.22
      - 0.6%
    * - proportional pump
-     - 0.70
-     - 6.2%
+     - 0.71
+     - 6.7%
    * - kT/C of Cp at each reset
      - 0.15
      - 0.3%
 
-The total is 2.81 ps rms against the 4 ps row (stretch 3 ps), so both rows are met. The band DAC's mirrors saturate and its output gates are filtered near 80 kHz, which also takes the noise of the bias's vbp filter resistor, so the transconductor is the largest source, the more so since its gain grew by a quarter with the wider band span. The doubled kicks stayed within 1.88% of twice the single kick (vcp), against the 5% that the method allows. Before the band DAC was redrawn the estimate read 21.3 ps, 19.4 ps of it from the DAC (``doc/failures.rst``). The free-running oscillator (every source but the pumps, without the loop) reads -74.2 dBc/Hz at 1 MHz, and the closed loop -93.9 dBc/Hz at 1 MHz and -99.5 dBc/Hz at 10 MHz. The mean sensitivity of ictl is 1.015 times 2 pi Kico of the band's tuning table, a check that the kicks and the tuning curve agree. Figures from the model bench at slow in the sign-off run of commit 3ad51f7 (schematic). ``doc/phase_noise_slow.png`` plots the densities by source from the run of commit af24e74 (earlier cells, 2.99 ps) and has not been redrawn. With the earlier pump codes the wider band span read 3.38 ps; band 5's wider loop recovers it (``doc/failures.rst``).
+The total is 2.74 ps rms against the 4 ps row (stretch 3 ps), so both rows are met. The band DAC's mirrors saturate and its output gates are filtered near 80 kHz, which also takes the noise of the bias's vbp filter resistor, so the transconductor is the largest source, the more so since its gain grew by a quarter with the wider band span. The doubled kicks stayed within 1.64% of twice the single kick (vcp), against the 5% that the method allows. Before the band DAC was redrawn the estimate read 21.3 ps, 19.4 ps of it from the DAC (``doc/failures.rst``). The free-running oscillator (every source but the pumps, without the loop) reads -74.4 dBc/Hz at 1 MHz, and the closed loop -94.4 dBc/Hz at 1 MHz and -99.6 dBc/Hz at 10 MHz. The mean sensitivity of ictl is 0.983 times 2 pi Kico of the band's tuning table, a check that the kicks and the tuning curve agree. Figures from the model bench at slow in the release run of commit d8d1fd9 (schematic, band 5 at vint 0.280 V), which ``doc/phase_noise_slow.png`` plots by source. With the earlier pump codes the wider band span read 3.38 ps; band 5's wider loop recovers it (``doc/failures.rst``).
 
 Phase spacing
 -------------
@@ -527,9 +524,8 @@ Phase spacing
 The spacing bench runs the ICO and its eight loaded buffers at 5 GHz with a threshold offset on every device (20 mV
 at 2 fins, scaled by the square root of 2/nfin, seeds 1 to 16), each seed brought back to 5 GHz by band and vint as
 the band search would. The adjacent spacing error is each of the eight spacings less a period over 8, with no trim.
-Every seed reaches 5 GHz at every corner, and the largest error over the 16 seeds is 1.73 ps at tt, 1.71 ps at slow
-and 1.75 ps at fast. Seed 4, whose band current is 0.71 of nominal at slow, reaches 5.45 GHz at the top of band 7
-with the wider band span and locks there at 0.90 ps. The bench also runs every seed at the top of band 7 and the
+Every seed reaches 5 GHz at every corner, and the largest error over the 16 seeds is 1.71 ps at tt, 1.71 ps at slow
+and 1.74 ps at fast. Seed 4, whose band current is 0.71 of nominal at slow, reaches 5.39 GHz at the top of band 7. The bench also runs every seed at the top of band 7 and the
 bottom of band 0:
 
 .. list-table::
@@ -540,24 +536,25 @@ bottom of band 0:
      - highest bottom of band 0 (at most 2.5 GHz)
      - band current sigma over the seeds
    * - tt
-     - 6.03 GHz (seed 8)
-     - 2.57 GHz (seed 13), not met
+     - 5.95 GHz (seed 8)
+     - 2.36 GHz (seed 13)
      - 26.3%
    * - slow
-     - 5.45 GHz (seed 4)
-     - 2.53 GHz (seed 13), not met
+     - 5.39 GHz (seed 4)
+     - 2.35 GHz (seed 13)
      - 18.6%
    * - fast
-     - 6.21 GHz (seed 8)
-     - 2.63 GHz (seed 13), not met
+     - 6.11 GHz (seed 8)
+     - 2.41 GHz (seed 13)
      - 33.0%
 
-Seed 13's transconductor carries a large current at the bottom of the window, which sets the bottom of band 0 well
-above that of the other seeds. The band current's sigma is far over the 4% that the plan budgets: the wide
-reference chain and bias that met it were withdrawn for their fragile operating point (``doc/failures.rst``).
+Seed 13's transconductor carries a large current at the bottom of the window (0.287 mA against 0.160 mA without
+offsets at slow, spacing bench at commit 06d2f6c, from the offsets of its first stage's loads), which sets the bottom of band 0 well above that of
+the other seeds. The band DAC's base of 0.10 mA leaves room for it. The band current's sigma is far over the 4% that
+the plan budgets: the wide reference chain and bias that met it were withdrawn for their fragile operating point
+(``doc/failures.rst``).
 A seed whose core run finds no operating point from the deck's start guess is run again without it, and then with
-the ICO input's guess alone (seeds 4 at slow and 15 at fast needed it). Figures from the spacing bench in the
-sign-off run of commit 3ad51f7 on a clean clone (schematic).
+the ICO input's guess alone. Figures from the spacing bench in the release run of commit d8d1fd9 (schematic).
 
 Doubled wire loads
 ------------------

@@ -99,8 +99,7 @@ which gave H1, H2 and P1 to P3. Each row names the run or the pending row that c
      - erodes phase_spacing
      - Buffer first stage of 16 fins and ring inverters of 192 fins.
      - spacing bench at every corner, 16 mismatch seeds, each brought back to 5 GHz by band and vint: at most
-       1.72 ps at tt and 1.73 ps at fast. At slow one seed cannot reach 5 GHz (the band DAC's reference copy under
-       mismatch), so that corner stays in ``signoff/pending`` (``doc/failures.rst``)
+       1.71 ps at tt, 1.71 ps at slow and 1.74 ps at fast, every seed reaching 5 GHz (release run of d8d1fd9)
    * - S1
      - Pump charge pushed through Cp into a shared vref with a source resistance of a few hundred ohms works against
        the proportional correction (they cancel near 2.3 kOhm).
@@ -264,8 +263,10 @@ which gave H1, H2 and P1 to P3. Each row names the run or the pending row that c
      - At lock dn stays wider than up while vint barely moves: 18 to 26 aC a comparison reach Ci beyond the integral
        pump's charge, so the settled offset grows as the integral current falls (30.9 ps at N = 8, fast, band 0).
      - breaks lock at the low codes once settled
-     - A 5 ps budget at every lock point, measured by the static charge deck and carried by the model (P1). Not met:
-       ``nasrel:spec:static_offset`` stays in ``signoff/pending`` with its best figure and four recorded attempts.
+     - A 5 ps budget at every lock point, measured by the static charge deck and carried by the model (P1). Not met
+       (11.95, 7.82 and 22.67 ps at tt, slow and fast): ``nasrel:spec:static_offset`` stays in ``signoff/pending``
+       with its best figure, and its three recorded attempts (``doc/attempts/``) let it stand at a release as out of
+       reach.
      - model bench: project row ``static_offset`` and its ``static_n*_band*_ps`` lines; ``make loop-long`` at fast
    * - P1
      - The steering switches' halves see unequal overdrive and channel charge, and the halves of each pair were
