@@ -365,7 +365,7 @@ row says so. No layout is extracted on this kit.
      - tt, slow and fast
    * - the same two figures after longer runs at fast (N = 8 and 12 for 200 cycles, N = 16 for 150)
      - 20 ps, 100 ppm
-     - LONG_PERF
+     - 6.96 ps and 2.35 ppm at N = 8 (200 cycles), 0.88 ps and 1.95 ppm at N = 12 (200 cycles), 0.73 ps and 0.60 ppm at N = 16 (150 cycles, still rising 0.0035 ps a cycle)
      - fast
    * - reference spur at 312.5 MHz offset (loop bench)
      - at most -35 dBc
@@ -453,7 +453,10 @@ d8d1fd9, worst at N = 8, band 0 at tt and slow, and N = 12, band 1 at fast) agai
 attempts (``doc/attempts/``) did not reach it, so the row stands in ``signoff/pending`` as out of reach. The pump
 codes put icode 1 on bands 0, 1 and 4, the smallest integral current, where the offset is largest.
 
-LONG_DS
+On transistors, the loop bench run longer at fast (commit d8d1fd9, schematic, ``NASREL_CYCLES`` set) settles near
+7 ps at N = 8 (band 0, 200 cycles: 6.85 to 6.95 ps over the last ten, still rising 0.004 ps a cycle) and near 0.9 ps
+at N = 12 (band 2, 200 cycles), where the model puts 12.1 and 1.7 ps. At N = 16 (band 4, 150 cycles) the offset
+still rises 0.0035 ps a cycle at 0.7 ps, against 5.5 ps in the model, so that run has not settled.
 
 Noise
 -----

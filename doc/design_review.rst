@@ -267,7 +267,8 @@ which gave H1, H2 and P1 to P3. Each row names the run or the pending row that c
        (11.95, 7.82 and 22.67 ps at tt, slow and fast): ``nasrel:spec:static_offset`` stays in ``signoff/pending``
        with its best figure, and its three recorded attempts (``doc/attempts/``) let it stand at a release as out of
        reach.
-     - model bench: project row ``static_offset`` and its ``static_n*_band*_ps`` lines; ``make loop-long`` at fast
+     - model bench: project row ``static_offset`` and its ``static_n*_band*_ps`` lines; the loop bench at fast run
+       for 200 cycles at N = 8 and 12 at commit d8d1fd9 (settling near 7 and 0.9 ps, README)
    * - P1
      - The steering switches' halves see unequal overdrive and channel charge, and the halves of each pair were
        switched apart (one-fin inverters against three stages). The pump deck holds the switches static and cannot
@@ -315,10 +316,11 @@ which gave H1, H2 and P1 to P3. Each row names the run or the pending row that c
        covered; ico bench ``band0_reach_counts`` and ``band7_reach_counts``
    * - P2a
      - With the pump codes chosen at the three corners only, the crossings of the specification's ranges move the
-       bands under them: with fast transistors and high passives band 5 serves 3.6 to 4.6 GHz down to the window
-       bottom and reaches 54.1 MHz of bandwidth, and with slow transistors and low passives the jitter estimate
-       reads 4.45 ps and step_frequency 270.8 ppm.
-     - breaks bandwidth_high, jitter and step_frequency at two crossings
+       bands under them: with fast transistors and high passives band 5 serves the middle of the range down to
+       the window bottom and reaches 56.3 MHz of bandwidth; with slow transistors and low passives the jitter
+       estimate reads 4.23 ps, step_frequency 165.7 ppm and peaking 1.64 dB; at slow, -40 °C jitter reads 4.02 ps
+       and step_frequency 110.6 ppm.
+     - breaks bandwidth_high, jitter, step_frequency and peaking at three crossings
      - Not mended. Codes chosen at the crossings as well, or pump currents that follow the passives as the band
        current does.
-     - ``make crossings`` (``doc/crossings.rst``, runs of 3ad51f7); listed in the README's results
+     - ``make crossings`` (``doc/crossings.rst``, runs of d8d1fd9); listed in the README's results

@@ -953,7 +953,10 @@ Pump codes at the crossings (not mended)
    4.45 ps against 4 ps and step_frequency 270.8 ppm against 100 ppm. The same codes put icode 1 on bands 0, 1, 2
    and 4, so the model's static offset at fast rose to 21.86 ps (sign-off run of 3ad51f7), against 11.45 ps with
    the earlier codes and the same integral pump. Choosing the codes at the crossings too, with the static offset
-   among the criteria, or pump currents that follow the passives, is the mend; neither was tried.
+   among the criteria, or pump currents that follow the passives, is the mend; neither was tried. At commit d8d1fd9
+   (0.10 mA base, bands 0, 2 and 4 chosen again) ``make crossings`` reads bandwidth_high 56.3 MHz (band 5, fast,
+   high passives), jitter 4.23 ps, step_frequency 165.7 ppm and peaking 1.64 dB with slow transistors and low
+   passives, and jitter 4.02 ps and step_frequency 110.6 ppm with slow transistors at -40 °C.
 
 Loss of lock missed after a relock
    With the logic bench's tt model parameters refreshed from a model bench run on the present cells (commit 3e4d0d4,
