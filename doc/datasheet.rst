@@ -564,9 +564,9 @@ Doubled wire loads
 
 No analog block is drawn on this kit, so every local net carries an estimated wire load of 0.15 fF. ``make wires``
 reruns every bench with corners at every corner with that load doubled, and ``doc/wire_loads.rst`` gives each row's
-figure and margin at both loads (schematic, run at commit 3e4d0d4, whose cells are the present ones). No row that
-is met at 0.15 fF fails at 0.3 fF; static_offset and mismatch_range_low miss at both loads, as in sign-off. The
-narrowest margins of the met rows at 0.3 fF are:
+figure and margin at both loads (schematic, run at commit d8d1fd9 with the ico, model and spacing benches; the loop
+bench was left out of that run). No row that is met at 0.15 fF fails at 0.3 fF; static_offset misses at both loads,
+as in sign-off. The narrowest margins of the met rows at 0.3 fF are:
 
 .. list-table::
    :header-rows: 1
@@ -575,33 +575,33 @@ narrowest margins of the met rows at 0.3 fF are:
      - limit
      - 0.15 fF
      - 0.3 fF
+   * - mismatch_range_low, fast
+     - at most 2.5 GHz
+     - 2.412 GHz
+     - 2.408 GHz
    * - bandwidth_high, fast
      - at most 20 MHz
-     - 19.49 MHz
-     - 19.50 MHz
+     - 19.08 MHz
+     - 19.10 MHz
+   * - step_settling, slow
+     - at most 20 ps
+     - 17.51 ps
+     - 17.78 ps
    * - gm_linearity, fast, 125 °C
      - at most 30%
-     - 26.33%
-     - 26.33%
+     - 26.39%
+     - 26.39%
    * - step_frequency, slow
      - at most 100 ppm
-     - 71.9 ppm
-     - 75.8 ppm
-   * - range_low_passives_low, slow, 125 °C
-     - at most 2.5 GHz
-     - 2.320 GHz
-     - 2.314 GHz
+     - 88.0 ppm
+     - 90.9 ppm
    * - range_high_passives_high, fast, 125 °C
      - at least 5 GHz
-     - 5.404 GHz
-     - 5.393 GHz
-   * - mismatch_range_high, slow
-     - at least 5 GHz
-     - 5.452 GHz
-     - 5.435 GHz
+     - 5.322 GHz
+     - 5.311 GHz
 
-The jitter estimate reads 2.811 ps at 0.15 fF and 2.817 ps at 0.3 fF (model bench, slow), with every doubled kick
-within 1.31% of twice the single kick, and phase_spacing reads at most 1.744 ps at tt, 1.727 ps at slow and
-1.753 ps at fast at 0.3 fF, every seed solving. The loop bench at slow, 0.3 fF stopped in its start run
-(``doc/failures.rst``, "Loop start at slow with doubled wires"), so ``signoff sim`` lists no loop row; the other
-five loop runs read at most 5.73 ps (slow, 0.15 fF) and 21.1 ppm (tt, 0.3 fF).
+The jitter estimate reads 2.738 ps at 0.15 fF and 2.748 ps at 0.3 fF (model bench, slow), with every doubled kick
+within 1.66% of twice the single kick, and phase_spacing reads at most 1.744 ps at 0.3 fF (fast), every seed
+solving. The loop rows were last run at doubled wires at commit 3e4d0d4, with the 0.14 mA base and the earlier
+codes: there the loop bench at slow, 0.3 fF stopped in its start run (``doc/failures.rst``, "Loop start at slow with
+doubled wires"), and the other five loop runs read at most 5.73 ps (slow, 0.15 fF) and 21.1 ppm (tt, 0.3 fF).

@@ -220,9 +220,9 @@ which gave H1, H2 and P1 to P3. Each row names the run or the pending row that c
      - a wire-load margin goes unreported
      - A failed estimate prints why and leaves only the jitter rows without a figure; likewise a mismatch seed
        that cannot reach 5 GHz leaves only phase_spacing without one, while a failed run still fails the bench.
-     - ``make wires`` (``doc/wire_loads.rst``, run at commit 4b3dd55: every model row but the jitter estimate at both
-       loads). Kicks sized to each node's capacitance and read against a matched run of no charge later gave the
-       estimate at 0.3 fF too (model bench at slow, commit af24e74, 3.00 ps); ``make wires`` has not been rerun.
+     - ``make wires`` (``doc/wire_loads.rst``, run at commit d8d1fd9 with the ico, model and spacing benches: every
+       model row at both loads, and the jitter estimate's two slow runs, 2.738 and 2.748 ps, in the row's cause,
+       since signoff sim lists no value when the tt and fast runs print none).
    * - F12
      - The divider output clocks the Gray edge counter, which a flow timed only on the reference would leave
        unconstrained, and the Gray bits cross into the reference domain.
