@@ -178,14 +178,14 @@ band 7 reaches above its own, and both reaches are smallest at slow, 125 °C, wh
      - 6.7220 GHz
      - 4.23
 
-Figures from the ico bench at tt, slow and fast, both temperature ends, in the runs of the commit that lowered the band
-DAC's base to 0.10 mA (schematic).
+Figures from the ico bench at tt, slow and fast, both temperature ends, in the release run of commit d8d1fd9
+(schematic, band DAC base 0.10 mA).
 
 ``LOW_END_RANGE`` is the smallest band 0 reach rounded down. The count can read one edge high or low, so a target
 up to 0.56 count beyond the reach of band 0 at slow, 125 °C can still be accepted, and the acquisition time-out
 then catches it. A lower limit would refuse targets that band 0 does reach. 2.5 GHz at N = 8 with slow transistors
 and low passives at -40 °C lies 9.1 counts above band 0's centre there (band 0 at vref 2.8545 GHz, ico bench at that
-crossing in the same runs). ``HIGH_END_RANGE`` is the smallest band 7 reach
+crossing in the same run). ``HIGH_END_RANGE`` is the smallest band 7 reach
 rounded down and less one count, so a count that reads one high never passes a band 7 that cannot reach. Band 7 is
 held to this limit only for a target above its centre, which lies above 5.8 GHz at every corner, so no output
 frequency of the specification is refused by it. A band 7 that tops out below the target is refused at the end of

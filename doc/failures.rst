@@ -989,8 +989,8 @@ Band 0 bottom under mismatch: the transconductor's first-stage loads
    The nominal range had far more room at the bottom than at the top: band 0 bottomed out at 1.68 GHz at worst
    against 2.5 GHz, band 7 topped out at 5.40 GHz with fast transistors and high passives against 5.0 GHz. The band
    DAC's base went from 0.14 to 0.10 mA (112 to 80 mirror fins), which moves every band down by the same current,
-   so the steps, the overlaps and the fine range keep their values. Spacing bench, schematic, the commit of this
-   change: mismatch_range_low 2.346 GHz at slow, 2.412 GHz at fast and 2.361 GHz at tt (seed 13 at each);
+   so the steps, the overlaps and the fine range keep their values. Spacing bench, schematic, commit 727be8c and again
+   in the release run of d8d1fd9: mismatch_range_low 2.346 GHz at slow, 2.412 GHz at fast and 2.361 GHz at tt (seed 13 at each);
    mismatch_range_high 5.395 GHz at slow (seed 4), 6.106 GHz at fast and 5.946 GHz at tt. The ico bench gives
    range_high_passives_high 5.32 GHz and range_low_passives_low 2.09 GHz. The band 0 reach grew, so the band
    search's limit below band 0 went from 21 to 24 counts. The band current's sigma over the seeds is unchanged

@@ -10,7 +10,7 @@ When the two counts lie either side of 64 the nearer band is kept at any distanc
 | LOW_END_RANGE | 24 | band 0 with a count above 64 | smallest `band0_reach_counts` of the ico bench, 24.56 at slow, 125 °C, rounded down |
 | HIGH_END_RANGE | 1 | band 7 with a count below 64 | smallest `band7_reach_counts` of the ico bench, 2.50 at slow, 125 °C, rounded down and less one count |
 
-The reach figures come from the ico bench at tt, slow and fast and both temperature ends, in the runs of the commit that lowered the band DAC's base to 0.10 mA, on the schematic. A count can read one edge either way. The band 0 limit errs towards acceptance, because a target up to 0.56 count beyond the reach of band 0 is caught by the acquisition time-out, while a refused target that band 0 reaches would end a start at 2.5 GHz in search_fail. The band 7 limit errs towards refusal, because a target above the centre of band 7 lies above 5.8 GHz at every corner. Both end limits must be retuned when the band DAC changes.
+The reach figures come from the ico bench at tt, slow and fast and both temperature ends, in the release run of commit d8d1fd9 (band DAC base 0.10 mA), on the schematic. A count can read one edge either way. The band 0 limit errs towards acceptance, because a target up to 0.56 count beyond the reach of band 0 is caught by the acquisition time-out, while a refused target that band 0 reaches would end a start at 2.5 GHz in search_fail. The band 7 limit errs towards refusal, because a target above the centre of band 7 lies above 5.8 GHz at every corner. Both end limits must be retuned when the band DAC changes.
 
 The divider count is kept in the divider's own clock domain as a 5-bit Gray code and sampled by two flops on `ref_clk`. Only one bit changes per divider edge, so a sample is never more than one count off, even at the 850 MHz of band 7 at N = 8 (the top of its vint window at fast, -40 °C). The divider-domain counter is cleared asynchronously by `rst_n` and released by two divider edges.
 
