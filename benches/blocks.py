@@ -51,7 +51,7 @@ def simulate(corner, deck, values=None, name=None, state=None, timeout=3600):
     if state is not None:
         oscillator.write_state(folder, state)
     text = spice.plain_deck(BENCHES / f"{deck}.sp", corner, values)
-    log = spice.run(text, deck, folder, timeout, [f"{deck} run done"])
+    log = spice.run(text, deck, folder, timeout, [f"{deck} run done"], oscillator.op_retries(text))
     return folder, log
 
 
@@ -280,7 +280,7 @@ def pole(corner, vint):
 
 def core_point(corner, band, vint):
     try:
-        return oscillator.sweep(corner, [band], [vint], workers=1)[0]
+        return oscillator.core_point(corner, band, vint)
     except MeasurementError as error:
         raise spice.SimulationError(f"band {band} vint {vint:.4f}: {error}") from error
 

@@ -133,7 +133,7 @@ def operating_point(corner, band, vint):
         raise spice.SimulationError("nasrel_pll.sp has no Xcounter line to hold")
     (folder / "held_top.sp").write_text(held)
     deck = loop_deck(corner, band, vint, {}, None, 0, None, preset=corner.vdd, top=folder / "held_top.sp")
-    log = spice.run(deck, "op", folder, 1800, ["op run done"])
+    log = spice.run(deck, "op", folder, 1800, ["op run done"], oscillator.op_retries(deck))
     values = {}
     for match in re.finditer(r"^(\S+)\s+=\s+([-+0-9.eE]+)\s*$", log, re.MULTILINE):
         name = match.group(1).lower()
@@ -220,6 +220,12 @@ def loop_deck(corner, band, vint, initial, first_edge, stop, record, preset=0.0,
 # Counter nets that static gates drive from the stored state, left to the operating point
 COUNTER_STATIC = ("in", "nsel0", "nsel1", "nsel2", "out", "yb", "ma", "mab", "mab1", "mab2", "mb", "mb1", "mb2")
 COUNTER_HIGH = ("xq", "yy")
+# Every detector net with ref and div low and both flip-flops cleared: the clock delays at rest, the dynamic
+# nodes precharged, the reset released, and up and dn low with upb and dnb high.
+DETECTOR_LOW = ("qu", "qd", "refd", "divd", "ku", "kd", "kyu", "kyd", "nr", "r1", "rst", "ub", "db")
+DETECTOR_HIGH = ("qbu", "qbd", "refx", "divx", "mu", "md", "yu", "yd", "rstb", "r2", "ua", "da")
+DETECTOR_PINS_LOW = ("up", "dn")
+DETECTOR_PINS_HIGH = ("upb", "dnb")
 
 
 def start_state(corner, initial):
@@ -227,15 +233,23 @@ def start_state(corner, initial):
 
     The counter starts just after div fell: the y bit has just fallen, so its clock to the phase toggle is high,
     and the toggle holds its output high, which puts div low until the next round of the counter. Both detector
-    flip-flops start cleared. Left to the operating point, div can start high and the detector takes t = 0 as a
-    divider edge.
+    flip-flops start cleared, with every other detector net at the level that state gives it. Left to the operating
+    point, div can start high and the detector takes t = 0 as a divider edge, and the detector's keeper loops can
+    solve between the rails (up 0.065 V and upb 0.367 V at slow with doubled wires), a state that no run holds.
     """
     state = dict(initial)
     counter = blocks.subckt_nets(corner.netlist, "counter", COUNTER_STATIC)
     state.update({f"xpll.xcounter.{net}": 0.0 for net in counter})
     state.update({f"xpll.xcounter.{net}": corner.vdd for net in COUNTER_HIGH})
-    state.update({f"xpll.xpfd.{net}": 0.0 for net in ("qu", "qd")})
-    state.update({f"xpll.xpfd.{net}": corner.vdd for net in ("qbu", "qbd")})
+    inner = set(blocks.subckt_nets(corner.netlist, "pfd", ["ref", "div", "up", "upb", "dn", "dnb"]))
+    named = set(DETECTOR_LOW + DETECTOR_HIGH)
+    if inner != named:
+        raise spice.SimulationError(f"the detector's start state names {', '.join(sorted(named - inner)) or 'no'} "
+                                    f"extra nets and misses {', '.join(sorted(inner - named)) or 'none'}")
+    state.update({f"xpll.xpfd.{net}": 0.0 for net in DETECTOR_LOW})
+    state.update({f"xpll.xpfd.{net}": corner.vdd for net in DETECTOR_HIGH})
+    state.update({f"xpll.{net}": 0.0 for net in DETECTOR_PINS_LOW})
+    state.update({f"xpll.{net}": corner.vdd for net in DETECTOR_PINS_HIGH})
     return state
 
 
@@ -248,8 +262,8 @@ def first_divider_edge(corner, band, vint, initial):
     folder = corner.folder / "loop_start"
     stop = 6e-9
     probe = stop - 0.8e-9
-    spice.run(loop_deck(corner, band, vint, initial, probe, stop, "start.txt", single_edge=True), "start", folder,
-              1800, ["loop run done"])
+    deck = loop_deck(corner, band, vint, initial, probe, stop, "start.txt", single_edge=True)
+    spice.run(deck, "start", folder, 1800, ["loop run done"], oscillator.op_retries(deck))
     table = read_table(folder / "start.txt", ["v(div)", "v(ref)"])
     level = corner.vdd / 2
     if table["v(div)"][0] > level:
@@ -288,8 +302,8 @@ def transistor_case(corner, band, vint, start, name, phase_error, fref, cycles):
     first_edge = divider_edge - phase_error - driver_delay
     stop = first_edge + (cycles + 0.25) / fref
     folder = corner.folder / name
-    spice.run(loop_deck(corner, band, vint, initial, first_edge, stop, f"{name}.txt", fref=fref), name, folder,
-              3 * 3600, ["loop run done"])
+    deck = loop_deck(corner, band, vint, initial, first_edge, stop, f"{name}.txt", fref=fref)
+    spice.run(deck, name, folder, 3 * 3600, ["loop run done"], oscillator.op_retries(deck))
     table = read_table(folder / f"{name}.txt", RECORDED)
     half = corner.vdd / 2
     table["reference"] = measure.crossings(table["time"], table["v(ref)"], half, "rise")

@@ -113,7 +113,8 @@ def kick_deck(corner, band, vint, stop, sources, record):
 def kick_job(corner, band, vint, stop, sources, record, folder):
     """A spice.run job of kick_deck; the ring starts from the core's own DC solution."""
     oscillator.write_state(folder, None)
-    return kick_deck(corner, band, vint, stop, sources, record), "core", folder, 3600, ["core run done"]
+    text = kick_deck(corner, band, vint, stop, sources, record)
+    return text, "core", folder, 3600, ["core run done"], oscillator.op_retries(text)
 
 
 def tap_crossings(path, vdd):
@@ -339,8 +340,9 @@ def estimate(corner, p, bias, codes, ratio=16, workers=4):
 
     # KICK SIZES, AND THE CONTROL AND PUMP NOISE BESIDE THEM
     jobs, starts = probe_jobs(corner, band, vint, nets)
-    jobs.append((spice.plain_deck(BENCHES / "control_noise.sp", corner, {"band": band, "vint": f"{vint:.5f}"}),
-                 "control_noise", folder / "control", 600, ["control_noise run done"]))
+    control = spice.plain_deck(BENCHES / "control_noise.sp", corner, {"band": band, "vint": f"{vint:.5f}"})
+    jobs.append((control, "control_noise", folder / "control", 600, ["control_noise run done"],
+                 oscillator.op_retries(control)))
     state = bias["state"]
     jobs.append((spice.plain_deck(BENCHES / "pump_noise.sp", corner, {
         "icode": icode, "pcode": pcode, "vint": f"{vint:.5f}", "vpump": f"{state['vrefp']:.5f}",

@@ -3,6 +3,9 @@
 from dataclasses import dataclass
 from pathlib import Path
 
+import re
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
 from nasrel import spice
@@ -54,6 +57,18 @@ def start_guess(prefix=""):
     return lines
 
 
+NODESET = re.compile(r"^\.nodeset\b.*\n?", re.MULTILINE | re.IGNORECASE)
+OTHER_NODESET = re.compile(r"^\.nodeset\b(?!\s+v\(ictl\)=[^ ]*\s*$).*\n?", re.MULTILINE | re.IGNORECASE)
+
+
+def op_retries(deck):
+    """Other starts for a deck with the ICO whose operating point fails from its nodesets: none, and then the ICO
+    input's guess alone. gmin and source stepping solve some points (mismatch seeds, -40 C) from no start, or from
+    that one guess, where the start guessed for the nominal circuit leads them astray. A deck without nodesets has
+    none."""
+    return [("bare", NODESET.sub("", deck)), ("ictl", OTHER_NODESET.sub("", deck))]
+
+
 def write_state(folder, state):
     """bias_state.inc for a deck that starts from a settled bias: an .ic line for each net, or none."""
     folder = Path(folder)
@@ -71,14 +86,33 @@ class TooFewEdges(spice.SimulationError):
     """A core run that ended before phase 0 gave three rising edges after start-up."""
 
 
-def core_job(corner, band, vint, stop=None, step=CORE_STEP, bias=None, suffix=""):
-    """A spice.run job of core.sp at one band and vint, from a settled bias (node voltages) where bias is given."""
+def core_job(corner, band, vint, stop=None, step=CORE_STEP, bias=None, suffix="", folder=None, edit=None):
+    """A spice.run job of core.sp at one band and vint, from a settled bias (node voltages) where bias is given.
+
+    folder is the run's own (under the corner's ico folder by default), and edit, where given, rewrites the deck
+    (the spacing bench's mismatched netlist).
+    """
     if stop is None:
         stop = core_stop(band)
-    folder = corner.folder / "ico" / f"band{band}_v{vint:.4f}{suffix}"
+    if folder is None:
+        folder = corner.folder / "ico" / f"band{band}_v{vint:.4f}{suffix}"
     write_state(folder, bias)
     text = spice.plain_deck(BENCHES / "core.sp", corner, {"band": band, "vint": vint, "stop": stop, "step": step})
-    return text, "core", folder, 3600, ["core run done"]
+    if edit is not None:
+        text = edit(text)
+    return text, "core", folder, 3600, ["core run done"], op_retries(text)
+
+
+def longer_runs(run_point, stop):
+    """run_point(stop, suffix), run again at twice the stop while its run ends with too few edges (TooFewEdges),
+    up to LONGER_RUNS times, each longer run in a folder of its own named by suffix."""
+    for longer in range(LONGER_RUNS + 1):
+        try:
+            return run_point(stop, f"_long{longer}" if longer else "")
+        except TooFewEdges:
+            if longer == LONGER_RUNS:
+                raise
+            stop *= 2
 
 
 @dataclass
@@ -116,37 +150,27 @@ def _mean(time, value, mask):
     return np.trapezoid(value[mask], time[mask]) / (time[mask][-1] - time[mask][0])
 
 
+def core_point(corner, band, vint, stop=None, step=CORE_STEP, bias=None):
+    """One core run at band and vint and its reading, run longer where it is too short for its frequency."""
+    def run_point(stop, suffix):
+        job = core_job(corner, band, vint, stop, step, bias, suffix)
+        spice.run(*job)
+        return analyse(job[2] / "core.txt", corner, band, vint)
+    return longer_runs(run_point, stop if stop is not None else core_stop(band))
+
+
 def sweep(corner, bands, vints, workers=2, stop=None, step=CORE_STEP, bias=None):
-    """Core runs at every band and vint. A run too short for its point's frequency is run again at twice its length,
-    in a folder of its own beside the first, up to LONGER_RUNS times."""
+    """Core runs at every band and vint, at most `workers` at a time, each as core_point runs it."""
     pairs = [(band, vint) for band in bands for vint in vints]
-    stops = {pair: stop if stop is not None else core_stop(pair[0]) for pair in pairs}
-    points = {}
-    waiting = list(pairs)
-    for longer in range(LONGER_RUNS + 1):
-        suffix = f"_long{longer}" if longer else ""
-        jobs = {pair: core_job(corner, *pair, stops[pair], step, bias, suffix) for pair in waiting}
-        spice.run_all(list(jobs.values()), workers)
-        short = []
-        for pair, job in jobs.items():
-            try:
-                points[pair] = analyse(job[2] / "core.txt", corner, *pair)
-            except TooFewEdges:
-                if longer == LONGER_RUNS:
-                    raise
-                short.append(pair)
-                stops[pair] *= 2
-        waiting = short
-        if not waiting:
-            break
-    return [points[pair] for pair in pairs]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(lambda pair: core_point(corner, *pair, stop, step, bias), pairs))
 
 
 def transconductor_sweeps(corner, folder, points):
     """The vint sweep of transconductor.sp, and its vprop sweeps at points evenly across the window."""
     low, high = window(corner.vdd)
     text = spice.plain_deck(BENCHES / "transconductor.sp", corner, {"low": low, "high": high, "points": points})
-    log = spice.run(text, "transconductor", folder, 1800, ["transconductor run done"])
+    log = spice.run(text, "transconductor", folder, 1800, ["transconductor run done"], op_retries(text))
     try:
         vint = read_table(folder / "gm_vint.txt", ["i(vsense_gm)", "v(vref)", "v(vrefp)"], scale="v-sweep")
         vprop = [read_table(folder / f"gm_vprop{index}.txt", ["i(vsense_gm)", "v(vprop)", "v(vrefp)", "v(vint)"],

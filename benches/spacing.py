@@ -64,17 +64,19 @@ def seed_netlist(corner, seed, deck):
 
 
 def simulate(corner, band, vint, seed=None, attempt=0, step=STEP):
-    """One core run at band and vint, with the seed's threshold offsets if a seed is given, and its reading."""
+    """One core run at band and vint, with the seed's threshold offsets if a seed is given, and its reading.
+
+    A run too short for its frequency is run again longer, as for every core run (oscillator.longer_runs).
+    """
     name = "nominal" if seed is None else f"seed{seed}"
-    folder = corner.folder / name / f"run{attempt}"
-    oscillator.write_state(folder, None)
     local = corner if seed is None else dataclasses.replace(corner, netlist=corner.folder / name / "cells.spice")
-    values = {"band": band, "vint": f"{vint:.6f}", "stop": oscillator.core_stop(band), "step": step}
-    deck = spice.plain_deck(BENCHES / "core.sp", local, values)
-    if seed is not None:
-        deck = seed_netlist(corner, seed, deck)
-    spice.run(deck, "core", folder, 3600, ["core run done"])
-    return reading(folder, corner, band, vint)
+    edit = None if seed is None else (lambda deck: seed_netlist(corner, seed, deck))
+
+    def run_point(stop, suffix):
+        folder = corner.folder / name / f"run{attempt}{suffix}"
+        spice.run(*oscillator.core_job(local, band, vint, stop, step, folder=folder, edit=edit))
+        return reading(folder, corner, band, vint)
+    return oscillator.longer_runs(run_point, oscillator.core_stop(band))
 
 
 def reading(folder, corner, band, vint):
@@ -85,8 +87,8 @@ def reading(folder, corner, band, vint):
     late = time >= oscillator.SETTLE_TIME
     edges = measure.crossings(time, table["v(ph0)"], corner.vdd / 2, "rise")
     edges = edges[edges >= oscillator.SETTLE_TIME]
-    if edges.size < 2:
-        raise spice.SimulationError(f"{folder}: phase 0 gave {edges.size} edges after start-up")
+    if edges.size < 3:
+        raise oscillator.TooFewEdges(f"{folder}: phase 0 gave {edges.size} edges after start-up")
     currents = [blocks.mean_over(time, table[name], oscillator.SETTLE_TIME, time[-1]) for name in names[:2]]
     swing = min(np.ptp(table[name][late]) for name in names[2:])
     return Run(band, vint, (edges.size - 1) / (edges[-1] - edges[0]), *currents, swing, None, folder)

@@ -133,20 +133,19 @@ def plain_deck(path, corner, values=None):
 
 
 OP_FAILED = "operating point could not be simulated"
-NODESET = re.compile(r"^\.nodeset\b.*\n?", re.MULTILINE | re.IGNORECASE)
-OTHER_NODESET = re.compile(r"^\.nodeset\b(?!\s+v\(ictl\)=[^ ]*\s*$).*\n?", re.MULTILINE | re.IGNORECASE)
 
 
-def run(deck, name, folder, timeout=3600, expect=()):
+def run(deck, name, folder, timeout=3600, expect=(), retries=()):
     """Run one deck in folder and return its log; expect lists words the log must hold.
 
-    A deck whose operating point fails from its nodesets gets two more tries: without them, and with only the ICO
-    input's. gmin and source stepping solve some points (mismatch seeds, -40 C) from no start, or from that one
-    guess, where the start guessed for the nominal circuit leads them astray. Each failed try's log is kept.
+    retries lists other versions of the deck as (label, deck). While the operating point fails, the next is run; the
+    bench that writes a deck knows which other starts are worth a try (oscillator.op_retries for decks with the
+    ICO). Each failed try's log is kept, the first's as {name}_nodeset.log and the others' under their labels. Any
+    other failure is raised at once.
     """
     folder = prepare(folder)
-    texts = []
-    for label, text in (("nodeset", deck), ("bare", NODESET.sub("", deck)), ("ictl", OTHER_NODESET.sub("", deck))):
+    texts = [("nodeset", deck)]
+    for label, text in retries:
         if text not in [seen for _, seen in texts]:
             texts.append((label, text))
     log = folder / f"{name}.log"
@@ -188,7 +187,7 @@ def _run_once(deck, name, folder, timeout, expect):
 
 
 def run_all(jobs, workers=2):
-    """Run (deck, name, folder) jobs, at most `workers` ngspice processes at a time."""
+    """Run jobs (the arguments of run, as a tuple), at most `workers` ngspice processes at a time."""
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(run, *job) for job in jobs]
         return [future.result() for future in futures]

@@ -1,9 +1,7 @@
 // Control logic of the Nasrel PLL, clocked by the reference.
-module nasrel_logic #(
-  parameter int FINE_RANGE     = 5,
-  parameter int LOW_END_RANGE  = 24,
-  parameter int HIGH_END_RANGE = 1
-) (
+// The band search's limits (FINE_RANGE, LOW_END_RANGE, HIGH_END_RANGE) are set
+// in the sequencer alone.
+module nasrel_logic (
   input  logic        ref_clk,
   input  logic        rst_n,
   input  logic        div,
@@ -93,10 +91,7 @@ module nasrel_logic #(
   );
 
   sequencer #(
-    .WIDTH          (WIDTH),
-    .FINE_RANGE     (FINE_RANGE),
-    .LOW_END_RANGE  (LOW_END_RANGE),
-    .HIGH_END_RANGE (HIGH_END_RANGE)
+    .WIDTH (WIDTH)
   ) sequencer (
     .clk         (ref_clk),
     .rst_n       (clk_rst_n),

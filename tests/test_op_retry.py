@@ -1,6 +1,12 @@
+import sys
+from pathlib import Path
+
 import pytest
 
 from nasrel import spice
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import oscillator  # noqa: E402
 
 DECK = "* core\n.nodeset v(ictl)=0.3\nV1 a 0 1\n.nodeset v(x)=0\n.end\n"
 
@@ -23,7 +29,7 @@ def fake_ngspice(monkeypatch, outcomes):
 
 def test_failed_operating_point_is_run_again_without_nodesets(tmp_path, monkeypatch):
     decks = fake_ngspice(monkeypatch, ["Error: The operating point could not be simulated successfully.", None])
-    assert spice.run(DECK, "core", tmp_path) == "done"
+    assert spice.run(DECK, "core", tmp_path, retries=oscillator.op_retries(DECK)) == "done"
     assert len(decks) == 2
     assert ".nodeset" in decks[0] and ".nodeset" not in decks[1]
     assert "V1 a 0 1" in decks[1]
@@ -33,7 +39,7 @@ def test_failed_operating_point_is_run_again_without_nodesets(tmp_path, monkeypa
 def test_third_try_keeps_only_the_ico_input_guess(tmp_path, monkeypatch):
     failed = "Error: The operating point could not be simulated successfully."
     decks = fake_ngspice(monkeypatch, [failed, failed, None])
-    assert spice.run(DECK, "core", tmp_path) == "done"
+    assert spice.run(DECK, "core", tmp_path, retries=oscillator.op_retries(DECK)) == "done"
     assert len(decks) == 3
     assert ".nodeset v(ictl)=0.3" in decks[2] and "v(x)=0" not in decks[2]
     assert (tmp_path / "core_bare.log").is_file()
@@ -43,19 +49,27 @@ def test_third_failure_is_raised(tmp_path, monkeypatch):
     failed = "Error: The operating point could not be simulated successfully."
     decks = fake_ngspice(monkeypatch, [failed, failed, failed])
     with pytest.raises(spice.SimulationError):
-        spice.run(DECK, "core", tmp_path)
+        spice.run(DECK, "core", tmp_path, retries=oscillator.op_retries(DECK))
     assert len(decks) == 3
 
 
 def test_other_failure_is_not_retried(tmp_path, monkeypatch):
     decks = fake_ngspice(monkeypatch, ["Error: no such vector v(ictl)"])
     with pytest.raises(spice.SimulationError):
-        spice.run(DECK, "core", tmp_path)
+        spice.run(DECK, "core", tmp_path, retries=oscillator.op_retries(DECK))
     assert len(decks) == 1
 
 
 def test_deck_without_nodesets_is_not_retried(tmp_path, monkeypatch):
     decks = fake_ngspice(monkeypatch, ["Error: The operating point could not be simulated successfully."])
     with pytest.raises(spice.SimulationError):
-        spice.run("* core\nV1 a 0 1\n.end\n", "core", tmp_path)
+        deck = "* core\nV1 a 0 1\n.end\n"
+        spice.run(deck, "core", tmp_path, retries=oscillator.op_retries(deck))
+    assert len(decks) == 1
+
+
+def test_runner_tries_no_other_start_of_its_own(tmp_path, monkeypatch):
+    decks = fake_ngspice(monkeypatch, ["Error: The operating point could not be simulated successfully."])
+    with pytest.raises(spice.SimulationError):
+        spice.run(DECK, "core", tmp_path)
     assert len(decks) == 1

@@ -178,7 +178,7 @@ async def locks_in(dut, parameters, nsel, band):
 @cocotb.test()
 async def band0_inside_reach(dut):
     """A target below the centre of band 0, half a count inside the low end limit, is accepted and locks at N = 8."""
-    limit = int(dut.LOW_END_RANGE.value)
+    limit = int(dut.sequencer.LOW_END_RANGE.value)
     parameters = cases.counting(load_parameters(), 0, 0, 64 + limit - 0.5)
     assert reaches(parameters, 0, 0), "band 0 of the model cannot reach the target: the case tests nothing"
     bench, cycles = await locks_in(dut, parameters, 0, 0)
@@ -189,7 +189,7 @@ async def band0_inside_reach(dut):
 @cocotb.test()
 async def band0_beyond_reach(dut):
     """A target one and a half counts beyond the low end limit is refused by the count."""
-    limit = int(dut.LOW_END_RANGE.value)
+    limit = int(dut.sequencer.LOW_END_RANGE.value)
     parameters = cases.railed(cases.counting(load_parameters(), 0, 0, 64 + limit + 1.5))
     bench, cycles = await refused_at_once(dut, parameters, 0)
     dut._log.info("count %.1f refused after %d cycles", 64 + limit + 1.5, cycles)
@@ -198,7 +198,7 @@ async def band0_beyond_reach(dut):
 @cocotb.test()
 async def band7_inside_reach(dut):
     """A target above the centre of band 7, half a count inside the high end limit, is accepted and locks at N = 16."""
-    limit = int(dut.HIGH_END_RANGE.value)
+    limit = int(dut.sequencer.HIGH_END_RANGE.value)
     parameters = cases.counting(load_parameters(), 4, 7, 64 - limit + 0.5)
     assert reaches(parameters, 7, 4), "band 7 of the model cannot reach the target: the case tests nothing"
     bench, cycles = await locks_in(dut, parameters, 4, 7)
@@ -209,7 +209,7 @@ async def band7_inside_reach(dut):
 @cocotb.test()
 async def band7_beyond_reach(dut):
     """A target one and a half counts beyond the high end limit ends in search_fail without an acquisition."""
-    limit = int(dut.HIGH_END_RANGE.value)
+    limit = int(dut.sequencer.HIGH_END_RANGE.value)
     count = 64 - limit - 1.5
     bench, cycles = await refused_at_once(dut, cases.railed(cases.counting(load_parameters(), 4, 7, count)), 4)
     last = (await bench.read(COUNTS)) & 0x1ff

@@ -2,7 +2,7 @@
 
 The logic runs on the reference clock and drives the analog pins from registers. After `run` is set it raises `enable`, `settle` and `preset`, waits 32 cycles for the bias, then searches the eight bands by counting divider edges against 64 reference edges. The binary search over band[2:0] is followed by a count of the chosen band and of its upper neighbour, and the one nearer 64 is kept. `preset` then falls, the pump codes of that band are applied and the lock detector watches the running difference of reference and divider edges.
 
-When the two counts lie either side of 64 the nearer band is kept at any distance. Otherwise the kept count must lie within a limit of 64, or search_fail is set at the end of the search, before any acquisition. The limits are parameters of `sequencer` and `nasrel_logic`.
+When the two counts lie either side of 64 the nearer band is kept at any distance. Otherwise the kept count must lie within a limit of 64, or search_fail is set at the end of the search, before any acquisition. The limits are parameters of `sequencer`, set there alone.
 
 | parameter | value | applies to | origin |
 |---|---|---|---|
