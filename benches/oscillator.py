@@ -1,10 +1,9 @@
 """Oscillator characterisation shared by the ico and loop benches."""
 
-from dataclasses import dataclass
-from pathlib import Path
-
 import re
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -64,9 +63,13 @@ OTHER_NODESET = re.compile(r"^\.nodeset\b(?!\s+v\(ictl\)=[^ ]*\s*$).*\n?", re.MU
 def op_retries(deck):
     """Other starts for a deck with the ICO whose operating point fails from its nodesets: none, and then the ICO
     input's guess alone. gmin and source stepping solve some points (mismatch seeds, -40 C) from no start, or from
-    that one guess, where the start guessed for the nominal circuit leads them astray. A deck without nodesets has
-    none."""
-    return [("bare", NODESET.sub("", deck)), ("ictl", OTHER_NODESET.sub("", deck))]
+    that one guess, where the start guessed for the nominal circuit leads them astray. Only the starts that differ
+    from the deck and from each other are given, so a deck without nodesets has none."""
+    retries = []
+    for label, text in (("bare", NODESET.sub("", deck)), ("ictl", OTHER_NODESET.sub("", deck))):
+        if text != deck and text not in [seen for _, seen in retries]:
+            retries.append((label, text))
+    return retries
 
 
 def write_state(folder, state):

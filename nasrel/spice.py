@@ -144,10 +144,7 @@ def run(deck, name, folder, timeout=3600, expect=(), retries=()):
     other failure is raised at once.
     """
     folder = prepare(folder)
-    texts = [("nodeset", deck)]
-    for label, text in retries:
-        if text not in [seen for _, seen in texts]:
-            texts.append((label, text))
+    texts = [("nodeset", deck), *retries]
     log = folder / f"{name}.log"
     for number, (label, text) in enumerate(texts):
         try:

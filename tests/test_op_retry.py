@@ -73,3 +73,10 @@ def test_runner_tries_no_other_start_of_its_own(tmp_path, monkeypatch):
     with pytest.raises(spice.SimulationError):
         spice.run(DECK, "core", tmp_path)
     assert len(decks) == 1
+
+
+def test_retries_are_only_the_starts_that_differ():
+    assert oscillator.op_retries("* core\nV1 a 0 1\n.end\n") == []
+    loop = "* loop\n.nodeset v(xpll.ictl)=0.3\nV1 a 0 1\n.end\n"
+    assert [label for label, _ in oscillator.op_retries(loop)] == ["bare"]
+    assert [label for label, _ in oscillator.op_retries(DECK)] == ["bare", "ictl"]
