@@ -564,8 +564,8 @@ Doubled wire loads
 
 No analog block is drawn on this kit, so every local net carries an estimated wire load of 0.15 fF. ``make wires``
 reruns every bench with corners at every corner with that load doubled, and ``doc/wire_loads.rst`` gives each row's
-figure and margin at both loads (schematic, run at commit d8d1fd9 with the ico, model and spacing benches; the loop
-bench was left out of that run). No row that is met at 0.15 fF fails at 0.3 fF; static_offset misses at both loads,
+figure and margin at both loads (schematic, run at commit 56d6885 with every bench with corners, the loop bench
+included). No row that is met at 0.15 fF fails at 0.3 fF; static_offset misses at both loads,
 as in sign-off. The narrowest margins of the met rows at 0.3 fF are:
 
 .. list-table::
@@ -602,6 +602,6 @@ as in sign-off. The narrowest margins of the met rows at 0.3 fF are:
 
 The jitter estimate reads 2.738 ps at 0.15 fF and 2.748 ps at 0.3 fF (model bench, slow), with every doubled kick
 within 1.66% of twice the single kick, and phase_spacing reads at most 1.744 ps at 0.3 fF (fast), every seed
-solving. The loop rows were last run at doubled wires at commit 3e4d0d4, with the 0.14 mA base and the earlier
-codes: there the loop bench at slow, 0.3 fF stopped in its start run (``doc/failures.rst``, "Loop start at slow with
-doubled wires"), and the other five loop runs read at most 5.73 ps (slow, 0.15 fF) and 21.1 ppm (tt, 0.3 fF).
+solving. Every loop row is met at both loads: at 0.3 fF the loop reads at most 6.87 ps (slow) and 57.3 ppm (tt),
+with the model within 5.5%. The slow run at 0.3 fF, which stopped in its start before the start state pinned every
+detector net (``doc/failures.rst``, "Loop start at slow with doubled wires"), settles at -7.05 ps over 150 cycles.

@@ -220,7 +220,7 @@ which gave H1, H2 and P1 to P3. Each row names the run or the pending row that c
      - a wire-load margin goes unreported
      - A failed estimate prints why and leaves only the jitter rows without a figure; likewise a mismatch seed
        that cannot reach 5 GHz leaves only phase_spacing without one, while a failed run still fails the bench.
-     - ``make wires`` (``doc/wire_loads.rst``, run at commit d8d1fd9 with the ico, model and spacing benches: every
+     - ``make wires`` (``doc/wire_loads.rst``, run at commit 56d6885 with every bench with corners: every
        model row at both loads, and the jitter estimate's two slow runs, 2.738 and 2.748 ps, in the row's cause,
        since signoff sim lists no value when the tt and fast runs print none).
    * - F12

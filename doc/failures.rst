@@ -1026,7 +1026,7 @@ Band DAC fault ended in an error with the lower base
    same release run's slowest points (band 0 0.88 GHz and band 1 1.43 GHz at fast, high passives, -40 °C): 4.5 ns
    for band 0 and 3.3 ns for band 1, against 4.0 and 3.0 ns.
 
-Loop start at slow with doubled wires (not mended)
+Loop start at slow with doubled wires
    In ``make wires`` at commit 3e4d0d4 (schematic, the present cells) the loop bench at slow, 0.3 fF stopped in its
    start run at 0.115 ns with "timestep too small" at the reference driver's node, after a singular-matrix note at
    an internal node of a counter device. Copies of the start deck at a 1 ps step and with gear stopped the same
@@ -1035,4 +1035,11 @@ Loop start at slow with doubled wires (not mended)
    0.35 V, against 0.665 V), so the run begins off any state the detector can hold. At 0.15 fF the same start runs
    at every corner. Since signoff sim lists no value for a row with a failed run, ``doc/wire_loads.rst`` has no
    loop row at either load; its causes give the five other runs' figures. A start state that sets the detector's
-   outputs with its flip-flops is the mend; it was not tried.
+   outputs with its flip-flops is the mend.
+
+   Mended at commit 56d6885: the start state pins every detector net to the level that two cleared flip-flops give
+   it with ref and div low, and the bench refuses a detector whose nets differ from the list. In ``make wires`` at
+   that commit all six loop runs finish and meet every loop row; the slow run at 0.3 fF reads 6.87 ps, 8.6 ppm and
+   4.75% (its first comparison at 149.99 ps, up leading dn, the Cp plates taking turns, vint settling), and at 150
+   cycles it settles at -7.05 ps. At 0.15 fF the figures moved only at slow (6.49 ps and 1.60 ppm, against 6.63 ps
+   and 0.93 ppm in the release run of d8d1fd9).
