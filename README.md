@@ -214,8 +214,12 @@ and a fault reruns its row's bench at that row's corners.
 | logic | 1 | 1.4 |
 | faults (band DAC on ico at the high-passive crossing, lock window on logic, Ci on model at every corner, two flow periods) | 5 faults | not printed by bench |
 
-The clean-clone run of `.ci/run` (below) took 241.1 minutes of CPU as it prints them, against 252.3 at 08a0042.
-Even spread perfectly over two cores that is just over two hours, so the run does not yet fit the 120-minute limit
+In the clean-clone run of b49eaba the faults' benches printed, in CPU minutes: Ci on the model bench at every corner
+39.6, the two flow periods 11.1 and 10.6, the band DAC on ico 7.5 and the lock window on logic 1.5.
+
+The clean-clone run of `.ci/run` at b49eaba (below) took 267.9 minutes of CPU as it prints them, against 241.1 at a29443b
+(on a machine shared with other runs).
+Even spread perfectly over two cores that is about 134 minutes, so the run does not fit the 120-minute limit
 of a two-core machine; the loop transients (about 19 minutes each), the jitter estimate at slow (about 18 minutes,
 again in the Ci fault's rerun of the model bench) and the spacing bench's range ends are its largest parts. A
 two-core run was not made.
@@ -286,8 +290,13 @@ integral pump misses the 5 ps row at every corner. Commits 56d6885 and c68b798 t
 state (every detector net pinned) and how the benches pass their operating-point retries to the ngspice runner; the
 release run has not been repeated on them. The clean-clone run below ran the same sign-off on the present code.
 
-The last run of `.ci/run` on a clean clone (commit a29443b, whose code is that of d8d1fd9, with an empty HOME and
-`CI=true`) passed: 317 pytest tests passed, the pending list was printed, and `signoff run signoff/nasrel.toml`
-printed the same verdict as the release run, `SIGNOFF OPEN nasrel (not signed off): 2 passed; open: spec; not
-applicable: logic, liberty, arcs, reference, rebuilt, goals`, with all 5 faults caught. It took 59 minutes on eight
-cores, beside other runs on the same machine, and 241.1 minutes of CPU.
+The last run of `.ci/run` on a clean clone (commit b49eaba, with an empty HOME and `CI=true`; the only later
+commit adds this paragraph) passed: 319 pytest tests passed, the pending list was printed, and `signoff run
+signoff/nasrel.toml` printed `SIGNOFF OPEN nasrel (not signed off): 2 passed; open: spec; not applicable: logic,
+liberty, arcs, reference, rebuilt, goals`, with 32 of 33 spec items met (static_offset open as out of reach: 11.95 ps
+tt, 7.82 ps slow, 22.67 ps fast) and all 5 faults caught. Its loop runs read 3.65 ps and 40.4 ppm at tt, 6.49 ps and
+1.60 ppm at slow, and 0.52 ps and 10.2 ppm at fast, with the model within 3.4, 3.8 and 3.3%. It took 48 minutes on
+eight cores with nothing else running (spec 2056 s, faults 865 s) and 267.9 minutes of CPU, so it misses both the
+30-minute aim on eight cores and the 120-minute limit of a two-core machine. The critical path is a loop transient
+of about 16 minutes on one thread, and then the Ci fault's rerun of the model bench, whose slow run repeats the
+jitter estimate.
