@@ -7,6 +7,16 @@ result, 45° apart, to four receive lanes. It is a pre-layout design on the ASAP
 SystemVerilog, simulated against the loop model. In the transistor runs its outputs are held at the rails as static
 register values.
 
+Architecture
+------------
+
+The proportional path is a sample-reset filter with two capacitors, swapped on every falling edge of the reference,
+so the oscillator sees a staircase control with no ripple pole. The integral path is a plain charge pump on one
+capacitor. A transconductor sums both paths with a band DAC into the control current of a four-stage
+pseudo-differential ring oscillator (ICO) starved at both rails. Its gain is set by a feedback divider of resistors,
+so the fine range of a band follows the band DAC's steps over the passive spread, and a centre trim holds its
+proportional gain within 1.06 to 1.58 times across the control window (model bench).
+
 Pins
 ----
 
@@ -193,7 +203,8 @@ the search. In the logic bench a target 1.5 counts beyond the
 limit sets search_fail 322 cycles after ``run`` is written, where two failed acquisitions would take 1,632 cycles. Both end limits must be retuned whenever the band DAC changes.
 
 A cold start at N = 8, 12 or 16 locks 2.08 µs after ``run`` in the logic bench at the stored tt model parameters, and the model bench gives the slowest of the three at
-each corner. The model starts from settled analog blocks. A scratch start-up deck of the bias, band DAC,
+each corner. The logic bench runs cocotb in Icarus against the model, and its tt parameters
+(``tests/cases/model_tt.json``) come from a model bench run at tt on the cells of commit 727be8c, the present ones. The model starts from settled analog blocks. A scratch start-up deck of the bias, band DAC,
 transconductor and ICO from enable at slow (not a bench) showed the band DAC's current within 1% 85 ns after enable
 and 0.49% low at the end of the 32-cycle wait, and a tail of 0.4% that decays over about 2.4 µs once settle falls
 and its output gates are filtered again.
@@ -315,8 +326,11 @@ through its own two flops. The register port and the analog pins take a fifth of
 The slacks come from the flow's final database
 with its extracted parasitics, timed at each corner alone, and agree with the flow's own worst slack over both.
 ``doc/routed_logic.png`` shows the routed block (metals M1 to M6), drawn by ``doc/routed_logic.py`` from the flow's
-GDS of the release run of d8d1fd9. The flow's output (database, DEF, GDS, netlist and reports) stays in the run folder under ``orfs/`` and is
-not committed. Figures from the flow bench in the release run of commit d8d1fd9.
+GDS of the release run of d8d1fd9 (``make layout-plot``, with the klayout module of ``$PYTHON_EXE``). The flow's
+output (``6_final.odb``, ``6_final.def``, ``6_final.gds``, ``6_final.v``, ``6_final.spef``, its logs and reports)
+stays in the bench's run folder under ``orfs/`` (``build/flow/spec/flow/tt/orfs/`` after ``make flow``,
+``build/signoff/nasrel/spec/flow/tt/orfs/`` after a sign-off run) and is never committed. The flow's make target
+``lvs`` fails as installed and is not used. Figures from the flow bench in the release run of commit d8d1fd9.
 
 Performance
 -----------
@@ -406,9 +420,277 @@ row says so. No layout is extracted on this kit.
 
 The figures at N = 16 and of the model bench come from the release run of commit d8d1fd9 (schematic), the range
 ends at the passive crossings from the same run's project rows, and the longer runs from the loop bench at commit
-d8d1fd9 with ``NASREL_CYCLES`` set (the README gives them with their waveforms). The model's pump codes were chosen
+d8d1fd9 with ``NASREL_CYCLES`` set ("Verification runs" below gives them with their waveforms). The model's pump codes were chosen
 at the three corners only, and at the crossings of the specification's ranges some rows miss
 (``doc/crossings.rst``).
+
+Verification runs
+-----------------
+
+Loop bench
+~~~~~~~~~~
+
+The loop bench (``benches/loop.py``, bench ``loop``) first runs the bias through its 32-cycle settle. It then takes
+the band that the band search chooses for N times fref at the corner (stored in the bench, since the eight-band
+sweep that found it cost more CPU than the sign-off run can spare), runs that band's three core points with the
+model's block benches, and pins the lock vint with two 8 ns core runs 10 mV either side of the estimate, at the
+loop's own step and from the settled bias. It then solves the operating point with the counter held and starts the
+counter just after div fell, with both detector flip-flops cleared. The band DAC's nodes are left to the run's own
+operating point on the settled bias, and the run carries the same 1 GOhm shunt on every node as the core runs,
+because the DAC's filtered output gates hold their start for microseconds (``doc/failures.rst``, "Loop start
+against the filtered band DAC gate"). A short run with one late reference edge gives the divider's first edge and
+the delay of the reference driver, so the detector's first comparison is the reference leading the divider by
+150 ps. The whole PLL then runs 44 reference cycles at a 2 ps step with the band's stored pump codes, and the last
+16 are measured. The bench prints the widths of the first up and dn pulses (210 ps and 60 ps at tt at N = 16), so
+a start on the wrong branch shows in the table. N comes from ``NASREL_RATIO`` (16 in sign-off), and
+``make loop-range`` runs N = 8 at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - corner
+     - band
+     - codes (icode, pcode)
+     - lock vint
+     - phase error
+     - frequency error
+     - model error
+     - CPU time of the loop transient
+     - run
+   * - 16
+     - tt
+     - 4
+     - 1, 7
+     - 0.3315 V
+     - 3.65 ps
+     - 40.4 ppm
+     - 3.5%
+     - 19.2 min
+     - release run of d8d1fd9
+   * - 16
+     - slow
+     - 5
+     - 3, 15
+     - 0.2819 V
+     - 6.63 ps
+     - 0.93 ppm
+     - 3.7%
+     - 17.5 min
+     - release run of d8d1fd9
+   * - 16
+     - fast
+     - 4
+     - 1, 7
+     - 0.3231 V
+     - 0.52 ps
+     - 10.2 ppm
+     - 3.3%
+     - 19.5 min
+     - release run of d8d1fd9
+   * - 8
+     - tt
+     - 0
+     - 1, 5
+     - 0.3648 V
+     - 8.89 ps
+     - 38.5 ppm
+     - 2.6%
+     - 13.0 min
+     - ``make loop-range`` command, commit 3bad69b
+   * - 8
+     - slow
+     - 0
+     - 1, 5
+     - 0.3631 V
+     - 9.51 ps
+     - 25.9 ppm
+     - 7.7%
+     - 11.1 min
+     - ``make loop-range`` command, commit ff2447a
+   * - 8
+     - fast
+     - 0
+     - 1, 5
+     - 0.3795 V
+     - 11.85 ps
+     - 69.4 ppm
+     - 4.9%
+     - 13.3 min
+     - ``make loop-range`` command, commit 3bad69b
+
+The release run shared the machine with other runs, so its CPU times read a little high. The N = 8 rows of
+``make loop-range`` were made with earlier cells (the 0.14 mA band DAC base and earlier band span, pump codes, band
+DAC and integral pump) and have not been repeated. The 200-cycle run at N = 8, fast below is on the present cells.
+Before the pump codes were chosen again, the same run at N = 8, slow read 20.65 ps and 181.7 ppm
+(``doc/failures.rst``, "Settling at the bottom of the range"). The clean-clone run of ``.ci/run`` at b49eaba read
+3.65 ps and 40.4 ppm at tt, 6.49 ps and 1.60 ppm at slow, and 0.52 ps and 10.2 ppm at fast, with the model within
+3.4, 3.8 and 3.3%.
+
+The waveforms of the release run at N = 16 (up, dn, both Cp plates, vint, vprop, vrefp and the integral pump's dump
+node dmp, read cycle by cycle) show the following.
+
+* The first comparison has the reference 150 ps ahead, with the first up pulse 210, 234 and 195 ps wide against dn
+  60, 82 and 45 ps at tt, slow and fast.
+* tt: the error crosses zero at cycle 26 and levels off at -3.6 ps (-3.59 to -3.65 ps over the last seven cycles)
+  while vint falls about 3 µV a cycle. The Cp plates alternate about 0.2 mV apart, 0.5 to 0.8 mV below vrefp, and
+  dmp stays within 0.07 mV of vint from the start.
+* slow: the error crosses zero at cycle 13 and levels off at -6.6 ps (-6.60 to -6.63 ps over the last ten cycles,
+  alternating by 0.03 ps between the two Cp), with dn 6.6 ps wider than up and vint falling about 1.7 µV a cycle.
+  dmp starts 25 mV above vint, rings to 15 mV below it and follows within 0.05 mV from cycle 17, because the start
+  state does not hold the two-stage follower there. The Cp plates sit at 304.5 and 305.6 mV against vrefp at
+  306.2 mV.
+* fast: the error crosses zero at cycle 26, reaches -0.48 ps at cycle 30 and then moves back by about 0.07 ps a
+  cycle to -0.05 ps at cycle 43, with vint falling 6 µV a cycle, so it has not settled in 44 cycles. The 150-cycle
+  run below shows where it goes.
+* vrefp, which takes the Cp bottom plates, moves by 0.36 to 0.62 mV over the measured cycles. ``doc/lock_tt.png``
+  shows the tt run's phase error, vint and the held proportional voltage beside the model's trajectory.
+
+Longer loop runs
+~~~~~~~~~~~~~~~~
+
+``make loop-long`` runs the loop bench for 150 cycles (``NASREL_CYCLES``, 44 in sign-off) at N = 8 and N = 12 at
+fast, where the integral current is smallest and the static charge of the integral pump shows as a settled offset.
+It is not part of CI. On the present cells (commit d8d1fd9, schematic) it was run once longer, for 200 cycles at
+N = 8 and 12, and the release run's N = 16 at fast, which had not settled in 44 cycles, for 150 cycles. The figures
+are read over the last 16 cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - band
+     - codes
+     - phase error
+     - frequency error
+     - model error
+     - end of the run
+     - CPU time of the transient
+   * - 8
+     - 0
+     - 1, 3
+     - 6.96 ps
+     - 2.35 ppm
+     - 7.1%
+     - 6.85 to 6.95 ps over the last ten cycles, alternating by 0.05 ps between the two Cp and still rising about
+       0.004 ps a cycle (0.19 ps from cycle 150 to 199), up 51.4 ps against dn 44.4 ps, vint falling 0.4 µV a cycle
+     - 69 min
+   * - 12
+     - 2
+     - 2, 4
+     - 0.88 ps
+     - 1.95 ppm
+     - 4.6%
+     - 0.82 to 0.88 ps over the last ten cycles, rising about 0.004 ps a cycle, up 44.9 ps against dn 44.1 ps,
+       vint falling 1 µV a cycle
+     - 77 min
+   * - 16 (150 cycles)
+     - 4
+     - 1, 7
+     - 0.73 ps
+     - 0.60 ppm
+     - 3.3%
+     - 0.66 to 0.73 ps over the last ten cycles, still rising about 0.0035 ps a cycle (0.41 ps at cycle 50), up
+       44.8 ps against dn 44.2 ps, vint falling 2.2 µV a cycle
+     - 59 min
+
+N = 8 (band 0) rises from -2.7 ps at cycle 30 through zero at cycle 55 to 6.7 ps at cycle 150 and 6.9 ps at 199,
+its rise slowing from about 0.03 ps a cycle to 0.004, so it settles near 7 ps, under the 20 ps row and above the
+plan's 5 ps. N = 12 (band 2) undershoots to -12.9 ps at cycle 35 and comes back over about 100 cycles, crossing zero
+at cycle 140, and settles near 0.9 ps. At the end of both the two Cp plates sit up to 0.3 mV above and 1.2 to
+1.3 mV below vrefp, and dmp stays within 0.05 mV of vint after the first cycles. The model's static offset at these
+lock points (12.1 ps at N = 8, band 0 and 1.7 ps at N = 12, band 2, release run) reads larger at N = 8 than the
+transistors settle to. N = 16 (band 4) crosses zero at cycle 45 and then rises at a steady 0.0035 ps a cycle while
+vint falls a steady 2.2 µV a cycle, so it has not settled in 150 cycles either. At that rate it would take over a
+thousand cycles to reach the model's settled 5.5 ps (N = 16, band 4, fast, release run), which no transistor run
+here has covered.
+
+Frequency step
+~~~~~~~~~~~~~~
+
+The loop bench also has a second case, printed as project figures, in which the loop starts in lock with the first
+comparison aligned and the reference 1% fast. The model runs it at every corner (``frequency_step_model_peak_ps``:
+220.7 ps tt, 149.0 ps slow, 190.0 ps fast in the release run). On transistors it costs about 12 minutes of CPU a
+corner, more than the sign-off run can spare on two cores, so ``make frequency-step`` runs it beside the first case
+at tt. In its last run (commit c8b15b2, with earlier pump codes and cells) the offset rose over 20 cycles to
+212.7 ps on transistors against 207.6 ps in the model, largest difference 5.4% of the peak, and it was still at its
+peak at the end, since the integral path needs about 14 mV of vint for the new frequency
+(``doc/frequency_step_tt.png``). In the same run vrefp rose from 324 to 333 mV while the held vprop rose to 370 mV,
+since the held charge keeps one sign. The model holds vrefp fixed. That run has not been repeated with the present
+cells.
+
+Model bench
+~~~~~~~~~~~
+
+The model bench (``benches/loop.py model``) runs the block benches at the corner, each a plain ngspice deck in
+``benches/`` (bias settle, both pumps, the detector's reset width, the divider delay, the static charge deck at the
+band table's integral codes, the transconductor's DC curves with gmp at five vint points, the signal-path pole from
+vint to the starver gates at the same points, and three vint points of every band in the core deck), and fills the
+edge-by-edge model in ``model/`` with them. The model gives the closed-loop bandwidth and peaking of every band at
+both ends of its reach inside the 2.5 to 5.0 GHz output range, with each band's stored pump codes. It runs the loop
+bench's 150 ps step for 44 cycles at every lock point that the band search can choose (each N with each band that
+reaches N times fref inside the vint window), read over the last 16 cycles as the loop bench reads the transistors
+(``settle_n*_band*`` lines). The logic in ``rtl/`` runs a cold start against it at N = 8, 12 and 16. The pump codes
+were chosen with the model at all three corners for the two settling rows with the widest bandwidth under 19.5 MHz
+(``model/codes.py``). The narrowest band is 6.4 MHz (band 4, slow). The transconductor's gmp is 2.3 times larger at
+fast than at slow at the bottom of the window, so one pair of codes moves a band's bandwidth by about 2.4 times over
+its reach and the corners (``doc/failures.rst``, "Settling at the bottom of the range"). A 36- or 40-cycle run would
+read 330 or 184 ppm in the model at slow (earlier codes), so the loop run stays 44 cycles.
+
+Behavioural loop
+~~~~~~~~~~~~~~~~
+
+The behavioural loop (``benches/behavioural/loop.sp``, every block behavioural, tt) settles a 150 ps start error
+below 20 ps in 35 ns (11 reference cycles), with 9.9 MHz bandwidth and 0.84 dB peaking read from its step response.
+
+CPU time
+~~~~~~~~
+
+The CPU time of the release run of d8d1fd9 is given by bench, as each bench printed it (``bench_cpu_s``, its own
+CPU and that of every ngspice run it made). The ico bench runs at both temperature ends of each corner and of each
+passive crossing, and a fault reruns its row's bench at that row's corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - CPU minutes
+   * - loop
+     - 3
+     - 75.5
+   * - model (jitter estimate at slow, static charge decks)
+     - 3
+     - 48.3
+   * - spacing (16 seeds, each with both range ends)
+     - 3
+     - 40.8
+   * - ico (three corners and two passive crossings)
+     - 10
+     - 30.0
+   * - flow (the stock OpenROAD flow, two threads)
+     - 1
+     - 10.4
+   * - logic
+     - 1
+     - 1.4
+   * - faults (band DAC on ico at the high-passive crossing, lock window on logic, Ci on model at every corner, two
+       flow periods)
+     - 5 faults
+     - not printed by bench
+
+In the clean-clone run of b49eaba the faults' benches printed, in CPU minutes, 39.6 for Ci on the model bench at
+every corner, 11.1 and 10.6 for the two flow periods, 7.5 for the band DAC on ico and 1.5 for the lock window on
+logic.
+
+The clean-clone run of ``.ci/run`` at b49eaba took 267.9 minutes of CPU as it prints them, against 241.1 at a29443b
+(on a machine shared with other runs). Even spread perfectly over two cores that is about 134 minutes, so the run
+does not fit the 120-minute limit of a two-core machine. The loop transients (about 19 minutes each), the jitter
+estimate at slow (about 18 minutes, again in the Ci fault's rerun of the model bench) and the spacing bench's range
+ends are its largest parts. A two-core run was not made. The same run took 48 minutes on eight cores with nothing
+else running (spec 2056 s, faults 865 s), so it misses both the 30-minute aim on eight cores and the 120-minute
+limit of a two-core machine. The critical path is a loop transient of about 16 minutes on one thread, and then the
+Ci fault's rerun of the model bench, whose slow run repeats the jitter estimate.
 
 Static phase offset
 -------------------
@@ -553,11 +835,42 @@ bottom of band 0:
 
 Seed 13's transconductor carries a large current at the bottom of the window (0.287 mA against 0.160 mA without
 offsets at slow, spacing bench at commit 06d2f6c, from the offsets of its first stage's loads), which sets the bottom of band 0 well above that of
-the other seeds. The band DAC's base of 0.10 mA leaves room for it. The band current's sigma is far over the 4% that
-the plan budgets: the wide reference chain and bias that met it were withdrawn for their fragile operating point
-(``doc/failures.rst``).
+the other seeds. The band DAC's base current is 0.10 mA. The transconductor's offsets set where band 0 bottoms out
+under mismatch (its first stage's loads give a sigma of 0.043 mA at the window bottom at slow), and the nominal range
+had far more room at the bottom than at the top, so the base came down from 0.14 mA and every band moved down by the
+same current (``doc/failures.rst``, "Band 0 bottom under mismatch: the transconductor's first-stage loads"). The pump
+codes of bands 0, 2 and 4 were chosen again with it. The band current's sigma over the seeds stays far over the 4%
+that the plan budgets, because the wide reference chain and bias that met it were withdrawn for their fragile
+operating point (``doc/failures.rst``).
 A seed whose core run finds no operating point from the deck's start guess is run again without it, and then with
 the ICO input's guess alone. Figures from the spacing bench in the release run of commit d8d1fd9 (schematic).
+
+Crossings of the specification's ranges
+---------------------------------------
+
+The crossings of the specification's ranges (slow transistors at -40 °C, fast transistors at 125 °C and 0.665 V, and
+the passives crossed against the transistors) are run by ``make crossings``, whose table is ``doc/crossings.rst``
+(ico and model benches, schematic, commit d8d1fd9, the present cells). Both range rows are met at the passive
+crossings, which the project rows ``range_high_passives_high`` and ``range_low_passives_low`` hold in sign-off, and
+the cold start locks at all four. The following rows miss there, and no row of sign-off holds them.
+
+* static_offset at every crossing (10.2 to 15.8 ps), as at the corners (pending row, out of reach).
+* bandwidth_high with fast transistors and high passives, 56.3 MHz at the bottom of band 5's reach (bands 3, 4, 6
+  and 7 also pass 20 MHz there). Band 5's codes (3, 15) were chosen for the slow corner, where it serves 5 GHz near
+  the window top, and at this crossing the band serves the middle of the output range down to the window bottom,
+  where gmp is largest.
+* With slow transistors and low passives, jitter 4.23 ps rms against 4 ps (band 3 keeps 5 GHz there, band DAC
+  1.90 ps of it), step_frequency 165.7 ppm against 100 ppm (N = 14, band 2) and peaking 1.64 dB against 1.5 dB
+  (band 2 at the top of its reach).
+* With slow transistors at -40 °C, jitter 4.02 ps rms (band 4 keeps 5 GHz there) and step_frequency 110.6 ppm
+  (N = 12, band 2).
+
+The codes were chosen at the three corners only. Choosing them at the crossings as well, or pump currents that
+follow the passives as the band current does, is the mend, and neither was tried. With the earlier base and codes
+(commit 3ad51f7) the crossings missed bandwidth_high at 54.1 MHz, jitter at 4.45 ps and step_frequency at
+270.8 ppm with low passives, and only jitter_stretch (3.87 ps) at -40 °C. The lower base and the new codes of bands
+0, 2 and 4 add peaking with low passives and jitter and step_frequency at -40 °C, and ease step_frequency with low
+passives.
 
 Doubled wire loads
 ------------------
@@ -602,6 +915,11 @@ as in sign-off. The narrowest margins of the met rows at 0.3 fF are:
 
 The jitter estimate reads 2.738 ps at 0.15 fF and 2.748 ps at 0.3 fF (model bench, slow), with every doubled kick
 within 1.66% of twice the single kick, and phase_spacing reads at most 1.744 ps at 0.3 fF (fast), every seed
-solving. Every loop row is met at both loads: at 0.3 fF the loop reads at most 6.87 ps (slow) and 57.3 ppm (tt),
-with the model within 5.5%. The slow run at 0.3 fF, which stopped in its start before the start state pinned every
-detector net (``doc/failures.rst``, "Loop start at slow with doubled wires"), settles at -7.05 ps over 150 cycles.
+solving. Every loop row is met at both loads. The loop runs of the sweep read 3.65 ps and 40.4 ppm at tt, 6.49 ps
+and 1.60 ppm at slow and 0.52 ps and 10.2 ppm at fast at 0.15 fF (model within 3.4, 3.8 and 3.3%), and 2.89 ps and
+57.3 ppm, 6.87 ps and 8.6 ppm, and 0.50 ps and 13.9 ppm at 0.3 fF (model within 5.5, 4.8 and 4.8%). Their last ten
+comparisons still move at tt (about 0.1 ps a cycle at 0.3 fF) and at fast, 0.15 fF (0.05 ps a cycle), as the
+integral path carries the static charge. The slow run at 0.3 fF, which stopped in its start before the start state
+pinned every detector net (``doc/failures.rst``, "Loop start at slow with doubled wires"), was run once for 150
+cycles (``NASREL_CYCLES=150``, same commit) and settles at -7.05 ps and 0.18 ppm, against 7.28 ps from the model's
+static offset at that load.
