@@ -70,7 +70,7 @@ def main():
         "bandwidth and the cold start of the logic against the model), on the schematic. The loop bench is not run",
         "here. Each status and detail is signoff's own line for the row. The jitter estimate runs only with slow",
         "transistors, so its rows stand only at the two slow crossings. Every row that misses is listed under its",
-        f"crossing with its reason in the README. The runs were made from commit {commit(runs)}.",
+        f"crossing with its reason in the datasheet and in signoff/pending. The runs were made from commit {commit(runs)}.",
         "",
     ]
     for name, title, command in CROSSINGS:

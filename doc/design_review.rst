@@ -141,7 +141,7 @@ which gave H1, H2 and P1 to P3. Each row names the run or the pending row that c
      - leaves lock unjudged at slow and fast
      - The loop runs at a 2 ps step (1 ps before F9) from a lock point refined by two 8 ns core runs that start from the settled bias,
        for 44 cycles, and its CPU time is printed.
-     - loop bench at every corner (``loop_cpu_s``); CPU times in the README
+     - loop bench at every corner (``loop_cpu_s``); CPU times in the datasheet ("Verification runs")
    * - F3
      - The fine range (gmi times the window) and the band step (PTAT plus CTAT current over one resistor) came from
        different references, so bands 0 and 1 left a gap at slow, 125 °C.
@@ -198,7 +198,7 @@ which gave H1, H2 and P1 to P3. Each row names the run or the pending row that c
        refining runs instead of an eight-band sweep; the loop stays 44 cycles, since 36 or 40 cycles fail the
        model's settling rows at slow.
      - ``.ci/run`` prints the CPU minutes of the whole run (118.9 in the sign-off run of commit 4716092, against
-       237 for 03b18bc); each bench prints ``bench_cpu_s``, and the README lists them
+       237 for 03b18bc); each bench prints ``bench_cpu_s``, and the datasheet lists them ("Verification runs")
    * - F9
      - A 2 ps transient stopped with "timestep too small" at a reference source corner: with 15 ps edges the
        corners fell on whole steps, and rounding left a step of about 1e-21 s that Newton could not converge.
@@ -268,7 +268,7 @@ which gave H1, H2 and P1 to P3. Each row names the run or the pending row that c
        with its best figure, and its three recorded attempts (``doc/attempts/``) let it stand at a release as out of
        reach.
      - model bench: project row ``static_offset`` and its ``static_n*_band*_ps`` lines; the loop bench at fast run
-       for 200 cycles at N = 8 and 12 at commit d8d1fd9 (settling near 7 and 0.9 ps, README)
+       for 200 cycles at N = 8 and 12 at commit d8d1fd9 (settling near 7 and 0.9 ps, datasheet "Verification runs")
    * - P1
      - The steering switches' halves see unequal overdrive and channel charge, and the halves of each pair were
        switched apart (one-fin inverters against three stages). The pump deck holds the switches static and cannot
@@ -323,4 +323,4 @@ which gave H1, H2 and P1 to P3. Each row names the run or the pending row that c
      - breaks bandwidth_high, jitter, step_frequency and peaking at three crossings
      - Not mended. Codes chosen at the crossings as well, or pump currents that follow the passives as the band
        current does.
-     - ``make crossings`` (``doc/crossings.rst``, runs of d8d1fd9); listed in the README's results
+     - ``make crossings`` (``doc/crossings.rst``, runs of d8d1fd9); listed in the datasheet ("Crossings of the specification's ranges")
