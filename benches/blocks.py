@@ -134,13 +134,17 @@ def settle_bias(corner):
 
 # PUMPS
 
-def pump_currents(corner, bias):
-    """Each pump twice, once with up and once with dn asserted, into a source at the middle of the window."""
+def pump_currents(corner, bias, icode=ICODE, pcode=PCODE, cycles=PUMP_CYCLES):
+    """Each pump twice, once with up and once with dn asserted, into a source at the middle of the window.
+
+    Codes other than the loop run's are run in a folder named by them.
+    """
     period = 1 / corner.fref
     low, high = oscillator.window(corner.vdd)
-    stop = (0.25 + PUMP_CYCLES) * period
-    values = {"icode": ICODE, "pcode": PCODE, "vmid": f"{0.5 * (low + high):.5f}", "stop": f"{stop:.6e}"}
-    folder, log = simulate(corner, "pumps", values, state=bias["state"])
+    stop = (0.25 + cycles) * period
+    values = {"icode": icode, "pcode": pcode, "vmid": f"{0.5 * (low + high):.5f}", "stop": f"{stop:.6e}"}
+    name = "pumps" if (icode, pcode) == (ICODE, PCODE) else f"pumps_icode{icode}_pcode{pcode}"
+    folder, log = simulate(corner, "pumps", values, name=name, state=bias["state"])
     sources = [f"i(V{path}_{case})" for path in ("integral", "proportional") for case in ("up", "dn")]
     data = table(folder / "pumps.txt", sources)
 
