@@ -37,6 +37,7 @@ PUMP_CYCLES = 2
 # A table point closer than this to an end of the seed's sweep gives way to the end itself.
 END_SPACING = 1e-3      # V
 
+
 # MEASUREMENTS
 
 def relative_sigma_pct(values):

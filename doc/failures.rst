@@ -1043,3 +1043,14 @@ Loop start at slow with doubled wires
    4.75% (its first comparison at 149.99 ps, up leading dn, the Cp plates taking turns, vint settling), and at 150
    cycles it settles at -7.05 ps. At 0.15 fF the figures moved only at slow (6.49 ps and 1.60 ppm, against 6.63 ps
    and 0.93 ppm in the release run of d8d1fd9).
+
+Loop gain under mismatch
+   The mismatch bench at tt (commit 42484c9 on the cells of 306af28, schematic, the model fed with each seed's
+   pumps, transconductor and integral up/dn difference) misses every row over the 16 seeds: bandwidth 2.38 MHz
+   (seed 2) to 55.3 MHz (seed 1), peaking 7.33 dB (seed 2) and 76.8 ps after the phase step (seed 10). Six seeds'
+   static offsets still move after 600 cycles, and the others settle at up to 117.7 ps (seed 10). The pump currents
+   spread by 47 to 76% sigma and the integral up/dn difference by 34% sigma at icode 3 and 61% at icode 1, because
+   the reference chain and the 2-fin code mirrors run at 0.5 µA a fin in weak inversion. gmp/gmi spreads by 8%
+   sigma at the window centre. The fix is the sizing for matching that the architecture's section on loop gain
+   under the specification's mismatch budgets (5% for each pump current, 4% for gmp/gmi), and the rows stay in
+   signoff/pending until it lands.
