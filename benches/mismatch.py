@@ -333,15 +333,19 @@ def main():
     # SPREAD OVER THE SEEDS
     print(f"mismatch_sigma_mv = {sigma_v * 1e3:g}")
     print(f"mismatch_seeds = {len(seeds)}")
-    for (icode, pcode) in (UNIT_CODES, SMALLEST_CODES):
-        for path, code in (("integral", f"icode{icode}"), ("proportional", f"pcode{pcode}")):
-            for side in ("up", "dn"):
-                values = [pumps[seed][(icode, pcode)][f"{path}_{side}"] for seed in seeds]
-                print(f"{path}_{side}_{code}_sigma_pct = {relative_sigma_pct(values):.3g}")
-        differences = [difference_pct(pumps[seed][(icode, pcode)]["integral_up"],
-                                      pumps[seed][(icode, pcode)]["integral_dn"]) for seed in seeds]
-        print(f"integral_difference_icode{icode}_sigma_pct = {sigma(differences):.3g}")
-    print(f"gmp_gmi_centre_sigma_pct = {relative_sigma_pct(ratios.values()):.3g}")
+    # A run of one seed (signoff sim --at mismatch_seeds=1) has no spread, and its worst rows still stand.
+    if len(seeds) < 2:
+        print("spread over the seeds not given: one seed")
+    else:
+        for (icode, pcode) in (UNIT_CODES, SMALLEST_CODES):
+            for path, code in (("integral", f"icode{icode}"), ("proportional", f"pcode{pcode}")):
+                for side in ("up", "dn"):
+                    values = [pumps[seed][(icode, pcode)][f"{path}_{side}"] for seed in seeds]
+                    print(f"{path}_{side}_{code}_sigma_pct = {relative_sigma_pct(values):.3g}")
+            differences = [difference_pct(pumps[seed][(icode, pcode)]["integral_up"],
+                                          pumps[seed][(icode, pcode)]["integral_dn"]) for seed in seeds]
+            print(f"integral_difference_icode{icode}_sigma_pct = {sigma(differences):.3g}")
+        print(f"gmp_gmi_centre_sigma_pct = {relative_sigma_pct(ratios.values()):.3g}")
 
     # WORST OVER THE SEEDS
     measured = {seed: {name: value for name, value in figures.items() if value is not None}
