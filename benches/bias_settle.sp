@@ -49,7 +49,7 @@ foreach net vbn vbp vbpump vref vrefp
 + xbias.ptat_gate xbias.ptat_bias xbias.ptat_source xbias.ptat_ok xbias.ptat_foot
 + xbias.ctat_drain xbias.ctat_bias xbias.ctat_gate xbias.ctat_ok xbias.ctat_foot
 + xbias.sum_gate xbias.vbp_raw xbias.vbn_raw
-+ xbias.sc_ref xbias.pump_raw xbias.sc_gate xbias.sc_node xbias.phase1 xbias.sc_top xbias.phase2
++ xbias.sc_ref xbias.sc_divider xbias.pump_raw xbias.pump_source xbias.replica_source xbias.sc_gate xbias.sc_node xbias.phase1 xbias.sc_top xbias.phase2
 + xbias.pump_ok xbias.pump_foot
 + xbias.ref_nand xbias.nand_mid xbias.ref_and xbias.phase1_n xbias.nor1_mid xbias.phase2_n xbias.nor2_mid
 + xbias.phase1_b xbias.phase2_b

@@ -51,18 +51,22 @@ Nnvn vbn_raw vbn_raw vss vss nmos_rvt l=40n nfin=4  $ interface diode, 20 uA
 Nnvn0 vbn_raw enable_b vss vss nmos_lvt l=20n nfin=1  $ off switch
 
 * PUMP REFERENCE
-* The switched capacitor draws fref*Csc*V from sc_node. The follower Nnsc and its replica Nnr hold sc_node
-* near sc_ref, which is the flat current times Rx and so does not depend on rscale.
-Npx sc_ref vbp_raw vdd vdd pmos_rvt l=40n nfin=4  $ 20 uA into Rx, about 0.15 V
-Rx sc_ref vss {7k*rscale}
+* The switched capacitor draws fref*Csc*V from sc_node. The follower Nnsc and its replica Nnr hold sc_node near
+* sc_ref, a fixed share of vdd from the resistor divider, so V does not depend on rscale or on a device offset.
+* Every device from here to the pumps' units is sized for matching, because its offset moves both loop gains.
+Npx sc_divider enable_b vdd vdd pmos_slvt l=20n nfin=32  $ wide, 0.1 kOhm beside Rxt
+Rxt sc_divider sc_ref {4.67k*rscale}
+Rx sc_ref vss {1.27k*rscale}  $ about 0.15 V from 1 kOhm, so the replica's 10 uA adds under 7% and no offset
 Cx sc_ref vss {500f*cscale}
-Npq pump_raw pump_raw vdd vdd pmos_rvt l=40n nfin=10  $ interface diode, 10 uA
+Npq pump_raw pump_raw pump_source vdd pmos_rvt l=160n nfin=250  $ pump reference diode, at the units' 0.04 uA a fin
+Rq vdd pump_source {8k*rscale}  $ the units' 80 mV drop
 Npq0 pump_raw enable vdd vdd pmos_lvt l=20n nfin=1  $ off switch
 Cq pump_raw vdd {500f*cscale}
-Nnsc pump_raw sc_gate sc_node vss nmos_slvt l=40n nfin=20  $ 0.5 uA a fin, in weak inversion like Nnr
-Npr sc_gate pump_raw vdd vdd pmos_rvt l=40n nfin=1  $ a tenth of the pump current into the replica
+Nnsc pump_raw sc_gate sc_node vss nmos_slvt l=40n nfin=160  $ follower, its offset against Nnr moves sc_node
+Npr sc_gate pump_raw replica_source vdd pmos_rvt l=160n nfin=250  $ the whole pump current into the replica
+Rr vdd replica_source {8k*rscale}  $ as Rq
 Npf sc_gate vbp_raw vdd vdd pmos_rvt l=640n nfin=1  $ fixed 0.4 uA keeps the loop gain below one and starts the loop
-Nnr sc_gate sc_gate sc_ref vss nmos_slvt l=40n nfin=3  $ replica, near the density of Nnsc
+Nnr sc_gate sc_gate sc_ref vss nmos_slvt l=40n nfin=160  $ replica, at the density of Nnsc
 Csn sc_node vss {2p*cscale}
 Nsw1 sc_node phase1 sc_top vss nmos_slvt l=20n nfin=8  $ settles Csc within the phase at SS
 Nsw2 sc_top phase2 vss vss nmos_slvt l=20n nfin=8  $ same as Nsw1
@@ -144,7 +148,10 @@ Cw_sum_gate sum_gate 0 {cwire}
 Cw_vbp_raw vbp_raw 0 {cwire}
 Cw_vbn_raw vbn_raw 0 {cwire}
 Cw_sc_ref sc_ref 0 {cwire}
+Cw_sc_divider sc_divider 0 {cwire}
 Cw_pump_raw pump_raw 0 {cwire}
+Cw_pump_source pump_source 0 {cwire}
+Cw_replica_source replica_source 0 {cwire}
 Cw_sc_gate sc_gate 0 {cwire}
 Cw_sc_node sc_node 0 {cwire}
 Cw_sc_top sc_top 0 {cwire}

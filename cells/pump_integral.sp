@@ -1,31 +1,23 @@
 .subckt pump_integral vdd vss up upb dn dnb vbpump icode0 icode1 icode2 icode3 preset vref vint
 
-* CASCODE BIAS
-* The slvt cascodes sit on rvt diodes, which leaves about 0.12 V across every mirror device and keeps the cascodes saturated over nearly all of the output window.
-Npb1 vcn vbpump vdd vdd pmos_rvt l=40n nfin=4 $ 4 uA copy of the pump unit
-Nnb1 vcn vcn vss vss nmos_rvt l=40n nfin=16 $ low density lowers vcn for sink headroom
-Nnb2 vcp vcn vss vss nmos_rvt l=40n nfin=16 $ matches nb1
-Npb2 vcp vcp vdd vdd pmos_rvt l=40n nfin=6 $ sets the source mirror drop
+* FOLLOWER BIAS
+* vcn only biases the dump follower, so it comes from a small copy and an undegenerated diode.
+Rb1 vdd pb1 {80k*rscale}
+Npb1 vcn vbpump pb1 vdd pmos_rvt l=160n nfin=25 $ 1 uA, at the units' density
+Nnb1 vcn vcn vss vss nmos_rvt l=40n nfin=4 $ 0.25 uA a fin, like the follower's tail and sink
+Cw_pb1 pb1 0 {cwire}
 Cw_vcn vcn 0 {cwire}
-Cw_vcp vcp 0 {cwire}
-
-* SOURCE REFERENCE
-* The source mirrors take their gate from a local cascoded diode rather than vbpump, because at 0.12 V across them they would carry 12 % less than the bias diode.
-Nnb3 vbl vcn vss vss nmos_rvt l=40n nfin=16 $ matches nb1
-Npl1 pl1 vbl vdd vdd pmos_rvt l=40n nfin=8 $ 0.5 uA a fin like the outputs, deep weak inversion saturates earlier
-Npl2 vbl vcp pl1 vdd pmos_slvt l=40n nfin=8
-Cw_vbl vbl 0 {cwire}
-Cw_pl1 pl1 0 {cwire}
 
 * SINK REFERENCE
-* A cascoded copy of the source current feeds a cascoded NMOS diode, so the sink mirrors copy the source current at the same drain voltages.
-Npr1 pr1 vbl vdd vdd pmos_rvt l=40n nfin=8 $ same density as the outputs
-Npr2 vbd vcp pr1 vdd pmos_slvt l=40n nfin=8
-Nnr2 vbd vcn nr1 vss nmos_slvt l=40n nfin=8
-Nnr1 nr1 vbd vss vss nmos_rvt l=40n nfin=8
-Cw_pr1 pr1 0 {cwire}
+* A copy of the pump reference feeds a degenerated NMOS diode for the sink units. Both run at the units'
+* current density with the same drop across their resistors, so the resistor ratio sets the sink unit.
+Rpb vdd pbs {4k*rscale}
+Npb vbd vbpump pbs vdd pmos_rvt l=160n nfin=500 $ 5 units of current, so its offset is small beside a unit's
+Nnd vbd vbd nds vss nmos_rvt l=160n nfin=500 $ same as Npb
+Rnd nds vss {4k*rscale}
+Cw_pbs pbs 0 {cwire}
 Cw_vbd vbd 0 {cwire}
-Cw_nr1 nr1 0 {cwire}
+Cw_nds nds 0 {cwire}
 
 * CODE INVERTERS
 * Minimum size, the code bits are static
@@ -42,29 +34,29 @@ Cw_icb1 icb1 0 {cwire}
 Cw_icb2 icb2 0 {cwire}
 Cw_icb3 icb3 0 {cwire}
 
-* MIRROR GATE SWITCHES
-* A disabled bit has its mirror gate tied to the rail. Turning off the slvt cascode instead would leave up to 0.5 uA of leakage at 125 C.
+* UNIT GATE SWITCHES
+* A disabled bit has its unit gates tied to the rail, so its units carry no current and leave xu and xd alone.
 * Minimum size, they carry no current
-Ngp0 gp0 icb0 vbl vdd pmos_rvt l=20n nfin=1
-Ngn0 gp0 icode0 vbl vss nmos_rvt l=20n nfin=1
+Ngp0 gp0 icb0 vbpump vdd pmos_rvt l=20n nfin=1
+Ngn0 gp0 icode0 vbpump vss nmos_rvt l=20n nfin=1
 Ngo0 gp0 icode0 vdd vdd pmos_rvt l=20n nfin=1
 Nhp0 gn0 icb0 vbd vdd pmos_rvt l=20n nfin=1
 Nhn0 gn0 icode0 vbd vss nmos_rvt l=20n nfin=1
 Nho0 gn0 icb0 vss vss nmos_rvt l=20n nfin=1
-Ngp1 gp1 icb1 vbl vdd pmos_rvt l=20n nfin=1
-Ngn1 gp1 icode1 vbl vss nmos_rvt l=20n nfin=1
+Ngp1 gp1 icb1 vbpump vdd pmos_rvt l=20n nfin=1
+Ngn1 gp1 icode1 vbpump vss nmos_rvt l=20n nfin=1
 Ngo1 gp1 icode1 vdd vdd pmos_rvt l=20n nfin=1
 Nhp1 gn1 icb1 vbd vdd pmos_rvt l=20n nfin=1
 Nhn1 gn1 icode1 vbd vss nmos_rvt l=20n nfin=1
 Nho1 gn1 icb1 vss vss nmos_rvt l=20n nfin=1
-Ngp2 gp2 icb2 vbl vdd pmos_rvt l=20n nfin=1
-Ngn2 gp2 icode2 vbl vss nmos_rvt l=20n nfin=1
+Ngp2 gp2 icb2 vbpump vdd pmos_rvt l=20n nfin=1
+Ngn2 gp2 icode2 vbpump vss nmos_rvt l=20n nfin=1
 Ngo2 gp2 icode2 vdd vdd pmos_rvt l=20n nfin=1
 Nhp2 gn2 icb2 vbd vdd pmos_rvt l=20n nfin=1
 Nhn2 gn2 icode2 vbd vss nmos_rvt l=20n nfin=1
 Nho2 gn2 icb2 vss vss nmos_rvt l=20n nfin=1
-Ngp3 gp3 icb3 vbl vdd pmos_rvt l=20n nfin=1
-Ngn3 gp3 icode3 vbl vss nmos_rvt l=20n nfin=1
+Ngp3 gp3 icb3 vbpump vdd pmos_rvt l=20n nfin=1
+Ngn3 gp3 icode3 vbpump vss nmos_rvt l=20n nfin=1
 Ngo3 gp3 icode3 vdd vdd pmos_rvt l=20n nfin=1
 Nhp3 gn3 icb3 vbd vdd pmos_rvt l=20n nfin=1
 Nhn3 gn3 icode3 vbd vss nmos_rvt l=20n nfin=1
@@ -78,35 +70,58 @@ Cw_gn2 gn2 0 {cwire}
 Cw_gp3 gp3 0 {cwire}
 Cw_gn3 gn3 0 {cwire}
 
-* SOURCE MIRRORS
-Nps0 sp0 gp0 vdd vdd pmos_rvt l=40n nfin=2 $ 1 uA LSB at 0.5 uA a fin, binary above
-Npc0 xu vcp sp0 vdd pmos_slvt l=40n nfin=2 $ cascodes at the mirror density
-Nps1 sp1 gp1 vdd vdd pmos_rvt l=40n nfin=4
-Npc1 xu vcp sp1 vdd pmos_slvt l=40n nfin=4
-Nps2 sp2 gp2 vdd vdd pmos_rvt l=40n nfin=8
-Npc2 xu vcp sp2 vdd pmos_slvt l=40n nfin=8
-Nps3 sp3 gp3 vdd vdd pmos_rvt l=40n nfin=16
-Npc3 xu vcp sp3 vdd pmos_slvt l=40n nfin=16
+* SOURCE UNITS
+* Bit k is 2^k equal units on one resistor of R/2^k. The resistors drop about 80 mV, which divides the share
+* of each threshold offset by about three and sets the unit by the resistor ratio to the pump reference.
+Rsp0 vdd sp0 {20k*rscale}
+Nps0_0 xu gp0 sp0 vdd pmos_rvt l=160n nfin=100 $ 4 uA unit at 0.04 uA a fin, sized for a 2% sigma
+Rsp1 vdd sp1 {10k*rscale}
+Nps1_0 xu gp1 sp1 vdd pmos_rvt l=160n nfin=100
+Nps1_1 xu gp1 sp1 vdd pmos_rvt l=160n nfin=100
+Rsp2 vdd sp2 {5k*rscale}
+Nps2_0 xu gp2 sp2 vdd pmos_rvt l=160n nfin=100
+Nps2_1 xu gp2 sp2 vdd pmos_rvt l=160n nfin=100
+Nps2_2 xu gp2 sp2 vdd pmos_rvt l=160n nfin=100
+Nps2_3 xu gp2 sp2 vdd pmos_rvt l=160n nfin=100
+Rsp3 vdd sp3 {2.5k*rscale}
+Nps3_0 xu gp3 sp3 vdd pmos_rvt l=160n nfin=100
+Nps3_1 xu gp3 sp3 vdd pmos_rvt l=160n nfin=100
+Nps3_2 xu gp3 sp3 vdd pmos_rvt l=160n nfin=100
+Nps3_3 xu gp3 sp3 vdd pmos_rvt l=160n nfin=100
+Nps3_4 xu gp3 sp3 vdd pmos_rvt l=160n nfin=100
+Nps3_5 xu gp3 sp3 vdd pmos_rvt l=160n nfin=100
+Nps3_6 xu gp3 sp3 vdd pmos_rvt l=160n nfin=100
+Nps3_7 xu gp3 sp3 vdd pmos_rvt l=160n nfin=100
 Cw_sp0 sp0 0 {cwire}
 Cw_sp1 sp1 0 {cwire}
 Cw_sp2 sp2 0 {cwire}
 Cw_sp3 sp3 0 {cwire}
-Cw_xu xu 0 {cwire}
 
-* SINK MIRRORS
-* Same fins as the source mirrors
-Nns0 sn0 gn0 vss vss nmos_rvt l=40n nfin=2
-Nnc0 xd vcn sn0 vss nmos_slvt l=40n nfin=2
-Nns1 sn1 gn1 vss vss nmos_rvt l=40n nfin=4
-Nnc1 xd vcn sn1 vss nmos_slvt l=40n nfin=4
-Nns2 sn2 gn2 vss vss nmos_rvt l=40n nfin=8
-Nnc2 xd vcn sn2 vss nmos_slvt l=40n nfin=8
-Nns3 sn3 gn3 vss vss nmos_rvt l=40n nfin=16
-Nnc3 xd vcn sn3 vss nmos_slvt l=40n nfin=16
+* SINK UNITS
+Rsn0 sn0 vss {20k*rscale}
+Nns0_0 xd gn0 sn0 vss nmos_rvt l=160n nfin=100 $ same as the source unit
+Rsn1 sn1 vss {10k*rscale}
+Nns1_0 xd gn1 sn1 vss nmos_rvt l=160n nfin=100
+Nns1_1 xd gn1 sn1 vss nmos_rvt l=160n nfin=100
+Rsn2 sn2 vss {5k*rscale}
+Nns2_0 xd gn2 sn2 vss nmos_rvt l=160n nfin=100
+Nns2_1 xd gn2 sn2 vss nmos_rvt l=160n nfin=100
+Nns2_2 xd gn2 sn2 vss nmos_rvt l=160n nfin=100
+Nns2_3 xd gn2 sn2 vss nmos_rvt l=160n nfin=100
+Rsn3 sn3 vss {2.5k*rscale}
+Nns3_0 xd gn3 sn3 vss nmos_rvt l=160n nfin=100
+Nns3_1 xd gn3 sn3 vss nmos_rvt l=160n nfin=100
+Nns3_2 xd gn3 sn3 vss nmos_rvt l=160n nfin=100
+Nns3_3 xd gn3 sn3 vss nmos_rvt l=160n nfin=100
+Nns3_4 xd gn3 sn3 vss nmos_rvt l=160n nfin=100
+Nns3_5 xd gn3 sn3 vss nmos_rvt l=160n nfin=100
+Nns3_6 xd gn3 sn3 vss nmos_rvt l=160n nfin=100
+Nns3_7 xd gn3 sn3 vss nmos_rvt l=160n nfin=100
 Cw_sn0 sn0 0 {cwire}
 Cw_sn1 sn1 0 {cwire}
 Cw_sn2 sn2 0 {cwire}
 Cw_sn3 sn3 0 {cwire}
+Cw_xu xu 0 {cwire}
 Cw_xd xd 0 {cwire}
 
 * STEERING DRIVERS
@@ -126,15 +141,15 @@ Cw_gd1 gd1 0 {cwire}
 Cw_gd2 gd2 0 {cwire}
 
 * STEERING
-* An idle pump runs its current into dmp, which follows vint, so xu and xd do not move when a pump switches. A 2 fF node stepping by 0.1 V would add 0.2 fC, which is worth 40 ps of phase at 5 uA.
+* An idle pump runs its current into dmp, which follows vint, so xu and xd do not move when a pump switches.
 Nsu1 vint gu1 xu vdd pmos_slvt l=20n nfin=4 $ kept small, 12 fins turned 2 ps of up to upb skew into 13 ps of phase offset
 Nsu2 dmp gu2 xu vdd pmos_slvt l=20n nfin=4
 Nsd1 vint gd1 xd vss nmos_slvt l=20n nfin=4
 Nsd2 dmp gd2 xd vss nmos_slvt l=20n nfin=4
-Cd dmp vss {100f*cscale} $ holds dmp within a few mV while one pump is steered away
+Cd dmp vss {400f*cscale} $ holds dmp within about 10 mV while 60 uA is steered away for a reset width
 Cw_dmp dmp 0 {cwire}
 
-* DUMP FOLLOWER
+* DUMP 32LLOWER
 * Two stages, so that the input pair and the load mirror see equal drain voltages on both sides. The second stage
 * runs at the load diode's current density, which holds fo1 within a few mV of the diode's voltage wherever dmp sits in the window.
 Nfn0 fn0 vcn vss vss nmos_rvt l=40n nfin=8 $ 2 uA tail
@@ -142,20 +157,20 @@ Nfn1 fo1 vint fn0 vss nmos_slvt l=40n nfin=8 $ slvt at 0.125 uA a fin for vint d
 Nfn2 fa dmp fn0 vss nmos_slvt l=40n nfin=8
 Nfn3 fa fa vdd vdd pmos_rvt l=40n nfin=4
 Nfn4 fo1 fa vdd vdd pmos_rvt l=40n nfin=4
-Nfo dmp fo1 vdd vdd pmos_rvt l=40n nfin=8 $ 2 uA at the load's density
-Nfs dmp vcn vss vss nmos_rvt l=40n nfin=8 $ matches the tail
-Cc fo1 dmp {100f*cscale} $ Miller, puts the dominant pole on fo1 against the 100 fF on dmp
+Nfo dmp fo1 vdd vdd pmos_rvt l=40n nfin=32 $ at the load's density
+Nfs dmp vcn vss vss nmos_rvt l=40n nfin=32 $ sinks the source's excess over the sink when both are idle, up to 8 uA
+Cc fo1 dmp {100f*cscale} $ Miller, puts the dominant pole on fo1 against the capacitance on dmp
 Cw_fn0 fn0 0 {cwire}
 Cw_fa fa 0 {cwire}
 Cw_fo1 fo1 0 {cwire}
 
-* INTEGRATING CAPACITOR
-Ci vint vss {4p*cscale}
+* INTEGRATING CAPA16TOR
+Ci vint vss {16p*cscale}
 
-* PRESET
+* 16SET
 Nppi presetb preset vdd vdd pmos_rvt l=20n nfin=1 $ static
 Nnpi presetb preset vss vss nmos_rvt l=20n nfin=1
-Npp vint presetb vref vdd pmos_slvt l=20n nfin=4 $ settles to 1 mV in 45 ns on 4.8 pF at the slow corner
-Nnp vint preset vref vss nmos_slvt l=20n nfin=4
+Npp vint presetb vref vdd pmos_slvt l=20n nfin=16 $ widened with Ci
+Nnp vint preset vref vss nmos_slvt l=20n nfin=16
 Cw_presetb presetb 0 {cwire}
 .ends

@@ -1,31 +1,15 @@
 .subckt pump_proportional vdd vss up upb dn dnb vbpump pcode0 pcode1 pcode2 pcode3 pump
 
-* CASCODE BIAS
-* The slvt cascodes sit on rvt diodes, which leaves about 0.12 V across every mirror device and keeps the cascodes saturated over nearly all of the output window.
-Npb1 vcn vbpump vdd vdd pmos_rvt l=40n nfin=4 $ 4 uA copy of the pump unit
-Nnb1 vcn vcn vss vss nmos_rvt l=40n nfin=16 $ low density lowers vcn for sink headroom
-Nnb2 vcp vcn vss vss nmos_rvt l=40n nfin=16 $ matches nb1
-Npb2 vcp vcp vdd vdd pmos_rvt l=40n nfin=6 $ sets the source mirror drop
-Cw_vcn vcn 0 {cwire}
-Cw_vcp vcp 0 {cwire}
-
-* SOURCE REFERENCE
-* The source mirrors take their gate from a local cascoded diode rather than vbpump, because at 0.12 V across them they would carry 12 % less than the bias diode.
-Nnb3 vbl vcn vss vss nmos_rvt l=40n nfin=16 $ matches nb1
-Npl1 pl1 vbl vdd vdd pmos_rvt l=40n nfin=8 $ 0.5 uA a fin like the outputs, deep weak inversion saturates earlier
-Npl2 vbl vcp pl1 vdd pmos_slvt l=40n nfin=8
-Cw_vbl vbl 0 {cwire}
-Cw_pl1 pl1 0 {cwire}
-
 * SINK REFERENCE
-* A cascoded copy of the source current feeds a cascoded NMOS diode, so the sink mirrors copy the source current at the same drain voltages.
-Npr1 pr1 vbl vdd vdd pmos_rvt l=40n nfin=8 $ same density as the outputs
-Npr2 vbd vcp pr1 vdd pmos_slvt l=40n nfin=8
-Nnr2 vbd vcn nr1 vss nmos_slvt l=40n nfin=8
-Nnr1 nr1 vbd vss vss nmos_rvt l=40n nfin=8
-Cw_pr1 pr1 0 {cwire}
+* A copy of the pump reference feeds a degenerated NMOS diode for the sink units. Both run at the units'
+* current density with the same drop across their resistors, so the resistor ratio sets the sink unit.
+Rpb vdd pbs {4k*rscale}
+Npb vbd vbpump pbs vdd pmos_rvt l=160n nfin=500 $ 4 units of current, so its offset is small beside a unit's
+Nnd vbd vbd nds vss nmos_rvt l=160n nfin=500 $ same as Npb
+Rnd nds vss {4k*rscale}
+Cw_pbs pbs 0 {cwire}
 Cw_vbd vbd 0 {cwire}
-Cw_nr1 nr1 0 {cwire}
+Cw_nds nds 0 {cwire}
 
 * CODE INVERTERS
 * Minimum size, the code bits are static
@@ -42,29 +26,29 @@ Cw_pcb1 pcb1 0 {cwire}
 Cw_pcb2 pcb2 0 {cwire}
 Cw_pcb3 pcb3 0 {cwire}
 
-* MIRROR GATE SWITCHES
-* A disabled bit has its mirror gate tied to the rail. Turning off the slvt cascode instead would leave microamps of leakage at 125 C.
+* UNIT GATE SWITCHES
+* A disabled bit has its unit gates tied to the rail, so its units carry no current and leave xu and xd alone.
 * Minimum size, they carry no current
-Ngp0 gp0 pcb0 vbl vdd pmos_rvt l=20n nfin=1
-Ngn0 gp0 pcode0 vbl vss nmos_rvt l=20n nfin=1
+Ngp0 gp0 pcb0 vbpump vdd pmos_rvt l=20n nfin=1
+Ngn0 gp0 pcode0 vbpump vss nmos_rvt l=20n nfin=1
 Ngo0 gp0 pcode0 vdd vdd pmos_rvt l=20n nfin=1
 Nhp0 gn0 pcb0 vbd vdd pmos_rvt l=20n nfin=1
 Nhn0 gn0 pcode0 vbd vss nmos_rvt l=20n nfin=1
 Nho0 gn0 pcb0 vss vss nmos_rvt l=20n nfin=1
-Ngp1 gp1 pcb1 vbl vdd pmos_rvt l=20n nfin=1
-Ngn1 gp1 pcode1 vbl vss nmos_rvt l=20n nfin=1
+Ngp1 gp1 pcb1 vbpump vdd pmos_rvt l=20n nfin=1
+Ngn1 gp1 pcode1 vbpump vss nmos_rvt l=20n nfin=1
 Ngo1 gp1 pcode1 vdd vdd pmos_rvt l=20n nfin=1
 Nhp1 gn1 pcb1 vbd vdd pmos_rvt l=20n nfin=1
 Nhn1 gn1 pcode1 vbd vss nmos_rvt l=20n nfin=1
 Nho1 gn1 pcb1 vss vss nmos_rvt l=20n nfin=1
-Ngp2 gp2 pcb2 vbl vdd pmos_rvt l=20n nfin=1
-Ngn2 gp2 pcode2 vbl vss nmos_rvt l=20n nfin=1
+Ngp2 gp2 pcb2 vbpump vdd pmos_rvt l=20n nfin=1
+Ngn2 gp2 pcode2 vbpump vss nmos_rvt l=20n nfin=1
 Ngo2 gp2 pcode2 vdd vdd pmos_rvt l=20n nfin=1
 Nhp2 gn2 pcb2 vbd vdd pmos_rvt l=20n nfin=1
 Nhn2 gn2 pcode2 vbd vss nmos_rvt l=20n nfin=1
 Nho2 gn2 pcb2 vss vss nmos_rvt l=20n nfin=1
-Ngp3 gp3 pcb3 vbl vdd pmos_rvt l=20n nfin=1
-Ngn3 gp3 pcode3 vbl vss nmos_rvt l=20n nfin=1
+Ngp3 gp3 pcb3 vbpump vdd pmos_rvt l=20n nfin=1
+Ngn3 gp3 pcode3 vbpump vss nmos_rvt l=20n nfin=1
 Ngo3 gp3 pcode3 vdd vdd pmos_rvt l=20n nfin=1
 Nhp3 gn3 pcb3 vbd vdd pmos_rvt l=20n nfin=1
 Nhn3 gn3 pcode3 vbd vss nmos_rvt l=20n nfin=1
@@ -78,40 +62,62 @@ Cw_gn2 gn2 0 {cwire}
 Cw_gp3 gp3 0 {cwire}
 Cw_gn3 gn3 0 {cwire}
 
-* SOURCE MIRRORS
-Nps0 sp0 gp0 vdd vdd pmos_rvt l=40n nfin=10 $ 5 uA LSB at 0.5 uA a fin, binary above
-Npc0 xu vcp sp0 vdd pmos_slvt l=40n nfin=10 $ cascodes at the mirror density
-Nps1 sp1 gp1 vdd vdd pmos_rvt l=40n nfin=20
-Npc1 xu vcp sp1 vdd pmos_slvt l=40n nfin=20
-Nps2 sp2 gp2 vdd vdd pmos_rvt l=40n nfin=40
-Npc2 xu vcp sp2 vdd pmos_slvt l=40n nfin=40
-Nps3 sp3 gp3 vdd vdd pmos_rvt l=40n nfin=80
-Npc3 xu vcp sp3 vdd pmos_slvt l=40n nfin=80
+* SOURCE UNITS
+* Bit k is 2^k equal units on one resistor of R/2^k, as in the integral pump.
+Rsp0 vdd sp0 {16k*rscale}
+Nps0_0 xu gp0 sp0 vdd pmos_rvt l=160n nfin=125 $ 5 uA unit at 0.04 uA a fin
+Rsp1 vdd sp1 {8k*rscale}
+Nps1_0 xu gp1 sp1 vdd pmos_rvt l=160n nfin=125
+Nps1_1 xu gp1 sp1 vdd pmos_rvt l=160n nfin=125
+Rsp2 vdd sp2 {4k*rscale}
+Nps2_0 xu gp2 sp2 vdd pmos_rvt l=160n nfin=125
+Nps2_1 xu gp2 sp2 vdd pmos_rvt l=160n nfin=125
+Nps2_2 xu gp2 sp2 vdd pmos_rvt l=160n nfin=125
+Nps2_3 xu gp2 sp2 vdd pmos_rvt l=160n nfin=125
+Rsp3 vdd sp3 {2k*rscale}
+Nps3_0 xu gp3 sp3 vdd pmos_rvt l=160n nfin=125
+Nps3_1 xu gp3 sp3 vdd pmos_rvt l=160n nfin=125
+Nps3_2 xu gp3 sp3 vdd pmos_rvt l=160n nfin=125
+Nps3_3 xu gp3 sp3 vdd pmos_rvt l=160n nfin=125
+Nps3_4 xu gp3 sp3 vdd pmos_rvt l=160n nfin=125
+Nps3_5 xu gp3 sp3 vdd pmos_rvt l=160n nfin=125
+Nps3_6 xu gp3 sp3 vdd pmos_rvt l=160n nfin=125
+Nps3_7 xu gp3 sp3 vdd pmos_rvt l=160n nfin=125
 Cw_sp0 sp0 0 {cwire}
 Cw_sp1 sp1 0 {cwire}
 Cw_sp2 sp2 0 {cwire}
 Cw_sp3 sp3 0 {cwire}
-Cw_xu xu 0 {cwire}
 
-* SINK MIRRORS
-* Same fins as the source mirrors
-Nns0 sn0 gn0 vss vss nmos_rvt l=40n nfin=10
-Nnc0 xd vcn sn0 vss nmos_slvt l=40n nfin=10
-Nns1 sn1 gn1 vss vss nmos_rvt l=40n nfin=20
-Nnc1 xd vcn sn1 vss nmos_slvt l=40n nfin=20
-Nns2 sn2 gn2 vss vss nmos_rvt l=40n nfin=40
-Nnc2 xd vcn sn2 vss nmos_slvt l=40n nfin=40
-Nns3 sn3 gn3 vss vss nmos_rvt l=40n nfin=80
-Nnc3 xd vcn sn3 vss nmos_slvt l=40n nfin=80
+* SINK UNITS
+Rsn0 sn0 vss {16k*rscale}
+Nns0_0 xd gn0 sn0 vss nmos_rvt l=160n nfin=125 $ same as the source unit
+Rsn1 sn1 vss {8k*rscale}
+Nns1_0 xd gn1 sn1 vss nmos_rvt l=160n nfin=125
+Nns1_1 xd gn1 sn1 vss nmos_rvt l=160n nfin=125
+Rsn2 sn2 vss {4k*rscale}
+Nns2_0 xd gn2 sn2 vss nmos_rvt l=160n nfin=125
+Nns2_1 xd gn2 sn2 vss nmos_rvt l=160n nfin=125
+Nns2_2 xd gn2 sn2 vss nmos_rvt l=160n nfin=125
+Nns2_3 xd gn2 sn2 vss nmos_rvt l=160n nfin=125
+Rsn3 sn3 vss {2k*rscale}
+Nns3_0 xd gn3 sn3 vss nmos_rvt l=160n nfin=125
+Nns3_1 xd gn3 sn3 vss nmos_rvt l=160n nfin=125
+Nns3_2 xd gn3 sn3 vss nmos_rvt l=160n nfin=125
+Nns3_3 xd gn3 sn3 vss nmos_rvt l=160n nfin=125
+Nns3_4 xd gn3 sn3 vss nmos_rvt l=160n nfin=125
+Nns3_5 xd gn3 sn3 vss nmos_rvt l=160n nfin=125
+Nns3_6 xd gn3 sn3 vss nmos_rvt l=160n nfin=125
+Nns3_7 xd gn3 sn3 vss nmos_rvt l=160n nfin=125
 Cw_sn0 sn0 0 {cwire}
 Cw_sn1 sn1 0 {cwire}
 Cw_sn2 sn2 0 {cwire}
 Cw_sn3 sn3 0 {cwire}
+Cw_xu xu 0 {cwire}
 Cw_xd xd 0 {cwire}
 
 * STEERING
 * An idle pump runs its current into a diode that sits near vrefp at 50 uA, so xu and xd move little when a pump switches. What they still move adds a fixed charge per cycle, which only offsets vprop.
-Nsu1 pump upb xu vdd pmos_slvt l=20n nfin=32 $ about 20 mV drop at 50 uA, so the cascode keeps its headroom
+Nsu1 pump upb xu vdd pmos_slvt l=20n nfin=32 $ about 20 mV drop at 50 uA
 Nsu2 du up xu vdd pmos_slvt l=20n nfin=32
 Nsd1 pump dn xd vss nmos_slvt l=20n nfin=20 $ same drop as nsu1
 Nsd2 dd dnb xd vss nmos_slvt l=20n nfin=20
