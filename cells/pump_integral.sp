@@ -127,14 +127,14 @@ Cw_xd xd 0 {cwire}
 * STEERING DRIVERS
 * Each switch of a pair has its own inverter from the opposite detector output, so the two gates of a pair cross at the mean arrival of up and upb (dn and dnb), whatever their skew.
 * The PMOS pair's gates fall slowly and the NMOS pair's rise slowly, so a pair turns on its idle switch a little after the other turns off. Of the skews tried this left the least charge on vint.
-Npgu1 gu1 up vdd vdd pmos_rvt l=20n nfin=2 $ every gate sees one 4-fin switch and its wire
-Nngu1 gu1 up vss vss nmos_rvt l=40n nfin=1 $ weak side
-Npgu2 gu2 upb vdd vdd pmos_rvt l=20n nfin=2
-Nngu2 gu2 upb vss vss nmos_rvt l=40n nfin=1
-Npgd1 gd1 dnb vdd vdd pmos_rvt l=40n nfin=1
-Nngd1 gd1 dnb vss vss nmos_rvt l=20n nfin=2
-Npgd2 gd2 dn vdd vdd pmos_rvt l=40n nfin=1
-Nngd2 gd2 dn vss vss nmos_rvt l=20n nfin=2
+Npgu1 gu1 up vdd vdd pmos_rvt l=20n nfin=4 $ every gate sees one 8-fin switch and its wire, drivers scaled with the switches
+Nngu1 gu1 up vss vss nmos_rvt l=40n nfin=2 $ weak side
+Npgu2 gu2 upb vdd vdd pmos_rvt l=20n nfin=4
+Nngu2 gu2 upb vss vss nmos_rvt l=40n nfin=2
+Npgd1 gd1 dnb vdd vdd pmos_rvt l=40n nfin=2
+Nngd1 gd1 dnb vss vss nmos_rvt l=20n nfin=4
+Npgd2 gd2 dn vdd vdd pmos_rvt l=40n nfin=2
+Nngd2 gd2 dn vss vss nmos_rvt l=20n nfin=4
 Cw_gu1 gu1 0 {cwire}
 Cw_gu2 gu2 0 {cwire}
 Cw_gd1 gd1 0 {cwire}
@@ -142,14 +142,14 @@ Cw_gd2 gd2 0 {cwire}
 
 * STEERING
 * An idle pump runs its current into dmp, which follows vint, so xu and xd do not move when a pump switches.
-Nsu1 vint gu1 xu vdd pmos_slvt l=20n nfin=4 $ kept small, 12 fins turned 2 ps of up to upb skew into 13 ps of phase offset
-Nsu2 dmp gu2 xu vdd pmos_slvt l=20n nfin=4
-Nsd1 vint gd1 xd vss nmos_slvt l=20n nfin=4
-Nsd2 dmp gd2 xd vss nmos_slvt l=20n nfin=4
+Nsu1 vint gu1 xu vdd pmos_slvt l=20n nfin=8 $ 12 uA drops about 20 mV, and icode 15 keeps 95% of its current at the slow corner's window ends; wider adds switch charge
+Nsu2 dmp gu2 xu vdd pmos_slvt l=20n nfin=8
+Nsd1 vint gd1 xd vss nmos_slvt l=20n nfin=8
+Nsd2 dmp gd2 xd vss nmos_slvt l=20n nfin=8
 Cd dmp vss {400f*cscale} $ holds dmp within about 10 mV while 60 uA is steered away for a reset width
 Cw_dmp dmp 0 {cwire}
 
-* DUMP 32LLOWER
+* DUMP FOLLOWER
 * Two stages, so that the input pair and the load mirror see equal drain voltages on both sides. The second stage
 * runs at the load diode's current density, which holds fo1 within a few mV of the diode's voltage wherever dmp sits in the window.
 Nfn0 fn0 vcn vss vss nmos_rvt l=40n nfin=8 $ 2 uA tail
@@ -164,10 +164,10 @@ Cw_fn0 fn0 0 {cwire}
 Cw_fa fa 0 {cwire}
 Cw_fo1 fo1 0 {cwire}
 
-* INTEGRATING CAPA16TOR
+* INTEGRATING CAPACITOR
 Ci vint vss {16p*cscale}
 
-* 16SET
+* PRESET
 Nppi presetb preset vdd vdd pmos_rvt l=20n nfin=1 $ static
 Nnpi presetb preset vss vss nmos_rvt l=20n nfin=1
 Npp vint presetb vref vdd pmos_slvt l=20n nfin=16 $ widened with Ci
