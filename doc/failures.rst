@@ -1043,3 +1043,20 @@ Loop start at slow with doubled wires
    4.75% (its first comparison at 149.99 ps, up leading dn, the Cp plates taking turns, vint settling), and at 150
    cycles it settles at -7.05 ps. At 0.15 fF the figures moved only at slow (6.49 ps and 1.60 ppm, against 6.63 ps
    and 0.93 ppm in the release run of d8d1fd9).
+
+Pump reference from the flat current (replaced)
+   sc_ref was the flat current of the bias core times Rx, through the vbp_raw diode and its 4-fin copy Npx. A pump
+   deck run at tt with the specification's mismatch drawn on the bias core alone (PTAT and CTAT cores, their
+   copies and the vbp_raw diode, the pump reference and the pumps nominal, cells of commit 306af28, 12 of the 16
+   seeds) put sc_ref between 0.100 and 0.213 V and the integral current between 0.70 and 1.34 times nominal, so no
+   sizing of the follower, the replica or the pump mirrors could reach 5%. sc_ref is now a fixed share of vdd from a
+   resistor divider with a 1 kOhm source, whose ratio carries no offset. The pump currents then follow vdd (±5%
+   over the specification's supply) and hold over temperature and rscale as before.
+
+Four-fin steering switches at 4 uA a code
+   With the integral unit at 4 uA and the steering switches left at 4 fins, the pump deck at slow (schematic, cells
+   of commit 1c3f07b) read 45.8 uA up at icode 15 with vint at the window top, 0.415 V, where up and dn each sit
+   near 58.7 uA at the centre. The source unit, its 80 mV resistor and the switch share 0.25 V there, and the switch
+   took about 0.2 V of it. The switches and their drivers were doubled (8 fins, drivers 4 and 2 fins), which keeps
+   icode 15 within 5% of its centre value at both window ends at slow (55.9 uA up at 0.415 V, 55.6 uA dn at
+   0.20 V). Wider switches would add switch charge at every comparison, which the larger unit is meant to outweigh.
