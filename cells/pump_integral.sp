@@ -74,7 +74,7 @@ Cw_gn3 gn3 0 {cwire}
 * Bit k is 2^k equal units on one resistor of R/2^k. The resistors drop about 80 mV, which divides the share
 * of each threshold offset by about three and sets the unit by the resistor ratio to the pump reference.
 Rsp0 vdd sp0 {20k*rscale}
-Nps0_0 xu gp0 sp0 vdd pmos_rvt l=160n nfin=100 $ 4 uA unit at 0.04 uA a fin, 100 fins for under 3% sigma a unit
+Nps0_0 xu gp0 sp0 vdd pmos_rvt l=160n nfin=100 $ 4 uA unit at 0.04 uA a fin, 100 fins give 3.0% sigma at icode 1 with the whole chain (pump deck, 16 seeds, tt, commit 02c40eb, schematic)
 Rsp1 vdd sp1 {10k*rscale}
 Nps1_0 xu gp1 sp1 vdd pmos_rvt l=160n nfin=100
 Nps1_1 xu gp1 sp1 vdd pmos_rvt l=160n nfin=100
@@ -142,7 +142,7 @@ Cw_gd2 gd2 0 {cwire}
 
 * STEERING
 * An idle pump runs its current into dmp, which follows vint, so xu and xd do not move when a pump switches.
-Nsu1 vint gu1 xu vdd pmos_slvt l=20n nfin=8 $ 12 uA drops 75 mV at fast and 140 mV at slow; wider adds switch charge at every comparison
+Nsu1 vint gu1 xu vdd pmos_slvt l=20n nfin=8 $ 12 uA drops 75 mV at fast and 140 mV at slow (pump deck, schematic, commit 02c40eb); wider adds switch charge
 Nsu2 dmp gu2 xu vdd pmos_slvt l=20n nfin=8
 Nsd1 vint gd1 xd vss nmos_slvt l=20n nfin=8
 Nsd2 dmp gd2 xd vss nmos_slvt l=20n nfin=8

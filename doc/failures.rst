@@ -1061,3 +1061,17 @@ Four-fin steering switches at 4 uA a code
    commit 02c40eb), which keeps icode 15 within 5.3% of its centre value at both window ends at slow (55.9 uA up
    at 0.415 V, 55.6 uA dn at 0.20 V). Wider switches would add switch charge at every comparison, which the larger
    unit is meant to outweigh.
+
+Preset on the scaled Ci (not met)
+   With Ci at 16 pF and the preset switches at 16 fins, vint preset from 0.20 V at slow reaches 1 mV of its final
+   value after 249 ns, against about 45 ns before the scaling (scratch preset run on the bias and the integral pump,
+   schematic, commit 02c40eb). The switches are not the limit: vint trails vref by 5.4 mV at 45 ns and 2.2 mV at
+   100 ns. The charge that Ci takes pulls vref down to 0.235 V through its divider (about 2.5 kOhm with 4 pF), which
+   then recovers with a time constant near 60 ns. vref needs a lower source resistance or a larger Cr before the
+   search and the calibration counts can rely on a preset within their waits.
+
+Integral up/dn difference at slow, icode 1
+   At slow the nominal integral pump reads 4.139 uA up and 4.015 uA dn at icode 1 (3.0% apart), against 12.070 and
+   11.914 uA at icode 3 (1.3%) and 0.6% at tt (pump deck, schematic, commit 02c40eb, vint at the window centre). Both
+   currents at icode 1 are above a third of icode 3's, up by 2.9% and dn by 1.1%, which points at leakage of the
+   disabled units at 125 C (1400 PMOS and 1400 NMOS fins at icode 1). Not yet confirmed with an icode 0 run.
