@@ -488,3 +488,35 @@ Loop gain under mismatch
    sigma at the window centre. The fix is the sizing for matching that the architecture's section on loop gain
    under the specification's mismatch budgets (5% for each pump current, 4% for gmp/gmi), and the rows stay in
    signoff/pending until it lands.
+
+Pump reference from the flat current (replaced)
+   sc_ref was the flat current of the bias core times Rx, through the vbp_raw diode and its 4-fin copy Npx. A pump
+   deck run at tt with the specification's mismatch drawn on the bias core alone (PTAT and CTAT cores, their
+   copies and the vbp_raw diode, the pump reference and the pumps nominal, cells of commit 306af28, 12 of the 16
+   seeds) put sc_ref between 0.100 and 0.213 V and the integral current between 0.70 and 1.34 times nominal, so no
+   sizing of the follower, the replica or the pump mirrors could reach 5%. sc_ref is now a fixed share of vdd from a
+   resistor divider with a 1 kOhm source, whose ratio carries no offset. The pump currents then follow vdd (±5%
+   over the specification's supply) and hold over temperature and rscale as before.
+
+Four-fin steering switches at 4 uA a code
+   With the integral unit at 4 uA and the steering switches left at 4 fins, the pump deck at slow (schematic, cells
+   of commit 1c3f07b) read 45.8 uA up at icode 15 with vint at the window top, 0.415 V, and 48.6 uA dn at 0.20 V,
+   against 58.7 uA at the window centre with the wider switches below. The source unit, its 80 mV resistor and the
+   switch share 0.25 V at the top. The switches and their drivers were doubled (8 fins, drivers 4 and 2 fins,
+   commit 02c40eb), which keeps icode 15 within 5.3% of its centre value at both window ends at slow (55.9 uA up
+   at 0.415 V, 55.6 uA dn at 0.20 V). Wider switches would add switch charge at every comparison, which the larger
+   unit is meant to outweigh.
+
+Preset on the scaled Ci (not met)
+   With Ci at 16 pF and the preset switches at 16 fins, vint preset from 0.20 V at slow reaches 1 mV of its final
+   value after 249 ns, against about 45 ns before the scaling (scratch preset run on the bias and the integral pump,
+   schematic, commit 02c40eb). The switches are not the limit: vint trails vref by 5.4 mV at 45 ns and 2.2 mV at
+   100 ns. The charge that Ci takes pulls vref down to 0.235 V through its divider (about 2.5 kOhm with 4 pF), which
+   then recovers with a time constant near 60 ns. vref needs a lower source resistance or a larger Cr before the
+   search and the calibration counts can rely on a preset within their waits.
+
+Integral up/dn difference at slow, icode 1
+   At slow the nominal integral pump reads 4.139 uA up and 4.015 uA dn at icode 1 (3.0% apart), against 12.070 and
+   11.914 uA at icode 3 (1.3%) and 0.6% at tt (pump deck, schematic, commit 02c40eb, vint at the window centre). Both
+   currents at icode 1 are above a third of icode 3's, up by 2.9% and dn by 1.1%, which points at leakage of the
+   disabled units at 125 C (1400 PMOS and 1400 NMOS fins at icode 1). Not yet confirmed with an icode 0 run.
