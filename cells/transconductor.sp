@@ -1,24 +1,34 @@
 .subckt transconductor vdd vss vint vprop vrefp vbn ictl
 
+* MATCHING
+* gmp/gmi is the proportional input's gm over the integral input's, with the trim, both on the sum side. The
+* reference side and the feedback divider do not enter it, so only the sum side and the cascode biases are sized
+* for matching: each sum-side device is six times its reference-side copy, with the sum-side first stage and Ccomp
+* scaled to match, and the reference side keeps its original size so the feedback node stays light. Under the
+* specification's mismatch (16 seeds at tt, schematic) gmp/gmi has a sigma of about 3.5% at the window ends and 2.5%
+* at the centre.
+
 * INTEGRAL INPUT
 * Complementary inverters: the NMOS carries the top of the vint window and the PMOS the bottom.
-Nni1 sum_n vint vss vss nmos_slvt l=80n nfin=8  $ slvt conducts at 0.2 V, l=80n keeps the gm rising with overdrive
-Npi1 sum_p vint vdd vdd pmos_slvt l=80n nfin=10  $ a little stronger than Nni1 to hold the low end at FF, -40 C
-Nni2 sum_n vint vss vss nmos_lvt l=40n nfin=2  $ higher threshold, adds gm only near the top of the window
-Npi2 sum_p vint vdd vdd pmos_lvt l=40n nfin=2  $ higher threshold, adds gm only near the bottom of the window
+Nni1 sum_n vint vss vss nmos_slvt l=80n nfin=48  $ six times Nnr1; weakly on at the window bottom, so its offset moves gmi there
+Npi1 sum_p vint vdd vdd pmos_slvt l=80n nfin=60  $ six times Npr1; weakly on at the window top
+Nni2 sum_n vint vss vss nmos_lvt l=40n nfin=12  $ six times Nnr2; higher threshold, adds gm only near the top of the window
+Npi2 sum_p vint vdd vdd pmos_lvt l=40n nfin=12  $ six times Npr2; adds gm only near the bottom of the window
 
 * PROPORTIONAL INPUT
-Nnp1 sum_n vprop vss vss nmos_slvt l=80n nfin=2  $ a fifth of the integral input: with the trim, gmp at the window centre is 0.34 to 0.60 mA/V over corners
-Npp1 sum_p vprop vdd vdd pmos_slvt l=80n nfin=2  $ a fifth of the integral input
+* The gate load on vprop is about 3 fF at tt (1.2% of Cp), so the hold switches' charge sharing barely lowers gmp.
+Nnp1 sum_n vprop vss vss nmos_slvt l=80n nfin=12  $ a quarter of Nni1 as before; 12 fins put its offset at 8 mV sigma
+Npp1 sum_p vprop vdd vdd pmos_slvt l=80n nfin=12  $ a fifth of Npi1, as Nnp1
 
 * FEEDBACK INPUT
 * The loop holds feedback at vint, so gmi is set by the feedback divider and Npo/Npa, not by the input devices.
-Nnr1 reference_n feedback vss vss nmos_slvt l=80n nfin=8  $ copy of Nni1
-Npr1 reference_p feedback vdd vdd pmos_slvt l=80n nfin=10  $ copy of Npi1
-Nnr2 reference_n feedback vss vss nmos_lvt l=40n nfin=2  $ copy of Nni2
-Npr2 reference_p feedback vdd vdd pmos_lvt l=40n nfin=2  $ copy of Npi2
-Nnr3 reference_n vrefp vss vss nmos_slvt l=80n nfin=2  $ copy of Nnp1
-Npr3 reference_p vrefp vdd vdd pmos_slvt l=80n nfin=2  $ copy of Npp1
+* Offsets here shift the zero of the cell, not gmp/gmi.
+Nnr1 reference_n feedback vss vss nmos_slvt l=80n nfin=8  $ a sixth of Nni1; kept small, the feedback node's pole sits near 10 GHz
+Npr1 reference_p feedback vdd vdd pmos_slvt l=80n nfin=10  $ a sixth of Npi1
+Nnr2 reference_n feedback vss vss nmos_lvt l=40n nfin=2  $ a sixth of Nni2
+Npr2 reference_p feedback vdd vdd pmos_lvt l=40n nfin=2  $ a sixth of Npi2
+Nnr3 reference_n vrefp vss vss nmos_slvt l=80n nfin=2  $ a sixth of Nnp1, sets the zero of the proportional input
+Npr3 reference_p vrefp vdd vdd pmos_slvt l=80n nfin=2  $ a sixth of Npp1
 
 * CENTRE TRIM
 * The complementary inputs have their largest gm at the window centre, and gmp is the proportional input's gm over
@@ -26,44 +36,50 @@ Npr3 reference_p vrefp vdd vdd pmos_slvt l=80n nfin=2  $ copy of Npp1
 * vrefp (the window centre) takes gm away near the centre only: its share of the tail leaves sum_n as vint rises.
 * The same pair on feedback keeps the two sides equal, so the divider still sets gmi, but the pairs lower the first
 * stage's gain, and feedback then lags vint by more toward the window top: gm linearity worsens as the trim grows.
-* Tails from 8 to 24 fins and pairs from 24 to 72 were swept (transconductor DC sweeps at each corner, 27 and
-* 125 C). With 16 and 32 and the output stage below, gmp stays within 1.25 (tt), 1.06 (slow) and 1.62 (fast) times
-* across the window, and the ico bench gives gm linearity within 27%.
-Ntsa vdd vint trim_sum_tail vss nmos_slvt l=60n nfin=32  $ wide and weakly inverted, so its gm spreads over the window centre
-Ntsb sum_n vrefp trim_sum_tail vss nmos_slvt l=60n nfin=32  $ pair half that carries the trim current into sum_n
-Ntst trim_sum_tail vbn vss vss nmos_rvt l=40n nfin=16  $ 80 uA; a larger trim flattens gmp further but costs gm linearity
-Ntra vdd feedback trim_reference_tail vss nmos_slvt l=60n nfin=32  $ copy of Ntsa
-Ntrb reference_n vrefp trim_reference_tail vss nmos_slvt l=60n nfin=32  $ copy of Ntsb
-Ntrt trim_reference_tail vbn vss vss nmos_rvt l=40n nfin=16  $ copy of Ntst
+* The tails take their gate from vrefp, not vbn. The vbn current carries the bias cell's mismatch, which moved
+* gmp/gmi by 4.5% sigma at the window centre and 8% at the top in an earlier sizing (16 seeds, offsets outside this
+* cell only), and an slvt tail at vrefp follows the inputs' own current at the window centre instead. The trim then grows with
+* temperature: gmp stays within 1.25 times across the window at tt and 25 C, 1.01 at slow and 125 C and 1.60 at fast
+* and -40 C, but reaches 1.29 at tt and 1.62 at fast at 125 C.
+Ntsa vdd vint trim_sum_tail vss nmos_slvt l=60n nfin=192  $ six times Ntra; wide and weakly inverted, so its gm spreads over the window centre
+Ntsb sum_n vrefp trim_sum_tail vss nmos_slvt l=60n nfin=192  $ six times Ntrb; carries the trim current into sum_n
+Ntst trim_sum_tail vrefp vss vss nmos_slvt l=80n nfin=126  $ six times Ntrt, 0.36 mA at tt; 126 fins put its offset at 2.5 mV sigma
+Ntra vdd feedback trim_reference_tail vss nmos_slvt l=60n nfin=32  $ copy of Ntsa at a sixth
+Ntrb reference_n vrefp trim_reference_tail vss nmos_slvt l=60n nfin=32  $ copy of Ntsb at a sixth
+Ntrt trim_reference_tail vrefp vss vss nmos_slvt l=80n nfin=21  $ copy of Ntst at a sixth
 
 * INPUT CASCODES
 * The input and feedback devices must see the same drain voltages whenever feedback equals vint. sum and reference
 * sit up to 0.1 V apart, and at 125 C the drain-voltage dependence of the inputs would then set the gain error.
-Nncs sum cascode_n sum_n vss nmos_slvt l=40n nfin=32  $ wide, so sum_n stays near 0.15 V
-Npcs sum cascode_p sum_p vdd pmos_slvt l=40n nfin=32  $ wide, so sum_p stays near vdd - 0.15 V
-Nncr reference cascode_n reference_n vss nmos_slvt l=40n nfin=32  $ copy of Nncs
-Npcr reference cascode_p reference_p vdd pmos_slvt l=40n nfin=32  $ copy of Npcs
+* The inputs run close to triode, so sum_n and sum_p set their gm and each cascode's offset moves gmp/gmi. Longer
+* cascodes of the same strength took gm linearity at tt from 20% to 25%.
+Nncs sum cascode_n sum_n vss nmos_slvt l=40n nfin=192  $ six times Nncr, so sum_n stays near 0.13 V
+Npcs sum cascode_p sum_p vdd pmos_slvt l=40n nfin=192  $ six times Npcr, so sum_p stays near vdd - 0.17 V
+Nncr reference cascode_n reference_n vss nmos_slvt l=40n nfin=32  $ copy of Nncs at a sixth
+Npcr reference cascode_p reference_p vdd pmos_slvt l=40n nfin=32  $ copy of Npcs at a sixth
 
 * CASCODE BIAS
-Npcb cascode_p cascode_p vdd vdd pmos_slvt l=40n nfin=2  $ 10 uA a fin puts cascode_p a saturation voltage below the gate of Npx
-Nncbs cascode_p vbn vss vss nmos_rvt l=40n nfin=4  $ 20 uA
-Rcascode vdd cascode_n {30k*rscale}
-Nncb cascode_n cascode_n vss vss nmos_lvt l=40n nfin=2  $ lvt at 10 uA leaves about 0.1 V on Nsr and Nss
+* Both cascode gates are a diode on a resistor. The former 2-fin diodes and the 4-fin vbn sink moved gmp/gmi by
+* about 12% sigma at the window bottom through sum_n and sum_p (one device at a time at tt).
+Rcascode_p cascode_p vss {15k*rscale}  $ 18 uA at tt
+Npcb cascode_p cascode_p vdd vdd pmos_slvt l=880n nfin=32  $ 32 long fins for matching, the gate drop of the former 2-fin l=40n diode
+Rcascode vdd cascode_n {30k*rscale}  $ 11 uA at tt
+Nncb cascode_n cascode_n vss vss nmos_lvt l=880n nfin=32  $ as Npcb; leaves about 0.1 V on Nsr and Nss
 
 * FIRST STAGE
 * sum has no diode, so it carries the voltage gain of the loop. The loads are cascoded like the inputs, so Npy and
-* Nss copy Npx and Nsr at their own drain voltages.
+* Nss copy Npx and Nsr at their own drain voltages, scaled by six like the sum-side inputs.
 Nsr reference_tail vbn vss vss nmos_rvt l=40n nfin=40  $ up to 200 uA keeps the reference diode on at every corner
 Nsrc reference cascode_n reference_tail vss nmos_slvt l=40n nfin=48  $ cascode of Nsr
-Nss sum_tail vbn vss vss nmos_rvt l=40n nfin=40  $ copy of Nsr
-Nssc sum cascode_n sum_tail vss nmos_slvt l=40n nfin=48  $ copy of Nsrc
+Nss sum_tail vbn vss vss nmos_rvt l=40n nfin=240  $ six times Nsr
+Nssc sum cascode_n sum_tail vss nmos_slvt l=40n nfin=288  $ six times Nsrc
 Npx reference_top reference vdd vdd pmos_slvt l=40n nfin=48  $ diode through its cascode
 Npxc reference cascode_p reference_top vdd pmos_slvt l=40n nfin=96  $ twice Npx, so its low gate drop leaves Npx saturated
-Npy sum_top reference vdd vdd pmos_slvt l=40n nfin=48  $ returns the reference current to sum
-Npyc sum cascode_p sum_top vdd pmos_slvt l=40n nfin=96  $ copy of Npxc
+Npy sum_top reference vdd vdd pmos_slvt l=40n nfin=288  $ six times Npx, returns the reference current to sum
+Npyc sum cascode_p sum_top vdd pmos_slvt l=40n nfin=576  $ six times Npxc
 
 * OUTPUT STAGE
-Ccomp sum vdd {120f*cscale}  $ dominant pole, 280 MHz closed loop at the window bottom at slow, 125 C
+Ccomp sum vdd {720f*cscale}  $ dominant pole, six times the former 120 fF with the sum-side gm
 Npa feedback sum vdd vdd pmos_lvt l=40n nfin=25  $ 93 uA at the window centre; 15 fins at 75 uA pulled sum below the NMOS cascodes at the window top with low passives
 Npo ictl sum vdd vdd pmos_lvt l=40n nfin=100  $ four times Npa
 
