@@ -1043,3 +1043,29 @@ Loop start at slow with doubled wires
    4.75% (its first comparison at 149.99 ps, up leading dn, the Cp plates taking turns, vint settling), and at 150
    cycles it settles at -7.05 ps. At 0.15 fF the figures moved only at slow (6.49 ps and 1.60 ppm, against 6.63 ps
    and 0.93 ppm in the release run of d8d1fd9).
+
+Proportional gain under mismatch
+   With the specification's mismatch (seeds 1 to 16 of ``nasrel.mismatch.mismatched`` on the ico bench's cells,
+   20 mV for two fins, transconductor sweeps of ``benches/transconductor.sp`` at tt, 25 °C, schematic, commit
+   306af28), gmp/gmi had a sigma of 19.7% at vint = 0.20 V, 8.9% at the window centre and 20.0% at vdd - 0.25 V,
+   against a budget of 4%. One device at a time, the largest shares were the 4-fin vbn sink and the 2-fin diodes of
+   the cascode biases (through sum_n and sum_p, near which the inputs run in triode), the 8-fin integral input at the
+   window ends, the 2-fin proportional input and the trim pair. With those fixed, seeds with offsets only outside the
+   cell still gave 4.5% at the centre and 8% at the top, from the vbn current that set the trim tails. The sum side is
+   now six times the reference side (inputs, trim, cascodes, first-stage loads and Ccomp), the trim tails take their
+   gate from vrefp and both cascode biases are a long 32-fin diode on a resistor. The same sweeps at commit ffbb457
+   give 3.75%, 2.50% and 3.48%.
+
+Signal-path peaking with long inputs on both sides
+   Scaling every input and its feedback copy to four times the fins and four times the length kept their currents
+   but put about 57 fF on the feedback node, against the 3.12 kOhm divider. The signal path (``benches/pole.sp`` at
+   tt, 25 °C, schematic, scratch netlist from 306af28 with the change) peaked by 7.3 dB at 1.2 GHz at the window
+   centre. Four times the fins at the same length on both sides, without scaling the first stage, left the reference
+   diode without current at the window ends (gmi 5.4 mA/V at the top). Only the sum side is scaled now, so the
+   feedback node keeps its former load. At commit ffbb457 the path's response stays at or below its DC gain at the
+   window ends and centre at every corner and both temperature ends (``benches/pole.sp``, schematic).
+
+Long cascodes cost gm linearity
+   Cascodes four times longer and four times wider (the same strength, for matching) took the largest departure of
+   gmi from its value at vref from 20% to 25% at tt, 25 °C (transconductor sweeps, schematic, scratch netlist from
+   306af28 with the change). The cascodes keep l=40n and are scaled in fins only.
