@@ -4,9 +4,10 @@
 * gmp/gmi is the proportional input's gm over the integral input's, with the trim, both on the sum side. The
 * reference side and the feedback divider do not enter it, so only the sum side and the cascode biases are sized
 * for matching: each sum-side device is six times its reference-side copy, with the sum-side first stage and Ccomp
-* scaled to match, and the reference side keeps its original size so the feedback node stays light. Under the
-* specification's mismatch (16 seeds at tt, schematic) gmp/gmi has a sigma of about 3.5% at the window ends and 2.5%
-* at the centre.
+* scaled to match, and the reference side keeps its former size so the feedback node stays light. Under the
+* specification's mismatch gmp/gmi has a sigma of 3.75% at vint = 0.20 V, 2.50% at the window centre and 3.48% at
+* vdd - 0.25 V (seeds 1 to 16 on the ico bench's cells, transconductor.sp sweeps at tt, schematic, commit ffbb457).
+* The sum side adds about 1.2 mA at tt (operating point at the window centre, same commit).
 
 * INTEGRAL INPUT
 * Complementary inverters: the NMOS carries the top of the vint window and the PMOS the bottom.
@@ -16,14 +17,15 @@ Nni2 sum_n vint vss vss nmos_lvt l=40n nfin=12  $ six times Nnr2; higher thresho
 Npi2 sum_p vint vdd vdd pmos_lvt l=40n nfin=12  $ six times Npr2; adds gm only near the bottom of the window
 
 * PROPORTIONAL INPUT
-* The gate load on vprop is about 3 fF at tt (1.2% of Cp), so the hold switches' charge sharing barely lowers gmp.
+* The gate load on vprop is 3.1 fF at tt (1.2% of Cp, operating point at commit ffbb457), so the hold switches'
+* charge sharing barely lowers gmp.
 Nnp1 sum_n vprop vss vss nmos_slvt l=80n nfin=12  $ a quarter of Nni1 as before; 12 fins put its offset at 8 mV sigma
 Npp1 sum_p vprop vdd vdd pmos_slvt l=80n nfin=12  $ a fifth of Npi1, as Nnp1
 
 * FEEDBACK INPUT
 * The loop holds feedback at vint, so gmi is set by the feedback divider and Npo/Npa, not by the input devices.
 * Offsets here shift the zero of the cell, not gmp/gmi.
-Nnr1 reference_n feedback vss vss nmos_slvt l=80n nfin=8  $ a sixth of Nni1; kept small, the feedback node's pole sits near 10 GHz
+Nnr1 reference_n feedback vss vss nmos_slvt l=80n nfin=8  $ a sixth of Nni1, small so the feedback node stays light
 Npr1 reference_p feedback vdd vdd pmos_slvt l=80n nfin=10  $ a sixth of Npi1
 Nnr2 reference_n feedback vss vss nmos_lvt l=40n nfin=2  $ a sixth of Nni2
 Npr2 reference_p feedback vdd vdd pmos_lvt l=40n nfin=2  $ a sixth of Npi2
@@ -39,8 +41,9 @@ Npr3 reference_p vrefp vdd vdd pmos_slvt l=80n nfin=2  $ a sixth of Npp1
 * The tails take their gate from vrefp, not vbn. The vbn current carries the bias cell's mismatch, which moved
 * gmp/gmi by 4.5% sigma at the window centre and 8% at the top in an earlier sizing (16 seeds, offsets outside this
 * cell only), and an slvt tail at vrefp follows the inputs' own current at the window centre instead. The trim then grows with
-* temperature: gmp stays within 1.25 times across the window at tt and 25 C, 1.01 at slow and 125 C and 1.60 at fast
-* and -40 C, but reaches 1.29 at tt and 1.62 at fast at 125 C.
+* temperature: gmp at the window ends and centre stays within 1.25 times at tt and 25 C, 1.01 at slow and 125 C and
+* 1.60 at fast and -40 C, but reaches 1.29 at tt and 1.62 at fast at 125 C (transconductor.sp sweeps, schematic,
+* commit ffbb457).
 Ntsa vdd vint trim_sum_tail vss nmos_slvt l=60n nfin=192  $ six times Ntra; wide and weakly inverted, so its gm spreads over the window centre
 Ntsb sum_n vrefp trim_sum_tail vss nmos_slvt l=60n nfin=192  $ six times Ntrb; carries the trim current into sum_n
 Ntst trim_sum_tail vrefp vss vss nmos_slvt l=80n nfin=126  $ six times Ntrt, 0.36 mA at tt; 126 fins put its offset at 2.5 mV sigma
