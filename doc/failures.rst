@@ -520,7 +520,7 @@ Integral up/dn difference at slow, icode 1
    11.914 uA at icode 3 (1.3%) and 0.6% at tt (pump deck, schematic, commit 02c40eb, vint at the window centre). Both
    currents at icode 1 are above a third of icode 3's, up by 2.9% and dn by 1.1%, which points at leakage of the
    disabled units at 125 C (1400 PMOS and 1400 NMOS fins at icode 1). Not yet confirmed with an icode 0 run.
-   and 0.93 ppm in the release run of d8d1fd9).
+
 
 Proportional gain under mismatch
    With the specification's mismatch (seeds 1 to 16 of ``nasrel.mismatch.mismatched`` on the ico bench's cells,
