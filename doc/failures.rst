@@ -521,7 +521,6 @@ Integral up/dn difference at slow, icode 1
    currents at icode 1 are above a third of icode 3's, up by 2.9% and dn by 1.1%, which points at leakage of the
    disabled units at 125 C (1400 PMOS and 1400 NMOS fins at icode 1). Not yet confirmed with an icode 0 run.
 
-
 Proportional gain under mismatch
    With the specification's mismatch (seeds 1 to 16 of ``nasrel.mismatch.mismatched`` on the ico bench's cells,
    20 mV for two fins, transconductor sweeps of ``benches/transconductor.sp`` at tt, 25 °C, schematic, commit
