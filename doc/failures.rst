@@ -1075,3 +1075,12 @@ Integral up/dn difference at slow, icode 1
    11.914 uA at icode 3 (1.3%) and 0.6% at tt (pump deck, schematic, commit 02c40eb, vint at the window centre). Both
    currents at icode 1 are above a third of icode 3's, up by 2.9% and dn by 1.1%, which points at leakage of the
    disabled units at 125 C (1400 PMOS and 1400 NMOS fins at icode 1). Not yet confirmed with an icode 0 run.
+
+Unit resistors sized with nominal passives
+   The units' resistors were sized for an 80 mV drop with nominal passives, but the unit current follows cscale and
+   the resistor rscale, so the slow corner (both 1.2) drops about 115 mV and the fast corner (both 0.8) about 51 mV.
+   In the pump deck at slow with its passives (schematic, commit 02c40eb, nominal devices) the sinks lose most at
+   vint 0.20 V against the window centre: 3.0% at icode 1, 3.6% at icode 3, 3.1% at pcode 3 and 5.6% at pcode 15,
+   while the sources stay within 2.7% at 0.415 V. At the centre up and dn differ by 3.5% at icode 1 and 2.0% at
+   icode 3. A smaller drop buys headroom at the cost of matching (about 1.3 times the sigma at 60 mV); not yet
+   tried.
