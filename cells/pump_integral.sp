@@ -142,7 +142,7 @@ Cw_gd2 gd2 0 {cwire}
 
 * STEERING
 * An idle pump runs its current into dmp, which follows vint, so xu and xd do not move when a pump switches.
-Nsu1 vint gu1 xu vdd pmos_slvt l=20n nfin=8 $ 12 uA drops 75 mV at fast and 140 mV at slow (pump deck, schematic, commit 02c40eb); wider adds switch charge
+Nsu1 vint gu1 xu vdd pmos_slvt l=20n nfin=8 $ 12 uA drops 75 mV with fast and 140 mV with slow transistors, nominal passives (pump deck, schematic, commit 02c40eb); wider adds switch charge
 Nsu2 dmp gu2 xu vdd pmos_slvt l=20n nfin=8
 Nsd1 vint gd1 xd vss nmos_slvt l=20n nfin=8
 Nsd2 dmp gd2 xd vss nmos_slvt l=20n nfin=8

@@ -1054,11 +1054,11 @@ Pump reference from the flat current (replaced)
    over the specification's supply) and hold over temperature and rscale as before.
 
 Four-fin steering switches at 4 uA a code
-   With the integral unit at 4 uA and the steering switches left at 4 fins, the pump deck at slow (schematic, cells
-   of commit 1c3f07b) read 45.8 uA up at icode 15 with vint at the window top, 0.415 V, and 48.6 uA dn at 0.20 V,
+   With the integral unit at 4 uA and the steering switches left at 4 fins, the pump deck with slow transistors,
+   0.665 V and 125 C but nominal passives (schematic, cells of commit 1c3f07b) read 45.8 uA up at icode 15 with vint at the window top, 0.415 V, and 48.6 uA dn at 0.20 V,
    against 58.7 uA at the window centre with the wider switches below. The source unit, its 80 mV resistor and the
    switch share 0.25 V at the top. The switches and their drivers were doubled (8 fins, drivers 4 and 2 fins,
-   commit 02c40eb), which keeps icode 15 within 5.3% of its centre value at both window ends at slow (55.9 uA up
+   commit 02c40eb), which keeps icode 15 within 5.3% of its centre value at both window ends there (55.9 uA up
    at 0.415 V, 55.6 uA dn at 0.20 V). Wider switches would add switch charge at every comparison, which the larger
    unit is meant to outweigh.
 
