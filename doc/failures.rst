@@ -499,11 +499,11 @@ Pump reference from the flat current (replaced)
    over the specification's supply) and hold over temperature and rscale as before.
 
 Four-fin steering switches at 4 uA a code
-   With the integral unit at 4 uA and the steering switches left at 4 fins, the pump deck at slow (schematic, cells
-   of commit 1c3f07b) read 45.8 uA up at icode 15 with vint at the window top, 0.415 V, and 48.6 uA dn at 0.20 V,
+   With the integral unit at 4 uA and the steering switches left at 4 fins, the pump deck with slow transistors,
+   0.665 V and 125 C but nominal passives (schematic, cells of commit 1c3f07b) read 45.8 uA up at icode 15 with vint at the window top, 0.415 V, and 48.6 uA dn at 0.20 V,
    against 58.7 uA at the window centre with the wider switches below. The source unit, its 80 mV resistor and the
    switch share 0.25 V at the top. The switches and their drivers were doubled (8 fins, drivers 4 and 2 fins,
-   commit 02c40eb), which keeps icode 15 within 5.3% of its centre value at both window ends at slow (55.9 uA up
+   commit 02c40eb), which keeps icode 15 within 5.3% of its centre value at both window ends there (55.9 uA up
    at 0.415 V, 55.6 uA dn at 0.20 V). Wider switches would add switch charge at every comparison, which the larger
    unit is meant to outweigh.
 
@@ -546,3 +546,13 @@ Long cascodes cost gm linearity
    Cascodes four times longer and four times wider (the same strength, for matching) took the largest departure of
    gmi from its value at vref from 20% to 25% at tt, 25 °C (transconductor sweeps, schematic, scratch netlist from
    306af28 with the change). The cascodes keep l=40n and are scaled in fins only.
+
+Unit resistors sized with nominal passives
+   The units' resistors were sized for an 80 mV drop with nominal passives, but the unit current follows cscale and
+   the resistor rscale, so the slow corner (both 1.2) drops about 115 mV and the fast corner (both 0.8) about 51 mV.
+   In the pump deck at slow with its passives (schematic, commit 02c40eb, nominal devices) the sinks lose most at
+   vint 0.20 V against the window centre: 3.0% at icode 1, 3.6% at icode 3, 3.1% at pcode 3 and 5.6% at pcode 15,
+   while the sources stay within 2.7% at 0.415 V. At the centre up and dn differ by 3.5% at icode 1 and 2.0% at
+   icode 3. A smaller drop buys headroom at the cost of matching (about 1.3 times the sigma at 60 mV); not yet
+   tried.
+
