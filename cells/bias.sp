@@ -119,11 +119,13 @@ Nfq1 pump_raw settle vbpump vss nmos_lvt l=20n nfin=2  $ as Nfp1
 Nfq2 pump_raw settle_b vbpump vdd pmos_lvt l=20n nfin=2  $ as Nfp2
 
 * REFERENCE DIVIDERS
-* vref and vrefp have separate dividers, so pump charge on vrefp never reaches vref.
-Npr1 vref_top enable_b vdd vdd pmos_slvt l=20n nfin=16  $ wide, so its resistance barely shifts the ratio
-Rr1 vref_top vref {5.34k*rscale}
-Rr2 vref vref_bottom {4.66k*rscale}
-Nnr1 vref_bottom enable vss vss nmos_slvt l=20n nfin=16  $ wide, so its resistance barely shifts the ratio
+* vref and vrefp have separate dividers, so pump charge on vrefp never reaches vref. The preset pulls 16 pF of Ci
+* onto vref, so its divider is a quarter of vrefp's: vint preset from the window bottom at slow is within 3 mV
+* (a tenth of a count) at the end of the 32-cycle start-up wait and within 1 mV after 131 ns.
+Npr1 vref_top enable_b vdd vdd pmos_slvt l=20n nfin=64  $ wide, so its resistance barely shifts the ratio
+Rr1 vref_top vref {1.335k*rscale}
+Rr2 vref vref_bottom {1.165k*rscale}
+Nnr1 vref_bottom enable vss vss nmos_slvt l=20n nfin=64  $ wide, so its resistance barely shifts the ratio
 Cr vref vss {4p*cscale}
 Npr2 vrefp_top enable_b vdd vdd pmos_slvt l=20n nfin=16  $ as Npr1
 Rr3 vrefp_top vrefp {5.34k*rscale}

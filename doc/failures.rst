@@ -507,13 +507,17 @@ Four-fin steering switches at 4 uA a code
    at 0.415 V, 55.6 uA dn at 0.20 V). Wider switches would add switch charge at every comparison, which the larger
    unit is meant to outweigh.
 
-Preset on the scaled Ci (not met)
+Preset on the scaled Ci (mended by a stiffer vref divider)
    With Ci at 16 pF and the preset switches at 16 fins, vint preset from 0.20 V at slow reaches 1 mV of its final
    value after 249 ns, against about 45 ns before the scaling (scratch preset run on the bias and the integral pump,
    schematic, commit 02c40eb). The switches are not the limit: vint trails vref by 5.4 mV at 45 ns and 2.2 mV at
    100 ns. The charge that Ci takes pulls vref down to 0.235 V through its divider (about 2.5 kOhm with 4 pF), which
    then recovers with a time constant near 60 ns. vref needs a lower source resistance or a larger Cr before the
    search and the calibration counts can rely on a preset within their waits.
+   The vref divider is now a quarter of its former resistance (1.335 and 1.165 kOhm, 0.28 mA) with its enable
+   switches at 64 fins. The same scratch preset run on those cells reads vint within 2.9 mV of its final value at
+   100 ns, the end of the 32-cycle start-up wait (about a tenth of a count of the band search), and within 1 mV
+   after 131 ns, with vref dipping to 0.254 V.
 
 Integral up/dn difference at slow, icode 1
    At slow the nominal integral pump reads 4.139 uA up and 4.015 uA dn at icode 1 (3.0% apart), against 12.070 and
