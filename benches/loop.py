@@ -33,6 +33,9 @@ SETTLE_CYCLES = 44      # reference cycles of the closed-loop run: 28 to settle,
 # make loop-long sets NASREL_CYCLES=150 for the transistor run, long enough for the integral path to carry the static
 # charge into the offset. The model's step rows stay at 44 cycles.
 CYCLES = int(os.environ.get("NASREL_CYCLES", str(SETTLE_CYCLES)))
+# make loop-long also sets NASREL_BAND to hold a lock point that the band search would not choose at this corner,
+# such as band 1 at N = 12, fast, where vint sits near the window top and the integral current is smallest.
+BAND = int(os.environ["NASREL_BAND"]) if os.environ.get("NASREL_BAND") else None
 # The second case starts in lock with the first comparison aligned, and the reference 1% fast: large against the
 # lock point's error, and still inside the reach of the lock band. The model runs it at every corner. On
 # transistors it costs about 12 minutes of CPU a corner, which the sign-off run on two cores cannot spare, so it
@@ -76,7 +79,7 @@ LOCK_BANDS = {(16, "tt"): 4, (16, "slow"): 5, (16, "fast"): 4, (12, "tt"): 2, (1
 
 
 def lock_band(corner, target):
-    band = LOCK_BANDS.get((RATIO, corner.name))
+    band = BAND if BAND is not None else LOCK_BANDS.get((RATIO, corner.name))
     if band is not None:
         return band
     low, high = oscillator.window(corner.vdd)
@@ -447,6 +450,8 @@ def main(stage):
     corner = spice.Corner.from_environment()
     if RATIO not in response.RATIOS:
         raise spice.SimulationError(f"NASREL_RATIO={RATIO}: the counter divides by 8, 10, 12, 14 or 16")
+    if BAND is not None and BAND not in CODES:
+        raise spice.SimulationError(f"NASREL_BAND={BAND}: the band table holds bands {min(CODES)} to {max(CODES)}")
 
     if stage == "model":
         bias = blocks.settle_bias(dataclasses.replace(corner, folder=corner.folder / "blocks"))
