@@ -1043,3 +1043,53 @@ Loop start at slow with doubled wires
    4.75% (its first comparison at 149.99 ps, up leading dn, the Cp plates taking turns, vint settling), and at 150
    cycles it settles at -7.05 ps. At 0.15 fF the figures moved only at slow (6.49 ps and 1.60 ppm, against 6.63 ps
    and 0.93 ppm in the release run of d8d1fd9).
+
+Static charge deck against the long loop run at N = 12, band 1, fast (not mended)
+   The model bench at fast puts N = 12, band 1 (vint 0.484 V, icode 1) at a static offset of 22.7 ps, from the
+   static charge deck's -19.9 aC a comparison. The loop bench held at that band (``make loop-long``, commit
+   67496f0, schematic, 150 cycles at a 2 ps step, 71 CPU-minutes for the transient) reads 4.90 ps over its last 16
+   cycles, with 17.9 ppm and a model error of 5.1%. Its offset still rises about 0.008 ps a cycle over the last ten
+   cycles (4.69 to 4.83 ps), alternating by 0.07 ps between the two Cp, and vint falls 2.9 µV a cycle, so it has not
+   settled. dmp stays 0.09 to 0.11 mV below vint from the 15th cycle on, and the Cp plates step between 340.45 and
+   342.06 mV against vrefp at 341.7 mV.
+
+   The loop's net charge into Ci a comparison was taken from its own waveforms, Ci (3.2 pF) times the step of vint
+   over each period less 0.848 µA times the excess of up over dn (crossings interpolated, not read on the step
+   grid). We split it into the slope of vint between comparisons and the step across each comparison, and read
+   copies of the static charge deck the same way (scratch copies of the deck on the same cells, not the bench):
+
+   * Between comparisons the loop leaks 2.42 nA from Ci (7.7 aC a period), all of it the benches' 1 GOhm shunt on
+     vint and on the internal nodes of the devices there. The deck with the shunt draws 2.93 nA between
+     comparisons, the same plus its holding node's own shunt (0.48 nA, 1.6 aC a period), which the loop does not
+     have. Without the shunt the deck draws 0.02 nA.
+   * The deck's charge depends on its time step. At vint 0.4838 V, icode 1, pcode 4, without the shunt, it reads
+     -10.22 aC at the 2 ps step, -5.79 aC at 1 ps and -4.40 aC at 0.5 ps, so it has not converged at 0.5 ps either.
+     The deck at 2 ps was once checked against 1 ps at tt only. pcode 4 against the deck's pcode 15 moved it by
+     0.7 aC.
+   * The deck's charge is not linear in the phase error. With the divider input 5 ps and 10 ps late (up wider by
+     4.1 and 9.1 ps, against dn 1.3 ps wider at zero error) the deck without the shunt reads +2.51 and +4.05 aC at
+     2 ps, so 12.7 aC for the first 5 ps and 1.5 aC for the next, against 4.2 aC each from the pump current. At
+     1 ps the first 5 ps move it 6.6 aC (-5.79 to +0.78 aC). The model adds the pump current times the width
+     difference to a charge read at zero error, and so misses this.
+   * In a 1 ps copy of the same loop run (its first 90 cycles so far) the net charge a comparison holds at
+     -12.0 to -13.5 aC from the 15th cycle on, while the 2 ps run wanders from -10 aC (cycles 20 to 40) to -5.4 aC
+     (cycles 50 to 70) and back to -13.8 aC (cycle 90), and the two runs' offsets part by up to 3.5 ps by cycle 30.
+     With the loop's leak added to the 1 ps deck (-5.79 - 7.74 aC), the deck reads -13.5 aC, within about 1.5 aC
+     of the 1 ps loop.
+
+   So the 2 to 3 times was mostly the 2 ps step in both runs, together with the deck's holding node leak and a
+   charge that changes sharply within a few ps of zero phase error. The steps that remain are a deck at a step
+   where its charge has converged (0.5 ps is not enough at fast), read at several phase errors so that the model
+   carries the charge as a function of the width difference rather than a constant, and a loop run at the same
+   step. None of these were made here, and the model's static_offset row still reads the 2 ps deck.
+
+Static charge deck without the shunt (not mended)
+   Copies of the static charge deck without ``.option rshunt`` (same cells, schematic, icode 1, six comparisons each)
+   solve at tt and read level charges within 0.05 aC from the first comparison on: 2.33, -3.98 and -4.44 aC at 0.200,
+   0.324 and 0.450 V, against -1.74, -10.75 and -13.83 aC with the shunt (model bench at 306af28, tt), so the shunt
+   is worth 4.1, 6.8 and 9.4 aC there. At fast 0.485 V solves without help and reads -10.02 aC against -19.91 aC.
+   0.342 V solves once the three reference drivers start at their input's low level (``.ic`` of mid and out), and
+   reads 3.29 aC against -3.56 aC. 0.200 V finds no operating point ("trouble with node xref.mid", singular matrix
+   at the detector's npu3 and npd3) even with every detector net and driver pinned to the cleared state. The deck
+   keeps the shunt, since the model bench at fast needs all three points. The loop bench was not run without the
+   shunt.
