@@ -1048,9 +1048,10 @@ Static charge deck against the long loop run at N = 12, band 1, fast (not mended
    The model bench at fast puts N = 12, band 1 (vint 0.484 V, icode 1) at a static offset of 22.7 ps, from the
    static charge deck's -19.9 aC a comparison. The loop bench held at that band (``make loop-long``, commit
    67496f0, schematic, 150 cycles at a 2 ps step, 71 CPU-minutes for the transient) reads 4.90 ps over its last 16
-   cycles, with 17.9 ppm and a model error of 5.1%. Its offset still rises about 0.008 ps a cycle over the last ten
-   cycles (4.69 to 4.83 ps), alternating by 0.07 ps between the two Cp, and vint falls 2.9 µV a cycle, so it has not
-   settled. dmp stays 0.09 to 0.11 mV below vint from the 15th cycle on, and the Cp plates step between 340.45 and
+   cycles, with 17.9 ppm and a model error of 5.1%. Its offset still rises about 0.014 ps a cycle over the last ten
+   cycles (4.75 to 4.86 ps from cycle 140 to 148 on one Cp), alternating by 0.07 ps between the two Cp, and vint
+   falls 2.9 µV a cycle, so it has not settled. It climbs in two bursts of 1.3 ps (cycles 104 to 110 and 131 to
+   138). The model's own run from the same start reads 12.43 ps at cycle 149. dmp stays 0.09 to 0.11 mV below vint from the 15th cycle on, and the Cp plates step between 340.45 and
    342.06 mV against vrefp at 341.7 mV.
 
    The loop's net charge into Ci a comparison was taken from its own waveforms, Ci (3.2 pF) times the step of vint
@@ -1073,7 +1074,8 @@ Static charge deck against the long loop run at N = 12, band 1, fast (not mended
      difference to a charge read at zero error, and so misses this.
    * In a 1 ps copy of the same loop run (its first 90 cycles so far) the net charge a comparison holds at
      -12.0 to -13.5 aC from the 15th cycle on, while the 2 ps run wanders from -10 aC (cycles 20 to 40) to -5.4 aC
-     (cycles 50 to 70) and back to -13.8 aC (cycle 90), and the two runs' offsets part by up to 3.5 ps by cycle 30.
+     (cycles 50 to 70) and back to -13.8 aC (cycle 90). The two runs' offsets part by 3.1 ps at cycle 13 and by
+     0.4 ps at cycle 80.
      With the loop's leak added to the 1 ps deck (-5.79 - 7.74 aC), the deck reads -13.5 aC, within about 1.5 aC
      of the 1 ps loop.
 

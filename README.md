@@ -154,9 +154,12 @@ pump's dump node dmp, read cycle by cycle):
 - vrefp, which takes the Cp bottom plates, moves by 0.36 to 0.62 mV over the measured cycles. `doc/lock_tt.png`
   shows the tt run's phase error, vint and the held proportional voltage beside the model's trajectory.
 
-`make loop-long` runs the loop bench for 150 cycles (`NASREL_CYCLES`, 44 in sign-off) at N = 8 and N = 12 at fast,
-where the integral current is smallest and the static charge of the integral pump shows as a settled offset. It is
-not part of CI. On the present cells (commit d8d1fd9, schematic) it was run once longer, for 200 cycles at N = 8 and
+`make loop-long` runs the loop bench for 150 cycles (`NASREL_CYCLES`, 44 in sign-off) at fast at N = 12 in band 1
+and at N = 8 in band 0 (`NASREL_BAND` holds the band), where the integral current is smallest and the static charge
+of the integral pump shows as a settled offset. It is not part of CI. At N = 12, band 1 (commit 67496f0, schematic,
+2 ps step) it reads 4.90 ps, 17.9 ppm and a model error of 5.1%, still rising about 0.014 ps a cycle at the end with
+vint falling 2.9 µV a cycle, so it has not settled; the model reads 22.7 ps there. `doc/failures.rst` ("Static
+charge deck against the long loop run") gives the cause found so far, which is mostly the 2 ps step. On the present cells (commit d8d1fd9, schematic) it was run once longer, for 200 cycles at N = 8 and
 12, and the release run's N = 16 at fast, which had not settled in 44 cycles, for 150 cycles. Over the last 16 cycles:
 
 | N | band | codes | phase error | frequency error | model error | end of the run | CPU time of the transient |
@@ -249,7 +252,7 @@ plots in `doc/` from the last ico and loop runs (`doc/tuning_tt.png` comes from 
 transistors at -40 °C, fast transistors at 125 °C and 0.665 V, and the passives crossed against the transistors)
 and writes `doc/crossings.rst`, and `make wires` reruns every bench with corners with the wire loads doubled and
 writes `doc/wire_loads.rst`. Neither is part of CI, and neither are `make frequency-step`, `make loop-range` (the
-loop at N = 8, 2.5 GHz, at every corner) and `make loop-long` (the loop at fast for 150 cycles at N = 8 and 12;
+loop at N = 8, 2.5 GHz, at every corner) and `make loop-long` (the loop at fast for 150 cycles at N = 12, band 1 and N = 8, band 0;
 `NASREL_CYCLES` sets another count).
 
 The project needs ngspice 45 with the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog for the logic bench (`.ci/run`
