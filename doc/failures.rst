@@ -1051,8 +1051,8 @@ Static charge deck against the long loop run at N = 12, band 1, fast (not mended
    cycles, with 17.9 ppm and a model error of 5.1%. Its offset still rises about 0.014 ps a cycle over the last ten
    cycles (4.75 to 4.86 ps from cycle 140 to 148 on one Cp), alternating by 0.07 ps between the two Cp, and vint
    falls 2.9 µV a cycle, so it has not settled. It climbs in two bursts of 1.3 ps (cycles 104 to 110 and 131 to
-   138). The model's own run from the same start reads 12.43 ps at cycle 149. dmp stays 0.09 to 0.11 mV below vint from the 15th cycle on, and the Cp plates step between 340.45 and
-   342.06 mV against vrefp at 341.7 mV.
+   138). The model's own run from the same start reads 12.43 ps at cycle 149. dmp stays 0.09 to 0.11 mV below
+   vint from the 15th cycle on, and the Cp plates step between 340.45 and 342.06 mV against vrefp at 341.7 mV.
 
    The loop's net charge into Ci a comparison was taken from its own waveforms, Ci (3.2 pF) times the step of vint
    over each period less 0.848 µA times the excess of up over dn (crossings interpolated, not read on the step
