@@ -1066,7 +1066,9 @@ Static charge deck against the long loop run at N = 12, band 1, fast (not mended
    * The deck's charge depends on its time step. At vint 0.4838 V, icode 1, pcode 4, without the shunt, it reads
      -10.22 aC at the 2 ps step, -5.79 aC at 1 ps and -4.40 aC at 0.5 ps, so it has not converged at 0.5 ps either.
      The deck at 2 ps was once checked against 1 ps at tt only. pcode 4 against the deck's pcode 15 moved it by
-     0.7 aC.
+     0.7 aC. With the shunt, as the bench runs it, icode 1 reads -9.84, -12.58 and -15.45 aC at 1 ps at fast
+     (0.200, 0.342 and 0.485 V) against -13.30, -3.56 and -19.91 aC at 2 ps, and -4.50, -9.70 and -14.55 aC at tt
+     (0.200, 0.324 and 0.450 V) against -1.74, -10.75 and -13.83 aC, so the step's error has no fixed sign.
    * The deck's charge is not linear in the phase error. With the divider input 5 ps and 10 ps late (up wider by
      4.1 and 9.1 ps, against dn 1.3 ps wider at zero error) the deck without the shunt reads +2.51 and +4.05 aC at
      2 ps, so 12.7 aC for the first 5 ps and 1.5 aC for the next, against 4.2 aC each from the pump current. At
