@@ -1077,7 +1077,9 @@ Static charge deck against the long loop run at N = 12, band 1, fast (not mended
    * In a 1 ps copy of the same loop run (its first 90 cycles so far) the net charge a comparison holds at
      -12.0 to -13.5 aC from the 15th cycle on, while the 2 ps run wanders from -10 aC (cycles 20 to 40) to -5.4 aC
      (cycles 50 to 70) and back to -13.8 aC (cycle 90). The two runs' offsets part by 3.1 ps at cycle 13 and by
-     0.4 ps at cycle 80.
+     0.4 ps at cycle 80. Over cycles 96 to 108 the 1 ps run's offset rises smoothly, 0.07 to 0.08 ps a cycle
+     (1.64 to 2.64 ps), where the 2 ps run climbs 1.1 ps in a burst (1.25 ps at cycle 100, 2.36 ps at 108, 2.83 ps
+     at 110). So the bursts come from the 2 ps step, not from the circuit.
      With the loop's leak added to the 1 ps deck (-5.79 - 7.74 aC), the deck reads -13.5 aC, within about 1.5 aC
      of the 1 ps loop.
 
