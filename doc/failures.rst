@@ -560,3 +560,24 @@ Unit resistors sized with nominal passives
    icode 3. A smaller drop buys headroom at the cost of matching (about 1.3 times the sigma at 60 mV); not yet
    tried.
 
+
+Static charge deck against the long loop run at N = 12, band 1, fast
+   On the cells of 306af28 the model bench put N = 12, band 1 at fast (icode 1, 0.848 µA) at 22.7 ps of static
+   offset from the deck's -19.9 aC, while the loop bench held at that band (``make loop-long``, commit 67496f0,
+   schematic, 150 cycles at a 2 ps step) read 4.90 ps, still rising 0.014 ps a cycle, with two bursts of 1.3 ps
+   (cycles 104 to 110 and 131 to 138). Cause: the 2 ps step. The deck without the shunt reads -10.22 aC at 2 ps,
+   -5.79 at 1 ps and -4.40 at 0.5 ps, and with the shunt its 2 ps error has no fixed sign (-3.56 against -12.58 aC
+   at 1 ps, fast, 0.342 V). A 1 ps copy of the loop run holds its net charge at -12.0 to -13.5 aC a comparison
+   from the 15th cycle and rises smoothly (0.07 ps a cycle over cycles 96 to 108) where the 2 ps run bursts, so the
+   bursts are the simulator's step. The 1 ps deck plus the loop's shunt leak (2.42 nA, 7.7 aC a period) reads
+   -13.5 aC, within 1.5 aC of the 1 ps loop. The deck's charge is also not linear within a few ps of zero error
+   (12.7 aC for the first 5 ps of divider lag, 1.5 aC for the next, against 4.2 aC from the pump current), which
+   the model's constant charge plus current times width does not carry. Fix kept: the deck runs at a 1 ps step.
+   The charge against phase error is not yet in the model.
+
+Static charge deck without the shunt
+   Copies of the deck without ``.option rshunt`` (cells of 306af28, schematic, icode 1) solve at tt and read level
+   charges from the first comparison: 2.33, -3.98 and -4.44 aC at 0.200, 0.324 and 0.450 V against -1.74, -10.75
+   and -13.83 aC with the shunt, so the shunt is worth 4 to 9 aC there, and at fast 0.485 V -10.02 against
+   -19.91 aC. At fast 0.200 V no operating point was found ("trouble with node xref.mid") even with every detector
+   net and driver pinned, so the deck keeps the shunt. The loop bench was not run without it.
