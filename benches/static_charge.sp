@@ -15,7 +15,7 @@ Xdiv_in refsrc div_in drive reference_driver
 Xpfd vdd 0 ref_in div_in up upb dn dnb pfd
 Xintegral vdd 0 up upb dn dnb vbpump c0 c1 c2 c3 preset vref vint pump_integral
 Xproportional vdd 0 up upb dn dnb vbpump p0 p1 p2 p3 pump pump_proportional
-Rhold vint hold {20*rscale} $ 80 ps with Ci, so a comparison has settled a quarter period later
+Rhold vint hold {5*rscale} $ 80 ps with the 16 pF Ci, so a comparison has settled a quarter period later
 Cw_ref_in ref_in 0 {cwire}
 Cw_div_in div_in 0 {cwire}
 Cw_up up 0 {cwire}
@@ -82,7 +82,9 @@ Cw_pump pump 0 {cwire}
 
 .option method=trap
 .option rshunt=1e9
-.tran 2p {stop} 0 2p
+* The charge of a comparison has not converged at a 2 ps step (its error reaches 9 aC with no fixed sign), so
+* the deck takes 1 ps.
+.tran 1p {stop} 0 1p
 .control
 run
 set wr_singlescale
