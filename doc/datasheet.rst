@@ -276,7 +276,7 @@ Register map
    * - 0x8 to 0xf
      - pump 0 to 7
      - [3:0] icode, [7:4] pcode of each band
-     - 0x31, 0x41, 0x42, 0x62, 0x71, 0xf3, 0xf2, 0xf2
+     - 0x31, 0x41, 0x51, 0x62, 0x71, 0xf3, 0xf2, 0xf2
 
 A restart clears search_fail, both sticky flags and the counts, and starts again from the bias wait.
 The reset pump codes were chosen with the loop model at all three corners. Every lock point that the band search

@@ -5,5 +5,7 @@
 # the band DAC's base at 0.10 mA the low bands serve lower in the window, where gmp is larger, so bands 0, 2 and 4
 # were chosen again: band 3 then reaches 19.1 MHz at its widest (fast) and band 4 6.4 MHz at its narrowest (slow).
 # Band 5 serves only the slow corner, so its codes take the widest bandwidth that the pump allows there. Bands 6 and
-# 7 reach no output frequency at these corners and keep the codes of the earlier band table.
-CODES = {0: (1, 3), 1: (1, 4), 2: (2, 4), 3: (2, 6), 4: (1, 7), 5: (3, 15), 6: (2, 15), 7: (2, 15)}
+# 7 reach no output frequency at these corners and keep the codes of the earlier band table. With the integral path
+# at 16 pF and 4 uA a code, band 2's (2, 4) read 21.8 ps and 141 ppm after the phase step at slow (N = 12), so it
+# takes (1, 5): 9.2 ps and 78 ppm at slow, and 19.5 MHz at its widest at fast (model bench, schematic).
+CODES = {0: (1, 3), 1: (1, 4), 2: (1, 5), 3: (2, 6), 4: (1, 7), 5: (3, 15), 6: (2, 15), 7: (2, 15)}
