@@ -199,6 +199,11 @@ def loop_deck(corner, band, vint, initial, first_edge, stop, record, preset=0.0,
     lines += [
         "Cw_div div 0 {cwire}",
         f".ic v(xpll.vint)={vint:.5f}",
+        # The reference source is low at t = 0, so the driver starts with mid at its supply and ref low. Left free
+        # beside the pinned loop, the slow operating point came out of gmin stepping with mid at 0.05 V, ref high
+        # and megaamperes in the driver's supply, and the run stopped at 80 fs ("trouble with node xref.mid").
+        ".ic v(xref.mid)={vdd}",
+        ".ic v(ref)=0",
     ]
     lines += [f".ic v({net})={value:.6g}" for net, value in initial.items() if net != "xpll.vint"]
     lines += oscillator.start_guess("xpll.")
