@@ -4,28 +4,28 @@ Design failures
 Each entry is a failure met while building Nasrel, with its cause and the fix that was kept.
 
 Ring hold switches fought the starved inverters
-   The first ICO held its taps with switches while the starving devices were still on, and no DC solution was
-   found. The enable now cuts the NMOS starver gates from ictl and grounds them, and pulls the PMOS starver gates to
-   vdd, so the hold switches set the start state without contention.
+   The first ICO held its taps with switches while the starving devices were still on, and no DC solution was found.
+   The enable now grounds the NMOS starver gates, cut from ictl, and pulls the PMOS starver gates to vdd, so the hold
+   switches set the start state without contention.
 
 Phase buffer delay spread too large
    A 12/24-fin phase buffer gave a delay sigma of 0.44 ps at the slow corner, against 0.45 ps in the spacing
    budget with no margin. The buffer is now 16/32 fins (0.37 ps, one-device-at-a-time estimate).
 
 Band DAC output moved with ictl
-   A plain l=40n mirror with a drain switch changed its current by 27% as ictl went from 0.2 V to 0.5 V at the slow
-   corner. The drain switches now act as a cascode regulated by a two-stage amplifier, and the mirror gate comes
-   from a local replica.
+   A plain l=40n mirror with a drain switch changed its current by 27% as ictl went from 0.2 V to 0.5 V at slow. The
+   drain switches now act as a cascode regulated by a two-stage amplifier, and the mirror gate comes from a local
+   replica.
 
 Band DAC base too high with the transconductor's standing current
-   The transconductor adds about 0.3 mA at vint = vref, so a 0.50 mA base put the bottom of band 0 near 2.9 GHz at
-   tt. The base branch was cut to 44 fins (0.22 mA), which puts band 0 at 1.87 GHz with vint at 0.20 V.
+   The transconductor adds about 0.3 mA at vint = vref, so a 0.50 mA base put the bottom of band 0 near 2.9 GHz at tt.
+   The base branch was cut to 44 fins (0.22 mA), which puts band 0 at 1.87 GHz with vint at 0.20 V.
 
 Behavioural tap and divider outputs into transistor gates
    The ideal B-source outputs of the behavioural ICO and divider drove transistor gates directly, and ngspice stopped
-   with "timestep too small". They now have 200 Ohm of source resistance. The mixed loop still failed to converge
-   where the transistor PFD met the behavioural pumps, so the swap stopped after the phase buffers and the transistor
-   loop was closed with every cell at once (``benches/behavioural/swap.py`` keeps the sequence).
+   with "timestep too small", so they now have 200 Ohm of source resistance. The mixed loop still failed to converge
+   where the transistor PFD met the behavioural pumps, so the swap stopped after the phase buffers and the loop was
+   closed with every cell at once (``benches/behavioural/swap.py``).
 
 Divider dummy loads left the matrix singular
    Gate-only dummies with drain, source and body on one rail left BSIM-CMG's internal nodes singular. The dummy is
@@ -42,9 +42,9 @@ Operating point of the whole loop
    capacitors tied to vdd and was dropped.
 
 Switched-capacitor pump reference at the operating point
-   The pump reference is a switched capacitor, so with the reference clock stopped it has no DC path and the
-   operating point leaves it far from its running value. The loop bench runs the bias through its 32-cycle settle
-   with ref running and starts the loop from where it ended.
+   With the reference clock stopped the switched-capacitor pump reference has no DC path, and the operating point
+   leaves it far from its running value. The loop bench runs the bias through its 32-cycle settle with ref running and
+   starts the loop from where it ended.
 
 Time step of 2 ps
    With a maximum step of 2 ps the bias deck stopped with "timestep too small" at a reference edge, so every
@@ -67,35 +67,34 @@ Pump mirrors driven from vbpump directly
    diode's. Each pump now makes its gate from a local cascoded diode fed from vbpump.
 
 Whole-transistor loop run past the sign-off time
-   The first cut has about 660 devices in the loop, twice the plan's estimate, and every transient needed a 1 ps
-   step. The 48-cycle loop run at tt was stopped by the bench's 60-minute limit in the sign-off run. The run was cut
-   to the cycles that the loop needs (next two entries), and the bench runs at every corner as ``loop`` again.
+   The first cut has about 660 devices in the loop and needed a 1 ps step, so the 48-cycle loop run at tt hit the
+   bench's 60-minute limit in the sign-off run. The run was cut to the cycles that the loop needs (next two entries),
+   and ``loop`` runs at every corner again.
 
 Loop run started a whole cycle off
-   With every counter node pinned low at t = 0, div started high and the detector took t = 0 as a divider edge, so
-   dn stayed high for 3.1 ns and discharged vint, hidden behind a printed initial error of 132 ps. The counter now
-   starts just after div fell, both detector flip-flops start cleared, the bench fails if div starts high, and the
-   first up and dn pulse widths are printed.
+   With every counter node pinned low at t = 0, div started high and the detector took t = 0 as a divider edge, so dn
+   stayed high for 3.1 ns and discharged vint, hidden behind a printed initial error of 132 ps. The counter now starts
+   just after div fell with both detector flip-flops cleared, and the bench fails if div starts high.
 
 First comparison 18 ps short of the set error
    The reference edge was placed 150 ps before the divider's first edge at the source, but the reference driver adds
-   about 18 ps, so the detector saw 132 ps. The start run now ends with one reference edge after the divider's
-   first edge, which gives the driver's delay under the loop's own load, and the loop run subtracts it.
+   about 18 ps, so the detector saw 132 ps. The start run now ends with one reference edge after the divider's first
+   edge, which gives the driver's delay under the loop's own load, and the loop run subtracts it.
 
 Lock point from a three-point fit
-   A quadratic through the window centre and ends of the chosen band left the ring about 400 ppm slow at the start
-   of the loop run, which the integral path would take hundreds of cycles to remove. Two 8 ns core runs 10 mV either
-   side of the estimate now pin the lock vint by interpolation.
+   A quadratic through the window centre and ends of the chosen band left the ring about 400 ppm slow at the start of
+   the loop run, hundreds of cycles of work for the integral path. Two 8 ns core runs 10 mV either side of the
+   estimate now pin the lock vint by interpolation.
 
 Time step of 2 ps in the loop run
-   A loop run at a 2 ps maximum step stopped with "timestep too small" at the fifth reference edge (17.3 ns), as the
-   bias deck had before, so the loop run keeps the 1 ps step.
+   A loop run at a 2 ps maximum step stopped with "timestep too small" at the fifth reference edge (17.3 ns), so the
+   loop run keeps the 1 ps step.
 
 Model's first comparison late by the divider delay
    The model's first comparison was 215 ps at tt against the transistors' 150 ps, because it set the ring's divider
-   crossing at the step and then added the divider delay (65 ps), and its step response missed the transistors' by
-   43% of the step. The model now places the ring crossing the divider delay ahead, and the difference fell to 4.9
-   to 7.8% at the three corners (loop bench in the sign-off run of commit 2759a3b).
+   crossing at the step and then added the divider delay, and its step response missed the transistors' by 43% of the
+   step. The model now places the ring crossing the divider delay ahead, and the difference fell to 4.9 to 7.8% at the
+   three corners (loop bench, sign-off run of commit 2759a3b).
 
 Model parameters with silent defaults
    The parameter set gave the signal-path pole, the divider delay and the source defaults, so a file without them
@@ -112,123 +111,110 @@ Bandwidth of the low bands at one code
 
 Band overlap at slow, 125 C
    The fine range of a band is gmi times the vint window, while the band step is a PTAT plus CTAT current over one
-   resistor, so at slow, 125 C (gmi 0.52 mA/V against 1.0 at tt) bands 0 and 1 left a gap (-15.4%). A gm servo
-   (gm linearity 37 to 43%, twice the supply) and resistor feedback without cascodes (gm linearity 65 to 108% at
-   125 C) were dropped. Resistor feedback around the input stage with cascoded inputs and loads and 120 fF of
-   compensation was kept. The ico bench gives an overlap of 34.5 to 51.5% at every corner, gm linearity within 18.6%
-   and Kvco at 5 GHz within 2.60 to 4.06 GHz/V (1.54 to 5.26 before). The cell no longer takes vref.
+   resistor, so at slow, 125 C (gmi 0.52 mA/V against 1.0 at tt) bands 0 and 1 left a gap (-15.4%). A gm servo (gm
+   linearity 37 to 43%, twice the supply) and resistor feedback without cascodes (65 to 108%) were dropped. Resistor
+   feedback around the input stage with cascoded inputs and loads and 120 fF of compensation was kept, and the ico
+   bench gives an overlap of 34.5 to 51.5% at every corner and gm linearity within 18.6%.
 
 Band search refused a band that reached the target
-   The model bench's cold start at slow, N = 8, ended in search_fail. 2.5 GHz lay between the counts of band 0
-   (about 58) and band 1 (about 73), both more than 5 counts from 64, although both bands reach it. The sequencer
-   now takes the nearer band whenever the counts of two adjacent bands lie either side of 64. The logic bench case
-   ``wide_band_step`` (target 7.6 counts from the nearer band) fails with the old rule.
+   The model bench's cold start at slow, N = 8, ended in search_fail, because 2.5 GHz lay between the counts of band 0
+   (about 58) and band 1 (about 73), both more than 5 counts from 64. The sequencer now takes the nearer band whenever
+   the counts of two adjacent bands lie either side of 64, and the logic bench case ``wide_band_step`` fails with the
+   old rule.
 
 Signal-path pole taken at one vint
-   The kept transconductor's feedback bandwidth follows the input devices' gm, so the pole from vint to the ICO input
-   moves from 0.28 GHz at the window bottom to 0.84 GHz at its centre at slow, 125 C, and the model took one value
-   at the centre. The model bench now measures the pole at the five vint points of the tuning tables, and the model
-   reads it at the loop's vint.
+   The kept transconductor's feedback bandwidth follows the input devices' gm, so at slow, 125 C the pole from vint to
+   the ICO input moves from 0.28 GHz at the window bottom to 0.84 GHz at its centre, and the model took one value at
+   the centre. The model bench now measures the pole at the five vint points of the tuning tables, and the model reads
+   it at the loop's vint.
 
 Lock point off by a millivolt
-   The loop runs ended about 1 mV of vint above the lock point from the core runs at every corner, a start error of
-   about 0.1%. The core runs' 1 GOhm shunt drew current through the bias filters and set vbp 0.18 mV below the
-   settled bias that the loop starts from. A 1 TOhm or 100 GOhm shunt broke other operating points. The two refining
-   runs of the lock point now start their bias from the same 32-cycle settle run as the loop.
+   The loop runs ended about 1 mV of vint above the lock point from the core runs at every corner, because the core
+   runs' 1 GOhm shunt drew current through the bias filters and set vbp 0.18 mV below the settled bias that the loop
+   starts from. A 1 TOhm or 100 GOhm shunt broke other operating points. The two refining runs of the lock point now
+   start their bias from the same 32-cycle settle run as the loop.
 
 Proportional gain taken at the window centre
-   The model's phase-step response at slow then missed the transistors' by 22.5% of the step. gmp moves with vint
-   (0.337 mS at the slow lock point, vint 0.254 V, against 0.261 mS at the window centre where it was measured). The
-   model bench now measures gmp at the five vint points and the model reads it at the loop's vint, which gave 12%.
+   The model's phase-step response at slow then missed the transistors' by 22.5% of the step, because gmp moves with
+   vint (0.337 mS at the slow lock point against 0.261 mS at the window centre where it was measured). The model bench
+   now measures gmp at the five vint points and the model reads it at the loop's vint, which gave 12%.
 
 Loop still settling in the measured cycles at slow
    The slow loop undershot to -14.4 ps and was still recovering over cycles 18 to 34, so the last 16 cycles read
-   117 ppm (34-cycle run). The ring runs 0.4% fast for its first nanosecond, and the held vprop carries about 2 mV of
-   switch charge at every comparison. A fit to the recovery (time constant 18 cycles) gave 68 ppm for the last 16 of
-   44 cycles, so the run is now 44 cycles long, and at slow it gave 8.7 ps and 47 ppm.
+   117 ppm (34-cycle run). A fit to the recovery (time constant 18 cycles) gave 68 ppm for the last 16 of 44 cycles,
+   so the run is now 44 cycles long, and at slow it gave 8.7 ps and 47 ppm.
 
 Bandwidth across the window
    With gmp read at the loop's vint the model gave 52 MHz of bandwidth at tt, and 72 MHz with 2.3 dB of peaking at
-   fast. gmp at the window ends is 2.2 (tt), 1.8 (slow) and 3.0 (fast) times its smallest value. One pair of codes
-   for every band gave 38.3 MHz at fast, and codes chosen per band at all three corners left band 5 at 65.1 MHz. A
-   centre trim on both sides of the transconductor's feedback was kept, with Npa and Npo widened to 20 and 80 fins
-   after ``make crossings`` found the overlap at slow with low passives at -2.2%. gmp then stays within 1.25 (tt),
-   1.06 (slow) and 1.62 (fast) times, gm linearity within 26.9% and overlap 29.2% or more. With the codes of bands 3
-   to 5 chosen again the model bench gives 6.1 to 16.0 MHz over the corners with peaking within 0.78 dB, so the
-   sequencer needs no gain calibration.
+   fast, since gmp at the window ends is up to 3.0 times its smallest value. A centre trim on both sides of the
+   transconductor's feedback was kept, with Npa and Npo widened to 20 and 80 fins after ``make crossings`` found the
+   overlap at slow with low passives at -2.2%. With the codes of bands 3 to 5 chosen again the model bench gives 6.1
+   to 16.0 MHz over the corners with peaking within 0.78 dB, so the sequencer needs no gain calibration.
 
 A 2 ps step for the loop run
    A 2 ps step would halve the loop run's CPU time, but the closed-loop run at tt stopped at 17.3 ns with "timestep
-   too small" (the start run at its own end, 6 ns). The loop stayed at 1 ps until the cause was found (next entry).
-   KLU cut a 4 ns piece of the deck from 37.9 s to 33.9 s only.
+   too small". The loop stayed at 1 ps until the cause was found (next entry). KLU cut a 4 ns piece of the deck from
+   37.9 s to 33.9 s only.
 
 Cause of the time-step failures at 2 ps
-   Nothing in the circuit switched at the failures, which fell on rising corners of the reference source (16.8 ns in
-   the bias deck, 17.3204 ns in a loop deck). With 15 ps edges and a 1585 ps flat the corners fell on whole 2 ps
-   steps, and rounding left the last point about 8e-22 s short of the corner, too far to count as the breakpoint.
-   ngspice then tried a step of that length, where round-off alone broke Newton. gear, rshunt, gmin and xmu changed
-   nothing. The reference edges are now 16 ps in the loop bench and every block deck, so every gap is a whole number
-   of ps, and the bias settle and loop transient run at 2 ps. Over 16 cycles at tt the offsets stayed within 0.17 ps
-   of a 1 ps run's for 0.55 of the CPU time. The lock point's refining runs must take the loop's own step, since at
-   a fixed vint the ring runs 461 ppm slower at 2 ps than at 1 ps (band 5, tt).
+   The failures fell on rising corners of the reference source, with nothing in the circuit switching. With 15 ps
+   edges and a 1585 ps flat the corners fell on whole 2 ps steps, and rounding left the last point about 8e-22 s short
+   of the corner, too far to count as the breakpoint, so ngspice tried a step of that length and round-off broke
+   Newton. The reference edges are now 16 ps in the loop bench and every block deck, and the bias settle and loop
+   transient run at 2 ps, with offsets within 0.17 ps of a 1 ps run's over 16 cycles at tt. The lock point's refining
+   runs must take the loop's own step, because at a fixed vint the ring runs 461 ppm slower at 2 ps than at 1 ps.
 
 Core deck's operating point at slow, 125 C
-   Once the core deck became a plain deck with wire loads on every net, its operating point failed at slow, 125 °C,
-   band 0, vint 0.415 V in the ico, model and loop benches ("trouble with node xbias.enable_b"). A nodeset of the
-   bias cell's two control inverters (enable_b low, settle_b high) found it, and all 245 core decks of the failed
-   sign-off run and the N = 8 loop runs then converged.
+   With wire loads on every net, the core deck's operating point failed at slow, 125 °C, band 0, vint 0.415 V
+   ("trouble with node xbias.enable_b"). A nodeset of the bias cell's two control inverters (enable_b low, settle_b
+   high) found it, and all 245 core decks of the failed sign-off run then converged.
 
 Settling at the bottom of the range
    The loop bench at N = 8 (2.5 GHz, slow, band 0, icode 1 with pcode 3) read 20.65 ps and 181.7 ppm over the last 16
-   of 44 cycles. The codes had been chosen for the narrowest bandwidth above 5 MHz, so in band 0 the proportional
-   gain per cycle was about 0.1 and the integral path's slow doublet set the reading. The model bench now runs the
-   150 ps step at every lock point that the band search can choose and prints ``step_settling`` and
-   ``step_frequency``, and the codes were chosen again for those rows at all three corners (``model/codes.py``). The
-   same run then gave 9.53 ps and 25.4 ppm (1 ps step). The 8 MHz bandwidth aim is missed, because gmp is 2.3 times
-   larger at fast than at slow at the window bottom (band 2 reaches 6.8 MHz at slow with 16.0 MHz at fast). A 36- or
-   40-cycle run was kept out, since the model read 330 and 184 ppm at slow.
+   of 44 cycles. With codes chosen for the narrowest bandwidth above 5 MHz, the proportional gain per cycle in band 0
+   was about 0.1 and the integral path's slow doublet set the reading. The model bench now runs the 150 ps step at
+   every lock point that the band search can choose, and the codes were chosen again for ``step_settling`` and
+   ``step_frequency`` (``model/codes.py``). The same run then gave 9.53 ps and 25.4 ppm. The 8 MHz bandwidth aim is
+   missed, because gmp at the window bottom is 2.3 times larger at fast than at slow.
 
 Offset drift at N = 8, fast (not mended)
-   The loop run at N = 8, fast, band 0 (``make loop-range`` command, commit 3bad69b) meets lock with 11.85 ps and
-   69.4 ppm, but its offset still drifts by about 0.2 ps a cycle at the end (-8.4 ps at cycle 28 to -11.8 ps at
-   cycle 44). vint rises about 7 uV a cycle although dn is the wider pulse, so about 34 aC a comparison reaches vint
-   beyond the integral pump's nominal charge. The model, which has no such charge, levels off at -4.6 ps. The source
-   was not found. The integral pump's steering and dump follower at fast, -40 °C are the first place to look.
+   The loop run at N = 8, fast, band 0 (``make loop-range``, commit 3bad69b) meets lock with 11.85 ps and 69.4 ppm,
+   but its offset still drifts by about 0.2 ps a cycle at the end (-8.4 ps at cycle 28 to -11.8 ps at cycle 44), where
+   the model levels off at -4.6 ps. vint rises about 7 uV a cycle although dn is the wider pulse, so about 34 aC a
+   comparison reaches vint beyond the integral pump's nominal charge. The source was not found, and the integral
+   pump's steering and dump follower at fast, -40 °C are the first place to look.
 
 Misses at the crossings
-   ``make crossings`` (``doc/crossings.rst``, commit c8b15b2) meets every row of both benches with slow transistors
-   at -40 °C and fast transistors at 125 °C and 0.665 V. gm linearity at the passive crossings (45.4% and 31.1%) was
-   mended by wider transconductor output devices (23.3% and 23.7%), and the divider deck by its ramped start. The
-   detector deck converged at slow, -40 °C with the deck unchanged, so the cause was not found. Not mended: with slow
-   transistors and low passives the cold start at N = 8 ends in search_fail (band 0 reaches 2.46 GHz but counts more
-   than 5 from 64), and with fast transistors and high passives band 7 tops out at 4.75 GHz, so the cold start at
-   N = 16 ends in search_fail as it should.
+   ``make crossings`` at commit c8b15b2 meets every row of both benches with slow transistors at -40 °C and fast
+   transistors at 125 °C and 0.665 V. gm linearity at the passive crossings (45.4% and 31.1%) was mended by wider
+   transconductor output devices, and the divider deck by its ramped start. The detector deck converged at slow,
+   -40 °C with the deck unchanged, and the cause was not found. Two misses are not mended. With slow transistors and
+   low passives the cold start at N = 8 ends in search_fail (band 0 reaches 2.46 GHz), and with fast transistors and
+   high passives band 7 tops out at 4.75 GHz, so the cold start at N = 16 ends in search_fail as it should.
 
 Divider deck with no operating point
    At fast, 125 °C, 0.665 V none of ngspice's homotopies solved the divider deck, since a divider of latches has no
-   single operating point. The deck now starts from zero with its supplies ramped over 100 ps (uic). The delay at tt
-   moved from 64.6 to 64.8 ps, and the deck ran at every corner and at both transistor crossings.
+   single operating point. The deck now starts from zero with its supplies ramped over 100 ps (uic), and ran at every
+   corner and at both transistor crossings. The delay at tt moved from 64.6 to 64.8 ps.
 
 Band DAC and bias under mismatch (not mended)
    In the spacing bench (commit 503aa79, all three corners) seeds 1, 2, 3, 4, 8, 9, 11, 14 and 15 miss 5 GHz even at
    the top of band 7, so the bench gives no phase_spacing figure. Their band DAC delivers 0 to 62% of its nominal
-   current. With the DAC's offsets alone the drain regulation's two-fin input pair and one-fin level shifters can
-   hold every output switch off (seed 8). The bias alone moves the DAC current from 0.64 to 1.36 mA, and the
-   transconductor alone its current from 0.12 to 0.30 mA. The seven seeds that lock read at most 2.25 ps.
+   current. With the DAC's offsets alone its drain regulation's two-fin input pair and one-fin level shifters can hold
+   every output switch off (seed 8), and the bias alone moves the DAC current from 0.64 to 1.36 mA.
 
 Bias outputs under mismatch (withdrawn)
-   With the bias cell's offsets alone a copy of vbp had a current sigma of 25% and of vbn 29%. Every device that sets
-   vbp and vbn was widened 32 to 50 times at its own current density, which brought the sigmas to 2.9 to 6.0% over
-   the corners for 3.6 mA more at tt. The disabled cell then drew 11 uA at tt and 70 uA at fast, and the core deck's
-   operating point failed at 2 of 264 points, so the deck set the bias nodes near their running voltages. The widened
-   cell was withdrawn with the redrawn band DAC (next entry), and the deck's nodesets with it.
+   With the bias cell's offsets alone a copy of vbp had a current sigma of 25% and of vbn 29%. Widening every device
+   that sets vbp and vbn 32 to 50 times at its own current density brought the sigmas to 2.9 to 6.0% for 3.6 mA more
+   at tt. The core deck's operating point then failed at 2 of 264 points, so the deck set the bias nodes near their
+   running voltages. The widened cell and the nodesets were withdrawn with the redrawn band DAC.
 
 Band DAC noise in the jitter estimate (mended by the redrawn band DAC below)
    The first jitter estimate (model bench, slow, band 6) read 21.3 ps rms against 4 ps, 19.4 ps of it from the band
-   DAC. Its output gates followed the replica and vbp with a corner above 10 MHz, and its drain regulation passed
-   gate noise to the output. A design with filtered output gates and a 1 MHz regulation gave 2.91 ps at slow
-   (sign-off run of commit cb58b41, with the widened bias), but the transistor loop then missed lock at every corner
-   (30.7 ps at tt) and model agreement fell to 17 to 28%, so both cells went back to their earlier drawing.
+   DAC, whose output gates followed the replica and vbp above 10 MHz and whose drain regulation passed gate noise to
+   the output. A design with filtered output gates and a 1 MHz regulation gave 2.91 ps at slow (sign-off run of
+   commit cb58b41), but the transistor loop then missed lock at every corner (30.7 ps at tt), so both cells went back
+   to their earlier drawing.
 
 Kick size for the impulse sensitivity
    A doubled kick of 2 fC into ictl moved the phase 8% less than twice the single kick, and 0.25 fC into latchbottom4
@@ -236,41 +222,38 @@ Kick size for the impulse sensitivity
    node's capacitance ("Kick linearity at latchbottom4").
 
 Phase spacing under mismatch: four attempts (met at tt and fast, not at slow)
-   Spacing bench at tt, 16 seeds, each brought back to 5 GHz by band and vint. The design as first drawn (commit
-   503aa79) locked 7 seeds, the band DAC redrawn for noise 11, and the widened bias with a four times wider reference
-   chain 13 (at most 1.81 ps). The band DAC redrawn with saturated mirrors and no drain regulation (commit 013de20)
-   brought all 16 seeds to 5 GHz at tt and fast (at most 1.72 and 1.73 ps), while at slow seed 4 reached only
-   4.94 GHz. Its spread under mismatch (0.65 to 1.45 of nominal at tt) came from the 16-fin copy of the vbp diode.
+   Spacing bench at tt, 16 seeds, each brought back to 5 GHz by band and vint. The design as first drawn
+   (commit 503aa79) locked 7 seeds, the band DAC redrawn for noise 11, and the widened bias with a four times wider
+   reference chain 13. The band DAC redrawn with saturated mirrors and no drain regulation (commit 013de20) brought
+   all 16 seeds to 5 GHz at tt and fast (at most 1.72 and 1.73 ps), while at slow seed 4 reached only 4.94 GHz.
 
 Band DAC start-up slower than the start-up wait (withdrawn design)
    In a scratch start-up deck at slow the drain regulation, cut to about 1 MHz for noise, slewed switch_gate at about
    0.25 V/us, so the DAC current was within 0.5% only about 1.5 us after enable, after the 256-cycle wait (820 ns).
-   The model's cold start does not carry this. The redrawn band DAC was withdrawn, and the wait is back at 32 cycles.
+   The redrawn band DAC was withdrawn, and the wait is back at 32 cycles.
 
 Model bench lost at doubled wires by the jitter estimate
    In the first ``make wires`` run of the present cells (commit 94e3944) the kick linearity check failed at slow,
-   0.3 fF (+7.1% at latchbottom4), and the model bench exited before printing any figure. A failed estimate now
-   leaves only the jitter rows without a figure, and the rerun at commit 02c2e81 gave every other model row at both
-   loads.
+   0.3 fF, and the model bench exited before printing any figure. A failed estimate now leaves only the jitter rows
+   without a figure, and the rerun at commit 02c2e81 gave every other model row at both loads.
 
 Kick linearity at latchbottom4 with doubled wires
    At 0.3 fF the doubled 0.1 fC kick into latchbottom4 moved the phase 7.1% more than twice the single kick (model
-   bench, slow, commit 02c2e81), against 2.9% at 0.15 fF, so the estimate is not given there. The cause and the fix
-   are given in "Kick linearity at latchbottom4" below.
+   bench, slow, commit 02c2e81), against 2.9% at 0.15 fF, so the estimate is not given there. The cause and fix are in
+   "Kick linearity at latchbottom4" below.
 
 Band DAC redrawn with saturated mirrors (jitter met)
    The triode mirrors and their drain regulation were replaced by rvt mirrors under slvt cascodes that saturate at
-   every corner, and an 80 uA replica feeds the output gates alone through a 330 kOhm, 6 pF filter, bypassed while
-   settle is high. The model bench at slow gave 2.95 ps of jitter (band DAC 1.56 ps), and the ico bench met every row
-   at tt, slow and fast. A scratch start-up deck showed the DAC current 0.49% low at the end of the 32-cycle wait and
-   a 0.4% tail of about 2.4 us.
+   every corner, and an 80 uA replica feeds the output gates alone through a 330 kOhm, 6 pF filter. The model bench at
+   slow gave 2.95 ps of jitter, and the ico bench met every row at tt, slow and fast. The DAC current is 0.49% low at
+   the end of the 32-cycle wait (scratch start-up deck).
 
 Loop start against the filtered band DAC gate
    With the redrawn band DAC the transistor loop at tt first read 21.1 ps and 69 ppm, because the loop took the DAC's
-   nodes from the held loop's operating point and the filtered gate holds its start for microseconds. Leaving them to
-   the run's own operating point moved the error to 44.5 ps, since the core runs' 1 GOhm shunt drops about 0.3 mV
-   across the filter resistor. The loop run now carries the same shunt, and reads 10.4 ps at tt, 6.1 ps at slow and
-   10.3 ps at fast, with the model within 2.1, 2.0 and 3.1%.
+   nodes from the held loop's operating point and the filtered gate holds its start for microseconds. Left to the
+   run's own operating point the error moved to 44.5 ps, since the core runs' 1 GOhm shunt drops about 0.3 mV across
+   the filter resistor. The loop run now carries the same shunt and reads 10.4 ps at tt, 6.1 ps at slow and 10.3 ps at
+   fast.
 
 Spacing seeds with no DC solution
    With the redrawn band DAC, the core run of mismatch seed 5 at slow and seed 14 at fast stopped at the first time
@@ -279,23 +262,21 @@ Spacing seeds with no DC solution
 
 Spacing seed with no DC solution at doubled wires (not mended)
    In the ``make wires`` run of commit 4b3dd55 the core run of seed 6 at tt, 0.3 fF stopped at the first time point,
-   so the wire report has no spacing figure there. The other 15 seeds read at most 1.74 ps. A later scratch core run
-   of seed 6 solved at 5.08 GHz, and the spacing bench has not been rerun at 0.3 fF.
+   so the wire report has no spacing figure there. A later scratch core run of seed 6 solved at 5.08 GHz, and the
+   spacing bench has not been rerun at 0.3 fF.
 
 Kick linearity at latchbottom4
    With the redrawn band DAC the doubled kick at latchbottom4 read +4.6% at 0.15 fF (sign-off run of 4b3dd55) and
-   +6.6% at 0.3 fF, against the 5% limit. Most of it came from the check's reference, the unkicked run, whose time
-   points fall elsewhere (a kick of no charge read 2.5 fs against a 50 fs shift), and the rest grows with the node's
-   voltage step. Every node's kick now moves its node by 1% of vdd, sized from its capacitance, and every kick is
-   read against its own run with a kick of no charge at the same time. The limit stays at 5%. At commit af24e74
-   (model bench, slow) every doubled kick read within 1.97% at both loads, and the jitter read 2.99 ps at 0.15 fF and
-   3.00 ps at 0.3 fF.
+   +6.6% at 0.3 fF, against the 5% limit. Most of it came from the unkicked reference run, whose time points fall
+   elsewhere, and the rest grows with the node's voltage step. Every node's kick now moves its node by 1% of vdd and
+   is read against its own run with a kick of no charge at the same time. At commit af24e74 (model bench, slow) every
+   doubled kick read within 1.97% at both loads, with jitter of 2.99 ps at 0.15 fF and 3.00 ps at 0.3 fF.
 
 Integral pump switched from the detector's own outputs
    With up and upb (dn and dnb) taken straight from the detector, the steering pairs were gated by a three-stage path
-   on one side and a one-fin inverter on the other. The static charge deck read 23.7 aC a comparison at icode 1 and
-   -32.5 aC at icode 15 (tt, vint 0.325 V), 24 ps of static offset at the smallest integral current. Each switch of a
-   pair now has its own inverter from the opposite detector output, so the two gates cross at the mean arrival.
+   on one side and a one-fin inverter on the other. The static charge deck read 23.7 aC a comparison at icode 1 (tt,
+   vint 0.325 V), 24 ps of static offset. Each switch of a pair now has its own inverter from the opposite detector
+   output, so the two gates cross at the mean arrival.
 
 Balanced steering drivers
    Equal inverters on the four steering gates left -13 aC a comparison at icode 1 (tt, vint 0.325 V). Making the
@@ -308,27 +289,22 @@ Dummy switches on vint
    charge of a steering pair. The dummies were left out.
 
 Static charge that follows the dump follower's offset (not mended)
-   At tt and icode 1 the static charge moves from +10.4 aC at vint 0.20 V to -8.5 aC at 0.45 V, following dmp's
-   offset from vint (5.1 mV above at 0.20 V, 2.5 mV below at 0.45 V). Smaller switches and longer follower devices
-   changed it by under 1 mV. The model's static offset at N = 8, band 1 reads 7.7 ps against 5 ps. The followers
-   need a smaller systematic offset across the window.
+   At tt and icode 1 the static charge moves from +10.4 aC at vint 0.20 V to -8.5 aC at 0.45 V, following dmp's offset
+   from vint (5.1 mV above at 0.20 V, 2.5 mV below at 0.45 V). Smaller switches and longer follower devices changed it
+   by under 1 mV. The model's static offset at N = 8, band 1 reads 7.7 ps against 5 ps. The followers need a smaller
+   systematic offset across the window.
 
 Two-stage dump follower (static offset not met)
-   The single-stage followers were replaced by one two-stage follower (commit a0fb065), which holds dmp within
-   0.25 mV of vint across the window at every corner. static_offset then read 10.49 ps at tt, 7.13 ps at slow and
-   11.45 ps at fast, against 11.35, 15.73 and 9.99 ps in the sign-off run of 28df100 (the same again at 0f66621). The
-   loop bench at tt (commit a85f18f) read 8.31 ps, 1.84 ppm and 2.2%, with dmp starting 38 mV above vint. Two parts
-   remain. The 1 GOhm shunt on every node draws about vint/1 GOhm from each node on vint, and at fast the dn switch
-   passes about 11 aC more than the up switch during a comparison. Steering at the cascodes read worse (-9.3 aC at
-   tt, icode 1) and was not kept.
+   One two-stage follower replaced the single-stage followers (commit a0fb065) and holds dmp within 0.25 mV of vint
+   across the window at every corner. static_offset then read 10.49 ps at tt, 7.13 ps at slow and 11.45 ps at fast,
+   against 11.35, 15.73 and 9.99 ps at 28df100. Two parts remain. The 1 GOhm shunt draws about vint/1 GOhm from each
+   node on vint, and at fast the dn switch passes about 11 aC more than the up switch during a comparison.
 
 Dump node at the loop bench's start
    The loop run pinned the integral pump's nodes where the held loop's operating point left them, with vbpump at
-   0.547 V against 0.344 V after the bias settle, so the dump follower started out of balance. Shifting them by the
-   step to the lock vint (commit 976cf38) made it worse. The loop bench now leaves every integral pump node to the
-   run's own operating point (commit cc5c095), and dmp starts within 0.02 mV of vint. At fast that run reads lock
-   6.67 ps, 2.05 ppm, reference spur -62.8 dBc and model agreement 3.3%. No preset switch on dmp was added, because
-   the excursion came from the bench's start and the follower already holds dmp on vint while preset is asserted.
+   0.547 V against 0.344 V after the bias settle, so the dump follower started out of balance. The loop bench now
+   leaves every integral pump node to the run's own operating point (commit cc5c095), and dmp starts within 0.02 mV of
+   vint. At fast that run reads lock 6.67 ps and 2.05 ppm.
 
 Static charge deck at a 10 ps maximum step
    At a 10 ps maximum step ngspice stopped with "timestep too small" at vbpump. The deck keeps the 2 ps step, which
@@ -339,69 +315,58 @@ Static charge deck at fast without a shunt
    oscillator and block benches.
 
 Static charge deck with a weaker shunt (not mended)
-   Copies of the static charge deck at fast (pump cell of a0fb065) found no operating point with a 1e12 shunt, and at
-   1e11 failed at 0.200 V, icode 2. Internal nodes between devices that are off at -40 °C have almost no DC path but
-   the shunt. Reruns of the sign-off cells' decks (commit 92f85ba) at 1e12 solved at tt and slow and show the shunt
-   is worth 4 to 10 aC a period, in line with 6.5 nA/V. What remains at tt and slow grows with the code by 2.5 to 6.7
-   aC a step, a timing difference between the switches, and at fast, 0.485 V, a fixed charge of the steering pairs.
-   The decks keep the 1e9 shunt, and the row stays unmet with three attempts and this analysis.
+   Copies of the static charge deck at fast (pump cell of a0fb065) found no operating point with a 1e12 shunt, and
+   with 1e11 failed at 0.200 V, icode 2, because nodes between devices that are off at -40 °C have almost no DC path
+   but the shunt. At 1e12 the sign-off cells' decks (commit 92f85ba) solved at tt and slow and show the shunt is worth
+   4 to 10 aC a period. The rest is a timing difference between the switches that grows with the code, and at fast a
+   fixed charge of the steering pairs. The decks keep the 1e9 shunt, and the row stays unmet.
 
 Band current under mismatch
    With a 4-fin vbp diode and a 16-fin copy the band DAC ran from 0.65 to 1.45 of its nominal current at tt, and
-   seed 4 reached only 4.94 GHz at slow. The bias went back to its widened drawing (see "Bias outputs under
-   mismatch"), and the DAC's reference chain was made 25 times wider at the same densities. Every seed then reached
-   5 GHz at every corner, with band current sigmas of 2.75% at slow (commit 627ecf7), 3.86% at tt (commit e3d3c90)
-   and 4.76% at fast (627ecf7 with the nodeset of e3d3c90), above the 4% budget. Meeting it at fast needs a bias
-   about 1.4 times wider again, not tried for its power. Seed 13 set the highest bottom of band 0 at every corner,
-   2.465 GHz at slow, close to the 2.5 GHz row.
+   seed 4 reached only 4.94 GHz at slow. The bias went back to its widened drawing and the DAC's reference chain was
+   made 25 times wider. Every seed then reached 5 GHz at every corner, with band current sigmas of 2.75% at slow
+   (commit 627ecf7), 3.86% at tt (commit e3d3c90) and 4.76% at fast (627ecf7 with the nodeset of e3d3c90), above the
+   4% budget. A bias about 1.4 times wider again would meet it at fast, and was not tried for its power.
 
 Operating point with the wide band DAC chain
    With the 25-times reference chain the core deck's operating point failed at fast with high passives, -40 °C, at 3
    of 16 points ("trouble with node xref.mid"). Nodesets of the bias cores, interface diodes, the chain and the
-   reference driver as it starts let every failed point solve, and they are also in the loop deck's start guess.
+   starting reference driver, in the core and loop decks, let every failed point solve.
 
 Band span at the passive crossings (mended by the wider steps and gmi below)
    Base, steps and gmi all scale with 1/R, so the two passive crossings move apart only if the span itself grows. At
-   commits 627ecf7 and e3d3c90 the ico bench read band 7 up to 4.77 GHz at fast with high passives and band 0 down
-   to 2.519 GHz at slow with low passives, 125 °C (2.48 GHz in the crossing run of c8b15b2). Both with a 3-sigma seed
-   need a ratio near 2.3 against 1.89. Larger steps alone lift band 7 by about 0.18 GHz before the narrowest overlap
-   (16.3%) reaches 10%, and a lower base moves both ends, so the steps were left as drawn at first.
+   commits 627ecf7 and e3d3c90 the ico bench read band 7 up to 4.77 GHz at fast with high passives and band 0 down to
+   2.519 GHz at slow with low passives, 125 °C, a ratio of 1.89 where a 3-sigma seed needs about 2.3. Larger steps
+   alone lift band 7 by about 0.18 GHz before the narrowest overlap reaches 10%, and a lower base moves both ends.
 
 Reference driver nodeset at slow (withdrawn)
    The reference driver's start nodeset (mid at vdd, ref low), added for fast with high passives at -40 °C, broke the
-   operating point at slow in the sign-off run of 1a07928 ("trouble with node xbias.enable_b"), and the sign-off run
-   of 428f398 with mid alone failed at two other slow points. Without any nodeset on the driver all five slow decks
-   solve, so it was removed, and one core point of fast with high passives at -40 °C has no operating point again.
+   operating point at slow in the sign-off run of 1a07928 ("trouble with node xbias.enable_b"), and with mid alone
+   (428f398) two other slow points failed. It was removed, so all five slow decks solve and one core point of fast
+   with high passives at -40 °C has no operating point again.
 
 Band current under mismatch: wide chain withdrawn
    The wide band DAC reference chain and the widened bias brought every seed to 5 GHz, but their operating point
    failed in three sign-off runs on a clean clone (1a07928 and 428f398 at slow, dcdd45c at tt, "xbias.enable_b" and
-   "xref.mid"). No nodeset choice served every point. The band DAC, bias and benches went back to the drawing of
-   6f22e6a, and phase_spacing at slow is pending again.
+   "xref.mid"), and no nodeset choice served every point. The band DAC, bias and benches went back to the drawing
+   of 6f22e6a, and phase_spacing at slow is pending again.
 
 Operating point of the wide chain: start run from ramped sources
-   The wide chain and widened bias were brought back (drawing of 627ecf7) with no hand nodeset. The core deck first
-   runs with uic and every source ramped from zero, and its end voltages seed the operating point, with a retry
-   without them. In every failing deck ngspice's Newton step, gmin and source stepping and transient fallback failed,
-   and the named node was only where it gave up. With a 0.2 ns ramp the spacing bench met every seed at tt and slow
-   (commit 6f67408, 1.699 and 1.708 ps, sigma 3.86% and 2.75%), but at fast (7977660) six start runs went to NaN and
-   four core runs found no operating point. A 2 ns ramp run for 8 ns (1e4854c) fixed those start runs but lost two
-   band 0 points at fast and one ico point with high passives. Each start serves points that the other misses, and
-   the device that first goes to NaN was not found. Not mended. The commits (67fcbfa to aeb46c2) were not merged, so
-   the cells stay as drawn at 6f22e6a, and only the spacing bench's range ends and band current sigma came over.
+   The wide chain and widened bias were brought back (drawing of 627ecf7) with a core deck that first runs with uic
+   from ramped sources and seeds the operating point with its end voltages. With a 0.2 ns ramp the spacing bench met
+   every seed at tt and slow (commit 6f67408), but at fast (7977660) six start runs went to NaN and four core runs
+   found no operating point. A 2 ns ramp (1e4854c) fixed those start runs but lost two band 0 points at fast and one
+   ico point with high passives. Not mended. The commits (67fcbfa to aeb46c2) were not merged, so the cells stay as
+   drawn at 6f22e6a, and only the spacing bench's range ends and band current sigma came over.
 
 Band span at the passive crossings: steps and gmi a quarter larger
-   Before this change the ico bench (commit 0f66621) read 4.764 GHz at fast with high passives and 2.519 GHz at slow
-   with low passives, 125 °C, a ratio of 1.89 against the 2.3 that a 3-sigma seed needs. Scaling steps and gmi by k
-   with a lower base keeps the overlap and needs k of 1.21 or more for a 5.3 GHz top. We took k = 1.25. The band
-   DAC's steps went to 150, 300 and 600 fins (0.19, 0.38 and 0.75 mA) and the base to 112 fins (0.14 mA), the
-   transconductor's divider to 65 and 3.28 kOhm (gmi 1.28 mA/V at tt) and Npa and Npo to 25 and 100 fins. Band 0
-   core points run 4 ns, and the ictl nodeset follows the band. The ico bench (commit 8edfef3) gives 5.404 GHz at
-   fast with high passives and 2.320 GHz at slow with low passives (ratio 2.33), overlap 14.8% at that crossing and
-   29.5% or more at the corners, and gm linearity within 26.3%. The pump codes were chosen again, since band 0 read
-   25.05 MHz at fast (commit ece0c6f). The model bench at commit 258cec0 gives 6.93 to 19.49 MHz, peaking within
-   0.71 dB and jitter 2.81 ps at slow (3.38 ps with the earlier codes), while static_offset at fast rose to 25.73 ps
-   (against 9.99 ps at 28df100). The smallest band 0 reach is now 21.52 counts.
+   The ico bench (commit 0f66621) read 4.764 GHz at fast with high passives and 2.519 GHz at slow with low passives,
+   125 °C, a ratio of 1.89 where a 3-sigma seed needs 2.3. Scaling steps and gmi by k with a lower base keeps the
+   overlap and needs k of 1.21 or more for a 5.3 GHz top, and we took k = 1.25, with the band DAC's steps at 150, 300
+   and 600 fins, its base at 112 fins and the transconductor's divider at 65 and 3.28 kOhm. The ico bench
+   (commit 8edfef3) then gives 5.404 GHz and 2.320 GHz at those crossings (ratio 2.33) and an overlap of 14.8% or
+   more. With the pump codes chosen again (commit ece0c6f) the model bench at commit 258cec0 gives 6.93 to 19.49 MHz
+   and 2.81 ps of jitter at slow, and static_offset at fast rose to 25.73 ps.
 
 Detector deck at slow, -40 °C
    The crossing run of commit 7add49c stopped in the model bench's detector deck with a singular matrix at
@@ -410,174 +375,129 @@ Detector deck at slow, -40 °C
 
 Spacing seeds at slow with the wider band span
    In the first spacing run at slow with the wider span (commit 7add49c) seed 4 found no operating point from the
-   deck's nodesets, and seed 11 alternated between bands 3 and 4 near a gap until its runs ran out. A failed
-   operating point is now run once more without nodesets, and such a seed also tries the window end of each band on
-   the target's side. The rerun at 2d9f58c read phase_spacing 1.705 ps at slow, mismatch_range_high 5.452 GHz and
-   mismatch_range_low 2.532 GHz (seed 13), which misses the 2.5 GHz row. The band current sigma is 18.6%.
+   deck's nodesets, and seed 11 alternated between bands 3 and 4 near a gap. A failed operating point is now run once
+   more without nodesets, and such a seed also tries the window end of each band on the target's side. The rerun
+   at 2d9f58c read phase_spacing 1.705 ps at slow and mismatch_range_low 2.532 GHz (seed 13), which misses the 2.5 GHz
+   row.
 
 Spacing seed 15 at fast: no operating point from either start
-   In the spacing run at fast of commit 2965741, seed 15 at the top of band 7 found no operating point from the
-   nodesets nor from none. Copies solved with the ictl nodeset alone or with a 100 MOhm shunt. A deck that fails both
+   In the spacing run at fast of commit 2965741, seed 15 at the top of band 7 found no operating point with or without
+   the nodesets, while copies solved with the ictl nodeset alone or with a 100 MOhm shunt. A deck that fails both
    starts now gets a third try with the ictl guess alone, and the shunt stays at 1 GOhm for the static charge deck.
-   The operating point of the core under mismatch stays fragile (see "Operating point of the wide chain: start run
-   from ramped sources").
 
 Flow fault with the period in ns no longer caught
    In the sign-off run of commit 3ad51f7 the fault that types the reference period in ns (3.2 for 3200.0) was not
    caught, because timing repair buffered the logic until global routing stopped with congestion (GRT-0116) and
-   signoff counted an error. It had been caught at 28df100. A second fault types the period with a dropped zero
-   (320.0). After the lock detector's change of commit e6e6b46 the first fault finishes the flow again (commit
-   06d2f6c, setup slack -1237.6 ps at slow) and fails flow_setup_slow, so its row left ``signoff/pending``. A later
-   change of the logic can hide it again.
+   signoff counted an error. A second fault types the period as 320.0. After the lock detector's change of
+   commit e6e6b46 the first fault finishes the flow again (commit 06d2f6c, setup slack -1237.6 ps at slow) and fails
+   flow_setup_slow, so its row left ``signoff/pending``.
 
 Pump codes at the crossings (not mended)
-   The pump codes of the wider band span were chosen at tt, slow and fast only. In ``make crossings`` at commit
-   3ad51f7 band 5 (codes 3, 15) reached 54.1 MHz with fast transistors and high passives, and with slow transistors
-   and low passives jitter read 4.45 ps and step_frequency 270.8 ppm. icode 1 on bands 0, 1, 2 and 4 raised the
-   static offset at fast to 21.86 ps (sign-off run of 3ad51f7). At commit d8d1fd9 ``make crossings`` reads
-   bandwidth_high 56.3 MHz, jitter 4.23 ps, step_frequency 165.7 ppm and peaking 1.64 dB at the low-passive crossing,
-   and jitter 4.02 ps and step_frequency 110.6 ppm at slow, -40 °C. Choosing the codes at the crossings too, or pump
-   currents that follow the passives, is the mend.
+   The pump codes of the wider band span were chosen at tt, slow and fast only. In ``make crossings`` at
+   commit 3ad51f7 band 5 reached 54.1 MHz with fast transistors and high passives. At commit d8d1fd9 ``make
+   crossings`` reads bandwidth_high 56.3 MHz, jitter 4.23 ps and step_frequency 165.7 ppm at the low-passive crossing.
+   The mend is to choose the codes at the crossings too, or pump currents that follow the passives.
 
 Loss of lock missed after a relock
    With the logic bench's tt parameters refreshed from a model bench run on the present cells (commit 3e4d0d4,
    ``tests/cases/model_tt.json``), three_separated_losses and two_close_losses failed. After a relock the difference
    sits on two neighbouring values, and three dropped edges took it from +1 to -2, inside the ±2 that the loss test
-   allowed. Loss of lock is now declared at ±2 in ``rtl/lock_detector.sv``, and all 19 cases pass. The planted
-   fault that widens the acquisition window to ±2 still fails manual_band_beyond_reach. The stale parameters had
-   hidden this.
+   allowed. Loss of lock is now declared at ±2 in ``rtl/lock_detector.sv``, and all 19 cases pass.
 
 Band 0 bottom under mismatch: the transconductor's first-stage loads
-   In the spacing bench at slow (commit 06d2f6c) the highest bottom of band 0 was 2.532 GHz (seed 13). One-device
-   offset runs put the transconductor's sigma at the window bottom at 0.043 mA (26.7%), led by the first stage's
-   loads (Npy, Nss, Npx, Nsr, about 0.02 mA a sigma each). Longer loads gave 22.1% at 80 nm and 19.6% at 120 nm and
-   were not kept. The band DAC's base went from 0.14 to 0.10 mA (112 to 80 fins), which moves every band down by the
-   same current. Spacing bench at commit 727be8c and in the release run of d8d1fd9: mismatch_range_low 2.346 GHz at
-   slow, 2.412 GHz at fast and 2.361 GHz at tt, mismatch_range_high 5.395 GHz at slow. The ico bench gives
-   range_high_passives_high 5.32 GHz and range_low_passives_low 2.09 GHz. The search's limit below band 0 went from
-   21 to 24 counts, and the band current sigma stays 18.6% at slow and 33.0% at fast.
+   In the spacing bench at slow (commit 06d2f6c) the highest bottom of band 0 was 2.532 GHz (seed 13). The
+   transconductor's sigma at the window bottom was 26.7%, led by the first stage's loads, and longer loads were not
+   kept. The band DAC's base went from 0.14 to 0.10 mA, moving every band down, and the search's limit below band 0
+   went from 21 to 24 counts. The spacing bench at commit 727be8c and in the release run of d8d1fd9 reads
+   mismatch_range_low 2.346 GHz at slow, 2.412 GHz at fast and 2.361 GHz at tt.
 
 Bandwidth at fast with the lower band DAC base
    The release run of commit 727be8c failed bandwidth_high at fast (band 2 21.39 MHz, band 4 20.38 MHz), since with
    the lower base every band serves a frequency lower in the vint window, where gmp is largest. The codes were chosen
-   again with the model on that run's parameters. Band 0 at (1, 3), band 2 at (2, 4) and band 4 at (1, 7) give 6.4 to
-   19.1 MHz, peaking at most 1.09 dB, step_settling at most 17.5 ps and step_frequency at most 88 ppm.
+   again with the model on that run's parameters, which gives 6.4 to 19.1 MHz and peaking of at most 1.09 dB.
 
 Band DAC fault ended in an error with the lower base
    In the release run of commit 727be8c the fault that draws the band DAC's largest step with 60 fins for 600 was not
-   caught. The faulted band 4 runs near 1 GHz, and its 2.1 ns core run saw one rising edge, so signoff counted an
-   error. A core run with fewer than three rising edges is now run again at twice its length, up to two times, and
-   the fault fails range_high_passives_high (3.75 GHz at -40 °C). Band 0 and band 1 runs went to 4.5 and 3.3 ns.
+   caught, because the faulted band 4 runs near 1 GHz and its 2.1 ns core run saw one rising edge, so signoff counted
+   an error. A core run with fewer than three rising edges is now run again at twice its length, up to two times, and
+   the fault fails range_high_passives_high.
 
 Loop start at slow with doubled wires
    In ``make wires`` at commit 3e4d0d4 the loop bench at slow, 0.3 fF stopped in its start run at 0.115 ns with
-   "timestep too small", because the held operating point left the detector's output inverters between the rails
-   (up 0.065 V, upb 0.367 V). Mended at commit 56d6885: the start state pins every detector net to the level that two
-   cleared flip-flops give it, and the bench refuses a detector whose nets differ from the list. In ``make wires`` at
-   that commit all six loop runs meet every loop row. The slow run at 0.3 fF reads 6.87 ps, 8.6 ppm and 4.75%, and
-   settles at -7.05 ps over 150 cycles. At 0.15 fF only slow moved (6.49 ps and 1.60 ppm, against 6.63 ps and
-   0.93 ppm in the release run of d8d1fd9).
+   "timestep too small", because the held operating point left the detector's output inverters between the rails. The
+   start state now pins every detector net to the level that two cleared flip-flops give it, and the bench refuses a
+   detector whose nets differ from the list (commit 56d6885). In ``make wires`` at that commit all six loop runs meet
+   every loop row, and the slow run at 0.3 fF reads 6.87 ps, 8.6 ppm and 4.75%.
 
 Loop gain under mismatch
-   The mismatch bench at tt (commit 42484c9 on the cells of 306af28, schematic, the model fed with each seed's
-   pumps, transconductor and integral up/dn difference) misses every row over the 16 seeds: bandwidth 2.38 MHz
-   (seed 2) to 55.3 MHz (seed 1), peaking 7.33 dB (seed 2) and 76.8 ps after the phase step (seed 10). Six seeds'
-   static offsets still move after 600 cycles, and the others settle at up to 117.7 ps (seed 10). The pump currents
-   spread by 47 to 76% sigma and the integral up/dn difference by 34% sigma at icode 3 and 61% at icode 1, because
-   the reference chain and the 2-fin code mirrors run at 0.5 µA a fin in weak inversion. gmp/gmi spreads by 8%
-   sigma at the window centre. The fix is the sizing for matching that the architecture's section on loop gain
-   under the specification's mismatch budgets (5% for each pump current, 4% for gmp/gmi), and the rows stay in
-   signoff/pending until it lands.
+   The mismatch bench at tt (commit 42484c9, cells of 306af28) misses every row over the 16 seeds, with bandwidth from
+   2.38 to 55.3 MHz, peaking 7.33 dB and 76.8 ps after the phase step. The pump currents spread by 47 to 76% sigma and
+   the integral up/dn difference by 34% sigma at icode 3 and 61% at icode 1, because the reference chain and the 2-fin
+   code mirrors run at 0.5 µA a fin in weak inversion. The fix is sizing for matching to the specification's budgets
+   (5% for each pump current, 4% for gmp/gmi), and the rows stay in signoff/pending until it lands.
 
 Pump reference from the flat current (replaced)
    sc_ref was the flat current of the bias core times Rx, through the vbp_raw diode and its 4-fin copy Npx. A pump
-   deck run at tt with the specification's mismatch drawn on the bias core alone (PTAT and CTAT cores, their
-   copies and the vbp_raw diode, the pump reference and the pumps nominal, cells of commit 306af28, 12 of the 16
-   seeds) put sc_ref between 0.100 and 0.213 V and the integral current between 0.70 and 1.34 times nominal, so no
-   sizing of the follower, the replica or the pump mirrors could reach 5%. sc_ref is now a fixed share of vdd from a
-   resistor divider with a 1 kOhm source, whose ratio carries no offset. The pump currents then follow vdd (±5%
-   over the specification's supply) and hold over temperature and rscale as before.
+   deck at tt with the specification's mismatch on the bias core alone (cells of commit 306af28, 12 of the 16 seeds)
+   put the integral current between 0.70 and 1.34 times nominal, so no sizing downstream could reach 5%. sc_ref is now
+   a fixed share of vdd from a resistor divider with a 1 kOhm source, whose ratio carries no offset. The pump currents
+   then follow vdd (±5% over the specification's supply).
 
 Four-fin steering switches at 4 uA a code
    With the integral unit at 4 uA and the steering switches left at 4 fins, the pump deck with slow transistors,
-   0.665 V and 125 C but nominal passives (schematic, cells of commit 1c3f07b) read 45.8 uA up at icode 15 with vint at the window top, 0.415 V, and 48.6 uA dn at 0.20 V,
-   against 58.7 uA at the window centre with the wider switches below. The source unit, its 80 mV resistor and the
-   switch share 0.25 V at the top. The switches and their drivers were doubled (8 fins, drivers 4 and 2 fins,
-   commit 02c40eb), which keeps icode 15 within 5.3% of its centre value at both window ends there (55.9 uA up
-   at 0.415 V, 55.6 uA dn at 0.20 V). Wider switches would add switch charge at every comparison, which the larger
-   unit is meant to outweigh.
+   0.665 V and 125 C but nominal passives (cells of commit 1c3f07b) read 45.8 uA up at icode 15 at the window top and
+   48.6 uA dn at its bottom, against 58.7 uA at the window centre with the wider switches. The switches and their
+   drivers were doubled (commit 02c40eb), which keeps icode 15 within 5.3% of its centre value at both window ends
+   there.
 
 Preset on the scaled Ci (mended by a stiffer vref divider)
-   With Ci at 16 pF and the preset switches at 16 fins, vint preset from 0.20 V at slow reaches 1 mV of its final
-   value after 249 ns, against about 45 ns before the scaling (scratch preset run on the bias and the integral pump,
-   schematic, commit 02c40eb). The switches are not the limit: vint trails vref by 5.4 mV at 45 ns and 2.2 mV at
-   100 ns. The charge that Ci takes pulls vref down to 0.235 V through its divider (about 2.5 kOhm with 4 pF), which
-   then recovers with a time constant near 60 ns. vref needs a lower source resistance or a larger Cr before the
-   search and the calibration counts can rely on a preset within their waits.
-   The vref divider is now a quarter of its former resistance (1.335 and 1.165 kOhm, 0.28 mA) with its enable
-   switches at 64 fins. The same scratch preset run on those cells reads vint within 2.9 mV of its final value at
-   100 ns, the end of the 32-cycle start-up wait (about a tenth of a count of the band search), and within 1 mV
-   after 131 ns, with vref dipping to 0.254 V.
+   With Ci at 16 pF, vint preset from 0.20 V at slow reached 1 mV of its final value after 249 ns, against about 45 ns
+   before the scaling (scratch preset run, schematic, commit 02c40eb). The charge that Ci takes pulled vref down to
+   0.235 V through its divider (about 2.5 kOhm with 4 pF). The vref divider is now a quarter of its former resistance
+   (1.335 and 1.165 kOhm) with its enable switches at 64 fins. The same run then reads vint within 2.9 mV of its final
+   value at 100 ns, the end of the 32-cycle start-up wait, and within 1 mV after 131 ns.
 
 Integral up/dn difference at slow, icode 1
-   At slow the nominal integral pump reads 4.139 uA up and 4.015 uA dn at icode 1 (3.0% apart), against 12.070 and
-   11.914 uA at icode 3 (1.3%) and 0.6% at tt (pump deck, schematic, commit 02c40eb, vint at the window centre). Both
-   currents at icode 1 are above a third of icode 3's, up by 2.9% and dn by 1.1%, which points at leakage of the
-   disabled units at 125 C (1400 PMOS and 1400 NMOS fins at icode 1). Not yet confirmed with an icode 0 run.
+   At slow the nominal integral pump reads 4.139 uA up and 4.015 uA dn at icode 1 (3.0% apart), against 1.3% at
+   icode 3 and 0.6% at tt (pump deck, schematic, commit 02c40eb). Both currents at icode 1 are above a third of
+   icode 3's, which points at leakage of the disabled units at 125 C. Not yet confirmed with an icode 0 run.
 
 Proportional gain under mismatch
-   With the specification's mismatch (seeds 1 to 16 of ``nasrel.mismatch.mismatched`` on the ico bench's cells,
-   20 mV for two fins, transconductor sweeps of ``benches/transconductor.sp`` at tt, 25 °C, schematic, commit
-   306af28), gmp/gmi had a sigma of 19.7% at vint = 0.20 V, 8.9% at the window centre and 20.0% at vdd - 0.25 V,
-   against a budget of 4%. One device at a time, the largest shares were the 4-fin vbn sink and the 2-fin diodes of
-   the cascode biases (through sum_n and sum_p, near which the inputs run in triode), the 8-fin integral input at the
-   window ends, the 2-fin proportional input and the trim pair. With those fixed, seeds with offsets only outside the
-   cell still gave 4.5% at the centre and 8% at the top, from the vbn current that set the trim tails. The sum side is
-   now six times the reference side (inputs, trim, cascodes, first-stage loads and Ccomp), the trim tails take their
-   gate from vrefp and both cascode biases are a long 32-fin diode on a resistor. The same sweeps at commit ffbb457
-   give 3.75%, 2.50% and 3.48%.
+   With the specification's mismatch (16 seeds, ``benches/transconductor.sp`` at tt, 25 °C, commit 306af28), gmp/gmi
+   had a sigma of 19.7% at vint = 0.20 V, 8.9% at the window centre and 20.0% at vdd - 0.25 V, against a budget of 4%.
+   The largest shares came from the 4-fin vbn sink, the 2-fin cascode bias diodes, the inputs and the trim pair, and
+   then from the vbn current that set the trim tails. The sum side is now six times the reference side, the trim tails
+   take their gate from vrefp and both cascode biases are a long 32-fin diode on a resistor. The same sweeps at
+   commit ffbb457 give 3.75%, 2.50% and 3.48%.
 
 Signal-path peaking with long inputs on both sides
-   Scaling every input and its feedback copy to four times the fins and four times the length kept their currents
-   but put about 57 fF on the feedback node, against the 3.12 kOhm divider. The signal path (``benches/pole.sp`` at
-   tt, 25 °C, schematic, scratch netlist from 306af28 with the change) peaked by 7.3 dB at 1.2 GHz at the window
-   centre. Four times the fins at the same length on both sides, without scaling the first stage, left the reference
-   diode without current at the window ends (gmi 5.4 mA/V at the top). Only the sum side is scaled now, so the
-   feedback node keeps its former load. At commit ffbb457 the path's response stays at or below its DC gain at the
-   window ends and centre at every corner and both temperature ends (``benches/pole.sp``, schematic).
+   Inputs and their feedback copies at four times the fins and four times the length put about 57 fF on the feedback
+   node, and the signal path (``benches/pole.sp``, tt, 25 °C, scratch netlist from 306af28) peaked by 7.3 dB at
+   1.2 GHz. Four times the fins at the same length on both sides left the reference diode without current at the
+   window ends. Only the sum side is scaled now, and at commit ffbb457 the path's response stays at or below its DC
+   gain at the window ends and centre at every corner and both temperature ends.
 
 Long cascodes cost gm linearity
-   Cascodes four times longer and four times wider (the same strength, for matching) took the largest departure of
-   gmi from its value at vref from 20% to 25% at tt, 25 °C (transconductor sweeps, schematic, scratch netlist from
-   306af28 with the change). The cascodes keep l=40n and are scaled in fins only.
+   Cascodes four times longer and four times wider took the largest departure of gmi from its value at vref from 20%
+   to 25% at tt, 25 °C (transconductor sweeps, schematic, scratch netlist from 306af28). The cascodes keep l=40n and
+   are scaled in fins only.
 
 Unit resistors sized with nominal passives
    The units' resistors were sized for an 80 mV drop with nominal passives, but the unit current follows cscale and
    the resistor rscale, so the slow corner (both 1.2) drops about 115 mV and the fast corner (both 0.8) about 51 mV.
-   In the pump deck at slow with its passives (schematic, commit 02c40eb, nominal devices) the sinks lose most at
-   vint 0.20 V against the window centre: 3.0% at icode 1, 3.6% at icode 3, 3.1% at pcode 3 and 5.6% at pcode 15,
-   while the sources stay within 2.7% at 0.415 V. At the centre up and dn differ by 3.5% at icode 1 and 2.0% at
-   icode 3. A smaller drop buys headroom at the cost of matching (about 1.3 times the sigma at 60 mV); not yet
-   tried.
-
+   In the pump deck at slow with its passives (schematic, commit 02c40eb) the sinks at vint 0.20 V lose 3.0 to 5.6%
+   against the window centre, while the sources stay within 2.7% at 0.415 V. A smaller drop would buy headroom at the
+   cost of matching and has not been tried.
 
 Static charge deck against the long loop run at N = 12, band 1, fast
-   On the cells of 306af28 the model bench put N = 12, band 1 at fast (icode 1, 0.848 µA) at 22.7 ps of static
-   offset from the deck's -19.9 aC, while the loop bench held at that band (``make loop-long``, commit 67496f0,
-   schematic, 150 cycles at a 2 ps step) read 4.90 ps, still rising 0.014 ps a cycle, with two bursts of 1.3 ps
-   (cycles 104 to 110 and 131 to 138). Cause: the 2 ps step. The deck without the shunt reads -10.22 aC at 2 ps,
-   -5.79 at 1 ps and -4.40 at 0.5 ps, and with the shunt its 2 ps error has no fixed sign (-3.56 against -12.58 aC
-   at 1 ps, fast, 0.342 V). A 1 ps copy of the loop run holds its net charge at -12.0 to -13.5 aC a comparison
-   from the 15th cycle and rises smoothly (0.07 ps a cycle over cycles 96 to 108) where the 2 ps run bursts, so the
-   bursts are the simulator's step. The 1 ps deck plus the loop's shunt leak (2.42 nA, 7.7 aC a period) reads
-   -13.5 aC, within 1.5 aC of the 1 ps loop. The deck's charge is also not linear within a few ps of zero error
-   (12.7 aC for the first 5 ps of divider lag, 1.5 aC for the next, against 4.2 aC from the pump current), which
-   the model's constant charge plus current times width does not carry. Fix kept: the deck runs at a 1 ps step.
-   The charge against phase error is not yet in the model.
+   On the cells of 306af28 the model bench put N = 12, band 1 at fast at 22.7 ps of static offset from the deck's
+   -19.9 aC, while ``make loop-long`` (commit 67496f0, 150 cycles at a 2 ps step) read 4.90 ps with two bursts of
+   1.3 ps. The 2 ps step is the cause. A 1 ps copy of the loop run holds -12.0 to -13.5 aC a comparison and rises
+   smoothly where the 2 ps run bursts, and the 1 ps deck plus the loop's shunt leak reads -13.5 aC, within 1.5 aC of
+   it. The deck now runs at a 1 ps step. Its charge is not linear within a few ps of zero error, and this is not yet
+   in the model.
 
 Static charge deck without the shunt
-   Copies of the deck without ``.option rshunt`` (cells of 306af28, schematic, icode 1) solve at tt and read level
-   charges from the first comparison: 2.33, -3.98 and -4.44 aC at 0.200, 0.324 and 0.450 V against -1.74, -10.75
-   and -13.83 aC with the shunt, so the shunt is worth 4 to 9 aC there, and at fast 0.485 V -10.02 against
-   -19.91 aC. At fast 0.200 V no operating point was found ("trouble with node xref.mid") even with every detector
-   net and driver pinned, so the deck keeps the shunt. The loop bench was not run without it.
+   Copies of the deck without ``.option rshunt`` (cells of 306af28, schematic, icode 1) solve at tt, where the shunt
+   is worth 4 to 9 aC. At fast 0.200 V no operating point was found ("trouble with node xref.mid") even with every
+   detector net and driver pinned, so the deck keeps the shunt.
