@@ -498,6 +498,20 @@ Static charge deck against the long loop run at N = 12, band 1, fast
    in the model.
 
 Static charge deck without the shunt
-   Copies of the deck without ``.option rshunt`` (cells of 306af28, schematic, icode 1) solve at tt, where the shunt
-   is worth 4 to 9 aC. At fast 0.200 V no operating point was found ("trouble with node xref.mid") even with every
-   detector net and driver pinned, so the deck keeps the shunt.
+   Copies of the deck without ``.option rshunt`` (cells of 306af28, schematic, icode 1) solved at tt, where the shunt
+   is worth 4 to 9 aC, but not at fast, 0.200 V ("trouble with node xref.mid"). On the cells of commit d47582b a copy
+   at fast, 0.200 V, icode 1 solves without it and reads -10.4 aC a comparison against -14.8 aC with it (scratch
+   copies of the model bench's deck, schematic). The deck now runs without the shunt, its reference drivers started
+   pinned as in the loop bench, so the static_offset row carries the product's charge alone.
+
+Loop operating point without the shunt
+   A copy of the loop bench's operating-point deck at fast (N = 12, band 1, commit d47582b, reference driver pinned)
+   found no operating point without the 1 GOhm shunt: gmin and source stepping both failed. The loop bench keeps the
+   shunt, so its long runs carry the shunt's charge that the static charge deck no longer does, and they are set
+   against the model with the deck's charge run with the shunt as well.
+
+Loop start at slow: the reference driver
+   On the scaled integral path the loop bench at slow stopped at 80 fs ("trouble with node xref.mid"): left free
+   beside the pinned loop, the operating point came out of gmin stepping with the reference driver's mid at 0.05 V,
+   ref high and megaamperes in its supply. The source is low at t = 0, so the driver now starts with mid at vdd and
+   ref low (commit 7206fa8), and the start runs pass at slow, tt and fast.

@@ -3,9 +3,11 @@
 # 1.3 dB and the widest bandwidth under 19.5 MHz. The transconductor's gmp is 2.3 times larger at fast than at slow
 # at the bottom of the window, so a band's bandwidth moves by about 2.4 times over its reach and the corners. With
 # the band DAC's base at 0.10 mA the low bands serve lower in the window, where gmp is larger, so bands 0, 2 and 4
-# were chosen again: band 3 then reaches 19.1 MHz at its widest (fast) and band 4 6.4 MHz at its narrowest (slow).
+# were chosen again: band 3 then reaches 19.1 MHz at its widest (fast).
 # Band 5 serves only the slow corner, so its codes take the widest bandwidth that the pump allows there. Bands 6 and
 # 7 reach no output frequency at these corners and keep the codes of the earlier band table. With the integral path
 # at 16 pF and 4 uA a code, band 2's (2, 4) read 21.8 ps and 141 ppm after the phase step at slow (N = 12), so it
-# takes (1, 5): 9.2 ps and 78 ppm at slow, and 19.5 MHz at its widest at fast (model bench, schematic).
-CODES = {0: (1, 3), 1: (1, 4), 2: (1, 5), 3: (2, 6), 4: (1, 7), 5: (3, 15), 6: (2, 15), 7: (2, 15)}
+# takes (1, 5): 9.2 ps and 78 ppm at slow, and 19.5 MHz at its widest at fast (model bench, schematic). On the same
+# path band 4's (1, 7) read 139 ppm at slow, N = 16, at the window top; (1, 8) reads 86 ppm there, and 18.6 MHz at
+# its widest at fast, where (1, 9) would read 22.1 MHz (model bench parameters of commit d47582b, schematic).
+CODES = {0: (1, 3), 1: (1, 4), 2: (1, 5), 3: (2, 6), 4: (1, 8), 5: (3, 15), 6: (2, 15), 7: (2, 15)}
