@@ -24,8 +24,6 @@ Cw_dn dn 0 {cwire}
 Cw_dnb dnb 0 {cwire}
 Cw_vint vint 0 {cwire}
 .ic v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.qbu)={vdd} v(xpfd.qbd)={vdd} v(vint)={vhold}
-* refsrc is low at t = 0, so each driver starts with mid at the supply and its output low, as in the loop bench.
-.ic v(xref_in.mid)={vdd} v(ref_in)=0 v(xdiv_in.mid)={vdd} v(div_in)=0
 .ends comparison
 
 * SUPPLIES AND PINS
@@ -48,7 +46,6 @@ Xref refsrc ref drive reference_driver
 * bias settle run.
 Xbias vdd 0 enable settle ref vbn vbp vbpump vref vrefp bias
 .include bias_state.inc
-.ic v(xref.mid)={vdd} v(ref)=0
 
 * ONE INTEGRAL CODE
 Vicode0 icode0 0 {vdd*(icode-2*floor(icode/2))}
@@ -84,8 +81,7 @@ Cw_hold hold 0 {cwire}
 Cw_pump pump 0 {cwire}
 
 .option method=trap
-* No convergence shunt: the benches' 1 GOhm shunt draws about vint/1 GOhm from every node on vint, a charge that
-* the product does not carry (at fast, 0.20 V, icode 1: -14.8 aC a comparison with it, -10.4 aC without).
+.option rshunt=1e9
 * The charge of a comparison has not converged at a 2 ps step (its error reaches 9 aC with no fixed sign), so
 * the deck takes 1 ps.
 .tran 1p {stop} 0 1p

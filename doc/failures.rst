@@ -499,10 +499,14 @@ Static charge deck against the long loop run at N = 12, band 1, fast
 
 Static charge deck without the shunt
    Copies of the deck without ``.option rshunt`` (cells of 306af28, schematic, icode 1) solved at tt, where the shunt
-   is worth 4 to 9 aC, but not at fast, 0.200 V ("trouble with node xref.mid"). On the cells of commit d47582b a copy
-   at fast, 0.200 V, icode 1 solves without it and reads -10.4 aC a comparison against -14.8 aC with it (scratch
-   copies of the model bench's deck, schematic). The deck now runs without the shunt, its reference drivers started
-   pinned as in the loop bench, so the static_offset row carries the product's charge alone.
+   is worth 4 to 9 aC, but not at fast, 0.200 V ("trouble with node xref.mid"). The model bench with the deck
+   without it, its reference drivers started pinned (commit ddd050e, schematic), moves the charge by +4.3 to +4.5 aC a
+   comparison (slow: +20.7 against +16.3 aC at 0.200 V, icode 1; fast: -10.4 against -14.8 aC there), but found no
+   operating point at fast, 0.200 V, icode 2 ("xref.mid" again), and at slow, 0.3065 V, icode 3 the charge still
+   moved 0.6 aC between the read comparisons. With every shunted charge moved by +4.4 aC, the model's static offset
+   reads 4.67 ps at slow, 1.28 ps at tt and 2.71 ps at fast, against 4.22, 2.33 and 3.98 ps with the shunt
+   (parameters of the model bench at commit d47582b, band table of commit ddd050e). The deck keeps the shunt, which
+   the loop bench carries as well.
 
 Loop operating point without the shunt
    A copy of the loop bench's operating-point deck at fast (N = 12, band 1, commit d47582b, reference driver pinned)
