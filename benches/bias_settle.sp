@@ -15,6 +15,9 @@ Vsettle settle 0 pwl(0 {vdd} {release} {vdd} {release+20p} 0)
 * REFERENCE
 Vrefsrc refsrc 0 pulse(0 {vdd} 0.8n 16p 16p {0.5/fref-16p} {1/fref})
 Xref refsrc ref drive reference_driver
+* refsrc is low until 0.8 ns, so the driver starts with mid at its supply and ref low. Left free, mismatch seed 4
+* at tt found no operating point ("trouble with node xref.mid", cells of commit c6c8bb0).
+.ic v(xref.mid)={vdd} v(ref)=0
 
 * BIAS
 Xbias vdd 0 enable settle ref vbn vbp vbpump vref vrefp bias
