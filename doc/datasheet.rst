@@ -632,7 +632,7 @@ bench's 150 ps step for 44 cycles at every lock point that the band search can c
 reaches N times fref inside the vint window), read over the last 16 cycles as the loop bench reads the transistors
 (``settle_n*_band*`` lines). The logic in ``rtl/`` runs a cold start against it at N = 8, 12 and 16. The pump codes
 were chosen with the model at all three corners for the two settling rows with the widest bandwidth under 19.5 MHz
-(``model/codes.py``). The narrowest band is 6.4 MHz (band 4, slow). The transconductor's gmp is 2.3 times larger at
+(``model/codes.py``). The narrowest band is 6.9 MHz (band 4, slow). The transconductor's gmp is 2.3 times larger at
 fast than at slow at the bottom of the window, so one pair of codes moves a band's bandwidth by about 2.4 times over
 its reach and the corners (``doc/failures.rst``, "Settling at the bottom of the range"). A 36- or 40-cycle run would
 read 330 or 184 ppm in the model at slow (earlier codes), so the loop run stays 44 cycles.
@@ -713,32 +713,31 @@ the last 16 of 600 model cycles from lock, at the worst lock point of every N an
      - vint 0.324 V (vref)
      - vint 0.450 V
    * - 1
+     - -11.1 aC
+     - -4.2 aC
      - -1.7 aC
-     - -10.8 aC
-     - -13.8 aC
    * - 2
-     - 2.1 aC
-     - -8.1 aC
-     - -11.4 aC
+     - -6.8 aC
+     - 4.4 aC
+     - 12.7 aC
    * - 3
-     - 5.8 aC
-     - -5.3 aC
-     - -8.9 aC
+     - -0.1 aC
+     - 13.3 aC
+     - 26.3 aC
 
-These figures come from the model bench at tt in the release run of commit d8d1fd9 (schematic). The dump follower is one two-stage amplifier whose input pair and mirror sit at equal drain
-voltages, so dmp stays within 0.25 mV of vint between comparisons across the window, where the two single-stage
-followers before it were 5.0 mV above vint at 0.20 V and 2.6 mV below at 0.45 V. What remains is mostly the charge
-that the benches' 1 GOhm convergence shunt draws from every node on vint (about 6.5 nA/V at tt), and at fast a
-difference of about 11 aC between the charges that the dn and up switches pass during a comparison
-(``doc/failures.rst``). The model settles to 11.95 ps at tt, 7.82 ps at slow and 22.67 ps at fast (release run of
-d8d1fd9, worst at N = 8, band 0 at tt and slow, and N = 12, band 1 at fast) against the 5 ps row. Three recorded
-attempts (``doc/attempts/``) did not reach it, so the row stands in ``signoff/pending`` as out of reach. The pump
-codes put icode 1 on bands 0, 1 and 4, the smallest integral current, where the offset is largest.
+These figures come from the model bench at tt on the cells of commit d47582b (schematic), with Ci at 16 pF and the
+integral unit at 4 µA, so a charge of 10 aC holds the loop about 2.5 ps off at icode 1 where it held about 12 ps on
+the unscaled path. The dump follower is one two-stage amplifier whose input pair and mirror sit at equal drain
+voltages, and its fixed sink went from 2 to 8 µA with the scaled integral current. The model settles to 2.33 ps at tt (N = 10, band 2),
+4.22 ps at slow (N = 12, band 3) and 3.98 ps at fast (N = 10, band 2) against the 5 ps row (model bench, parameters
+of commit d47582b with the band table of commit ddd050e, schematic), where the unscaled path read 11.95, 7.82 and
+22.67 ps (release run of d8d1fd9). The three earlier attempts that did not reach the row are kept in
+``doc/attempts/``.
 
-On transistors, the loop bench run longer at fast (commit d8d1fd9, schematic, ``NASREL_CYCLES`` set) settles near
-7 ps at N = 8 (band 0, 200 cycles: 6.85 to 6.95 ps over the last ten, still rising 0.004 ps a cycle) and near 0.9 ps
-at N = 12 (band 2, 200 cycles), where the model puts 12.1 and 1.7 ps. At N = 16 (band 4, 150 cycles) the offset
-still rises 0.0035 ps a cycle at 0.7 ps, against 5.5 ps in the model, so that run has not settled.
+The static charge deck keeps the benches' 1 GOhm convergence shunt. Without it the charge moves by +4.3 to +4.5 aC a
+comparison, and with every charge moved so the model reads 4.67 ps at slow, 1.28 ps at tt and 2.71 ps at fast; the
+deck then found no operating point at fast, 0.200 V, icode 2, and the loop bench cannot start without the shunt
+at fast (``doc/failures.rst``, "Static charge deck without the shunt").
 
 Noise
 -----

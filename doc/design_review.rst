@@ -8,7 +8,8 @@ more (F1 to F4), and later runs F5 to F12. After the loop locked at three corner
 missed lock and the sign-off run reached 237 CPU minutes; the plan for both was reviewed by reading, which gave T1
 to T5. Runs of the loop bench at lock points that CI does not run then showed a static offset that the 44-cycle run
 hides, and the plan for it, for the range under mismatch and for the passive crossings was reviewed by reading,
-which gave H1, H2 and P1 to P3. Each row names the run or the pending row that covers it. Where the part is not built yet, the rule is kept in the datasheet and the case stays in
+which gave H1, H2 and P1 to P3. A review of the loop gain under the specification's mismatch gave M1, M2 and
+Q3. Each row names the run or the pending row that covers it. Where the part is not built yet, the rule is kept in the datasheet and the case stays in
 ``signoff/pending``.
 
 .. list-table::
@@ -263,12 +264,11 @@ which gave H1, H2 and P1 to P3. Each row names the run or the pending row that c
      - At lock dn stays wider than up while vint barely moves: 18 to 26 aC a comparison reach Ci beyond the integral
        pump's charge, so the settled offset grows as the integral current falls (30.9 ps at N = 8, fast, band 0).
      - breaks lock at the low codes once settled
-     - A 5 ps budget at every lock point, measured by the static charge deck and carried by the model (P1). Not met
-       (11.95, 7.82 and 22.67 ps at tt, slow and fast): ``nasrel:spec:static_offset`` stays in ``signoff/pending``
-       with its best figure, and its three recorded attempts (``doc/attempts/``) let it stand at a release as out of
-       reach.
-     - model bench: project row ``static_offset`` and its ``static_n*_band*_ps`` lines; the loop bench at fast run
-       for 200 cycles at N = 8 and 12 at commit d8d1fd9 (settling near 7 and 0.9 ps, datasheet "Verification runs")
+     - A 5 ps budget at every lock point, measured by the static charge deck and carried by the model (P1). Three
+       attempts on the pump did not reach it (``doc/attempts/``); Ci and the integral current scaled together (M2)
+       did: 2.33, 4.22 and 3.98 ps at tt, slow and fast.
+     - model bench: project row ``static_offset`` and its ``static_n*_band*_ps`` lines (parameters of commit d47582b
+       with the band table of ddd050e); ``make loop-long`` (M2)
    * - P1
      - The steering switches' halves see unequal overdrive and channel charge, and the halves of each pair were
        switched apart (one-fin inverters against three stages). The pump deck holds the switches static and cannot
@@ -324,3 +324,33 @@ which gave H1, H2 and P1 to P3. Each row names the run or the pending row that c
      - Not mended. Codes chosen at the crossings as well, or pump currents that follow the passives as the band
        current does.
      - ``make crossings`` (``doc/crossings.rst``, runs of d8d1fd9); listed in the datasheet ("Crossings of the specification's ranges")
+   * - M1
+     - The pump deck at tt with the specification's 16 seeds put the proportional current at 0.22 to 2.78 times
+       nominal and the integral current at 0.19 to 2.90 times, and 7 of 16 seeds missed a bandwidth or peaking row.
+     - breaks bandwidth, peaking and settling on mismatched parts
+     - Every device that sets a loop gain sized for matching: degenerated unit elements in both pumps, a pump
+       reference from a vdd divider, the transconductor's sum side six times its reference side. Over the seeds the
+       pump currents read 2.6 to 3.3% sigma and gmp/gmi 3.3%, and four of the five mismatch rows are met (8.05 MHz,
+       0.69 dB, 13.96 ps, 4.97 ps). The widest bandwidth, 37.65 MHz, is band 5 on its stored codes, pending until the
+       codes are calibrated at the lock band.
+     - mismatch bench at tt (commit 3cb8fff): project rows ``mismatch_*``; ``signoff/pending``
+   * - M2
+     - The model read 22.7 ps of static offset at N = 12, band 1, fast, while the transistor loop there read 4.9 ps at
+       cycle 150, still rising.
+     - the model's static_offset row misses on a charge the loop does not carry
+     - Ci and the integral current scaled together (16 pF, 4 µA a code); the static charge deck at a 1 ps step. The
+       deck keeps the benches' shunt, which the loop carries as well: without it neither the deck nor the loop's
+       operating point solves at every corner (``doc/failures.rst``). What the two long runs settle to is in the datasheet ("Longer loop runs").
+     - ``make loop-long`` at N = 12, band 1 and N = 8, band 0, fast (commit d47582b, 150 cycles); model row
+       ``static_offset``
+   * - Q3
+     - At lock both pulses last the reset width, and the code mirrors in weak inversion gave an integral up/dn
+       difference of about 60% sigma, about 35 ps of offset; the dump follower's fixed 2 µA sink was overrun at
+       higher codes.
+     - breaks the lock row on mismatched parts
+     - Matching by size: the integral up/dn difference reads 2.1% sigma at icode 3 and 2.3% at icode 1 over the 16
+       seeds, and the static offset with each seed's difference reads 4.97 ps at worst (seed 8). The follower's sink
+       went to 8 µA with the scaled current. The proportional pump's steering still passes a fixed +0.96 fC a
+       comparison, which moves the loop's lock point (``doc/failures.rst``, "Proportional pump static charge after
+       the unit-element rework").
+     - mismatch bench at tt (commit 3cb8fff): ``mismatch_static_offset``, ``integral_difference_icode*_sigma_pct``

@@ -430,11 +430,13 @@ Loop start at slow with doubled wires
    every loop row, and the slow run at 0.3 fF reads 6.87 ps, 8.6 ppm and 4.75%.
 
 Loop gain under mismatch
-   The mismatch bench at tt (commit 42484c9, cells of 306af28) misses every row over the 16 seeds, with bandwidth from
-   2.38 to 55.3 MHz, peaking 7.33 dB and 76.8 ps after the phase step. The pump currents spread by 47 to 76% sigma and
-   the integral up/dn difference by 34% sigma at icode 3 and 61% at icode 1, because the reference chain and the 2-fin
-   code mirrors run at 0.5 µA a fin in weak inversion. The fix is sizing for matching to the specification's budgets
-   (5% for each pump current, 4% for gmp/gmi), and the rows stay in signoff/pending until it lands.
+   The mismatch bench at tt (commit 42484c9, cells of 306af28) missed every row over the 16 seeds, with bandwidth from
+   2.38 to 55.3 MHz, peaking 7.33 dB and 76.8 ps after the phase step, from pump currents at 47 to 76% sigma and an
+   integral up/dn difference at 34 to 61% sigma (reference chain and 2-fin code mirrors in weak inversion). After the
+   sizing for matching (commit 3cb8fff) the pump currents read 2.6 to 3.3% sigma, the integral up/dn difference 2.1 to
+   2.3% and gmp/gmi 3.3%, and the rows read 8.05 MHz, 0.69 dB, 13.96 ps and 4.97 ps (met). The widest bandwidth,
+   37.65 MHz (seed 2), is band 5 on its stored codes, brought into the range at tt by a low band current; it stays
+   pending until the codes are calibrated at the lock band. The bench took 93 CPU minutes (aim 40).
 
 Pump reference from the flat current (replaced)
    sc_ref was the flat current of the bias core times Rx, through the vbp_raw diode and its 4-fin copy Npx. A pump
@@ -519,3 +521,14 @@ Loop start at slow: the reference driver
    beside the pinned loop, the operating point came out of gmin stepping with the reference driver's mid at 0.05 V,
    ref high and megaamperes in its supply. The source is low at t = 0, so the driver now starts with mid at vdd and
    ref low (commit 7206fa8), and the start runs pass at slow, tt and fast.
+
+Proportional pump static charge after the unit-element rework
+   The loop bench at tt and fast (commit c6c8bb0, N = 16, band 4, schematic) reads 29.5 and 29.9 ps and 152 and
+   112 ppm, against 3.65 ps and 40 ppm at d8d1fd9. After the 150 ps step the offset runs past zero to about -29 ps and
+   is still moving at cycle 44, where the model puts -4 ps. Held vprop sits about 3 mV above vrefp at zero error,
+   and a copy of the static charge deck at tt reading i(Vpump) (pcode 8, vint 0.3316 V) gives +0.96 fC a comparison
+   from the proportional pump, against -3.6 aC from the integral pump. The idle steering diodes sit near vrefp only at
+   50 uA, and xu and xd now carry the drains of 15 units of 125 fins, so their steps at each switching reach the pump
+   node. The bench's lock vint assumes vprop at vrefp, so the loop starts off lock, and the integral path absorbs it
+   at about 8 uV of vint a cycle. Not mended: the idle steering held at the pump node by a follower, as in the
+   integral pump. The lock rows stand in signoff/pending.
