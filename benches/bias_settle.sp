@@ -15,6 +15,9 @@ Vsettle settle 0 pwl(0 {vdd} {release} {vdd} {release+20p} 0)
 * REFERENCE
 Vrefsrc refsrc 0 pulse(0 {vdd} 0.8n 16p 16p {0.5/fref-16p} {1/fref})
 Xref refsrc ref drive reference_driver
+* refsrc is low until 0.8 ns, so the driver starts with mid at its supply and ref low. Left free, mismatch seed 4
+* at tt found no operating point ("trouble with node xref.mid", cells of commit c6c8bb0).
+.ic v(xref.mid)={vdd} v(ref)=0
 
 * BIAS
 Xbias vdd 0 enable settle ref vbn vbp vbpump vref vrefp bias
@@ -49,7 +52,7 @@ foreach net vbn vbp vbpump vref vrefp
 + xbias.ptat_gate xbias.ptat_bias xbias.ptat_source xbias.ptat_ok xbias.ptat_foot
 + xbias.ctat_drain xbias.ctat_bias xbias.ctat_gate xbias.ctat_ok xbias.ctat_foot
 + xbias.sum_gate xbias.vbp_raw xbias.vbn_raw
-+ xbias.sc_ref xbias.pump_raw xbias.sc_gate xbias.sc_node xbias.phase1 xbias.sc_top xbias.phase2
++ xbias.sc_ref xbias.sc_divider xbias.pump_raw xbias.pump_source xbias.replica_source xbias.sc_gate xbias.sc_node xbias.phase1 xbias.sc_top xbias.phase2
 + xbias.pump_ok xbias.pump_foot
 + xbias.ref_nand xbias.nand_mid xbias.ref_and xbias.phase1_n xbias.nor1_mid xbias.phase2_n xbias.nor2_mid
 + xbias.phase1_b xbias.phase2_b
