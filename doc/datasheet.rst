@@ -371,11 +371,11 @@ row says so. No layout is extracted on this kit.
      - fast, 125 °C
    * - largest divider-to-reference offset, last 16 of 44 cycles after a 150 ps step (loop bench, N = 16)
      - at most 20 ps
-     - 3.65 ps tt, 6.63 ps slow, 0.52 ps fast
+     - 29.55 ps tt (not met), 19.89 ps slow, 29.94 ps fast (not met)
      - tt, slow and fast
    * - mean frequency error over the same cycles (loop bench, N = 16)
      - at most 100 ppm
-     - 40.4 ppm tt, 0.93 ppm slow, 10.2 ppm fast
+     - 152.5 ppm tt (not met), 13.9 ppm slow, 112.5 ppm fast (not met)
      - tt, slow and fast
    * - the same two figures after longer runs at fast (N = 8 and 12 for 200 cycles, N = 16 for 150)
      - 20 ps, 100 ppm
@@ -383,31 +383,31 @@ row says so. No layout is extracted on this kit.
      - fast
    * - reference spur at 312.5 MHz offset (loop bench)
      - at most -35 dBc
-     - -60.8 dBc
+     - -77.3 dBc
      - worst of tt, slow and fast
    * - power at 5 GHz, buffers and lane loads included (loop bench)
      - at most 20 mW
-     - 3.79 mW (4.96 mW at fast)
+     - 4.87 mW (6.48 mW at fast)
      - tt
    * - closed-loop peaking, worst band (model bench)
      - at most 1.5 dB
-     - 1.09 dB
+     - 0.74 dB
      - slow
    * - closed-loop bandwidth, narrowest and widest band (model bench)
      - 4 to 20 MHz
-     - 8.0 to 13.4 MHz tt, 6.4 to 14.0 MHz slow, 9.7 to 19.1 MHz fast
+     - 9.2 to 14.2 MHz tt, 6.9 to 14.0 MHz slow, 11.2 to 19.5 MHz fast
      - every corner
    * - largest offset after a 150 ps step, last 16 of 44 cycles, worst lock point of every N and band (model bench)
      - at most 20 ps
-     - 14.7 ps tt, 17.5 ps slow, 14.5 ps fast
+     - 10.9 ps tt, 14.4 ps slow, 8.3 ps fast
      - every corner
    * - mean frequency error over the same cycles, worst lock point (model bench)
      - at most 100 ppm
-     - 46.4 ppm tt, 88.0 ppm slow, 51.5 ppm fast
+     - 20.3 ppm tt, 94.2 ppm slow, 25.8 ppm fast
      - every corner
-   * - settled offset with the static charge, worst lock point (model bench, not met, out of reach)
+   * - settled offset with the static charge, worst lock point (model bench)
      - at most 5 ps
-     - 11.95 ps tt, 7.82 ps slow, 22.67 ps fast
+     - 2.33 ps tt, 4.22 ps slow, 3.98 ps fast
      - every corner
    * - cold start with band search to lock, N = 8, 12 and 16 (model bench, logic against the model)
      - at most 4 µs
@@ -415,14 +415,14 @@ row says so. No layout is extracted on this kit.
      - every corner
    * - model against transistors, largest difference of the phase-step responses (loop bench)
      - at most 20%
-     - 3.7%
-     - slow
+     - 18.2%
+     - fast
 
-The figures at N = 16 and of the model bench come from the release run of commit d8d1fd9 (schematic), the range
-ends at the passive crossings from the same run's project rows, and the longer runs from the loop bench at commit
-d8d1fd9 with ``NASREL_CYCLES`` set ("Verification runs" below gives them with their waveforms). The model's pump codes were chosen
-at the three corners only, and at the crossings of the specification's ranges some rows miss
-(``doc/crossings.rst``).
+The loop bench figures come from its runs at commit c6c8bb0 (tt, fast) and d47582b (slow), and the model bench's
+from its parameters at commit d47582b with the band table of commit ddd050e (schematic); the range rows and the
+longer runs are as before (release run of d8d1fd9). The lock rows miss at tt and fast on the proportional pump's
+static charge ("Loop bench" below). The pump codes were chosen at the three corners only, and at the crossings of
+the specification's ranges some rows miss (``doc/crossings.rst``).
 
 Verification runs
 -----------------
@@ -461,33 +461,33 @@ a start on the wrong branch shows in the table. N comes from ``NASREL_RATIO`` (1
    * - 16
      - tt
      - 4
-     - 1, 7
+     - 1, 8
      - 0.3315 V
-     - 3.65 ps
-     - 40.4 ppm
-     - 3.5%
-     - 19.2 min
-     - release run of d8d1fd9
+     - 29.55 ps (not met)
+     - 152.5 ppm (not met)
+     - 16.9%
+     - 35.3 min
+     - loop bench, commit c6c8bb0
    * - 16
      - slow
      - 5
      - 3, 15
-     - 0.2819 V
-     - 6.63 ps
-     - 0.93 ppm
-     - 3.7%
-     - 17.5 min
-     - release run of d8d1fd9
+     - 0.2806 V
+     - 19.89 ps
+     - 13.9 ppm
+     - 11.2%
+     - 34.8 min
+     - loop bench, commit d47582b
    * - 16
      - fast
      - 4
-     - 1, 7
-     - 0.3231 V
-     - 0.52 ps
-     - 10.2 ppm
-     - 3.3%
-     - 19.5 min
-     - release run of d8d1fd9
+     - 1, 8
+     - 0.3233 V
+     - 29.94 ps (not met)
+     - 112.5 ppm (not met)
+     - 18.2%
+     - 38.3 min
+     - loop bench, commit c6c8bb0
    * - 8
      - tt
      - 0
@@ -519,32 +519,32 @@ a start on the wrong branch shows in the table. N comes from ``NASREL_RATIO`` (1
      - 13.3 min
      - ``make loop-range`` command, commit 3bad69b
 
-The release run shared the machine with other runs, so its CPU times read a little high. The N = 8 rows of
+The N = 16 runs shared the machine with seven other runs, so their CPU times read high. The N = 8 rows of
 ``make loop-range`` were made with earlier cells (the 0.14 mA band DAC base and earlier band span, pump codes, band
-DAC and integral pump) and have not been repeated. The 200-cycle run at N = 8, fast below is on the present cells.
-Before the pump codes were chosen again, the same run at N = 8, slow read 20.65 ps and 181.7 ppm
-(``doc/failures.rst``, "Settling at the bottom of the range"). The clean-clone run of ``.ci/run`` at b49eaba read
-3.65 ps and 40.4 ppm at tt, 6.49 ps and 1.60 ppm at slow, and 0.52 ps and 10.2 ppm at fast, with the model within
-3.4, 3.8 and 3.3%.
+DAC and integral pump) and have not been repeated. At d8d1fd9, before the integral path was scaled and the pumps
+and transconductor sized for matching, the release run read 3.65, 6.63 and 0.52 ps and 40.4, 0.93 and 10.2 ppm at
+tt, slow and fast, with the model within 3.5, 3.7 and 3.3%.
 
-The waveforms of the release run at N = 16 (up, dn, both Cp plates, vint, vprop, vrefp and the integral pump's dump
-node dmp, read cycle by cycle) show the following.
+The waveforms of the N = 16 runs above (up, dn, both Cp plates, vint, vprop, vrefp, the proportional pump's output
+and the integral pump's dump node dmp, read cycle by cycle) show the following.
 
-* The first comparison has the reference 150 ps ahead, with the first up pulse 210, 234 and 195 ps wide against dn
-  60, 82 and 45 ps at tt, slow and fast.
-* tt: the error crosses zero at cycle 26 and levels off at -3.6 ps (-3.59 to -3.65 ps over the last seven cycles)
-  while vint falls about 3 µV a cycle. The Cp plates alternate about 0.2 mV apart, 0.5 to 0.8 mV below vrefp, and
-  dmp stays within 0.07 mV of vint from the start.
-* slow: the error crosses zero at cycle 13 and levels off at -6.6 ps (-6.60 to -6.63 ps over the last ten cycles,
-  alternating by 0.03 ps between the two Cp), with dn 6.6 ps wider than up and vint falling about 1.7 µV a cycle.
-  dmp starts 25 mV above vint, rings to 15 mV below it and follows within 0.05 mV from cycle 17, because the start
-  state does not hold the two-stage follower there. The Cp plates sit at 304.5 and 305.6 mV against vrefp at
-  306.2 mV.
-* fast: the error crosses zero at cycle 26, reaches -0.48 ps at cycle 30 and then moves back by about 0.07 ps a
-  cycle to -0.05 ps at cycle 43, with vint falling 6 µV a cycle, so it has not settled in 44 cycles. The 150-cycle
-  run below shows where it goes.
-* vrefp, which takes the Cp bottom plates, moves by 0.36 to 0.62 mV over the measured cycles. ``doc/lock_tt.png``
-  shows the tt run's phase error, vint and the held proportional voltage beside the model's trajectory.
+* The first comparison has the reference 150 ps ahead, with the first up pulse 210, 233 and 195 ps wide against dn
+  60, 83 and 45 ps at tt, slow and fast.
+* The error falls more slowly than the model's in the first cycles (96.7 ps at cycle 4 at tt against 81.6 ps in the
+  model) and then runs past zero: to -29.6 ps at cycle 44 at tt, still falling 0.09 ps a cycle, to -29.9 ps at
+  fast, where it levels off over the last four cycles, and to -19.9 ps at cycle 33 at slow, from where it comes back
+  0.11 ps a cycle. The model puts the same runs at -4.1, -2.7 and -5.6 ps.
+* The held vprop against the error gives 0.11 mV a ps at tt, against 0.16 mV a ps from the pump current and Cp, and
+  about +3 mV at zero error. A copy of the static charge deck reading the proportional output gives +0.96 fC a
+  comparison there (pcode 8), so vprop sits above vrefp in lock and the lock vint, found with vprop at vrefp, is too
+  high. After the step the integral path takes it back at about 8 µV of vint a cycle (``doc/failures.rst``,
+  "Proportional pump static charge after the unit-element rework"). The lock rows at tt and fast stand in
+  ``signoff/pending``; the tt and fast runs were not run longer.
+* The reset Cp plate sits 0.6 to 0.8 mV below vrefp at tt, and dmp stays within 0.13 mV of vint after the first
+  ten cycles at every corner, 1 to 2 mV off in the first cycles while up is wide.
+* vrefp moves by 0.64, 0.66 and 0.68 mV over the measured cycles at tt, slow and fast. The run at slow for 150
+  cycles is in "Longer loop runs". ``doc/lock_tt.png`` shows the tt run's phase error, vint and the held
+  proportional voltage beside the model's trajectory (``doc/plots.py`` from that run).
 
 Longer loop runs
 ~~~~~~~~~~~~~~~~
