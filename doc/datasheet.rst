@@ -549,61 +549,22 @@ and the integral pump's dump node dmp, read cycle by cycle) show the following.
 Longer loop runs
 ~~~~~~~~~~~~~~~~
 
-``make loop-long`` runs the loop bench for 150 cycles (``NASREL_CYCLES``, 44 in sign-off) at N = 8 and N = 12 at
-fast, where the integral current is smallest and the static charge of the integral pump shows as a settled offset.
-It is not part of CI. On the present cells (commit d8d1fd9, schematic) it was run once longer, for 200 cycles at
-N = 8 and 12, and the release run's N = 16 at fast, which had not settled in 44 cycles, for 150 cycles. The figures
-are read over the last 16 cycles.
+``make loop-long`` runs the loop bench for 150 cycles (``NASREL_CYCLES``, 44 in sign-off) at fast at N = 12, band 1
+(vint near the window top, icode 1) and N = 8, band 0, where the integral current is smallest and the static charge
+shows as a settled offset. It is not part of CI. On the cells of commit d47582b (schematic) both runs reached the
+bench's 120-minute time-out on a shared machine and their decks were run on their own with ngspice
+(``doc/failures.rst``, "Long loop runs past the bench's time-out"); the sign-off run at slow, which had not settled
+in 44 cycles, was run for 150 cycles as well. The model's static offsets beside them carry the static charge deck
+with the benches' shunt, as the loop does.
 
-.. list-table::
-   :header-rows: 1
-
-   * - N
-     - band
-     - codes
-     - phase error
-     - frequency error
-     - model error
-     - end of the run
-     - CPU time of the transient
-   * - 8
-     - 0
-     - 1, 3
-     - 6.96 ps
-     - 2.35 ppm
-     - 7.1%
-     - 6.85 to 6.95 ps over the last ten cycles, alternating by 0.05 ps between the two Cp and still rising about
-       0.004 ps a cycle (0.19 ps from cycle 150 to 199), up 51.4 ps against dn 44.4 ps, vint falling 0.4 µV a cycle
-     - 69 min
-   * - 12
-     - 2
-     - 2, 4
-     - 0.88 ps
-     - 1.95 ppm
-     - 4.6%
-     - 0.82 to 0.88 ps over the last ten cycles, rising about 0.004 ps a cycle, up 44.9 ps against dn 44.1 ps,
-       vint falling 1 µV a cycle
-     - 77 min
-   * - 16 (150 cycles)
-     - 4
-     - 1, 7
-     - 0.73 ps
-     - 0.60 ppm
-     - 3.3%
-     - 0.66 to 0.73 ps over the last ten cycles, still rising about 0.0035 ps a cycle (0.41 ps at cycle 50), up
-       44.8 ps against dn 44.2 ps, vint falling 2.2 µV a cycle
-     - 59 min
-
-N = 8 (band 0) rises from -2.7 ps at cycle 30 through zero at cycle 55 to 6.7 ps at cycle 150 and 6.9 ps at 199,
-its rise slowing from about 0.03 ps a cycle to 0.004, so it settles near 7 ps, under the 20 ps row and above the
-plan's 5 ps. N = 12 (band 2) undershoots to -12.9 ps at cycle 35 and comes back over about 100 cycles, crossing zero
-at cycle 140, and settles near 0.9 ps. At the end of both the two Cp plates sit up to 0.3 mV above and 1.2 to
-1.3 mV below vrefp, and dmp stays within 0.05 mV of vint after the first cycles. The model's static offset at these
-lock points (12.1 ps at N = 8, band 0 and 1.7 ps at N = 12, band 2, release run) reads larger at N = 8 than the
-transistors settle to. N = 16 (band 4) crosses zero at cycle 45 and then rises at a steady 0.0035 ps a cycle while
-vint falls a steady 2.2 µV a cycle, so it has not settled in 150 cycles either. At that rate it would take over a
-thousand cycles to reach the model's settled 5.5 ps (N = 16, band 4, fast, release run), which no transistor run
-here has covered.
+* slow, N = 16, band 5 (codes 3, 15): the error falls from 150 ps, runs past zero to -19.9 ps at cycle 33 and comes
+  back to -10.16 ps at cycle 150, still rising 0.04 ps a cycle (-10.50 to -10.16 ps over the last ten cycles) with
+  vint falling 3.2 µV a cycle. One exponential through cycles 60 to 150 (time constant 68 cycles, residue 0.03 ps)
+  ends at -7.9 ps, against the model's -4.2 ps there, so this run has not settled and the model is not within 2 ps
+  of where it heads. The error moves up in small steps near cycles 58, 90 and 117, as the 2 ps runs did before
+  (``doc/failures.rst``, "Static charge deck against the long loop run at N = 12, band 1, fast"). dmp stays within
+  0.03 mV of vint from cycle 100, and the Cp plates alternate about 0.7 mV apart around vrefp.
+* fast, N = 12, band 1 and N = 8, band 0: the two runs on their own had not ended when this was written.
 
 Frequency step
 ~~~~~~~~~~~~~~
@@ -682,6 +643,15 @@ passive crossing, and a fault reruns its row's bench at that row's corners.
 In the clean-clone run of b49eaba the faults' benches printed, in CPU minutes, 39.6 for Ci on the model bench at
 every corner, 11.1 and 10.6 for the two flow periods, 7.5 for the band DAC on ico and 1.5 for the lock window on
 logic.
+
+The clean-clone run of ``.ci/run`` at e8651bf printed 618.1 minutes of CPU and took 101 minutes (spec 4339 s,
+faults 1732 s) on eight cores that it shared with three 150-cycle loop runs. Its benches printed, in CPU minutes,
+143.7 for the loop (three runs), 100.0 for the model, 88.7 for the mismatch bench, 66.2 for spacing, 58.3 for ico,
+18.4 for the flow and 3.2 for the logic, and the faults 84.6 (Ci on the model bench), 38.9 (two flow periods),
+12.4 (band DAC on ico) and 3.3 (lock window). The flow and logic benches, which did not change, took 1.8 and 2.3
+times their CPU at b49eaba, so the shared machine inflates every figure; the mismatch bench and the scaled path's
+longer model runs are new. The run stays inside the 120-minute limit on eight cores and misses the 30-minute aim.
+A run with nothing else on the machine was not made.
 
 The clean-clone run of ``.ci/run`` at b49eaba took 267.9 minutes of CPU as it prints them, against 241.1 at a29443b
 (on a machine shared with other runs). Even spread perfectly over two cores that is about 134 minutes, so the run

@@ -532,3 +532,9 @@ Proportional pump static charge after the unit-element rework
    node. The bench's lock vint assumes vprop at vrefp, so the loop starts off lock, and the integral path absorbs it
    at about 8 uV of vint a cycle. Not mended: the idle steering held at the pump node by a follower, as in the
    integral pump. The lock rows stand in signoff/pending.
+
+Long loop runs past the bench's time-out
+   ``make loop-long`` at commit d47582b, run beside seven other runs on 8 cores, reached the loop bench's 120 minutes
+   at 81 minutes of CPU, and the time-out stopped both 150-cycle runs before they wrote their tables. Their decks
+   were then run on their own with ngspice from the same folders, and the 150-cycle run at slow was left to end
+   after its sign-off command had been stopped.

@@ -20,7 +20,7 @@ Every figure below comes from the transistor schematics in ngspice (no layout is
 model fitted to them, from the bench and corner named beside it. The sign-off command prints the whole table at every
 corner, and the rows that are not met stand in `signoff/pending` with their best figure. The ico, spacing, logic
 and flow rows are those of the release run of commit d8d1fd9 (`signoff run signoff/nasrel.toml --release`); the
-loop, model and mismatch rows those of CI_RUN.
+loop, model and mismatch rows those of the clean-clone run of `.ci/run` at commit e8651bf.
 The last column is the distance to the limit with every local net's wire load doubled (0.3 fF), worst over the
 corners, with that figure beside it, from `make wires` at commit 56d6885, on the cells before the integral path was
 scaled and the loop-gain blocks sized for matching; it has not been rerun on the present cells.
@@ -34,8 +34,8 @@ scaled and the loop-gain blocks sized for matching; it has not been rerun on the
 | gm_linearity (project row) | ≤ 30% | 26.4% worst (fast, 125 °C) | ico bench | +3.6% (26.4%, fast, 125 °C) |
 | range_high_passives_high (project row) | ≥ 5.0 GHz | 5.32 GHz (fast, high passives, 125 °C), 5.39 GHz at -40 °C | ico bench, fast transistors with passives 20% high | +0.31 GHz (5.31 GHz) |
 | range_low_passives_low (project row) | ≤ 2.5 GHz | 2.09 GHz (slow, low passives, 125 °C), 2.02 GHz at -40 °C | ico bench, slow transistors with passives 20% low | +0.42 GHz (2.08 GHz) |
-| lock_tt, lock (largest divider-to-reference offset, last 16 cycles) | ≤ 20 ps | N = 16: tt 29.55 ps, slow 19.89 ps, fast 29.94 ps; not met at tt and fast, pending (the proportional pump's static charge, datasheet "Loop bench") | loop bench | +13.13 ps (6.87 ps, slow) |
-| lock_frequency_tt, lock_frequency | ≤ 100 ppm | N = 16: tt 152.5 ppm, slow 13.9 ppm, fast 112.5 ppm; not met at tt and fast, pending | loop bench | +42.7 ppm (57.3 ppm, tt) |
+| lock_tt, lock (largest divider-to-reference offset, last 16 cycles) | ≤ 20 ps | N = 16: tt 29.54 ps, slow 19.89 ps, fast 29.94 ps; not met at tt and fast, pending (the proportional pump's static charge, datasheet "Loop bench") | loop bench | +13.13 ps (6.87 ps, slow) |
+| lock_frequency_tt, lock_frequency | ≤ 100 ppm | N = 16: tt 152.2 ppm, slow 13.9 ppm, fast 112.5 ppm; not met at tt and fast, pending | loop bench | +42.7 ppm (57.3 ppm, tt) |
 | reference_spur | ≤ -35 dBc | -80.0 dBc tt, -85.8 dBc slow, -77.3 dBc fast | loop bench | +24.5 dB (-59.5 dBc, tt) |
 | power | ≤ 20 mW | 4.87 mW tt, 3.88 mW slow, 6.48 mW fast | loop bench | +16.2 mW (3.81 mW, tt) |
 | model_agreement | ≤ 20% | 16.9% tt, 11.2% slow, 18.2% fast | loop bench, model against transistors | +14.5% (5.5%, tt) |
@@ -112,20 +112,17 @@ means that everything that failed is on the pending list, `signoff/pending`, whi
 best figure and every part of the specification not built yet.
 
 `signoff run signoff/nasrel.toml --release` applies the release bars, under which the pending list excuses only a
-row whose three recorded attempts show it out of reach. Its last run, on commit d8d1fd9, printed
+row whose three recorded attempts show it out of reach. Its last run, on commit d8d1fd9, printed SIGNOFF OPEN with
+static_offset open as out of reach. On the scaled integral path static_offset is met (2.33, 4.22 and 3.98 ps), and
+the release run has not been repeated.
 
-    SIGNOFF OPEN nasrel (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
-
-with the lock comparison passed, 32 of 33 spec items met, static_offset open as out of reach (its records are in
-`doc/attempts/`), and all 5 faults caught. Nasrel is therefore not signed off: the settled static offset of the
-integral pump misses the 5 ps row at every corner. Commits 56d6885 and c68b798 then changed the loop bench's start
-state and how the benches pass their operating-point retries to the ngspice runner, and the release run has not
-been repeated on them.
-
-The last run of `.ci/run` on a clean clone (commit b49eaba, with an empty HOME and `CI=true`) passed: 319 pytest
+The last run of `.ci/run` on a clean clone (commit e8651bf, with an empty HOME and `CI=true`) passed: 357 pytest
 tests passed, the pending list was printed, and `signoff run signoff/nasrel.toml` printed
 
     SIGNOFF OPEN nasrel (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
-with 32 of 33 spec items met (static_offset open as out of reach at 11.95 ps tt, 7.82 ps slow, 22.67 ps fast) and
-all 5 faults caught. Its time and CPU are given in the datasheet ("CPU time").
+with 33 of 38 spec items met and all 5 faults caught. The five open items are pending: lock_tt, lock,
+lock_frequency_tt and lock_frequency (29.54 ps and 152.2 ppm at tt, 29.94 ps and 112.5 ppm at fast, from the
+proportional pump's static charge) and mismatch_bandwidth_high (37.65 MHz, band 5's stored codes). Nasrel is
+therefore not signed off. That run printed 618.1 minutes of CPU and took 101 minutes on eight cores shared with
+three other loop runs (datasheet, "CPU time").
