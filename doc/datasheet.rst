@@ -564,7 +564,14 @@ with the benches' shunt, as the loop does.
   of where it heads. The error moves up in small steps near cycles 58, 90 and 117, as the 2 ps runs did before
   (``doc/failures.rst``, "Static charge deck against the long loop run at N = 12, band 1, fast"). dmp stays within
   0.03 mV of vint from cycle 100, and the Cp plates alternate about 0.7 mV apart around vrefp.
-* fast, N = 12, band 1 and N = 8, band 0: the two runs on their own had not ended when this was written.
+* fast, N = 8, band 0 (codes 1, 3): the error runs past zero to -84.8 ps at cycle 33, swings back through zero at
+  cycle 94 to +19.3 ps at cycle 117 and falls to +8.6 ps at cycle 150, still moving 0.33 ps a cycle with vint
+  rising 2.7 µV a cycle, so it has not settled, and the model's 3.2 ps there says nothing of this run. At pcode 3
+  the proportional pump's fixed charge (``doc/failures.rst``, "Proportional pump static charge after the
+  unit-element rework") is large against its code's charge, so the bench starts far from lock. The Cp plates
+  alternate 3.5 mV apart, and dmp stays within 0.01 mV of vint at the end.
+* fast, N = 12, band 1: its run had reached 92 minutes of CPU without ending when this record was made, and is not
+  recorded.
 
 Frequency step
 ~~~~~~~~~~~~~~

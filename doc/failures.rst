@@ -530,7 +530,8 @@ Proportional pump static charge after the unit-element rework
    from the proportional pump, against -3.6 aC from the integral pump. The idle steering diodes sit near vrefp only at
    50 uA, and xu and xd now carry the drains of 15 units of 125 fins, so their steps at each switching reach the pump
    node. The bench's lock vint assumes vprop at vrefp, so the loop starts off lock, and the integral path absorbs it
-   at about 8 uV of vint a cycle. Not mended: the idle steering held at the pump node by a follower, as in the
+   at about 8 uV of vint a cycle. At N = 8, band 0, fast (pcode 3) the 150-cycle run undershoots to -84.8 ps and
+   swings back to +19.3 ps (``make loop-long`` deck, commit d47582b). Not mended: the idle steering held at the pump node by a follower, as in the
    integral pump. The lock rows stand in signoff/pending.
 
 Long loop runs past the bench's time-out
