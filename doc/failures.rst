@@ -539,3 +539,13 @@ Long loop runs past the bench's time-out
    at 81 minutes of CPU, and the time-out stopped both 150-cycle runs before they wrote their tables. Their decks
    were then run on their own with ngspice from the same folders, and the 150-cycle run at slow was left to end
    after its sign-off command had been stopped.
+
+Band 4 step frequency at slow on the scaled path
+   With band 4 at codes (1, 7), the model bench at slow (commit d47582b, schematic) read 138.7 ppm after the phase
+   step at N = 16, vint 0.4145 V at the window top, where band 4's bandwidth is 5.99 MHz. Band 4 now takes (1, 8):
+   86 ppm there and 18.6 MHz at its widest at fast, from the same run's parameters (commit ddd050e).
+
+Bias settle of mismatch seed 4
+   The mismatch bench at tt (commit c6c8bb0) stopped in seed 4's bias settle with no operating point ("trouble with
+   node xref.mid") after gmin and source stepping. The bias settle deck now starts the reference driver with mid at
+   its supply and ref low, as the loop bench does, and all 16 seeds ran (commit 3cb8fff).
