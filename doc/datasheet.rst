@@ -540,8 +540,9 @@ and the integral pump's dump node dmp, read cycle by cycle) show the following.
   high. After the step the integral path takes it back at about 8 µV of vint a cycle (``doc/failures.rst``,
   "Proportional pump static charge after the unit-element rework"). The lock rows at tt and fast stand in
   ``signoff/pending``; the tt and fast runs were not run longer.
-* The reset Cp plate sits 0.6 to 0.8 mV below vrefp at tt, and dmp stays within 0.13 mV of vint after the first
-  ten cycles at every corner, 1 to 2 mV off in the first cycles while up is wide.
+* The reset Cp plate sits 0.6 to 0.8 mV below vrefp at tt, and dmp, read three quarters of a period after each
+  reference edge, stays within 0.13 mV of vint after the first ten cycles at every corner (1 to 2 mV off while
+  up is wide); at each comparison it swings about 0.5 mV about vint and returns.
 * vrefp moves by 0.64, 0.66 and 0.68 mV over the measured cycles at tt, slow and fast. The run at slow for 150
   cycles is in "Longer loop runs". ``doc/lock_tt.png`` shows the tt run's phase error, vint and the held
   proportional voltage beside the model's trajectory (``doc/plots.py`` from that run).
@@ -562,14 +563,16 @@ with the benches' shunt, as the loop does.
   vint falling 3.2 µV a cycle. One exponential through cycles 60 to 150 (time constant 68 cycles, residue 0.03 ps)
   ends at -7.9 ps, against the model's -4.2 ps there, so this run has not settled and the model is not within 2 ps
   of where it heads. The error moves up in small steps near cycles 58, 90 and 117, as the 2 ps runs did before
-  (``doc/failures.rst``, "Static charge deck against the long loop run at N = 12, band 1, fast"). dmp stays within
-  0.03 mV of vint from cycle 100, and the Cp plates alternate about 0.7 mV apart around vrefp.
+  (``doc/failures.rst``, "Static charge deck against the long loop run at N = 12, band 1, fast"). dmp, read three
+  quarters of a period after each edge, stays within 0.03 mV of vint from cycle 100 (it swings about 0.5 mV at each
+  comparison), and the Cp plates alternate about 0.7 mV apart around vrefp.
 * fast, N = 8, band 0 (codes 1, 3): the error runs past zero to -84.8 ps at cycle 33, swings back through zero at
   cycle 94 to +19.3 ps at cycle 117 and falls to +8.6 ps at cycle 150, still moving 0.33 ps a cycle with vint
   rising 2.7 µV a cycle, so it has not settled, and the model's 3.2 ps there says nothing of this run. At pcode 3
   the proportional pump's fixed charge (``doc/failures.rst``, "Proportional pump static charge after the
   unit-element rework") is large against its code's charge, so the bench starts far from lock. The Cp plates
-  alternate 3.5 mV apart, and dmp stays within 0.01 mV of vint at the end.
+  alternate 3.5 mV apart, and dmp, read three quarters of a period after each edge,
+  stays within 0.01 mV of vint at the end, swinging about 0.5 mV at each comparison.
 * fast, N = 12, band 1: its run had reached 92 minutes of CPU without ending when this record was made, and is not
   recorded.
 
