@@ -66,7 +66,7 @@ REFINE_STEP = 0.01      # V either side of the first estimate of the lock vint
 REFINE_STOP = 8e-9      # s, a longer core run for the refined points
 RECORDED = ["v(ref)", "v(div)", "v(ph0)", "v(xpll.up)", "v(xpll.dn)", "v(xpll.xsample.ta)", "v(xpll.xsample.tb)",
             "v(xpll.pump)", "v(xpll.vint)", "v(xpll.vprop)", "v(xpll.vref)", "v(xpll.vrefp)", "i(Vdd)",
-            "v(xpll.xintegral.dmp)"]
+            "v(xpll.xintegral.dmp)", "v(xpll.xproportional.du)", "v(xpll.xproportional.dd)"]
 
 
 # BLOCKS AT THIS CORNER
@@ -298,6 +298,10 @@ def transistor_start(corner, band, vint, bias):
     # the pump biased from the held loop's vbpump, the dump follower starts out of balance and dmp swings 90 to 110
     # mV from vint through the first dozen comparisons.
     initial = {net: value for net, value in initial.items() if not net.startswith("xpll.xintegral.")}
+    # So are the proportional pump's. The held loop's vbpump is far from the settled one (0.58 against 0.32 V at
+    # slow), so its servos' gates start for other currents: pinned there, du started 66 mV above the pump node and
+    # dd 83 mV below it, and the servos took over 40 comparisons to slew back.
+    initial = {net: value for net, value in initial.items() if not net.startswith("xpll.xproportional.")}
     initial.update({f"xpll.ring{k}": 0.0 if k < 4 else corner.vdd for k in range(8)})
     initial = start_state(corner, initial)
     divider_edge, driver_delay = first_divider_edge(corner, band, vint, initial)

@@ -116,13 +116,55 @@ Cw_xu xu 0 {cwire}
 Cw_xd xd 0 {cwire}
 
 * STEERING
-* An idle pump runs its current into a diode that sits near vrefp at 50 uA, so xu and xd move little when a pump switches. What they still move adds a fixed charge per cycle, which only offsets vprop.
+* An idle pump runs its current into a source follower, which holds xu or xd at a low impedance while it is steered
+* away from the pump node and recovers within a fraction of a period after each pulse. A slow servo sets each
+* follower's gate so that its source sits at the pump node's voltage: a fixed diode voltage here passed its
+* difference from the pump node times the capacitance of xu or xd, about 1 fC a comparison at tt, and one follower
+* amplifier on a shared dump node recovered too slowly after wide pulses (doc/failures.rst).
 Nsu1 pump upb xu vdd pmos_slvt l=20n nfin=32 $ about 20 mV drop at 50 uA
 Nsu2 du up xu vdd pmos_slvt l=20n nfin=32
 Nsd1 pump dn xd vss nmos_slvt l=20n nfin=20 $ same drop as nsu1
 Nsd2 dd dnb xd vss nmos_slvt l=20n nfin=20
-Nud du du vss vss nmos_rvt l=20n nfin=48 $ sits near vrefp at the nominal 50 uA
-Ndd dd dd vdd vdd pmos_rvt l=20n nfin=48 $ sits near vrefp at 50 uA
+Nud vss gu du vdd pmos_slvt l=20n nfin=48 $ PMOS follower sinks the idle source current, 1/gm like the former diode
+Ndd vdd gd dd vss nmos_slvt l=20n nfin=48 $ NMOS follower sources the idle sink current
 Cw_du du 0 {cwire}
 Cw_dd dd 0 {cwire}
+
+* SERVO BIAS
+* 1 uA tails from small copies of the pump reference
+Rb1 vdd pb1 {80k*rscale}
+Npb1 vcn vbpump pb1 vdd pmos_rvt l=160n nfin=25 $ 1 uA, at the units' density
+Nnb1 vcn vcn vss vss nmos_rvt l=40n nfin=4 $ 0.25 uA a fin
+Rb2 vdd pb2 {80k*rscale}
+Npb2 st1 vbpump pb2 vdd pmos_rvt l=160n nfin=25 $ 1 uA tail of the source side's servo
+Cw_pb1 pb1 0 {cwire}
+Cw_vcn vcn 0 {cwire}
+Cw_pb2 pb2 0 {cwire}
+
+* SOURCE SIDE SERVO
+* A slow one-stage amplifier compares du with the pump node and moves gu, whose capacitor is the loop's only slow pole
+* (about 2 MHz of loop gain), so it sets the follower's level over many periods and leaves the pulses to the
+* follower. A PMOS pair, since gu sits a PMOS gate-source voltage below the pump node. du above the pump node
+* lowers gu.
+Nsa1 sa1 pump st1 vdd pmos_slvt l=40n nfin=32 $ input pair at 32 fins, 5 mV sigma each; its offset only moves vprop
+Nsa2 gu du st1 vdd pmos_slvt l=40n nfin=32
+Nsl1 sa1 sa1 vss vss nmos_rvt l=40n nfin=32 $ load at the pair's size, so its offset is no larger
+Nsl2 gu sa1 vss vss nmos_rvt l=40n nfin=32
+Cgu gu vss {1p*cscale} $ the servo's dominant pole
+Cw_st1 st1 0 {cwire}
+Cw_sa1 sa1 0 {cwire}
+Cw_gu gu 0 {cwire}
+
+* SINK SIDE SERVO
+* As the source side, with an NMOS pair, since gd sits an NMOS gate-source voltage above the pump node. dd above the
+* pump node lowers gd.
+Nst2 st2 vcn vss vss nmos_rvt l=40n nfin=4 $ 1 uA tail
+Nsb1 sb1 pump st2 vss nmos_slvt l=40n nfin=32
+Nsb2 gd dd st2 vss nmos_slvt l=40n nfin=32
+Nsm1 sb1 sb1 vdd vdd pmos_rvt l=40n nfin=32
+Nsm2 gd sb1 vdd vdd pmos_rvt l=40n nfin=32
+Cgd gd vss {1p*cscale} $ the servo's dominant pole
+Cw_st2 st2 0 {cwire}
+Cw_sb1 sb1 0 {cwire}
+Cw_gd gd 0 {cwire}
 .ends

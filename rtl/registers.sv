@@ -1,7 +1,7 @@
 // Register block of the logic, written and read on the reference clock.
 module registers #(
   // reset pump codes, {pcode, icode} of band 7 down to band 0
-  parameter logic [63:0] PUMP_RESET = {8'hf2, 8'hf2, 8'hf3, 8'h81, 8'h62, 8'h51, 8'h41, 8'h31}
+  parameter logic [63:0] PUMP_RESET = {8'hf2, 8'hf2, 8'hb1, 8'h81, 8'h62, 8'h51, 8'h41, 8'h31}
 ) (
   input  logic        clk,
   input  logic        rst_n,
