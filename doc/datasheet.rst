@@ -49,7 +49,7 @@ Pins
      - divide ratio N = 8 + 2·nsel, nsel = 0 to 4
    * - icode[3:0]
      - in
-     - integral pump current, 1 µA a step
+     - integral pump current, 4 µA a step
    * - pcode[3:0]
      - in
      - proportional pump current, 5 µA a step
@@ -276,15 +276,16 @@ Register map
    * - 0x8 to 0xf
      - pump 0 to 7
      - [3:0] icode, [7:4] pcode of each band
-     - 0x31, 0x41, 0x51, 0x62, 0x71, 0xf3, 0xf2, 0xf2
+     - 0x31, 0x41, 0x51, 0x62, 0x81, 0xb1, 0xf2, 0xf2
 
 A restart clears search_fail, both sticky flags and the counts, and starts again from the bias wait.
 The reset pump codes were chosen with the loop model at all three corners. Every lock point that the band search
 can choose (each N with each band that reaches N times fref inside the vint window) must settle a 150 ps phase step
 to within 20 ps and 100 ppm over the last 16 of 44 reference cycles, with peaking under 1.3 dB and the widest
-bandwidth under 19.5 MHz over each band's reach inside the 2.5 to 5.0 GHz output range. Band 5 serves only the slow
-corner at these three corners, so its codes take the widest bandwidth that the pump allows there, for the jitter.
-Bands 6 and 7 reach no output frequency at the three corners and keep the codes of the earlier table. The codes were
+bandwidth under 19.5 MHz over each band's reach inside the 2.5 to 5.0 GHz output range. Band 5 serves 5 GHz at the
+slow corner, and at tt only on a part whose band current runs low, where the mismatch bench put its former codes
+(3, 15) at 37.2 MHz; it now takes (1, 11), 8.8 to 9.2 MHz and 32 ppm at slow and 22.6 MHz at its widest over the
+mismatch seeds at tt, under band 2's 22.8 MHz there (``model/codes.py``). Bands 6 and 7 reach no output frequency at the three corners and keep the codes of the earlier table. The codes were
 not chosen at the crossings of the specification's ranges, where band 5 then reaches 54 MHz (``doc/crossings.rst``).
 
 Logic layout
@@ -371,23 +372,23 @@ row says so. No layout is extracted on this kit.
      - fast, 125 °C
    * - largest divider-to-reference offset, last 16 of 44 cycles after a 150 ps step (loop bench, N = 16)
      - at most 20 ps
-     - 29.55 ps tt (not met), 19.89 ps slow, 29.94 ps fast (not met)
+     - 4.40 ps tt, 5.15 ps slow, 0.53 ps fast
      - tt, slow and fast
    * - mean frequency error over the same cycles (loop bench, N = 16)
      - at most 100 ppm
-     - 152.5 ppm tt (not met), 13.9 ppm slow, 112.5 ppm fast (not met)
+     - 47.3 ppm tt, 43.2 ppm slow, 6.0 ppm fast
      - tt, slow and fast
-   * - the same two figures after longer runs at fast (N = 8 and 12 for 200 cycles, N = 16 for 150)
+   * - the same two figures after 150 cycles at fast (``make loop-long``)
      - 20 ps, 100 ppm
-     - 6.96 ps and 2.35 ppm at N = 8 (200 cycles), 0.88 ps and 1.95 ppm at N = 12 (200 cycles), 0.73 ps and 0.60 ppm at N = 16 (150 cycles, still rising 0.0035 ps a cycle)
+     - 0.52 ps and 1.3 ppm at N = 8, band 0; 0.89 ps and 7.6 ppm at N = 12, band 1
      - fast
    * - reference spur at 312.5 MHz offset (loop bench)
      - at most -35 dBc
-     - -77.3 dBc
+     - -79.9 dBc
      - worst of tt, slow and fast
    * - power at 5 GHz, buffers and lane loads included (loop bench)
      - at most 20 mW
-     - 4.87 mW (6.48 mW at fast)
+     - 4.88 mW (6.48 mW at fast)
      - tt
    * - closed-loop peaking, worst band (model bench)
      - at most 1.5 dB
@@ -395,19 +396,19 @@ row says so. No layout is extracted on this kit.
      - slow
    * - closed-loop bandwidth, narrowest and widest band (model bench)
      - 4 to 20 MHz
-     - 9.2 to 14.2 MHz tt, 6.9 to 14.0 MHz slow, 11.2 to 19.5 MHz fast
+     - 9.2 to 14.2 MHz tt, 6.9 to 11.2 MHz slow, 11.2 to 19.5 MHz fast
      - every corner
    * - largest offset after a 150 ps step, last 16 of 44 cycles, worst lock point of every N and band (model bench)
      - at most 20 ps
-     - 10.9 ps tt, 14.4 ps slow, 8.3 ps fast
+     - 10.9 ps tt, 14.5 ps slow, 8.3 ps fast
      - every corner
    * - mean frequency error over the same cycles, worst lock point (model bench)
      - at most 100 ppm
-     - 20.3 ppm tt, 94.2 ppm slow, 25.8 ppm fast
+     - 19.7 ppm tt, 91.9 ppm slow, 24.9 ppm fast
      - every corner
    * - settled offset with the static charge, worst lock point (model bench)
      - at most 5 ps
-     - 2.33 ps tt, 4.22 ps slow, 3.98 ps fast
+     - 2.09 ps tt, 4.32 ps slow, 3.49 ps fast
      - every corner
    * - cold start with band search to lock, N = 8, 12 and 16 (model bench, logic against the model)
      - at most 4 µs
@@ -415,13 +416,13 @@ row says so. No layout is extracted on this kit.
      - every corner
    * - model against transistors, largest difference of the phase-step responses (loop bench)
      - at most 20%
-     - 18.2%
+     - 13.7%
      - fast
 
-The loop bench figures come from its runs at commit c6c8bb0 (tt, fast) and d47582b (slow), and the model bench's
-from its parameters at commit d47582b with the band table of commit ddd050e (schematic); the range rows and the
-longer runs are as before (release run of d8d1fd9). The lock rows miss at tt and fast on the proportional pump's
-static charge ("Loop bench" below). The pump codes were chosen at the three corners only, and at the crossings of
+The loop and model bench figures come from their runs on the cells of commit 1066728 (schematic; the model at tt and
+fast ran before band 5 took (1, 11), which no lock point at those corners uses, so their pump units were read at
+band 5's former codes (3, 15)), and the range rows from the release
+run of d8d1fd9. The pump codes were chosen at the three corners only, and at the crossings of
 the specification's ranges some rows miss (``doc/crossings.rst``).
 
 Verification runs
@@ -463,31 +464,31 @@ a start on the wrong branch shows in the table. N comes from ``NASREL_RATIO`` (1
      - 4
      - 1, 8
      - 0.3315 V
-     - 29.55 ps (not met)
-     - 152.5 ppm (not met)
-     - 16.9%
-     - 35.3 min
-     - loop bench, commit c6c8bb0
+     - 4.40 ps
+     - 47.3 ppm
+     - 11.5%
+     - 21.9 min
+     - loop bench, commit 1066728
    * - 16
      - slow
      - 5
-     - 3, 15
+     - 1, 11
      - 0.2806 V
-     - 19.89 ps
-     - 13.9 ppm
-     - 11.2%
-     - 34.8 min
-     - loop bench, commit d47582b
+     - 5.15 ps
+     - 43.2 ppm
+     - 7.8%
+     - 23.5 min
+     - loop bench, commit 1066728
    * - 16
      - fast
      - 4
      - 1, 8
      - 0.3233 V
-     - 29.94 ps (not met)
-     - 112.5 ppm (not met)
-     - 18.2%
-     - 38.3 min
-     - loop bench, commit c6c8bb0
+     - 0.53 ps
+     - 6.0 ppm
+     - 13.7%
+     - 22.8 min
+     - loop bench, commit 1066728
    * - 8
      - tt
      - 0
@@ -519,62 +520,62 @@ a start on the wrong branch shows in the table. N comes from ``NASREL_RATIO`` (1
      - 13.3 min
      - ``make loop-range`` command, commit 3bad69b
 
-The N = 16 runs shared the machine with seven other runs, so their CPU times read high. The N = 8 rows of
+The N = 16 runs shared the machine with four to six other runs. The N = 8 rows of
 ``make loop-range`` were made with earlier cells (the 0.14 mA band DAC base and earlier band span, pump codes, band
 DAC and integral pump) and have not been repeated. At d8d1fd9, before the integral path was scaled and the pumps
 and transconductor sized for matching, the release run read 3.65, 6.63 and 0.52 ps and 40.4, 0.93 and 10.2 ppm at
 tt, slow and fast, with the model within 3.5, 3.7 and 3.3%.
 
 The waveforms of the N = 16 runs above (up, dn, both Cp plates, vint, vprop, vrefp, the proportional pump's output
-and the integral pump's dump node dmp, read cycle by cycle) show the following.
+and its two idle nodes du and dd, and the integral pump's dump node dmp, read cycle by cycle) show the following.
 
 * The first comparison has the reference 150 ps ahead, with the first up pulse 210, 233 and 195 ps wide against dn
   60, 83 and 45 ps at tt, slow and fast.
-* The error falls more slowly than the model's in the first cycles (96.7 ps at cycle 4 at tt against 81.6 ps in the
-  model) and then runs past zero: to -29.6 ps at cycle 44 at tt, still falling 0.09 ps a cycle, to -29.9 ps at
-  fast, where it levels off over the last four cycles, and to -19.9 ps at cycle 33 at slow, from where it comes back
-  0.11 ps a cycle. The model puts the same runs at -4.1, -2.7 and -5.6 ps.
-* The held vprop against the error gives 0.11 mV a ps at tt, against 0.16 mV a ps from the pump current and Cp, and
-  about +3 mV at zero error. A copy of the static charge deck reading the proportional output gives +0.96 fC a
-  comparison there (pcode 8), so vprop sits above vrefp in lock and the lock vint, found with vprop at vrefp, is too
-  high. After the step the integral path takes it back at about 8 µV of vint a cycle (``doc/failures.rst``,
-  "Proportional pump static charge after the unit-element rework"). The lock rows at tt and fast stand in
-  ``signoff/pending``; the tt and fast runs were not run longer.
-* The reset Cp plate sits 0.6 to 0.8 mV below vrefp at tt, and dmp, read three quarters of a period after each
-  reference edge, stays within 0.13 mV of vint after the first ten cycles at every corner (1 to 2 mV off while
-  up is wide); at each comparison it swings about 0.5 mV about vint and returns.
-* vrefp moves by 0.64, 0.66 and 0.68 mV over the measured cycles at tt, slow and fast. The run at slow for 150
-  cycles is in "Longer loop runs". ``doc/lock_tt.png`` shows the tt run's phase error, vint and the held
-  proportional voltage beside the model's trajectory (``doc/plots.py`` from that run).
+* The error falls a little more slowly than the model's (96.7 ps at cycle 4 at tt against 81.6 ps in the model;
+  the largest difference, 11.5% of the step at tt, falls in cycles 4 to 8), runs past zero near cycle 23 and levels
+  off: at tt at -4.40 ps over the last five cycles (the model -4.15 ps), at fast at +0.39 ps over the last ten (the
+  model -2.73 ps and still moving). At slow it reads -5.15 ps at cycle 44 and has moved 0.14 ps over the last ten
+  cycles (the model -3.55 ps); the 150-cycle run at slow is in "Longer loop runs".
+* The held vprop sits 1.0 to 1.2 mV below vrefp at the end at every corner, whatever the last offset (-4.4 ps at
+  tt, +0.4 ps at fast), where it sat 3 to 4 mV above vrefp at zero error before the proportional pump's idle
+  steering was servoed (``doc/failures.rst``, "Proportional pump: servoed source followers").
+* du and dd, read three quarters of a period after each reference edge, sit within 8 mV of the pump node over the
+  whole run and 4.5 to 7.1 mV and -1.5 to -2.9 mV from it at the end, so their charges on xu and xd partly cancel.
+  At each comparison du falls by 100 to 180 mV for the up pulse and is back within 0.1 mV of its level 160 ps after
+  the edge at tt; dd rises the same way. The servos' gates were not recorded.
+* dmp, read at the same point, stays within 0.1 mV of vint from cycle 13 at every corner (up to 0.56 mV off while
+  up is wide). vrefp moves by 0.53,
+  0.52 and 0.63 mV over the measured cycles at tt, slow and fast. ``doc/lock_tt.png`` shows the tt run's phase
+  error, vint and the held proportional voltage beside the model's trajectory (``doc/plots.py`` from that run).
 
 Longer loop runs
 ~~~~~~~~~~~~~~~~
 
 ``make loop-long`` runs the loop bench for 150 cycles (``NASREL_CYCLES``, 44 in sign-off) at fast at N = 12, band 1
 (vint near the window top, icode 1) and N = 8, band 0, where the integral current is smallest and the static charge
-shows as a settled offset. It is not part of CI. On the cells of commit d47582b (schematic) both runs reached the
-bench's 120-minute time-out on a shared machine and their decks were run on their own with ngspice
-(``doc/failures.rst``, "Long loop runs past the bench's time-out"); the sign-off run at slow, which had not settled
-in 44 cycles, was run for 150 cycles as well. The model's static offsets beside them carry the static charge deck
-with the benches' shunt, as the loop does.
+shows as a settled offset. It is not part of CI. The runs below are on the cells of commit 1066728 (schematic), run
+through a copy of the configuration with ``patience = 3`` so that the loop bench's 120-minute time-out did not stop
+them on a shared machine. The model's static offsets beside them are the model bench's at fast on the same cells
+(``static_n12_band1_ps``, ``static_n8_band0_ps``).
 
-* slow, N = 16, band 5 (codes 3, 15): the error falls from 150 ps, runs past zero to -19.9 ps at cycle 33 and comes
-  back to -10.16 ps at cycle 150, still rising 0.04 ps a cycle (-10.50 to -10.16 ps over the last ten cycles) with
-  vint falling 3.2 µV a cycle. One exponential through cycles 60 to 150 (time constant 68 cycles, residue 0.03 ps)
-  ends at -7.9 ps, against the model's -4.2 ps there, so this run has not settled and the model is not within 2 ps
-  of where it heads. The error moves up in small steps near cycles 58, 90 and 117, as the 2 ps runs did before
-  (``doc/failures.rst``, "Static charge deck against the long loop run at N = 12, band 1, fast"). dmp, read three
-  quarters of a period after each edge, stays within 0.03 mV of vint from cycle 100 (it swings about 0.5 mV at each
-  comparison), and the Cp plates alternate about 0.7 mV apart around vrefp.
-* fast, N = 8, band 0 (codes 1, 3): the error runs past zero to -84.8 ps at cycle 33, swings back through zero at
-  cycle 94 to +19.3 ps at cycle 117 and falls to +8.6 ps at cycle 150, still moving 0.33 ps a cycle with vint
-  rising 2.7 µV a cycle, so it has not settled, and the model's 3.2 ps there says nothing of this run. At pcode 3
-  the proportional pump's fixed charge (``doc/failures.rst``, "Proportional pump static charge after the
-  unit-element rework") is large against its code's charge, so the bench starts far from lock. The Cp plates
-  alternate 3.5 mV apart, and dmp, read three quarters of a period after each edge,
-  stays within 0.01 mV of vint at the end, swinging about 0.5 mV at each comparison.
-* fast, N = 12, band 1: its run had reached 92 minutes of CPU without ending when this record was made, and is not
-  recorded.
+* fast, N = 8, band 0 (codes 1, 3, lock vint 0.4034 V): the error falls from 150 ps to 5.7 ps at cycle 20, rises to
+  2.5 ps near cycle 60 and comes back to +0.48 ps at cycle 150, moving 0.003 ps a cycle over the last ten, so it has
+  settled near +0.5 ps; vint moves under 1 µV a cycle there. The model puts it at +2.89 ps, 2.41 ps away.
+* fast, N = 12, band 1 (codes 1, 4, lock vint 0.4846 V): the error falls to 2.7 ps at cycle 20, holds 2.4 to 2.8 ps
+  to cycle 100 while vint rises 0.4 µV a cycle, and comes down to +0.59 ps at cycle 150, moving 0.01 ps a cycle over
+  the last ten, so it is settling near +0.6 ps. The model puts it at +3.02 ps, 2.43 ps away.
+* In both, du and dd sit 2.2 to 2.6 mV and -2.6 to -2.9 mV from the pump node at the end while the servos' levels
+  still drift by under 0.01 mV a cycle, vprop sits 1.0 mV below vrefp, dmp within 0.1 mV of vint, and the error
+  moves smoothly, with none of the bursts that the 2 ps step gave the earlier cells.
+
+The model is not within 2 ps of these runs: it reads about 2.4 ps more at both points, about 10 aC a comparison
+more than the loop carries at icode 1. The loop runs at a 2 ps step and the static charge deck at 1 ps; a copy of
+the deck at a 2 ps step (fast, icode 1, vint 0.4034 V, scratch) reads -14.4 aC against -9.3 aC at 1 ps, which would
+move the loop the other way, so the step does not explain the gap. It stays open (``doc/failures.rst``, "Model static
+offset against the long loop runs").
+
+``make loop-long`` also takes ``NASREL_RATIO`` and ``NASREL_BAND``, and the sign-off run at slow, whose last ten
+cycles still move, was run for 150 cycles as well; its record is below where it has ended.
 
 Frequency step
 ~~~~~~~~~~~~~~
@@ -693,26 +694,32 @@ the last 16 of 600 model cycles from lock, at the worst lock point of every N an
      - vint 0.324 V (vref)
      - vint 0.450 V
    * - 1
-     - -11.1 aC
-     - -4.2 aC
-     - -1.7 aC
+     - -9.9 aC
+     - -3.7 aC
+     - -1.5 aC
    * - 2
-     - -6.8 aC
-     - 4.4 aC
-     - 12.7 aC
-   * - 3
-     - -0.1 aC
+     - -5.0 aC
+     - 5.4 aC
      - 13.3 aC
-     - 26.3 aC
+   * - 3
+     - 2.4 aC
+     - 14.8 aC
+     - 27.3 aC
 
-These figures come from the model bench at tt on the cells of commit d47582b (schematic), with Ci at 16 pF and the
+These figures come from the model bench at tt on the cells of commit 1066728 (schematic), with Ci at 16 pF and the
 integral unit at 4 µA, so a charge of 10 aC holds the loop about 2.5 ps off at icode 1 where it held about 12 ps on
 the unscaled path. The dump follower is one two-stage amplifier whose input pair and mirror sit at equal drain
-voltages, and its fixed sink went from 2 to 8 µA with the scaled integral current. The model settles to 2.33 ps at tt (N = 10, band 2),
-4.22 ps at slow (N = 12, band 3) and 3.98 ps at fast (N = 10, band 2) against the 5 ps row (model bench, parameters
-of commit d47582b with the band table of commit ddd050e, schematic), where the unscaled path read 11.95, 7.82 and
+voltages, and its fixed sink went from 2 to 8 µA with the scaled integral current. The model settles to 2.09 ps at tt, 4.32 ps at
+slow and 3.49 ps at fast (N = 10, band 2) against the 5 ps row (model bench on the cells of commit 1066728,
+schematic), where the unscaled path read 11.95, 7.82 and
 22.67 ps (release run of d8d1fd9). The three earlier attempts that did not reach the row are kept in
 ``doc/attempts/``.
+
+The proportional pump's own fixed charge holds no phase offset, since only the integral path integrates, but it
+moves vprop and with it the lock vint. Its idle steering runs into two source followers (``cells/pump_proportional.sp``)
+whose levels a slow servo sets at the pump node's voltage, so a copy of the static charge deck reading the
+proportional output (vint 0.300 V, scratch) gives -66 to +63 aC a comparison at tt over pcode 3 to 15, -76 to +57 aC
+at slow and -79 to +7 aC at fast, where fixed idle diodes gave +0.96 fC at tt, pcode 8.
 
 The static charge deck keeps the benches' 1 GOhm convergence shunt. Without it the charge moves by +4.3 to +4.5 aC a
 comparison, and with every charge moved so the model reads 4.67 ps at slow, 1.28 ps at tt and 2.71 ps at fast; the
@@ -724,7 +731,7 @@ Noise
 
 Random jitter is an estimate, not a simulation: ngspice has no periodic noise analysis and its devices are silent
 in a transient, and the jitter of a noiseless transient is never quoted as random jitter. The model bench builds the
-estimate at the slow corner, at the band that the band search keeps for 5 GHz (band 5, vint 0.280 V):
+estimate at the slow corner, at the band that the band search keeps for 5 GHz (band 5, vint 0.279 V):
 
 * Impulse sensitivity. One transient of the bias, band DAC, transconductor, ICO and the eight loaded phase buffers
   for each of seven nodes (ring0, the starved rails top0 and bottom0, the latch starvers' nodes, ictl and the PMOS
@@ -753,34 +760,43 @@ estimate at the slow corner, at the band that the band search keeps for 5 GHz (b
      - jitter (ps rms)
      - share of the variance
    * - ring and latch devices
-     - 0.34
+     - 0.39
      - 1.5%
    * - starving devices and their gate-line mirrors
-     - 1.01
-     - 13.7%
+     - 1.19
+     - 14.3%
    * - band DAC
-     - 1.10
-     - 16.2%
+     - 1.81
+     - 33.2%
    * - transconductor
-     - 1.99
-     - 52.6%
+     - 1.77
+     - 31.7%
    * - vrefp divider (the transconductor's reference)
      - 0.01
      - 0.0%
    * - bias cores and filters (through vbp and vbn)
-     - 0.79
-     - 8.3%
+     - 1.36
+     - 18.7%
    * - integral pump
-     - 0.22
-     - 0.6%
+     - 0.08
+     - 0.1%
    * - proportional pump
-     - 0.71
-     - 6.7%
-   * - kT/C of Cp at each reset
      - 0.15
+     - 0.2%
+   * - kT/C of Cp at each reset
+     - 0.17
      - 0.3%
 
-The total is 2.74 ps rms against the 4 ps row (stretch 3 ps), so both rows are met. The band DAC's mirrors saturate and its output gates are filtered near 80 kHz, which also takes the noise of the bias's vbp filter resistor, so the transconductor is the largest source, the more so since its gain grew by a quarter with the wider band span. The doubled kicks stayed within 1.64% of twice the single kick (vcp), against the 5% that the method allows. Before the band DAC was redrawn the estimate read 21.3 ps, 19.4 ps of it from the DAC (``doc/failures.rst``). The free-running oscillator (every source but the pumps, without the loop) reads -74.4 dBc/Hz at 1 MHz, and the closed loop -94.4 dBc/Hz at 1 MHz and -99.6 dBc/Hz at 10 MHz. The mean sensitivity of ictl is 0.983 times 2 pi Kico of the band's tuning table, a check that the kicks and the tuning curve agree. Figures from the model bench at slow in the release run of commit d8d1fd9 (schematic, band 5 at vint 0.280 V), which ``doc/phase_noise_slow.png`` plots by source. With the earlier pump codes the wider band span read 3.38 ps; band 5's wider loop recovers it (``doc/failures.rst``).
+The total is 3.14 ps rms against the 4 ps row, met, and over the 3 ps stretch row. Band 5 now takes (1, 11) for its
+bandwidth under mismatch at tt (``model/codes.py``), so its loop is 8.8 to 9.2 MHz wide at slow against 13.2 to 14.0
+MHz with (3, 15), and it suppresses less of the band DAC's, the bias filters' and the transconductor's noise, which
+are now the largest sources: with (3, 15) the same cells read 2.36 ps. The doubled kicks stayed within 2.01% of twice
+the single kick (vcp), against the 5% that the method allows. Before the band DAC was redrawn the estimate read
+21.3 ps, 19.4 ps of it from the DAC (``doc/failures.rst``). The free-running oscillator (every source but the pumps,
+without the loop) reads -74.9 dBc/Hz at 1 MHz, and the closed loop -91.9 dBc/Hz at 1 MHz and -100.4 dBc/Hz at
+10 MHz. The mean sensitivity of ictl is 0.985 times 2 pi Kico of the band's tuning table, a check that the kicks and
+the tuning curve agree. Figures from the model bench at slow on the cells of commit 1066728 (schematic, band 5 at
+vint 0.279 V), which ``doc/phase_noise_slow.png`` plots by source.
 
 Phase spacing
 -------------

@@ -329,28 +329,31 @@ Q3. Each row names the run or the pending row that covers it. Where the part is 
        nominal and the integral current at 0.19 to 2.90 times, and 7 of 16 seeds missed a bandwidth or peaking row.
      - breaks bandwidth, peaking and settling on mismatched parts
      - Every device that sets a loop gain sized for matching: degenerated unit elements in both pumps, a pump
-       reference from a vdd divider, the transconductor's sum side six times its reference side. Over the seeds the
-       pump currents read 2.6 to 3.3% sigma and gmp/gmi 3.3%, and four of the five mismatch rows are met (8.05 MHz,
-       0.69 dB, 13.96 ps, 4.97 ps). The widest bandwidth, 37.65 MHz, is band 5 on its stored codes, pending until the
-       codes are calibrated at the lock band.
-     - mismatch bench at tt (commit 3cb8fff): project rows ``mismatch_*``; ``signoff/pending``
+       reference from a vdd divider, the transconductor's sum side six times its reference side. Band 5 takes (1, 11)
+       for its reach at tt on low-band-current seeds. Four of the five mismatch rows are met; the widest bandwidth
+       is band 2 at the bottom of its reach, which three recorded attempts show out of reach with stored codes
+       (``doc/failures.rst``), pending until the codes are calibrated at the lock band. Figures in the README.
+     - mismatch bench at tt (cells of commit 1066728): project rows ``mismatch_*``; ``signoff/pending``
    * - M2
      - The model read 22.7 ps of static offset at N = 12, band 1, fast, while the transistor loop there read 4.9 ps at
        cycle 150, still rising.
      - the model's static_offset row misses on a charge the loop does not carry
      - Ci and the integral current scaled together (16 pF, 4 µA a code); the static charge deck at a 1 ps step. The
        deck keeps the benches' shunt, which the loop carries as well: without it neither the deck nor the loop's
-       operating point solves at every corner (``doc/failures.rst``). What the two long runs settle to is in the datasheet ("Longer loop runs").
-     - ``make loop-long`` at N = 12, band 1 and N = 8, band 0, fast (commit d47582b, 150 cycles); model row
+       operating point solves at every corner (``doc/failures.rst``). On the cells of 1066728 the long runs settle
+       near +0.48 ps (N = 8, band 0) and +0.59 ps (N = 12, band 1) against the model's 2.89 and 3.02 ps, so the
+       model still reads about 2.4 ps high, outside the 2 ps aim (not mended; datasheet, "Longer loop runs").
+     - ``make loop-long`` at N = 12, band 1 and N = 8, band 0, fast (cells of commit 1066728, 150 cycles); model row
        ``static_offset``
    * - Q3
      - At lock both pulses last the reset width, and the code mirrors in weak inversion gave an integral up/dn
        difference of about 60% sigma, about 35 ps of offset; the dump follower's fixed 2 µA sink was overrun at
        higher codes.
      - breaks the lock row on mismatched parts
-     - Matching by size: the integral up/dn difference reads 2.1% sigma at icode 3 and 2.3% at icode 1 over the 16
-       seeds, and the static offset with each seed's difference reads 4.97 ps at worst (seed 8). The follower's sink
-       went to 8 µA with the scaled current. The proportional pump's steering still passes a fixed +0.96 fC a
-       comparison, which moves the loop's lock point (``doc/failures.rst``, "Proportional pump static charge after
-       the unit-element rework").
-     - mismatch bench at tt (commit 3cb8fff): ``mismatch_static_offset``, ``integral_difference_icode*_sigma_pct``
+     - Matching by size: the integral up/dn difference reads 2.3% sigma at icode 1 over the 16 seeds, and the static offset with each seed's difference reads 4.76 ps at worst (seed 9, cells of commit 1066728). The follower's sink
+       went to 8 µA with the scaled current. The proportional pump's idle steering passed a fixed +0.96 fC a
+       comparison, which moved the loop's lock point; it now runs into source followers servoed to the pump node
+       (-79 to +63 aC over pcode 3 to 15 and the corners), and the loop bench meets the lock rows at tt, slow and
+       fast (``doc/failures.rst``, "Proportional pump: servoed source followers").
+     - mismatch bench at tt: ``mismatch_static_offset``, ``integral_difference_icode*_sigma_pct``; loop bench
+       ``lock_tt``, ``lock`` (cells of commit 1066728)

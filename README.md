@@ -20,7 +20,7 @@ Every figure below comes from the transistor schematics in ngspice (no layout is
 model fitted to them, from the bench and corner named beside it. The sign-off command prints the whole table at every
 corner, and the rows that are not met stand in `signoff/pending` with their best figure. The ico, spacing, logic
 and flow rows are those of the release run of commit d8d1fd9 (`signoff run signoff/nasrel.toml --release`); the
-loop, model and mismatch rows those of the clean-clone run of `.ci/run` at commit e8651bf.
+loop, model and mismatch rows those of `signoff sim` runs of each bench on the cells of commit 1066728.
 The last column is the distance to the limit with every local net's wire load doubled (0.3 fF), worst over the
 corners, with that figure beside it, from `make wires` at commit 56d6885, on the cells before the integral path was
 scaled and the loop-gain blocks sized for matching; it has not been rerun on the present cells.
@@ -34,24 +34,24 @@ scaled and the loop-gain blocks sized for matching; it has not been rerun on the
 | gm_linearity (project row) | ≤ 30% | 26.4% worst (fast, 125 °C) | ico bench | +3.6% (26.4%, fast, 125 °C) |
 | range_high_passives_high (project row) | ≥ 5.0 GHz | 5.32 GHz (fast, high passives, 125 °C), 5.39 GHz at -40 °C | ico bench, fast transistors with passives 20% high | +0.31 GHz (5.31 GHz) |
 | range_low_passives_low (project row) | ≤ 2.5 GHz | 2.09 GHz (slow, low passives, 125 °C), 2.02 GHz at -40 °C | ico bench, slow transistors with passives 20% low | +0.42 GHz (2.08 GHz) |
-| lock_tt, lock (largest divider-to-reference offset, last 16 cycles) | ≤ 20 ps | N = 16: tt 29.54 ps, slow 19.89 ps, fast 29.94 ps; not met at tt and fast, pending (the proportional pump's static charge, datasheet "Loop bench") | loop bench | +13.13 ps (6.87 ps, slow) |
-| lock_frequency_tt, lock_frequency | ≤ 100 ppm | N = 16: tt 152.2 ppm, slow 13.9 ppm, fast 112.5 ppm; not met at tt and fast, pending | loop bench | +42.7 ppm (57.3 ppm, tt) |
-| reference_spur | ≤ -35 dBc | -80.0 dBc tt, -85.8 dBc slow, -77.3 dBc fast | loop bench | +24.5 dB (-59.5 dBc, tt) |
-| power | ≤ 20 mW | 4.87 mW tt, 3.88 mW slow, 6.48 mW fast | loop bench | +16.2 mW (3.81 mW, tt) |
-| model_agreement | ≤ 20% | 16.9% tt, 11.2% slow, 18.2% fast | loop bench, model against transistors | +14.5% (5.5%, tt) |
+| lock_tt, lock (largest divider-to-reference offset, last 16 cycles) | ≤ 20 ps | N = 16: tt 4.40 ps, slow 5.15 ps, fast 0.53 ps | loop bench | +13.13 ps (6.87 ps, slow) |
+| lock_frequency_tt, lock_frequency | ≤ 100 ppm | N = 16: tt 47.3 ppm, slow 43.2 ppm, fast 6.0 ppm | loop bench | +42.7 ppm (57.3 ppm, tt) |
+| reference_spur | ≤ -35 dBc | -101.2 dBc tt, -83.1 dBc slow, -79.9 dBc fast | loop bench | +24.5 dB (-59.5 dBc, tt) |
+| power | ≤ 20 mW | 4.88 mW tt, 3.86 mW slow, 6.48 mW fast | loop bench | +16.2 mW (3.81 mW, tt) |
+| model_agreement | ≤ 20% | 11.5% tt, 7.8% slow, 13.7% fast | loop bench, model against transistors | +14.5% (5.5%, tt) |
 | peaking | ≤ 1.5 dB | 0.58 dB tt, 0.74 dB slow, 0.47 dB fast | model bench, every band at both ends of its reach | +0.41 dB (1.09 dB, slow) |
 | bandwidth_low | ≥ 4 MHz | 9.2 MHz tt, 6.9 MHz slow, 11.2 MHz fast | model bench | +2.38 MHz (6.38 MHz, slow) |
-| bandwidth_high | ≤ 20 MHz | 14.2 MHz tt, 14.0 MHz slow, 19.5 MHz fast | model bench | +0.91 MHz (19.10 MHz, fast) |
-| step_settling (project row) | ≤ 20 ps | 10.9 ps tt, 14.4 ps slow, 8.3 ps fast | model bench, worst lock point of every N and band | +2.22 ps (17.78 ps, slow) |
-| step_frequency (project row) | ≤ 100 ppm | 20.3 ppm tt, 94.2 ppm slow, 25.8 ppm fast | model bench, worst lock point | +9.1 ppm (90.9 ppm, slow) |
-| static_offset (project row) | ≤ 5 ps | 2.33 ps tt, 4.22 ps slow, 3.98 ps fast (model, worst lock point of every N and band) | model bench, static charge deck | not rerun on the scaled path |
+| bandwidth_high | ≤ 20 MHz | 14.2 MHz tt, 11.2 MHz slow, 19.5 MHz fast | model bench | +0.91 MHz (19.10 MHz, fast) |
+| step_settling (project row) | ≤ 20 ps | 10.9 ps tt, 14.5 ps slow, 8.3 ps fast | model bench, worst lock point of every N and band | +2.22 ps (17.78 ps, slow) |
+| step_frequency (project row) | ≤ 100 ppm | 19.7 ppm tt, 91.9 ppm slow, 24.9 ppm fast | model bench, worst lock point | +9.1 ppm (90.9 ppm, slow) |
+| static_offset (project row) | ≤ 5 ps | 2.09 ps tt, 4.32 ps slow, 3.49 ps fast (model, worst lock point of every N and band); 150-cycle loop runs at fast settle near 0.48 ps (N = 8) and 0.59 ps (N = 12), where the model reads about 2.4 ps more | model bench, static charge deck | not rerun on the scaled path |
 | cold_start | ≤ 4 µs | 2.08 µs at every corner and N = 8, 12, 16 | model bench, logic in Icarus against the model | +1.92 µs |
-| jitter, 10 kHz to 100 MHz at 5 GHz (estimate) | ≤ 4 ps rms | 2.36 ps rms at slow (band 5): transconductor 1.53 ps, band DAC 1.12 ps, starvers 1.02 ps, bias filters 0.86 ps, ring 0.34 ps, proportional pump 0.15 ps | model bench at slow, an estimate from impulse sensitivity and `.noise`, shaped by the loop (datasheet, "Noise") | +1.25 ps (2.748 ps, slow; not measured at tt and fast, which print no estimate) |
-| jitter_stretch (stretch row, gates nothing) | ≤ 3 ps rms | 2.36 ps rms at slow | model bench, as above | +0.25 ps (2.748 ps, slow) |
+| jitter, 10 kHz to 100 MHz at 5 GHz (estimate) | ≤ 4 ps rms | 3.14 ps rms at slow (band 5): band DAC 1.81 ps, transconductor 1.77 ps, bias filters 1.36 ps, starvers 1.19 ps, ring 0.39 ps, proportional pump 0.15 ps | model bench at slow, an estimate from impulse sensitivity and `.noise`, shaped by the loop (datasheet, "Noise") | +1.25 ps (2.748 ps, slow; not measured at tt and fast, which print no estimate) |
+| jitter_stretch (stretch row, gates nothing) | ≤ 3 ps rms | 3.14 ps rms at slow, not met (band 5's narrower loop, datasheet "Noise") | model bench, as above | +0.25 ps (2.748 ps, slow) |
 | phase_spacing | ≤ 5 ps | 1.71 ps tt, 1.71 ps slow, 1.74 ps fast over all 16 mismatch seeds | spacing bench | +3.26 ps (1.744 ps, fast) |
 | mismatch_range_high (project row) | ≥ 5.0 GHz | 5.95 GHz tt (seed 8), 5.39 GHz slow (seed 4), 6.11 GHz fast (seed 8): lowest top of band 7 over the 16 seeds | spacing bench | +0.38 GHz (5.38 GHz, slow) |
 | mismatch_range_low (project row) | ≤ 2.5 GHz | 2.36 GHz tt, 2.35 GHz slow, 2.41 GHz fast: highest bottom of band 0 over the 16 seeds, seed 13 at every corner | spacing bench, band current sigma 26.3%, 18.6% and 33.0% (plan 4%) | +0.09 GHz (2.41 GHz, fast) |
-| mismatch_bandwidth_low, _high, mismatch_peaking, mismatch_step_settling, mismatch_static_offset (project rows) | ≥ 4, ≤ 20 MHz, ≤ 1.5 dB, ≤ 20 ps, ≤ 20 ps | 8.05 MHz, 37.65 MHz (not met: band 5's stored codes, pending), 0.69 dB, 13.96 ps, 4.97 ps over the 16 seeds at tt; pump currents 2.6 to 3.3% sigma, gmp/gmi 3.3% | mismatch bench at tt, each seed through the model | not run |
+| mismatch_bandwidth_low, _high, mismatch_peaking, mismatch_step_settling, mismatch_static_offset (project rows) | ≥ 4, ≤ 20 MHz, ≤ 1.5 dB, ≤ 20 ps, ≤ 20 ps | 7.44 MHz, 23.05 MHz (not met after three recorded attempts: band 2's stored codes, pending), 0.68 dB, 11.79 ps, 4.76 ps over the 16 seeds at tt; pump currents 2.5 to 3.3% sigma, gmp/gmi 1.9% | mismatch bench at tt, each seed through the model | not run |
 | logic_bench, logic_cases, logic_reset | 0 failures, ≥ 5 cases, 0 unknown | 0 of 19 cases failed, 0 unknown outputs | logic bench, cocotb in Icarus against the model at the tt parameters of commit 727be8c | no wires (RTL) |
 | flow_routing | 0 violations | 0 | flow bench, stock OpenROAD flow, run once | no wires (standard cells) |
 | flow_setup_slow, flow_hold_slow | ≥ 0 ps, 5% derate | setup 485.5 ps, hold 51.7 ps | flow bench, slow Liberty, extracted parasitics | no wires (standard cells) |
