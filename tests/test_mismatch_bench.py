@@ -229,8 +229,10 @@ def test_seed_parameters(bench):
     assert (seed.vref_v, seed.vrefp_v, seed.gmp_a_per_v) == (0.33, 0.331, [4e-4] * 5)
     for band, moved in zip(nominal.bands, seed.bands):
         assert moved.vint_v[1:-1] == pytest.approx([v + 2 * step for v in band.vint_v], abs=1e-9)
-    # 0.1 uA a code of up over dn, for the reset width
-    for code in (1, 2, 3):
+    # 0.1 uA a code of up over dn, for the reset width, at every code that the stored parameters measured
+    measured = [code for code, row in enumerate(nominal.static_charge_c, start=1) if row is not None]
+    assert measured
+    for code in measured:
         assert seed.static_charge_c[code - 1] == pytest.approx(
             [q + code * 0.1e-6 * nominal.reset_width_s for q in nominal.static_charge_c[code - 1]], abs=1e-24)
     assert nominal.icode_unit_a != seed.icode_unit_a   # the nominal is left as it was
