@@ -574,8 +574,12 @@ the deck at a 2 ps step (fast, icode 1, vint 0.4034 V, scratch) reads -14.4 aC a
 move the loop the other way, so the step does not explain the gap. It stays open (``doc/failures.rst``, "Model static
 offset against the long loop runs").
 
-``make loop-long`` also takes ``NASREL_RATIO`` and ``NASREL_BAND``, and the sign-off run at slow, whose last ten
-cycles still move, was run for 150 cycles as well; its record is below where it has ended.
+``make loop-long`` also takes ``NASREL_RATIO`` and ``NASREL_BAND``. The sign-off run at slow (N = 16, band 5,
+codes 1, 11), whose last ten cycles still moved 0.14 ps, was run for 150 cycles as well on the same cells: the error
+holds -4.95 to -5.0 ps from cycle 60 to 105 and then eases to -5.53 ps at cycle 150, moving 0.01 ps a cycle over
+the last ten while vint rises 0.2 µV a cycle and dd drifts from -3.0 to -4.4 mV off the pump node, so it heads a
+little beyond -5.5 ps and has not quite settled. The model puts that lock point at -2.99 ps, 2.5 ps nearer zero, as
+at fast. dmp stays within 0.01 mV of vint from cycle 45.
 
 Frequency step
 ~~~~~~~~~~~~~~

@@ -598,5 +598,8 @@ Model static offset against the long loop runs (not mended)
    (N = 12, band 1), where the model bench at fast puts +2.89 and +3.02 ps: the model carries about 10 aC a
    comparison more than the loop at icode 1, outside the 2 ps aim. The loop runs at a 2 ps step and the static
    charge deck at 1 ps, but a copy of the deck at 2 ps (fast, icode 1, vint 0.4034 V, scratch) reads -14.4 aC
-   against -9.3 aC, which would hold the loop further off, not nearer. Not yet found; the deck's vint is held
-   through 5 Ohm and its proportional output at vrefp, while the loop's move with each comparison.
+   against -9.3 aC, which would hold the loop further off, not nearer. Not yet found. The deck's vint is held
+   through 5 Ohm and its proportional output at vrefp, while the loop's move with each comparison, and the deck
+   drives both detector inputs from one source through two reference drivers, while in the loop div comes from the
+   counter: at the end of the N = 8 run div rises from 20 to 80% of vdd in 4.9 ps against ref's 2.5 ps, which puts
+   about 0.9 ps between their 30% and 50% crossings. Neither has been measured against the gap.

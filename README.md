@@ -20,7 +20,9 @@ Every figure below comes from the transistor schematics in ngspice (no layout is
 model fitted to them, from the bench and corner named beside it. The sign-off command prints the whole table at every
 corner, and the rows that are not met stand in `signoff/pending` with their best figure. The ico, spacing, logic
 and flow rows are those of the release run of commit d8d1fd9 (`signoff run signoff/nasrel.toml --release`); the
-loop, model and mismatch rows those of `signoff sim` runs of each bench on the cells of commit 1066728.
+loop, model and mismatch rows those of `signoff sim` runs of each bench on the cells of commit 1066728, which the
+clean-clone run of `.ci/run` at commit a59678c repeated (there the model's static_offset reads 1.99 ps at tt and
+model_agreement 13.74% at fast, with the pump units read at band 5's new codes).
 The last column is the distance to the limit with every local net's wire load doubled (0.3 fF), worst over the
 corners, with that figure beside it, from `make wires` at commit 56d6885, on the cells before the integral path was
 scaled and the loop-gain blocks sized for matching; it has not been rerun on the present cells.
@@ -44,7 +46,7 @@ scaled and the loop-gain blocks sized for matching; it has not been rerun on the
 | bandwidth_high | ≤ 20 MHz | 14.2 MHz tt, 11.2 MHz slow, 19.5 MHz fast | model bench | +0.91 MHz (19.10 MHz, fast) |
 | step_settling (project row) | ≤ 20 ps | 10.9 ps tt, 14.5 ps slow, 8.3 ps fast | model bench, worst lock point of every N and band | +2.22 ps (17.78 ps, slow) |
 | step_frequency (project row) | ≤ 100 ppm | 19.7 ppm tt, 91.9 ppm slow, 24.9 ppm fast | model bench, worst lock point | +9.1 ppm (90.9 ppm, slow) |
-| static_offset (project row) | ≤ 5 ps | 2.09 ps tt, 4.32 ps slow, 3.49 ps fast (model, worst lock point of every N and band); 150-cycle loop runs at fast settle near 0.48 ps (N = 8) and 0.59 ps (N = 12), where the model reads about 2.4 ps more | model bench, static charge deck | not rerun on the scaled path |
+| static_offset (project row) | ≤ 5 ps | 1.99 ps tt, 4.32 ps slow, 3.49 ps fast (model, worst lock point of every N and band); 150-cycle loop runs at fast settle near 0.48 ps (N = 8) and 0.59 ps (N = 12), where the model reads about 2.4 ps more | model bench, static charge deck | not rerun on the scaled path |
 | cold_start | ≤ 4 µs | 2.08 µs at every corner and N = 8, 12, 16 | model bench, logic in Icarus against the model | +1.92 µs |
 | jitter, 10 kHz to 100 MHz at 5 GHz (estimate) | ≤ 4 ps rms | 3.14 ps rms at slow (band 5): band DAC 1.81 ps, transconductor 1.77 ps, bias filters 1.36 ps, starvers 1.19 ps, ring 0.39 ps, proportional pump 0.15 ps | model bench at slow, an estimate from impulse sensitivity and `.noise`, shaped by the loop (datasheet, "Noise") | +1.25 ps (2.748 ps, slow; not measured at tt and fast, which print no estimate) |
 | jitter_stretch (stretch row, gates nothing) | ≤ 3 ps rms | 3.14 ps rms at slow, not met (band 5's narrower loop, datasheet "Noise") | model bench, as above | +0.25 ps (2.748 ps, slow) |
@@ -56,6 +58,15 @@ scaled and the loop-gain blocks sized for matching; it has not been rerun on the
 | flow_routing | 0 violations | 0 | flow bench, stock OpenROAD flow, run once | no wires (standard cells) |
 | flow_setup_slow, flow_hold_slow | ≥ 0 ps, 5% derate | setup 485.5 ps, hold 51.7 ps | flow bench, slow Liberty, extracted parasitics | no wires (standard cells) |
 | flow_setup_fast, flow_hold_fast | ≥ 0 ps, 5% derate | setup 700.4 ps, hold 23.6 ps | flow bench, fast Liberty, extracted parasitics | no wires (standard cells) |
+
+`make loop-long` ran the loop bench for 150 cycles at fast on the cells of commit 1066728 (schematic). At N = 8,
+band 0 the error falls from 150 ps to 5.7 ps by cycle 20, rises to 2.5 ps near cycle 60 and settles near +0.48 ps
+(0.003 ps a cycle over the last ten); at N = 12, band 1 it holds 2.4 to 2.8 ps from cycle 20 to 100 and comes down
+to +0.59 ps, still easing 0.01 ps a cycle. Read cycle by cycle, dmp stays within 0.1 mV of vint, the proportional
+pump's idle nodes du and dd within 3 mV of the pump node, vprop 1.0 mV below vrefp, and the error moves smoothly.
+The model puts the two points at +2.89 and +3.02 ps, about 2.4 ps more, outside the 2 ps aim (pending). The sign-off
+run at slow (N = 16), whose last ten cycles still moved, eases from -5.0 ps to -5.53 ps at cycle 150 when run longer,
+still moving 0.01 ps a cycle, where the model puts -2.99 ps.
 
 The datasheet gives the loop, model and longer runs, the crossings, the doubled wire loads and the CPU time.
 
@@ -113,16 +124,15 @@ best figure and every part of the specification not built yet.
 
 `signoff run signoff/nasrel.toml --release` applies the release bars, under which the pending list excuses only a
 row whose three recorded attempts show it out of reach. Its last run, on commit d8d1fd9, printed SIGNOFF OPEN with
-static_offset open as out of reach. On the scaled integral path static_offset is met (2.33, 4.22 and 3.98 ps), and
-the release run has not been repeated.
+static_offset open as out of reach. static_offset is now met (1.99, 4.32 and 3.49 ps), and the release run has not
+been repeated.
 
-The last run of `.ci/run` on a clean clone (commit e8651bf, with an empty HOME and `CI=true`) passed: 357 pytest
+The last run of `.ci/run` on a clean clone (commit a59678c, with an empty HOME and `CI=true`) passed: 357 pytest
 tests passed, the pending list was printed, and `signoff run signoff/nasrel.toml` printed
 
     SIGNOFF OPEN nasrel (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
-with 33 of 38 spec items met and all 5 faults caught. The five open items are pending: lock_tt, lock,
-lock_frequency_tt and lock_frequency (29.54 ps and 152.2 ppm at tt, 29.94 ps and 112.5 ppm at fast, from the
-proportional pump's static charge) and mismatch_bandwidth_high (37.65 MHz, band 5's stored codes). Nasrel is
-therefore not signed off. That run printed 618.1 minutes of CPU and took 101 minutes on eight cores shared with
-three other loop runs (datasheet, "CPU time").
+with 37 of 38 spec items met and all 5 faults caught. The open item is pending: mismatch_bandwidth_high (23.05 MHz,
+band 2's stored codes, after three recorded attempts), and the stretch row jitter_stretch reads 3.14 ps against
+3 ps. Nasrel is therefore not signed off. That run printed 420.6 minutes of CPU and took 71 minutes on eight cores
+shared with one 150-cycle loop run.
