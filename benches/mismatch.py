@@ -337,14 +337,19 @@ def main():
     if len(seeds) < 2:
         print("spread over the seeds not given: one seed")
     else:
+        printed = set()
         for (icode, pcode) in (UNIT_CODES, SMALLEST_CODES):
             for path, code in (("integral", f"icode{icode}"), ("proportional", f"pcode{pcode}")):
+                if (path, code) in printed:   # the unit and smallest codes can share an icode
+                    continue
+                printed.add((path, code))
                 for side in ("up", "dn"):
                     values = [pumps[seed][(icode, pcode)][f"{path}_{side}"] for seed in seeds]
                     print(f"{path}_{side}_{code}_sigma_pct = {relative_sigma_pct(values):.3g}")
-            differences = [difference_pct(pumps[seed][(icode, pcode)]["integral_up"],
-                                          pumps[seed][(icode, pcode)]["integral_dn"]) for seed in seeds]
-            print(f"integral_difference_icode{icode}_sigma_pct = {sigma(differences):.3g}")
+                if path == "integral":
+                    differences = [difference_pct(pumps[seed][(icode, pcode)]["integral_up"],
+                                                  pumps[seed][(icode, pcode)]["integral_dn"]) for seed in seeds]
+                    print(f"integral_difference_icode{icode}_sigma_pct = {sigma(differences):.3g}")
         print(f"gmp_gmi_centre_sigma_pct = {relative_sigma_pct(ratios.values()):.3g}")
 
     # WORST OVER THE SEEDS

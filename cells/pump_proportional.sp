@@ -143,7 +143,7 @@ Cw_pb2 pb2 0 {cwire}
 
 * SOURCE SIDE SERVO
 * A slow one-stage amplifier compares du with the pump node and moves gu, whose capacitor is the loop's only slow pole
-* (about 2 MHz of loop gain), so it sets the follower's level over many periods and leaves the pulses to the
+* (about 2 MHz of loop gain by hand estimate), so it sets the follower's level over many periods and leaves the pulses to the
 * follower. A PMOS pair, since gu sits a PMOS gate-source voltage below the pump node. du above the pump node
 * lowers gu.
 Nsa1 sa1 pump st1 vdd pmos_slvt l=40n nfin=32 $ input pair at 32 fins, 5 mV sigma each; its offset only moves vprop

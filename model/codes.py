@@ -10,9 +10,8 @@
 # over the seeds at tt, under band 2's 22.8 MHz there (model bench parameters at slow and mismatch bench seeds at
 # tt, schematic, with the servoed proportional pump). (1, 9) read 16.9 MHz over the seeds but took the jitter
 # estimate at slow from 2.36 to 3.51 ps with its 7 MHz bandwidth, and band 2, which no stored code pair can hold
-# under 20 MHz over the seeds, keeps the row unmet either way. Bands 6 and 7 reach no output frequency at these corners and keep the codes of the earlier
-# band table. With the integral path
-# at 16 pF and 4 uA a code, band 2's (2, 4) read 21.8 ps and 141 ppm after the phase step at slow (N = 12), so it
+# under 20 MHz over the seeds, keeps the row unmet either way. Bands 6 and 7 reach no output frequency at these
+# corners and keep the codes of the earlier band table. With the integral path at 16 pF and 4 uA a code, band 2's (2, 4) read 21.8 ps and 141 ppm after the phase step at slow (N = 12), so it
 # takes (1, 5): 9.2 ps and 78 ppm at slow, and 19.5 MHz at its widest at fast (model bench, schematic). On the same
 # path band 4's (1, 7) read 139 ppm at slow, N = 16, at the window top; (1, 8) reads 86 ppm there, and 18.6 MHz at
 # its widest at fast, where (1, 9) would read 22.1 MHz (model bench parameters of commit d47582b, schematic).
