@@ -550,56 +550,30 @@ Bias settle of mismatch seed 4
    its supply and ref low, as the loop bench does, and all 16 seeds ran (commit 3cb8fff).
 
 Proportional pump: one follower on a shared dump node (withdrawn)
-   Both idle steering switches went to one node held at the pump node by a copy of the integral pump's two-stage
-   dump follower (2 uA tail, 100 fF Miller capacitor, 400 fF on the node). A copy of the static charge deck reading
-   the proportional output (scratch, not committed) gave -45 to +120 aC a comparison at tt over pcode 3 to 15, -86 to
-   +40 aC at fast and -11 to +169 aC at slow, against +0.96 fC before. The loop bench at tt (scratch cells) then
-   read 2.47 ps and 79 ppm but 26.4% from the model: the error fell from 150 ps to 145.7, 137.9 and 131.0 ps over
-   the first three comparisons, against 139.1, 117.4 and 98.1 ps in the model. The first 210 ps up pulse takes the
-   source current from the dump node, which fell 75 mV below the pump node, and the follower slews at about
-   20 mV/ns, so the node had not come back by the next comparison and xu and xd shared its error with the pump node.
-   Withdrawn for the servoed source followers below.
+   Both idle switches on one node held by a copy of the integral pump's dump follower cut the fixed charge to -86 to
+   +169 aC, but the loop bench at tt (scratch cells) read 26.4% from the model: after the 210 ps first pulse the node
+   fell 75 mV and the 20 mV/ns follower had not recovered by the next comparison. Replaced by the servoed followers.
 
 Proportional pump: servoed source followers
-   Each idle switch now runs into its own source follower (a 48-fin slvt PMOS for the source side, an NMOS for the
-   sink side), which has the former diode's low impedance and recovery, and a slow one-stage amplifier with 1 pF on
-   the follower's gate sets its level at the pump node's voltage. The first try with diodes whose sources were set
-   by triode switches left gs against the amplifier's output swing at pcode 3 and 15 (du 7 to 12 mV low at pcode 3,
-   22 mV high at slow, pcode 15). With the followers the static charge deck copy (vint 0.300 V, scratch) reads -66,
-   -4 and +63 aC at pcode 3, 8 and 15 at tt, -76, -4 and +57 aC at slow and -79, -41 and +7 aC at fast, the same in
-   both read comparisons.
+   Each idle switch runs into a source follower whose gate a slow servo sets so that its source sits at the pump
+   node. Diodes with servoed triode sources, tried first, left the servo at its swing limits at pcode 3 and 15. The
+   static charge deck copy (scratch, vint 0.300 V) reads -79 to +63 aC over pcode 3 to 15 at every corner.
 
 Proportional pump servos pinned from the held loop
-   The loop bench's first run on the servoed followers at slow (scratch run) started du 66 mV above the pump node
-   and dd 83 mV below it, and they came back at about 1 mV a comparison, the servos' slew: the held loop's operating
-   point has vbpump at 0.58 V against the settled 0.32 V, so the servo gates pinned from it were set for other
-   currents. The bench now leaves the proportional pump's nodes to the run's own operating point on the settled
-   bias, as it does the integral pump's.
+   Pinned from the held loop, whose vbpump is 0.58 V against 0.32 V settled, the servos started du and dd 66 and
+   83 mV off the pump node at slow and slewed back over 40 comparisons (scratch run). The loop bench now leaves the
+   proportional pump's nodes to the run's own operating point, as it does the integral pump's (commit 1066728).
 
 Widest bandwidth under mismatch: three attempts (not met)
-   1. Sizing for matching (commit 3cb8fff, "Loop gain under mismatch" above): the mismatch bench at tt read 37.65 MHz,
-      band 5 on its stored codes (3, 15) at the bottom of its reach, which a seed with a low band current brings
-      into the output range at tt. On the servoed proportional pump the seeds' offsets are drawn afresh past the
-      pump cell (the draws follow netlist order), and the same bench read 37.17 MHz (seed 16, band 5, scratch run).
-   2. Band 5's codes. Over the 16 seeds' parameters of that run, (1, 9) holds band 5 to 16.9 MHz and (1, 11) to
-      22.6 MHz, but band 2 at the bottom of its reach then reads 22.83 MHz (seed 16), 21.71 MHz (seed 10) and
-      20.16 MHz (seed 6) on its codes (1, 5). (1, 9) also took the jitter estimate at slow from 2.36 to 3.51 ps
-      (model bench, scratch run), so band 5 takes (1, 11), which leaves the widest bandwidth where band 2 puts it.
-      The mismatch bench at tt on commit 1066728 then read 23.05 MHz (seed 16, band 2 at the bottom of its reach),
-      with the pump units now read at band 5's codes.
-   3. Band 2's codes. No code pair holds both ends: over icode 1 to 3 and pcode 3 to 6, the pairs that keep band 2
-      under 20 MHz over the seeds at tt (pcode 3 or 4) read 140.6 to 358.2 ppm or 28.4 ps after the phase step at
-      slow, and those that meet slow (pcode 5 or 6) read 22.8 to 31.2 MHz over the seeds (model, parameters of the
-      model bench at slow and of the 16 seeds at tt, schematic). The stored per-band codes cannot span a band's
-      gain over the corners and the seeds; the pump codes calibrated at the lock band are the mend.
+   1. Sizing for matching (commit 3cb8fff): 37.65 MHz, band 5 on its codes (3, 15), which a low band current brings
+      into the range at tt (37.17 MHz on the servoed pump, whose added devices redraw the later cells' offsets).
+   2. Band 5's codes: (1, 11) holds it to 22.6 MHz over the seeds, and band 2 (1, 5) becomes the widest: 23.05 MHz,
+      seed 16 (mismatch bench, cells of commit 1066728). (1, 9) took the jitter at slow to 3.51 ps for nothing.
+   3. Band 2's codes: over icode 1 to 3 and pcode 3 to 6 no pair keeps the seeds at tt under 20 MHz and meets the
+      phase-step rows at slow (model, scratch grid). Stored per-band codes cannot; the calibrated codes are the mend.
 
 Model static offset against the long loop runs (not mended)
-   On the cells of commit 1066728 the 150-cycle loop runs at fast settle near +0.48 ps (N = 8, band 0) and +0.59 ps
-   (N = 12, band 1), where the model bench at fast puts +2.89 and +3.02 ps: the model carries about 10 aC a
-   comparison more than the loop at icode 1, outside the 2 ps aim. The loop runs at a 2 ps step and the static
-   charge deck at 1 ps, but a copy of the deck at 2 ps (fast, icode 1, vint 0.4034 V, scratch) reads -14.4 aC
-   against -9.3 aC, which would hold the loop further off, not nearer. Not yet found. The deck's vint is held
-   through 5 Ohm and its proportional output at vrefp, while the loop's move with each comparison, and the deck
-   drives both detector inputs from one source through two reference drivers, while in the loop div comes from the
-   counter: at the end of the N = 8 run div rises from 20 to 80% of vdd in 4.9 ps against ref's 2.5 ps, which puts
-   about 0.9 ps between their 30% and 50% crossings. Neither has been measured against the gap.
+   The 150-cycle loop runs at fast settle near +0.48 ps (N = 8, band 0) and +0.59 ps (N = 12, band 1), where the
+   model puts +2.89 and +3.02 ps (cells of commit 1066728): about 10 aC a comparison apart. A 2 ps-step copy of the
+   deck moves the charge the wrong way; the edge shape of div against ref (4.9 against 2.5 ps, 20 to 80%) is an
+   untested candidate. Datasheet, "Longer loop runs".

@@ -59,16 +59,7 @@ scaled and the loop-gain blocks sized for matching; it has not been rerun on the
 | flow_setup_slow, flow_hold_slow | ≥ 0 ps, 5% derate | setup 485.5 ps, hold 51.7 ps | flow bench, slow Liberty, extracted parasitics | no wires (standard cells) |
 | flow_setup_fast, flow_hold_fast | ≥ 0 ps, 5% derate | setup 700.4 ps, hold 23.6 ps | flow bench, fast Liberty, extracted parasitics | no wires (standard cells) |
 
-`make loop-long` ran the loop bench for 150 cycles at fast on the cells of commit 1066728 (schematic). At N = 8,
-band 0 the error falls from 150 ps to 5.7 ps by cycle 20, rises to 2.5 ps near cycle 60 and settles near +0.48 ps
-(0.003 ps a cycle over the last ten); at N = 12, band 1 it holds 2.4 to 2.8 ps from cycle 20 to 100 and comes down
-to +0.59 ps, still easing 0.01 ps a cycle. Read cycle by cycle, dmp stays within 0.1 mV of vint, the proportional
-pump's idle nodes du and dd within 3 mV of the pump node, vprop 1.0 mV below vrefp, and the error moves smoothly.
-The model puts the two points at +2.89 and +3.02 ps, about 2.4 ps more, outside the 2 ps aim (pending). The sign-off
-run at slow (N = 16), whose last ten cycles still moved, eases from -5.0 ps to -5.53 ps at cycle 150 when run longer,
-still moving 0.01 ps a cycle, where the model puts -2.99 ps.
-
-The datasheet gives the loop, model and longer runs, the crossings, the doubled wire loads and the CPU time.
+The datasheet gives the loop, model and longer runs ("Longer loop runs": what the 150-cycle runs settle to, against the model), the crossings, the doubled wire loads and the CPU time.
 
 ## Running it
 
@@ -122,17 +113,13 @@ The project needs `signoff`, the sign-off command of this design flow; `make tes
 means that everything that failed is on the pending list, `signoff/pending`, which holds every unmet row with its
 best figure and every part of the specification not built yet.
 
-`signoff run signoff/nasrel.toml --release` applies the release bars, under which the pending list excuses only a
-row whose three recorded attempts show it out of reach. Its last run, on commit d8d1fd9, printed SIGNOFF OPEN with
-static_offset open as out of reach. static_offset is now met (1.99, 4.32 and 3.49 ps), and the release run has not
-been repeated.
+The release run (`signoff run signoff/nasrel.toml --release`) was last made on commit d8d1fd9 and printed SIGNOFF
+OPEN; it has not been repeated.
 
-The last run of `.ci/run` on a clean clone (commit a59678c, with an empty HOME and `CI=true`) passed: 357 pytest
-tests passed, the pending list was printed, and `signoff run signoff/nasrel.toml` printed
+The last run of `.ci/run` on a clean clone (commit a59678c, empty HOME, `CI=true`) passed: 357 pytest tests, the
+pending list printed, and `signoff run signoff/nasrel.toml` printed
 
     SIGNOFF OPEN nasrel (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
-with 37 of 38 spec items met and all 5 faults caught. The open item is pending: mismatch_bandwidth_high (23.05 MHz,
-band 2's stored codes, after three recorded attempts), and the stretch row jitter_stretch reads 3.14 ps against
-3 ps. Nasrel is therefore not signed off. That run printed 420.6 minutes of CPU and took 71 minutes on eight cores
-shared with one 150-cycle loop run.
+with 37 of 38 spec items met (mismatch_bandwidth_high open, pending) and all 5 faults caught, in 420.6 CPU minutes
+and 71 minutes on eight cores. Nasrel is therefore not signed off.
