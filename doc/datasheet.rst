@@ -849,27 +849,27 @@ Crossings of the specification's ranges
 
 The crossings of the specification's ranges (slow transistors at -40 °C, fast transistors at 125 °C and 0.665 V, and
 the passives crossed against the transistors) are run by ``make crossings``, whose table is ``doc/crossings.rst``
-(ico and model benches, schematic, commit d8d1fd9, the present cells). Both range rows are met at the passive
-crossings, which the project rows ``range_high_passives_high`` and ``range_low_passives_low`` hold in sign-off, and
-the cold start locks at all four. The following rows miss there, and no row of sign-off holds them.
+(ico and model benches, schematic, commit 0947f16, the present cells). Both range rows are met at the passive
+crossings, which the project rows ``range_high_passives_high`` and ``range_low_passives_low`` hold in sign-off,
+static_offset is met at all four (0.89 to 2.32 ps, model), and the cold start locks at all four. The following rows
+miss there, and no row of sign-off holds them. Each stands in ``signoff/pending``.
 
-* static_offset at every crossing (10.2 to 15.8 ps), as at the corners (pending row, out of reach).
-* bandwidth_high with fast transistors and high passives, 56.3 MHz at the bottom of band 5's reach (bands 3, 4, 6
-  and 7 also pass 20 MHz there). Band 5's codes (3, 15) were chosen for the slow corner, where it serves 5 GHz near
-  the window top, and at this crossing the band serves the middle of the output range down to the window bottom,
-  where gmp is largest.
-* With slow transistors and low passives, jitter 4.23 ps rms against 4 ps (band 3 keeps 5 GHz there, band DAC
-  1.90 ps of it), step_frequency 165.7 ppm against 100 ppm (N = 14, band 2) and peaking 1.64 dB against 1.5 dB
-  (band 2 at the top of its reach).
-* With slow transistors at -40 °C, jitter 4.02 ps rms (band 4 keeps 5 GHz there) and step_frequency 110.6 ppm
-  (N = 12, band 2).
+* bandwidth_high with fast transistors and high passives, 41.1 MHz at the bottom of band 6's reach (bands 5 and 7
+  reach 32 to 33 MHz there). The stored codes were chosen where each band serves its corners, and at this crossing
+  the bands serve the middle of the output range down to the window bottom, where gmp is largest.
+* gm_linearity with fast transistors and high passives at 125 °C, 30.56% against 30% (gmi 0.86 mA/V at the window
+  bottom, 1.53 mA/V at the top). It read 23.39% at d8d1fd9, before the transconductor's inputs were sized for
+  matching.
+* step_frequency with slow transistors and low passives, 167.5 ppm against 100 ppm (N = 16, band 3).
+
+The jitter estimate is met at both slow crossings (3.45 ps rms at -40 °C, 3.76 ps with low passives), as are
+peaking with low passives (1.18 dB) and step_frequency at -40 °C (89.0 ppm), which missed at d8d1fd9. The stretch
+row jitter_stretch misses at both.
 
 The codes were chosen at the three corners only. Choosing them at the crossings as well, or pump currents that
-follow the passives as the band current does, is the mend, and neither was tried. With the earlier base and codes
-(commit 3ad51f7) the crossings missed bandwidth_high at 54.1 MHz, jitter at 4.45 ps and step_frequency at
-270.8 ppm with low passives, and only jitter_stretch (3.87 ps) at -40 °C. The lower base and the new codes of bands
-0, 2 and 4 add peaking with low passives and jitter and step_frequency at -40 °C, and ease step_frequency with low
-passives.
+follow the passives as the band current does, is the mend, and neither was tried. At d8d1fd9 the crossings missed
+bandwidth_high at 56.3 MHz with high passives, jitter (4.23 ps), step_frequency (165.7 ppm) and peaking (1.64 dB)
+with low passives, jitter (4.02 ps) and step_frequency (110.6 ppm) at -40 °C, and static_offset at all four.
 
 Doubled wire loads
 ------------------
