@@ -51,11 +51,11 @@ loop-range: setup
 	NASREL_RATIO=8 $(SIGNOFF) sim $(CONFIG) loop --corner tt,slow,fast --out build/loop-range
 
 # The loop at fast for 150 cycles at N = 12, band 1 and N = 8, band 0, long enough for the integral path to carry
-# the static charge into the offset; not part of CI (about 65 CPU-minutes a run). A failed row of the first run
-# still lets the second run.
+# the static charge into the offset, at a 1 ps step; not part of CI (about 150 CPU-minutes a run). A failed row of
+# the first run still lets the second run.
 loop-long: setup
-	-NASREL_CYCLES=150 NASREL_RATIO=12 NASREL_BAND=1 $(SIGNOFF) sim $(CONFIG) loop --corner fast --out build/loop-long-n12-band1
-	-NASREL_CYCLES=150 NASREL_RATIO=8 NASREL_BAND=0 $(SIGNOFF) sim $(CONFIG) loop --corner fast --out build/loop-long-n8-band0
+	-NASREL_STEP=1p NASREL_CYCLES=150 NASREL_RATIO=12 NASREL_BAND=1 $(SIGNOFF) sim $(CONFIG) loop --corner fast --out build/loop-long-n12-band1
+	-NASREL_STEP=1p NASREL_CYCLES=150 NASREL_RATIO=8 NASREL_BAND=0 $(SIGNOFF) sim $(CONFIG) loop --corner fast --out build/loop-long-n8-band0
 
 # The static charge deck at every integral code (sign-off runs only the codes of the band table), with the model
 # rows that use it, at every corner

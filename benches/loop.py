@@ -54,7 +54,9 @@ SPUR_CYCLES = 16
 JITTER_CORNERS = ["slow"] + [name for name in os.environ.get("NASREL_JITTER_CORNERS", "").split(",") if name]
 # Block runs at once in the model stage and before the transistor loop
 WORKERS = int(os.environ.get("NASREL_WORKERS", "4"))
-MAX_STEP = "2p"         # the 16 ps reference edges keep it clear of a source corner (EDGE)
+# The 44-cycle runs take a 2 ps step. At 2 ps a comparison's integral charge is off by up to 7 aC, with a sign that
+# follows where the edges fall on the time grid, so make loop-long sets NASREL_STEP=1p for its settled offsets.
+MAX_STEP = os.environ.get("NASREL_STEP", "2p")  # the 16 ps reference edges keep it clear of a source corner (EDGE)
 LANE_LOAD = "12f"
 # Rise and fall of the reference source, here and in the block decks. It is even in ps because after each source
 # corner ngspice takes 1.5 steps to reach the maximum step: at a 2 ps step, corners an odd number of ps apart are met
@@ -315,7 +317,8 @@ def transistor_case(corner, band, vint, start, name, phase_error, fref, cycles):
     stop = first_edge + (cycles + 0.25) / fref
     folder = corner.folder / name
     deck = loop_deck(corner, band, vint, initial, first_edge, stop, f"{name}.txt", fref=fref)
-    spice.run(deck, name, folder, 3 * 3600, ["loop run done"], oscillator.op_retries(deck))
+    hours = 3 * 2 / float(MAX_STEP.rstrip("p"))  # 3 hours at the 2 ps step
+    spice.run(deck, name, folder, hours * 3600, ["loop run done"], oscillator.op_retries(deck))
     table = read_table(folder / f"{name}.txt", RECORDED)
     half = corner.vdd / 2
     table["reference"] = measure.crossings(table["time"], table["v(ref)"], half, "rise")
