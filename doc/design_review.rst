@@ -316,14 +316,15 @@ Q3. Each row names the run or the pending row that covers it. Where the part is 
        covered; ico bench ``band0_reach_counts`` and ``band7_reach_counts``
    * - P2a
      - With the pump codes chosen at the three corners only, the crossings of the specification's ranges move the
-       bands under them: with fast transistors and high passives band 5 serves the middle of the range down to
-       the window bottom and reaches 56.3 MHz of bandwidth; with slow transistors and low passives the jitter
-       estimate reads 4.23 ps, step_frequency 165.7 ppm and peaking 1.64 dB; at slow, -40 °C jitter reads 4.02 ps
-       and step_frequency 110.6 ppm.
+       bands under them. At d8d1fd9, with fast transistors and high passives band 5 reached 56.3 MHz of bandwidth,
+       and with slow transistors jitter, step_frequency and peaking missed at one crossing or both.
      - breaks bandwidth_high, jitter, step_frequency and peaking at three crossings
-     - Not mended. Codes chosen at the crossings as well, or pump currents that follow the passives as the band
-       current does.
-     - ``make crossings`` (``doc/crossings.rst``, runs of d8d1fd9); listed in the datasheet ("Crossings of the specification's ranges")
+     - Not mended by codes. On the present cells (0947f16) jitter and peaking are met at both slow crossings and
+       step_frequency at -40 °C. Still missed: bandwidth_high (41.1 MHz, band 6) and gm_linearity (30.56%, 125 °C)
+       with fast transistors and high passives, step_frequency (167.5 ppm, N = 16, band 3) with slow transistors
+       and low passives, each in ``signoff/pending``. Codes calibrated at the lock band are the planned mend.
+     - ``make crossings`` (``doc/crossings.rst``, runs of 0947f16); datasheet, "Crossings of the specification's
+       ranges"
    * - M1
      - The pump deck at tt with the specification's 16 seeds put the proportional current at 0.22 to 2.78 times
        nominal and the integral current at 0.19 to 2.90 times, and 7 of 16 seeds missed a bandwidth or peaking row.
