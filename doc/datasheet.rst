@@ -876,9 +876,11 @@ Doubled wire loads
 
 No analog block is drawn on this kit, so every local net carries an estimated wire load of 0.15 fF. ``make wires``
 reruns every bench with corners at every corner with that load doubled, and ``doc/wire_loads.rst`` gives each row's
-figure and margin at both loads (schematic, run at commit 56d6885 with every bench with corners, the loop bench
-included). No row that is met at 0.15 fF fails at 0.3 fF; static_offset misses at both loads,
-as in sign-off. The narrowest margins of the met rows at 0.3 fF are:
+figure and margin at both loads (schematic, run at commit 0947f16, the present cells). One row that is met at
+0.15 fF fails at 0.3 fF: static_offset at slow reads 6.46 ps against 4.32 ps (model), because the static charge
+deck's charge at icode 1 grows from 16.0 to 17.7 aC a comparison to 20.6 to 29.7 aC, most at the bottom of the vint
+window. The added load sits on a net of the integral pump's steering that has not yet been found, and the row stands
+in ``signoff/pending``. The narrowest margins of the met rows at 0.3 fF are:
 
 .. list-table::
    :header-rows: 1
@@ -887,38 +889,31 @@ as in sign-off. The narrowest margins of the met rows at 0.3 fF are:
      - limit
      - 0.15 fF
      - 0.3 fF
-   * - mismatch_range_low, fast
-     - at most 2.5 GHz
-     - 2.412 GHz
-     - 2.408 GHz
    * - bandwidth_high, fast
      - at most 20 MHz
-     - 19.08 MHz
-     - 19.10 MHz
-   * - step_settling, slow
-     - at most 20 ps
-     - 17.51 ps
-     - 17.78 ps
-   * - gm_linearity, fast, 125 °C
-     - at most 30%
-     - 26.39%
-     - 26.39%
+     - 19.50 MHz
+     - 19.51 MHz
+   * - mismatch_range_high, slow
+     - at least 5 GHz
+     - 5.226 GHz
+     - 5.210 GHz
    * - step_frequency, slow
      - at most 100 ppm
-     - 88.0 ppm
-     - 90.9 ppm
+     - 91.9 ppm
+     - 95.5 ppm
    * - range_high_passives_high, fast, 125 °C
      - at least 5 GHz
-     - 5.322 GHz
-     - 5.311 GHz
+     - 5.293 GHz
+     - 5.282 GHz
+   * - gm_linearity, fast, 125 °C
+     - at most 30%
+     - 25.05%
+     - 25.05%
 
-The jitter estimate reads 2.738 ps at 0.15 fF and 2.748 ps at 0.3 fF (model bench, slow), with every doubled kick
-within 1.66% of twice the single kick, and phase_spacing reads at most 1.744 ps at 0.3 fF (fast), every seed
-solving. Every loop row is met at both loads. The loop runs of the sweep read 3.65 ps and 40.4 ppm at tt, 6.49 ps
-and 1.60 ppm at slow and 0.52 ps and 10.2 ppm at fast at 0.15 fF (model within 3.4, 3.8 and 3.3%), and 2.89 ps and
-57.3 ppm, 6.87 ps and 8.6 ppm, and 0.50 ps and 13.9 ppm at 0.3 fF (model within 5.5, 4.8 and 4.8%). Their last ten
-comparisons still move at tt (about 0.1 ps a cycle at 0.3 fF) and at fast, 0.15 fF (0.05 ps a cycle), as the
-integral path carries the static charge. The slow run at 0.3 fF, which stopped in its start before the start state
-pinned every detector net (``doc/failures.rst``, "Loop start at slow with doubled wires"), was run once for 150
-cycles (``NASREL_CYCLES=150``, same commit) and settles at -7.05 ps and 0.18 ppm, against 7.28 ps from the model's
-static offset at that load.
+The jitter estimate reads 3.144 ps at 0.15 fF and 3.128 ps at 0.3 fF (model bench, slow), with every doubled kick
+within 2.01% of twice the single kick, and phase_spacing reads at most 2.097 ps at 0.3 fF (fast), every seed
+solving. Every loop row is met at both loads: 4.40 and 4.36 ps at tt, 5.15 and 5.92 ps at slow, 0.53 and 0.37 ps
+at fast, with lock_frequency at most 68.7 ppm (slow, 0.3 fF) and the model within 15.2%. The mismatch bench's rows
+are judged at tt only, and its slow and fast runs were stopped to free the cores, so ``signoff sim`` lists no
+value for its rows. The two tt runs read the same at both loads within 0.5 ps and 0.02 MHz, except the worst static
+offset over the seeds, 4.76 ps at 0.15 fF and 6.33 ps at 0.3 fF (seed 9), against 20 ps.
