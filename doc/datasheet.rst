@@ -879,8 +879,9 @@ reruns every bench with corners at every corner with that load doubled, and ``do
 figure and margin at both loads (schematic, run at commit 0947f16, the present cells). One row that is met at
 0.15 fF fails at 0.3 fF: static_offset at slow reads 6.46 ps against 4.32 ps (model), because the static charge
 deck's charge at icode 1 grows from 16.0 to 17.7 aC a comparison to 20.6 to 29.7 aC, most at the bottom of the vint
-window. The added load sits on a net of the integral pump's steering that has not yet been found, and the row stands
-in ``signoff/pending``. The narrowest margins of the met rows at 0.3 fF are:
+window. The added charge doubles with the integral current (icode 2: +22.8 aC at 0.2 V against +12.0 aC at icode 1),
+so it acts as a timing difference of about 2.5 ps between the pump's up and dn halves at the window bottom and 1 ps
+at the top. The net that carries it has not yet been found, and the row stands in ``signoff/pending``. The narrowest margins of the met rows at 0.3 fF are:
 
 .. list-table::
    :header-rows: 1
