@@ -881,7 +881,9 @@ figure and margin at both loads (schematic, run at commit 0947f16, the present c
 deck's charge at icode 1 grows from 16.0 to 17.7 aC a comparison to 20.6 to 29.7 aC, most at the bottom of the vint
 window. The added charge doubles with the integral current (icode 2: +22.8 aC at 0.2 V against +12.0 aC at icode 1),
 so it acts as a timing difference of about 2.5 ps between the pump's up and dn halves at the window bottom and 1 ps
-at the top. The net that carries it has not yet been found, and the row stands in ``signoff/pending``. The narrowest margins of the met rows at 0.3 fF are:
+at the top. Copies of the deck with the load doubled on one group of nets at a time put +16.8 aC in the detector's
+flip-flop nets and +6.8 aC in its reset chain (``doc/failures.rst``). It is not yet mended, and the row stands in
+``signoff/pending``. The narrowest margins of the met rows at 0.3 fF are:
 
 .. list-table::
    :header-rows: 1

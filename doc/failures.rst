@@ -470,3 +470,11 @@ Model static offset against the long loop runs (not mended)
    moves smoothly at 1 ps (-11.7 aC at -2.97 ps, -2.45 aC at 0, +1.67 aC at +0.66 ps), within about 3 aC of the
    deck's -5.1 aC at zero error. The transconductor's inputs draw 1.1 aC a comparison from vint, which the deck
    leaves out. ``make loop-long`` now runs at 1 ps. Datasheet, "Longer loop runs".
+
+Static charge at slow with doubled wire loads (not mended)
+   ``make wires`` at 0947f16 read static_offset 6.46 ps at slow with 0.3 fF on every local net, against 4.32 ps at
+   0.15 fF. Copies of the static charge deck (slow, 0.2 V, icode 1, scratch) with the load doubled on one group of
+   nets at a time read 17.7 aC with none and 29.7 aC with all: +16.8 aC from the detector's flip-flop nets, +6.8 aC
+   from its reset chain, none from its clock delays, -6.9 aC from its output stage, -5.1 aC from the integral pump's
+   own nets and -1.3 aC from the deck's wires. The charge follows the detector's internal edge rates, where each
+   steering pair's halves part (up from qu through two stages, upb from qbu through a one-fin inverter).
