@@ -9,7 +9,7 @@ missed lock and the sign-off run reached 237 CPU minutes; the plan for both was 
 to T5. Runs of the loop bench at lock points that CI does not run then showed a static offset that the 44-cycle run
 hides, and the plan for it, for the range under mismatch and for the passive crossings was reviewed by reading,
 which gave H1, H2 and P1 to P3. A review of the loop gain under the specification's mismatch gave M1, M2 and
-Q3. Each row names the run or the pending row that covers it. Where the part is not built yet, the rule is kept in the datasheet and the case stays in
+Q3, and the runs with doubled wire loads on the final cells gave W1. Each row names the run or the pending row that covers it. Where the part is not built yet, the rule is kept in the datasheet and the case stays in
 ``signoff/pending``.
 
 .. list-table::
@@ -358,3 +358,11 @@ Q3. Each row names the run or the pending row that covers it. Where the part is 
        fast (``doc/failures.rst``, "Proportional pump: servoed source followers").
      - mismatch bench at tt: ``mismatch_static_offset``, ``integral_difference_icode*_sigma_pct``; loop bench
        ``lock_tt``, ``lock`` (cells of commit 1066728)
+   * - W1
+     - With 0.3 fF on every local net the static charge at slow grows from 16.0 to 17.7 aC a comparison to 20.6 to
+       29.7 aC (icode 1), and static_offset reads 6.46 ps against 5 ps. Most of it comes from the loads on the
+       detector's flip-flop and reset nets, where each steering pair's halves part.
+     - breaks static_offset at slow once the wires are drawn
+     - Not mended. The detector's output stage must give each steering pair halves whose crossing does not move with
+       the load on its internal nets.
+     - ``make wires`` (``doc/wire_loads.rst``, runs of 0947f16); ``signoff/pending`` row ``wires:slow:static_offset``
