@@ -361,7 +361,7 @@ Q3, and the runs with doubled wire loads on the final cells gave W1. Each row na
    * - W1
      - With 0.3 fF on every local net the static charge at slow grows from 16.0 to 17.7 aC a comparison to 20.6 to
        29.7 aC (icode 1), and static_offset reads 6.46 ps against 5 ps. Most of it comes from the loads on the
-       detector's flip-flop and reset nets, where each steering pair's halves part.
+       detector's flip-flop and reset nets (deck copies with the load doubled on one group of nets at a time).
      - breaks static_offset at slow once the wires are drawn
      - Not mended. The detector's output stage must give each steering pair halves whose crossing does not move with
        the load on its internal nets.

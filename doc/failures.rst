@@ -476,5 +476,5 @@ Static charge at slow with doubled wire loads (not mended)
    0.15 fF. Copies of the static charge deck (slow, 0.2 V, icode 1, scratch) with the load doubled on one group of
    nets at a time read 17.7 aC with none and 29.7 aC with all: +16.8 aC from the detector's flip-flop nets, +6.8 aC
    from its reset chain, none from its clock delays, -6.9 aC from its output stage, -5.1 aC from the integral pump's
-   own nets and -1.3 aC from the deck's wires. The charge follows the detector's internal edge rates, where each
-   steering pair's halves part (up from qu through two stages, upb from qbu through a one-fin inverter).
+   own nets and -1.3 aC from the deck's wires. These nets set the detector's edges into the steering pairs (up from
+   qu through two stages, upb from qbu through a one-fin inverter); which edge moves the charge was not isolated.
