@@ -104,13 +104,14 @@ The project needs `signoff`, the sign-off command of this design flow; `make tes
 means that everything that failed is on the pending list, `signoff/pending`, which holds every unmet row with its
 best figure and every part of the specification not built yet.
 
-The release run (`signoff run signoff/nasrel.toml --release`) was last made on commit d8d1fd9 and printed SIGNOFF
-OPEN; it has not been repeated.
+The release run (`signoff run signoff/nasrel.toml --release`, clean clone of commit 6b4c477; cells, benches and
+model have not changed since) printed
 
-The last run of `.ci/run` on a clean clone (commit a59678c, empty HOME, `CI=true`) passed: 357 pytest tests, the
-pending list printed, and `signoff run signoff/nasrel.toml` printed
+    SIGNOFF FAIL nasrel (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
-    SIGNOFF OPEN nasrel (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+with 37 of 38 spec items met and all 5 faults caught. The one failed row is mismatch_bandwidth_high (23.05 MHz at
+tt against 20 MHz), not met after three recorded attempts. Nasrel is therefore not signed off.
 
-with 37 of 38 spec items met (mismatch_bandwidth_high open, pending) and all 5 faults caught, in 420.6 CPU minutes
-and 71 minutes on eight cores. Nasrel is therefore not signed off.
+The last clean-clone run of `.ci/run` recorded in full (commit a59678c, empty HOME, `CI=true`) passed with 357
+pytest tests, the pending list printed, and `signoff run signoff/nasrel.toml` printing SIGNOFF OPEN with the same
+row open and on the pending list, in 420.6 CPU minutes and 71 minutes on eight cores.
