@@ -51,7 +51,7 @@ loop-range: setup
 	NASREL_RATIO=8 $(SIGNOFF) sim $(CONFIG) loop --corner tt,slow,fast --out build/loop-range
 
 # The loop at fast for 150 cycles at N = 12, band 1 and N = 8, band 0, long enough for the integral path to carry
-# the static charge into the offset, at a 1 ps step; not part of CI (about 150 CPU-minutes a run). A failed row of
+# the static charge into the offset, at a 1 ps step; not part of CI (about 95 CPU-minutes a run). A failed row of
 # the first run still lets the second run.
 loop-long: setup
 	-NASREL_STEP=1p NASREL_CYCLES=150 NASREL_RATIO=12 NASREL_BAND=1 $(SIGNOFF) sim $(CONFIG) loop --corner fast --out build/loop-long-n12-band1

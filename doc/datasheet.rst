@@ -553,26 +553,30 @@ Longer loop runs
 
 ``make loop-long`` runs the loop bench for 150 cycles (``NASREL_CYCLES``, 44 in sign-off) at fast at N = 12, band 1
 (vint near the window top, icode 1) and N = 8, band 0, where the integral current is smallest and the static charge
-shows as a settled offset. It is not part of CI. The runs below are on the cells of commit 1066728 (schematic), run
-through a copy of the configuration with ``patience = 3`` so that the loop bench's 120-minute time-out did not stop
-them on a shared machine. The model's static offsets beside them are the model bench's at fast on the same cells
-(``static_n12_band1_ps``, ``static_n8_band0_ps``).
+shows as a settled offset. It runs at a 1 ps step (``NASREL_STEP``), about 95 CPU minutes a run, and is not part of
+CI. The runs below are on the cells of commit 1066728, unchanged since (schematic), through a copy of the
+configuration with ``patience = 3`` so that the bench's time-out did not stop them on a shared machine. The model's
+static offsets beside them are the model bench's at fast on the same cells (``static_n12_band1_ps``,
+``static_n8_band0_ps``).
 
-* fast, N = 8, band 0 (codes 1, 3, lock vint 0.4034 V): the error falls from 150 ps to 5.7 ps at cycle 20, rises to
-  2.5 ps near cycle 60 and comes back to +0.48 ps at cycle 150, moving 0.003 ps a cycle over the last ten, so it has
-  settled near +0.5 ps; vint moves under 1 µV a cycle there. The model puts it at +2.89 ps, 2.41 ps away.
-* fast, N = 12, band 1 (codes 1, 4, lock vint 0.4846 V): the error falls to 2.7 ps at cycle 20, holds 2.4 to 2.8 ps
-  to cycle 100 while vint rises 0.4 µV a cycle, and comes down to +0.59 ps at cycle 150, moving 0.01 ps a cycle over
-  the last ten, so it is settling near +0.6 ps. The model puts it at +3.02 ps, 2.43 ps away.
-* In both, du and dd sit 2.2 to 2.6 mV and -2.6 to -2.9 mV from the pump node at the end while the servos' levels
-  still drift by under 0.01 mV a cycle, vprop sits 1.0 mV below vrefp, dmp within 0.1 mV of vint, and the error
-  moves smoothly, with none of the bursts that the 2 ps step gave the earlier cells.
+* fast, N = 8, band 0 (codes 1, 3, lock vint 0.4034 V): the error falls from 150 ps to 1.84 ps at cycle 30, rises to
+  2.61 ps at cycle 60 and then falls to 0.90 ps at cycle 150, still moving 0.017 ps a cycle over the last ten while
+  vint rises about 0.1 µV a cycle. The model puts it at +2.89 ps, 1.99 ps away at cycle 150.
+* fast, N = 12, band 1 (codes 1, 4, lock vint 0.4845 V): the error falls to 2.08 ps at cycle 30, rises to 3.24 ps
+  at cycle 50 and falls to 1.33 ps at cycle 150, still moving 0.011 ps a cycle. The model puts it at +3.02 ps,
+  1.69 ps away.
+* In both, dmp stays within 0.1 mV of vint, vprop sits 1.0 mV below vrefp, alternating by 60 µV between the two Cp
+  plates, and du and dd sit 2.2 to 2.6 mV and -2.6 to -2.9 mV from the pump node at the end, their servos still
+  drifting by under 0.01 mV a cycle.
 
-The model is not within 2 ps of these runs: it reads about 2.4 ps more at both points, about 10 aC a comparison
-more than the loop carries at icode 1. The loop runs at a 2 ps step and the static charge deck at 1 ps; a copy of
-the deck at a 2 ps step (fast, icode 1, vint 0.4034 V, scratch) reads -14.4 aC against -9.3 aC at 1 ps, which would
-move the loop the other way, so the step does not explain the gap. It stays open (``doc/failures.rst``, "Model static
-offset against the long loop runs").
+Neither run has settled at cycle 150, and both move away from the model. Their slow fall follows the bias, which the
+32-cycle settle leaves moving: in 30-cycle copies of the N = 8 run vbpump fell 0.04 to 0.06 mV a cycle. The model's
+parameters come from block runs of a few cycles from the same settle state, so they describe the loop at the start
+of that drift. The same points at a 2 ps step (commit 1066728) read +0.48 and +0.59 ps at cycle 150. The 2 ps step
+moves a comparison's integral charge by up to 14 aC with a sign that follows where the edges fall on the time grid,
+while at 1 ps the switch charge of a copy of the N = 8 run is within about 3 aC of the static charge deck at the same
+error (``doc/failures.rst``, "Model static offset against the long loop runs"). The model is within 2 ps of both
+1 ps runs at cycle 150, but not of a settled loop, which these runs do not reach.
 
 ``make loop-long`` also takes ``NASREL_RATIO`` and ``NASREL_BAND``. The sign-off run at slow (N = 16, band 5,
 codes 1, 11), whose last ten cycles still moved 0.14 ps, was run for 150 cycles as well on the same cells: the error

@@ -341,11 +341,13 @@ Q3, and the runs with doubled wire loads on the final cells gave W1. Each row na
      - the model's static_offset row misses on a charge the loop does not carry
      - Ci and the integral current scaled together (16 pF, 4 µA a code); the static charge deck at a 1 ps step. The
        deck keeps the benches' shunt, which the loop carries as well: without it neither the deck nor the loop's
-       operating point solves at every corner (``doc/failures.rst``). On the cells of 1066728 the long runs settle
-       near +0.48 ps (N = 8, band 0) and +0.59 ps (N = 12, band 1) against the model's 2.89 and 3.02 ps, so the
-       model still reads about 2.4 ps high, outside the 2 ps aim (not mended; datasheet, "Longer loop runs").
-     - ``make loop-long`` at N = 12, band 1 and N = 8, band 0, fast (cells of commit 1066728, 150 cycles); model row
-       ``static_offset``
+       operating point solves at every corner (``doc/failures.rst``). The loop's 2 ps step moved a comparison's
+       integral charge by up to 14 aC, so ``make loop-long`` runs at 1 ps: +0.90 ps (N = 8, band 0) and +1.33 ps
+       (N = 12, band 1) at cycle 150 against the model's 2.89 and 3.02 ps, within the 2 ps aim there, but both runs
+       still move with the bias's drift after its settle, so agreement with a settled loop is not yet shown
+       (pending; datasheet, "Longer loop runs").
+     - ``make loop-long`` at N = 12, band 1 and N = 8, band 0, fast (cells of commit 1066728, 150 cycles, 1 ps);
+       model row ``static_offset``
    * - Q3
      - At lock both pulses last the reset width, and the code mirrors in weak inversion gave an integral up/dn
        difference of about 60% sigma, about 35 ps of offset; the dump follower's fixed 2 µA sink was overrun at

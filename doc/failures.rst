@@ -462,14 +462,16 @@ Widest bandwidth under mismatch: three attempts (not met)
       phase-step rows (model, scratch grid). Calibrated codes are the mend.
 
 Model static offset against the long loop runs (not mended)
-   The 150-cycle runs at fast settle near +0.48 ps (N = 8, band 0) and +0.59 ps (N = 12, band 1), where the model puts
-   +2.89 and +3.02 ps (cells of commit 1066728), about 10 aC a comparison apart. The edge shape is not the cause: in
-   the N = 8 run ref and div reach up and dn 23.92 and 23.89 ps after their mid-rail crossings. The loop's 2 ps step
-   is most of it. Copies of that run from its settled vint (30 cycles, scratch cells with the integral switch current
-   recorded) carry a switch charge that jumps by up to 14 aC between cycles at 2 ps as the error moves 0.2 ps, and
-   moves smoothly at 1 ps (-11.7 aC at -2.97 ps, -2.45 aC at 0, +1.67 aC at +0.66 ps), within about 3 aC of the
-   deck's -5.1 aC at zero error. The transconductor's inputs draw 1.1 aC a comparison from vint, which the deck
-   leaves out. ``make loop-long`` now runs at 1 ps. Datasheet, "Longer loop runs".
+   The 150-cycle runs at fast at a 2 ps step end near +0.48 ps (N = 8, band 0) and +0.59 ps (N = 12, band 1), where
+   the model puts +2.89 and +3.02 ps (cells of commit 1066728), about 10 aC a comparison apart. The edge shape is
+   not the cause: in the N = 8 run ref and div reach up and dn 23.92 and 23.89 ps after their mid-rail crossings.
+   The loop's 2 ps step is most of it. Copies of that run from its final vint (30 cycles, scratch cells with the
+   integral switch current recorded) carry a switch charge that jumps by up to 14 aC between cycles at 2 ps as the
+   error moves 0.2 ps, and moves smoothly at 1 ps (-11.7 aC at -2.97 ps, -2.45 aC at 0, +1.67 aC at +0.66 ps),
+   within about 3 aC of the deck's -5.1 aC at zero error. The transconductor's inputs draw 1.1 aC a comparison from
+   vint, which the deck leaves out. ``make loop-long`` now runs at 1 ps and reads 0.90 and 1.33 ps at cycle 150
+   (1.99 and 1.69 ps from the model), both still falling 0.01 to 0.02 ps a cycle while vbpump still drifts after
+   the 32-cycle bias settle (0.04 to 0.06 mV a cycle in the copies). Datasheet, "Longer loop runs".
 
 Static charge at slow with doubled wire loads (not mended)
    ``make wires`` at 0947f16 read static_offset 6.46 ps at slow with 0.3 fF on every local net, against 4.32 ps at

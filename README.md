@@ -49,8 +49,10 @@ The datasheet (`doc/datasheet.rst`) gives every corner, the crossings of the spe
 | flow_routing, flow_setup, flow_hold (slow, fast) | 0, ≥ 0 ps | 0 violations; setup 485.4, 700.6 ps; hold 49.1, 23.6 ps | flow |
 
 mismatch_bandwidth_high is not met after three recorded attempts and stands in `signoff/pending`, with the rows
-that miss at the crossings of the specification's ranges. The 150-cycle loop runs at fast (`make loop-long`) and
-the wire-load runs are described in the datasheet.
+that miss at the crossings of the specification's ranges, static_offset at slow with every wire load doubled
+(6.46 ps), and the model's static offset against long transistor runs: at a 1 ps step the 150-cycle loop runs at
+fast (`make loop-long`) read +0.90 ps (N = 8) and +1.33 ps (N = 12) against the model's +2.89 and +3.02 ps, still
+moving with the bias.
 
 ## Running it
 
