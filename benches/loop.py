@@ -68,7 +68,7 @@ REFINE_STEP = 0.01      # V either side of the first estimate of the lock vint
 REFINE_STOP = 8e-9      # s, a longer core run for the refined points
 RECORDED = ["v(ref)", "v(div)", "v(ph0)", "v(xpll.up)", "v(xpll.dn)", "v(xpll.xsample.ta)", "v(xpll.xsample.tb)",
             "v(xpll.pump)", "v(xpll.vint)", "v(xpll.vprop)", "v(xpll.vref)", "v(xpll.vrefp)", "i(Vdd)",
-            "v(xpll.xintegral.dmp)", "v(xpll.xproportional.du)", "v(xpll.xproportional.dd)"]
+            "v(xpll.xintegral.dmp)", "v(xpll.xproportional.du)", "v(xpll.xproportional.dd)", "v(xpll.vbpump)"]
 
 
 # BLOCKS AT THIS CORNER

@@ -569,14 +569,17 @@ static offsets beside them are the model bench's at fast on the same cells (``st
   plates, and du and dd sit 2.2 to 2.6 mV and -2.6 to -2.9 mV from the pump node at the end, their servos still
   drifting by under 0.01 mV a cycle.
 
-Neither run has settled at cycle 150, and both move away from the model. Their slow fall follows the bias, which the
-32-cycle settle leaves moving: in 30-cycle copies of the N = 8 run vbpump fell 0.04 to 0.06 mV a cycle. The model's
-parameters come from block runs of a few cycles from the same settle state, so they describe the loop at the start
-of that drift. The same points at a 2 ps step (commit 1066728) read +0.48 and +0.59 ps at cycle 150. The 2 ps step
-moves a comparison's integral charge by up to 14 aC with a sign that follows where the edges fall on the time grid,
-while at 1 ps the switch charge of a copy of the N = 8 run is within about 3 aC of the static charge deck at the same
-error (``doc/failures.rst``, "Model static offset against the long loop runs"). The model is within 2 ps of both
-1 ps runs at cycle 150, but not of a settled loop, which these runs do not reach.
+Neither run has settled at cycle 150, and both move away from the model. The pump reference moves with them. The
+bias alone, run for 1000 cycles at fast after its settle (scratch copy of the bias settle deck), brings vbpump down
+0.49 mV within about 100 cycles and holds it there. In 30-cycle copies of the N = 8 loop vbpump fell 1.5 mV and was
+still falling 0.04 mV a cycle, so the loop around it, where vbpump feeds both pumps, moves it further than the bias
+settle shows. The model's parameters come from block runs of a few cycles from the settle state, so they describe
+the loop before that move. The loop bench now records vbpump, which the two long runs did not. The same points at a
+2 ps step (commit 1066728) read +0.48 and +0.59 ps at cycle 150. The 2 ps step moves a comparison's integral charge
+by up to 14 aC with a sign that follows where the edges fall on the time grid, while at 1 ps the switch charge of a
+copy of the N = 8 run is within about 3 aC of the static charge deck at the same error (``doc/failures.rst``, "Model
+static offset against the long loop runs"). The model is within 2 ps of both 1 ps runs at cycle 150, and whether it
+is within 2 ps of a settled loop is not shown, since these runs do not reach one.
 
 ``make loop-long`` also takes ``NASREL_RATIO`` and ``NASREL_BAND``. The sign-off run at slow (N = 16, band 5,
 codes 1, 11), whose last ten cycles still moved 0.14 ps, was run for 150 cycles as well on the same cells: the error
@@ -662,6 +665,10 @@ passive crossing, and a fault reruns its row's bench at that row's corners.
 In the clean-clone run of b49eaba the faults' benches printed, in CPU minutes, 39.6 for Ci on the model bench at
 every corner, 11.1 and 10.6 for the two flow periods, 7.5 for the band DAC on ico and 1.5 for the lock window on
 logic.
+
+The clean-clone run of ``.ci/run`` at c5cec3c printed 256.9 minutes of CPU and took about 50 minutes (spec
+1954 s, faults 741 s) on eight cores, shared for its first 12 minutes with two 150-cycle loop runs. It stays inside
+the 120-minute limit and misses the 30-minute aim.
 
 The clean-clone run of ``.ci/run`` at e8651bf printed 618.1 minutes of CPU and took 101 minutes (spec 4339 s,
 faults 1732 s) on eight cores that it shared with three 150-cycle loop runs. Its benches printed, in CPU minutes,

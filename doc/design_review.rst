@@ -344,7 +344,7 @@ Q3, and the runs with doubled wire loads on the final cells gave W1. Each row na
        operating point solves at every corner (``doc/failures.rst``). The loop's 2 ps step moved a comparison's
        integral charge by up to 14 aC, so ``make loop-long`` runs at 1 ps: +0.90 ps (N = 8, band 0) and +1.33 ps
        (N = 12, band 1) at cycle 150 against the model's 2.89 and 3.02 ps, within the 2 ps aim there, but both runs
-       still move with the bias's drift after its settle, so agreement with a settled loop is not yet shown
+       still move with vbpump, so agreement with a settled loop is not yet shown
        (pending; datasheet, "Longer loop runs").
      - ``make loop-long`` at N = 12, band 1 and N = 8, band 0, fast (cells of commit 1066728, 150 cycles, 1 ps);
        model row ``static_offset``

@@ -470,8 +470,9 @@ Model static offset against the long loop runs (not mended)
    error moves 0.2 ps, and moves smoothly at 1 ps (-11.7 aC at -2.97 ps, -2.45 aC at 0, +1.67 aC at +0.66 ps),
    within about 3 aC of the deck's -5.1 aC at zero error. The transconductor's inputs draw 1.1 aC a comparison from
    vint, which the deck leaves out. ``make loop-long`` now runs at 1 ps and reads 0.90 and 1.33 ps at cycle 150
-   (1.99 and 1.69 ps from the model), both still falling 0.01 to 0.02 ps a cycle while vbpump still drifts after
-   the 32-cycle bias settle (0.04 to 0.06 mV a cycle in the copies). Datasheet, "Longer loop runs".
+   (1.99 and 1.69 ps from the model), both still falling 0.01 to 0.02 ps a cycle. vbpump fell 1.5 mV over the
+   30-cycle copies and still moved 0.04 mV a cycle, where the bias alone settles 0.49 mV down within 100 cycles, so
+   the loop moves the pump reference further than the bias settle shows. Datasheet, "Longer loop runs".
 
 Static charge at slow with doubled wire loads (not mended)
    ``make wires`` at 0947f16 read static_offset 6.46 ps at slow with 0.3 fF on every local net, against 4.32 ps at

@@ -114,6 +114,7 @@ model have not changed since) printed
 with 37 of 38 spec items met and all 5 faults caught. The one failed row is mismatch_bandwidth_high (23.05 MHz at
 tt against 20 MHz), not met after three recorded attempts. Nasrel is therefore not signed off.
 
-The last clean-clone run of `.ci/run` recorded in full (commit a59678c, empty HOME, `CI=true`) passed with 357
-pytest tests, the pending list printed, and `signoff run signoff/nasrel.toml` printing SIGNOFF OPEN with the same
-row open and on the pending list, in 420.6 CPU minutes and 71 minutes on eight cores.
+The last clean-clone run of `.ci/run` (commit c5cec3c, empty HOME, `CI=true`) passed with 357 pytest tests, the
+pending list printed, and `signoff run signoff/nasrel.toml` printing SIGNOFF OPEN with the same row open and on
+the pending list and all 5 faults caught, in 256.9 CPU minutes and about 50 minutes on eight cores. Later commits
+change documents, the pending list's text and the loop bench's recorded nets.
