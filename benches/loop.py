@@ -55,7 +55,7 @@ JITTER_CORNERS = ["slow"] + [name for name in os.environ.get("NASREL_JITTER_CORN
 # Block runs at once in the model stage and before the transistor loop
 WORKERS = int(os.environ.get("NASREL_WORKERS", "4"))
 # The 44-cycle runs take a 2 ps step. At 2 ps a comparison's integral charge is off by up to 7 aC, with a sign that
-# follows where the edges fall on the time grid, so make loop-long sets NASREL_STEP=1p for its settled offsets.
+# follows where the edges fall on the time grid, so make loop-long sets NASREL_STEP=1p for its 150-cycle runs.
 MAX_STEP = os.environ.get("NASREL_STEP", "2p")  # the 16 ps reference edges keep it clear of a source corner (EDGE)
 LANE_LOAD = "12f"
 # Rise and fall of the reference source, here and in the block decks. It is even in ps because after each source

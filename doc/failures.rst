@@ -481,3 +481,8 @@ Static charge at slow with doubled wire loads (not mended)
    from its reset chain, none from its clock delays, -6.9 aC from its output stage, -5.1 aC from the integral pump's
    own nets and -1.3 aC from the deck's wires. These nets set the detector's edges into the steering pairs (up from
    qu through two stages, upb from qbu through a one-fin inverter); which edge moves the charge was not isolated.
+
+gm_linearity with fast transistors, high passives and 125 °C (not mended)
+   ``make crossings`` at 0947f16 read 30.56% against 30% (gmi 0.86 mA/V at the window bottom, 1.53 mA/V at the top),
+   where d8d1fd9 read 23.39% before the transconductor's inputs were sized for matching. The corners themselves read
+   at most 25.05% (fast, 125 °C). It stands in ``signoff/pending``.
