@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from nasrel import measure, spice  # noqa: E402
+from nasrel import measure, mismatch, spice  # noqa: E402
 from nasrel.waveform import read_table  # noqa: E402
 from model import response  # noqa: E402
 from model.codes import CODES  # noqa: E402
@@ -69,6 +69,43 @@ REFINE_STOP = 8e-9      # s, a longer core run for the refined points
 RECORDED = ["v(ref)", "v(div)", "v(ph0)", "v(xpll.up)", "v(xpll.dn)", "v(xpll.xsample.ta)", "v(xpll.xsample.tb)",
             "v(xpll.pump)", "v(xpll.vint)", "v(xpll.vprop)", "v(xpll.vref)", "v(xpll.vrefp)", "i(Vdd)",
             "v(xpll.xintegral.dmp)", "v(xpll.xproportional.du)", "v(xpll.xproportional.dd)", "v(xpll.vbpump)"]
+
+
+# SETTINGS
+
+def step_seconds(text):
+    """The transient's maximum step (NASREL_STEP) in seconds."""
+    try:
+        step = spice.number(text)
+    except spice.SimulationError as error:
+        raise spice.SimulationError(f"NASREL_STEP={text!r}: {error}") from None
+    if step <= 0:
+        raise spice.SimulationError(f"NASREL_STEP={text!r} is not a positive step")
+    return step
+
+
+def case_timeout(text):
+    """Time-out of one transistor case in seconds: 3 hours at a 2 ps step, longer in proportion at a finer step."""
+    return 3 * 3600 * 2e-12 / step_seconds(text)
+
+
+def seed_number(text, count):
+    """The mismatch seed that NASREL_SEED (text) names, one of the corner's count seeds."""
+    if count != int(count) or count < 1:
+        raise spice.SimulationError(f"mismatch_seeds = {count:g} is not a count")
+    if not re.fullmatch(r"[0-9]+", text) or not 1 <= int(text) <= count:
+        raise spice.SimulationError(f"NASREL_SEED={text!r}: the corner's mismatch seeds are 1 to {int(count)}")
+    return int(text)
+
+
+def seeded(corner, seed):
+    """The corner with its cells at the seed's threshold offsets, drawn as seed_corner in mismatch.py draws them,
+    so the loop runs the same part as the mismatch bench's seed."""
+    text, _ = mismatch.mismatched(corner.netlist.read_text(), seed, spice.header_param(corner, "mismatch_sigma_v"))
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    netlist = corner.folder / f"cells_seed{seed}.spice"
+    netlist.write_text(text)
+    return dataclasses.replace(corner, netlist=netlist)
 
 
 # BLOCKS AT THIS CORNER
@@ -317,8 +354,7 @@ def transistor_case(corner, band, vint, start, name, phase_error, fref, cycles):
     stop = first_edge + (cycles + 0.25) / fref
     folder = corner.folder / name
     deck = loop_deck(corner, band, vint, initial, first_edge, stop, f"{name}.txt", fref=fref)
-    hours = 3 * 2 / float(MAX_STEP.rstrip("p"))  # 3 hours at the 2 ps step
-    spice.run(deck, name, folder, hours * 3600, ["loop run done"], oscillator.op_retries(deck))
+    spice.run(deck, name, folder, case_timeout(MAX_STEP), ["loop run done"], oscillator.op_retries(deck))
     table = read_table(folder / f"{name}.txt", RECORDED)
     half = corner.vdd / 2
     table["reference"] = measure.crossings(table["time"], table["v(ref)"], half, "rise")
@@ -464,6 +500,15 @@ def main(stage):
         raise spice.SimulationError(f"NASREL_RATIO={RATIO}: the counter divides by 8, 10, 12, 14 or 16")
     if BAND is not None and BAND not in CODES:
         raise spice.SimulationError(f"NASREL_BAND={BAND}: the band table holds bands {min(CODES)} to {max(CODES)}")
+    step_seconds(MAX_STEP)  # a garbled NASREL_STEP fails here, before any run
+
+    # One seed's part in place of the nominal cells. No copies are drawn, so the eight phase buffers share one set of
+    # offsets, as they do in the block decks. The divider loads in nasrel_pll.sp and the reference driver are not
+    # among the cells and stay nominal.
+    if os.environ.get("NASREL_SEED") is not None:
+        seed = seed_number(os.environ["NASREL_SEED"], spice.header_param(corner, "mismatch_seeds"))
+        corner = seeded(corner, seed)
+        print(f"seed = {seed}")
 
     if stage == "model":
         bias = blocks.settle_bias(dataclasses.replace(corner, folder=corner.folder / "blocks"))

@@ -1,5 +1,6 @@
 """ngspice runs for the command benches."""
 
+import math
 import os
 import re
 import resource
@@ -24,6 +25,27 @@ FAILURE_PATTERNS = [
     r"could not find",
     r"unknown subckt",
 ]
+
+
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?", re.IGNORECASE | re.ASCII)
+
+
+def number(text):
+    """A SPICE number (2p, 500f, 1e-12, 1meg) as a float.
+
+    Letters after the scale, such as a unit (2ps), are refused. ngspice ignores them, and a unit that is also a
+    scale letter reads as that scale (1F is 1e-15, 1M is 1e-3).
+    """
+    match = NUMBER.fullmatch(text) if isinstance(text, str) else None
+    if not match:
+        raise SimulationError(f"{text!r} is not a SPICE number")
+    value = float(match.group(1))
+    if match.group(2):
+        value *= SCALES[match.group(2).lower()]
+    if not math.isfinite(value):
+        raise SimulationError(f"{text!r} is not a finite number")
+    return value
 
 
 @dataclass
@@ -67,10 +89,13 @@ class Corner:
 
 
 def _header_value(text, name):
-    match = re.search(rf"^\.param\s+{name}\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE)
+    match = re.search(rf"^\.param\s+{name}\s*=\s*(\S+)", text, re.MULTILINE)
     if not match:
         raise SimulationError(f"the corner header sets no {name}")
-    return float(match.group(1))
+    try:
+        return number(match.group(1))
+    except SimulationError as error:
+        raise SimulationError(f"the corner header's {name}: {error}") from None
 
 
 def header_param(corner, name):
@@ -79,10 +104,13 @@ def header_param(corner, name):
 
 
 def _header_temp(text):
-    match = re.search(r"^\.temp\s+([-+0-9.eE]+)", text, re.MULTILINE)
+    match = re.search(r"^\.temp\s+(\S+)", text, re.MULTILINE)
     if not match:
         raise SimulationError("the corner header sets no .temp")
-    return float(match.group(1))
+    try:
+        return number(match.group(1))
+    except SimulationError as error:
+        raise SimulationError(f"the corner header's .temp: {error}") from None
 
 
 SPICEINIT = """set num_threads=1
