@@ -5,7 +5,7 @@ BIN := $(abspath $(VENV)/bin)
 SIGNOFF := PATH=$(BIN):$$PATH signoff
 CONFIG := signoff/nasrel.toml
 
-.PHONY: setup loop loop-range loop-long static-charge ico sim test signoff plots crossings frequency-step wires flow layout-plot clean
+.PHONY: setup loop loop-range loop-long loop-mismatch static-charge ico sim test signoff plots crossings frequency-step wires flow layout-plot clean
 
 setup: $(VENV)/ready
 
@@ -56,6 +56,14 @@ loop-range: setup
 loop-long: setup
 	-NASREL_STEP=1p NASREL_CYCLES=150 NASREL_RATIO=12 NASREL_BAND=1 $(SIGNOFF) sim $(CONFIG) loop --corner fast --out build/loop-long-n12-band1
 	-NASREL_STEP=1p NASREL_CYCLES=150 NASREL_RATIO=8 NASREL_BAND=0 $(SIGNOFF) sim $(CONFIG) loop --corner fast --out build/loop-long-n8-band0
+
+# The loop at tt for 150 cycles at a 1 ps step with one mismatch seed's threshold offsets on every device of the
+# cells, drawn as the mismatch bench draws that seed; not part of CI (about 95 CPU-minutes).
+# LOOP_SEED is the mismatch bench's worst seed of the static offset.
+LOOP_SEED ?= 13
+
+loop-mismatch: setup
+	-NASREL_SEED=$(LOOP_SEED) NASREL_STEP=1p NASREL_CYCLES=150 $(SIGNOFF) sim $(CONFIG) loop --corner tt --out build/loop-mismatch
 
 # The static charge deck at every integral code (sign-off runs only the codes of the band table), with the model
 # rows that use it, at every corner

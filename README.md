@@ -76,6 +76,7 @@ Other make targets (none of them part of CI):
 | `make wires` | every bench with corners with the wire loads doubled, writing `doc/wire_loads.rst` |
 | `make loop-range` | the loop at N = 8, 2.5 GHz, at every corner |
 | `make loop-long` | the loop at fast for 150 cycles at N = 8 and 12, at a 1 ps step (`NASREL_CYCLES` sets another count) |
+| `make loop-mismatch` | the loop at tt for 150 cycles at a 1 ps step on the threshold offsets of mismatch seed `LOOP_SEED` (13 unless set), drawn as the mismatch bench draws them |
 | `make frequency-step` | the loop bench's 1% reference step on transistors at tt |
 | `make static-charge` | the static charge deck at every integral code, with the model rows, at every corner |
 
