@@ -1,7 +1,9 @@
-"""Loop gain under the specification's mismatch: the loop-gain blocks over the fixed seeds, each seed through the model."""
+"""Loop gain under the specification's mismatch: the loop-gain blocks and static charge over the fixed seeds, each seed
+through the model."""
 
 import dataclasses
 import os
+import re
 import resource
 import sys
 import time
@@ -26,10 +28,8 @@ WORKERS = int(os.environ.get("NASREL_WORKERS", "4"))
 INTEGRAL_CODES = sorted({icode for icode, _ in CODES.values() if icode})
 UNIT_CODES = (blocks.ICODE, blocks.PCODE)
 SMALLEST_CODES = (INTEGRAL_CODES[0], min(pcode for _, pcode in CODES.values() if pcode))
-# The pump deck runs at the model's unit codes and at the smallest codes in use, and once more at every other integral
-# code in use, so that each integral code's up/dn difference reaches its static charge.
-PUMP_CODES = [UNIT_CODES, SMALLEST_CODES] + [(icode, blocks.PCODE) for icode in INTEGRAL_CODES
-                                             if icode not in (UNIT_CODES[0], SMALLEST_CODES[0])]
+PUMP_CODES = [UNIT_CODES, SMALLEST_CODES]
+STATIC_POINTS = ("bottom", "centre", "top")    # of the vint window, the centre at the seed's own vref
 # The pump deck's currents are read over one whole period after the first. From the first period on they move by
 # under 0.01% a period (seeds 1 and 2 at tt, four-period decks, mismatch bench on the cells of 306af28, schematic),
 # and the shorter deck saves about a fifth of the bench's CPU.
@@ -131,19 +131,83 @@ def remap_band(band, nominal_vint, nominal_current, seed_vint, seed_current):
                 kico_hz_per_a=band.kico_hz_per_a)
 
 
-def seed_static_charge(nominal_charges, width, nominal_differences, seed_differences):
-    """The static charge table of a seed: the nominal table plus the change of each code's integral up minus dn
-    current, which flows for the reset width at every comparison in lock. Positive charge goes into Ci."""
-    charges = []
-    for code, row in enumerate(nominal_charges, start=1):
-        if row is None:
-            charges.append(None)
+def static_vints(window, gm):
+    """vint of the static charge deck at each of STATIC_POINTS, as blocks.measure takes them."""
+    low, high = window
+    if not low < gm["vref"] < high:
+        raise MeasurementError(f"vref {gm['vref']!r} V lies outside the window {low:.4f} to {high:.4f} V")
+    return [low, gm["vref"], high]
+
+
+def charge_value(value, name):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{name}: the static charge deck gave {value!r}") from None
+    if not np.isfinite(value):
+        raise MeasurementError(f"{name}: the static charge deck gave {value!r}")
+    return value
+
+
+def static_table(runs, name, codes=INTEGRAL_CODES):
+    """A static charge table from the deck's runs, keyed (point, icode): a row of charges (C, into Ci) at
+    STATIC_POINTS for each icode from 1 to 15, None where not run."""
+    rows = []
+    for code in range(1, 16):
+        if code not in codes:
+            rows.append(None)
             continue
-        if code not in nominal_differences or code not in seed_differences:
-            raise MeasurementError(f"no integral up/dn difference at icode {code}")
-        shift = width * (seed_differences[code] - nominal_differences[code])
-        charges.append([charge + shift for charge in row])
-    return charges
+        row = []
+        for point, place in enumerate(STATIC_POINTS):
+            if (point, code) not in runs:
+                raise MeasurementError(f"{name}: no static charge run at the window {place}, icode {code}")
+            row.append(charge_value(runs[(point, code)].get("charge"), f"{name} at the window {place}, icode {code}"))
+        rows.append(row)
+    return rows
+
+
+def static_spread(nominal_charges, tables, codes=INTEGRAL_CODES):
+    """Sample sigma of the static charge over the seeds' tables, and |nominal| + 3 sigma, at each code and point.
+
+    Returns {(icode, point): {"nominal", "sigma", "bound"}} in coulombs.
+    """
+    if not tables:
+        raise MeasurementError("no seeds to take the static charge spread from")
+    spread = {}
+    for code in codes:
+        nominal_row = nominal_charges[code - 1] if 1 <= code <= len(nominal_charges) else None
+        if nominal_row is None or len(nominal_row) != len(STATIC_POINTS):
+            raise MeasurementError(f"the nominal blocks give no static charge row at icode {code}")
+        for point, place in enumerate(STATIC_POINTS):
+            values = []
+            for seed, table in tables.items():
+                row = table[code - 1] if 1 <= code <= len(table) else None
+                if row is None or len(row) != len(STATIC_POINTS):
+                    raise MeasurementError(f"seed {seed} has no static charge row at icode {code}")
+                values.append(charge_value(row[point], f"seed {seed} at the window {place}, icode {code}"))
+            nominal = charge_value(nominal_row[point], f"nominal at the window {place}, icode {code}")
+            deviation = sigma(values)
+            spread[(code, point)] = {"nominal": nominal, "sigma": deviation, "bound": abs(nominal) + 3 * deviation}
+    return spread
+
+
+def worst_static(spread):
+    """The (icode, point) of the largest |nominal| + 3 sigma; a tie goes to the lowest code, then point."""
+    if not spread:
+        raise MeasurementError("no static charge spread to take the worst from")
+    for key, row in spread.items():
+        if not np.isfinite(row["bound"]):
+            raise MeasurementError(f"icode {key[0]} at the window {STATIC_POINTS[key[1]]} gives {row['bound']!r}")
+    return max(sorted(spread), key=lambda key: spread[key]["bound"])
+
+
+def shunt_option(deck):
+    """The value of `.option rshunt` in a deck's text, or None without one."""
+    for line in deck.splitlines():
+        match = re.match(r"\s*\.options?\b.*\brshunt\s*=\s*(\S+)", line, re.IGNORECASE)
+        if match:
+            return match.group(1)
+    return None
 
 
 def checked_pumps(runs, name):
@@ -163,17 +227,14 @@ def pump_units(currents):
             for path, code in (("integral", UNIT_CODES[0]), ("proportional", UNIT_CODES[1]))}
 
 
-def seed_parameters(nominal, pumps, nominal_pumps, gm, seed):
+def seed_parameters(nominal, pumps, gm, static, seed):
     """The model's parameters of one seed: the nominal ones with the seed's pumps, transconductor and static charge.
 
-    pumps and nominal_pumps map each pump code pair to its deck's currents; gm is the seed's transconductor run.
+    pumps maps each pump code pair to its deck's currents, gm is the seed's transconductor run, and static holds the
+    seed's static charge runs, keyed (point, icode).
     """
     pumps = checked_pumps(pumps, f"seed {seed}")
-    nominal_pumps = checked_pumps(nominal_pumps, "nominal")
     units = pump_units(pumps[UNIT_CODES])
-    differences = {name: {icode: currents["integral_up"] - currents["integral_dn"]
-                          for (icode, _), currents in runs.items()}
-                   for name, runs in (("seed", pumps), ("nominal", nominal_pumps))}
     bands = [remap_band(band, nominal.gmi_vint_v, nominal.gmi_current_a, gm["vint"], gm["current"])
              for band in nominal.bands]
     return dataclasses.replace(
@@ -186,9 +247,10 @@ def seed_parameters(nominal, pumps, nominal_pumps, gm, seed):
         gmi_vint_v=[float(v) for v in gm["vint"]],
         gmi_current_a=[float(i) for i in gm["current"]],
         bands=bands,
-        static_charge_c=seed_static_charge(nominal.static_charge_c, nominal.reset_width_s, differences["nominal"],
-                                           differences["seed"]),
-        source=f"{nominal.source}; seed {seed}: pumps, transconductor and bias with its threshold offsets",
+        static_vint_v=static_vints(nominal.window_v, gm),
+        static_charge_c=static_table(static, f"seed {seed}"),
+        source=f"{nominal.source}; seed {seed}: pumps, transconductor, static charge and bias with its threshold "
+               f"offsets",
     )
 
 
@@ -249,7 +311,18 @@ def seed_corner(corner, seed, sigma_v):
     return dataclasses.replace(corner, netlist=folder / "cells.spice", folder=folder)
 
 
+def named(function, seed):
+    """function, whose failures name the seed."""
+    def run(*args):
+        try:
+            return function(*args)
+        except (spice.SimulationError, MeasurementError) as error:
+            raise type(error)(f"seed {seed}: {error}") from error
+    return run
+
+
 def seed_tasks(local, seed, vints):
+    window = (vints[0], vints[-1])
     tasks = {
         (seed, "bias"): (lambda: blocks.settle_bias(local), ()),
         (seed, "gm"): (lambda: blocks.transconductor(local, vints), ()),
@@ -257,7 +330,24 @@ def seed_tasks(local, seed, vints):
     for codes in PUMP_CODES:
         tasks[(seed, codes)] = (lambda bias, codes=codes: blocks.pump_currents(local, bias, *codes, PUMP_CYCLES),
                                  ((seed, "bias"),))
-    return tasks
+    for code in INTEGRAL_CODES:
+        for point in range(len(STATIC_POINTS)):
+            tasks[(seed, "static", point, code)] = (
+                lambda bias, gm, point=point, code=code: blocks.static_charge(
+                    local, bias, static_vints(window, gm)[point], gm["vrefp"], code),
+                ((seed, "bias"), (seed, "gm")))
+    return {name: (named(function, seed), needs) for name, (function, needs) in tasks.items()}
+
+
+def task_seconds(results, seeds):
+    """ngspice analysis time of the seeds' runs by kind, in seconds."""
+    kinds = {"bias": [], "transconductor": [], "pumps": [], "static charge": []}
+    for name, result in results.items():
+        if name[0] not in seeds:
+            continue
+        kind = {"bias": "bias", "gm": "transconductor", "static": "static charge"}.get(name[1], "pumps")
+        kinds[kind].append(result["analysis"])
+    return {kind: sum(values) for kind, values in kinds.items()}
 
 
 def gm_at(vint, current, point):
@@ -283,18 +373,21 @@ def main():
     nominal.save(corner.folder / "parameters.json")
 
     # SEEDS
-    # The nominal pumps run again at every code pair, in a folder of their own beside the model's blocks.
-    own = dataclasses.replace(corner, folder=corner.folder / "nominal")
-    tasks = {("nominal", codes): (lambda codes=codes: blocks.pump_currents(own, bias, *codes, PUMP_CYCLES), ())
-             for codes in PUMP_CODES}
+    # The shunt is a leak from every node that the deck reads as pump charge, so its presence is printed with the
+    # charges.
+    shunt = shunt_option((blocks.BENCHES / "static_charge.sp").read_text())
+    if shunt is not None:
+        print(f"static charge deck still has .option rshunt at {shunt} ohm, and its leak is in every charge below")
+    tasks = {}
     for seed in seeds:
         tasks.update(seed_tasks(seed_corner(corner, seed, sigma_v), seed, vints))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     results = blocks.schedule(tasks, WORKERS)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"seeds: {(after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime):.0f} s of CPU in "
-          f"ngspice runs", file=sys.stderr)
-    nominal_pumps = {codes: results[("nominal", codes)]["currents"] for codes in PUMP_CODES}
+          f"ngspice runs; analysis time " +
+          ", ".join(f"{kind} {seconds:.0f} s" for kind, seconds in task_seconds(results, seeds).items()),
+          file=sys.stderr)
 
     # NOMINAL MODEL
     figures, where = model_figures(nominal)
@@ -305,12 +398,19 @@ def main():
     pumps = {}
     ratios = {}
     rows = {}
+    tables = {}
     unmeasured = []
     for seed in seeds:
         gm = results[(seed, "gm")]
         pumps[seed] = {codes: results[(seed, codes)]["currents"] for codes in PUMP_CODES}
-        parameters = seed_parameters(nominal, pumps[seed], nominal_pumps, gm, seed)
+        static = {(point, code): results[(seed, "static", point, code)]
+                  for point in range(len(STATIC_POINTS)) for code in INTEGRAL_CODES}
+        parameters = seed_parameters(nominal, pumps[seed], gm, static, seed)
         parameters.save(corner.folder / f"seed{seed}" / "parameters.json")
+        tables[seed] = parameters.static_charge_c
+        for code in INTEGRAL_CODES:
+            for vint, charge in zip(parameters.static_vint_v, tables[seed][code - 1]):
+                print(f"seed{seed}_static_v{1000 * vint:.0f}mv_icode{code}_ac = {charge * 1e18:.3f}")
         gmp = parameters.gmp(centre)
         gmi = gm_at(parameters.gmi_vint_v, parameters.gmi_current_a, centre)
         ratios[seed] = gmp / gmi
@@ -351,6 +451,18 @@ def main():
                                                   pumps[seed][(icode, pcode)]["integral_dn"]) for seed in seeds]
                     print(f"integral_difference_icode{icode}_sigma_pct = {sigma(differences):.3g}")
         print(f"gmp_gmi_centre_sigma_pct = {relative_sigma_pct(ratios.values()):.3g}")
+
+        # Static charge against the nominal blocks' own table at the same code and point
+        spread = static_spread(nominal.static_charge_c, tables)
+        for (code, point), row in spread.items():
+            name = f"static_charge_{STATIC_POINTS[point]}_icode{code}"
+            print(f"{name}_sigma_ac = {row['sigma'] * 1e18:.3f}")
+            print(f"{name}_nominal_3sigma_ac = {row['bound'] * 1e18:.3f}")
+        code, point = worst_static(spread)
+        print(f"static_charge_worst_ac = {spread[(code, point)]['bound'] * 1e18:.3f}")
+        print(f"static_charge_sigma_ac = {spread[(code, point)]['sigma'] * 1e18:.3f}")
+        print(f"static_charge_worst at icode {code}, window {STATIC_POINTS[point]}: |nominal| "
+              f"{abs(spread[(code, point)]['nominal']) * 1e18:.3f} aC plus three sigma")
 
     # WORST OVER THE SEEDS
     measured = {seed: {name: value for name, value in figures.items() if value is not None}

@@ -49,6 +49,17 @@ def pumps(bench, scale=1.0, difference=0.0):
     return runs
 
 
+def static_runs(charges):
+    """Static charge deck results keyed (point, icode), from {icode: [bottom, centre, top]} in coulombs."""
+    return {(point, code): {"charge": charge, "analysis": 40.0, "folder": None}
+            for code, row in charges.items() for point, charge in enumerate(row)}
+
+
+def table(charges):
+    """A static charge table (a row a code from 1 to 15) from {icode: [bottom, centre, top]}."""
+    return [charges.get(code) for code in range(1, 16)]
+
+
 # SIGMAS
 
 def test_relative_sigma_is_the_sample_sigma_over_the_mean(bench):
@@ -192,22 +203,196 @@ def test_remap_refuses_bad_curves(bench):
         bench.remap_band(BAND, GRID[10:], good[10:], GRID, good)
 
 
-# STATIC CHARGE AND PUMP UNITS
+# STATIC CHARGE
 
-def test_static_charge_carries_the_change_of_the_difference(bench):
-    nominal = [[1e-18, -2e-18, -3e-18], [4e-18, 0.0, -1e-18]] + [None] * 13
-    charges = bench.seed_static_charge(nominal, 50e-12, {1: 0.1e-6, 2: 0.0}, {1: 0.5e-6, 2: -0.2e-6})
-    # (0.5 - 0.1) uA for 50 ps is 20 aC into Ci; dn above up by 0.2 uA takes 10 aC out
-    assert charges[0] == pytest.approx([21e-18, 18e-18, 17e-18], abs=1e-24)
-    assert charges[1] == pytest.approx([-6e-18, -10e-18, -11e-18], abs=1e-24)
+def test_static_table_from_the_runs(bench):
+    runs = static_runs({1: [-327e-18, -360e-18, -394e-18], 2: [-300e-18, -310e-18, -320e-18]})
+    charges = bench.static_table(runs, "seed 3", codes=[1, 2])
+    assert charges[0] == [-327e-18, -360e-18, -394e-18]
+    assert charges[1] == [-300e-18, -310e-18, -320e-18]
     assert charges[2:] == [None] * 13
+    assert len(charges) == 15
 
 
-def test_static_charge_refuses_a_missing_code(bench):
-    nominal = [[0.0, 0.0, 0.0], [0.0, 0.0, 0.0]] + [None] * 13
-    with pytest.raises(MeasurementError, match="icode 2"):
-        bench.seed_static_charge(nominal, 50e-12, {1: 0.0, 2: 0.0}, {1: 0.0})
+def test_static_table_at_the_codes_in_use(bench):
+    runs = static_runs({code: [code * 1e-18] * 3 for code in bench.INTEGRAL_CODES})
+    charges = bench.static_table(runs, "seed 1")
+    assert [code for code, row in enumerate(charges, start=1) if row is not None] == bench.INTEGRAL_CODES
 
+
+@pytest.mark.parametrize("point, code", [(0, 1), (1, 2), (2, 2)])
+def test_static_table_refuses_a_missing_run(bench, point, code):
+    runs = static_runs({1: [1e-18] * 3, 2: [2e-18] * 3})
+    del runs[(point, code)]
+    with pytest.raises(MeasurementError, match=f"seed 4: no static charge run at the window "
+                                                f"{bench.STATIC_POINTS[point]}, icode {code}"):
+        bench.static_table(runs, "seed 4", codes=[1, 2])
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), None, "-3.3e-18 C", [1e-18]])
+def test_static_table_refuses_a_garbled_charge(bench, value):
+    runs = static_runs({1: [1e-18] * 3, 2: [2e-18] * 3})
+    runs[(1, 2)]["charge"] = value
+    with pytest.raises(MeasurementError, match="centre, icode 2"):
+        bench.static_table(runs, "seed 2", codes=[1, 2])
+    del runs[(1, 2)]["charge"]
+    with pytest.raises(MeasurementError, match="centre, icode 2"):
+        bench.static_table(runs, "seed 2", codes=[1, 2])
+
+
+def test_static_vints_take_the_seed_vref(bench):
+    assert bench.static_vints((0.2, 0.45), {"vref": 0.331}) == [0.2, 0.331, 0.45]
+    for vref in (0.2, 0.19, 0.47, float("nan")):
+        with pytest.raises(MeasurementError, match="outside the window"):
+            bench.static_vints((0.2, 0.45), {"vref": vref})
+
+
+NOMINAL_STATIC = table({1: [-9.5e-18, -3.3e-18, -1.4e-18], 2: [-4.6e-18, 5.6e-18, 13.2e-18]})
+
+
+def test_static_spread_known_answers(bench):
+    # bottom at icode 1: 100, 200 and 300 aC give a sample sigma of 100 aC (81.6 aC with n)
+    tables = {1: table({1: [100e-18, 10e-18, 0.0], 2: [1e-18, 0.0, 0.0]}),
+              2: table({1: [200e-18, -10e-18, 0.0], 2: [-1e-18, 0.0, 0.0]}),
+              3: table({1: [300e-18, 0.0, 0.0], 2: [0.0, 0.0, 0.0]})}
+    spread = bench.static_spread(NOMINAL_STATIC, tables, codes=[1, 2])
+    assert set(spread) == {(code, point) for code in (1, 2) for point in range(3)}
+    assert spread[(1, 0)]["sigma"] == pytest.approx(100e-18, rel=1e-12)
+    assert spread[(1, 0)]["nominal"] == -9.5e-18
+    assert spread[(1, 0)]["bound"] == pytest.approx(9.5e-18 + 300e-18, rel=1e-12)
+    assert spread[(1, 1)]["sigma"] == pytest.approx(10e-18, rel=1e-12)
+    assert spread[(1, 1)]["bound"] == pytest.approx(3.3e-18 + 30e-18, rel=1e-12)
+    assert spread[(2, 0)]["sigma"] == pytest.approx(1e-18, rel=1e-12)
+    assert spread[(2, 0)]["bound"] == pytest.approx(4.6e-18 + 3e-18, rel=1e-12)
+    # seeds that agree leave the nominal's magnitude alone
+    assert spread[(2, 2)]["sigma"] == 0.0
+    assert spread[(2, 2)]["bound"] == pytest.approx(13.2e-18, rel=1e-12)
+
+
+def test_static_spread_takes_the_nominal_magnitude(bench):
+    tables = {seed: table({1: [charge] * 3}) for seed, charge in ((1, -1e-18), (2, 1e-18))}
+    for sign in (1, -1):
+        nominal = table({1: [sign * 5e-18] * 3})
+        spread = bench.static_spread(nominal, tables, codes=[1])
+        assert spread[(1, 1)]["bound"] == pytest.approx(5e-18 + 3 * math.sqrt(2) * 1e-18, rel=1e-12)
+
+
+UNEQUAL_SEEDS = {4: table({1: [-394e-18, -360e-18, -327e-18], 2: [-200e-18, -180e-18, -150e-18]}),
+                 9: table({1: [510e-18, 480e-18, 450e-18], 2: [260e-18, 250e-18, 240e-18]}),
+                 12: table({1: [20e-18, -724e-18, 5e-18], 2: [10e-18, -360e-18, 0.0]}),
+                 15: table({1: [-3e-18, 2e-18, 1e-18], 2: [0.0, 1e-18, 2e-18]})}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_static_charge_in_both_orders(bench, order):
+    tables = dict(list(UNEQUAL_SEEDS.items())[::order])
+    spread = bench.static_spread(NOMINAL_STATIC, tables, codes=[1, 2])
+    code, point = bench.worst_static(dict(list(spread.items())[::order]))
+    assert (code, point) == (1, 1)
+    centre = [-360e-18, 480e-18, -724e-18, 2e-18]
+    assert spread[(1, 1)]["sigma"] == pytest.approx(np.std(centre, ddof=1), rel=1e-12)
+    assert spread[(1, 1)]["bound"] == pytest.approx(3.3e-18 + 3 * np.std(centre, ddof=1), rel=1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_static_charge_tie_goes_to_the_lowest_code(bench, order):
+    rows = {(2, 0): {"nominal": 1e-18, "sigma": 1e-18, "bound": 4e-18},
+            (1, 2): {"nominal": -4e-18, "sigma": 0.0, "bound": 4e-18},
+            (1, 0): {"nominal": 0.0, "sigma": 1e-18, "bound": 3e-18}}
+    assert bench.worst_static(dict(list(rows.items())[::order])) == (1, 2)
+
+
+def test_worst_static_charge_refuses_nothing_and_nan(bench):
+    with pytest.raises(MeasurementError):
+        bench.worst_static({})
+    with pytest.raises(MeasurementError):
+        bench.worst_static({(1, 0): {"nominal": 0.0, "sigma": float("nan"), "bound": float("nan")}})
+
+
+def test_static_spread_refuses_a_missing_seed_row(bench):
+    tables = dict(UNEQUAL_SEEDS)
+    tables[9] = table({1: [510e-18, 480e-18, 450e-18]})
+    with pytest.raises(MeasurementError, match="seed 9 has no static charge row at icode 2"):
+        bench.static_spread(NOMINAL_STATIC, tables, codes=[1, 2])
+    tables[9] = table({1: [510e-18, 480e-18], 2: [0.0] * 3})
+    with pytest.raises(MeasurementError, match="seed 9 has no static charge row at icode 1"):
+        bench.static_spread(NOMINAL_STATIC, tables, codes=[1, 2])
+    with pytest.raises(MeasurementError):
+        bench.static_spread(NOMINAL_STATIC, {}, codes=[1, 2])
+    with pytest.raises(MeasurementError):
+        bench.static_spread(NOMINAL_STATIC, {4: UNEQUAL_SEEDS[4]}, codes=[1, 2])
+
+
+def test_static_spread_refuses_nan_and_a_missing_nominal(bench):
+    tables = dict(UNEQUAL_SEEDS)
+    tables[12] = table({1: [20e-18, float("nan"), 5e-18], 2: [0.0] * 3})
+    with pytest.raises(MeasurementError, match="seed 12 at the window centre, icode 1"):
+        bench.static_spread(NOMINAL_STATIC, tables, codes=[1, 2])
+    with pytest.raises(MeasurementError, match="nominal blocks give no static charge row at icode 2"):
+        bench.static_spread(table({1: [0.0] * 3}), UNEQUAL_SEEDS, codes=[1, 2])
+    with pytest.raises(MeasurementError, match="nominal at the window top, icode 1"):
+        bench.static_spread(table({1: [0.0, 0.0, float("nan")], 2: [0.0] * 3}), UNEQUAL_SEEDS, codes=[1, 2])
+
+
+def test_shunt_option_in_a_deck(bench):
+    assert bench.shunt_option("* deck\n.option method=trap\n.option rshunt=1e9\n.tran 1p 8n\n") == "1e9"
+    assert bench.shunt_option(".OPTIONS gmin=1e-15 RSHUNT = 2e10\n") == "2e10"
+    assert bench.shunt_option("* .option rshunt=1e9 was taken out\n.option method=trap\n") is None
+
+
+# SEED RUNS
+
+def fake_runs(bench, monkeypatch, calls, fail=None):
+    """blocks' runs replaced by recorders; `fail` names a static charge run (point, icode) that fails."""
+    def static_charge(corner, bias, vint, vprop, icode):
+        calls.append((corner, bias["seed"], round(vint, 6), vprop, icode))
+        if fail is not None and (round(vint, 6), icode) == fail:
+            raise spice.SimulationError(f"static charge at vint {vint:.4f} V, icode {icode}: the charge still moves")
+        return {"charge": -1e-15 * vint - 1e-18 * icode, "analysis": 45.0, "folder": None}
+
+    monkeypatch.setattr(bench.blocks, "settle_bias", lambda corner: {"seed": corner, "analysis": 5.0})
+    monkeypatch.setattr(bench.blocks, "transconductor",
+                        lambda corner, vints: {"vref": 0.331, "vrefp": 0.329, "analysis": 10.0})
+    monkeypatch.setattr(bench.blocks, "pump_currents",
+                        lambda corner, bias, icode, pcode, cycles: {"currents": {}, "analysis": 30.0})
+    monkeypatch.setattr(bench.blocks, "static_charge", static_charge)
+
+
+def test_seed_tasks_run_the_seed_static_charge(bench, monkeypatch):
+    calls = []
+    fake_runs(bench, monkeypatch, calls)
+    vints = [0.2, 0.2625, 0.325, 0.3875, 0.45]
+    tasks = bench.seed_tasks("corner of seed 7", 7, vints)
+    results = bench.blocks.schedule(tasks, 2)
+    expected = {("corner of seed 7", "corner of seed 7", vint, 0.329, code)
+                for vint in (0.2, 0.331, 0.45) for code in bench.INTEGRAL_CODES}
+    assert set(calls) == expected and len(calls) == len(expected)
+    for code in bench.INTEGRAL_CODES:
+        for point, vint in enumerate((0.2, 0.331, 0.45)):
+            assert results[(7, "static", point, code)]["charge"] == pytest.approx(-1e-15 * vint - 1e-18 * code)
+    assert bench.task_seconds(results, [7]) == {"bias": 5.0, "transconductor": 10.0,
+                                                "pumps": 30.0 * len(bench.PUMP_CODES),
+                                                "static charge": 45.0 * 3 * len(bench.INTEGRAL_CODES)}
+
+
+def test_a_failed_static_charge_run_fails_the_seeds(bench, monkeypatch):
+    fake_runs(bench, monkeypatch, [], fail=(0.45, bench.INTEGRAL_CODES[-1]))
+    tasks = bench.seed_tasks("corner of seed 2", 2, [0.2, 0.325, 0.45])
+    with pytest.raises(spice.SimulationError, match="seed 2: static charge at vint 0.4500 V, icode 2: the charge "
+                                                    "still moves"):
+        bench.blocks.schedule(tasks, 2)
+
+
+def test_a_seed_outside_the_window_fails_by_name(bench, monkeypatch):
+    fake_runs(bench, monkeypatch, [])
+    monkeypatch.setattr(bench.blocks, "transconductor",
+                        lambda corner, vints: {"vref": 0.47, "vrefp": 0.47, "analysis": 10.0})
+    tasks = bench.seed_tasks("corner of seed 11", 11, [0.2, 0.325, 0.45])
+    with pytest.raises(MeasurementError, match="seed 11: vref 0.47 V lies outside the window"):
+        bench.blocks.schedule(tasks, 2)
+
+
+# PUMP UNITS AND SEED PARAMETERS
 
 def test_pump_units_from_the_unit_codes(bench):
     runs = pumps(bench, difference=0.2e-6)
@@ -223,19 +408,37 @@ def test_seed_parameters(bench):
     step = vint[1] - vint[0]
     gm = {"vint": vint, "current": shifted(vint, current, 2 * step), "gmp": [4e-4] * 5, "vref": 0.33,
           "vrefp": 0.331}
-    seed = bench.seed_parameters(nominal, pumps(bench, scale=1.5, difference=0.1e-6), pumps(bench), gm, 5)
+    charges = {code: [(-394 + code) * 1e-18, (-360 + code) * 1e-18, (-327 + code) * 1e-18]
+               for code in bench.INTEGRAL_CODES}
+    seed = bench.seed_parameters(nominal, pumps(bench, scale=1.5, difference=0.1e-6), gm,
+                                 static_runs(charges), 5)
     assert seed.icode_unit_a == pytest.approx(1.5e-6, rel=1e-12)
     assert seed.pcode_unit_a == pytest.approx(7.5e-6, rel=1e-12)
     assert (seed.vref_v, seed.vrefp_v, seed.gmp_a_per_v) == (0.33, 0.331, [4e-4] * 5)
     for band, moved in zip(nominal.bands, seed.bands):
         assert moved.vint_v[1:-1] == pytest.approx([v + 2 * step for v in band.vint_v], abs=1e-9)
-    # 0.1 uA a code of up over dn, for the reset width, at every code that the stored parameters measured
-    measured = [code for code, row in enumerate(nominal.static_charge_c, start=1) if row is not None]
-    assert measured
-    for code in measured:
-        assert seed.static_charge_c[code - 1] == pytest.approx(
-            [q + code * 0.1e-6 * nominal.reset_width_s for q in nominal.static_charge_c[code - 1]], abs=1e-24)
+
+    # the seed's own runs, at the window ends and its own vref, with nothing of the nominal table
+    assert seed.static_vint_v == [nominal.window_v[0], 0.33, nominal.window_v[1]]
+    assert seed.static_charge_c == table(charges)
+    assert seed.static_charge(1, 0.33) == pytest.approx(-359e-18, abs=1e-24)
+    assert nominal.static_charge(1, 0.33) == pytest.approx(-3.3e-18, abs=0.1e-18)
     assert nominal.icode_unit_a != seed.icode_unit_a   # the nominal is left as it was
+    assert nominal.static_charge_c[0][1] == pytest.approx(-3.36e-18, abs=0.01e-18)
+
+
+def test_seed_parameters_refuse_a_seed_without_static_charge(bench):
+    nominal = Parameters.load(CASES / "model_tt.json")
+    gm = {"vint": nominal.gmi_vint_v, "current": nominal.gmi_current_a, "gmp": [4e-4] * 5, "vref": 0.33,
+          "vrefp": 0.33}
+    runs = static_runs({code: [0.0] * 3 for code in bench.INTEGRAL_CODES})
+    del runs[(2, bench.INTEGRAL_CODES[0])]
+    with pytest.raises(MeasurementError, match="seed 6: no static charge run at the window top"):
+        bench.seed_parameters(nominal, pumps(bench), gm, runs, 6)
+    runs = static_runs({code: [0.0] * 3 for code in bench.INTEGRAL_CODES})
+    runs[(0, bench.INTEGRAL_CODES[-1])]["charge"] = float("nan")
+    with pytest.raises(MeasurementError, match="seed 6 at the window bottom"):
+        bench.seed_parameters(nominal, pumps(bench), gm, runs, 6)
 
 
 @pytest.mark.parametrize("source", ["integral_dn", "proportional_up"])
@@ -243,14 +446,15 @@ def test_seed_parameters_refuse_a_seed_without_current(bench, source):
     nominal = Parameters.load(CASES / "model_tt.json")
     gm = {"vint": nominal.gmi_vint_v, "current": nominal.gmi_current_a, "gmp": [4e-4] * 5, "vref": 0.33,
           "vrefp": 0.33}
+    static = static_runs({code: [0.0] * 3 for code in bench.INTEGRAL_CODES})
     dead = pumps(bench)
     dead[bench.SMALLEST_CODES][source] = 0.0
     with pytest.raises(MeasurementError, match="gave 0.0"):
-        bench.seed_parameters(nominal, dead, pumps(bench), gm, 1)
+        bench.seed_parameters(nominal, dead, gm, static, 1)
     missing = pumps(bench)
     del missing[bench.UNIT_CODES]
     with pytest.raises(MeasurementError, match="no pump run"):
-        bench.seed_parameters(nominal, missing, pumps(bench), gm, 1)
+        bench.seed_parameters(nominal, missing, gm, static, 1)
 
 
 # MODEL FIGURES
