@@ -42,15 +42,23 @@ BENCHES = ROOT / "benches"
 
 # DECKS
 
-def simulate(corner, deck, values=None, name=None, state=None, timeout=3600):
+SHUNT_LINE = re.compile(r"^\.options?\b.*\brshunt\s*=.*\n?", re.MULTILINE | re.IGNORECASE)
+
+
+def simulate(corner, deck, values=None, name=None, state=None, timeout=3600, shunt=True):
     """Run benches/{deck}.sp with values for its parameters, in the folder name (the deck's own by default).
 
-    With state given (node voltages of the settled bias), the run starts from it through bias_state.inc.
+    With state given (node voltages of the settled bias), the run starts from it through bias_state.inc. With shunt
+    false the run copy loses its `.option rshunt` line, and a deck that has none is refused.
     """
     folder = corner.folder / (name or deck)
     if state is not None:
         oscillator.write_state(folder, state)
     text = spice.plain_deck(BENCHES / f"{deck}.sp", corner, values)
+    if not shunt:
+        text, count = SHUNT_LINE.subn("", text)
+        if count != 1:
+            raise spice.SimulationError(f"{deck}.sp has {count} .option rshunt lines, not one to leave out")
     log = spice.run(text, deck, folder, timeout, [f"{deck} run done"], oscillator.op_retries(text))
     return folder, log
 
@@ -183,18 +191,19 @@ def reset_width(corner, bias):
 
 # STATIC CHARGE
 
-def static_charge(corner, bias, vint, vprop, icode):
+def static_charge(corner, bias, vint, vprop, icode, shunt=True):
     """Net charge into Ci a comparison at zero phase error, at one icode with vint held.
 
     The detector makes real comparisons of ref and div from one source through their own drivers, and the charge is
     the holding source's current over whole reference periods, each from a quarter period after the edge before.
+    With shunt false the deck runs without its 1 GOhm shunt, in a folder of its own.
     """
     period = 1 / corner.fref
     start = 0.5 * period
     values = {"vhold": f"{vint:.5f}", "vprop": f"{vprop:.5f}", "pcode": PCODE, "icode": icode,
               "stop": f"{start + STATIC_CYCLES * period:.6e}"}
-    folder, log = simulate(corner, "static_charge", values, name=f"static_v{vint:.4f}_icode{icode}",
-                           state=bias["state"])
+    name = f"static_v{vint:.4f}_icode{icode}" + ("" if shunt else "_noshunt")
+    folder, log = simulate(corner, "static_charge", values, name=name, state=bias["state"], shunt=shunt)
     data = table(folder / "static_charge.txt", ["i(Vhold)"])
     try:
         cycles = cycle_charges(data["time"], data["i(Vhold)"], period, start, STATIC_CYCLES)

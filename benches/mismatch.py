@@ -354,6 +354,18 @@ def gm_at(vint, current, point):
     return float(np.interp(point, vint, np.gradient(current, vint)))
 
 
+def unshunted_charge(corner, bias, vint, vprop):
+    """The nominal static charge at the smallest code without the deck's shunt, or None where ngspice finds no
+    operating point without it."""
+    try:
+        return blocks.static_charge(corner, bias, vint, vprop, INTEGRAL_CODES[0], shunt=False)["charge"]
+    except spice.SimulationError:
+        log = corner.folder / f"static_v{vint:.4f}_icode{INTEGRAL_CODES[0]}_noshunt" / "static_charge.log"
+        if log.is_file() and spice.OP_FAILED in log.read_text():
+            return None
+        raise
+
+
 def main():
     corner = spice.Corner.from_environment()
     sigma_v = spice.header_param(corner, "mismatch_sigma_v")
@@ -375,10 +387,14 @@ def main():
     # SEEDS
     # The shunt is a leak from every node that the deck reads as pump charge, so its presence is printed with the
     # charges.
+    # The nominal decks run once more without it at the smallest code, and the difference is the shunt's share. A
+    # deck that finds no operating point without the shunt leaves its share unmeasured, which is printed.
     shunt = shunt_option((blocks.BENCHES / "static_charge.sp").read_text())
-    if shunt is not None:
-        print(f"static charge deck still has .option rshunt at {shunt} ohm, and its leak is in every charge below")
     tasks = {}
+    if shunt is not None:
+        print(f"static charge deck has .option rshunt at {shunt} ohm, and its leak is in every charge below")
+        for point, vint in enumerate(nominal.static_vint_v):
+            tasks[("noshunt", point)] = (lambda vint=vint: unshunted_charge(local, bias, vint, nominal.vrefp_v), ())
     for seed in seeds:
         tasks.update(seed_tasks(seed_corner(corner, seed, sigma_v), seed, vints))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -388,6 +404,17 @@ def main():
           f"ngspice runs; analysis time " +
           ", ".join(f"{kind} {seconds:.0f} s" for kind, seconds in task_seconds(results, seeds).items()),
           file=sys.stderr)
+
+    # SHUNT SHARE
+    if shunt is not None:
+        smallest = nominal.static_charge_c[INTEGRAL_CODES[0] - 1]
+        for point, vint in enumerate(nominal.static_vint_v):
+            name = f"static_shunt_share_v{1000 * vint:.0f}mv_icode{INTEGRAL_CODES[0]}"
+            result = results[("noshunt", point)]
+            if result is None:
+                print(f"{name} not measured: the deck found no operating point without the shunt")
+            else:
+                print(f"{name}_ac = {(smallest[point] - result) * 1e18:.3f}")
 
     # NOMINAL MODEL
     figures, where = model_figures(nominal)

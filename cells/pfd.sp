@@ -1,6 +1,6 @@
 .subckt pfd vdd vss ref div up upb dn dnb
 * Every device has three times the fins of the first cut, ratios kept, so the up and dn widths of a mismatched
-* part differ by about 2.6 ps sigma rather than 4.5 ps (static charge deck, 16 seeds, tt), which is 10 aC at
+* part differ by 2.4 ps sigma rather than 4.9 ps (static charge deck, 16 seeds, tt), which is 9.5 aC at
 * icode 1 against the 16 aC that the static charge may spread.
 
 * CLOCK DELAY

@@ -89,3 +89,16 @@ def test_bad_records_fail(case):
         time, current = time[::400], current[::400]
     with pytest.raises(MeasurementError):
         cycle_charges(time, current, PERIOD, start, cycles)
+
+
+def test_shunt_line_is_found_once_in_the_static_deck():
+    import sys
+    from pathlib import Path
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import blocks
+    text = (blocks.BENCHES / "static_charge.sp").read_text()
+    stripped, count = blocks.SHUNT_LINE.subn("", text)
+    assert count == 1
+    assert "rshunt" not in stripped.lower().replace("* ", "")
+    assert blocks.SHUNT_LINE.subn("", "* deck\n.options method=trap rshunt=1e9\n.end\n")[1] == 1
+    assert blocks.SHUNT_LINE.subn("", "* deck\n.option method=trap\n.end\n")[1] == 0
