@@ -40,6 +40,9 @@ Vpcode3 pcode3 0 {vdd*(floor(pcode/8)-2*floor(pcode/16))}
 * REFERENCE
 Vrefsrc refsrc 0 pulse(0 {vdd} {0.25/fref} 16p 16p {0.5/fref-16p} {1/fref})
 Xref refsrc ref drive reference_driver
+* refsrc is low at the start, so each driver starts with mid at its supply and its output low, as in the bias settle
+* deck. Left free, the operating point at fast failed at xref.mid.
+.ic v(xref.mid)={vdd} v(ref)=0 v(xcode.xref_in.mid)={vdd} v(xcode.ref_in)=0 v(xcode.xdiv_in.mid)={vdd} v(xcode.div_in)=0
 
 * BIAS FROM THE SETTLE RUN
 * The bench writes bias_state.inc beside the run copy, with an .ic line for every bias net at the end of the

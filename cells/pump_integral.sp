@@ -136,26 +136,26 @@ Cw_xd3 xd3 0 {cwire}
 * the single driver pair it had.
 Nbp1_up upx up vdd vdd pmos_rvt l=20n nfin=4
 Nbn1_up upx up vss vss nmos_rvt l=20n nfin=4
-Nbp2_up upd upx vdd vdd pmos_rvt l=20n nfin=16
-Nbn2_up upd upx vss vss nmos_rvt l=20n nfin=16
+Nbp2_up upd upx vdd vdd pmos_rvt l=20n nfin=24
+Nbn2_up upd upx vss vss nmos_rvt l=20n nfin=24
 Cw_upx upx 0 {cwire}
 Cw_upd upd 0 {cwire}
 Nbp1_upb upbx upb vdd vdd pmos_rvt l=20n nfin=4
 Nbn1_upb upbx upb vss vss nmos_rvt l=20n nfin=4
-Nbp2_upb upbd upbx vdd vdd pmos_rvt l=20n nfin=16
-Nbn2_upb upbd upbx vss vss nmos_rvt l=20n nfin=16
+Nbp2_upb upbd upbx vdd vdd pmos_rvt l=20n nfin=24
+Nbn2_upb upbd upbx vss vss nmos_rvt l=20n nfin=24
 Cw_upbx upbx 0 {cwire}
 Cw_upbd upbd 0 {cwire}
 Nbp1_dn dnx dn vdd vdd pmos_rvt l=20n nfin=4
 Nbn1_dn dnx dn vss vss nmos_rvt l=20n nfin=4
-Nbp2_dn dnd dnx vdd vdd pmos_rvt l=20n nfin=16
-Nbn2_dn dnd dnx vss vss nmos_rvt l=20n nfin=16
+Nbp2_dn dnd dnx vdd vdd pmos_rvt l=20n nfin=24
+Nbn2_dn dnd dnx vss vss nmos_rvt l=20n nfin=24
 Cw_dnx dnx 0 {cwire}
 Cw_dnd dnd 0 {cwire}
 Nbp1_dnb dnbx dnb vdd vdd pmos_rvt l=20n nfin=4
 Nbn1_dnb dnbx dnb vss vss nmos_rvt l=20n nfin=4
-Nbp2_dnb dnbd dnbx vdd vdd pmos_rvt l=20n nfin=16
-Nbn2_dnb dnbd dnbx vss vss nmos_rvt l=20n nfin=16
+Nbp2_dnb dnbd dnbx vdd vdd pmos_rvt l=20n nfin=24
+Nbn2_dnb dnbd dnbx vss vss nmos_rvt l=20n nfin=24
 Cw_dnbx dnbx 0 {cwire}
 Cw_dnbd dnbd 0 {cwire}
 
@@ -165,8 +165,11 @@ Cw_dnbd dnbd 0 {cwire}
 * code as the current does. With every drain on one node, 20 fF moved at each comparison, and the follower's
 * offset gave -724 to +510 aC over the 16 seeds at icode 1 (tt). A disabled node left floating charged to vdd
 * and leaked through its off vint switch, 130 aC a comparison at slow.
-* gu1 and gd1 are NAND and NOR gates with the code, gu2 and gd2 NOR and NAND, strong and weak sides as the single
-* drivers had them. The enable devices are four times the weak side, so they add little to its edge.
+* gu1 and gd1 are NAND and NOR gates with the code, gu2 and gd2 NOR and NAND. As in the single drivers the PMOS
+* gates fall slowly and the NMOS gates rise slowly, so a switch turns on a little after its partner turns off. With
+* the slow edges turning the switches off instead, slow held -14 to +4 aC at icode 1 and fast -44 to -36 aC, against
+* -3 to +28 and -19 to -12 aC this way (static charge deck, nominal, over the window). Bit k's drivers scale with its switches, and the
+* enable devices are four times the side they are in series with, so they add little to its edge.
 * bit 0
 Npgu1_0 gu1_0 upd vdd vdd pmos_rvt l=20n nfin=4
 Npgu1e_0 gu1_0 icode0 vdd vdd pmos_rvt l=20n nfin=1
@@ -193,21 +196,21 @@ Cw_pgu2_0 pgu2_0 0 {cwire}
 Cw_pgd1_0 pgd1_0 0 {cwire}
 Cw_ngd2_0 ngd2_0 0 {cwire}
 * bit 1
-Npgu1_1 gu1_1 upd vdd vdd pmos_rvt l=20n nfin=4
+Npgu1_1 gu1_1 upd vdd vdd pmos_rvt l=20n nfin=8
 Npgu1e_1 gu1_1 icode1 vdd vdd pmos_rvt l=20n nfin=1
-Nngu1_1 gu1_1 upd ngu1_1 vss nmos_rvt l=40n nfin=2
-Nngu1e_1 ngu1_1 icode1 vss vss nmos_rvt l=20n nfin=8
-Npgu2_1 gu2_1 upbd pgu2_1 vdd pmos_rvt l=20n nfin=4
-Npgu2e_1 pgu2_1 icb1 vdd vdd pmos_rvt l=20n nfin=16
-Nngu2_1 gu2_1 upbd vss vss nmos_rvt l=40n nfin=2
+Nngu1_1 gu1_1 upd ngu1_1 vss nmos_rvt l=40n nfin=4
+Nngu1e_1 ngu1_1 icode1 vss vss nmos_rvt l=20n nfin=16
+Npgu2_1 gu2_1 upbd pgu2_1 vdd pmos_rvt l=20n nfin=8
+Npgu2e_1 pgu2_1 icb1 vdd vdd pmos_rvt l=20n nfin=32
+Nngu2_1 gu2_1 upbd vss vss nmos_rvt l=40n nfin=4
 Nngu2e_1 gu2_1 icb1 vss vss nmos_rvt l=20n nfin=1
-Nngd1_1 gd1_1 dnbd vss vss nmos_rvt l=20n nfin=4
+Nngd1_1 gd1_1 dnbd vss vss nmos_rvt l=20n nfin=8
 Nngd1e_1 gd1_1 icb1 vss vss nmos_rvt l=20n nfin=1
-Npgd1_1 gd1_1 dnbd pgd1_1 vdd pmos_rvt l=40n nfin=2
-Npgd1e_1 pgd1_1 icb1 vdd vdd pmos_rvt l=20n nfin=8
-Nngd2_1 gd2_1 dnd ngd2_1 vss nmos_rvt l=20n nfin=4
-Nngd2e_1 ngd2_1 icode1 vss vss nmos_rvt l=20n nfin=16
-Npgd2_1 gd2_1 dnd vdd vdd pmos_rvt l=40n nfin=2
+Npgd1_1 gd1_1 dnbd pgd1_1 vdd pmos_rvt l=40n nfin=4
+Npgd1e_1 pgd1_1 icb1 vdd vdd pmos_rvt l=20n nfin=16
+Nngd2_1 gd2_1 dnd ngd2_1 vss nmos_rvt l=20n nfin=8
+Nngd2e_1 ngd2_1 icode1 vss vss nmos_rvt l=20n nfin=32
+Npgd2_1 gd2_1 dnd vdd vdd pmos_rvt l=40n nfin=4
 Npgd2e_1 gd2_1 icode1 vdd vdd pmos_rvt l=20n nfin=1
 Cw_gu1_1 gu1_1 0 {cwire}
 Cw_gu2_1 gu2_1 0 {cwire}
@@ -218,21 +221,21 @@ Cw_pgu2_1 pgu2_1 0 {cwire}
 Cw_pgd1_1 pgd1_1 0 {cwire}
 Cw_ngd2_1 ngd2_1 0 {cwire}
 * bit 2
-Npgu1_2 gu1_2 upd vdd vdd pmos_rvt l=20n nfin=8
+Npgu1_2 gu1_2 upd vdd vdd pmos_rvt l=20n nfin=16
 Npgu1e_2 gu1_2 icode2 vdd vdd pmos_rvt l=20n nfin=1
-Nngu1_2 gu1_2 upd ngu1_2 vss nmos_rvt l=40n nfin=4
-Nngu1e_2 ngu1_2 icode2 vss vss nmos_rvt l=20n nfin=16
-Npgu2_2 gu2_2 upbd pgu2_2 vdd pmos_rvt l=20n nfin=8
-Npgu2e_2 pgu2_2 icb2 vdd vdd pmos_rvt l=20n nfin=32
-Nngu2_2 gu2_2 upbd vss vss nmos_rvt l=40n nfin=4
+Nngu1_2 gu1_2 upd ngu1_2 vss nmos_rvt l=40n nfin=8
+Nngu1e_2 ngu1_2 icode2 vss vss nmos_rvt l=20n nfin=32
+Npgu2_2 gu2_2 upbd pgu2_2 vdd pmos_rvt l=20n nfin=16
+Npgu2e_2 pgu2_2 icb2 vdd vdd pmos_rvt l=20n nfin=64
+Nngu2_2 gu2_2 upbd vss vss nmos_rvt l=40n nfin=8
 Nngu2e_2 gu2_2 icb2 vss vss nmos_rvt l=20n nfin=1
-Nngd1_2 gd1_2 dnbd vss vss nmos_rvt l=20n nfin=8
+Nngd1_2 gd1_2 dnbd vss vss nmos_rvt l=20n nfin=16
 Nngd1e_2 gd1_2 icb2 vss vss nmos_rvt l=20n nfin=1
-Npgd1_2 gd1_2 dnbd pgd1_2 vdd pmos_rvt l=40n nfin=4
-Npgd1e_2 pgd1_2 icb2 vdd vdd pmos_rvt l=20n nfin=16
-Nngd2_2 gd2_2 dnd ngd2_2 vss nmos_rvt l=20n nfin=8
-Nngd2e_2 ngd2_2 icode2 vss vss nmos_rvt l=20n nfin=32
-Npgd2_2 gd2_2 dnd vdd vdd pmos_rvt l=40n nfin=4
+Npgd1_2 gd1_2 dnbd pgd1_2 vdd pmos_rvt l=40n nfin=8
+Npgd1e_2 pgd1_2 icb2 vdd vdd pmos_rvt l=20n nfin=32
+Nngd2_2 gd2_2 dnd ngd2_2 vss nmos_rvt l=20n nfin=16
+Nngd2e_2 ngd2_2 icode2 vss vss nmos_rvt l=20n nfin=64
+Npgd2_2 gd2_2 dnd vdd vdd pmos_rvt l=40n nfin=8
 Npgd2e_2 gd2_2 icode2 vdd vdd pmos_rvt l=20n nfin=1
 Cw_gu1_2 gu1_2 0 {cwire}
 Cw_gu2_2 gu2_2 0 {cwire}
@@ -243,21 +246,21 @@ Cw_pgu2_2 pgu2_2 0 {cwire}
 Cw_pgd1_2 pgd1_2 0 {cwire}
 Cw_ngd2_2 ngd2_2 0 {cwire}
 * bit 3
-Npgu1_3 gu1_3 upd vdd vdd pmos_rvt l=20n nfin=16
+Npgu1_3 gu1_3 upd vdd vdd pmos_rvt l=20n nfin=32
 Npgu1e_3 gu1_3 icode3 vdd vdd pmos_rvt l=20n nfin=1
-Nngu1_3 gu1_3 upd ngu1_3 vss nmos_rvt l=40n nfin=8
-Nngu1e_3 ngu1_3 icode3 vss vss nmos_rvt l=20n nfin=32
-Npgu2_3 gu2_3 upbd pgu2_3 vdd pmos_rvt l=20n nfin=16
-Npgu2e_3 pgu2_3 icb3 vdd vdd pmos_rvt l=20n nfin=64
-Nngu2_3 gu2_3 upbd vss vss nmos_rvt l=40n nfin=8
+Nngu1_3 gu1_3 upd ngu1_3 vss nmos_rvt l=40n nfin=16
+Nngu1e_3 ngu1_3 icode3 vss vss nmos_rvt l=20n nfin=64
+Npgu2_3 gu2_3 upbd pgu2_3 vdd pmos_rvt l=20n nfin=32
+Npgu2e_3 pgu2_3 icb3 vdd vdd pmos_rvt l=20n nfin=128
+Nngu2_3 gu2_3 upbd vss vss nmos_rvt l=40n nfin=16
 Nngu2e_3 gu2_3 icb3 vss vss nmos_rvt l=20n nfin=1
-Nngd1_3 gd1_3 dnbd vss vss nmos_rvt l=20n nfin=16
+Nngd1_3 gd1_3 dnbd vss vss nmos_rvt l=20n nfin=32
 Nngd1e_3 gd1_3 icb3 vss vss nmos_rvt l=20n nfin=1
-Npgd1_3 gd1_3 dnbd pgd1_3 vdd pmos_rvt l=40n nfin=8
-Npgd1e_3 pgd1_3 icb3 vdd vdd pmos_rvt l=20n nfin=32
-Nngd2_3 gd2_3 dnd ngd2_3 vss nmos_rvt l=20n nfin=16
-Nngd2e_3 ngd2_3 icode3 vss vss nmos_rvt l=20n nfin=64
-Npgd2_3 gd2_3 dnd vdd vdd pmos_rvt l=40n nfin=8
+Npgd1_3 gd1_3 dnbd pgd1_3 vdd pmos_rvt l=40n nfin=16
+Npgd1e_3 pgd1_3 icb3 vdd vdd pmos_rvt l=20n nfin=64
+Nngd2_3 gd2_3 dnd ngd2_3 vss nmos_rvt l=20n nfin=32
+Nngd2e_3 ngd2_3 icode3 vss vss nmos_rvt l=20n nfin=128
+Npgd2_3 gd2_3 dnd vdd vdd pmos_rvt l=40n nfin=16
 Npgd2e_3 gd2_3 icode3 vdd vdd pmos_rvt l=20n nfin=1
 Cw_gu1_3 gu1_3 0 {cwire}
 Cw_gu2_3 gu2_3 0 {cwire}
@@ -269,8 +272,9 @@ Cw_pgd1_3 pgd1_3 0 {cwire}
 Cw_ngd2_3 ngd2_3 0 {cwire}
 
 * STEERING
-* Four fins of switch a unit, the density that the single 8-fin pair had at icode 2. Two fins drop 30 mV at
-* 4 uA and gave 6 mV sigma of drop at the window centre (tt, 16 seeds), which moves straight into the charge.
+* Four fins of switch a unit, the density that the single 8-fin pair had at icode 2. Two fins dropped 30 mV at
+* 4 uA with 6 mV sigma over the seeds (tt, window centre), which moves straight into the charge, and eight fins
+* took the nominal charge at tt from -11 to -31 aC at the window top.
 Nsu1_0 vint gu1_0 xu0 vdd pmos_slvt l=20n nfin=4
 Nsu2_0 dmp gu2_0 xu0 vdd pmos_slvt l=20n nfin=4
 Nsd1_0 vint gd1_0 xd0 vss nmos_slvt l=20n nfin=4
