@@ -84,7 +84,10 @@ Cw_hold hold 0 {cwire}
 Cw_pump pump 0 {cwire}
 
 .option method=trap
-.option rshunt=1e9
+* A 10 GOhm shunt on every node lets the deck solve at fast, -40 C. At 1 GOhm it drew 8 to 18 aC a comparison
+* from vint at tt through the internal nodes of the devices on vint, and the deck finds no operating point at fast
+* without one.
+.option rshunt=1e10
 * The charge of a comparison has not converged at a 2 ps step (its error reaches 9 aC with no fixed sign), so
 * the deck takes 1 ps.
 .tran 1p {stop} 0 1p

@@ -166,10 +166,12 @@ Cw_dnbd dnbd 0 {cwire}
 * offset gave -724 to +510 aC over the 16 seeds at icode 1 (tt). A disabled node left floating charged to vdd
 * and leaked through its off vint switch, 130 aC a comparison at slow.
 * gu1 and gd1 are NAND and NOR gates with the code, gu2 and gd2 NOR and NAND. As in the single drivers the PMOS
-* gates fall slowly and the NMOS gates rise slowly, so a switch turns on a little after its partner turns off. With
-* the slow edges turning the switches off instead, slow held -14 to +4 aC at icode 1 and fast -44 to -36 aC, against
-* -3 to +28 and -19 to -12 aC this way (static charge deck, nominal, over the window). Bit k's drivers scale with its switches, and the
-* enable devices are four times the side they are in series with, so they add little to its edge.
+* gates fall slowly, so a PMOS switch turns on a little after its partner turns off. The NMOS gates rise and fall
+* at one strength. At the window bottom the sink units run near the edge of saturation, and the sink pair's timing
+* moves the charge most there: slow gates rising gave +35 aC at slow and -5 aC at fast at icode 1, equal edges
+* +24 and -12 aC (static charge deck, nominal, 0.20 V), and slow gates falling +2 and -36 aC with the deck's
+* former 1e9 shunt. Bit k's drivers scale with its switches, and the enable devices are four times the side they
+* are in series with.
 * bit 0
 Npgu1_0 gu1_0 upd vdd vdd pmos_rvt l=20n nfin=4
 Npgu1e_0 gu1_0 icode0 vdd vdd pmos_rvt l=20n nfin=1
@@ -181,11 +183,11 @@ Nngu2_0 gu2_0 upbd vss vss nmos_rvt l=40n nfin=2
 Nngu2e_0 gu2_0 icb0 vss vss nmos_rvt l=20n nfin=1
 Nngd1_0 gd1_0 dnbd vss vss nmos_rvt l=20n nfin=4
 Nngd1e_0 gd1_0 icb0 vss vss nmos_rvt l=20n nfin=1
-Npgd1_0 gd1_0 dnbd pgd1_0 vdd pmos_rvt l=40n nfin=2
-Npgd1e_0 pgd1_0 icb0 vdd vdd pmos_rvt l=20n nfin=8
+Npgd1_0 gd1_0 dnbd pgd1_0 vdd pmos_rvt l=20n nfin=4
+Npgd1e_0 pgd1_0 icb0 vdd vdd pmos_rvt l=20n nfin=16
 Nngd2_0 gd2_0 dnd ngd2_0 vss nmos_rvt l=20n nfin=4
 Nngd2e_0 ngd2_0 icode0 vss vss nmos_rvt l=20n nfin=16
-Npgd2_0 gd2_0 dnd vdd vdd pmos_rvt l=40n nfin=2
+Npgd2_0 gd2_0 dnd vdd vdd pmos_rvt l=20n nfin=4
 Npgd2e_0 gd2_0 icode0 vdd vdd pmos_rvt l=20n nfin=1
 Cw_gu1_0 gu1_0 0 {cwire}
 Cw_gu2_0 gu2_0 0 {cwire}
@@ -206,11 +208,11 @@ Nngu2_1 gu2_1 upbd vss vss nmos_rvt l=40n nfin=4
 Nngu2e_1 gu2_1 icb1 vss vss nmos_rvt l=20n nfin=1
 Nngd1_1 gd1_1 dnbd vss vss nmos_rvt l=20n nfin=8
 Nngd1e_1 gd1_1 icb1 vss vss nmos_rvt l=20n nfin=1
-Npgd1_1 gd1_1 dnbd pgd1_1 vdd pmos_rvt l=40n nfin=4
-Npgd1e_1 pgd1_1 icb1 vdd vdd pmos_rvt l=20n nfin=16
+Npgd1_1 gd1_1 dnbd pgd1_1 vdd pmos_rvt l=20n nfin=8
+Npgd1e_1 pgd1_1 icb1 vdd vdd pmos_rvt l=20n nfin=32
 Nngd2_1 gd2_1 dnd ngd2_1 vss nmos_rvt l=20n nfin=8
 Nngd2e_1 ngd2_1 icode1 vss vss nmos_rvt l=20n nfin=32
-Npgd2_1 gd2_1 dnd vdd vdd pmos_rvt l=40n nfin=4
+Npgd2_1 gd2_1 dnd vdd vdd pmos_rvt l=20n nfin=8
 Npgd2e_1 gd2_1 icode1 vdd vdd pmos_rvt l=20n nfin=1
 Cw_gu1_1 gu1_1 0 {cwire}
 Cw_gu2_1 gu2_1 0 {cwire}
@@ -231,11 +233,11 @@ Nngu2_2 gu2_2 upbd vss vss nmos_rvt l=40n nfin=8
 Nngu2e_2 gu2_2 icb2 vss vss nmos_rvt l=20n nfin=1
 Nngd1_2 gd1_2 dnbd vss vss nmos_rvt l=20n nfin=16
 Nngd1e_2 gd1_2 icb2 vss vss nmos_rvt l=20n nfin=1
-Npgd1_2 gd1_2 dnbd pgd1_2 vdd pmos_rvt l=40n nfin=8
-Npgd1e_2 pgd1_2 icb2 vdd vdd pmos_rvt l=20n nfin=32
+Npgd1_2 gd1_2 dnbd pgd1_2 vdd pmos_rvt l=20n nfin=16
+Npgd1e_2 pgd1_2 icb2 vdd vdd pmos_rvt l=20n nfin=64
 Nngd2_2 gd2_2 dnd ngd2_2 vss nmos_rvt l=20n nfin=16
 Nngd2e_2 ngd2_2 icode2 vss vss nmos_rvt l=20n nfin=64
-Npgd2_2 gd2_2 dnd vdd vdd pmos_rvt l=40n nfin=8
+Npgd2_2 gd2_2 dnd vdd vdd pmos_rvt l=20n nfin=16
 Npgd2e_2 gd2_2 icode2 vdd vdd pmos_rvt l=20n nfin=1
 Cw_gu1_2 gu1_2 0 {cwire}
 Cw_gu2_2 gu2_2 0 {cwire}
@@ -256,11 +258,11 @@ Nngu2_3 gu2_3 upbd vss vss nmos_rvt l=40n nfin=16
 Nngu2e_3 gu2_3 icb3 vss vss nmos_rvt l=20n nfin=1
 Nngd1_3 gd1_3 dnbd vss vss nmos_rvt l=20n nfin=32
 Nngd1e_3 gd1_3 icb3 vss vss nmos_rvt l=20n nfin=1
-Npgd1_3 gd1_3 dnbd pgd1_3 vdd pmos_rvt l=40n nfin=16
-Npgd1e_3 pgd1_3 icb3 vdd vdd pmos_rvt l=20n nfin=64
+Npgd1_3 gd1_3 dnbd pgd1_3 vdd pmos_rvt l=20n nfin=32
+Npgd1e_3 pgd1_3 icb3 vdd vdd pmos_rvt l=20n nfin=128
 Nngd2_3 gd2_3 dnd ngd2_3 vss nmos_rvt l=20n nfin=32
 Nngd2e_3 ngd2_3 icode3 vss vss nmos_rvt l=20n nfin=128
-Npgd2_3 gd2_3 dnd vdd vdd pmos_rvt l=40n nfin=16
+Npgd2_3 gd2_3 dnd vdd vdd pmos_rvt l=20n nfin=32
 Npgd2e_3 gd2_3 icode3 vdd vdd pmos_rvt l=20n nfin=1
 Cw_gu1_3 gu1_3 0 {cwire}
 Cw_gu2_3 gu2_3 0 {cwire}

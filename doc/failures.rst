@@ -486,3 +486,44 @@ gm_linearity with fast transistors, high passives and 125 °C (not mended)
    ``make crossings`` at 0947f16 read 30.56% against 30% (gmi 0.86 mA/V at the window bottom, 1.53 mA/V at the top),
    where d8d1fd9 read 23.39% before the transconductor's inputs were sized for matching. The corners themselves read
    at most 25.05% (fast, 125 °C). It stands in ``signoff/pending``.
+
+Static charge under mismatch: the dump follower's offset on every unit drain
+   The mismatch bench's static offset added only each seed's up/dn current difference to the nominal charge, and
+   read 4.76 ps. The seeds' own static charge decks (tt, window centre, icode 1, cells of c0d41ba) read -724 to
+   +510 aC, sigma 317 aC: the follower's offset (8-fin pair, 4-fin mirror, about 21 mV sigma) times the drains of
+   all fifteen units and the switches on xu and xd, about 26 fF, moved onto vint at each comparison. The bench now
+   runs every seed's own decks, and the pump was redrawn in the three attempts below.
+
+Static charge under mismatch, attempt 1: a chopped dump follower (withdrawn)
+   The follower's pair and mirror swapped roles on ref's falling edge through eight transmission gates and a toggle
+   (scratch cells, static charge deck over eight comparisons, tt, window centre, icode 1). The pair means of seeds
+   13, 6 and 5 fell from -724, 510 and 216 aC to -154, -50 and +20 aC, and the nominal went from -3.3 to -18 aC. The
+   second stage's offset over the first stage's gain is not chopped and left dmp 2 to 7 mV off on average, and the
+   chopped follower needs about six comparisons to settle in the deck, four times the deck's CPU over 16 seeds.
+
+Static charge under mismatch, attempt 2: each bit steered on its own nodes
+   Each code bit got its own xu and xd nodes and steering pair, with drivers gated by the code, so only the enabled
+   units' drains reach vint. With the small follower the sigma fell to 51 aC (16 seeds, tt, centre, icode 1); with
+   4-fin PMOS switches a unit and a 64-fin follower to 28.5 aC. A copy with dmp held at vint by an ideal source still
+   read 24.4 aC: the detector's up and dn widths differed by 4.9 ps sigma. A disabled bit's node left floating
+   charged to vdd and leaked through its off switch onto vint, +130 aC a comparison at slow.
+
+Static charge under mismatch, attempt 3: a larger follower and detector
+   The detector's devices got three times their fins (width difference 2.4 ps sigma), the follower's pair and
+   mirror 192 fins at four times the current, and a disabled bit now holds its dump switches on. The seeds read
+   |Q_nominal| + 3 sigma of 47.2, 54.3 and 64.7 aC at the window bottom, centre and top (tt, icode 1, scratch run of
+   the cells of d1b52fd), against 66 aC. On the cells of this attempt before the drivers were scaled, the deck's
+   shunt carried -7.7 and -17.5 aC at the bottom and top at tt (the same decks without it), since every node on
+   vint, the internal nodes of the eight switches included, leaks to ground through it.
+
+Steering skew after the per-bit steering
+   With the bit drivers, the nominal charge at icode 2 at slow, 0.20 V, read +60 aC, against +44 aC for the
+   single drivers, and the model's static_offset at slow read 5.67 ps (N = 12, band 3). Making the switches' slow
+   edges turn them off (make before break) brought slow to -14 to +4 aC at icode 1 but took fast to -44 to -36 aC,
+   equal drive strengths on the NMOS side gave +17 aC at slow and -25 to -19 aC at fast, and the make-before-break
+   PMOS side alone left slow at +30 aC (nominal decks, icode 1, scratch). The break-before-make drivers stay.
+
+Static charge deck without the shunt after the per-bit steering (not mended)
+   With the reference drivers pinned at their start the deck solves without the shunt at tt, but not at fast
+   (0.20 V, icode 1), nor with a 1e11 or 1e12 shunt (0.485 V, icode 2). The deck keeps the 1 GOhm shunt, and the mismatch bench runs
+   the nominal decks at tt without it and prints the shunt's share.
