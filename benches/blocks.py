@@ -191,23 +191,24 @@ def reset_width(corner, bias):
 
 # STATIC CHARGE
 
-def static_charge(corner, bias, vint, vprop, icode, shunt=True):
+def static_charge(corner, bias, vint, vprop, icode, shunt=True, cycles=STATIC_CYCLES):
     """Net charge into Ci a comparison at zero phase error, at one icode with vint held.
 
     The detector makes real comparisons of ref and div from one source through their own drivers, and the charge is
     the holding source's current over whole reference periods, each from a quarter period after the edge before.
-    With shunt false the deck runs without its 1 GOhm shunt, in a folder of its own.
+    With shunt false the deck runs without its shunt, in a folder of its own. The last two of `cycles` comparisons
+    after the first must agree.
     """
     period = 1 / corner.fref
     start = 0.5 * period
     values = {"vhold": f"{vint:.5f}", "vprop": f"{vprop:.5f}", "pcode": PCODE, "icode": icode,
-              "stop": f"{start + STATIC_CYCLES * period:.6e}"}
+              "stop": f"{start + cycles * period:.6e}"}
     name = f"static_v{vint:.4f}_icode{icode}" + ("" if shunt else "_noshunt")
     folder, log = simulate(corner, "static_charge", values, name=name, state=bias["state"], shunt=shunt)
     data = table(folder / "static_charge.txt", ["i(Vhold)"])
     try:
-        cycles = cycle_charges(data["time"], data["i(Vhold)"], period, start, STATIC_CYCLES)
-        charge = settled_charge(cycles, STATIC_TOLERANCE)
+        charges = cycle_charges(data["time"], data["i(Vhold)"], period, start, cycles)
+        charge = settled_charge(charges, STATIC_TOLERANCE)
     except MeasurementError as error:
         raise spice.SimulationError(f"static charge at vint {vint:.4f} V, icode {icode}: {error}") from error
     return {"charge": charge, "analysis": analysis_seconds(log), "folder": folder}

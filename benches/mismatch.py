@@ -34,6 +34,10 @@ STATIC_POINTS = ("bottom", "centre", "top")    # of the vint window, the centre 
 # under 0.01% a period (seeds 1 and 2 at tt, four-period decks, mismatch bench on the cells of 306af28, schematic),
 # and the shorter deck saves about a fifth of the bench's CPU.
 PUMP_CYCLES = 2
+# A seed's static charge reads three comparisons after the first and takes the last two. With its pump reference a
+# few mV from nominal a seed's charge still moved by up to 0.52 aC between the first two (seed 14, icode 2, cells of
+# e0c254c), where the nominal decks settle within the 0.5 aC that the comparison allows.
+SEED_STATIC_CYCLES = 3
 # A table point closer than this to an end of the seed's sweep gives way to the end itself.
 END_SPACING = 1e-3      # V
 
@@ -334,7 +338,7 @@ def seed_tasks(local, seed, vints):
         for point in range(len(STATIC_POINTS)):
             tasks[(seed, "static", point, code)] = (
                 lambda bias, gm, point=point, code=code: blocks.static_charge(
-                    local, bias, static_vints(window, gm)[point], gm["vrefp"], code),
+                    local, bias, static_vints(window, gm)[point], gm["vrefp"], code, cycles=SEED_STATIC_CYCLES),
                 ((seed, "bias"), (seed, "gm")))
     return {name: (named(function, seed), needs) for name, (function, needs) in tasks.items()}
 

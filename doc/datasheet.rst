@@ -692,14 +692,20 @@ Static phase offset
 -------------------
 
 A charge that reaches Ci at every comparison beyond the pump's nominal charge holds the loop at a static offset of
-that charge over the integral current, so it matters most at icode 1. Each steering switch of the integral pump has
-its own inverter from the detector's opposite output, so the two gates of a pair cross at the mean arrival of up
-and upb (dn and dnb). The static charge deck (``benches/static_charge.sp``) runs the detector and both pumps at zero
-phase error, one comparison path a run, with vint held through 20 Ohm at the bottom of the window, at vref and at
-the top, and reads the charge over whole reference periods after the first comparison. Sign-off runs it at the
-integral codes of the band table (1, 2 and 3), and ``make static-charge`` at every code. The model carries the
-charge at each comparison, interpolated over vint for its icode, and the static_offset row is the mean offset over
-the last 16 of 600 model cycles from lock, at the worst lock point of every N and band.
+that charge over the integral current, so it matters most at icode 1. Each code bit of the integral pump steers its
+own units through its own pair of switches (``cells/pump_integral.sp``). A disabled bit holds its vint switches off
+and its dump switches on, so its nodes sit at dmp and only the enabled units' drains move onto vint at a
+comparison. The capacitance that moves therefore grows with the code as the current does, and the charge that the
+dump follower's offset leaves scales with the current too. The follower's pair and mirror are 192-fin devices at
+8 µA, and the detector's devices have three times the fins of its first cut, so that both the idle level and the
+up and dn widths hold under the specification's mismatch.
+
+The static charge deck (``benches/static_charge.sp``) runs the detector and both pumps at zero phase error, one
+comparison path a run, with vint held through 5 Ohm at the bottom of the window, at vref and at the top, and reads
+the charge over whole reference periods after the first comparison. Sign-off runs it at the integral codes of the
+band table (1 and 2), and ``make static-charge`` at every code. The model carries the charge at each comparison,
+interpolated over vint for its icode, and the static_offset row is the mean offset over the last 16 of 600 model
+cycles from lock, at the worst lock point of every N and band.
 
 .. list-table::
    :header-rows: 1
@@ -709,37 +715,39 @@ the last 16 of 600 model cycles from lock, at the worst lock point of every N an
      - vint 0.324 V (vref)
      - vint 0.450 V
    * - 1
-     - -9.9 aC
-     - -3.7 aC
-     - -1.5 aC
+     - 1.4 aC
+     - -1.0 aC
+     - -2.7 aC
    * - 2
-     - -5.0 aC
-     - 5.4 aC
-     - 13.3 aC
-   * - 3
-     - 2.4 aC
-     - 14.8 aC
-     - 27.3 aC
+     - -1.5 aC
+     - -6.8 aC
+     - -12.7 aC
 
-These figures come from the model bench at tt on the cells of commit 1066728 (schematic), with Ci at 16 pF and the
-integral unit at 4 µA, so a charge of 10 aC holds the loop about 2.5 ps off at icode 1 where it held about 12 ps on
-the unscaled path. The dump follower is one two-stage amplifier whose input pair and mirror sit at equal drain
-voltages, and its fixed sink went from 2 to 8 µA with the scaled integral current. The model settles to 2.09 ps at tt, 4.32 ps at
-slow and 3.49 ps at fast (N = 10, band 2) against the 5 ps row (model bench on the cells of commit 1066728,
-schematic), where the unscaled path read 11.95, 7.82 and
-22.67 ps (release run of d8d1fd9). The three earlier attempts that did not reach the row are kept in
-``doc/attempts/``.
+These figures come from the model bench at tt on the cells of commit e0c254c (schematic), with Ci at 16 pF and the
+integral unit at 4 µA, so a charge of 10 aC holds the loop about 2.5 ps off at icode 1. The model settles to
+0.88 ps at tt, 4.34 ps at slow and 5.89 ps at fast against the 5 ps row (same runs). The fast figure is N = 12,
+band 3, where icode 2 locks at 0.211 V and the deck reads -41 aC. At the window bottom the sink units run near the
+edge of saturation, and the timing of the sink switches moves the charge there in opposite directions at slow and
+fast; the three drives tried are in ``doc/failures.rst``, and the row stands in ``signoff/pending``.
 
-The proportional pump's own fixed charge holds no phase offset, since only the integral path integrates, but it
-moves vprop and with it the lock vint. Its idle steering runs into two source followers (``cells/pump_proportional.sp``)
-whose levels a slow servo sets at the pump node's voltage, so a copy of the static charge deck reading the
-proportional output (vint 0.300 V, scratch) gives -66 to +63 aC a comparison at tt over pcode 3 to 15, -76 to +57 aC
-at slow and -79 to +7 aC at fast, where fixed idle diodes gave +0.96 fC at tt, pcode 8.
+The deck runs with a 10 GOhm shunt on every node, the weakest at which it solves at fast. At 1 GOhm the shunt drew
+7 to 16 aC a comparison from vint at tt through the internal nodes of the devices on vint. The mismatch bench runs
+the nominal decks at tt once more without a shunt and prints the share that remains ({SHUNT_SHARE}). The loop bench
+keeps its 1 GOhm shunt, since its operating point does not solve at fast without it.
 
-The static charge deck keeps the benches' 1 GOhm convergence shunt. Without it the charge moves by +4.3 to +4.5 aC a
-comparison, and with every charge moved so the model reads 4.67 ps at slow, 1.28 ps at tt and 2.71 ps at fast; the
-deck then found no operating point at fast, 0.200 V, icode 2, and the loop bench cannot start without the shunt
-at fast (``doc/failures.rst``, "Static charge deck without the shunt").
+Under mismatch
+~~~~~~~~~~~~~~
+
+The mismatch bench runs every seed's own static charge deck at the three window points and both codes, after that
+seed's own bias settle, and the seed's model carries that table. Over the 16 seeds at tt: {MISMATCH_TEXT}
+
+The proportional pump has the same unit array, but its charge goes onto Cp, which is reset every period, so a
+fixed charge there moves the held vprop by Q/Cp (250 fF) and shifts the lock vint, and holds no phase offset.
+Its idle steering runs into two source followers whose levels a slow servo sets at the pump node's voltage
+(``cells/pump_proportional.sp``), so a copy of the static charge deck reading the proportional output (vint 0.300 V,
+scratch, before the per-bit steering) gave -79 to +63 aC a comparison over pcode 3 to 15 and the corners. A
+seed's servo offset moves that charge by its offset times the capacitance of du or dd, which only moves vprop's
+held level further, by Q/Cp, with no phase offset. It was not run per seed.
 
 Noise
 -----

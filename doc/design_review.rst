@@ -8,9 +8,11 @@ more (F1 to F4), and later runs F5 to F12. After the loop locked at three corner
 missed lock and the sign-off run reached 237 CPU minutes; the plan for both was reviewed by reading, which gave T1
 to T5. Runs of the loop bench at lock points that CI does not run then showed a static offset that the 44-cycle run
 hides, and the plan for it, for the range under mismatch and for the passive crossings was reviewed by reading,
-which gave H1, H2 and P1 to P3. A review of the loop gain under the specification's mismatch gave M1, M2 and
-Q3, and the runs with doubled wire loads on the final cells gave W1. Each row names the run or the pending row that covers it. Where the part is not built yet, the rule is kept in the datasheet and the case stays in
-``signoff/pending``.
+which gave H1, H2 and P1 to P3. A review of the loop gain under the specification's mismatch gave M1, M2 and Q3, and
+the runs with doubled wire loads on the final cells gave W1. A review of the offsets between the parts, run on the
+seeds' own decks, gave O1 to O8, of which O1, O4, O7 and O8 concern the integral pump and are below. Each row names
+the run or the pending row that covers it. Where the part is not built yet, the rule is kept in the datasheet and
+the case stays in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -340,8 +342,8 @@ Q3, and the runs with doubled wire loads on the final cells gave W1. Each row na
        cycle 150, still rising.
      - the model's static_offset row misses on a charge the loop does not carry
      - Ci and the integral current scaled together (16 pF, 4 µA a code); the static charge deck at a 1 ps step. The
-       deck keeps the benches' shunt, which the loop carries as well: without it neither the deck nor the loop's
-       operating point solves at every corner (``doc/failures.rst``). The loop's 2 ps step moved a comparison's
+       deck's shunt is now 10 GOhm (O8), and the loop keeps 1 GOhm, since its operating point does not solve at
+       every corner without it (``doc/failures.rst``). The loop's 2 ps step moved a comparison's
        integral charge by up to 14 aC, so ``make loop-long`` runs at 1 ps: +0.90 ps (N = 8, band 0) and +1.33 ps
        (N = 12, band 1) at cycle 150 against the model's 2.89 and 3.02 ps, within the 2 ps aim there, but both runs
        still move with vbpump, so agreement with a settled loop is not yet shown
@@ -353,7 +355,8 @@ Q3, and the runs with doubled wire loads on the final cells gave W1. Each row na
        difference of about 60% sigma, about 35 ps of offset; the dump follower's fixed 2 µA sink was overrun at
        higher codes.
      - breaks the lock row on mismatched parts
-     - Matching by size: the integral up/dn difference reads 2.3% sigma at icode 1 over the 16 seeds, and the static offset with each seed's difference reads 4.76 ps at worst (seed 9, cells of commit 1066728). The follower's sink
+     - Matching by size: the integral up/dn difference reads 2.3% sigma at icode 1 over the 16 seeds, and the static offset with each seed's difference read 4.76 ps at worst (seed 9, cells of commit 1066728), a
+       figure that left out each seed's own static charge (O1). The follower's sink
        went to 8 µA with the scaled current. The proportional pump's idle steering passed a fixed +0.96 fC a
        comparison, which moved the loop's lock point; it now runs into source followers servoed to the pump node
        (-79 to +63 aC over pcode 3 to 15 and the corners), and the loop bench meets the lock rows at tt, slow and
@@ -368,3 +371,40 @@ Q3, and the runs with doubled wire loads on the final cells gave W1. Each row na
      - Not mended. The detector's output stage must give each steering pair halves whose crossing does not move with
        the load on its internal nets.
      - ``make wires`` (``doc/wire_loads.rst``, runs of 0947f16); ``signoff/pending`` row ``wires:slow:static_offset``
+   * - O1
+     - The static charge deck on the seeds' own netlists (tt, window centre, icode 1, cells of c0d41ba) read -724 to
+       +510 aC a comparison, sigma 317 aC, against -3.3 aC nominal: the dump follower's offset times the drains of
+       every unit and switch on xu and xd, about 26 fF. The mismatch bench added only the up/dn difference to the
+       nominal charge and read 4.76 ps.
+     - breaks the lock row on most mismatched parts (14 to 177 ps settled)
+     - Each code bit steers its own units on its own nodes, a disabled bit's nodes held at dmp, so only the enabled
+       units' drains move onto vint; the follower's pair and mirror at 192 fins; the detector at three times its
+       fins. The mismatch bench runs every seed's own static charge decks at the three window points and both
+       integral codes in use, and carries them into each seed's model: {O1_FIGURES}. ``make loop-mismatch`` runs
+       the worst seed on transistors ({LOOPMM}).
+     - mismatch bench at tt: ``mismatch_static_offset``, ``static_charge_*``; ``make loop-mismatch``
+       (datasheet, "Static phase offset")
+   * - O4
+     - The plan's 25 aC sigma at 4 µA plus 5 ps nominal gives 23.75 ps at 3 sigma, and at the fast corner's cscale 0.8
+       the integral unit falls to 3.28 µA while C_x·ΔV does not.
+     - the plan's own budget misses the lock row
+     - |Q_nominal| + 3 sigma at most 66 aC at icode 1 and every window point, printed by the mismatch bench:
+       {O4_FIGURES}.
+     - mismatch bench at tt: ``static_charge_worst_ac``, ``static_charge_*_nominal_3sigma_ac``
+   * - O7
+     - C_x is about 20 fF with every unit's drain on xu and xd, so the idle level needed 0.8 mV sigma; an auto-zero on
+       the bias's phases would switch inside the pulses, and a cascode does not fit the headroom.
+     - the plan's remedies did not fit
+     - Per-bit steering takes C_x with the code. A chopped follower (attempt 1 in ``doc/failures.rst``) left 2 to
+       7 mV of unchopped offset and needed four times the deck's CPU, so it was withdrawn. No cascode was tried. The
+       three topologies and their figures are in ``doc/failures.rst``.
+     - static charge decks per seed (scratch runs named in ``doc/failures.rst``); mismatch bench at tt
+   * - O8
+     - The per-seed decks would run only at the stored codes and at tt, the deck keeps its 1 GOhm shunt (4 to 9 aC),
+       and 150-cycle runs still drift.
+     - the worst case goes unmeasured
+     - The seeds' decks run at icode 1 and 2, the codes of the band table, until the calibration picks codes at run
+       time. The deck's shunt went to 10 GOhm, the weakest at which it solves at every corner; the mismatch bench runs
+       the nominal decks at tt without it and prints its share ({SHUNT}). ``make loop-mismatch`` compares the worst
+       seed's transistor loop with the model cycle by cycle.
+     - mismatch bench at tt: ``static_shunt_share_*``; ``make loop-mismatch``

@@ -516,14 +516,25 @@ Static charge under mismatch, attempt 3: a larger follower and detector
    shunt carried -7.7 and -17.5 aC at the bottom and top at tt (the same decks without it), since every node on
    vint, the internal nodes of the eight switches included, leaks to ground through it.
 
-Steering skew after the per-bit steering
-   With the bit drivers, the nominal charge at icode 2 at slow, 0.20 V, read +60 aC, against +44 aC for the
-   single drivers, and the model's static_offset at slow read 5.67 ps (N = 12, band 3). Making the switches' slow
-   edges turn them off (make before break) brought slow to -14 to +4 aC at icode 1 but took fast to -44 to -36 aC,
-   equal drive strengths on the NMOS side gave +17 aC at slow and -25 to -19 aC at fast, and the make-before-break
-   PMOS side alone left slow at +30 aC (nominal decks, icode 1, scratch). The break-before-make drivers stay.
+static_offset at fast after the per-bit steering: three attempts (not met)
+   With the bit drivers the nominal charge at the window bottom moved with the corner, most at icode 2, where the
+   sink units run near the edge of saturation (model bench, schematic). The drivers' skew was tried three ways:
 
-Static charge deck without the shunt after the per-bit steering (not mended)
+   1. Both pairs break before make, as the single drivers were (cells of d1b52fd): static_offset 1.96 ps at tt,
+      5.35 ps at fast (N = 12, band 1) and 5.67 ps at slow (N = 12, band 3), with the deck's 1 GOhm shunt. At
+      10 GOhm the deck read +67 aC at slow, icode 2, 0.20 V (7.0 ps).
+   2. The NMOS pair's slow edges turning it off, make before break (scratch cells, nominal decks): slow fell to
+      +1 aC at icode 2, 0.20 V, but fast reached -75 aC there, and -44 to -36 aC at icode 1.
+   3. The NMOS gates at one strength both ways (cells of e0c254c): 0.88 ps at tt, {SLOW_SO} ps at slow and 5.89 ps
+      at fast, the one miss at N = 12, band 3, where icode 2 locks at 0.211 V and the deck reads -41 aC. A drive
+      halfway between 1 and 3 read -51 aC there.
+
+   The row stands in ``signoff/pending`` at 5.89 ps. The charge at icode 2 is not twice that at icode 1 (-41
+   against -11.6 aC at 0.20 V, fast), which is not yet explained.
+
+Static charge deck without the shunt after the per-bit steering
    With the reference drivers pinned at their start the deck solves without the shunt at tt, but not at fast
-   (0.20 V, icode 1), nor with a 1e11 or 1e12 shunt (0.485 V, icode 2). The deck keeps the 1 GOhm shunt, and the mismatch bench runs
-   the nominal decks at tt without it and prints the shunt's share.
+   (0.20 V, icode 1), nor with a 1e11 or 1e12 shunt (0.485 V, icode 2). At 1e10 it solves at every corner, both
+   codes and the three window points, and the 1e9 shunt had drawn 7 to 16 aC a comparison from vint at tt (cells
+   of d1b52fd), so the deck now runs at 1e10. The mismatch bench runs the nominal decks at tt without a shunt and
+   prints the share that remains. The loop bench keeps its 1e9 shunt.

@@ -344,7 +344,8 @@ def test_shunt_option_in_a_deck(bench):
 
 def fake_runs(bench, monkeypatch, calls, fail=None):
     """blocks' runs replaced by recorders; `fail` names a static charge run (point, icode) that fails."""
-    def static_charge(corner, bias, vint, vprop, icode):
+    def static_charge(corner, bias, vint, vprop, icode, cycles):
+        assert cycles == bench.SEED_STATIC_CYCLES
         calls.append((corner, bias["seed"], round(vint, 6), vprop, icode))
         if fail is not None and (round(vint, 6), icode) == fail:
             raise spice.SimulationError(f"static charge at vint {vint:.4f} V, icode {icode}: the charge still moves")

@@ -17,9 +17,10 @@ phases, 45° apart, of a 2.5 to 5.0 GHz clock. The datasheet (`doc/datasheet.rst
 ## Results
 
 Every figure comes from the transistor schematics in ngspice (no layout is extracted on this kit) or from the model
-fitted to them. The ico, spacing, model, logic and flow figures are those of the clean-clone CI run of commit
-50d38a1; the loop figures are from `signoff sim` of the loop bench on the same cells (commit 1066728), which that CI
-run repeated; the mismatch figures are from the mismatch bench on those cells. Worst over the corners unless named.
+fitted to them. The ico, spacing, logic and flow figures are those of the clean-clone CI run of commit 50d38a1,
+whose cells those benches share with the present ones. The loop, model and mismatch figures are from `signoff sim`
+of those benches on the cells of commit e0c254c, where the integral pump steers each code bit on its own nodes.
+Worst over the corners unless named.
 The datasheet (`doc/datasheet.rst`) gives every corner, the crossings of the specification's ranges
 (`doc/crossings.rst`) and the runs with doubled wire loads (`doc/wire_loads.rst`).
 
@@ -29,18 +30,18 @@ The datasheet (`doc/datasheet.rst`) gives every corner, the crossings of the spe
 | band_overlap | ≥ 10% | 30.2% (slow, 125 °C) | ico |
 | tap_swing, gm_linearity (project rows) | ≥ 80%, ≤ 30% | 103.3% (fast, -40 °C), 25.1% (fast, 125 °C) | ico |
 | range_high_passives_high, range_low_passives_low (project rows) | ≥ 5.0, ≤ 2.5 GHz | 5.29 GHz, 2.09 GHz (125 °C) | ico |
-| lock_tt, lock | ≤ 20 ps | 4.40 ps tt, 5.15 ps slow, 0.53 ps fast (N = 16) | loop |
-| lock_frequency_tt, lock_frequency | ≤ 100 ppm | 47.3 ppm tt, 43.2 ppm slow, 6.0 ppm fast | loop |
-| reference_spur | ≤ -35 dBc | -79.9 dBc (fast) | loop |
-| power | ≤ 20 mW | 4.88 mW tt | loop |
-| model_agreement | ≤ 20% | 13.7% (fast) | loop |
-| peaking | ≤ 1.5 dB | 0.74 dB (slow) | model |
+| lock_tt, lock | ≤ 20 ps | 4.41 ps tt, 4.58 ps slow, 0.96 ps fast (N = 16) | loop |
+| lock_frequency_tt, lock_frequency | ≤ 100 ppm | 51.9 ppm tt, 42.8 ppm slow, 8.5 ppm fast | loop |
+| reference_spur | ≤ -35 dBc | -80.7 dBc (fast) | loop |
+| power | ≤ 20 mW | 4.89 mW tt | loop |
+| model_agreement | ≤ 20% | 13.1% (fast) | loop |
+| peaking | ≤ 1.5 dB | 0.73 dB (slow) | model |
 | bandwidth_low, bandwidth_high | ≥ 4, ≤ 20 MHz | 6.9 MHz (slow), 19.5 MHz (fast) | model |
-| step_settling, step_frequency (project rows) | ≤ 20 ps, ≤ 100 ppm | 14.5 ps, 91.9 ppm (slow) | model |
-| static_offset (project row) | ≤ 5 ps | 1.99 ps tt, 4.32 ps slow, 3.48 ps fast | model |
+| step_settling, step_frequency (project rows) | ≤ 20 ps, ≤ 100 ppm | 13.0 ps, 83.1 ppm (slow) | model |
+| static_offset (project row) | ≤ 5 ps | 0.88 ps tt, 4.34 ps slow, **5.89 ps fast, not met** (N = 12, band 3) | model |
 | cold_start | ≤ 4 µs | 2.08 µs at every corner, N = 8, 12, 16 | model |
-| jitter, 10 kHz to 100 MHz at 5 GHz (estimate) | ≤ 4 ps rms | 3.14 ps rms (slow, band 5) | model |
-| jitter_stretch (stretch row) | ≤ 3 ps rms | 3.14 ps rms, not met | model |
+| jitter, 10 kHz to 100 MHz at 5 GHz (estimate) | ≤ 4 ps rms | 3.15 ps rms (slow, band 5) | model |
+| jitter_stretch (stretch row) | ≤ 3 ps rms | 3.15 ps rms, not met | model |
 | phase_spacing | ≤ 5 ps | 2.09 ps (fast), 16 mismatch seeds | spacing |
 | mismatch_range_high, mismatch_range_low (project rows) | ≥ 5.0, ≤ 2.5 GHz | 5.23 GHz (slow, seed 4), 1.92 GHz (seed 16) | spacing |
 | mismatch_bandwidth_low, mismatch_bandwidth_high | ≥ 4, ≤ 20 MHz | 7.44 MHz, **23.05 MHz, not met** (seed 16, band 2) | mismatch, tt |
