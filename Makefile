@@ -60,7 +60,7 @@ loop-long: setup
 # The loop at tt for 150 cycles at a 1 ps step with one mismatch seed's threshold offsets on every device of the
 # cells, drawn as the mismatch bench draws that seed; not part of CI (about 95 CPU-minutes).
 # LOOP_SEED is the mismatch bench's worst seed of the static offset.
-LOOP_SEED ?= 13
+LOOP_SEED ?= 8
 
 loop-mismatch: setup
 	-NASREL_SEED=$(LOOP_SEED) NASREL_STEP=1p NASREL_CYCLES=150 $(SIGNOFF) sim $(CONFIG) loop --corner tt --out build/loop-mismatch

@@ -554,7 +554,8 @@ Longer loop runs
 ``make loop-long`` runs the loop bench for 150 cycles (``NASREL_CYCLES``, 44 in sign-off) at fast at N = 12, band 1
 (vint near the window top, icode 1) and N = 8, band 0, where the integral current is smallest and the static charge
 shows as a settled offset. It runs at a 1 ps step (``NASREL_STEP``), about 95 CPU minutes a run, and is not part of
-CI. The runs below are on the cells of commit 1066728, unchanged since (schematic), through a copy of the
+CI. The runs below are on the cells of commit 1066728 (schematic), before the integral pump steered each code bit on
+its own nodes, and were not rerun since. They ran through a copy of the
 configuration with ``patience = 3`` so that the bench's time-out did not stop them on a shared machine. The model's
 static offsets beside them are the model bench's at fast on the same cells (``static_n12_band1_ps``,
 ``static_n8_band0_ps``).
