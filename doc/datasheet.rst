@@ -733,14 +733,23 @@ fast; the three drives tried are in ``doc/failures.rst``, and the row stands in 
 
 The deck runs with a 10 GOhm shunt on every node, the weakest at which it solves at fast. At 1 GOhm the shunt drew
 7 to 16 aC a comparison from vint at tt through the internal nodes of the devices on vint. The mismatch bench runs
-the nominal decks at tt once more without a shunt and prints the share that remains ({SHUNT_SHARE}). The loop bench
+the nominal decks at tt once more without a shunt and prints the share that remains (-0.8, -1.3 and -1.7 aC at the window bottom, centre and top at icode 1, mismatch bench on the cells of commit e0c254c). The loop bench
 keeps its 1 GOhm shunt, since its operating point does not solve at fast without it.
 
 Under mismatch
 ~~~~~~~~~~~~~~
 
 The mismatch bench runs every seed's own static charge deck at the three window points and both codes, after that
-seed's own bias settle, and the seed's model carries that table. Over the 16 seeds at tt: {MISMATCH_TEXT}
+seed's own bias settle, and the seed's model carries that table. Over the 16 seeds at tt: at icode 1 the charge's sigma is 14.8, 16.3 and 17.9 aC at the window bottom, centre and top, and
+|Q_nominal| + 3 sigma is 45.9, 49.9 and 56.5 aC against the 66 aC that 20 ps at 3.28 µA allows. At icode 2 the sigma
+is 33.7, 38.8 and 44.2 aC (|Q_nominal| + 3 sigma 102.7 to 145.2 aC at 8 µA), more than twice that at icode 1, which
+is not yet explained. The ``mismatch_static_offset`` row reads 10.99 ps (seed 8, N = 16, band 3) against 20 ps,
+where the bench read 4.76 ps before it ran the seeds' own decks; on the cells of commit c0d41ba those decks read
+-724 to +510 aC at icode 1, the window centre. These figures come from the mismatch bench at tt on the cells of
+commit e0c254c (schematic), which took 108 CPU minutes against an aim of about 60, most of it in the 96 seed decks.
+
+``make loop-mismatch`` runs the whole transistor loop at tt for 150 cycles at a 1 ps step with one seed's offsets on
+every device (``NASREL_SEED``), the model beside it measured on the same seed's blocks. {LOOPMM_TEXT}
 
 The proportional pump has the same unit array, but its charge goes onto Cp, which is reset every period, so a
 fixed charge there moves the held vprop by Q/Cp (250 fF) and shifts the lock vint, and holds no phase offset.

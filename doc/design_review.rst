@@ -380,8 +380,8 @@ the case stays in ``signoff/pending``.
      - Each code bit steers its own units on its own nodes, a disabled bit's nodes held at dmp, so only the enabled
        units' drains move onto vint; the follower's pair and mirror at 192 fins; the detector at three times its
        fins. The mismatch bench runs every seed's own static charge decks at the three window points and both
-       integral codes in use, and carries them into each seed's model: {O1_FIGURES}. ``make loop-mismatch`` runs
-       the worst seed on transistors ({LOOPMM}).
+       integral codes in use, and carries them into each seed's model: ``mismatch_static_offset`` 10.99 ps at worst (seed 8) against 20 ps, the charge's sigma 14.8 to 17.9 aC at icode 1 (cells of commit e0c254c). ``make loop-mismatch`` runs
+       the worst seed on transistors (seed 14, see the datasheet).
      - mismatch bench at tt: ``mismatch_static_offset``, ``static_charge_*``; ``make loop-mismatch``
        (datasheet, "Static phase offset")
    * - O4
@@ -389,7 +389,7 @@ the case stays in ``signoff/pending``.
        the integral unit falls to 3.28 µA while C_x·ΔV does not.
      - the plan's own budget misses the lock row
      - |Q_nominal| + 3 sigma at most 66 aC at icode 1 and every window point, printed by the mismatch bench:
-       {O4_FIGURES}.
+       45.9, 49.9 and 56.5 aC at the window bottom, centre and top at icode 1; at icode 2 the sigma is 34 to 44 aC, more than twice icode 1's, not yet explained.
      - mismatch bench at tt: ``static_charge_worst_ac``, ``static_charge_*_nominal_3sigma_ac``
    * - O7
      - C_x is about 20 fF with every unit's drain on xu and xd, so the idle level needed 0.8 mV sigma; an auto-zero on
@@ -405,6 +405,6 @@ the case stays in ``signoff/pending``.
      - the worst case goes unmeasured
      - The seeds' decks run at icode 1 and 2, the codes of the band table, until the calibration picks codes at run
        time. The deck's shunt went to 10 GOhm, the weakest at which it solves at every corner; the mismatch bench runs
-       the nominal decks at tt without it and prints its share ({SHUNT}). ``make loop-mismatch`` compares the worst
+       the nominal decks at tt without it and prints its share (-0.8 to -1.7 aC at icode 1 at 10 GOhm, where 1 GOhm drew 7 to 16 aC). ``make loop-mismatch`` compares the worst
        seed's transistor loop with the model cycle by cycle.
      - mismatch bench at tt: ``static_shunt_share_*``; ``make loop-mismatch``

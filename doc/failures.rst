@@ -525,7 +525,7 @@ static_offset at fast after the per-bit steering: three attempts (not met)
       10 GOhm the deck read +67 aC at slow, icode 2, 0.20 V (7.0 ps).
    2. The NMOS pair's slow edges turning it off, make before break (scratch cells, nominal decks): slow fell to
       +1 aC at icode 2, 0.20 V, but fast reached -75 aC there, and -44 to -36 aC at icode 1.
-   3. The NMOS gates at one strength both ways (cells of e0c254c): 0.88 ps at tt, {SLOW_SO} ps at slow and 5.89 ps
+   3. The NMOS gates at one strength both ways (cells of e0c254c): 0.88 ps at tt, 4.34 ps at slow and 5.89 ps
       at fast, the one miss at N = 12, band 3, where icode 2 locks at 0.211 V and the deck reads -41 aC. A drive
       halfway between 1 and 3 read -51 aC there.
 

@@ -44,16 +44,17 @@ The datasheet (`doc/datasheet.rst`) gives every corner, the crossings of the spe
 | jitter_stretch (stretch row) | ≤ 3 ps rms | 3.15 ps rms, not met | model |
 | phase_spacing | ≤ 5 ps | 2.09 ps (fast), 16 mismatch seeds | spacing |
 | mismatch_range_high, mismatch_range_low (project rows) | ≥ 5.0, ≤ 2.5 GHz | 5.23 GHz (slow, seed 4), 1.92 GHz (seed 16) | spacing |
-| mismatch_bandwidth_low, mismatch_bandwidth_high | ≥ 4, ≤ 20 MHz | 7.44 MHz, **23.05 MHz, not met** (seed 16, band 2) | mismatch, tt |
-| mismatch_peaking, mismatch_step_settling, mismatch_static_offset | ≤ 1.5 dB, ≤ 20 ps, ≤ 20 ps | 0.68 dB, 11.79 ps, 4.76 ps | mismatch, tt |
+| mismatch_bandwidth_low, mismatch_bandwidth_high | ≥ 4, ≤ 20 MHz | 7.01 MHz, **22.97 MHz, not met** (seed 2, band 2) | mismatch, tt |
+| mismatch_peaking, mismatch_step_settling, mismatch_static_offset | ≤ 1.5 dB, ≤ 20 ps, ≤ 20 ps | 0.69 dB, 12.73 ps, 10.99 ps (seed 8, each seed's own static charge) | mismatch, tt |
+| static charge under mismatch, icode 1 (project budget) | \|Q_nominal\| + 3 sigma ≤ 66 aC | 56.5 aC (window top, sigma 17.9 aC) | mismatch, tt |
 | logic_bench, logic_cases, logic_reset | 0 failures, ≥ 5 cases, 0 unknown | 0 of 19 failed, 0 unknown | logic |
 | flow_routing, flow_setup, flow_hold (slow, fast) | 0, ≥ 0 ps | 0 violations; setup 485.4, 700.6 ps; hold 49.1, 23.6 ps | flow |
 
-mismatch_bandwidth_high is not met after three recorded attempts and stands in `signoff/pending`, with the rows
-that miss at the crossings of the specification's ranges, static_offset at slow with every wire load doubled
-(6.46 ps), and the model's static offset against long transistor runs: at a 1 ps step the 150-cycle loop runs at
-fast (`make loop-long`) read +0.90 ps (N = 8) and +1.33 ps (N = 12) against the model's +2.89 and +3.02 ps, still
-moving with the bias.
+mismatch_bandwidth_high and static_offset at fast are not met after three recorded attempts each and stand in
+`signoff/pending`, with the rows that miss at the crossings of the specification's ranges, static_offset at slow
+with every wire load doubled (6.46 ps, on the cells before the integral pump's per-bit steering), and the model's
+static offset against long transistor runs at fast (`make loop-long`, on those earlier cells). The loop with the
+mismatch bench's seeds on every device is `make loop-mismatch` (datasheet, "Static phase offset").
 
 ## Running it
 
