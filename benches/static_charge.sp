@@ -84,7 +84,7 @@ Cw_hold hold 0 {cwire}
 Cw_pump pump 0 {cwire}
 
 .option method=trap
-* A 10 GOhm shunt on every node lets the deck solve at fast, -40 C. At 1 GOhm it drew 8 to 18 aC a comparison
+* A 10 GOhm shunt on every node lets the deck solve at fast, -40 C. At 1 GOhm it drew 7 to 16 aC a comparison
 * from vint at tt through the internal nodes of the devices on vint, and the deck finds no operating point at fast
 * without one.
 .option rshunt=1e10
