@@ -749,7 +749,9 @@ where the bench read 4.76 ps before it ran the seeds' own decks; on the cells of
 commit e0c254c (schematic), which took 108 CPU minutes against an aim of about 60, most of it in the 96 seed decks.
 
 ``make loop-mismatch`` runs the whole transistor loop at tt for 150 cycles at a 1 ps step with one seed's offsets on
-every device (``NASREL_SEED``), the model beside it measured on the same seed's blocks. {LOOPMM_TEXT}
+every device (``NASREL_SEED``), the model beside it measured on the same seed's blocks. The first run, at seed 14 (10.0 ps in the mismatch
+bench, the second worst after seed 8), had not ended when these figures were written, so no cycle-by-cycle record
+of it stands here yet; the target now defaults to seed 8.
 
 The proportional pump has the same unit array, but its charge goes onto Cp, which is reset every period, so a
 fixed charge there moves the held vprop by Q/Cp (250 fF) and shifts the lock vint, and holds no phase offset.
