@@ -42,7 +42,7 @@ BENCHES = ROOT / "benches"
 
 # DECKS
 
-SHUNT_LINE = re.compile(r"^\.options?\b.*\brshunt\s*=.*\n?", re.MULTILINE | re.IGNORECASE)
+SHUNT_LINE = re.compile(r"^[ \t]*\.options?\b.*\brshunt\s*=\s*(\S+).*\n?", re.MULTILINE | re.IGNORECASE)
 
 
 def simulate(corner, deck, values=None, name=None, state=None, timeout=3600, shunt=True):

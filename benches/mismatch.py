@@ -3,7 +3,6 @@ through the model."""
 
 import dataclasses
 import os
-import re
 import resource
 import sys
 import time
@@ -207,11 +206,8 @@ def worst_static(spread):
 
 def shunt_option(deck):
     """The value of `.option rshunt` in a deck's text, or None without one."""
-    for line in deck.splitlines():
-        match = re.match(r"\s*\.options?\b.*\brshunt\s*=\s*(\S+)", line, re.IGNORECASE)
-        if match:
-            return match.group(1)
-    return None
+    match = blocks.SHUNT_LINE.search(deck)
+    return match.group(1) if match else None
 
 
 def checked_pumps(runs, name):
@@ -389,10 +385,9 @@ def main():
     nominal.save(corner.folder / "parameters.json")
 
     # SEEDS
-    # The shunt is a leak from every node that the deck reads as pump charge, so its presence is printed with the
-    # charges.
-    # The nominal decks run once more without it at the smallest code, and the difference is the shunt's share. A
-    # deck that finds no operating point without the shunt leaves its share unmeasured, which is printed.
+    # The shunt is a leak from every node that the deck reads as pump charge. The nominal decks run once more without
+    # it at the smallest code, and the difference is its share; a deck that finds no operating point without it leaves
+    # the share unmeasured, which is printed.
     shunt = shunt_option((blocks.BENCHES / "static_charge.sp").read_text())
     tasks = {}
     if shunt is not None:
