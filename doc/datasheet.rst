@@ -839,9 +839,9 @@ Phase spacing
 The spacing bench runs the ICO and its eight loaded buffers at 5 GHz with a threshold offset on every device (20 mV
 at 2 fins, scaled by the square root of 2/nfin, seeds 1 to 16), each seed brought back to 5 GHz by band and vint as
 the band search would. The adjacent spacing error is each of the eight spacings less a period over 8, with no trim.
-Every seed reaches 5 GHz at every corner, and the largest error over the 16 seeds is 1.71 ps at tt, 1.71 ps at slow
-and 1.74 ps at fast. Seed 4, whose band current is 0.71 of nominal at slow, reaches 5.39 GHz at the top of band 7. The bench also runs every seed at the top of band 7 and the
-bottom of band 0:
+Every seed reaches 5 GHz at every corner, and the largest error over the 16 seeds is 1.93 ps at tt (seed 5), 1.80 ps
+at slow (seed 2) and 2.09 ps at fast (seed 15). The bench also runs every seed at the top of band 7 and the bottom of
+band 0:
 
 .. list-table::
    :header-rows: 1
@@ -851,29 +851,24 @@ bottom of band 0:
      - highest bottom of band 0 (at most 2.5 GHz)
      - band current sigma over the seeds
    * - tt
-     - 5.95 GHz (seed 8)
-     - 2.36 GHz (seed 13)
+     - 5.57 GHz (seed 4)
+     - 1.92 GHz (seed 16)
      - 26.3%
    * - slow
-     - 5.39 GHz (seed 4)
-     - 2.35 GHz (seed 13)
+     - 5.23 GHz (seed 4)
+     - 1.92 GHz (seed 16)
      - 18.6%
    * - fast
-     - 6.11 GHz (seed 8)
-     - 2.41 GHz (seed 13)
+     - 5.60 GHz (seed 4)
+     - 1.92 GHz (seed 16)
      - 33.0%
 
-Seed 13's transconductor carries a large current at the bottom of the window (0.287 mA against 0.160 mA without
-offsets at slow, spacing bench at commit 06d2f6c, from the offsets of its first stage's loads), which sets the bottom of band 0 well above that of
-the other seeds. The band DAC's base current is 0.10 mA. The transconductor's offsets set where band 0 bottoms out
-under mismatch (its first stage's loads give a sigma of 0.043 mA at the window bottom at slow), and the nominal range
-had far more room at the bottom than at the top, so the base came down from 0.14 mA and every band moved down by the
-same current (``doc/failures.rst``, "Band 0 bottom under mismatch: the transconductor's first-stage loads"). The pump
-codes of bands 0, 2 and 4 were chosen again with it. The band current's sigma over the seeds stays far over the 4%
-that the plan budgets, because the wide reference chain and bias that met it were withdrawn for their fragile
-operating point (``doc/failures.rst``).
+Seed 4 sets the lowest top of band 7 at every corner, with its band current at 0.65 of nominal at tt, 0.71 at slow
+and 0.61 at fast. The band current's sigma over the seeds stays far over the 4% that the plan budgets, because the
+wide reference chain and bias that met it were withdrawn for their fragile operating point (design failures, "Band
+current under mismatch: wide chain withdrawn").
 A seed whose core run finds no operating point from the deck's start guess is run again without it, and then with
-the ICO input's guess alone. Figures from the spacing bench in the release run of commit d8d1fd9 (schematic).
+the ICO input's guess alone. Figures from ``signoff sim`` of the spacing bench at commit 9967806 (schematic).
 
 Crossings of the specification's ranges
 ---------------------------------------

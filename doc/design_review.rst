@@ -102,7 +102,8 @@ the case stays in ``signoff/pending``.
      - erodes phase_spacing
      - Buffer first stage of 16 fins and ring inverters of 192 fins.
      - spacing bench at every corner, 16 mismatch seeds, each brought back to 5 GHz by band and vint: at most
-       1.71 ps at tt, 1.71 ps at slow and 1.74 ps at fast, every seed reaching 5 GHz (release run of d8d1fd9)
+       1.93 ps at tt, 1.80 ps at slow and 2.09 ps at fast, every seed reaching 5 GHz (``signoff sim`` of the spacing
+       bench at 9967806, schematic)
    * - S1
      - Pump charge pushed through Cp into a shared vref with a source resistance of a few hundred ohms works against
        the proportional correction (they cancel near 2.3 kOhm).

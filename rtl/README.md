@@ -44,9 +44,9 @@ The top module is `nasrel_logic` in `nasrel_logic.sv`. The reference input is na
 | 0x2 | band | [2:0] manual band | 0x0000 |
 | 0x3 | status (read only) | [0] locked, [1] loss of lock (sticky), [2] search_fail, [3] invalid nsel (sticky), [6:4] band in use, [11:8] sequencer state | 0x0000 |
 | 0x4 | counts (read only) | [8:0] last search count, [13:12] failed attempts, [15:14] losses | 0x0000 |
-| 0x8 to 0xf | pump 0 to 7 | [3:0] icode, [7:4] pcode | 0x31, 0x41, 0x51, 0x61, 0x72, 0x92, 0xf5, 0xf6 |
+| 0x8 to 0xf | pump 0 to 7 | [3:0] icode, [7:4] pcode | 0x31, 0x41, 0x51, 0x62, 0x81, 0xb1, 0xf2, 0xf2 |
 
-A restart clears search_fail, both sticky flags and the attempt and loss counts, and starts again from the bias wait. The reset pump codes of bands 0 to 5 were chosen with the loop model at all three corners, for peaking under 1.2 dB and the narrowest bandwidth above 5 MHz over each band's reach inside the 2.5 to 5.0 GHz output range, with the widest bandwidth as low as those allow; in band 5, where the loop runs lock at tt and fast, the more damped icode 2 with pcode 9 was taken over icode 3 with pcode 8. Band 6 reaches 5 GHz only at the slow corner and keeps the codes of its loop run there (icode 5, pcode 15), and band 7 reaches no output frequency.
+A restart clears search_fail, both sticky flags and the attempt and loss counts, and starts again from the bias wait. The reset pump codes and how they were chosen are those of the datasheet's register map ("Register map").
 
 The sequencer states are idle (0), settle (1), wait (2), count (3), acquire (4), locked (5), track (6), open (7) and fail (8). Track is the closed loop after a loss of lock with relock off, where lock can be declared again.
 
