@@ -46,7 +46,7 @@ The top module is `nasrel_logic` in `nasrel_logic.sv`. The reference input is na
 | 0x4 | counts (read only) | [8:0] last search count, [13:12] failed attempts, [15:14] losses | 0x0000 |
 | 0x8 to 0xf | pump 0 to 7 | [3:0] icode, [7:4] pcode | 0x31, 0x41, 0x51, 0x62, 0x81, 0xb1, 0xf2, 0xf2 |
 
-A restart clears search_fail, both sticky flags and the attempt and loss counts, and starts again from the bias wait. The reset pump codes and how they were chosen are those of the datasheet's register map ("Register map").
+A restart clears search_fail, both sticky flags and the attempt and loss counts, and starts again from the bias wait. The reset pump codes and how they were chosen are those of the datasheet, "Register map".
 
 The sequencer states are idle (0), settle (1), wait (2), count (3), acquire (4), locked (5), track (6), open (7) and fail (8). Track is the closed loop after a loss of lock with relock off, where lock can be declared again.
 
